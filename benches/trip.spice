@@ -1,0 +1,168 @@
+* Maytrip trip search and flag steps
+
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../cells/detect.spice
+.include ../cells/rangesw.spice
+.include ../cells/compare.spice
+.include ../cells/latch.spice
+.include ../spice/detector.spice
+
+.param range_sel=0
+.param rail=1.2
+.param step=0
+.param logic_high=1.4
+.options method=gear reltol=1e-4
+
+* Rail with its step source
+* The step source sits in series, so one deck serves the held probes
+* (step = 0) and the flag steps (a 10 ns edge down, then back up).
+vrail rail_source 0 dc {rail}
+vstep rail_step rail_source pwl(0 0 330n 0 340n {-step} 530n {-step} 540n 0)
+rrail rail_step vdd 2
+xdecap vdd 0 cparasitic C=20p
+
+* Controls through kit buffers on the rail
+* EVAL is high at DC, so the .dc sweep sees the compare stage on.
+vev eval_source 0 dc {logic_high} pulse(0 {logic_high} 50n 0.2n 0.2n 49.8n 100n)
+ven en_source 0 dc {logic_high}
+vrs rsel_source 0 dc {range_sel*logic_high}
+xeval eval eval_source vdd 0 sg13g2_buf_2
+xen en en_source vdd 0 sg13g2_buf_1
+xrsel rsel rsel_source vdd 0 sg13g2_buf_1
+
+* Detector core with the sequencer's input buffer as its load
+xdut vdd 0 en eval rsel flag detector
+xload flag_seen flag vdd 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save v(vdd) v(flag) v(xdut.vout) v(xdut.xcompare.cmp)
+
+* Bracket the trip statically
+* The search state lives in shell variables, since destroy clears vectors.
+dc vrail 0.95 1.40 1m
+meas dc static_crossing when v(xdut.vout)=v(xdut.xcompare.cmp) cross=1
+let bound = static_crossing - 0.016
+set static = "$&static_crossing"
+set low = "$&bound"
+let bound = static_crossing + 0.016
+set high = "$&bound"
+destroy all
+
+* Bisect with held rail levels
+* FLAG after the third evaluation at a held level decides each probe. Five
+* probes take the 32 mV bracket to 1 mV. Where all five agree, one probe at
+* the bracket's end tells whether the trip lies outside it, and the bracket
+* then moves by its width, so a large dynamic offset still prints its real
+* figure. The search stops with an error after 30 probes or outside
+* 0.90 to 1.45 V.
+set probes = 0
+set bisections = 0
+set sagged_count = 0
+set clear_count = 0
+set searching = 1
+while $searching > 0
+  if $probes >= 30
+    echo "trip search failed: no 1 mV bracket after 30 probes"
+    quit 1
+  end
+  if $low < 0.90
+    echo "trip search failed: the trip lies below 0.90 V"
+    quit 1
+  end
+  if $high > 1.45
+    echo "trip search failed: the trip lies above 1.45 V"
+    quit 1
+  end
+  let target = ($low + $high) / 2
+  if $bisections >= 5
+    let target = $low + ($sagged_count gt 0) * ($high - $low)
+  end
+  set target = "$&target"
+  alterparam rail = $target
+  reset
+  tran 0.5n 320n
+  meas tran probe_flag find v(flag) at=312n
+  meas tran probe_rail find v(vdd) at=312n
+  let sagged = probe_flag gt probe_rail / 2
+  set sagged = "$&sagged"
+  destroy all
+  let count = $probes + 1
+  set probes = "$&count"
+  if $bisections < 5
+    let count = $bisections + 1
+    set bisections = "$&count"
+    if $sagged > 0
+      set low = $target
+      let count = $sagged_count + 1
+      set sagged_count = "$&count"
+    else
+      set high = $target
+      let count = $clear_count + 1
+      set clear_count = "$&count"
+    end
+    if $bisections = 5
+      if $sagged_count * $clear_count > 0
+        set searching = 0
+      end
+    end
+  else
+    * end probe: a flag unlike the five bisections closes the search
+    if $sagged > 0
+      if $clear_count > 0
+        set searching = 0
+      end
+    else
+      if $sagged_count > 0
+        set searching = 0
+      end
+    end
+    if $searching > 0
+      if $sagged_count > 0
+        set low = $high
+        let bound = $high + 0.032
+        set high = "$&bound"
+      else
+        set high = $low
+        let bound = $low - 0.032
+        set low = "$&bound"
+      end
+      set bisections = 0
+      set sagged_count = 0
+      set clear_count = 0
+    end
+  end
+end
+let trip = ($low + $high) / 2
+set trip = "$&trip"
+
+* Step the rail 30 mV each way about the trip
+* The step ends 10 ns before the STROBE rise at 350 ns. FLAG must be low at
+* the start, high after the EVAL fall at 400 ns, and low again after the one
+* at 600 ns; each wrong latched flag counts.
+let start = $trip + 0.030
+set start = "$&start"
+alterparam rail = $start
+alterparam step = 0.060
+reset
+tran 0.5n 620n
+meas tran flag_before find v(flag) at=312n
+meas tran flag_down find v(flag) at=412n
+meas tran flag_up find v(flag) at=612n
+meas tran rail_down find v(vdd) at=412n
+meas tran rail_up find v(vdd) at=612n
+let flag_errors = (flag_before gt $start / 2) + (flag_down lt rail_down / 2) + (flag_up gt rail_up / 2)
+
+* Report the figures
+let dyn_offset = ($trip - $static) * 1000
+echo "trip_v = $trip"
+echo "static_v = $static"
+echo "dyn_offset_mv = $&dyn_offset"
+echo "flag_errors = $&flag_errors"
+echo "probes = $probes"
+.endc
+.end
