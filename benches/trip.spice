@@ -18,12 +18,13 @@
 .options method=gear reltol=1e-4
 
 * Rail with its step source
+* The rail's own decoupling is left out: a 20 pF cap on the 2 Ohm source made
+* Gear integration stall at an EVAL edge in one mismatch sample.
 * The step source sits in series, so one deck serves the held probes
 * (step = 0) and the flag steps (a 10 ns edge down, then back up).
 vrail rail_source 0 dc {rail}
 vstep rail_step rail_source pwl(0 0 330n 0 340n {-step} 530n {-step} 540n 0)
 rrail rail_step vdd 2
-xdecap vdd 0 cparasitic C=20p
 
 * Controls through kit buffers on the rail
 * EVAL is high at DC, so the .dc sweep sees the compare stage on.

@@ -2,12 +2,13 @@
 """Device bench writer
 
 Types out benches/devices.spice: one 1 um wide device of each flavour at each
-length, plus narrow sg13_lv NMOS, all swept together at each temperature.
+length, plus wide and narrow sg13_lv NMOS, all swept together at each temperature.
 """
 from pathlib import Path
 
 FAMILIES = [
     ("lv_nmos", "n", "sg13_lv_nmos", 1.0, [0.13, 0.5, 1, 3, 10], 1),
+    ("lv_nmos_wide", "v", "sg13_lv_nmos", 10.0, [0.5, 1, 2, 5, 10], 1),
     ("lv_nmos_narrow", "w", "sg13_lv_nmos", 0.15, [0.13, 0.3, 0.5, 0.7, 1], 1),
     ("lv_pmos", "p", "sg13_lv_pmos", 1.0, [0.13, 0.5, 1, 3, 10], -1),
     ("hv_nmos", "h", "sg13_hv_nmos", 1.0, [0.45, 0.5, 1, 3, 10], 1),

@@ -1,0 +1,62 @@
+# Maytrip design notes
+
+These notes record how the first transistor-level cut of Maytrip was sized, and each design failure met on the way with its cause and fix. Every figure names the run that made it and whether it comes from the schematic, an extracted layout or the model. No layout exists yet, so every circuit figure here is from the schematic netlists.
+
+## Device shifts
+
+`make devices` runs benches/devices.spice at the kit's tt, ss and ff MOS corners and prints the table below (scripts/devices_table.py). The threshold is taken at a constant current of 100 nA × W/L at |Vds| = 50 mV, and β from the peak linear-region transconductance. The shifts are at 27 °C; the drift is over −40 to 125 °C at tt. Devices are 1 µm wide unless the name says wide (10 µm) or narrow (0.15 µm).
+
+| Device | L (um) | Vth tt 27 C (mV) | dVth ss (mV) | dVth ff (mV) | beta ss/tt | beta ff/tt | dVth/dT tt (uV/K) | beta 125 C / -40 C |
+|---|---|---|---|---|---|---|---|---|
+| hv_nmos | 0.45 | 611 | +73 | -74 | 0.964 | 1.039 | -674 | 0.424 |
+| hv_nmos | 0.5 | 622 | +65 | -66 | 0.962 | 1.041 | -695 | 0.419 |
+| hv_nmos | 1 | 599 | +46 | -49 | 0.956 | 1.050 | -815 | 0.402 |
+| hv_nmos | 3 | 582 | +45 | -47 | 0.943 | 1.066 | -988 | 0.417 |
+| hv_nmos | 10 | 573 | +45 | -48 | 0.938 | 1.073 | -1034 | 0.417 |
+| hv_pmos | 0.4 | 641 | +75 | -76 | 0.931 | 1.080 | -1005 | 0.626 |
+| hv_pmos | 0.5 | 660 | +67 | -67 | 0.939 | 1.067 | -1029 | 0.590 |
+| hv_pmos | 1 | 687 | +56 | -56 | 0.953 | 1.047 | -1042 | 0.535 |
+| hv_pmos | 3 | 706 | +53 | -52 | 0.959 | 1.039 | -1040 | 0.522 |
+| hv_pmos | 10 | 712 | +52 | -51 | 0.962 | 1.036 | -1040 | 0.523 |
+| lv_nmos | 0.13 | 452 | +61 | -61 | 1.014 | 0.968 | -676 | 0.651 |
+| lv_nmos | 0.5 | 262 | +56 | -53 | 0.979 | 1.015 | -819 | 0.410 |
+| lv_nmos | 1 | 225 | +52 | -49 | 0.974 | 1.024 | -828 | 0.377 |
+| lv_nmos | 3 | 191 | +44 | -42 | 0.971 | 1.031 | -834 | 0.357 |
+| lv_nmos | 10 | 166 | +37 | -36 | 0.970 | 1.033 | -838 | 0.351 |
+| lv_nmos_narrow | 0.13 | 421 | +88 | -83 | 1.004 | 0.960 | -752 | 0.629 |
+| lv_nmos_narrow | 0.3 | 280 | +91 | -88 | 0.969 | 1.013 | -879 | 0.485 |
+| lv_nmos_narrow | 0.5 | 234 | +89 | -86 | 0.963 | 1.026 | -899 | 0.440 |
+| lv_nmos_narrow | 0.7 | 213 | +87 | -84 | 0.961 | 1.032 | -905 | 0.422 |
+| lv_nmos_narrow | 1 | 196 | +85 | -82 | 0.959 | 1.036 | -909 | 0.408 |
+| lv_nmos_wide | 0.5 | 227 | +49 | -46 | 0.982 | 1.012 | -820 | 0.392 |
+| lv_nmos_wide | 1 | 192 | +44 | -42 | 0.977 | 1.021 | -827 | 0.361 |
+| lv_nmos_wide | 2 | 169 | +40 | -37 | 0.974 | 1.027 | -831 | 0.347 |
+| lv_nmos_wide | 5 | 148 | +34 | -32 | 0.973 | 1.030 | -834 | 0.339 |
+| lv_nmos_wide | 10 | 135 | +30 | -29 | 0.972 | 1.031 | -836 | 0.336 |
+| lv_pmos | 0.13 | 449 | +76 | -71 | 0.929 | 1.161 | -775 | 0.729 |
+| lv_pmos | 0.5 | 378 | +49 | -52 | 0.979 | 1.041 | -641 | 0.602 |
+| lv_pmos | 1 | 363 | +49 | -52 | 0.986 | 1.027 | -627 | 0.575 |
+| lv_pmos | 3 | 353 | +49 | -53 | 0.992 | 1.017 | -617 | 0.559 |
+| lv_pmos | 10 | 350 | +50 | -53 | 0.994 | 1.014 | -614 | 0.554 |
+
+Three facts from the table set the detector:
+
+- A wide, long sg13_lv NMOS moves least with process (+37 mV at ss for 1 µm × 10 µm, and +34 mV for the 10 µm × 5 µm diode).
+- A narrow sg13_lv NMOS moves most (+85 to +91 mV at ss for W = 0.15 µm), almost independent of its length, because the kit's narrow-width term adds to the process shift.
+- The PMOS shifts are close to 50 mV whatever the flavour once L ≥ 0.5 µm, and the sg13_hv PMOS has the largest threshold and the steepest temperature drift (−1.04 mV/K).
+
+## Choice of devices (design review R1)
+
+The trip is the rail at which VCMP equals the compare inverter's switching point. In the notation of the architecture's "Trip point" section, a threshold shift moves the trip by (ΔVtn,d − ΔVtn,c/(1 + r) + r·Δ|Vtp|/(1 + r)) / S, where S is the difference between the slopes of the inverter's switching point and of VCMP against the rail. S is small (about 0.25 to 0.4), so every uncancelled millivolt of threshold is multiplied by three or four. Equal diode and compare devices therefore move the trip by well over 100 mV at ss (a static sweep of equal sg13_lv devices gave 1.20 V at tt and 1.33 V at ss).
+
+The chosen pair cancels the NMOS term with the narrow-width effect:
+
+| Device | Choice | Why |
+|---|---|---|
+| Diode | sg13_lv NMOS, W = 10 µm, L = 5 µm | Small process shift (+34 mV at ss), low mismatch from its 50 µm² area |
+| Compare NMOS | sg13_lv NMOS, W = 0.15 µm, L = 0.5 µm | Narrow, so its shift (+89 mV) is about (1 + r) times the diode's plus r times the PMOS's |
+| Compare PMOS | sg13_hv PMOS, 2 fingers of 0.3 µm, L = 2 µm | Sets r near 0.4; its −1.04 mV/K drift balances the diode's overdrive drift |
+| Resistor | rppd, 150 kΩ, 1 µm wide, tap at one segment in 42 | Sets the 1.10 V trip with VDET; the tap lifts it to 1.20 V |
+
+The choice came from static .dc sweeps of several hundred candidate sizings (diode size, resistor, compare lengths and widths, PMOS flavour) at tt 27 °C, ss with rppd bcs and ff with rppd wcs, each at −40, 27 and 125 °C, with the compare stage's header and footer switches and the gain inverter in place. For the chosen sizing that sweep predicted, at the 1.10 V setting, a static trip of 1.097 V at tt 27 °C, 1.109 V at ss_cold (+12 mV) and 1.105 V at ff_hot (+8 mV), and a spread of 1.036 to 1.131 V over all nine points. At a tap fraction of 0.02 it predicted 1.181 V at tt, 1.166 V at ss_cold (−15 mV) and 1.218 V at ff_hot (+37 mV). These are predictions from exploratory schematic-level sweeps; the trip rows of `signoff run` are the figures that count.
+
