@@ -14,7 +14,7 @@
 .include ../spice/maytrip_ana.spice
 
 .param vdd=1.2
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 gmin=1e-11
 
 * Analog rail and logic rail
 * The IP's analog blocks have a rail of their own here, so that its source

@@ -15,16 +15,15 @@
 .param rail=1.2
 .param step=0
 .param logic_high=1.4
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 gmin=1e-11
 
-* Rail with its step source
-* The rail's own decoupling is left out: a 20 pF cap on the 2 Ohm source made
-* Gear integration stall at an EVAL edge in one mismatch sample.
+* Rail with its step source and local decoupling
 * The step source sits in series, so one deck serves the held probes
 * (step = 0) and the flag steps (a 10 ns edge down, then back up).
 vrail rail_source 0 dc {rail}
 vstep rail_step rail_source pwl(0 0 330n 0 340n {-step} 530n {-step} 540n 0)
 rrail rail_step vdd 2
+xdecap vdd 0 cparasitic C=1p
 
 * Controls through kit buffers on the rail
 * EVAL is high at DC, so the .dc sweep sees the compare stage on.

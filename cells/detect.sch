@@ -28,11 +28,11 @@ C {lab_pin.sym} 420 0 0 0 {name=l15 lab=EN_B}
 C {lab_pin.sym} 460 30 0 1 {name=l16 lab=TOP}
 C {lab_pin.sym} 460 0 0 1 {name=l17 lab=VDD}
 T {Header, about 1 kOhm on at 1.0 V, under 1% of the string} 470 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 660 0 0 0 {name=R1 w=1e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=40 m=1}
+C {sg13g2_pr/rppd.sym} 660 0 0 0 {name=R1 w=1e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=40 m=1}
 C {lab_pin.sym} 660 -30 0 1 {name=l18 lab=TOP}
 C {lab_pin.sym} 660 30 0 1 {name=l19 lab=TAP_HI}
-T {41 segments of 13 um: 150 kOhm sets about 3 uA and the 1.10 V trip} 690 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 880 0 0 0 {name=R2 w=1e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {41 segments of 12 um: 140 kOhm sets the 1.10 V trip} 690 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 880 0 0 0 {name=R2 w=1e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 -30 0 1 {name=l20 lab=TAP_HI}
 C {lab_pin.sym} 880 30 0 1 {name=l21 lab=VDET}
 T {One segment: tap fraction near 1/42 lifts the trip to 1.20 V} 910 40 0 0 0.15 0.15 {}

@@ -1,0 +1,184 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Wordline boost} -600 -800 0 0 0.4 0.4 {}
+C {iopin.sym} -640 -720 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -640 -700 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -640 -680 0 0 {name=p3 lab=WL_IN}
+C {ipin.sym} -640 -660 0 0 {name=p4 lab=BOOST_EN}
+C {opin.sym} -640 -640 0 0 {name=p5 lab=WL}
+T {Delay chain} -560 -560 0 0 0.3 0.3 {}
+T {dlygate4sd3, 0.35 to 0.6 ns a stage. D2 starts the controls two stages after WL_IN,
+so the latch has closed and settled first. D4 raises the plate once the precharge
+gate is up, D5 turns the driver on once the plate is up, D6 ends the plate.} -560 -460 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -500 -500 0 0 {name=XU1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -540 -500 0 0 {name=p6 lab=WL_IN}
+C {lab_pin.sym} -460 -500 0 1 {name=p7 lab=D1}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -380 -500 0 0 {name=XU2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -420 -500 0 0 {name=p8 lab=D1}
+C {lab_pin.sym} -340 -500 0 1 {name=p9 lab=D2}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -260 -500 0 0 {name=XU3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -300 -500 0 0 {name=p10 lab=D2}
+C {lab_pin.sym} -220 -500 0 1 {name=p11 lab=D3}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -140 -500 0 0 {name=XU4 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -180 -500 0 0 {name=p12 lab=D3}
+C {lab_pin.sym} -100 -500 0 1 {name=p13 lab=D4}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -20 -500 0 0 {name=XU5 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -60 -500 0 0 {name=p14 lab=D4}
+C {lab_pin.sym} 20 -500 0 1 {name=p15 lab=D5}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 100 -500 0 0 {name=XU6 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 60 -500 0 0 {name=p16 lab=D5}
+C {lab_pin.sym} 140 -500 0 1 {name=p17 lab=D6}
+T {Decision latch} -560 -410 0 0 0.3 0.3 {}
+T {Transparent while WL_IN and D6 are both low, so it follows BOOST_EN
+between pulses and holds it from the WL_IN rise to the end of the
+plate release. MODE alone steers every control below.} -300 -310 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} -480 -350 0 0 {name=XU7 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -540 -370 0 0 {name=p18 lab=WL_IN}
+C {lab_pin.sym} -540 -330 0 0 {name=p19 lab=D6}
+C {lab_pin.sym} -420 -350 0 1 {name=p20 lab=OPEN}
+C {sg13g2_stdcells/sg13g2_dlhq_1.sym} -250 -350 0 0 {name=XU8 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -340 -370 0 0 {name=p21 lab=OPEN}
+C {lab_pin.sym} -340 -330 0 0 {name=p22 lab=BOOST_EN}
+C {lab_pin.sym} -160 -370 0 1 {name=p23 lab=MODE}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -20 -350 0 0 {name=XU9 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -60 -350 0 0 {name=p24 lab=MODE}
+C {lab_pin.sym} 20 -350 0 1 {name=p25 lab=MODE_N}
+T {Controls} -560 -260 0 0 0.3 0.3 {}
+T {When MODE is high the precharge is off from the D2 rise to the D5 fall and the
+plate is high from the D4 rise to the D6 fall. The driver that MODE selects is on
+from the D5 rise to the D2 fall. The pull-down follows D2 inverted, so it turns on
+as the driver turns off and WL never floats high at the end of a pulse.} -560 240 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} -480 -200 0 0 {name=XU10 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -540 -220 0 0 {name=p26 lab=D2}
+C {lab_pin.sym} -540 -180 0 0 {name=p27 lab=D5}
+C {lab_pin.sym} -420 -200 0 1 {name=p28 lab=PRECHARGE_SPAN}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} -300 -200 0 0 {name=XU11 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -360 -220 0 0 {name=p29 lab=MODE}
+C {lab_pin.sym} -360 -180 0 0 {name=p30 lab=PRECHARGE_SPAN}
+C {lab_pin.sym} -240 -200 0 1 {name=p31 lab=PRECHARGE_OFF_N}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} -480 -80 0 0 {name=XU12 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -540 -100 0 0 {name=p32 lab=D4}
+C {lab_pin.sym} -540 -60 0 0 {name=p33 lab=D6}
+C {lab_pin.sym} -420 -80 0 1 {name=p34 lab=PLATE_SPAN}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} -300 -80 0 0 {name=XU13 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -360 -100 0 0 {name=p35 lab=MODE}
+C {lab_pin.sym} -360 -60 0 0 {name=p36 lab=PLATE_SPAN}
+C {lab_pin.sym} -240 -80 0 1 {name=p37 lab=PLATE_N}
+C {sg13g2_stdcells/sg13g2_and3_1.sym} -480 60 0 0 {name=XU14 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -540 20 0 0 {name=p38 lab=MODE}
+C {lab_pin.sym} -540 60 0 0 {name=p39 lab=D2}
+C {lab_pin.sym} -540 100 0 0 {name=p40 lab=D5}
+C {lab_pin.sym} -420 60 0 1 {name=p41 lab=DRIVER_ON}
+C {sg13g2_stdcells/sg13g2_and3_1.sym} -300 60 0 0 {name=XU15 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -360 20 0 0 {name=p42 lab=MODE_N}
+C {lab_pin.sym} -360 60 0 0 {name=p43 lab=D2}
+C {lab_pin.sym} -360 100 0 0 {name=p44 lab=D5}
+C {lab_pin.sym} -240 60 0 1 {name=p45 lab=DIRECT_ON}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -480 180 0 0 {name=XU16 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -520 180 0 0 {name=p46 lab=D2}
+C {lab_pin.sym} -440 180 0 1 {name=p47 lab=PULL_DOWN}
+T {Gate drivers on the boosted node} 0 -300 0 0 0.3 0.3 {}
+T {Inverters supplied from BOOSTED swing the PMOS gates to the boosted level.
+A low output leaves only BOOSTED - VDD, about 0.4 V at most, on its PMOS,
+so it stays off without a level shifter. Pull-up 2u follows the plate step.} 0 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -210 0 0 {name=M1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -240 0 1 {name=p48 lab=BOOSTED}
+C {lab_pin.sym} -20 -210 0 0 {name=p49 lab=PRECHARGE_OFF_N}
+C {lab_pin.sym} 20 -180 0 1 {name=p50 lab=PRECHARGE_GATE}
+C {lab_pin.sym} 20 -210 0 1 {name=p51 lab=BOOSTED}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -90 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -120 0 1 {name=p52 lab=PRECHARGE_GATE}
+C {lab_pin.sym} -20 -90 0 0 {name=p53 lab=PRECHARGE_OFF_N}
+C {lab_pin.sym} 20 -60 0 1 {name=p54 lab=VSS}
+C {lab_pin.sym} 20 -90 0 1 {name=p55 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -210 0 0 {name=M3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -240 0 1 {name=p56 lab=BOOSTED}
+C {lab_pin.sym} 180 -210 0 0 {name=p57 lab=DRIVER_ON}
+C {lab_pin.sym} 220 -180 0 1 {name=p58 lab=DRIVER_GATE}
+C {lab_pin.sym} 220 -210 0 1 {name=p59 lab=BOOSTED}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -90 0 0 {name=M4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -120 0 1 {name=p60 lab=DRIVER_GATE}
+C {lab_pin.sym} 180 -90 0 0 {name=p61 lab=DRIVER_ON}
+C {lab_pin.sym} 220 -60 0 1 {name=p62 lab=VSS}
+C {lab_pin.sym} 220 -90 0 1 {name=p63 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -210 0 0 {name=M5 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -240 0 1 {name=p64 lab=BOOSTED}
+C {lab_pin.sym} 380 -210 0 0 {name=p65 lab=DIRECT_ON}
+C {lab_pin.sym} 420 -180 0 1 {name=p66 lab=DIRECT_GATE}
+C {lab_pin.sym} 420 -210 0 1 {name=p67 lab=BOOSTED}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -90 0 0 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -120 0 1 {name=p68 lab=DIRECT_GATE}
+C {lab_pin.sym} 380 -90 0 0 {name=p69 lab=DIRECT_ON}
+C {lab_pin.sym} 420 -60 0 1 {name=p70 lab=VSS}
+C {lab_pin.sym} 420 -90 0 1 {name=p71 lab=VSS}
+T {Switches and wordline driver} 0 20 0 0 0.3 0.3 {}
+T {Every n-well on the boosted path is tied to BOOSTED, which never drops more
+than about 0.13 V below VDD, so no well switch is needed.} 0 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=M7 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 1 {name=p72 lab=VDD}
+C {lab_pin.sym} -20 100 0 0 {name=p73 lab=PRECHARGE_GATE}
+C {lab_pin.sym} 20 130 0 1 {name=p74 lab=BOOSTED}
+C {lab_pin.sym} 20 100 0 1 {name=p75 lab=BOOSTED}
+T {precharge 4u: holds
+BOOSTED near VDD while
+the plate falls at ss} 40 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=M8 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 70 0 1 {name=p76 lab=BOOSTED}
+C {lab_pin.sym} 180 100 0 0 {name=p77 lab=DRIVER_GATE}
+C {lab_pin.sym} 220 130 0 1 {name=p78 lab=WL}
+C {lab_pin.sym} 220 100 0 1 {name=p79 lab=BOOSTED}
+T {boost driver 4u:
+shares BOOSTED with
+the row in under 1 ns} 240 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 100 0 0 {name=M9 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 1 {name=p80 lab=VDD}
+C {lab_pin.sym} 380 100 0 0 {name=p81 lab=DIRECT_GATE}
+C {lab_pin.sym} 420 130 0 1 {name=p82 lab=WL}
+C {lab_pin.sym} 420 100 0 1 {name=p83 lab=BOOSTED}
+T {direct driver 4u: WL at
+VDD without drawing on
+BOOSTED when not boosting} 440 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=M10 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 70 0 1 {name=p84 lab=WL}
+C {lab_pin.sym} 580 100 0 0 {name=p85 lab=PULL_DOWN}
+C {lab_pin.sym} 620 130 0 1 {name=p86 lab=VSS}
+C {lab_pin.sym} 620 100 0 1 {name=p87 lab=VSS}
+T {pull-down 2u: WL
+low before the
+precharge returns} 640 60 0 0 0.2 0.2 {}
+T {Bootstrap} 0 220 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=p88 lab=VDD}
+C {lab_pin.sym} -20 300 0 0 {name=p89 lab=PLATE_N}
+C {lab_pin.sym} 20 330 0 1 {name=p90 lab=PLATE}
+C {lab_pin.sym} 20 300 0 1 {name=p91 lab=VDD}
+T {plate pull-up 2u:
+plate up within
+one delay stage} 40 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=M12 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 390 0 1 {name=p92 lab=PLATE}
+C {lab_pin.sym} -20 420 0 0 {name=p93 lab=PLATE_N}
+C {lab_pin.sym} 20 450 0 1 {name=p94 lab=VSS}
+C {lab_pin.sym} 20 420 0 1 {name=p95 lab=VSS}
+T {plate pull-down 0.15u/1u, slow on purpose:
+the plate falls over 5 to 15 ns, so the
+precharge keeps BOOSTED within 0.1 V of VDD} 40 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 350 0 0 {name=C1 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 320 0 0 {name=p96 lab=BOOSTED}
+C {lab_pin.sym} 300 380 0 0 {name=p97 lab=PLATE}
+T {Cb 6.5u x 6.5u, 63 fF, top plate on BOOSTED.
+VWL = VDD (2Cb + Cp)/(Cb + Cp + Cw) = 1.28 VDD
+with Cp about 30 fF and Cw about 29 fF} 320 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 300 470 0 0 {name=p98 lab=BOOSTED}
+C {lab_pin.sym} 300 530 0 0 {name=p99 lab=VSS}
+T {n-well of the six PMOS on BOOSTED
+to substrate 8 fF, wire 2 fF} 320 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 470 0 0 {name=p100 lab=PLATE}
+C {lab_pin.sym} 600 530 0 0 {name=p101 lab=VSS}
+T {plate wire 2 fF} 620 480 0 0 0.2 0.2 {}

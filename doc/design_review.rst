@@ -1,0 +1,95 @@
+Design review of the plan
+=========================
+
+The plan was reviewed twice before and during the first transistor cut, by reading it against the specification and the kit's process data. Each row below is a failing case found that way, its severity, the fix taken into the design, and the test or run that covers it. The status of each run, with its figure, is kept in the design review status table.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Equal diode and compare NMOS move the trip by at least the NMOS plus PMOS threshold shift, about 75 to 90 mV at ss, more than the window.
+     - High
+     - A narrow compare NMOS against a wide, long diode cancels the NMOS term; sizes chosen from the device bench.
+     - ``make devices``; trip rows at ss_cold and ff_hot
+   * - R2
+     - The extreme corners paired the passives so that they hid about 35 mV of the trip's rise.
+     - High
+     - ss_cold carries rppd and cap_cmim bcs, ff_hot wcs; the conventional pairing is a crossing run outside CI.
+     - Trip and boost rows at both extremes
+   * - R3
+     - The rppd budget of ±5 mV was really ±25 to 35 mV, and 2 µm segments overfill the core.
+     - Medium
+     - Budget ±20 mV with small overdrive; 1 µm segments; the ±3 % width variation is stated as unsimulated margin.
+     - Trip rows at both extremes; a ±3 % make target (not built yet)
+   * - R4
+     - A detect node collapsing while EVAL is low and a compare output slewing from one side give an 8 to 48 mV one-signed dynamic error.
+     - High
+     - Detect stage biased continuously; compare output equalised at the gain inverter's threshold while EVAL is low; dynamic offset printed.
+     - ``trip.dyn_offset_mv`` at every corner
+   * - R5
+     - Boosted-node PMOS wells forward-biased at each boost's end.
+     - High
+     - Well tie and end-of-pulse order (driver off, WL low, precharge on, slow plate release).
+     - ``boost.well_fwd_v`` below 0.3 V at every corner
+   * - R6
+     - WL reaches 1.68 to 1.77 V when the boost outlives the sag, over the 1.65 V gate limit.
+     - High
+     - BOOST_EN falls at the first valid low sample; ratio aimed at the window's centre.
+     - ``boost.wl_stress_v``; sequencer bench (not built yet)
+   * - R7
+     - Stale or unknown FLAG samples after reset and range changes, truncated evaluations, and a range change that dropped the boost.
+     - High
+     - Asynchronous reset with synchronous release, EVAL from the kit's clock gate, RSEL registered at STROBE, discarded samples, BOOST_EN kept across a range change.
+     - System bench; sequencer bench and reset test (not built yet)
+   * - R8
+     - BOOST_EN sampled at the WL_IN rise that it acts on leaves a half-boosted pulse near 0.72·VDD.
+     - High
+     - One latched node drives precharge, plate and driver; see case 1 of the second review.
+     - ``boost.partial_pulses``
+   * - R9
+     - The system bench could not show that the memory works.
+     - Medium
+     - The row has precharge, write drivers and sense inverters; the bench writes and reads a pattern and its complement, boosted and not; the 1.20 V profile starts at 1.32 V.
+     - ``function_tt`` and ``function`` rows (``system.errors``)
+   * - R10
+     - The trip searches alone would take most of the CI time budget.
+     - Medium
+     - A static .dc bracket of ±16 mV, then five held-rail probes to 1 mV.
+     - CI log time; CPU time of one search in the design notes
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A boost decision captured at WL_IN's fall acts one pulse late, can be arbitrarily old after an idle row (a stale boost at 1.32 V reaches about 1.68 V), and is undefined after power-up.
+     - High
+     - wlboost holds BOOST_EN in a latch that is transparent while WL_IN is low and closed through the pulse, and delays its drive until the latch has settled.
+     - ``boost.partial_pulses`` with BOOST_EN swept across both WL_IN edges and a pulse after a long idle
+   * - S2
+     - A cross-coupled sg13_hv PMOS well switch never turns on, because the boost adds only 0.30 to 0.36 V against a threshold near 0.85 V, so the well floats.
+     - High
+     - The PMOS wells on the boosted node are tied to that node, with their capacitance counted in Cp.
+     - ``boost.well_fwd_v``, also while the rail recovers from 1.00 to 1.32 V with the boost on
+   * - S3
+     - The system bench passes with the two range settings swapped, because the 1.15 V range change lies inside both windows.
+     - Medium
+     - The system bench holds the rail midway between the two trips it has just measured, switches RANGE_SEL both ways, and counts every pulse whose boost has not followed after four strobes.
+     - ``system.errors`` (its range-check part)
