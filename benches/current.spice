@@ -50,7 +50,7 @@ save i(vana) v(flag)
 * Settle ten strobes, then average ten
 * The first microsecond lets the detect node, latch and boost stage settle
 * from whatever the operating point gave them.
-tran 0.2n 2u
+tran 1n 2u
 meas tran idd_avg avg i(vana) from=1u to=2u
 let idd_avg_ua = -idd_avg * 1e6
 echo "idd_avg_ua = $&idd_avg_ua"

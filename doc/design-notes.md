@@ -60,3 +60,33 @@ The chosen pair cancels the NMOS term with the narrow-width effect:
 
 The choice came from static .dc sweeps of several hundred candidate sizings (diode size, resistor, compare lengths and widths, PMOS flavour) at tt 27 °C, ss with rppd bcs and ff with rppd wcs, each at −40, 27 and 125 °C, with the compare stage's header and footer switches and the gain inverter in place. For the chosen sizing that sweep predicted, at the 1.10 V setting, a static trip of 1.097 V at tt 27 °C, 1.109 V at ss_cold (+12 mV) and 1.105 V at ff_hot (+8 mV), and a spread of 1.036 to 1.131 V over all nine points. At a tap fraction of 0.02 it predicted 1.181 V at tt, 1.166 V at ss_cold (−15 mV) and 1.218 V at ff_hot (+37 mV). These are predictions from exploratory schematic-level sweeps; the trip rows of `signoff run` are the figures that count.
 
+## Trip figures of the first cut
+
+`signoff sim signoff/maytrip.toml trip` on the schematic netlists, at the three locked corners, each at −40, 27 and 125 °C:
+
+| Setting | tt (−40 / 27 / 125 °C) | ss_cold process (−40 / 27 / 125 °C) | ff_hot process (−40 / 27 / 125 °C) |
+|---|---|---|---|
+| 1.10 V | 1.121 / 1.115 / 1.094 V | 1.116 / 1.096 / 1.063 V | 1.143 / 1.147 / 1.134 V |
+| 1.20 V | 1.201 / 1.209 / 1.211 V | 1.183 / 1.178 / 1.169 V | 1.236 / 1.256 / 1.262 V |
+
+The dynamic offset (clocked trip less static trip) is 0.5 to 11.5 mV, largest at 125 °C. Every flag step gave the right first latched flag. The trip mismatch sigma at tt is 48.8 mV (1.10 V) and 57.2 mV (1.20 V) over 30 samples, four to five times the 12 mV limit.
+
+## Design failures
+
+Each entry gives what failed, its cause and the fix.
+
+1. **Equal diode and compare NMOS.** A static sweep of equal sg13_lv devices put the 1.10 V trip 130 mV higher at ss than at tt. Cause: both thresholds shift together, and the small slope difference S multiplies the residue by three or four. Fix: the narrow compare NMOS and wide diode described above.
+2. **A large tap fraction spreads the trip.** With the tap at 6 % of the string, the 1.20 V trip spread over 170 to 250 mV across corners. Cause: the tap adds k·(VDD − VDET) to VCMP, which steepens VCMP and shrinks S. Fix: a tap of one segment in 42 (about 2.4 %), just enough to move the trip by 100 mV.
+3. **Trip below the window at ss and 125 °C.** With 150 kΩ the 1.10 V trip was 1.028 V and the 1.20 V trip 1.128 V at the ss_cold corner's process and rppd at 125 °C, 2 mV under both windows. Cause: the trip still falls by 40 to 60 mV from −40 to 125 °C at ss, and the nominal sat 20 mV low in the 140 mV window. Fix: the string shortened to 140 kΩ (12 µm segments), which centres both windows.
+4. **Trip mismatch.** 48.8 and 57.2 mV sigma (first attempt, still open). Cause: the 0.15 µm × 0.5 µm compare NMOS has 3.9 mV·µm/√(WL) = 14 mV of threshold sigma and a 4 nm width sigma that the narrow-width term turns into more threshold, and S multiplies both. Planned fix: the same narrow fingers as separate instances at a longer length, so that area grows about twenty times while W/L and the narrow-width shift stay.
+5. **Trip search stalled with "Timestep too small".** Two of 60 mismatch runs, and one corner run, stopped at an EVAL edge on the rail node. Cause: Newton failures with the default absolute tolerances at reltol = 1e-4, seen only when an earlier probe left the circuit in a particular state. Fix: abstol = 1e-11, vntol = 1e-5 and gmin = 1e-11 in the sign-off options and the benches, and 1 pF of local decoupling on the bench rail; all three failing runs and the 60 mismatch runs then passed.
+6. **Control-language traps in the benches.** A loop variable named `temp` set the simulator's temperature option; `>` inside an expression redirected output to a file; `destroy all` removed the search's vectors. Fix: a loop variable named `celsius`, the operators `gt` and `lt`, and the search state kept in shell variables.
+7. **Latch resolution at ss, −40 °C, 1.00 V.** A balanced input took 6.2 ns to resolve with minimum widths. Cause: every device of the capture loop is below threshold near mid-rail. Fix: the loop doubled in width and the hold stage fed from the complementary node, giving 3.7 to 4.6 ns against the 10 ns allowed.
+8. **Latch kickback onto VOUT.** About 30 to 60 mV peak to peak on the high-impedance VOUT at each EVAL edge. Resizing the clock devices did not reduce it. It moves the decision by less than 1 mV at VOUT (latch design bench at three corners), so it is accepted.
+9. **Wordline overshoot at the end of a pulse.** The wordline peaked at 1.45 V on a 1.38 V plateau. Cause: WL floated for one delay stage between driver off and pull-down on. Fix: the pull-down is driven from the same delay tap, inverted, so it turns on as the driver turns off.
+10. **No operating point for the boost stage at ss, −40 °C.** Cause: ngspice's first Newton step took the kit cells' models to NaN. Fix: `.options noopiter` in the boost bench, so it starts with gmin stepping.
+11. **Precharge gate too slow at ss, −40 °C.** The precharge gate had reached only 0.32 V when the plate began to rise. Cause: the sg13_hv PMOS that pulls it up has about 1 V of gate drive. Fix: one more delay stage between precharge off and plate rise.
+12. **Unboosted pulses drawing charge from the boosted node.** WL's charge would pull the boosted node 0.29·VDD below VDD, at the 0.3 V forward-bias limit of the tied wells. Fix: a second driver PMOS from VDD straight to WL for unboosted pulses.
+13. **Unknown EVAL at the start of co-simulation.** With RST_N held low from time zero, EVAL was unknown for the first STROBE high phase. Cause: d_cosim sets its inputs before Icarus's processes wait on them, so a reset held low from time zero is never seen as an edge. Fix: every deck drives RST_N low with a falling edge after time zero.
+14. **The machine names another kit in PDK.** The environment sets PDK to a kit that this design does not use, so the Makefile's default was overridden and the xschem rule failed. Fix: the Makefile fixes PDK to ihp-sg13g2.
+15. **Boost stress above the gate limit (open).** boost.wl_stress_v is 1.70 V at VDD 1.32 V against 1.65 V. Cause: a 1.275 ratio at 1.32 V. The trade-off against the 1.30 V floor of wl_high is open and listed in signoff/pending.
