@@ -19,6 +19,20 @@ xn4 dn4 gn 0 0 sg13_lv_nmos w=1u l=3u
 vn5 dn dn5 0
 xn5 dn5 gn 0 0 sg13_lv_nmos w=1u l=10u
 
+* lv_nmos_wide: sg13_lv_nmos, W = 10 um
+vgv gv 0 0
+vdv dv 0 {vds}
+vv1 dv dv1 0
+xv1 dv1 gv 0 0 sg13_lv_nmos w=10u l=0.5u
+vv2 dv dv2 0
+xv2 dv2 gv 0 0 sg13_lv_nmos w=10u l=1u
+vv3 dv dv3 0
+xv3 dv3 gv 0 0 sg13_lv_nmos w=10u l=2u
+vv4 dv dv4 0
+xv4 dv4 gv 0 0 sg13_lv_nmos w=10u l=5u
+vv5 dv dv5 0
+xv5 dv5 gv 0 0 sg13_lv_nmos w=10u l=10u
+
 * lv_nmos_narrow: sg13_lv_nmos, W = 0.15 um
 vgw gw 0 0
 vdw dw 0 {vds}
@@ -115,6 +129,43 @@ foreach celsius -40 27 125
   let vthabs = abs(vth)
   let beta = gmax / 0.05
   echo "row lv_nmos 10 $celsius $&vthabs $&beta"
+  destroy all
+  dc vgv 0 1.6 0.002
+  let id = abs(i(vv1))
+  let gm = abs(deriv(id))
+  meas dc vth find v(gv) when id=2e-06 cross=1
+  meas dc gmax max gm
+  let vthabs = abs(vth)
+  let beta = gmax / 0.05
+  echo "row lv_nmos_wide 0.5 $celsius $&vthabs $&beta"
+  let id = abs(i(vv2))
+  let gm = abs(deriv(id))
+  meas dc vth find v(gv) when id=1e-06 cross=1
+  meas dc gmax max gm
+  let vthabs = abs(vth)
+  let beta = gmax / 0.05
+  echo "row lv_nmos_wide 1 $celsius $&vthabs $&beta"
+  let id = abs(i(vv3))
+  let gm = abs(deriv(id))
+  meas dc vth find v(gv) when id=5e-07 cross=1
+  meas dc gmax max gm
+  let vthabs = abs(vth)
+  let beta = gmax / 0.05
+  echo "row lv_nmos_wide 2 $celsius $&vthabs $&beta"
+  let id = abs(i(vv4))
+  let gm = abs(deriv(id))
+  meas dc vth find v(gv) when id=2e-07 cross=1
+  meas dc gmax max gm
+  let vthabs = abs(vth)
+  let beta = gmax / 0.05
+  echo "row lv_nmos_wide 5 $celsius $&vthabs $&beta"
+  let id = abs(i(vv5))
+  let gm = abs(deriv(id))
+  meas dc vth find v(gv) when id=1e-07 cross=1
+  meas dc gmax max gm
+  let vthabs = abs(vth)
+  let beta = gmax / 0.05
+  echo "row lv_nmos_wide 10 $celsius $&vthabs $&beta"
   destroy all
   dc vgw 0 1.6 0.002
   let id = abs(i(vw1))
