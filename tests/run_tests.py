@@ -56,6 +56,42 @@ with tempfile.TemporaryDirectory() as folder:
     done = table(folder)
     check("devices_table_missing_temperature_fails", done.returncode != 0)
 
+# System bench counting on waveforms with known counts
+def counting(mode):
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        deck = subprocess.run([sys.executable, str(CASES / "system_counting.py"), mode, "synth.raw"],
+                              capture_output=True, text=True, check=True).stdout
+        (folder / "synth.cir").write_text(deck)
+        subprocess.run(["ngspice", "-b", "synth.cir"], cwd=folder, capture_output=True, text=True, check=True)
+        bench = (ROOT / "benches" / "system.spice").read_text().splitlines()
+        start = next(index for index, line in enumerate(bench) if line.startswith("* Find the 1.10 V trip"))
+        end = next(index for index in range(start, len(bench)) if bench[index].startswith(".endc"))
+        body = [line for line in bench[start:end + 1] if not line.split()[:1] or line.split()[0] not in ("alter", "resume") and not line.startswith("delete all")]
+        # The counting ends by quitting, so that ngspice's own exit status is the verdict
+        body.insert(len(body) - 1, "quit 0")
+        (folder / "post.cir").write_text("* System bench counting\n.control\nload synth.raw\n" + "\n".join(body) + "\n.end\n")
+        done = subprocess.run(["ngspice", "-b", "post.cir"], cwd=folder, capture_output=True, text=True)
+        figures = {}
+        for line in done.stdout.splitlines():
+            words = line.split()
+            if len(words) == 3 and words[1] == "=":
+                try:
+                    figures[words[0]] = float(words[2])
+                except ValueError:
+                    pass
+        return done.returncode, figures, done.stdout
+
+
+status, figures, _ = counting("clean")
+check("system_counting_clean", status == 0 and figures.get("errors") == 0 and figures.get("pulses_judged", 0) > 20,
+      f"errors={figures.get('errors')} judged={figures.get('pulses_judged')}")
+status, figures, _ = counting("faults")
+check("system_counting_planted", status == 0 and [figures.get(name) for name in ("boost_errors", "range_errors", "bit_errors", "errors")] == [4, 1, 3, 8],
+      " ".join(f"{name}={figures.get(name)}" for name in ("boost_errors", "range_errors", "bit_errors", "errors")))
+status, figures, output = counting("no_q7")
+check("system_counting_missing_output_fails", status != 0 and "errors" not in figures and "q7 missing" in output, f"exit {status}")
+
 passed = sum(results)
 print(f"tests: {passed} passed, {len(results) - passed} failed")
 sys.exit(0 if passed == len(results) else 1)
