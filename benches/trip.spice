@@ -85,7 +85,7 @@ while $searching > 0
   set target = "$&target"
   alterparam rail = $target
   reset
-  tran 0.5n 320n
+  tran 0.5n 320n 0 0.2n
   meas tran probe_flag find v(flag) at=312n
   meas tran probe_rail find v(vdd) at=312n
   let sagged = probe_flag gt probe_rail / 2
@@ -149,7 +149,7 @@ set start = "$&start"
 alterparam rail = $start
 alterparam step = 0.060
 reset
-tran 0.5n 620n
+tran 0.5n 620n 0 0.2n
 meas tran flag_before find v(flag) at=312n
 meas tran flag_down find v(flag) at=412n
 meas tran flag_up find v(flag) at=612n

@@ -44,7 +44,26 @@ Maytrip is a clocked supply-region detector with a bootstrapped SRAM wordline bo
 | WL | out | wordline to the row, boosted while SAG is high |
 | SAG | out | high while the debounced decision is that the rail has sagged |
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic netlists (nothing is drawn or extracted yet), from the CI run of `signoff run signoff/maytrip.toml` on this version, at the locked corners: tt (1.20 V, 27 °C), ss_cold (ss, 1.00 V, −40 °C, rppd and cap_cmim bcs) and ff_hot (ff, 1.32 V, 125 °C, rppd and cap_cmim wcs). The trip and flag rows also run each corner's process at −40, 27 and 125 °C.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| Trip, 1.10 V setting | 1.03 to 1.17 V | 1.063 to 1.147 V | met |
+| Trip, 1.20 V setting | 1.13 to 1.27 V | 1.169 to 1.262 V | met |
+| Trip within ±40 mV of nominal (stretch) | 1.06 to 1.14 V, 1.16 to 1.24 V | 1.063 to 1.147 V, 1.169 to 1.262 V | missed, gates nothing |
+| Trip mismatch sigma at tt, 30 samples | 12 mV or less | 48.8 mV (1.10 V), 57.2 mV (1.20 V) | missed, listed in signoff/pending |
+| Wrong latched flags after a 30 mV step | 0 | 0 at every corner and temperature | met |
+| Boosted wordline at VDD 1.08 V, 16-cell row | 1.30 to 1.45 V | 1.368 V (ss_cold) to 1.383 V (tt) | met |
+| Wordline peak, boost firing at 1.27 V (reported) | none | 1.636 to 1.652 V | reported |
+| Analog supply current, 10 MHz, 1.20 V, tt | 10 µA or less | 7.16 µA | met |
+| Whole circuit through the rail profile, tt | 0 wrong | 0 wrong of 29 judged pulses and 784 bits | met |
+| Whole circuit through the rail profile, every corner | 0 wrong | 0 wrong at tt, ss_cold and ff_hot (29 to 32 judged pulses and 784 bits each) | met |
+| Model trip against the transistors | within 10 mV | the model is not built yet | listed in signoff/pending |
+| Sequencer bench, reset test, setup, hold, routing | 0 failures, slack ≥ 0, 0 violations | not built yet | listed in signoff/pending |
+
+Figures that no locked row judges, from the same run: the dynamic offset of the clocked compare is 0.5 to 11.5 mV; the highest forward bias of a p+ area over its well in the boost stage is 0.22 V; no wordline pulse was partly boosted or used a stale decision; and the wordline reaches 1.70 to 1.71 V with the boost on at 1.32 V, above the 1.65 V gate limit of the row's sg13_lv devices (listed in signoff/pending).
 
 ## Use
 
