@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed twice before and during the first transistor cut, by reading it against the specification and the kit's process data. Each row below is a failing case found that way, its severity, the fix taken into the design, and the test or run that covers it. The status of each run, with its figure, is kept in the design review status table.
+The plan was read twice against the specification and the kit's process data, once before any design work and once during the first transistor cut; nothing was simulated in either reading. Each row below is a failing case found that way, its severity, the fix taken into the design, and the test or run that covers it. The status of each run, with its figure, is kept in the design review status table.
 
 First review
 ------------
