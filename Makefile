@@ -8,7 +8,7 @@ BUILD := build
 CELLS := detect rangesw compare latch wlboost
 STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists fresh-netlists devices rtl signoff test clean
+.PHONY: all netlists fresh-netlists devices rtl test clean
 
 all: fresh-netlists rtl
 
@@ -16,11 +16,6 @@ all: fresh-netlists rtl
 test: fresh-netlists rtl devices
 	python3 tests/run_tests.py
 
-# Sign off every configuration
-signoff: fresh-netlists rtl
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; \
-	done
 
 # Netlist each leaf schematic with xschem
 # The netlists under cells/ are committed; CI writes fresh ones under
