@@ -53,7 +53,7 @@ Every figure below comes from the schematic netlists (nothing is drawn or extrac
 | Trip, 1.10 V setting | 1.03 to 1.17 V | 1.063 to 1.147 V | met |
 | Trip, 1.20 V setting | 1.13 to 1.27 V | 1.169 to 1.262 V | met |
 | Trip within ±40 mV of nominal (stretch) | 1.06 to 1.14 V, 1.16 to 1.24 V | 1.063 to 1.147 V, 1.169 to 1.262 V | missed, gates nothing |
-| Trip mismatch sigma at tt, 30 samples | 12 mV or less | 48.8 mV (1.10 V), 57.2 mV (1.20 V) | missed, listed in signoff/pending |
+| Trip mismatch sigma at tt, 30 samples | 12 mV or less | 48.7 mV (1.10 V), 57.2 mV (1.20 V) | missed, listed in signoff/pending |
 | Wrong latched flags after a 30 mV step | 0 | 0 at every corner and temperature | met |
 | Boosted wordline at VDD 1.08 V, 16-cell row | 1.30 to 1.45 V | 1.368 V (ss_cold) to 1.383 V (tt) | met |
 | Wordline peak, boost firing at 1.27 V (reported) | none | 1.636 to 1.652 V | reported |

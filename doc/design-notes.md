@@ -69,7 +69,7 @@ The choice came from static .dc sweeps of several hundred candidate sizings (dio
 | 1.10 V | 1.121 / 1.115 / 1.094 V | 1.116 / 1.096 / 1.063 V | 1.143 / 1.147 / 1.134 V |
 | 1.20 V | 1.201 / 1.209 / 1.211 V | 1.183 / 1.178 / 1.169 V | 1.236 / 1.256 / 1.262 V |
 
-The dynamic offset (clocked trip less static trip) is 0.5 to 11.5 mV, largest at 125 °C. Every flag step gave the right first latched flag. The trip mismatch sigma at tt is 48.8 mV (1.10 V) and 57.2 mV (1.20 V) over 30 samples, four to five times the 12 mV limit.
+The dynamic offset (clocked trip less static trip) is 0.5 to 11.5 mV, largest at 125 °C. Every flag step gave the right first latched flag. The trip mismatch sigma at tt is 48.7 mV (1.10 V) and 57.2 mV (1.20 V) over 30 samples, four to five times the 12 mV limit.
 
 ## Design failures
 
@@ -78,7 +78,7 @@ Each entry gives what failed, its cause and the fix.
 1. **Equal diode and compare NMOS.** A static sweep of equal sg13_lv devices put the 1.10 V trip 130 mV higher at ss than at tt. Cause: both thresholds shift together, and the small slope difference S multiplies the residue by three or four. Fix: the narrow compare NMOS and wide diode described above.
 2. **A large tap fraction spreads the trip.** With the tap at 6 % of the string, the 1.20 V trip spread over 170 to 250 mV across corners. Cause: the tap adds k·(VDD − VDET) to VCMP, which steepens VCMP and shrinks S. Fix: a tap of one segment in 42 (about 2.4 %), just enough to move the trip by 100 mV.
 3. **Trip below the window at ss and 125 °C.** With 150 kΩ the 1.10 V trip was 1.028 V and the 1.20 V trip 1.128 V at the ss_cold corner's process and rppd at 125 °C, 2 mV under both windows. Cause: the trip still falls by 40 to 60 mV from −40 to 125 °C at ss, and the nominal sat 20 mV low in the 140 mV window. Fix: the string shortened to 140 kΩ (12 µm segments), which centres both windows.
-4. **Trip mismatch.** 48.8 and 57.2 mV sigma (first attempt, still open). Cause: the 0.15 µm × 0.5 µm compare NMOS has 3.9 mV·µm/√(WL) = 14 mV of threshold sigma and a 4 nm width sigma that the narrow-width term turns into more threshold, and S multiplies both. Planned fix: the same narrow fingers as separate instances at a longer length, so that area grows about twenty times while W/L and the narrow-width shift stay.
+4. **Trip mismatch.** 48.7 and 57.2 mV sigma (first attempt, still open). Cause: the 0.15 µm × 0.5 µm compare NMOS has 3.9 mV·µm/√(WL) = 14 mV of threshold sigma and a 4 nm width sigma that the narrow-width term turns into more threshold, and S multiplies both. Planned fix: the same narrow fingers as separate instances at a longer length, so that area grows about twenty times while W/L and the narrow-width shift stay.
 5. **Trip search stalled with "Timestep too small".** A few percent of the trip runs (2 of 60 mismatch runs in one trial, 1 of 78 trip runs in the first CI run) stopped a few nanoseconds after an EVAL rise, with ngspice naming the rail node. In each, VOUT was crossing the latch's input threshold slowly, at a rail within a millivolt of the trip, which suggests (not shown) that a 0.5 ns step carried the transparent latch across its switching point in one step. Tighter absolute tolerances (abstol = 1e-11, vntol = 1e-5, gmin = 1e-11) and 1 pF of local decoupling on the bench rail cured the runs tried but not the next one, and trapezoidal integration still failed 2 of 78. Fix: the probes' largest time step is limited to 0.2 ns. With it, 0 of 78 trip runs (three corners, three temperatures, 60 mismatch samples) failed, against 1 of 78 without it, and the figures were unchanged to 0.1 mV. One search then takes about 13 s of CPU at tt.
 6. **Control-language traps in the benches.** A loop variable named `temp` set the simulator's temperature option; `>` inside an expression redirected output to a file; `destroy all` removed the search's vectors. Fix: a loop variable named `celsius`, the operators `gt` and `lt`, and the search state kept in shell variables.
 7. **Latch resolution at ss, −40 °C, 1.00 V.** A balanced input took 6.2 ns to resolve with minimum widths. Cause: every device of the capture loop is below threshold near mid-rail. Fix: the loop doubled in width and the hold stage fed from the complementary node, giving 3.7 to 4.6 ns against the 10 ns allowed.
@@ -93,4 +93,4 @@ Each entry gives what failed, its cause and the fix.
 
 ## Run time
 
-The first CI run of this version (`bash .ci/run` in a fresh clone, 8 cores) took 2577 s, 43 minutes, against the 30-minute aim. The system bench sets it: one run of the whole circuit through its rail profile takes 20 CPU minutes at tt and ff_hot and 42 at ss_cold, and the three run side by side. The boost bench takes 65 to 80 s of CPU a run, and one trip search (static bracket, five probes and the flag steps) about 13 s of CPU at tt with the 0.2 ns step limit, within the 20 s budget. The rest of sign-off finishes while the ss_cold system run is still going, so a shorter system profile, or a lighter row model for the pulses that no figure reads, is the way to the 30-minute aim.
+The CI run of this version (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores) took 2511 s, 42 minutes, against the 30-minute aim; an earlier run of the version before the 0.2 ns step limit took 2577 s. The system bench sets it: one run of the whole circuit through its rail profile takes 20 CPU minutes at tt and ff_hot and 42 at ss_cold, and the three run side by side. The boost bench takes 65 to 80 s of CPU a run, and one trip search (static bracket, five probes and the flag steps) about 13 s of CPU at tt with the 0.2 ns step limit, within the 20 s budget. The rest of sign-off finishes while the ss_cold system run is still going, so a shorter system profile, or a lighter row model for the pulses that no figure reads, is the way to the 30-minute aim.
