@@ -16,7 +16,6 @@ all: fresh-netlists rtl
 test: fresh-netlists rtl devices
 	python3 tests/run_tests.py
 
-
 # Netlist each leaf schematic with xschem
 # The netlists under cells/ are committed; CI writes fresh ones under
 # build/netlists/ and the sign-off compares the two.

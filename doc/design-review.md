@@ -13,7 +13,7 @@ This table follows each finding of the design review of the plan, and each case 
 | R7 stale samples and range changes | system bench (`signoff run`, rows function_tt and function); sequencer bench and reset test | system.errors = 0 at tt, ss_cold and ff_hot; the sequencer bench and reset test are not built yet | Met in the system bench; bench not built yet |
 | R8 partial boost at WL_IN's rise | `boost.partial_pulses` (`signoff sim … boost`) | 0 at tt, ss_cold and ff_hot | Met (no locked row judges it) |
 | R9 memory not exercised | rows function_tt and function (`signoff run`) | 784 bits read at each corner, 0 wrong | Met |
-| R10 CI time | CI log; trip search CPU time in the design notes | see the design notes | Measured |
+| R10 CI time | CI log (`bash .ci/run`, 8 cores); trip search CPU time by hand at tt | 2511 s for the whole CI, over the 30-minute aim; about 13 s of CPU for one trip search, within 20 s | Search within budget; CI over its aim, noted in the design notes |
 | S1 stale or late boost decision | `boost.partial_pulses` and the pulse after a 10 µs idle (`signoff sim … boost`) | 0 partial and 0 stale pulses at tt, ss_cold and ff_hot | Met (no locked row judges it) |
 | S2 floating n-well | `boost.well_fwd_v`, including the rail recovering from 1.00 to 1.32 V with the boost on | 0.198 to 0.222 V | Met (no locked row judges it) |
 | S3 swapped range settings | the range-check part of `system.errors` | 0 range errors at tt, ss_cold and ff_hot | Met |
