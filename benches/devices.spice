@@ -2,6 +2,8 @@
 * Typed out by scripts/devices_deck.py; run with make devices.
 * Threshold by constant current (100 nA x W/L) at |Vds| = 50 mV; beta from
 * the peak linear-region transconductance (beta = gm_max / |Vds|).
+* The gate starts 0.4 V beyond off: narrow sg13_lv NMOS at ff and 125 C
+* pass the threshold current below 0 V. A failed measure prints 99 V.
 
 .param vds=0.05
 
@@ -46,6 +48,12 @@ vw4 dw dw4 0
 xw4 dw4 gw 0 0 sg13_lv_nmos w=0.15u l=0.7u
 vw5 dw dw5 0
 xw5 dw5 gw 0 0 sg13_lv_nmos w=0.15u l=1u
+vw6 dw dw6 0
+xw6 dw6 gw 0 0 sg13_lv_nmos w=0.15u l=2u
+vw7 dw dw7 0
+xw7 dw7 gw 0 0 sg13_lv_nmos w=0.15u l=5u
+vw8 dw dw8 0
+xw8 dw8 gw 0 0 sg13_lv_nmos w=0.15u l=10u
 
 * lv_pmos: sg13_lv_pmos, W = 1 um
 vgp gp 0 0
@@ -60,6 +68,18 @@ vp4 dp dp4 0
 xp4 dp4 gp 0 0 sg13_lv_pmos w=1u l=3u
 vp5 dp dp5 0
 xp5 dp5 gp 0 0 sg13_lv_pmos w=1u l=10u
+
+* lv_pmos_narrow: sg13_lv_pmos, W = 0.15 um
+vgq gq 0 0
+vdq dq 0 {-vds}
+vq1 dq dq1 0
+xq1 dq1 gq 0 0 sg13_lv_pmos w=0.15u l=0.5u
+vq2 dq dq2 0
+xq2 dq2 gq 0 0 sg13_lv_pmos w=0.15u l=1u
+vq3 dq dq3 0
+xq3 dq3 gq 0 0 sg13_lv_pmos w=0.15u l=2u
+vq4 dq dq4 0
+xq4 dq4 gq 0 0 sg13_lv_pmos w=0.15u l=5u
 
 * hv_nmos: sg13_hv_nmos, W = 1 um
 vgh gh 0 0
@@ -89,231 +109,406 @@ xk4 dk4 gk 0 0 sg13_hv_pmos w=1u l=3u
 vk5 dk dk5 0
 xk5 dk5 gk 0 0 sg13_hv_pmos w=1u l=10u
 
+* hv_pmos_narrow: sg13_hv_pmos, W = 0.3 um
+vgj gj 0 0
+vdj dj 0 {-vds}
+vj1 dj dj1 0
+xj1 dj1 gj 0 0 sg13_hv_pmos w=0.3u l=0.5u
+vj2 dj dj2 0
+xj2 dj2 gj 0 0 sg13_hv_pmos w=0.3u l=1u
+vj3 dj dj3 0
+xj3 dj3 gj 0 0 sg13_hv_pmos w=0.3u l=2u
+vj4 dj dj4 0
+xj4 dj4 gj 0 0 sg13_hv_pmos w=0.3u l=5u
+
 .control
 set num_threads=1
 foreach celsius -40 27 125
   option temp=$celsius
-  dc vgn 0 1.6 0.002
+  dc vgn -0.4 1.6 0.002
   let id = abs(i(vn1))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gn) when id=7.69231e-07 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row lv_nmos 0.13 $celsius $&vthabs $&beta"
+  echo "row lv_nmos 0.13 $celsius $&threshold $&beta"
   let id = abs(i(vn2))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gn) when id=2e-07 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row lv_nmos 0.5 $celsius $&vthabs $&beta"
+  echo "row lv_nmos 0.5 $celsius $&threshold $&beta"
   let id = abs(i(vn3))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gn) when id=1e-07 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row lv_nmos 1 $celsius $&vthabs $&beta"
+  echo "row lv_nmos 1 $celsius $&threshold $&beta"
   let id = abs(i(vn4))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gn) when id=3.33333e-08 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row lv_nmos 3 $celsius $&vthabs $&beta"
+  echo "row lv_nmos 3 $celsius $&threshold $&beta"
   let id = abs(i(vn5))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gn) when id=1e-08 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row lv_nmos 10 $celsius $&vthabs $&beta"
+  echo "row lv_nmos 10 $celsius $&threshold $&beta"
   destroy all
-  dc vgv 0 1.6 0.002
+  dc vgv -0.4 1.6 0.002
   let id = abs(i(vv1))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gv) when id=2e-06 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row lv_nmos_wide 0.5 $celsius $&vthabs $&beta"
+  echo "row lv_nmos_wide 0.5 $celsius $&threshold $&beta"
   let id = abs(i(vv2))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gv) when id=1e-06 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row lv_nmos_wide 1 $celsius $&vthabs $&beta"
+  echo "row lv_nmos_wide 1 $celsius $&threshold $&beta"
   let id = abs(i(vv3))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gv) when id=5e-07 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row lv_nmos_wide 2 $celsius $&vthabs $&beta"
+  echo "row lv_nmos_wide 2 $celsius $&threshold $&beta"
   let id = abs(i(vv4))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gv) when id=2e-07 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row lv_nmos_wide 5 $celsius $&vthabs $&beta"
+  echo "row lv_nmos_wide 5 $celsius $&threshold $&beta"
   let id = abs(i(vv5))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gv) when id=1e-07 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row lv_nmos_wide 10 $celsius $&vthabs $&beta"
+  echo "row lv_nmos_wide 10 $celsius $&threshold $&beta"
   destroy all
-  dc vgw 0 1.6 0.002
+  dc vgw -0.4 1.6 0.002
   let id = abs(i(vw1))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gw) when id=1.15385e-07 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row lv_nmos_narrow 0.13 $celsius $&vthabs $&beta"
+  echo "row lv_nmos_narrow 0.13 $celsius $&threshold $&beta"
   let id = abs(i(vw2))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gw) when id=5e-08 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row lv_nmos_narrow 0.3 $celsius $&vthabs $&beta"
+  echo "row lv_nmos_narrow 0.3 $celsius $&threshold $&beta"
   let id = abs(i(vw3))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gw) when id=3e-08 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row lv_nmos_narrow 0.5 $celsius $&vthabs $&beta"
+  echo "row lv_nmos_narrow 0.5 $celsius $&threshold $&beta"
   let id = abs(i(vw4))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gw) when id=2.14286e-08 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row lv_nmos_narrow 0.7 $celsius $&vthabs $&beta"
+  echo "row lv_nmos_narrow 0.7 $celsius $&threshold $&beta"
   let id = abs(i(vw5))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gw) when id=1.5e-08 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row lv_nmos_narrow 1 $celsius $&vthabs $&beta"
+  echo "row lv_nmos_narrow 1 $celsius $&threshold $&beta"
+  let id = abs(i(vw6))
+  let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
+  meas dc vth find v(gw) when id=7.5e-09 cross=1
+  meas dc gmax max gm
+  let threshold = vth
+  let beta = gmax / 0.05
+  echo "row lv_nmos_narrow 2 $celsius $&threshold $&beta"
+  let id = abs(i(vw7))
+  let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
+  meas dc vth find v(gw) when id=3e-09 cross=1
+  meas dc gmax max gm
+  let threshold = vth
+  let beta = gmax / 0.05
+  echo "row lv_nmos_narrow 5 $celsius $&threshold $&beta"
+  let id = abs(i(vw8))
+  let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
+  meas dc vth find v(gw) when id=1.5e-09 cross=1
+  meas dc gmax max gm
+  let threshold = vth
+  let beta = gmax / 0.05
+  echo "row lv_nmos_narrow 10 $celsius $&threshold $&beta"
   destroy all
-  dc vgp 0 -1.6 -0.002
+  dc vgp 0.4 -1.6 -0.002
   let id = abs(i(vp1))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gp) when id=7.69231e-07 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = -vth
   let beta = gmax / 0.05
-  echo "row lv_pmos 0.13 $celsius $&vthabs $&beta"
+  echo "row lv_pmos 0.13 $celsius $&threshold $&beta"
   let id = abs(i(vp2))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gp) when id=2e-07 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = -vth
   let beta = gmax / 0.05
-  echo "row lv_pmos 0.5 $celsius $&vthabs $&beta"
+  echo "row lv_pmos 0.5 $celsius $&threshold $&beta"
   let id = abs(i(vp3))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gp) when id=1e-07 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = -vth
   let beta = gmax / 0.05
-  echo "row lv_pmos 1 $celsius $&vthabs $&beta"
+  echo "row lv_pmos 1 $celsius $&threshold $&beta"
   let id = abs(i(vp4))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gp) when id=3.33333e-08 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = -vth
   let beta = gmax / 0.05
-  echo "row lv_pmos 3 $celsius $&vthabs $&beta"
+  echo "row lv_pmos 3 $celsius $&threshold $&beta"
   let id = abs(i(vp5))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gp) when id=1e-08 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = -vth
   let beta = gmax / 0.05
-  echo "row lv_pmos 10 $celsius $&vthabs $&beta"
+  echo "row lv_pmos 10 $celsius $&threshold $&beta"
   destroy all
-  dc vgh 0 1.6 0.002
+  dc vgq 0.4 -1.6 -0.002
+  let id = abs(i(vq1))
+  let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
+  meas dc vth find v(gq) when id=3e-08 cross=1
+  meas dc gmax max gm
+  let threshold = -vth
+  let beta = gmax / 0.05
+  echo "row lv_pmos_narrow 0.5 $celsius $&threshold $&beta"
+  let id = abs(i(vq2))
+  let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
+  meas dc vth find v(gq) when id=1.5e-08 cross=1
+  meas dc gmax max gm
+  let threshold = -vth
+  let beta = gmax / 0.05
+  echo "row lv_pmos_narrow 1 $celsius $&threshold $&beta"
+  let id = abs(i(vq3))
+  let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
+  meas dc vth find v(gq) when id=7.5e-09 cross=1
+  meas dc gmax max gm
+  let threshold = -vth
+  let beta = gmax / 0.05
+  echo "row lv_pmos_narrow 2 $celsius $&threshold $&beta"
+  let id = abs(i(vq4))
+  let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
+  meas dc vth find v(gq) when id=3e-09 cross=1
+  meas dc gmax max gm
+  let threshold = -vth
+  let beta = gmax / 0.05
+  echo "row lv_pmos_narrow 5 $celsius $&threshold $&beta"
+  destroy all
+  dc vgh -0.4 1.6 0.002
   let id = abs(i(vh1))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gh) when id=2.22222e-07 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row hv_nmos 0.45 $celsius $&vthabs $&beta"
+  echo "row hv_nmos 0.45 $celsius $&threshold $&beta"
   let id = abs(i(vh2))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gh) when id=2e-07 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row hv_nmos 0.5 $celsius $&vthabs $&beta"
+  echo "row hv_nmos 0.5 $celsius $&threshold $&beta"
   let id = abs(i(vh3))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gh) when id=1e-07 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row hv_nmos 1 $celsius $&vthabs $&beta"
+  echo "row hv_nmos 1 $celsius $&threshold $&beta"
   let id = abs(i(vh4))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gh) when id=3.33333e-08 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row hv_nmos 3 $celsius $&vthabs $&beta"
+  echo "row hv_nmos 3 $celsius $&threshold $&beta"
   let id = abs(i(vh5))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gh) when id=1e-08 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = vth
   let beta = gmax / 0.05
-  echo "row hv_nmos 10 $celsius $&vthabs $&beta"
+  echo "row hv_nmos 10 $celsius $&threshold $&beta"
   destroy all
-  dc vgk 0 -1.6 -0.002
+  dc vgk 0.4 -1.6 -0.002
   let id = abs(i(vk1))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gk) when id=2.5e-07 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = -vth
   let beta = gmax / 0.05
-  echo "row hv_pmos 0.4 $celsius $&vthabs $&beta"
+  echo "row hv_pmos 0.4 $celsius $&threshold $&beta"
   let id = abs(i(vk2))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gk) when id=2e-07 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = -vth
   let beta = gmax / 0.05
-  echo "row hv_pmos 0.5 $celsius $&vthabs $&beta"
+  echo "row hv_pmos 0.5 $celsius $&threshold $&beta"
   let id = abs(i(vk3))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gk) when id=1e-07 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = -vth
   let beta = gmax / 0.05
-  echo "row hv_pmos 1 $celsius $&vthabs $&beta"
+  echo "row hv_pmos 1 $celsius $&threshold $&beta"
   let id = abs(i(vk4))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gk) when id=3.33333e-08 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = -vth
   let beta = gmax / 0.05
-  echo "row hv_pmos 3 $celsius $&vthabs $&beta"
+  echo "row hv_pmos 3 $celsius $&threshold $&beta"
   let id = abs(i(vk5))
   let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
   meas dc vth find v(gk) when id=1e-08 cross=1
   meas dc gmax max gm
-  let vthabs = abs(vth)
+  let threshold = -vth
   let beta = gmax / 0.05
-  echo "row hv_pmos 10 $celsius $&vthabs $&beta"
+  echo "row hv_pmos 10 $celsius $&threshold $&beta"
+  destroy all
+  dc vgj 0.4 -1.6 -0.002
+  let id = abs(i(vj1))
+  let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
+  meas dc vth find v(gj) when id=6e-08 cross=1
+  meas dc gmax max gm
+  let threshold = -vth
+  let beta = gmax / 0.05
+  echo "row hv_pmos_narrow 0.5 $celsius $&threshold $&beta"
+  let id = abs(i(vj2))
+  let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
+  meas dc vth find v(gj) when id=3e-08 cross=1
+  meas dc gmax max gm
+  let threshold = -vth
+  let beta = gmax / 0.05
+  echo "row hv_pmos_narrow 1 $celsius $&threshold $&beta"
+  let id = abs(i(vj3))
+  let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
+  meas dc vth find v(gj) when id=1.5e-08 cross=1
+  meas dc gmax max gm
+  let threshold = -vth
+  let beta = gmax / 0.05
+  echo "row hv_pmos_narrow 2 $celsius $&threshold $&beta"
+  let id = abs(i(vj4))
+  let gm = abs(deriv(id))
+  let vth = 99
+  let gmax = 0
+  meas dc vth find v(gj) when id=6e-09 cross=1
+  meas dc gmax max gm
+  let threshold = -vth
+  let beta = gmax / 0.05
+  echo "row hv_pmos_narrow 5 $celsius $&threshold $&beta"
   destroy all
 end
 .endc

@@ -15,7 +15,11 @@ def read_rows(path):
         if len(words) != 6 or words[0] != "row":
             raise SystemExit(f"{path}: unreadable line: {line!r}")
         _, device, length, celsius, vth, beta = words
-        rows[(device, float(length), float(celsius))] = (float(vth), float(beta))
+        vth, beta = float(vth), float(beta)
+        # The bench prints 99 V where no threshold was found
+        if not -1 < vth < 2 or beta <= 0:
+            raise SystemExit(f"{path}: no threshold or beta in line: {line!r}")
+        rows[(device, float(length), float(celsius))] = (vth, beta)
     if not rows:
         raise SystemExit(f"{path}: no rows")
     return rows

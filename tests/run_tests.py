@@ -42,6 +42,14 @@ with tempfile.TemporaryDirectory() as folder:
     done = table(folder)
     check("devices_table_garbled_row_fails", done.returncode != 0, done.stderr.strip())
 
+# A row whose threshold was not found must fail
+with tempfile.TemporaryDirectory() as folder:
+    device_rows(folder)
+    text = (Path(folder) / "tt.rows").read_text().replace("row lv_nmos 1 27 0.250", "row lv_nmos 1 27 99")
+    (Path(folder) / "tt.rows").write_text(text)
+    done = table(folder)
+    check("devices_table_no_threshold_fails", "99" in text and done.returncode != 0, done.stderr.strip())
+
 # A missing corner must fail
 with tempfile.TemporaryDirectory() as folder:
     device_rows(folder, ("tt", "ss"))

@@ -4,7 +4,7 @@ These notes record how the first transistor-level cut of Maytrip was sized, and 
 
 ## Device shifts
 
-`make devices` runs benches/devices.spice at the kit's tt, ss and ff MOS corners and prints the table below (scripts/devices_table.py). The threshold is taken at a constant current of 100 nA × W/L at |Vds| = 50 mV, and β from the peak linear-region transconductance. The shifts are at 27 °C; the drift is over −40 to 125 °C at tt. Devices are 1 µm wide unless the name says wide (10 µm) or narrow (0.15 µm).
+`make devices` runs benches/devices.spice at the kit's tt, ss and ff MOS corners and prints the table below (scripts/devices_table.py). The threshold is taken at a constant current of 100 nA × W/L at |Vds| = 50 mV, and β from the peak linear-region transconductance. The shifts are at 27 °C; the drift is over −40 to 125 °C at tt. Devices are 1 µm wide unless the name says wide (10 µm) or narrow (0.15 µm for sg13_lv, 0.3 µm for sg13_hv PMOS). The gate sweep starts 0.4 V beyond off, because at ff and 125 °C the narrow sg13_lv NMOS at L ≥ 2 µm passes its threshold current below 0 V (−1 to −29 mV).
 
 | Device | L (um) | Vth tt 27 C (mV) | dVth ss (mV) | dVth ff (mV) | beta ss/tt | beta ff/tt | dVth/dT tt (uV/K) | beta 125 C / -40 C |
 |---|---|---|---|---|---|---|---|---|
@@ -18,6 +18,10 @@ These notes record how the first transistor-level cut of Maytrip was sized, and 
 | hv_pmos | 1 | 687 | +56 | -56 | 0.953 | 1.047 | -1042 | 0.535 |
 | hv_pmos | 3 | 706 | +53 | -52 | 0.959 | 1.039 | -1040 | 0.522 |
 | hv_pmos | 10 | 712 | +52 | -51 | 0.962 | 1.036 | -1040 | 0.523 |
+| hv_pmos_narrow | 0.5 | 632 | +79 | -80 | 0.933 | 1.075 | -1057 | 0.513 |
+| hv_pmos_narrow | 1 | 656 | +61 | -61 | 0.951 | 1.050 | -1001 | 0.476 |
+| hv_pmos_narrow | 2 | 670 | +55 | -54 | 0.957 | 1.042 | -965 | 0.474 |
+| hv_pmos_narrow | 5 | 679 | +52 | -51 | 0.960 | 1.038 | -946 | 0.480 |
 | lv_nmos | 0.13 | 452 | +61 | -61 | 1.014 | 0.968 | -676 | 0.651 |
 | lv_nmos | 0.5 | 262 | +56 | -53 | 0.979 | 1.015 | -819 | 0.410 |
 | lv_nmos | 1 | 225 | +52 | -49 | 0.974 | 1.024 | -828 | 0.377 |
@@ -28,6 +32,9 @@ These notes record how the first transistor-level cut of Maytrip was sized, and 
 | lv_nmos_narrow | 0.5 | 234 | +89 | -86 | 0.963 | 1.026 | -899 | 0.440 |
 | lv_nmos_narrow | 0.7 | 213 | +87 | -84 | 0.961 | 1.032 | -905 | 0.422 |
 | lv_nmos_narrow | 1 | 196 | +85 | -82 | 0.959 | 1.036 | -909 | 0.408 |
+| lv_nmos_narrow | 2 | 172 | +80 | -79 | 0.958 | 1.040 | -913 | 0.394 |
+| lv_nmos_narrow | 5 | 150 | +75 | -74 | 0.957 | 1.042 | -917 | 0.385 |
+| lv_nmos_narrow | 10 | 137 | +71 | -70 | 0.958 | 1.043 | -919 | 0.382 |
 | lv_nmos_wide | 0.5 | 227 | +49 | -46 | 0.982 | 1.012 | -820 | 0.392 |
 | lv_nmos_wide | 1 | 192 | +44 | -42 | 0.977 | 1.021 | -827 | 0.361 |
 | lv_nmos_wide | 2 | 169 | +40 | -37 | 0.974 | 1.027 | -831 | 0.347 |
@@ -38,6 +45,10 @@ These notes record how the first transistor-level cut of Maytrip was sized, and 
 | lv_pmos | 1 | 363 | +49 | -52 | 0.986 | 1.027 | -627 | 0.575 |
 | lv_pmos | 3 | 353 | +49 | -53 | 0.992 | 1.017 | -617 | 0.559 |
 | lv_pmos | 10 | 350 | +50 | -53 | 0.994 | 1.014 | -614 | 0.554 |
+| lv_pmos_narrow | 0.5 | 381 | +67 | -82 | 0.976 | 1.002 | -642 | 0.502 |
+| lv_pmos_narrow | 1 | 366 | +67 | -82 | 0.976 | 1.000 | -602 | 0.487 |
+| lv_pmos_narrow | 2 | 357 | +68 | -83 | 0.975 | 0.999 | -583 | 0.480 |
+| lv_pmos_narrow | 5 | 352 | +68 | -83 | 0.975 | 0.998 | -573 | 0.476 |
 
 Three facts from the table set the detector:
 
@@ -90,6 +101,7 @@ Each entry gives what failed, its cause and the fix.
 13. **Unknown EVAL at the start of co-simulation.** With RST_N held low from time zero, EVAL was unknown for the first STROBE high phase. Cause: d_cosim sets its inputs before Icarus's processes wait on them, so a reset held low from time zero is never seen as an edge. Fix: every deck drives RST_N low with a falling edge after time zero.
 14. **The machine names another kit in PDK.** The environment sets PDK to a kit that this design does not use, so the Makefile's default was overridden and the xschem rule failed. Fix: the Makefile fixes PDK to ihp-sg13g2.
 15. **Boost stress above the gate limit (open).** boost.wl_stress_v is 1.70 V at VDD 1.32 V against 1.65 V. Cause: a 1.275 ratio at 1.32 V. The trade-off against the 1.30 V floor of wl_high is open and listed in signoff/pending.
+16. **Device bench found no threshold for long narrow NMOS at ff, 125 °C.** With the gate swept from 0 V, the narrow sg13_lv NMOS at L = 2, 5 and 10 µm already passed 100 nA × W/L at 0 V, the measure failed, and the row would have carried the previous row's value. Cause: the narrow-width shift, the ff corner and 125 °C together put its constant-current threshold just below 0 V. Fix: the sweep starts 0.4 V beyond off, each measure starts from a 99 V placeholder that the table script rejects, and `make devices` still fails on any error in the log.
 
 ## Run time
 
