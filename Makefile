@@ -8,7 +8,7 @@ BUILD := build
 CELLS := detect rangesw compare latch wlboost
 STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists fresh-netlists devices rtl test clean
+.PHONY: all netlists fresh-netlists devices mismatch rtl test clean
 
 all: fresh-netlists rtl
 
@@ -58,6 +58,22 @@ $(BUILD)/devices/%.rows: benches/devices.spice
 	cd $(@D) && ngspice -b $*.spice >$*.log 2>&1
 	! grep -qi error $(@D)/$*.log
 	grep '^row ' $(@D)/$*.log >$@
+
+# Kit mismatch against 30 seeds, set as signoff sets them
+MISMATCH_RUNS := nominal $(addprefix seed_,$(shell seq 1 30))
+MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
+mismatch: $(MISMATCH_RUNS:%=$(BUILD)/mismatch/%/done)
+	python3 scripts/device_mismatch.py $(BUILD)/mismatch | tee $(BUILD)/mismatch/table.md
+
+$(BUILD)/mismatch/%/done: benches/device_mismatch.spice
+	@mkdir -p $(@D)
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(@D)/
+	if [ $* = nominal ]; then section=mos_tt; seed=""; else section=mos_tt_mismatch; seed=".option seed=$(*:seed_%=%)"; fi; \
+	printf '* Device mismatch, %s\n.lib $(MODELS)/cornerMOSlv.lib %s\n.lib $(MODELS)/cornerMOShv.lib %s\n%s\n.include ../../../benches/device_mismatch.spice\n' \
+	  $* $$section $$section "$$seed" >$(@D)/run.spice
+	cd $(@D) && ngspice -b run.spice >run.log 2>&1
+	! grep -qi error $(@D)/run.log
+	touch $@
 
 clean:
 	rm -rf $(BUILD) spec

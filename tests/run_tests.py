@@ -64,6 +64,30 @@ with tempfile.TemporaryDirectory() as folder:
     done = table(folder)
     check("devices_table_missing_temperature_fails", done.returncode != 0)
 
+# Device mismatch on sweeps with known spreads: 2.582 mV and 2.582 %
+def mismatch(folder):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "device_mismatch.py"), str(folder)],
+                          capture_output=True, text=True)
+
+
+with tempfile.TemporaryDirectory() as folder:
+    subprocess.run([sys.executable, str(CASES / "device_mismatch_cases.py"), folder], check=True)
+    done = mismatch(folder)
+    row = next((line for line in done.stdout.splitlines() if line.startswith("| lv_pmos")), "")
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    check("device_mismatch_known_answer", done.returncode == 0 and len(cells) == 11
+          and cells[5] == "+0.10, +0.00" and cells[8] == "2.6" and cells[10] == "2.58", row)
+    (Path(folder) / "seed_3" / "hv_pmos.data").unlink()
+    done = mismatch(folder)
+    check("device_mismatch_missing_sweep_fails", done.returncode != 0, done.stderr.strip().splitlines()[-1:])
+
+with tempfile.TemporaryDirectory() as folder:
+    subprocess.run([sys.executable, str(CASES / "device_mismatch_cases.py"), folder], check=True)
+    for index in (2, 3, 4):
+        shutil.rmtree(Path(folder) / f"seed_{index}")
+    done = mismatch(folder)
+    check("device_mismatch_one_seed_fails", done.returncode != 0, done.stderr.strip())
+
 # System bench counting on waveforms with known counts
 def counting(mode):
     with tempfile.TemporaryDirectory() as folder:

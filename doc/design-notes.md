@@ -56,6 +56,20 @@ Three facts from the table set the detector:
 - A narrow sg13_lv NMOS moves most (+85 to +91 mV at ss for W = 0.15 µm), almost independent of its length, because the kit's narrow-width term adds to the process shift.
 - The PMOS shifts are close to 50 mV whatever the flavour once L ≥ 0.5 µm, and the sg13_hv PMOS has the largest threshold and the steepest temperature drift (−1.04 mV/K).
 
+## Device mismatch
+
+The kit's mismatch sections (mos_tt_mismatch and the like) draw, for each instance, a threshold shift of sigma A_vt/√(WL), a mobility factor of sigma A_β/√(WL), and absolute width and length deviations of sigma σW and σL that do not shrink with area (W and L in µm). So σVth² = A_vt²/(WL) + (∂Vth/∂W·σW)² + (∂Vth/∂L·σL)², and (σβ/β)² = A_β²/(WL) + (∂lnβ/∂W·σW)² + (∂lnβ/∂L·σL)². The kit's values are A_vt = 3.9, 2.2 and 4.5 mV·µm, A_β = 0.50, 0.33 and 0.40 %·µm, σW = 4, 4 and 3 nm and σL = 2, 2 and 3 nm for sg13_lv NMOS, sg13_lv PMOS and sg13_hv PMOS. A copy made with m divides the area terms by √m but keeps one width and length draw, so matched devices are repeated instances.
+
+`make mismatch` checks the formula: benches/device_mismatch.spice at mos_tt for the width and length slopes (copies 10 nm off), and at mos_tt_mismatch with seeds 1 to 30, set as the sign-off sets its samples; scripts/device_mismatch.py takes the threshold by linear extrapolation at peak gm, which a mobility factor does not move, at 27 °C and |Vds| = 50 mV. From the schematic device bench:
+
+| Device | W x L (um) | A_vt (mV um) | A_beta (% um) | sigma_W, sigma_L (nm) | dVth/dW, dVth/dL (mV/nm) | sigma Vth: area, W, L terms (mV) | sigma Vth predicted (mV) | sigma Vth of seeds (mV) | sigma beta/beta predicted (%) | sigma beta/beta of seeds (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lv_nmos | 0.15 x 0.5 | 3.90 | 0.50 | 4, 2 | +0.23, -0.17 | 14.2, 0.9, 0.3 | 14.3 | 12.3 | 2.70 | 2.23 |
+| lv_pmos | 0.15 x 1 | 2.20 | 0.33 | 4, 2 | -0.02, -0.02 | 5.7, 0.1, 0.0 | 5.7 | 5.1 | 2.83 | 3.74 |
+| hv_pmos | 0.3 x 2 | 4.50 | 0.40 | 3, 3 | +0.11, +0.01 | 5.8, 0.3, 0.0 | 5.8 | 5.7 | 1.00 | 1.18 |
+
+A 30-sample sigma is uncertain by about 13 %; a repeat with 100 other seeds came within 10 % of the formula on every entry. At 0.15 × 0.5 µm the compare NMOS's threshold sigma is almost all area term: its width draw adds 0.9 mV through the narrow-width slope.
+
 ## Choice of devices (design review R1)
 
 The trip is the rail at which VCMP equals the compare inverter's switching point. In the notation of the architecture's "Trip point" section, a threshold shift moves the trip by (ΔVtn,d − ΔVtn,c/(1 + r) + r·Δ|Vtp|/(1 + r)) / S, where S is the difference between the slopes of the inverter's switching point and of VCMP against the rail. S is small (about 0.25 to 0.4), so every uncancelled millivolt of threshold is multiplied by three or four. Equal diode and compare devices therefore move the trip by well over 100 mV at ss (a static sweep of equal sg13_lv devices gave 1.20 V at tt and 1.33 V at ss).
@@ -89,7 +103,7 @@ Each entry gives what failed, its cause and the fix.
 1. **Equal diode and compare NMOS.** A static sweep of equal sg13_lv devices put the 1.10 V trip 130 mV higher at ss than at tt. Cause: both thresholds shift together, and the small slope difference S multiplies the residue by three or four. Fix: the narrow compare NMOS and wide diode described above.
 2. **A large tap fraction spreads the trip.** With the tap at 6 % of the string, the 1.20 V trip spread over 170 to 250 mV across corners. Cause: the tap adds k·(VDD − VDET) to VCMP, which steepens VCMP and shrinks S. Fix: a tap of one segment in 42 (about 2.4 %), just enough to move the trip by 100 mV.
 3. **Trip below the window at ss and 125 °C.** With 150 kΩ the 1.10 V trip was 1.028 V and the 1.20 V trip 1.128 V at the ss_cold corner's process and rppd at 125 °C, 2 mV under both windows. Cause: the trip still falls by 40 to 60 mV from −40 to 125 °C at ss, and the nominal sat 20 mV low in the 140 mV window. Fix: the string shortened to 140 kΩ (12 µm segments), which centres both windows.
-4. **Trip mismatch.** 48.7 and 57.2 mV sigma (first attempt, still open). Cause: the 0.15 µm × 0.5 µm compare NMOS has 3.9 mV·µm/√(WL) = 14 mV of threshold sigma and a 4 nm width sigma that the narrow-width term turns into more threshold, and S multiplies both. Planned fix: the same narrow fingers as separate instances at a longer length, so that area grows about twenty times while W/L and the narrow-width shift stay.
+4. **Trip mismatch.** 48.7 and 57.2 mV sigma (first attempt, still open). Cause: the 0.15 µm × 0.5 µm compare NMOS has 3.9 mV·µm/√(WL) = 14 mV of threshold sigma and a 4 nm width sigma that the narrow-width term turns into more threshold (0.9 mV, from `make mismatch`), and S multiplies both. Planned fix: the same narrow fingers as separate instances at a longer length, so that area grows about twenty times while W/L and the narrow-width shift stay.
 5. **Trip search stalled with "Timestep too small".** A few percent of the trip runs (2 of 60 mismatch runs in one trial, 1 of 78 trip runs in the first CI run) stopped a few nanoseconds after an EVAL rise, with ngspice naming the rail node. In each, VOUT was crossing the latch's input threshold slowly, at a rail within a millivolt of the trip, which suggests (not shown) that a 0.5 ns step carried the transparent latch across its switching point in one step. Tighter absolute tolerances (abstol = 1e-11, vntol = 1e-5, gmin = 1e-11) and 1 pF of local decoupling on the bench rail cured the runs tried but not the next one, and trapezoidal integration still failed 2 of 78. Fix: the probes' largest time step is limited to 0.2 ns. With it, 0 of 78 trip runs (three corners, three temperatures, 60 mismatch samples) failed, against 1 of 78 without it, and the figures were unchanged to 0.1 mV. One search then takes about 13 s of CPU at tt.
 6. **Control-language traps in the benches.** A loop variable named `temp` set the simulator's temperature option; `>` inside an expression redirected output to a file; `destroy all` removed the search's vectors. Fix: a loop variable named `celsius`, the operators `gt` and `lt`, and the search state kept in shell variables.
 7. **Latch resolution at ss, −40 °C, 1.00 V.** A balanced input took 6.2 ns to resolve with minimum widths. Cause: every device of the capture loop is below threshold near mid-rail. Fix: the loop doubled in width and the hold stage fed from the complementary node, giving 3.7 to 4.6 ns against the 10 ns allowed.
