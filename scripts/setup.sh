@@ -25,4 +25,5 @@ for tool in ngspice xschem iverilog yosys signoff; do
 done
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: no IHP SG13G2 kit under $PDK_ROOT"; exit 1; }
+"${PYTHON_EXE:-false}" -c "import klayout.db" 2>/dev/null || { echo "setup: PYTHON_EXE names no Python with the klayout module"; exit 1; }
 echo "setup: done"

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 """Project tests"""
+import os
+import re
 import shutil
 import subprocess
 import sys
@@ -87,6 +89,30 @@ with tempfile.TemporaryDirectory() as folder:
         shutil.rmtree(Path(folder) / f"seed_{index}")
     done = mismatch(folder)
     check("device_mismatch_one_seed_fails", done.returncode != 0, done.stderr.strip())
+
+# Layout rules on small GDS files with known violations and clean twins
+KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "")
+FINDING = re.compile(r"^\S+: (LU\.b|M\d\.[ef]|TM2\.bR): ")
+EXIT = {"clean": 0, "cannot": 2}
+with tempfile.TemporaryDirectory() as folder:
+    made = None
+    if KLAYOUT_PYTHON:
+        made = subprocess.run([KLAYOUT_PYTHON, str(CASES / "layout_rules_cases.py"), folder], capture_output=True, text=True)
+    check("layout_rules_cases_written", made is not None and made.returncode == 0,
+          made.stdout.strip() if made else "PYTHON_EXE is not set")
+    cases = (Path(folder) / "manifest.tsv").read_text().splitlines() if made and made.returncode == 0 else []
+    for case in cases:
+        name, top, expect, fragment = case.split("\t")
+        command = [KLAYOUT_PYTHON, str(ROOT / "scripts" / "layout_rules.py"), str(Path(folder) / name)] + ([] if top == "-" else [top])
+        done = subprocess.run(command, capture_output=True, text=True)
+        rules = sorted({match.group(1) for match in map(FINDING.match, done.stdout.splitlines()) if match})
+        if expect in EXIT:
+            good = done.returncode == EXIT[expect] and not rules
+        else:
+            good = done.returncode == 1 and rules == [expect] and (fragment == "-" or fragment in done.stdout)
+        last = (done.stdout + done.stderr).strip().splitlines()[-1:] or [""]
+        check(f"layout_rules_{Path(name).stem}{'' if top == '-' else '_' + top}", good,
+              f"expected {expect}, exit {done.returncode}, rules {','.join(rules) or 'none'}: {last[0]}")
 
 # System bench counting on waveforms with known counts
 def counting(mode):
