@@ -144,12 +144,14 @@ def check_latchup(layout, cell, layers):
             continue
         far_point, far = None, -1.0
         for piece in beyond.each():
-            for point in piece.each_point_hull():
+            # Corners, and the middle, where a ring's farthest point lies
+            middle = piece.bbox().center()
+            for point in list(piece.each_point_hull()) + ([middle] if piece.inside(middle) else []):
                 distance = distance_to(point, tie_polygons) if tie_polygons else math.inf
                 if distance > far:
                     far_point, far = point, distance
         where = "no substrate tie in the cell" if not tie_polygons else \
-            f"farthest corner ({far_point.x * dbu:.3f}, {far_point.y * dbu:.3f}) um is {far * dbu:.3f} um from the nearest tie"
+            f"its point ({far_point.x * dbu:.3f}, {far_point.y * dbu:.3f}) um is {far * dbu:.3f} um from the nearest tie"
         findings.append(f"LU.b: N+ area {place(area.bbox(), dbu)} has parts beyond {LATCHUP_REACH_UM:g} um of every "
                         f"substrate tie, {place(beyond.bbox(), dbu)}; {where}")
     return findings

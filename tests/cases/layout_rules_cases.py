@@ -59,6 +59,15 @@ for order in ("far_first", "far_second"):
         shapes = n_area(0, 0, 1, 2) + (far + near if order == "far_first" else near + far)
         write(f"lub_two_ties_{order}_{case}", shapes, "LU.b" if case == "violation" else "clean",
               "20.010 um from the nearest tie" if case == "violation" else "-")
+# A guard ring 20 um from the centre of its opening, and 20.02 um:
+# the point farthest from the ring lies inside the N+ area, at no corner
+for case, inner in (("clean", 40.0), ("violation", 40.04)):
+    outer = inner + 4
+    sides = [(0, 0, outer, 2), (0, outer - 2, outer, outer), (0, 0, 2, outer), (outer - 2, 0, outer, outer)]
+    ring = [(ACTIV,) + side for side in sides] + [(PSD, x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2) for x1, y1, x2, y2 in sides]
+    centre = outer / 2
+    write(f"lub_guard_ring_{case}", ring + n_area(centre - 0.1, centre - 0.1, centre + 0.1, centre + 0.1),
+          "LU.b" if case == "violation" else "clean", "20.020 um from the nearest tie" if case == "violation" else "-")
 # p+ inside the n-well is no substrate tie
 write("lub_tie_in_nwell_violation", tie(0, 0) + [(NWELL, -1, -1, 3, 3)] + n_area(5, 0, 6, 2), "LU.b", "no substrate tie")
 # N+ inside the n-well is not checked
