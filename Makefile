@@ -8,7 +8,7 @@ BUILD := build
 CELLS := detect rangesw compare latch wlboost
 STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists fresh-netlists devices mismatch rtl test clean
+.PHONY: all netlists fresh-netlists devices mismatch crossings rppd-width rtl test clean
 
 all: fresh-netlists rtl
 
@@ -74,6 +74,15 @@ $(BUILD)/mismatch/%/done: benches/device_mismatch.spice
 	cd $(@D) && ngspice -b run.spice >run.log 2>&1
 	! grep -qi error $(@D)/run.log
 	touch $@
+
+# Outside CI: each block's shortest bench at the crossings, and the trip
+# with every rppd segment 3% narrower and wider (CROSSINGS, RPPD_CORNERS:
+# a subset, for a short check)
+crossings:
+	python3 scripts/crossings.py $(CROSSINGS)
+
+rppd-width:
+	python3 scripts/rppd_width.py $(RPPD_CORNERS)
 
 clean:
 	rm -rf $(BUILD) spec

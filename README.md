@@ -79,3 +79,7 @@ bash scripts/test.sh    # builds everything, runs the project's tests and signs 
 `signoff` is a tool that this project needs: it judges the built circuit against the specification's locked rows at every corner. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 Other make targets: `make devices` prints the kit's threshold and β shifts and `make mismatch` checks the kit's mismatch formula against 30 seeds (doc/design-notes.md), `make netlists` rewrites the committed netlists from the schematics, and `make rtl` builds the sequencer's simulation image.
+
+Outside CI, `make crossings` runs the trip, boost, latch and range switch benches once at each crossing of benches/crossings.toml (ss at 125 °C, ff at −40 °C, ff at 125 °C and 1.00 V, sf and fs at −40 and 125 °C) and writes build/crossings/results.md; `make rppd-width` runs the trip bench with every rppd segment 3 % narrower and wider and writes build/rppd-width/results.md. `make crossings CROSSINGS=sf_cold` or `make rppd-width RPPD_CORNERS=tt` runs a subset.
+
+`$PYTHON_EXE scripts/layout_rules.py GDS [TOP]` measures rule LU.b and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) on a drawn GDS, in every top cell or in TOP, prints each finding with its place in µm, and exits non-zero on any finding or on a GDS it cannot read.

@@ -96,6 +96,22 @@ The choice came from static .dc sweeps of several hundred candidate sizings (dio
 
 The dynamic offset (clocked trip less static trip) is 0.5 to 11.5 mV, largest at 125 °C. Every flag step gave the right first latched flag. The trip mismatch sigma at tt is 48.7 mV (1.10 V) and 57.2 mV (1.20 V) over 30 samples, four to five times the 12 mV limit.
 
+## Crossings and segment width (outside CI)
+
+`make crossings` (scripts/crossings.py) runs the trip, boost, latch and range switch benches once at each crossing of benches/crossings.toml through `signoff sim`, two simulations at a time, at the crossing's temperature only (`--at temp`) and without mismatch samples, and writes build/crossings/results.md. ss and ff carry the conventional passive pairing (ss with rppd wcs and cap_cmim bcs, ff with rppd bcs and cap_cmim wcs); sf and fs carry typical passives at 1.00 V. A missed row (stretch rows aside), a wrong latch capture or a run that prints no figures is recorded as a failure and the other crossings still run. The latch and range switch benches print dotted figure names, which the script reads from their logs.
+
+`make rppd-width` (scripts/rppd_width.py) copies cells/detect.spice under build/rppd-width/ with every rppd w times 0.97 and 1.03, runs the trip bench through a copy of the sign-off configuration that points at each, and tabulates the trips and their shifts from the drawn width.
+
+First check of both targets on the first-cut detector (schematic netlists), one crossing or corner each:
+
+| Run | Point | 1.10 V setting | 1.20 V setting | Other figures |
+|---|---|---|---|---|
+| `make crossings CROSSINGS=sf_cold` | sf, 1.00 V, −40 °C, typical passives | 1.035 V, met | 1.099 V, missed (1.13 to 1.27) | wl_high 1.385 V; wl_stress 1.716 V; latch 8 of 8 captures, 1.38 ns mid-rail resolution; range switch error under 2 µV |
+| `make crossings CROSSINGS=ff_hot_1v00` | ff, 1.00 V, 125 °C, rppd bcs, cap_cmim wcs | 1.241 V, missed | 1.390 V, missed | wl_high 1.380 V; wl_stress 1.700 V; latch 8 of 8, 0.60 ns; range switch leakage 45 µV |
+| `make rppd-width RPPD_CORNERS=tt` | tt at −40, 27, 125 °C | −6.2 to −13.4 mV narrower, +6.0 to +13.7 mV wider | −6.8 to −15.8 mV narrower, +6.5 to +15.8 mV wider | all in the window at tt |
+
+Each crossing takes about 3.5 minutes (205 and 212 s), so all seven take about 25 minutes; the segment-width run took 43 s per width at tt for six trips. The ff_hot_1v00 trips equal those of the ff_hot_rlow corner at 125 °C, since the trip bench drives its own rail; the first cut was sized against the earlier three corners, before each extreme corner ran with rppd at both ends.
+
 ## Design failures
 
 Each entry gives what failed, its cause and the fix.
