@@ -68,7 +68,7 @@ The kit's mismatch sections (mos_tt_mismatch and the like) draw, for each instan
 | lv_pmos | 0.15 x 1 | 2.20 | 0.33 | 4, 2 | -0.02, -0.02 | 5.7, 0.1, 0.0 | 5.7 | 5.1 | 2.83 | 3.74 |
 | hv_pmos | 0.3 x 2 | 4.50 | 0.40 | 3, 3 | +0.11, +0.01 | 5.8, 0.3, 0.0 | 5.8 | 5.7 | 1.00 | 1.18 |
 
-A 30-sample sigma is uncertain by about 13 %; a repeat with 100 other seeds came within 10 % of the formula on every entry. At 0.15 × 0.5 µm the compare NMOS's threshold sigma is almost all area term: its width draw adds 0.9 mV through the narrow-width slope.
+A 30-sample sigma is uncertain by about 13 %; a repeat by hand with the same bench and seeds 31 to 130 gave 13.9, 6.3 and 6.2 mV and 2.49, 2.69 and 1.03 %, within 10 % of the formula on every entry. At 0.15 × 0.5 µm the compare NMOS's threshold sigma is almost all area term: its width draw adds 0.9 mV through the narrow-width slope.
 
 ## Choice of devices (design review R1)
 
