@@ -8,7 +8,7 @@ BUILD := build
 CELLS := detect rangesw compare latch wlboost
 STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists fresh-netlists devices mismatch crossings rppd-width rtl test clean
+.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl test clean
 
 all: fresh-netlists rtl
 
@@ -74,6 +74,11 @@ $(BUILD)/mismatch/%/done: benches/device_mismatch.spice
 	cd $(@D) && ngspice -b run.spice >run.log 2>&1
 	! grep -qi error $(@D)/run.log
 	touch $@
+
+# Trip mismatch budget: static trip weights of each detector core device
+# at tt, 27 C, both settings, times the kit's mismatch sigmas
+sigma-budget:
+	python3 scripts/sigma_budget.py run $(BUILD)/sigma-budget
 
 # Outside CI: each block's shortest bench at the crossings, and the trip
 # with every rppd segment 3% narrower and wider (CROSSINGS, RPPD_CORNERS:

@@ -150,6 +150,60 @@ check("system_counting_planted", status == 0 and [figures.get(name) for name in 
 status, figures, output = counting("no_q7")
 check("system_counting_missing_output_fails", status != 0 and "errors" not in figures and "q7 missing" in output, f"exit {status}")
 
+# Trip mismatch budget: formulas, ordering and the reading of ngspice results
+sys.path.insert(0, str(ROOT / "scripts"))
+import sigma_budget  # noqa: E402
+
+
+def fails(action):
+    try:
+        action()
+    except SystemExit as stop:
+        return str(stop)
+    return ""
+
+
+# Area 3 mV, width 4 mV, length 12 mV: 13 mV; four copies halve the area term only
+sigma = sigma_budget.mismatch_sigma(0.003, 4.0, 0.25, 1, 1.0, 6.0, 0.004, 0.002)
+sigma_m = sigma_budget.mismatch_sigma(0.003, 4.0, 0.25, 4, 1.0, 6.0, 0.004, 0.002)
+area = sigma_budget.mismatch_sigma(0.0039, 0.15, 0.5, 1, 0.0, 0.0, 0.004, 0.002)
+check("sigma_budget_sigma_known_answer", abs(sigma - 0.013) < 1e-12 and abs(sigma_m - (1.5e-3 ** 2 + 0.004 ** 2 + 0.012 ** 2) ** 0.5) < 1e-12
+      and abs(area - 0.0142408) < 1e-7, f"{sigma * 1e3:.4f} mV, m=4 {sigma_m * 1e3:.4f} mV, area only {area * 1e3:.4f} mV")
+check("sigma_budget_rss_known_answer", abs(sigma_budget.root_sum_square([0.003, 0.004, 0.012]) - 0.013) < 1e-12)
+
+rows = [{"name": name, "value": value} for name, value in (("small", 1.0), ("large", 3.0), ("middle", 2.0))]
+orders = [[row["name"] for row in sigma_budget.ranked(order, lambda row: row["value"])] for order in (rows, rows[::-1])]
+check("sigma_budget_ranked_both_orders", orders == [["large", "middle", "small"]] * 2, str(orders))
+weights = [{"name": "kept", "weights": [0.0, -0.02]}, {"name": "folded", "weights": [0.009, -0.009]}]
+splits = [sigma_budget.folded(order, lambda row: row["weights"]) for order in (weights, weights[::-1])]
+check("sigma_budget_folded_both_orders", all([row["name"] for row in kept] == ["kept"] and [row["name"] for row in others] == ["folded"]
+                                              for kept, others in splits))
+
+# Known shifts: -3 mV/mV and +0.1 V per unit beta on XM5, 200 uV per sigma of rsh on XR2
+BUDGET_DEVICES = [{"path": ["xdut", "xcompare", "xm5"], "kind": "mos"}, {"path": ["xdut", "xdetect", "xr2"], "kind": "resistor"}]
+BUDGET_LOG = (CASES / "sigma_budget_trip.txt").read_text()
+
+
+def budget_weights(text):
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / "trip.log").write_text(text)
+        return sigma_budget.trip_shifts(Path(folder) / "trip.log", BUDGET_DEVICES)
+
+
+nominal, found = budget_weights(BUDGET_LOG)
+expected = {"xdut.xcompare.xm5": [-3.0, 0.1], "xdut.xdetect.xr2": [200e-6, 0.0, 0.0]}
+check("sigma_budget_weights_known_answer", abs(nominal - 1.109129) < 1e-9 and found.keys() == expected.keys()
+      and all(abs(a - b) < 1e-9 for key in expected for a, b in zip(found[key], expected[key])), str(found))
+missing = "\n".join(line for line in BUDGET_LOG.splitlines() if "factuo -0.01" not in line)
+check("sigma_budget_missing_result_fails", "no trip for xdut.xcompare.xm5 factuo" in fails(lambda: budget_weights(missing)))
+garbled = BUDGET_LOG.replace("nsmm_w +1 -251", "nsmm_w +1 -2.5.1")
+check("sigma_budget_garbled_result_fails", "unreadable result" in fails(lambda: budget_weights(garbled)))
+empty = BUDGET_LOG.replace("nsmm_l -1 -251", "nsmm_l -1")
+check("sigma_budget_empty_result_fails", fails(lambda: budget_weights(empty)) != "")
+errored = BUDGET_LOG + "Error: measure  trip  when(WHEN) : out of interval\n"
+check("sigma_budget_ngspice_error_fails", "out of interval" in fails(lambda: budget_weights(errored)))
+check("sigma_budget_missing_log_fails", "missing" in fails(lambda: sigma_budget.trip_shifts(Path("/nonexistent/trip.log"), BUDGET_DEVICES)))
+
 passed = sum(results)
 print(f"tests: {passed} passed, {len(results) - passed} failed")
 sys.exit(0 if passed == len(results) else 1)

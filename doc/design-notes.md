@@ -96,6 +96,35 @@ The choice came from static .dc sweeps of several hundred candidate sizings (dio
 
 The dynamic offset (clocked trip less static trip) is 0.5 to 11.5 mV, largest at 125 °C. Every flag step gave the right first latched flag. The trip mismatch sigma at tt is 48.7 mV (1.10 V) and 57.2 mV (1.20 V) over 30 samples, four to five times the 12 mV limit.
 
+## Trip mismatch budget
+
+`make sigma-budget` (scripts/sigma_budget.py) finds every transistor and resistor of the detector core by walking the netlists that benches/trip.spice includes, from its detector instance down to the kit devices, and runs the trip bench's circuit at mos_tt, res_typ and cap_typ, 27 °C, for both settings. The trip is the static one of the trip bench's bracket: the rail where the compare output equals the gain inverter's output on a .dc sweep with EVAL high, taken again on a 50 µV grid within 15 mV of the bench's 1 mV sweep, with reltol = 1e-6 and vntol = 1e-8 in place of the bench's tolerances, since a weight is a difference of microvolts. Each transistor is shifted alone with `alter` on the PSP instance inside the kit's wrapper: delvto by ±1 mV for the threshold weight, factuo by ±1 % for the β weight (central differences). Each rppd is shifted by ±1 kit sigma of each of its three r3_cmc mismatch draws (sheet resistance, width, length; sw_mman = 1 on that resistor alone). The threshold and β sigmas follow the formula of the device mismatch section, with area terms over √(m·W·L) and the width and length slopes taken from copies 10 nm off each size at mos_tt. A transistor's contribution is its two weights times its two sigmas in root-sum-square; devices whose every weight is under 0.01 (V/V, or V per unit of β) are folded into one row.
+
+A known-answer deck runs first: with the drain voltage held, the gate step that restores the current after a 1 mV delvto is 1.000 mV for sg13_lv_nmos, 1.006 mV for sg13_lv_pmos and 1.015 mV for sg13_hv_pmos; a factuo of 1.01 raises a weak-inversion current by 1.0000, 1.0000 and 0.9999 %; one kit sigma of rppd sheet resistance raises a 1 µm × 12 µm segment by 0.42 %; and every copy returns to its untouched twin when the shift is undone. The PMOS figures show that the PSP delvto of a PMOS is not exactly a gate shift; the weights are per unit of delvto, which is what the kit's mismatch sections draw.
+
+From the schematic netlists of the first cut (`make sigma-budget`, tt, 27 °C):
+
+| Device | Flavour | W (um) | L (um) | ng | sigma Vth (mV) | sigma beta/beta (%) | 1.10 V: dtrip/dVth (mV/mV) | 1.10 V: dtrip/d(beta/beta) (mV/%) | 1.10 V: contribution (mV) | 1.20 V: dtrip/dVth (mV/mV) | 1.20 V: dtrip/d(beta/beta) (mV/%) | 1.20 V: contribution (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| compare XM5 | sg13_lv_nmos | 0.15 | 0.5 | 1 | 14.3 | 2.70 | -3.231 | +1.615 | 46.33 | -3.809 | +2.214 | 54.71 |
+| compare XM4 | sg13_hv_pmos | 0.6 | 2 | 2 | 4.1 | 0.58 | +1.442 | -1.604 | 6.00 | +1.597 | -2.194 | 6.69 |
+| detect XM4 | sg13_lv_nmos | 10 | 5 | 1 | 0.6 | 0.09 | +4.152 | -3.162 | 2.31 | +4.723 | -3.732 | 2.63 |
+| compare XM8 | sg13_lv_nmos | 0.15 | 4 | 1 | 5.1 | 2.84 | +0.047 | -0.054 | 0.29 | +0.059 | -0.078 | 0.38 |
+| compare XM7 | sg13_lv_pmos | 0.15 | 4 | 1 | 2.9 | 2.95 | -0.030 | +0.054 | 0.18 | -0.036 | +0.078 | 0.25 |
+| others (53 devices, every weight below 0.01) | | | | | | | | | 0.14 | | | 0.06 |
+
+| Device | Flavour | W (um) | L (um) | segments | 1.10 V: rsh, w, l (mV per kit sigma) | 1.10 V: contribution (mV) | 1.20 V: rsh, w, l (mV per kit sigma) | 1.20 V: contribution (mV) |
+|---|---|---|---|---|---|---|---|---|
+| detect XR2 | rppd | 1 | 12 | 1 | -0.03, +0.02, -0.01 | 0.04 | +0.40, -0.27, +0.08 | 0.49 |
+| detect XR1 | rppd | 1 | 12 | 41 | -0.20, +0.13, -0.01 | 0.24 | -0.30, +0.20, -0.01 | 0.36 |
+
+| Setting | Transistors RSS (mV) | Resistors RSS (mV) | Total RSS (mV) | Total with each W and L draw moving threshold and beta together (mV) | Trip bench, 30 samples (mV) |
+|---|---|---|---|---|---|
+| 1.10 V | 46.8 | 0.2 | 46.8 | 46.6 | 48.7 |
+| 1.20 V | 55.2 | 0.6 | 55.2 | 54.9 | 57.2 |
+
+The static budget is 3.5 to 4 % under the sigma of the trip bench's 30 samples at both settings, within the 13 % uncertainty of a 30-sample sigma; the budget leaves out the clocked trip's dynamic offset and the kit cells that drive the bench. The compare NMOS XM5 alone gives 46.3 of the 46.8 mV and 54.7 of the 55.2 mV: its 14.3 mV of threshold sigma times a weight of −3.2 and −3.8. The next terms are the sg13_hv PMOS (6.0 and 6.7 mV) and the diode (2.3 and 2.6 mV, from its weight of +4.2 and +4.7 on 0.6 mV). So the 12 mV limit needs XM5's threshold contribution cut about four- to fivefold, while the PMOS and diode terms can stay as they are; every device of the latch, the range switch and the equalising and clock paths has weights under 0.01. Weights of up to 0.005 on latch devices, which are off the static path, are at the resolution of the run. The run takes about 4.5 minutes with two ngspice processes. The last column takes each width and length draw as one draw that moves threshold and β together, which the table's root-sum-square of separate sigmas does not; the difference is 0.3 mV.
+
 ## Crossings and segment width (outside CI)
 
 `make crossings` (scripts/crossings.py) runs the trip, boost, latch and range switch benches once at each crossing of benches/crossings.toml through `signoff sim`, two simulations at a time, at the crossing's temperature only (`--at temp`) and without mismatch samples, and writes build/crossings/results.md. ss and ff carry the conventional passive pairing (ss with rppd wcs and cap_cmim bcs, ff with rppd bcs and cap_cmim wcs); sf and fs carry typical passives at 1.00 V. A missed row (stretch rows aside), a wrong latch capture or a run that prints no figures is recorded as a failure and the other crossings still run. The latch and range switch benches print dotted figure names, which the script reads from their logs.
@@ -132,6 +161,8 @@ Each entry gives what failed, its cause and the fix.
 14. **The machine names another kit in PDK.** The environment sets PDK to a kit that this design does not use, so the Makefile's default was overridden and the xschem rule failed. Fix: the Makefile fixes PDK to ihp-sg13g2.
 15. **Boost stress above the gate limit (open).** boost.wl_stress_v is 1.70 V at VDD 1.32 V against 1.65 V. Cause: a 1.275 ratio at 1.32 V. The trade-off against the 1.30 V floor of wl_high is open and listed in signoff/pending.
 16. **Device bench found no threshold for long narrow NMOS at ff, 125 °C.** With the gate swept from 0 V, the narrow sg13_lv NMOS at L = 2, 5 and 10 µm already passed 100 nA × W/L at 0 V, the measure failed, and the row would have carried the previous row's value. Cause: the narrow-width shift, the ff corner and 125 °C together put its constant-current threshold just below 0 V. Fix: the sweep starts 0.4 V beyond off, each measure starts from a 99 V placeholder that the table script rejects, and `make devices` still fails on any error in the log.
+
+17. **Trip weights quantised in the sensitivity run.** The first `make sigma-budget` printed each shifted trip with `echo`, which keeps six digits, so every trip was rounded to 10 µV and the weights of the small devices were lost in the rounding; the log's own `meas` lines also began with the same word as the results and were read as garbled results. Fix: each trip is printed in µV from a printed reference, the known-answer deck compares altered and untouched copies within one operating point, and every result line starts with `result`.
 
 ## Run time
 
