@@ -28,18 +28,24 @@ C {lab_pin.sym} 420 0 0 0 {name=l15 lab=EVAL_B}
 C {lab_pin.sym} 460 30 0 1 {name=l16 lab=HEAD}
 C {lab_pin.sym} 460 0 0 1 {name=l17 lab=VDD}
 T {Header: kOhms against the MOhm compare pair} 470 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 660 0 0 0 {name=M4 l=2u w=0.6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 -30 0 1 {name=l18 lab=HEAD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 0 0 0 {name=M4[5:0] l=2u w=0.24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 -30 0 1 {name=l18 lab=PMID}
 C {lab_pin.sym} 640 0 0 0 {name=l19 lab=VCMP}
 C {lab_pin.sym} 680 30 0 1 {name=l20 lab=CMP}
 C {lab_pin.sym} 680 0 0 1 {name=l21 lab=VDD}
-T {Compare PMOS: long thick-oxide sets r and the temperature balance} 690 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M5 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Compare PMOS, six matched fingers: thick oxide, its -1.0 mV/K threshold drift sets r and the temperature balance} 690 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -160 0 0 {name=M25[5:0] l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 -190 0 1 {name=l100 lab=HEAD}
+C {lab_pin.sym} 640 -160 0 0 {name=l101 lab=VCMP}
+C {lab_pin.sym} 680 -130 0 1 {name=l102 lab=PMID}
+C {lab_pin.sym} 680 -160 0 1 {name=l103 lab=VDD}
+T {Compare PMOS, thin-oxide half in series: its smaller drift trims the trip's temperature slope} 690 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M5[23:0] l=4u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l22 lab=CMP}
 C {lab_pin.sym} 860 0 0 0 {name=l23 lab=VCMP}
 C {lab_pin.sym} 900 30 0 1 {name=l24 lab=FOOT}
 C {lab_pin.sym} 900 0 0 1 {name=l25 lab=VSS}
-T {Compare NMOS: narrow, so its corner shift is 2.7 times the diode's and cancels it} 910 40 0 0 0.15 0.15 {}
+T {Compare NMOS, 24 matched fingers (43 um2): part-narrow, so its corner shift cancels the diode's; area for the trip mismatch} 910 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l26 lab=FOOT}
 C {lab_pin.sym} 1080 0 0 0 {name=l27 lab=EVAL}
@@ -154,15 +160,3 @@ C {lab_pin.sym} 1080 480 0 0 {name=l99 lab=EQ}
 C {lab_pin.sym} 1120 510 0 1 {name=l100 lab=VSS}
 C {lab_pin.sym} 1120 480 0 1 {name=l101 lab=VSS}
 T {EQ inverter} 1130 520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 610 0 1 {name=l102 lab=CMP}
-C {lab_pin.sym} 0 670 0 1 {name=l103 lab=VSS}
-T {Wire estimate, compare output} 30 680 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 220 640 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 220 610 0 1 {name=l104 lab=VOUT}
-C {lab_pin.sym} 220 670 0 1 {name=l105 lab=VSS}
-T {Wire estimate, gain output to latch} 250 680 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 440 640 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 440 610 0 1 {name=l106 lab=EVAL_B}
-C {lab_pin.sym} 440 670 0 1 {name=l107 lab=VSS}
-T {Wire estimate} 470 680 0 0 0.15 0.15 {}

@@ -28,29 +28,17 @@ C {lab_pin.sym} 420 0 0 0 {name=l15 lab=EN_B}
 C {lab_pin.sym} 460 30 0 1 {name=l16 lab=TOP}
 C {lab_pin.sym} 460 0 0 1 {name=l17 lab=VDD}
 T {Header, about 1 kOhm on at 1.0 V, under 1% of the string} 470 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 660 0 0 0 {name=R1 w=1e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=40 m=1}
+C {sg13g2_pr/rppd.sym} 660 0 0 0 {name=R1 w=1e-6 l=22.1e-6 model=rppd body=VSS spiceprefix=X b=83 m=1}
 C {lab_pin.sym} 660 -30 0 1 {name=l18 lab=TOP}
 C {lab_pin.sym} 660 30 0 1 {name=l19 lab=TAP_HI}
-T {41 segments of 12 um: 140 kOhm sets the 1.10 V trip} 690 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 880 0 0 0 {name=R2 w=1e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {84 segments of 22.1 um, about 490 kOhm: 2 uA, and the 1.10 V trip} 690 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 880 0 0 0 {name=R2 w=1e-6 l=22.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 -30 0 1 {name=l20 lab=TAP_HI}
 C {lab_pin.sym} 880 30 0 1 {name=l21 lab=VDET}
-T {One segment: tap fraction near 1/42 lifts the trip to 1.20 V} 910 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M4 l=5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {One equal segment: tap fraction 1/85 lifts the trip to 1.20 V} 910 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M4[3:0] l=5u w=3.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l22 lab=VDET}
 C {lab_pin.sym} 1080 0 0 0 {name=l23 lab=VDET}
 C {lab_pin.sym} 1120 30 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 1120 0 0 1 {name=l25 lab=VSS}
-T {Diode: wide and long for the smallest corner shift (+31 mV at ss), and low mismatch} 1130 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 160 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 130 0 1 {name=l26 lab=VDET}
-C {lab_pin.sym} 0 190 0 1 {name=l27 lab=VSS}
-T {Wire estimate, diode to range switch} 30 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 220 160 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 220 130 0 1 {name=l28 lab=TAP_HI}
-C {lab_pin.sym} 220 190 0 1 {name=l29 lab=VSS}
-T {Wire estimate, tap to range switch} 250 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 440 160 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 440 130 0 1 {name=l30 lab=TOP}
-C {lab_pin.sym} 440 190 0 1 {name=l31 lab=VSS}
-T {Wire estimate, header to string} 470 200 0 0 0.15 0.15 {}
+T {Diode, four matched fingers: wide and long for a small corner shift (+34 mV at ss); W/L 2.8 near weak inversion at 2 uA} 1130 40 0 0 0.15 0.15 {}
