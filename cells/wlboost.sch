@@ -171,8 +171,14 @@ C {sg13g2_pr/cap_cmim.sym} 300 350 0 0 {name=C1 model=cap_cmim w=6.5e-6 l=6.5e-6
 C {lab_pin.sym} 300 320 0 0 {name=p96 lab=BOOSTED}
 C {lab_pin.sym} 300 380 0 0 {name=p97 lab=PLATE}
 T {Cb 6.5u x 6.5u, 63 fF, top plate on BOOSTED.
-VWL = VDD (2Cb + Cp)/(Cb + Cp + Cw) = 1.28 VDD
-with Cp about 30 fF and Cw about 29 fF} 320 300 0 0 0.2 0.2 {}
+VWL = VDD (2Cb + Cp)/(Cb + Cp + Cw) = 1.23 VDD
+with Cp about 54 fF and Cw about 29 fF} 320 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=C4 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 450 470 0 0 {name=p102 lab=BOOSTED}
+C {lab_pin.sym} 450 530 0 0 {name=p103 lab=VSS}
+T {Cx 4u x 4u, 24 fF: lowers the ratio
+to 1.23 and moves with Cb, so the ratio
+follows mainly the row's gate capacitance} 470 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 300 470 0 0 {name=p98 lab=BOOSTED}
 C {lab_pin.sym} 300 530 0 0 {name=p99 lab=VSS}
