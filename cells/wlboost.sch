@@ -12,8 +12,10 @@ C {ipin.sym} -640 -660 0 0 {name=p4 lab=BOOST_EN}
 C {opin.sym} -640 -640 0 0 {name=p5 lab=WL}
 T {Delay chain} -560 -560 0 0 0.3 0.3 {}
 T {dlygate4sd3, 0.35 to 0.6 ns a stage. D2 starts the controls two stages after WL_IN,
-so the latch has closed and settled first. D4 raises the plate once the precharge
-gate is up, D5 turns the driver on once the plate is up, D6 ends the plate.} -560 -460 0 0 0.2 0.2 {}
+so the latch has closed and settled first. D3 to D6 run only for a boosted pulse,
+which saves four of the six stages' energy on every plain pulse. D4 raises the plate
+once the precharge gate is up, D5 turns the driver on once the plate is up, D6 ends
+the plate.} -560 -460 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -500 -500 0 0 {name=XU1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -540 -500 0 0 {name=p6 lab=WL_IN}
 C {lab_pin.sym} -460 -500 0 1 {name=p7 lab=D1}
@@ -21,7 +23,7 @@ C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -380 -500 0 0 {name=XU2 VDD=VDD VSS
 C {lab_pin.sym} -420 -500 0 0 {name=p8 lab=D1}
 C {lab_pin.sym} -340 -500 0 1 {name=p9 lab=D2}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -260 -500 0 0 {name=XU3 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -300 -500 0 0 {name=p10 lab=D2}
+C {lab_pin.sym} -300 -500 0 0 {name=p10 lab=BOOST_START}
 C {lab_pin.sym} -220 -500 0 1 {name=p11 lab=D3}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -140 -500 0 0 {name=XU4 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -180 -500 0 0 {name=p12 lab=D3}
@@ -33,12 +35,14 @@ C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 100 -500 0 0 {name=XU6 VDD=VDD VSS=
 C {lab_pin.sym} 60 -500 0 0 {name=p16 lab=D5}
 C {lab_pin.sym} 140 -500 0 1 {name=p17 lab=D6}
 T {Decision latch} -560 -410 0 0 0.3 0.3 {}
-T {Transparent while WL_IN and D6 are both low, so it follows BOOST_EN
-between pulses and holds it from the WL_IN rise to the end of the
-plate release. MODE alone steers every control below.} -300 -310 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} -480 -350 0 0 {name=XU7 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -540 -370 0 0 {name=p18 lab=WL_IN}
-C {lab_pin.sym} -540 -330 0 0 {name=p19 lab=D6}
+T {Transparent while WL_IN, D2 and D6 are all low, so it follows BOOST_EN
+between pulses and holds it from the WL_IN rise to the end of the pulse,
+or of the plate release after a boosted one. MODE alone steers every
+control below.} -300 -310 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor3_1.sym} -480 -350 0 0 {name=XU7 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -540 -390 0 0 {name=p18 lab=WL_IN}
+C {lab_pin.sym} -540 -350 0 0 {name=p104 lab=D2}
+C {lab_pin.sym} -540 -310 0 0 {name=p19 lab=D6}
 C {lab_pin.sym} -420 -350 0 1 {name=p20 lab=OPEN}
 C {sg13g2_stdcells/sg13g2_dlhq_1.sym} -250 -350 0 0 {name=XU8 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -340 -370 0 0 {name=p21 lab=OPEN}
@@ -47,13 +51,18 @@ C {lab_pin.sym} -160 -370 0 1 {name=p23 lab=MODE}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -20 -350 0 0 {name=XU9 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -60 -350 0 0 {name=p24 lab=MODE}
 C {lab_pin.sym} 20 -350 0 1 {name=p25 lab=MODE_N}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 200 -350 0 0 {name=XU17 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 140 -370 0 0 {name=p105 lab=D2}
+C {lab_pin.sym} 140 -330 0 0 {name=p106 lab=MODE}
+C {lab_pin.sym} 260 -350 0 1 {name=p107 lab=BOOST_START}
 T {Controls} -560 -260 0 0 0.3 0.3 {}
-T {When MODE is high the precharge is off from the D2 rise to the D5 fall and the
-plate is high from the D4 rise to the D6 fall. The driver that MODE selects is on
-from the D5 rise to the D2 fall. The pull-down follows D2 inverted, so it turns on
-as the driver turns off and WL never floats high at the end of a pulse.} -560 240 0 0 0.2 0.2 {}
+T {When MODE is high the precharge is off from the BOOST_START rise to the D5 fall,
+the plate is high from the D4 rise to the D6 fall, and the boost driver is on from
+the D5 rise to the D2 fall. When MODE is low the direct driver is on from the D2
+rise to the D2 fall. The pull-down follows D2 inverted, so it turns on as the
+driver turns off and WL never floats high at the end of a pulse.} -560 240 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_or2_1.sym} -480 -200 0 0 {name=XU10 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -540 -220 0 0 {name=p26 lab=D2}
+C {lab_pin.sym} -540 -220 0 0 {name=p26 lab=BOOST_START}
 C {lab_pin.sym} -540 -180 0 0 {name=p27 lab=D5}
 C {lab_pin.sym} -420 -200 0 1 {name=p28 lab=PRECHARGE_SPAN}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} -300 -200 0 0 {name=XU11 VDD=VDD VSS=VSS prefix=sg13g2_ }
@@ -73,10 +82,9 @@ C {lab_pin.sym} -540 20 0 0 {name=p38 lab=MODE}
 C {lab_pin.sym} -540 60 0 0 {name=p39 lab=D2}
 C {lab_pin.sym} -540 100 0 0 {name=p40 lab=D5}
 C {lab_pin.sym} -420 60 0 1 {name=p41 lab=DRIVER_ON}
-C {sg13g2_stdcells/sg13g2_and3_1.sym} -300 60 0 0 {name=XU15 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -360 20 0 0 {name=p42 lab=MODE_N}
-C {lab_pin.sym} -360 60 0 0 {name=p43 lab=D2}
-C {lab_pin.sym} -360 100 0 0 {name=p44 lab=D5}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} -300 60 0 0 {name=XU15 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -360 40 0 0 {name=p42 lab=MODE_N}
+C {lab_pin.sym} -360 80 0 0 {name=p43 lab=D2}
 C {lab_pin.sym} -240 60 0 1 {name=p45 lab=DIRECT_ON}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -480 180 0 0 {name=XU16 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -520 180 0 0 {name=p46 lab=D2}
