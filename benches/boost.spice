@@ -6,6 +6,10 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* Print the kit's SOA warnings
+.param SWSOA = 1
+
 .include ../cells/wlboost.spice
 .include sram_row16.spice
 
@@ -86,7 +90,17 @@ xrow wl vdd 0 pre_n we d q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 s
 .control
 set num_threads=1
 save v(vdd) v(wl_in) v(wl) v(xdut.boosted) v(xdut.precharge_gate) v(xdut.driver_gate) v(xdut.direct_gate) v(xdut.plate)
+stop when time > 1n
 tran 1n 21.6u 0 50n
+
+* mark the operating point's end and the stress for the SOA count
+echo "soa count: soa_warnings"
+delete all
+stop when time > 21.3u
+resume
+echo "soa count: soa_stress_warnings"
+delete all
+resume
 
 * measure the reference pulse
 meas tran rail find v(vdd) at=10n

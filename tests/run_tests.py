@@ -92,6 +92,30 @@ check("system_counting_planted", status == 0 and [figures.get(name) for name in 
 status, figures, output = counting("no_q7")
 check("system_counting_missing_output_fails", status != 0 and "errors" not in figures and "q7 missing" in output, f"exit {status}")
 
+# Kit SOA warnings counted after each marker of a run log
+def soa(log_text):
+    with tempfile.TemporaryDirectory() as folder:
+        if log_text is not None:
+            (Path(folder) / "run.log").write_text(log_text)
+        done = subprocess.run([sys.executable, str(ROOT / "scripts" / "soa_count.py"), folder],
+                              capture_output=True, text=True)
+        figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+        return done.returncode, {name: int(value) for name, value in figures.items()}
+
+
+log = (CASES / "soa_run.txt").read_text()
+status, figures = soa(log)
+check("soa_count_known_answer", status == 0 and figures == {"soa_warnings": 3, "soa_devices": 2,
+                                                            "soa_stress_warnings": 2, "soa_stress_devices": 1}, str(figures))
+status, figures = soa(log.replace("soa count: soa_warnings\n", ""))
+check("soa_count_operating_point_skipped", status == 0 and figures == {"soa_stress_warnings": 2, "soa_stress_devices": 1}, str(figures))
+status, figures = soa(log.replace("soa count: ", "soa count "))
+check("soa_count_missing_marker_fails", status != 0 and not figures, f"exit {status}")
+status, figures = soa(log.replace("Vgs=1.63 has", "Vgs=1.63 V has"))
+check("soa_count_garbled_warning_fails", status != 0 and not figures, f"exit {status}")
+status, figures = soa(None)
+check("soa_count_missing_log_fails", status != 0 and not figures, f"exit {status}")
+
 passed = sum(results)
 print(f"tests: {passed} passed, {len(results) - passed} failed")
 sys.exit(0 if passed == len(results) else 1)
