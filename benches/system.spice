@@ -14,7 +14,12 @@ Maytrip whole circuit through the rail profile
 .include $ROOT/benches/seq_cosim.spice
 .include $ROOT/benches/sram_row16.spice
 
-.options method=gear reltol=1e-4
+* The plain Newton start takes the kit cells' models to NaN at ss and -40 C,
+* so go straight to gmin stepping.
+.options method=gear reltol=1e-4 noopiter
+
+* Print the kit's SOA warnings
+.param SWSOA = 1
 
 * Run the sequencer in Icarus
 * Compile it with make rtl. ngspice lowercases sim_args, so a run by hand
@@ -57,20 +62,40 @@ vrange range_drive 0 pwl(0 0 4575n 0 4575.2n 1.32 7775n 1.32 7775.2n 0
 + 8475n 0 8475.2n 1.32 9175n 1.32 9175.2n 0)
 xrange range_sel range_drive vdd vss sg13g2_buf_1
 
-* Pulse the wordline 30 ns into each strobe
-vwordline wordline_drive 0 pulse(0 1.32 80n 200p 200p 9.8n 100n)
+* Open the memory traffic in windows
+* Each window spans the strobes whose pulses a figure reads, and starts at
+* an even strobe so that every read follows its write. Strobe k starts at
+* k x 100 ns; the edges fall 40 ns into a strobe, clear of every traffic edge.
+*   strobes 4 to 7: 1.25 V, 1.10 V setting, boost off, pattern and complement
+*   strobes 20 to 23: 1.00 V, boost on, pattern and complement
+*   strobes 44 to 56: range change at 1.05 V, then the ramp to 1.32 V, where
+*     the boost is released and WL peaks
+*   strobes 58 to 61: 1.32 V, 1.20 V setting, boost off
+*   strobes 72 to 74: 1.08 V, 1.20 V setting, boost on
+*   strobes 88 to 90 and 94 to 97: range changes at the midpoint
+vtraffic traffic 0 pwl(0 0 440n 0 440.2n 1 840n 1 840.2n 0
++ 2040n 0 2040.2n 1 2440n 1 2440.2n 0 4440n 0 4440.2n 1 5740n 1 5740.2n 0
++ 5840n 0 5840.2n 1 6240n 1 6240.2n 0 7240n 0 7240.2n 1 7540n 1 7540.2n 0
++ 8840n 0 8840.2n 1 9140n 1 9140.2n 0 9440n 0 9440.2n 1 9820n 1)
+
+* Pulse the wordline 30 ns into each strobe of a window
+vwordline wordline_pulse 0 pulse(0 1.32 80n 200p 200p 9.8n 100n)
+bwordline wordline_drive 0 v = v(wordline_pulse) * v(traffic)
 xwordline wl_in wordline_drive vdd vss sg13g2_buf_2
 
 * Open the bit lines around each pulse
-vprecharge precharge_drive 0 pulse(0 1.32 78n 200p 200p 36.8n 100n)
+vprecharge precharge_pulse 0 pulse(0 1.32 78n 200p 200p 36.8n 100n)
+bprecharge precharge_drive 0 v = v(precharge_pulse) * v(traffic)
 xprecharge pre_n precharge_drive vdd vss sg13g2_buf_4
 
 * Write on every other pulse
-* Pulses 4k and 4k + 2 write the pattern and its complement, and the pulses
-* after them read it back.
-vwrite write_drive 0 pulse(0 1.32 78n 200p 200p 34.8n 200n)
+* Pulses at strobes 4k and 4k + 2 write the pattern and its complement, and
+* the pulses after them read it back.
+vwrite write_pulse 0 pulse(0 1.32 78n 200p 200p 34.8n 200n)
+bwrite write_drive 0 v = v(write_pulse) * v(traffic)
 xwrite we write_drive vdd vss sg13g2_buf_4
-vdata data_drive 0 pulse(0 1.32 60n 200p 200p 199.8n 400n)
+vdata data_pulse 0 pulse(0 1.32 60n 200p 200p 199.8n 400n)
+bdata data_drive 0 v = v(data_pulse) * v(traffic)
 xdata d data_drive vdd vss sg13g2_buf_2
 
 * Detector core and wordline boost
@@ -86,12 +111,23 @@ xrow wl vdd vss pre_n we d q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
 
 .control
 set num_threads=1
-save vdd wl flag range_sel q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
-+ q14 q15
+
+* Restore the default trtol
+* ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices, which
+* doubles the time steps of the run; no figure here needs them.
+set xtrtol=7
+save vdd wl flag range_sel traffic q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
++ q12 q13 q14 q15
+
+* Mark the end of the operating point for the SOA count
+stop when time > 1n
+tran 0.5n 9820n
+echo "soa count: soa_warnings"
+delete all
 
 * Pause once both trips are known
 stop when time > 7800n
-tran 0.5n 9820n
+resume
 
 * Find the 1.10 V trip on its falling ramp
 * The trip is the rail at FLAG's first rise after the ramp starts. FLAG
@@ -188,13 +224,17 @@ set midpoint = "$&midpoint_v"
 set range_up = "$&range_up"
 set range_down = "$&range_down"
 
+* Find the highest wordline
+let wl_max_v = vecmax(v(wl))
+set wl_max = "$&wl_max_v"
+
 * Resample on a uniform grid
-linearize vdd wl range_sel q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
-+ q14 q15
+linearize vdd wl range_sel traffic q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
++ q12 q13 q14 q15
 let points = length(time)
 let step = time[1] - time[0]
 let strobe_points = nint(100e-9 / step)
-foreach signal vdd wl range_sel q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+foreach signal vdd wl range_sel traffic q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
   let found = 0
   let found = length(v($signal))
   if found ne points
@@ -206,7 +246,8 @@ let window_points = nint(30e-9 / step)
 let sample_points = nint(32e-9 / step)
 
 * Judge every wordline pulse
-* A pulse counts as boosted when WL peaks more than 0.1 V above the rail
+* Strobes outside the traffic windows have no pulse and are skipped. A pulse
+* counts as boosted when WL peaks more than 0.1 V above the rail
 * within 30 ns of WL_IN's rise, and as a full unboosted pulse when it peaks
 * within 0.1 V of the rail. The rail demands a boost below the selected
 * setting's window (1.03 to 1.17 V, or 1.13 to 1.27 V) and none above it, and
@@ -214,7 +255,9 @@ let sample_points = nint(32e-9 / step)
 * strobes before it agree. Within four strobes of a range change, a pulse is
 * also judged when the boost before the change already met the new setting,
 * because a range change keeps BOOST_EN.
-let pulses = 98
+let strobes = 98
+let pulses = 0
+let reads_boosted = 0
 let pulses_judged = 0
 let boost_errors = 0
 let range_pulses = 0
@@ -224,14 +267,22 @@ let bit_errors = 0
 let boost_kept = 0
 let boosted_last = 0
 let setting_last = 0
+let pulsed_last = 0
 let j = 0
-while j lt pulses
+while j lt strobes
   let start = 80e-9 + j * 100e-9
   let index = nint(start / step)
   if (index + sample_points ge points) | (abs(time[index] - start) gt step / 2)
     echo "error: pulse $&j outside the resampled run"
     quit 1
   end
+  let pulsed = traffic[index] gt 0.5
+  if pulsed eq 0
+    let pulsed_last = 0
+    let j = j + 1
+    continue
+  end
+  let pulses = pulses + 1
 
   * Classify the pulse
   let rail = vdd[index]
@@ -309,7 +360,12 @@ while j lt pulses
   * complement. Q is sampled 2 ns before the precharge returns.
   let phase = j - 4 * floor(j / 4)
   if (phase eq 1) | (phase eq 3)
+    if pulsed_last eq 0
+      echo "error: read at strobe $&j without its write"
+      quit 1
+    end
     let pattern = phase eq 1
+    let reads_boosted = reads_boosted + boosted
     let sample = index + sample_points
     foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let expected = abs(pattern - ($bit - 2 * floor($bit / 2)))
@@ -321,11 +377,12 @@ while j lt pulses
 
   let boosted_last = boosted
   let setting_last = setting
+  let pulsed_last = 1
   let j = j + 1
 end
 
 * Check the counts
-if (pulses_judged lt 20) | (range_pulses lt 6) | (bits_read ne 16 * pulses / 2)
+if (pulses lt 30) | (pulses_judged lt 12) | (range_pulses lt 6) | (bits_read lt 16 * 15)
   echo "error: too few pulses or bits checked"
   quit 1
 end
@@ -335,13 +392,16 @@ let errors = boost_errors + bit_errors + range_errors
 echo "trip_lo_v = $trip_lo"
 echo "trip_hi_v = $trip_hi"
 echo "midpoint_v = $midpoint"
+echo "pulses = $&pulses"
 echo "pulses_judged = $&pulses_judged"
 echo "boost_errors = $&boost_errors"
 echo "range_pulses = $&range_pulses"
 echo "range_errors = $&range_errors"
 echo "bits_read = $&bits_read"
+echo "reads_boosted = $&reads_boosted"
 echo "bit_errors = $&bit_errors"
 echo "errors = $&errors"
+echo "wl_max_v = $wl_max"
 .endc
 
 .end

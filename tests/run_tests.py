@@ -84,13 +84,22 @@ def counting(mode):
 
 
 status, figures, _ = counting("clean")
-check("system_counting_clean", status == 0 and figures.get("errors") == 0 and figures.get("pulses_judged", 0) > 20,
-      f"errors={figures.get('errors')} judged={figures.get('pulses_judged')}")
+check("system_counting_clean", status == 0 and [figures.get(name) for name in ("errors", "pulses", "pulses_judged", "range_pulses", "bits_read")] == [0, 35, 17, 6, 256],
+      " ".join(f"{name}={figures.get(name)}" for name in ("errors", "pulses", "pulses_judged", "range_pulses", "bits_read")))
+# The highest wordline is the highest level that the stand-in drives
+deck = subprocess.run([sys.executable, str(CASES / "system_counting.py"), "clean", "synth.raw"],
+                      capture_output=True, text=True, check=True).stdout
+wordline = next(line for line in deck.splitlines() if line.startswith("vwl "))
+levels = [float(value) for value in wordline.split("(")[1].rstrip(")").split()[1::2]]
+check("system_counting_wl_max", abs(figures.get("wl_max_v", 0) - max(levels)) < 1e-3,
+      f"wl_max_v={figures.get('wl_max_v')} driven {max(levels)}")
 status, figures, _ = counting("faults")
 check("system_counting_planted", status == 0 and [figures.get(name) for name in ("boost_errors", "range_errors", "bit_errors", "errors")] == [4, 1, 3, 8],
       " ".join(f"{name}={figures.get(name)}" for name in ("boost_errors", "range_errors", "bit_errors", "errors")))
 status, figures, output = counting("no_q7")
 check("system_counting_missing_output_fails", status != 0 and "errors" not in figures and "q7 missing" in output, f"exit {status}")
+status, figures, output = counting("lost_write")
+check("system_counting_read_without_write_fails", status != 0 and "errors" not in figures and "without its write" in output, f"exit {status}")
 
 # Kit SOA warnings counted after each marker of a run log
 def soa(log_text):

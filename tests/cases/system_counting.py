@@ -3,7 +3,8 @@
 Writes a deck of sources alone whose waveforms mimic a run of
 benches/system.spice with known counts. Mode clean has none to count;
 mode faults plants 4 boost errors, 1 range error and 3 bit errors; mode
-no_q7 leaves one sense output out of the saved vectors.
+no_q7 leaves one sense output out of the saved vectors; mode lost_write
+drops the write before a read from the traffic windows.
 """
 import sys
 
@@ -14,6 +15,7 @@ profile = [(0, 1.25), (800, 1.25), (1800, 1.00), (2200, 1.00), (3200, 1.25), (35
 trip_lo, trip_hi = 1.10, 1.22
 shift = (trip_lo + trip_hi) / 2 - 1.15
 range_edges = [(4575, 1), (7775, 0), (8475, 1), (9175, 0)]
+windows = [(4, 7), (20, 23), (44, 56), (58, 61), (72, 74), (88, 90), (94, 97)]
 
 def rail(t):
     v = profile[-1][1]
@@ -45,6 +47,9 @@ def crossing(t0, t1, level):
 mode = sys.argv[1] if len(sys.argv) > 1 else 'clean'
 raw = sys.argv[2] if len(sys.argv) > 2 else 'synth.raw'
 pulses = 98
+if mode == 'lost_write':
+    windows[1] = (21, 23)
+traffic = {j for first, last in windows for j in range(first, last + 1)}
 # ideal boost: rail below the trip at the strobe three before
 boosted = []
 for j in range(pulses):
@@ -57,12 +62,12 @@ bits = {}
 if mode == 'faults':
     flags[21] = True      # rail at 1.00 V region, judged: dropped boost -> error
     boosted[21] = False
-    flags[34] = True      # rail at 1.25 V, judged: spurious boost -> error
-    boosted[34] = True
-    boosted[12] = not boosted[12]   # rail inside the window: not judged
+    flags[6] = True       # rail at 1.25 V, judged: spurious boost -> error
+    boosted[6] = True
+    boosted[51] = not boosted[51]   # rail inside the window: not judged
     bits[(5, 3)] = 1      # read pulse 5, column 3 flipped
-    bits[(41, 0)] = 1
-    bits[(41, 15)] = 1
+    bits[(73, 0)] = 1
+    bits[(73, 15)] = 1
     boosted[88] = False   # range check: 0 to 1 at 8475, pulse at 8880 must be boosted
     boosted[47] = False   # after the 0 to 1 change at 4575 with the boost on: kept rule
     boosted[60] = 'half'  # rail at 1.32 V after leaving: a partial pulse -> error
@@ -74,12 +79,16 @@ rpts = ['0 0']
 for te, se in range_edges:
     rpts.append(f'{te}n {1.32 * (1 - se)} {te + 0.2}n {1.32 * se}')
 lines.append('vrange range_sel 0 pwl(' + ' '.join(rpts) + ')')
+tpts = ['0 0']
+for first, last in windows:
+    tpts.append(f'{100 * first + 40}n 0 {100 * first + 40.2}n 1 {100 * last + 140}n 1 {100 * last + 140.2}n 0')
+lines.append('vtraffic traffic 0 pwl(' + ' '.join(tpts) + ')')
 t_lo = crossing(800, 2200, trip_lo)
 t_hi = crossing(6000, 7400, trip_hi)
 lines.append(f'vflag flag 0 pwl(0 0 {t_lo:.1f}n 0 {t_lo + 0.2:.1f}n 1.2 2500n 1.2 2500.2n 0 '
              f'{t_hi:.1f}n 0 {t_hi + 0.2:.1f}n 1.2 7700n 1.2 7700.2n 0)')
 wl = ['0 0']
-for j in range(pulses):
+for j in sorted(traffic):
     w = 80 + 100 * j
     r = rail(w)
     level = {True: 1.27 * r, False: r, 'half': 0.72 * r}[boosted[j]]
@@ -87,7 +96,9 @@ for j in range(pulses):
 lines.append('vwl wl 0 pwl(' + ' '.join(wl) + ')')
 for n in range(16):
     q = ['0 0']
-    for j in range(1, pulses, 4 // 2):
+    for j in sorted(traffic):
+        if j % 2 == 0:
+            continue
         w = 80 + 100 * j
         pattern = 1 if j % 4 == 1 else 0
         value = pattern if n % 2 == 0 else 1 - pattern
@@ -97,6 +108,6 @@ for n in range(16):
         q.append(f'{w + 8}n 0 {w + 9}n {level:.4f} {w + 34}n {level:.4f} {w + 35}n 0')
     lines.append(f'vq{n} q{n} 0 pwl(' + ' '.join(q) + ')')
 lines += ['.control', 'tran 0.5n 9820n',
-          f'write {raw} vdd wl flag range_sel ' + ' '.join(f'q{n}' for n in range(16) if not (mode == "no_q7" and n == 7)),
+          f'write {raw} vdd wl flag range_sel traffic ' + ' '.join(f'q{n}' for n in range(16) if not (mode == "no_q7" and n == 7)),
           '.endc', '.end']
 print('\n'.join(lines))
