@@ -110,6 +110,7 @@ let from = rise_ref + 8n
 let to = rise_ref + 10n
 meas tran high_mean avg v(wl) from=$&from to=$&to
 meas tran peak max v(wl) from=0 to=11.3u
+meas tran boosted_peak max v(xdut.boosted) from=0 to=11.3u
 
 * count partial and stale pulses
 * A clean pulse stays within 50 mV over its last 4.4 ns, either near the rail
@@ -175,6 +176,9 @@ if high_mean gt 0.5
 end
 if peak gt 0.5
   echo "wl_peak_v = $&peak"
+end
+if boosted_peak gt 0.5
+  echo "boosted_peak_v = $&boosted_peak"
 end
 echo "well_fwd_v = $&fwd_max"
 if stress gt 0.5
