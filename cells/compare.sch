@@ -4,54 +4,32 @@ K {}
 V {}
 S {}
 E {}
-T {Clocked compare inverter with gain stage} 0 -260 0 0 0.4 0.4 {}
+T {Clocked compare inverter with gain stage}
+T {The compare pair stays biased; only its output is equalised while EVAL is low,
+because switching its supplies kicked VCMP by several mV each strobe} 0 -230 0 0 0.2 0.2 {} 0 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -160 0 0 {name=p3 lab=EVAL}
 C {ipin.sym} -400 -140 0 0 {name=p4 lab=VCMP}
 C {opin.sym} -400 -120 0 0 {name=p5 lab=VOUT}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l6 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l7 lab=EVAL}
-C {lab_pin.sym} 20 30 0 1 {name=l8 lab=EVAL_B}
-C {lab_pin.sym} 20 0 0 1 {name=l9 lab=VDD}
-T {EVAL inverter for the header} 30 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 0 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 -30 0 1 {name=l10 lab=EVAL_B}
-C {lab_pin.sym} 200 0 0 0 {name=l11 lab=EVAL}
-C {lab_pin.sym} 240 30 0 1 {name=l12 lab=VSS}
-C {lab_pin.sym} 240 0 0 1 {name=l13 lab=VSS}
-T {EVAL inverter} 250 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 -30 0 1 {name=l14 lab=VDD}
-C {lab_pin.sym} 420 0 0 0 {name=l15 lab=EVAL_B}
-C {lab_pin.sym} 460 30 0 1 {name=l16 lab=HEAD}
-C {lab_pin.sym} 460 0 0 1 {name=l17 lab=VDD}
-T {Header: kOhms against the MOhm compare pair} 470 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 660 0 0 0 {name=M4[5:0] l=2u w=0.24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 0 0 0 {name=M4[5:0] l=3.2u w=0.32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -30 0 1 {name=l18 lab=PMID}
 C {lab_pin.sym} 640 0 0 0 {name=l19 lab=VCMP}
 C {lab_pin.sym} 680 30 0 1 {name=l20 lab=CMP}
 C {lab_pin.sym} 680 0 0 1 {name=l21 lab=VDD}
 T {Compare PMOS, six matched fingers: thick oxide, its -1.0 mV/K threshold drift sets r and the temperature balance} 690 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -160 0 0 {name=M25[5:0] l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 -190 0 1 {name=l100 lab=HEAD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -160 0 0 {name=M25[5:0] l=3.9u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 -190 0 1 {name=l100 lab=VDD}
 C {lab_pin.sym} 640 -160 0 0 {name=l101 lab=VCMP}
 C {lab_pin.sym} 680 -130 0 1 {name=l102 lab=PMID}
 C {lab_pin.sym} 680 -160 0 1 {name=l103 lab=VDD}
 T {Compare PMOS, thin-oxide half in series: its smaller drift trims the trip's temperature slope} 690 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M5[23:0] l=4u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M5[23:0] l=2.9u w=0.47u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l22 lab=CMP}
 C {lab_pin.sym} 860 0 0 0 {name=l23 lab=VCMP}
-C {lab_pin.sym} 900 30 0 1 {name=l24 lab=FOOT}
+C {lab_pin.sym} 900 30 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 900 0 0 1 {name=l25 lab=VSS}
 T {Compare NMOS, 24 matched fingers (43 um2): part-narrow, so its corner shift cancels the diode's; area for the trip mismatch} 910 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -30 0 1 {name=l26 lab=FOOT}
-C {lab_pin.sym} 1080 0 0 0 {name=l27 lab=EVAL}
-C {lab_pin.sym} 1120 30 0 1 {name=l28 lab=VSS}
-C {lab_pin.sym} 1120 0 0 1 {name=l29 lab=VSS}
-T {Footer: kOhms against the compare pair} 1130 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=M7 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} -20 160 0 0 {name=l31 lab=CMP}
