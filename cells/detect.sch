@@ -41,4 +41,4 @@ C {lab_pin.sym} 1120 -30 0 1 {name=l22 lab=VDET}
 C {lab_pin.sym} 1080 0 0 0 {name=l23 lab=VDET}
 C {lab_pin.sym} 1120 30 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 1120 0 0 1 {name=l25 lab=VSS}
-T {Diode, four matched fingers: wide and long for a small corner shift (+34 mV at ss); W/L 2.4, in weak inversion for a small rppd sensitivity} 1130 40 0 0 0.15 0.15 {}
+T {Diode, four matched fingers: wide and long for a small corner shift (about +40 mV at ss); W/L 2.4, in weak inversion for a small rppd sensitivity} 1130 40 0 0 0.15 0.15 {}

@@ -93,3 +93,38 @@ Second review
      - Medium
      - The system bench holds the rail midway between the two trips it has just measured, switches RANGE_SEL both ways, and counts every pulse whose boost has not followed after four strobes.
      - ``system.errors`` (its range-check part)
+
+Review of the first cut
+-----------------------
+
+The landed first cut (schematics, benches, sequencer, sign-off configuration and its figures) was read against the kit's model files, with one static sensitivity deck run at tt, 27 °C. Four findings held when checked. T2 corrects R2 and T3 corrects R6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Trip mismatch sigma of 48.7 and 57.2 mV against 12 mV. S is 0.21 and 0.19, and the 0.15 × 0.5 µm compare NMOS has 14.2 mV of threshold sigma weighted 3.2 and 3.8.
+     - High
+     - The compare NMOS grows to 24 matched fingers as separate instances, the compare PMOS to six matched fingers of each flavour, the diode to four matched fingers; the sizes are re-centred by a sweep over the five corners and three temperatures.
+     - ``trip_sigma_1v10`` and ``trip_sigma_1v20``; ``make sigma-budget``; the device bench's narrow NMOS at L = 2, 5 and 10 µm
+   * - T2
+     - The locked corners paired rppd so that it cancelled the transistors' shift; ff transistors with typical rppd put the 1.20 V trip near 1.29 to 1.30 V at 125 °C.
+     - High
+     - Each extreme corner runs with rppd at both ends (five corners); the detector is re-centred over them.
+     - Trip and flag rows at the five corners
+   * - T3
+     - The kit limits every terminal pair of an sg13_lv device to 1.6 V, not 1.65 V; the boost firing at 1.27 V peaked at 1.636 to 1.652 V.
+     - High
+     - Boost ratio near 1.23, with a cap_cmim on the boosted node so that its capacitance follows the cap_cmim corner; the kit's SOA warnings are counted.
+     - ``boost.wl_peak_v`` below 1.6 V at every corner (own row); ``boost.soa_warnings`` and ``system.wl_max_v``
+   * - T4
+     - The current bench left the wordline stage idle; with WL_IN pulsing every strobe the first cut drew 10.91 µA against 10 µA.
+     - Medium
+     - The current bench also runs with WL_IN pulsing every strobe and BOOST_EN low; the detect string drops toward its 3 µA budget.
+     - ``current.idd_avg_ua`` (locked row, WL_IN idle) and the pulsing figure
