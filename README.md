@@ -1,17 +1,17 @@
 # Maytrip
 
-Maytrip is a clocked supply-region detector with a bootstrapped SRAM wordline boost, for the SRAM macro of a DVFS core on IHP SG13G2. Once every 10 MHz strobe it decides whether the core rail has sagged below a pin-selected trip point of 1.10 V or 1.20 V. After two agreeing decisions it raises SAG, and the wordline boost stage then drives the row's wordline about 0.275·VDD above the rail. It uses no reference and no trim: an rppd resistor over a diode-connected sg13_lv NMOS makes a detect node that moves slowly with the rail, and a clocked compare inverter, whose switching point rises with the rail faster, judges that node. The technique follows Section 2.2.1 (adaptive voltage detector) and Section 2.2.2 (wordline boost circuit) of "A readout circuit with cell output slew rate compensation for 5T single-ended 28 nm CMOS SRAM" (Wang, Su and Wang, Microelectronics Journal), moved to SG13G2 at 1.00 to 1.32 V and turned round so that it boosts when the rail sags.
+Maytrip is a clocked supply-region detector with a bootstrapped SRAM wordline boost, for the SRAM macro of a DVFS core on IHP SG13G2. Once every 10 MHz strobe it decides whether the core rail has sagged below a pin-selected trip point of 1.10 V or 1.20 V. After two agreeing decisions it raises SAG, and the wordline boost stage then drives the row's wordline about 0.23·VDD above the rail. It uses no reference and no trim: an rppd resistor over a diode-connected sg13_lv NMOS makes a detect node that moves slowly with the rail, and a clocked compare inverter, whose switching point rises with the rail faster, judges that node. The technique follows Section 2.2.1 (adaptive voltage detector) and Section 2.2.2 (wordline boost circuit) of "A readout circuit with cell output slew rate compensation for 5T single-ended 28 nm CMOS SRAM" (Wang, Su and Wang, Microelectronics Journal), moved to SG13G2 at 1.00 to 1.32 V and turned round so that it boosts when the rail sags.
 
 ## Block diagram
 
 ```
- VDD --+--[header]--rppd x41--TAP_HI--rppd--VDET--+          detect
+ VDD --+--[header]--rppd x79--TAP_HI--rppd--VDET--+          detect
        |                          |                |
        |                          +----[rangesw]---+--> VCMP   (RSEL picks VDET or TAP_HI)
        |                                      |
-       |                              diode NMOS 10/5
+       |                              diode NMOS 4 x 7.67/3.22
        |
-       |   VCMP --> [compare inverter, equalised while EVAL is low] --> [gain inverter]
+       |   VCMP --> [compare inverter, biased, output equalised while EVAL is low] --> [gain inverter]
        |                --> VOUT --> [latch, fires at EVAL fall] --> FLAG
        |
        |   STROBE, RST_N, RANGE_SEL --> [maytrip_seq] <-- FLAG
@@ -25,7 +25,7 @@ Maytrip is a clocked supply-region detector with a bootstrapped SRAM wordline bo
 |---|---|---|
 | detect | cells/detect.sch | rppd string over the diode, biased while EN is high |
 | rangesw | cells/rangesw.sch | passes VDET (1.10 V setting) or TAP_HI (1.20 V setting) to VCMP |
-| compare | cells/compare.sch | clocked compare inverter with a gain inverter, equalised between decisions |
+| compare | cells/compare.sch | compare inverter (24 matched NMOS fingers against a series sg13_hv and sg13_lv PMOS) with a gain inverter; its output is equalised between decisions |
 | latch | cells/latch.sch | master-slave latch fired by EVAL's fall; FLAG high means the rail has sagged |
 | wlboost | cells/wlboost.sch | bootstrapped wordline driver with its boost decision latched while WL_IN is low |
 | detector | spice/detector.spice | the detector core: detect, rangesw, compare and latch |

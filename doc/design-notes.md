@@ -96,6 +96,43 @@ The choice came from static .dc sweeps of several hundred candidate sizings (dio
 
 The dynamic offset (clocked trip less static trip) is 0.5 to 11.5 mV, largest at 125 °C. Every flag step gave the right first latched flag. The trip mismatch sigma at tt is 48.7 mV (1.10 V) and 57.2 mV (1.20 V) over 30 samples, four to five times the 12 mV limit.
 
+## Second cut: five corners and trip mismatch (design review T1 and T2)
+
+The first cut missed the trip window at the two corners that the lock added, where rppd runs against the transistors: a static sweep put its 1.10 V trip at 0.967 to 1.233 V over the five corners and three temperatures, and its trip mismatch sigma was 48.7 and 57.2 mV. The second cut changes four things in the detector core.
+
+| Device | First cut | Second cut | Why |
+|---|---|---|---|
+| Compare NMOS | 1 × 0.15/0.5 µm | 24 matched fingers of 0.47/2.97 µm (33 µm²) | Area for the mismatch; the part-narrow width keeps enough of the narrow-width corner shift to cancel the diode's |
+| Compare PMOS | sg13_hv, 2 × 0.3/2 µm | 6 sg13_hv fingers of 0.33/3.29 µm in series with 6 narrow sg13_lv fingers of 0.15/3.9 µm | The thin-oxide half has a smaller threshold drift and a larger ss shift, so its share sets the trip's temperature slope |
+| Diode | 1 × 10/5 µm | 4 matched fingers of 7.67/3.22 µm | Common-centroid layout; in weak inversion at 2.4 µA, which cuts the rppd sensitivity |
+| String | 42 segments of 12 µm, 140 kΩ | 80 equal segments of 17.25 µm, about 380 kΩ, tap one segment above VDET | The detect current falls from 6.4 µA to about 2.4 µA at 1.2 V |
+| Compare supply switches | header and footer clocked by EVAL | removed; the compare pair stays biased while EN is high | See design failure 18 |
+
+How the trip moves. The inverter's switching point is homogeneous in its NMOS source, its threshold and the rail, so its weights on the compare NMOS threshold and on the rail add up to one, and so do its weights on the PMOS threshold and the rail's slope term. With s the switching point's slope against the rail, the compare NMOS enters with weight (1 − s)/S, the diode with −1/S and the PMOS with s/S, where S is s less the slope of VCMP. Cancelling the NMOS and PMOS shifts at ss and ff together needs (1 − s)·ΔVtn,c = ΔVtn,d + s·Δ|Vtp|, so the compare NMOS must move more than the diode, which only a narrow device does (device table: +80 to +89 mV for W = 0.15 µm against +30 to +40 mV for a wide, long diode). A larger s buys a larger S and a smaller mismatch, but needs a still narrower compare NMOS, and every step toward it moved the trip's temperature slope further from zero in the sweeps.
+
+A detect stage that also carries a PMOS threshold was weighed, so that NMOS and PMOS could cancel separately and the skewed corners sf and fs would close too. To cancel the compare's PMOS term, VCMP must rise by s·Δ|Vtp| through a PMOS of the detect stage. Taken from a PMOS diode's node, that term brings its own slope against the rail, which S loses. With the kit's PMOS shifts (49 to 79 mV across flavours, lengths and widths, at most 1.6 times one another), S falls to about a third of s or less, which would triple the mismatch and the rppd and temperature sensitivities. It was not taken; the skewed corners stay crossings, recorded below.
+
+How the sizes were found. A static .dc sweep of the detect stage, range switch and compare pair with the gain inverter (EVAL held high), at the five corners and −40, 27 and 125 °C, gave the trip's spread for each candidate, and a gate-offset run at tt gave each device's threshold weight for an estimate of the mismatch from the kit's A_vt. A simplex search over the ten free sizes (both compare PMOS halves, the diode, the compare NMOS, the string and the tap) minimised the larger of the two settings' spreads with both windows centred and the mismatch estimate under 8 mV. These exploratory scripts are not part of the project; their figures are predictions, and the trip rows of sign-off are the figures that count. For the chosen sizes they predicted 1.023 to 1.185 V at the 1.10 V setting and 1.117 to 1.283 V at the 1.20 V setting (spreads of 162 and 166 mV against the 140 mV windows), and a mismatch sigma of 5.7 and 7.4 mV.
+
+The best spread found is wider than the window. Three terms of similar size add at ss: the rppd corner (about ±30 mV, from the diode's current through a small S), the temperature slope at ss (about −90 to −130 mV from −40 to 125 °C, against −25 to −60 mV at ff) and the process residue. The diode sits deep in weak inversion at ss, where its Vgs falls fastest with temperature; more current density flattens that slope but raises the rppd term by as much.
+
+Trip figures of the second cut, from `signoff sim signoff/maytrip.toml trip` on the schematic netlists (five corners, each at −40, 27 and 125 °C; 30 mismatch samples at tt):
+
+| Setting | tt (−40 / 27 / 125 °C) | ss_cold_rlow | ss_cold_rhigh | ff_hot_rlow | ff_hot_rhigh |
+|---|---|---|---|---|---|
+| 1.10 V | 1.134 / 1.103 / 1.046 V | 1.184 / 1.157 / 1.097 V | 1.149 / 1.106 / 1.020 V | 1.149 / 1.131 / 1.124 V | 1.099 / 1.063 / 1.038 V |
+| 1.20 V | 1.223 / 1.204 / 1.163 V | 1.262 / 1.250 / 1.211 V | 1.217 / 1.186 / 1.113 V | 1.272 / 1.267 / 1.280 V | 1.203 / 1.176 / 1.166 V |
+
+| Row | Limit | First cut (three corners) | Second cut (five corners) |
+|---|---|---|---|
+| trip_1v10 | 1.03 to 1.17 V | 1.063 to 1.147 V | 1.020 to 1.184 V, 2 of 15 points outside (ss_cold_rhigh at 125 °C, ss_cold_rlow at −40 °C) |
+| trip_1v20 | 1.13 to 1.27 V | 1.169 to 1.262 V | 1.113 to 1.280 V, 3 of 15 outside (ss_cold_rhigh at 125 °C; ff_hot_rlow at −40 and 125 °C) |
+| trip_sigma_1v10 | 12 mV | 48.7 mV | 5.98 mV, met |
+| trip_sigma_1v20 | 12 mV | 57.2 mV | 7.75 mV, met |
+| flag_1v10, flag_1v20 | 0 | 0 | 0 at every corner and temperature, met |
+
+The dynamic offset is now −0.5 to −3.5 mV at every corner and temperature, against 0.5 to 11.5 mV in the first cut and 20 to 62 mV in the second cut's first form with clocked supply switches.
+
 ## Trip mismatch budget
 
 `make sigma-budget` (scripts/sigma_budget.py) finds every transistor and resistor of the detector core by walking the netlists that benches/trip.spice includes, from its detector instance down to the kit devices, and runs the trip bench's circuit at mos_tt, res_typ and cap_typ, 27 °C, for both settings. The trip is the static one of the trip bench's bracket: the rail where the compare output equals the gain inverter's output on a .dc sweep with EVAL high, taken again on a 50 µV grid within 15 mV of the bench's 1 mV sweep, with reltol = 1e-6 and vntol = 1e-8 in place of the bench's tolerances, since a weight is a difference of microvolts. Each transistor is shifted alone with `alter` on the PSP instance inside the kit's wrapper: delvto by ±1 mV for the threshold weight, factuo by ±1 % for the β weight (central differences). Each rppd is shifted by ±1 kit sigma of each of its three r3_cmc mismatch draws (sheet resistance, width, length; sw_mman = 1 on that resistor alone). The threshold and β sigmas follow the formula of the device mismatch section, with area terms over √(m·W·L) and the width and length slopes taken from copies 10 nm off each size at mos_tt. A transistor's contribution is its two weights times its two sigmas in root-sum-square; devices whose every weight is under 0.01 (V/V, or V per unit of β) are folded into one row.
@@ -159,10 +196,19 @@ Each entry gives what failed, its cause and the fix.
 12. **Unboosted pulses drawing charge from the boosted node.** WL's charge would pull the boosted node 0.29·VDD below VDD, at the 0.3 V forward-bias limit of the tied wells. Fix: a second driver PMOS from VDD straight to WL for unboosted pulses.
 13. **Unknown EVAL at the start of co-simulation.** With RST_N held low from time zero, EVAL was unknown for the first STROBE high phase. Cause: d_cosim sets its inputs before Icarus's processes wait on them, so a reset held low from time zero is never seen as an edge. Fix: every deck drives RST_N low with a falling edge after time zero.
 14. **The machine names another kit in PDK.** The environment sets PDK to a kit that this design does not use, so the Makefile's default was overridden and the xschem rule failed. Fix: the Makefile fixes PDK to ihp-sg13g2.
-15. **Boost stress above the gate limit (open).** boost.wl_stress_v is 1.70 V at VDD 1.32 V against 1.65 V. Cause: a 1.275 ratio at 1.32 V. The trade-off against the 1.30 V floor of wl_high is open and listed in signoff/pending.
+15. **Boost stress above the gate limit (open).** boost.wl_stress_v was 1.70 V at VDD 1.32 V with a 1.275 ratio; the kit's limit is 1.6 V on every terminal pair, not 1.65 V (design review T3). The ratio is now 1.23 (entry 22), which brings the peak at 1.27 V under 1.6 V, but a boost that fires at 1.32 V still reaches 1.63 to 1.65 V. It is listed in signoff/pending.
 16. **Device bench found no threshold for long narrow NMOS at ff, 125 °C.** With the gate swept from 0 V, the narrow sg13_lv NMOS at L = 2, 5 and 10 µm already passed 100 nA × W/L at 0 V, the measure failed, and the row would have carried the previous row's value. Cause: the narrow-width shift, the ff corner and 125 °C together put its constant-current threshold just below 0 V. Fix: the sweep starts 0.4 V beyond off, each measure starts from a 99 V placeholder that the table script rejects, and `make devices` still fails on any error in the log.
-
 17. **Trip weights quantised in the sensitivity run.** The first `make sigma-budget` printed each shifted trip with `echo`, which keeps six digits, so every trip was rounded to 10 µV and the weights of the small devices were lost in the rounding; the log's own `meas` lines also began with the same word as the results and were read as garbled results. Fix: each trip is printed in µV from a printed reference, the known-answer deck compares altered and untouched copies within one operating point, and every result line starts with `result`.
+18. **Dynamic offset of 20 to 62 mV in the second cut's first form.** With the compare pair's header and footer switched by EVAL, the trip bench's clocked trip lay 29.5 mV (1.10 V setting) and 50.5 mV (1.20 V setting) above the static trip at tt, 27 °C, growing with temperature. Cause: at each EVAL rise the compare's sources and internal node swing, and the 24 large compare gates couple that into VCMP, which rose by about 10 mV and was still 4 mV high at the decision (a transient at the static trip at tt); S of about 0.12 turns 4 mV into 30 mV of trip. Fix: the header, the footer and the EVAL inverter that drove them are removed, so the compare pair stays biased while the detector is enabled (with EN low, VCMP is at ground and the compare draws nothing), and only its output is equalised while EVAL is low. The dynamic offset is now −0.5 to −3.5 mV at every corner and temperature.
+19. **Splitting the diode into four fingers moved the trip by +230 mV.** The sizing search had used one 13.8 µm wide diode; four separate fingers of 3.45 µm, the same total width, put the tt trip at 1.335 V instead of 1.103 V, and one device with ng = 4 did the same. Cause: the kit's threshold depends on the finger width well above the narrow-width range, and 1/S multiplies the difference. Fix: the search was rerun with the four fingers that are drawn (7.67 µm each); every later sizing step used the drawn finger geometry.
+20. **sg13_hv PMOS below its drawable width.** The search moved the hv compare PMOS to 0.2 µm fingers, which the model wrapper accepts (its wmin is 0.15 µm) but the kit's PCell refuses (pmosHV_minW is 0.30 µm). Fix: the search bounds the hv width at 0.30 µm; the drawn fingers are 0.33 µm.
+21. **Trip window missed at ss (open, second attempt).** The second cut's 1.10 V trip spans 1.020 to 1.184 V and its 1.20 V trip 1.113 to 1.280 V over the five corners and three temperatures, against windows of 140 mV. Cause: the rppd corner, the steeper temperature slope at ss and the process residue add up to about 165 mV (see the second cut's section). Not fixed; listed in signoff/pending with both attempts' figures.
+22. **Boost ratio of 1.275 over the gate limit at 1.27 V (design review T3).** Fix: a 4 × 4 µm cap_cmim (24 fF) from the boosted node to VSS, so that Cp follows the cap_cmim corner; the ratio at 1.08 V is 1.231 at tt, wl_high is 1.317 to 1.332 V and wl_peak 1.572 to 1.588 V at the five corners (`signoff sim … boost`, schematic).
+23. **System bench too slow for CI.** One run took 20 to 42 CPU minutes. Cause: about 80 % went on wordline pulses, about 17 s of CPU each at ss_cold, and ngspice sets trtol to 1 in any deck with XSPICE devices, which doubled every run. Fix: wordline, precharge, write and data traffic only in seven windows (35 pulses in place of 98), each starting on an even strobe so that every read follows its write, and `set xtrtol=7` to restore the usual trtol. One run now takes 8.6 to 11.2 CPU minutes.
+24. **System bench with a 2 ns largest time step.** "Timestep too small" at ss_cold_rhigh inside a detector evaluation, in two runs; the cause is likely that of entry 5 but was not shown. Fix: the 0.5 ns step is kept; the time came back from trtol instead. A reltol of 1e-3 halved a 1 µs probe but was not adopted.
+25. **No operating point for the system bench at ss_cold with the new boost stage.** Cause: the plain Newton start, as in entry 10. Fix: `noopiter` in the system deck.
+26. **The boosted node exceeds the sg13_hv junction limit (open).** The boost bench's boosted node peaks at 1.66 V at VDD 1.08 V and 1.94 to 1.96 V at 1.27 V before it shares charge with the wordline, above the kit's 1.6 V drain-to-bulk limit of its sg13_hv devices, and the kit's SOA check prints thousands of lines a run for them. Cause: the plate rises while WL is still low. Listed in signoff/pending.
+27. **Wordline stage energy with WL_IN pulsing (design review T4).** The stage took 449 fJ for a plain pulse, 260 fJ of it in the delay chain, so the current with WL_IN pulsing every strobe was 10.90 µA. Fix: delay stages 3 to 6 run only for boosted pulses; a plain pulse costs 227 fJ and the current with WL_IN pulsing is 9.05 µA at tt with the first-cut detector.
 
 ## Run time
 
