@@ -1,0 +1,443 @@
+# Maytrip detector core layout: detect, rangesw, compare and latch
+#
+# Draws each leaf cell from the kit's PCells and writes build/gds/CELL.gds,
+# and the placed core as build/gds/detector_core.gds. Device sizes come from
+# the committed netlists cells/CELL.spice; only placement and routing live here.
+#
+#   $PYTHON_EXE layout/detector_core.py [OUT_DIR [NETLIST_DIR]] draw (make layout)
+#   klayout -zz -r layout/detector_core.py -rd png=FILE -rd gds=DIR
+#                                                              picture (make layout-png)
+#
+# Each cell is built the same way, from the bottom up:
+#   substrate ring (P+ tie, VSS)
+#   [resistor string]            detect only
+#   channel C: NMOS gate nets    horizontal Metal3 tracks, one per net
+#   NMOS row                     gate contacts below, Metal2 stubs down
+#   channel B: drain/source nets PMOS stubs down on Metal2, NMOS stubs up on Metal4
+#   PMOS row, in one n-well      gate contacts above, Metal2 stubs up
+#   channel A: PMOS gate nets
+#   n-well tie (VDD)
+# A net found in more than one channel is joined by a Metal5 riser in the
+# right margin, which also reaches the well tie (VDD) and the ring (VSS).
+
+import os
+import re
+import sys
+
+try:
+    import pya as db            # inside klayout -zz
+except ImportError:
+    import klayout.db as db     # $PYTHON_EXE
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), '..'))
+CELLS = ['detect', 'rangesw', 'compare', 'latch']
+
+# Layers (GDS layer, datatype)
+L = {'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0),
+     'pSD': (14, 0), 'Via1': (19, 0), 'Metal2': (10, 0), 'Via2': (29, 0),
+     'Metal3': (30, 0), 'Via3': (49, 0), 'Metal4': (50, 0), 'Via4': (66, 0),
+     'Metal5': (67, 0), 'NWell': (31, 0), 'Metal3.pin': (30, 2),
+     'Metal5.pin': (67, 2)}
+
+PCELL = {'sg13_lv_nmos': 'nmos', 'sg13_lv_pmos': 'pmos',
+         'sg13_hv_nmos': 'nmosHV', 'sg13_hv_pmos': 'pmosHV'}
+
+# Rules used by the router (um)
+VIA = 0.19              # Via1..Via4 size
+WIRE = 0.2              # Metal2..5 width
+PITCH = 0.45            # Metal3 track pitch: 0.2 tracks 0.25 apart, vias need no pad
+RISER_PITCH = 0.5       # Metal5 riser pitch: 0.2 x 0.75 Metal4 pads 0.3 apart
+GAP = 0.6               # active to active in a row
+GAP_HV = 1.3            # beside a thick-oxide device: its 0.62 oxide ring and 0.68 more
+GATE_CONT = 0.45        # gate contact centre beyond the active edge, clear of S/D Metal1
+RING = 0.6              # substrate ring and well tie width
+CONT = 0.16
+CONT_SPACE = 0.2
+RES_GAP = 0.9          # rppd PCell to PCell
+
+
+def netlist(cell, folder):
+    """Ports and devices of FOLDER/CELL.spice, by instance name."""
+    ports, devices = [], {}
+    text = open(os.path.join(folder, cell + '.spice')).read()
+    text = re.sub(r'\n\+', ' ', text)
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith('*'):
+            continue
+        if words[0].lower() == '.subckt':
+            ports = words[2:]
+        elif words[0][0] in 'Xx':
+            params = dict(w.split('=', 1) for w in words if '=' in w)
+            plain = [w for w in words[1:] if '=' not in w]
+            model = plain[-1]
+            devices[words[0][1:]] = {'model': model, 'nodes': plain[:-1],
+                                     'params': params}
+    return ports, devices
+
+
+class Cell:
+    """One leaf cell: devices in rows, tracks in channels, risers."""
+
+    def __init__(self, layout, name):
+        self.ly = layout
+        self.cell = layout.create_cell(name)
+        self.name = name
+        self.terms = []         # (channel, net, x, y, layer of the stub)
+        self.pcells = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        li = self.ly.layer(*L[layer])
+        self.cell.shapes(li).insert(db.DBox(min(x1, x2), min(y1, y2),
+                                            max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def via(self, n, x, y):
+        self.square('Via%d' % n, x, y, VIA / 2)
+
+    def contacts(self, x1, y1, x2, y2):
+        """Contact array inside a box, centred."""
+        def places(a, b):
+            n = max(1, int((b - a - 2 * 0.07 + CONT_SPACE) // (CONT + CONT_SPACE)))
+            span = n * CONT + (n - 1) * CONT_SPACE
+            start = (a + b - span) / 2
+            return [start + i * (CONT + CONT_SPACE) + CONT / 2 for i in range(n)]
+        for x in places(x1, x2):
+            for y in places(y1, y2):
+                self.square('Cont', x, y, CONT / 2)
+
+    # devices
+
+    def pcell(self, model, params):
+        """A PCell variant and where its active, S/D columns and gates lie."""
+        key = (model, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            lib_cell = self.ly.create_cell(model, 'SG13_dev', params)
+            if lib_cell is None:
+                raise SystemExit('no PCell %s in SG13_dev' % model)
+            index = lib_cell.cell_index()
+            dbu = self.ly.dbu
+
+            def region(layer):
+                return db.Region(lib_cell.begin_shapes_rec(self.ly.layer(*L[layer])))
+            active = region('Activ')
+            abox = active.bbox().to_dtype(dbu)
+            conts = region('Cont') & active
+            columns = sorted({round(p.bbox().center().x * dbu, 3)
+                              for p in conts.merged().each()})
+            gates = sorted((round(p.bbox().left * dbu, 3), round(p.bbox().right * dbu, 3))
+                           for p in (region('GatPoly') & active).merged().each())
+            heads = sorted((p.bbox().to_dtype(dbu) for p in region('Metal1').merged().each()),
+                           key=lambda b: (b.bottom, b.left))
+            self.pcells[key] = (index, abox, columns, gates, heads)
+        return self.pcells[key]
+
+    def place(self, model, params, x, y):
+        index = self.pcell(model, params)[0]
+        self.cell.insert(db.DCellInstArray(index, db.DTrans(x, y)))
+
+    def mos_size(self, dev):
+        p = dev['params']
+        return PCELL[dev['model']], {'w': p['w'], 'l': p['l'], 'ng': int(p.get('ng', 1))}
+
+    def row(self, items, devices, y_edge, pmos, x0):
+        """Place a row of MOS; y_edge is the active edge that faces channel B."""
+        x = x0
+        prev_hv = False
+        top_far = y_edge
+        for name, nets in items:
+            dev = devices[name]
+            model, params = self.mos_size(dev)
+            hv = 'HV' in model
+            if x > x0:
+                x += GAP_HV if (hv or prev_hv) else GAP
+            index, abox, columns, gates, _ = self.pcell(model, params)
+            # PMOS sit above channel B: active bottom on y_edge; NMOS below: top
+            oy = y_edge - abox.bottom if pmos else y_edge - abox.top
+            ox = x - abox.left
+            self.place(model, params, ox, oy)
+            drain, gate, source = nets
+            height = abox.height()
+            for i, cx in enumerate(columns):
+                net = source if i % 2 == 0 else drain
+                cx += ox
+                if pmos:
+                    vy = y_edge + 0.145
+                    self.box('Metal1', cx - 0.12, vy - 0.195, cx + 0.12, vy + 0.195)
+                    self.via(1, cx, vy)
+                    self.terms.append(('B', net, cx, vy, 'Metal2'))
+                else:
+                    vy = y_edge - 0.145
+                    self.box('Metal1', cx - 0.12, vy - 0.195, cx + 0.12, vy + 0.195)
+                    for n in (1, 2, 3):
+                        self.via(n, cx, vy)
+                    # pads run toward channel B, away from the gate contacts
+                    self.box('Metal2', cx - 0.1, vy - 0.15, cx + 0.1, vy + 0.6)
+                    self.box('Metal3', cx - 0.1, vy - 0.15, cx + 0.1, vy + 0.6)
+                    self.terms.append(('B', net, cx, vy, 'Metal4'))
+            for left, right in gates:
+                gx = ox + (left + right) / 2
+                half = (right - left) / 2
+                far = y_edge + height if pmos else y_edge - height
+                sign = 1 if pmos else -1
+                gy = far + sign * GATE_CONT
+                self.box('GatPoly', gx - half, far, gx + half, gy)
+                self.box('GatPoly', gx - max(half, 0.15), gy - 0.15,
+                         gx + max(half, 0.15), gy + 0.15)
+                self.square('Cont', gx, gy, CONT / 2)
+                self.box('Metal1', gx - 0.13, gy - 0.18, gx + 0.13, gy + 0.18)
+                self.via(1, gx, gy)
+                self.terms.append(('A' if pmos else 'C', gate, gx, gy, 'Metal2'))
+                top_far = max(top_far, gy) if pmos else min(top_far, gy)
+            x = ox + abox.right
+            prev_hv = hv
+        return x, top_far
+
+    # routing
+
+    def channel(self, name, y0, upward):
+        """Tracks of one channel, one per net, from y0 away from the rows."""
+        nets = sorted({t[1] for t in self.terms if t[0] == name},
+                      key=lambda n: min(t[2] for t in self.terms if t[0] == name and t[1] == n))
+        step = PITCH if upward else -PITCH
+        return {net: y0 + i * step for i, net in enumerate(nets)}
+
+    def stub(self, layer, x, y1, y2):
+        lo, hi = min(y1, y2) - 0.15, max(y1, y2) + 0.15
+        if hi - lo < 0.75:      # Metal2..5 least area 0.144 um2
+            hi = lo + 0.75 if y2 >= y1 else hi
+            lo = hi - 0.75 if y2 < y1 else lo
+        self.box(layer, x - WIRE / 2, lo, x + WIRE / 2, hi)
+
+    def route(self, tracks, risers_x0, ports, extra_riser_ends):
+        """Stubs to tracks, tracks to risers, risers through the channels."""
+        where = {}
+        for ch, net, x, y, layer in self.terms:
+            ty = tracks[ch][net]
+            self.stub(layer, x, y, ty)
+            self.via(2 if layer == 'Metal2' else 3, x, ty)
+            where.setdefault(net, {}).setdefault(ch, []).append(x)
+        riser_nets = [n for n in sorted(where)
+                      if len(where[n]) > 1 or n in extra_riser_ends]
+        risers = {n: risers_x0 + i * RISER_PITCH for i, n in enumerate(riser_nets)}
+        for net, chans in where.items():
+            for ch, xs in chans.items():
+                ty = tracks[ch][net]
+                right = max(risers.get(net, max(xs)), min(xs) + 0.45)  # least area
+                self.box('Metal3', min(xs) - 0.15, ty - WIRE / 2, right + 0.15, ty + WIRE / 2)
+        for net, rx in risers.items():
+            ys = [tracks[ch][net] for ch in where[net]]
+            for ty in ys:
+                self.via(3, rx, ty)
+                self.box('Metal4', rx - WIRE / 2, ty - 0.375, rx + WIRE / 2, ty + 0.375)
+                self.via(4, rx, ty)
+            ys += extra_riser_ends.get(net, [])
+            self.box('Metal5', rx - WIRE / 2, min(ys) - 0.15, rx + WIRE / 2, max(ys) + 0.15)
+        # port labels on the Metal3 track of the port's first channel
+        for port in ports:
+            if port not in where:
+                raise SystemExit('%s: port %s has no connection' % (self.name, port))
+            ch = sorted(where[port])[0]
+            ty = tracks[ch][port]
+            x = min(where[port][ch])
+            self.box('Metal3.pin', x - 0.15, ty - WIRE / 2, x + 0.15, ty + WIRE / 2)
+            li = self.ly.layer(*L['Metal3.pin'])
+            self.cell.shapes(li).insert(db.DText(port, db.DTrans(x, ty)))
+        return risers
+
+    def stack_down(self, x, y):
+        """Metal5 down to Metal1 at one point."""
+        for n in (4, 3, 2, 1):
+            self.via(n, x, y)
+        for layer in ('Metal4', 'Metal3', 'Metal2'):
+            self.square(layer, x, y, 0.195)
+
+    def ptap_ring(self, x1, y1, x2, y2):
+        """P+ substrate ring with contacts and Metal1, outer box given."""
+        for bx in ((x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
+                   (x1, y1 + RING, x1 + RING, y2 - RING), (x2 - RING, y1 + RING, x2, y2 - RING)):
+            self.box('Activ', *bx)
+            self.box('Metal1', *bx)
+            self.contacts(*bx)
+        dbu = self.ly.dbu
+        implant = db.Region(db.DBox(x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1).to_itype(dbu))
+        implant -= db.Region(db.DBox(x1 + RING + 0.1, y1 + RING + 0.1,
+                                     x2 - RING - 0.1, y2 - RING - 0.1).to_itype(dbu))
+        self.cell.shapes(self.ly.layer(*L['pSD'])).insert(implant)
+
+    def ntap(self, x1, y1, x2, y2):
+        self.box('Activ', x1, y1, x2, y2)
+        self.box('Metal1', x1, y1, x2, y2)
+        self.contacts(x1, y1, x2, y2)
+
+
+# Placement: the only per-cell choices. Devices not named here go in
+# netlist order. A matched group is every NMOS whose gate is on the named
+# net: its units sit side by side with a dummy of the unit's size at each
+# end, so the group's centroid is the row's middle whatever the unit count.
+MATCHED = {'detect': 'VDET', 'compare': 'VCMP'}
+
+
+def mos_rows(cell, devices):
+    pmos, nmos = [], []
+    for name, dev in devices.items():
+        if dev['model'] not in PCELL:
+            continue
+        d, g, s, _ = dev['nodes']
+        (pmos if 'pmos' in dev['model'] else nmos).append((name, (d, g, s)))
+    gate = MATCHED.get(cell)
+    if gate:
+        group = [item for item in nmos if item[1][1] == gate]
+        if group:
+            rest = [item for item in nmos if item[1][1] != gate]
+            unit = devices[group[0][0]]
+            devices['dummy_%s' % gate] = unit
+            dummy = ('dummy_%s' % gate, ('VSS', 'VSS', 'VSS'))
+            nmos = rest + [dummy] + group + [dummy]
+    return pmos, nmos
+
+
+def resistor_string(c, devices, x0, y0):
+    """rppd devices in netlist order, then a dummy at each end.
+
+    A bent device is the kit PCell's serpentine; a straight one beside it has
+    its top head level with the serpentine's last head, so the two heads
+    bridge and the tap is the boundary between the segments. Separate PCells
+    sit RES_GAP apart: their salicide blocks keep 0.42 um, and heads 0.2 um."""
+    res = [(n, d) for n, d in devices.items() if d['model'] == 'rppd']
+    if not res:
+        return x0, y0
+    first = res[0][1]['params']
+    ps = float(first.get('ps', '0.18e-6')) * 1e6
+
+    def size(dev):
+        p = dev['params']
+        return {'w': p['w'], 'l': p['l'], 'b': int(p.get('b', 0)), 'ps': '%gu' % ps}
+    chain_nets = [set(d['nodes'][:2]) for _, d in res]
+    dummy = {'model': 'rppd', 'nodes': ['VSS', 'VSS', 'VSS'], 'params': dict(first, b='0')}
+    chain = [('dummy', dummy)] + res + [('dummy', dummy)]
+    x = x0
+    top = y0
+    previous = None
+    placed = []
+    for name, dev in chain:
+        params = size(dev)
+        index, _, _, _, heads = c.pcell('rppd', params)
+        left = min(h.left for h in heads)
+        oy = y0 - heads[0].bottom
+        if previous is not None and name != 'dummy' and params['b'] == 0:
+            oy = previous[-1].top - heads[-1].top
+        if name == 'dummy' and placed and placed[-1][0] != 'dummy':
+            oy = placed[-1][2][-1].top - heads[-1].top
+        ox = x - left
+        c.place('rppd', params, ox, oy)
+        moved = [db.DBox(h.left + ox, h.bottom + oy, h.right + ox, h.top + oy) for h in heads]
+        nodes = list(dev['nodes'][:2])
+        others = [s for i, s in enumerate(chain_nets) if res[i][0] != name]
+        if any(nodes[0] in s for s in others):
+            nodes.reverse()     # the node shared with the string goes to the far head
+        placed.append((name, nodes, moved))
+        top = max(top, max(h.top for h in moved))
+        if name != 'dummy':
+            previous = moved
+        width = max(h.right for h in moved) - min(h.left for h in moved)
+        x += width + RES_GAP
+    # heads to nets; a head level with an earlier one of its net is bridged
+    seen = {}
+    for name, nodes, heads in placed:
+        for net, head in zip(nodes, (heads[0], heads[-1])):
+            key = (net, round(head.top, 3))
+            if key in seen and name != 'dummy':
+                c.box('Metal1', seen[key].left, head.bottom, head.right, head.top)
+                continue
+            seen[key] = head
+            cx, cy = head.center().x, head.center().y
+            for n in (1, 2, 3):
+                c.via(n, cx, cy)
+            c.square('Metal2', cx, cy, 0.195)
+            c.square('Metal3', cx, cy, 0.195)
+            c.terms.append(('C', net, cx, cy, 'Metal4'))
+    return x - RES_GAP, top
+
+
+def build(ly, cell, folder):
+    ports, devices = netlist(cell, folder)
+    for name, dev in devices.items():
+        if dev['model'] not in PCELL and dev['model'] != 'rppd':
+            raise SystemExit('%s: %s is a %s, which has no drawn form'
+                             % (cell, name, dev['model']))
+    c = Cell(ly, cell)
+    pmos, nmos = mos_rows(cell, devices)
+    x0 = RING + 1.4
+    y = RING + 1.4
+    res_right, res_top = resistor_string(c, devices, x0, y)
+    if res_top > y:
+        y = res_top + 0.8
+
+    # channel C below the NMOS row: its size is known once the row is placed,
+    # so place the row at a trial height and shift the terminals after
+    n_height = max(c.pcell(*c.mos_size(devices[n]))[1].height() for n, _ in nmos)
+    gate_nets = {nets[1] for _, nets in nmos}
+    c_count = len(gate_nets | {t[1] for t in c.terms if t[0] == 'C'})
+    y_c0 = y
+    y_n = y_c0 + (c_count - 1) * PITCH + 0.6 + n_height + GATE_CONT
+    n_right, _ = c.row(nmos, devices, y_n, False, x0)
+    tracks = {'C': c.channel('C', y_c0, True)}
+
+    # channel B between the rows
+    y_b0 = y_n + 1.0
+    p_height = max(c.pcell(*c.mos_size(devices[n]))[1].height() for n, _ in pmos)
+    b_nets = {nets[0] for _, nets in nmos + pmos} | {nets[2] for _, nets in nmos + pmos}
+    y_p = y_b0 + (len(b_nets) - 1) * PITCH + 0.6
+    p_right, p_far = c.row(pmos, devices, y_p, True, x0)
+    tracks['B'] = c.channel('B', y_b0, True)
+    y_a0 = p_far + 0.6
+    tracks['A'] = c.channel('A', y_a0, True)
+    a_top = y_a0 + (len(tracks['A']) - 1) * PITCH
+
+    # one implant over the PMOS row, so the PCells' own pSD leave no notches
+    c.box('pSD', x0 - 0.3, y_p - 0.3, p_right + 0.3, y_p + p_height + 0.3)
+
+    # well tie, risers and ring
+    right = max(res_right, n_right, p_right) + 1.0
+    tie_y = a_top + 0.8
+    tie_height = 1.0
+    risers = c.route(tracks, right + 0.4, ports,
+                     {'VDD': [tie_y + tie_height / 2], 'VSS': [RING / 2]})
+    last = max(risers.values())
+    c.ntap(x0 - 0.4, tie_y, risers['VDD'] + 0.4, tie_y + tie_height)
+    c.stack_down(risers['VDD'], tie_y + tie_height / 2)
+    c.stack_down(risers['VSS'], RING / 2)
+    c.box('NWell', x0 - 0.9, y_p - 0.6, risers['VDD'] + 0.8, tie_y + tie_height + 0.4)
+    c.ptap_ring(0, 0, max(last + 0.6, risers['VDD'] + 0.8) + 0.8 + RING,
+                tie_y + tie_height + 0.4 + 0.8 + RING)
+    return c
+
+
+def main(out, folder):
+    K = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout')
+    sys.path.append(os.path.join(K, 'python'))
+    sys.path.append(os.path.join(K, 'python', 'pycell4klayout-api', 'source', 'python'))
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    os.makedirs(out, exist_ok=True)
+    sizes = {}
+    for cell in CELLS:
+        ly = db.Layout()
+        ly.technology_name = 'sg13g2'
+        c = build(ly, cell, folder)
+        c.cell.flatten(True)
+        for other in list(ly.each_cell()):
+            if other.cell_index() != c.cell.cell_index():
+                ly.delete_cell(other.cell_index())
+        ly.write(os.path.join(out, cell + '.gds'))
+        box = c.cell.dbbox()
+        sizes[cell] = (box.width(), box.height())
+        print('%-8s %6.2f x %6.2f um' % (cell, box.width(), box.height()))
+    return sizes
+
+
+if __name__ == '__main__' and 'png' not in globals():
+    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, 'build', 'gds'),
+         sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, 'cells'))
