@@ -172,21 +172,3 @@ C {lab_pin.sym} 3480 100 0 0 {name=p99 lab=hold}
 C {lab_pin.sym} 3520 100 0 1 {name=p100 lab=VSS}
 C {lab_pin.sym} 3520 130 0 1 {name=p101 lab=VSS}
 T {minimum} 3640 100 0 0 0.2 0.2 {}
-
-T {wire estimates} 460 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 500 650 0 0 {name=C1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 500 620 0 1 {name=p102 lab=capture}
-C {lab_pin.sym} 500 680 0 1 {name=p103 lab=VSS}
-T {capture, 6 um} 560 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 650 0 0 {name=C2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1000 620 0 1 {name=p104 lab=capture_n}
-C {lab_pin.sym} 1000 680 0 1 {name=p105 lab=VSS}
-T {capture_n, 6 um} 1060 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 650 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 620 0 1 {name=p106 lab=eval_n}
-C {lab_pin.sym} 1500 680 0 1 {name=p107 lab=VSS}
-T {eval_n across the cell, 12 um} 1560 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 650 0 0 {name=C4 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2000 620 0 1 {name=p108 lab=hold}
-C {lab_pin.sym} 2000 680 0 1 {name=p109 lab=VSS}
-T {hold, 6 um} 2060 640 0 0 0.2 0.2 {}

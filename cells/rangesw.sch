@@ -59,13 +59,3 @@ C {lab_pin.sym} 1180 100 0 0 {name=p28 lab=RSEL}
 C {lab_pin.sym} 1220 100 0 1 {name=p29 lab=VSS}
 C {lab_pin.sym} 1220 130 0 1 {name=p30 lab=VCMP}
 T {as MN2} 1340 100 0 0 0.2 0.2 {}
-
-T {wire estimates} 460 320 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 500 450 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 500 420 0 1 {name=p31 lab=VCMP}
-C {lab_pin.sym} 500 480 0 1 {name=p32 lab=VSS}
-T {VCMP to the compare input, 20 um} 560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 450 0 0 {name=C2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1200 420 0 1 {name=p33 lab=rsel_n}
-C {lab_pin.sym} 1200 480 0 1 {name=p34 lab=VSS}
-T {rsel_n, 6 um} 1260 440 0 0 0.2 0.2 {}
