@@ -370,19 +370,22 @@ def build(ly, cell, folder):
                              % (cell, name, dev['model']))
     c = Cell(ly, cell)
     pmos, nmos = mos_rows(cell, devices)
-    x0 = RING + 1.4
-    y = RING + 1.4
-    res_right, res_top = resistor_string(c, devices, x0, y)
-    if res_top > y:
-        y = res_top + 0.8
+    x0 = RING + 1.2
+    y_c0 = RING + 1.2
 
-    # channel C below the NMOS row: its size is known once the row is placed,
-    # so place the row at a trial height and shift the terminals after
+    # channel C along the bottom: NMOS gates, and the resistor string's heads
+    resistors = [d for d in devices.values() if d['model'] == 'rppd']
     n_height = max(c.pcell(*c.mos_size(devices[n]))[1].height() for n, _ in nmos)
-    gate_nets = {nets[1] for _, nets in nmos}
-    c_count = len(gate_nets | {t[1] for t in c.terms if t[0] == 'C'})
-    y_c0 = y
-    y_n = y_c0 + (c_count - 1) * PITCH + 0.6 + n_height + GATE_CONT
+    c_nets = {nets[1] for _, nets in nmos}
+    for dev in resistors:
+        c_nets |= set(dev['nodes'][:2]) | {'VSS'}
+    c_top = y_c0 + (len(c_nets) - 1) * PITCH
+
+    # the string stands left of the rows, above channel C
+    res_right, res_top = resistor_string(c, devices, x0, c_top + 0.9)
+    if resistors:
+        x0 = res_right + 1.5
+    y_n = c_top + 0.6 + n_height + GATE_CONT
     n_right, _ = c.row(nmos, devices, y_n, False, x0)
     tracks = {'C': c.channel('C', y_c0, True)}
 
@@ -412,7 +415,7 @@ def build(ly, cell, folder):
     c.stack_down(risers['VSS'], RING / 2)
     c.box('NWell', x0 - 0.9, y_p - 0.6, risers['VDD'] + 0.8, tie_y + tie_height + 0.4)
     c.ptap_ring(0, 0, max(last + 0.6, risers['VDD'] + 0.8) + 0.8 + RING,
-                tie_y + tie_height + 0.4 + 0.8 + RING)
+                max(tie_y + tie_height + 0.4, res_top) + 0.8 + RING)
     return c
 
 
