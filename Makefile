@@ -8,7 +8,7 @@ BUILD := build
 CELLS := detect rangesw compare latch wlboost
 STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists fresh-netlists devices rtl test clean
+.PHONY: all netlists fresh-netlists devices rtl test clean layout layout-png
 
 all: fresh-netlists rtl
 
@@ -58,6 +58,24 @@ $(BUILD)/devices/%.rows: benches/devices.spice
 	cd $(@D) && ngspice -b $*.spice >$*.log 2>&1
 	! grep -qi error $(@D)/$*.log
 	grep '^row ' $(@D)/$*.log >$@
+
+# Draw the detector core's leaf cells from the kit's PCells
+# The script runs the kit's PCells one at a time, in one process.
+PYTHON_EXE ?= python3
+LAYOUT_CELLS := detect rangesw compare latch
+GDS := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/detector_core.gds
+
+layout: $(GDS)
+
+$(GDS) &: layout/detector_core.py $(LAYOUT_CELLS:%=cells/%.spice)
+	@mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout $(PYTHON_EXE) layout/detector_core.py $(BUILD)/gds
+
+# Picture of the core for the datasheet
+layout-png: doc/detector_core.png
+
+doc/detector_core.png: $(BUILD)/gds/detector_core.gds layout/detector_core.py
+	klayout -zz -r layout/detector_core.py -rd gds=$< -rd png=$@
 
 clean:
 	rm -rf $(BUILD) spec

@@ -138,18 +138,14 @@ class Cell:
         index = self.pcell(model, params)[0]
         self.cell.insert(db.DCellInstArray(index, db.DTrans(x, y)))
 
-    def mos_size(self, dev):
-        p = dev['params']
-        return PCELL[dev['model']], {'w': p['w'], 'l': p['l'], 'ng': int(p.get('ng', 1))}
+    def row(self, items, y_edge, pmos, x0):
+        """Place a row of MOS; y_edge is the active edge that faces channel B.
 
-    def row(self, items, devices, y_edge, pmos, x0):
-        """Place a row of MOS; y_edge is the active edge that faces channel B."""
+        Each item is (PCell, parameters, net of each S/D column, net of each gate)."""
         x = x0
         prev_hv = False
         top_far = y_edge
-        for name, nets in items:
-            dev = devices[name]
-            model, params = self.mos_size(dev)
+        for model, params, column_nets, gate_nets in items:
             hv = 'HV' in model
             if x > x0:
                 x += GAP_HV if (hv or prev_hv) else GAP
@@ -158,10 +154,8 @@ class Cell:
             oy = y_edge - abox.bottom if pmos else y_edge - abox.top
             ox = x - abox.left
             self.place(model, params, ox, oy)
-            drain, gate, source = nets
             height = abox.height()
-            for i, cx in enumerate(columns):
-                net = source if i % 2 == 0 else drain
+            for net, cx in zip(column_nets, columns):
                 cx += ox
                 if pmos:
                     vy = y_edge + 0.145
@@ -177,7 +171,7 @@ class Cell:
                     self.box('Metal2', cx - 0.1, vy - 0.15, cx + 0.1, vy + 0.6)
                     self.box('Metal3', cx - 0.1, vy - 0.15, cx + 0.1, vy + 0.6)
                     self.terms.append(('B', net, cx, vy, 'Metal4'))
-            for left, right in gates:
+            for gate, (left, right) in zip(gate_nets, gates):
                 gx = ox + (left + right) / 2
                 half = (right - left) / 2
                 far = y_edge + height if pmos else y_edge - height
@@ -274,29 +268,54 @@ class Cell:
 
 
 # Placement: the only per-cell choices. Devices not named here go in
-# netlist order. A matched group is every NMOS whose gate is on the named
-# net: its units sit side by side with a dummy of the unit's size at each
-# end, so the group's centroid is the row's middle whatever the unit count.
+# netlist order, PMOS in one row and NMOS in the other. A matched group is
+# every NMOS whose gate is on the named net: its units are the fingers of one
+# diffusion, in a row between two dummy fingers, so the group's centroid is the row's middle whatever the unit count. Magic
+# extracts each finger as a device of its own, so each unit keeps its own
+# mismatch draw in the extracted netlist.
 MATCHED = {'detect': 'VDET', 'compare': 'VCMP'}
+
+
+def size(dev):
+    p = dev['params']
+    return PCELL[dev['model']], p['w'], p['l'], int(p.get('ng', 1))
+
+
+def device_item(dev):
+    model, w, l, ng = size(dev)
+    d, g, s = dev['nodes'][:3]
+    return (model, {'w': w, 'l': l, 'ng': ng},
+            [s if i % 2 == 0 else d for i in range(ng + 1)], [g] * ng)
+
+
+def array_item(units):
+    """Units in parallel as the fingers of one diffusion, a dummy at each end."""
+    model, w, l, ng = size(units[0])
+    d, g, s = units[0]['nodes'][:3]
+    for unit in units:
+        if size(unit) != (model, w, l, ng) or set(unit['nodes'][:3]) != {d, g, s}:
+            raise SystemExit('matched units differ: %s' % units)
+    fingers = len(units) * ng
+    width = float(re.sub('u$', '', w)) * (1 if w.endswith('u') else 1e6)
+    columns = [s if i % 2 == 0 else d for i in range(fingers + 1)]
+    # each dummy end has its gate and both sides on the edge net, so it
+    # carries no current and LVS drops it; with an even unit count both
+    # edges are the source
+    columns = [columns[0]] + columns + [columns[-1]]
+    return (model, {'w': '%gu' % round(width * (fingers + 2), 4), 'l': l, 'ng': fingers + 2},
+            columns, [columns[0]] + [g] * fingers + [columns[-1]])
 
 
 def mos_rows(cell, devices):
     pmos, nmos = [], []
     for name, dev in devices.items():
-        if dev['model'] not in PCELL:
-            continue
-        d, g, s, _ = dev['nodes']
-        (pmos if 'pmos' in dev['model'] else nmos).append((name, (d, g, s)))
+        if dev['model'] in PCELL:
+            (pmos if 'pmos' in dev['model'] else nmos).append(dev)
     gate = MATCHED.get(cell)
-    if gate:
-        group = [item for item in nmos if item[1][1] == gate]
-        if group:
-            rest = [item for item in nmos if item[1][1] != gate]
-            unit = devices[group[0][0]]
-            devices['dummy_%s' % gate] = unit
-            dummy = ('dummy_%s' % gate, ('VSS', 'VSS', 'VSS'))
-            nmos = rest + [dummy] + group + [dummy]
-    return pmos, nmos
+    group = [dev for dev in nmos if dev['nodes'][1] == gate]
+    rest = [device_item(dev) for dev in nmos if dev not in group]
+    nmos = rest + ([array_item(group)] if group else [])
+    return [device_item(dev) for dev in pmos], nmos
 
 
 def resistor_string(c, devices, x0, y0):
@@ -375,8 +394,8 @@ def build(ly, cell, folder):
 
     # channel C along the bottom: NMOS gates, and the resistor string's heads
     resistors = [d for d in devices.values() if d['model'] == 'rppd']
-    n_height = max(c.pcell(*c.mos_size(devices[n]))[1].height() for n, _ in nmos)
-    c_nets = {nets[1] for _, nets in nmos}
+    n_height = max(c.pcell(item[0], item[1])[1].height() for item in nmos)
+    c_nets = {net for item in nmos for net in item[3]}
     for dev in resistors:
         c_nets |= set(dev['nodes'][:2]) | {'VSS'}
     c_top = y_c0 + (len(c_nets) - 1) * PITCH
@@ -386,15 +405,15 @@ def build(ly, cell, folder):
     if resistors:
         x0 = res_right + 1.5
     y_n = c_top + 0.6 + n_height + GATE_CONT
-    n_right, _ = c.row(nmos, devices, y_n, False, x0)
+    n_right, _ = c.row(nmos, y_n, False, x0)
     tracks = {'C': c.channel('C', y_c0, True)}
 
     # channel B between the rows
     y_b0 = y_n + 1.0
-    p_height = max(c.pcell(*c.mos_size(devices[n]))[1].height() for n, _ in pmos)
-    b_nets = {nets[0] for _, nets in nmos + pmos} | {nets[2] for _, nets in nmos + pmos}
+    p_height = max(c.pcell(item[0], item[1])[1].height() for item in pmos)
+    b_nets = {net for item in nmos + pmos for net in item[2]}
     y_p = y_b0 + (len(b_nets) - 1) * PITCH + 0.6
-    p_right, p_far = c.row(pmos, devices, y_p, True, x0)
+    p_right, p_far = c.row(pmos, y_p, True, x0)
     tracks['B'] = c.channel('B', y_b0, True)
     y_a0 = p_far + 0.6
     tracks['A'] = c.channel('A', y_a0, True)
@@ -419,6 +438,42 @@ def build(ly, cell, folder):
     return c
 
 
+def core(out, sizes):
+    """The four cells placed as the core: detect below, the rest in a row above."""
+    ly = db.Layout()
+    for cell in CELLS:
+        ly.read(os.path.join(out, cell + '.gds'))
+    top = ly.create_cell('detector_core')
+    x = 0.0
+    for cell in ('compare', 'latch', 'rangesw'):
+        index = ly.cell_by_name(cell)
+        top.insert(db.DCellInstArray(index, db.DTrans(x, sizes['detect'][1])))
+        x += sizes[cell][0]
+    top.insert(db.DCellInstArray(ly.cell_by_name('detect'), db.DTrans(0, 0)))
+    ly.write(os.path.join(out, 'detector_core.gds'))
+    box = top.dbbox()
+    print('%-8s %6.2f x %6.2f um' % ('core', box.width(), box.height()))
+
+
+def picture(gds, png):
+    """The core as a small PNG, in the kit's layer colours."""
+    view = db.LayoutView()
+    view.load_layout(gds, 0)
+    view.load_layer_props(os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech',
+                                       'klayout', 'tech', 'sg13g2.lyp'))
+    layers = view.begin_layers()
+    while not layers.at_end():
+        props = layers.current()
+        if props.source_layer == 63:        # the PCells' own text
+            hidden = props.dup()
+            hidden.visible = False
+            view.set_layer_properties(layers, hidden)
+        layers.next()
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 960, 640)
+
+
 def main(out, folder):
     K = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout')
     sys.path.append(os.path.join(K, 'python'))
@@ -438,9 +493,11 @@ def main(out, folder):
         box = c.cell.dbbox()
         sizes[cell] = (box.width(), box.height())
         print('%-8s %6.2f x %6.2f um' % (cell, box.width(), box.height()))
-    return sizes
+    core(out, sizes)
 
 
-if __name__ == '__main__' and 'png' not in globals():
+if 'png' in globals():
+    picture(globals()['gds'], globals()['png'])
+elif __name__ == '__main__':
     main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, 'build', 'gds'),
          sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, 'cells'))
