@@ -11,14 +11,15 @@
 # Each cell is built the same way, from the bottom up:
 #   substrate ring (P+ tie, VSS)
 #   [resistor string]            detect only
-#   channel C: NMOS gate nets    horizontal Metal3 tracks, one per net
+#   channel C: NMOS gate nets    horizontal Metal3 tracks
 #   NMOS row                     gate contacts below, Metal2 stubs down
 #   channel B: drain/source nets PMOS stubs down on Metal2, NMOS stubs up on Metal4
 #   PMOS row, in one n-well      gate contacts above, Metal2 stubs up
 #   channel A: PMOS gate nets
 #   n-well tie (VDD)
-# A net found in more than one channel is joined by a Metal5 riser in the
-# right margin, which also reaches the well tie (VDD) and the ring (VSS).
+# The resistor string of detect stands left of the rows, its heads on channel
+# C. A net found in more than one channel is joined by a Metal5 riser inside
+# its own span; VDD's reaches the well tie and VSS's the ring.
 
 import os
 import re
@@ -46,7 +47,7 @@ PCELL = {'sg13_lv_nmos': 'nmos', 'sg13_lv_pmos': 'pmos',
 VIA = 0.19              # Via1..Via4 size
 WIRE = 0.2              # Metal2..5 width
 PITCH = 0.45            # Metal3 track pitch: 0.2 tracks 0.25 apart, vias need no pad
-RISER_PITCH = 0.5       # Metal5 riser pitch: 0.2 x 0.75 Metal4 pads 0.3 apart
+RISER_PITCH = 0.5       # Metal5 riser to riser: 0.2 x 0.75 Metal4 pads 0.3 apart
 GAP = 0.6               # active to active in a row
 GAP_HV = 1.3            # beside a thick-oxide device: its 0.62 oxide ring and 0.68 more
 GATE_CONT = 0.45        # gate contact centre beyond the active edge, clear of S/D Metal1
@@ -85,6 +86,8 @@ class Cell:
         self.name = name
         self.terms = []         # (channel, net, x, y, layer of the stub)
         self.pcells = {}
+        self.sensitive = SENSITIVE.get(name, [])
+        self.counts = {}
 
     def box(self, layer, x1, y1, x2, y2):
         li = self.ly.layer(*L[layer])
@@ -191,12 +194,62 @@ class Cell:
 
     # routing
 
-    def channel(self, name, y0, upward):
-        """Tracks of one channel, one per net, from y0 away from the rows."""
-        nets = sorted({t[1] for t in self.terms if t[0] == name},
-                      key=lambda n: min(t[2] for t in self.terms if t[0] == name and t[1] == n))
-        step = PITCH if upward else -PITCH
-        return {net: y0 + i * step for i, net in enumerate(nets)}
+    def plan(self):
+        """Riser of each net found in more than one channel, and its tracks.
+
+        A riser stands inside its net's span, where its Metal4 pads clear
+        the Metal4 stubs of the NMOS row and the resistor heads, so tracks
+        stay short. Tracks are packed left-edge first; a sensitive net's
+        track keeps the tracks beside it empty along its run."""
+        spans = {}
+        for ch, net, x, _, _ in self.terms:
+            spans.setdefault(net, {}).setdefault(ch, []).append(x)
+        stubs = {ch: [x for c, _, x, _, layer in self.terms if c == ch and layer == 'Metal4']
+                 for ch in 'ABC'}
+        needed = [n for n in spans if len(spans[n]) > 1 or n in ('VDD', 'VSS')]
+        needed.sort(key=lambda n: (n not in self.sensitive, n))
+        risers = {}
+        for net in needed:
+            xs = [x for chan in spans[net].values() for x in chan]
+            best = None
+            for i in range(int((max(xs) - min(xs) + 8) / 0.05) + 1):
+                x = round(max(min(xs) - 4, self.x_min) + i * 0.05, 3)
+                if any(abs(x - s) < 0.41 for ch in spans[net] for s in stubs[ch]):
+                    continue
+                if any(abs(x - r) < RISER_PITCH for r in risers.values()):
+                    continue
+                cost = sum(max(chan + [x]) - min(chan + [x]) for chan in spans[net].values())
+                if best is None or cost < best[0]:
+                    best = (cost, x)
+            risers[net] = best[1]
+        tracks = {}
+        for ch in 'ABC':
+            runs = []
+            for net, chans in spans.items():
+                if ch in chans:
+                    xs = chans[ch] + ([risers[net]] if net in risers else [])
+                    runs.append((min(xs) - 0.15, max(max(xs), min(xs) + 0.45) + 0.15, net))
+            used = []           # per track: occupied (left, right)
+            tracks[ch] = {}
+            for left, right, net in sorted(runs):
+                guard = net in self.sensitive
+
+                def free(k, l, r):
+                    return k < 0 or k >= len(used) or all(r + 0.3 < a or l - 0.3 > b for a, b in used[k])
+                k = 1 if guard else 0
+                while not (free(k, left, right) and (not guard or (
+                        free(k - 1, left - 1, right + 1) and free(k + 1, left - 1, right + 1)))):
+                    k += 1
+                while len(used) <= k + 1:
+                    used.append([])
+                used[k].append((left, right))
+                if guard:
+                    used[k - 1].append((left - 1, right + 1))
+                    used[k + 1].append((left - 1, right + 1))
+                tracks[ch][net] = (k, left, right)
+            self.counts[ch] = max([k + (2 if net in self.sensitive else 1)
+                                   for net, (k, _, _) in tracks[ch].items()] + [1])
+        return risers, tracks
 
     def stub(self, layer, x, y1, y2):
         lo, hi = min(y1, y2) - 0.15, max(y1, y2) + 0.15
@@ -205,37 +258,42 @@ class Cell:
             lo = hi - 0.75 if y2 < y1 else lo
         self.box(layer, x - WIRE / 2, lo, x + WIRE / 2, hi)
 
-    def route(self, tracks, risers_x0, ports, extra_riser_ends):
-        """Stubs to tracks, tracks to risers, risers through the channels."""
-        where = {}
-        for ch, net, x, y, layer in self.terms:
-            ty = tracks[ch][net]
-            self.stub(layer, x, y, ty)
-            self.via(2 if layer == 'Metal2' else 3, x, ty)
-            where.setdefault(net, {}).setdefault(ch, []).append(x)
-        riser_nets = [n for n in sorted(where)
-                      if len(where[n]) > 1 or n in extra_riser_ends]
-        risers = {n: risers_x0 + i * RISER_PITCH for i, n in enumerate(riser_nets)}
-        for net, chans in where.items():
-            for ch, xs in chans.items():
-                ty = tracks[ch][net]
-                right = max(risers.get(net, max(xs)), min(xs) + 0.45)  # least area
-                self.box('Metal3', min(xs) - 0.15, ty - WIRE / 2, right + 0.15, ty + WIRE / 2)
-        for net, rx in risers.items():
-            ys = [tracks[ch][net] for ch in where[net]]
+    def route(self, base, ports, riser_ends):
+        """Stubs, tracks and risers; base is the y of each channel's first track."""
+        risers, plan = self.plan()
+        y = {ch: {net: base[ch] + k * PITCH for net, (k, _, _) in plan[ch].items()}
+             for ch in plan}
+        for ch, net, x, ty, layer in self.terms:
+            self.stub(layer, x, ty, y[ch][net])
+            self.via(2 if layer == 'Metal2' else 3, x, y[ch][net])
+        for ch in plan:
+            for net, (k, left, right) in plan[ch].items():
+                self.box('Metal3', left, y[ch][net] - WIRE / 2, right, y[ch][net] + WIRE / 2)
+        for net, x in risers.items():
+            ys = sorted(y[ch][net] for ch in plan if net in plan[ch])
+            pads = []       # Metal4 landing pads, merged where closer than 0.21
             for ty in ys:
-                self.via(3, rx, ty)
-                self.box('Metal4', rx - WIRE / 2, ty - 0.375, rx + WIRE / 2, ty + 0.375)
-                self.via(4, rx, ty)
-            ys += extra_riser_ends.get(net, [])
-            self.box('Metal5', rx - WIRE / 2, min(ys) - 0.15, rx + WIRE / 2, max(ys) + 0.15)
+                self.via(3, x, ty)
+                self.via(4, x, ty)
+                if pads and ty - 0.375 - pads[-1][1] < 0.25:
+                    pads[-1][1] = ty + 0.375
+                else:
+                    pads.append([ty - 0.375, ty + 0.375])
+            for lo, hi in pads:
+                self.box('Metal4', x - WIRE / 2, lo, x + WIRE / 2, hi)
+            ys += riser_ends.get(net, [])
+            lo, hi = min(ys) - 0.15, max(max(ys) + 0.15, min(ys) + 0.6)   # least area
+            self.box('Metal5', x - WIRE / 2, lo, x + WIRE / 2, hi)
+            for end in riser_ends.get(net, []):
+                self.stack_down(x, end)
         # port labels on the Metal3 track of the port's first channel
         for port in ports:
-            if port not in where:
+            chans = [ch for ch in 'ABC' if port in plan[ch]]
+            if not chans:
                 raise SystemExit('%s: port %s has no connection' % (self.name, port))
-            ch = sorted(where[port])[0]
-            ty = tracks[ch][port]
-            x = min(where[port][ch])
+            ch = chans[0]
+            x = plan[ch][port][1] + 0.3
+            ty = y[ch][port]
             self.box('Metal3.pin', x - 0.15, ty - WIRE / 2, x + 0.15, ty + WIRE / 2)
             li = self.ly.layer(*L['Metal3.pin'])
             self.cell.shapes(li).insert(db.DText(port, db.DTrans(x, ty)))
@@ -275,6 +333,12 @@ class Cell:
 # mismatch draw in the extracted netlist.
 MATCHED = {'detect': 'VDET', 'compare': 'VCMP'}
 
+# High-impedance nets: their devices sit together at the end of each row, and
+# their tracks keep the tracks beside them empty. CMP is the compare stage's
+# output, which a clock track beside it would kick.
+SENSITIVE = {'detect': ['VDET', 'TAP_HI'], 'rangesw': ['VCMP'],
+             'compare': ['CMP', 'VCMP'], 'latch': []}
+
 
 def size(dev):
     p = dev['params']
@@ -311,6 +375,12 @@ def mos_rows(cell, devices):
     for name, dev in devices.items():
         if dev['model'] in PCELL:
             (pmos if 'pmos' in dev['model'] else nmos).append(dev)
+    quiet = set(SENSITIVE.get(cell, []))
+
+    def late(dev):
+        return bool(quiet & set(dev['nodes'][:3]))
+    pmos.sort(key=late)
+    nmos.sort(key=late)
     gate = MATCHED.get(cell)
     group = [dev for dev in nmos if dev['nodes'][1] == gate]
     rest = [device_item(dev) for dev in nmos if dev not in group]
@@ -381,61 +451,56 @@ def resistor_string(c, devices, x0, y0):
     return x - RES_GAP, top
 
 
-def build(ly, cell, folder):
+def build(ly, cell, folder, counts=None):
+    """Draw one cell. Channel heights come from a first pass (counts=None)."""
     ports, devices = netlist(cell, folder)
     for name, dev in devices.items():
         if dev['model'] not in PCELL and dev['model'] != 'rppd':
             raise SystemExit('%s: %s is a %s, which has no drawn form'
                              % (cell, name, dev['model']))
     c = Cell(ly, cell)
+    counts = counts or {'A': 1, 'B': 1, 'C': 1}
     pmos, nmos = mos_rows(cell, devices)
     x0 = RING + 1.2
     y_c0 = RING + 1.2
 
     # channel C along the bottom: NMOS gates, and the resistor string's heads
-    resistors = [d for d in devices.values() if d['model'] == 'rppd']
     n_height = max(c.pcell(item[0], item[1])[1].height() for item in nmos)
-    c_nets = {net for item in nmos for net in item[3]}
-    for dev in resistors:
-        c_nets |= set(dev['nodes'][:2]) | {'VSS'}
-    c_top = y_c0 + (len(c_nets) - 1) * PITCH
+    c_top = y_c0 + (counts['C'] - 1) * PITCH
 
     # the string stands left of the rows, above channel C
     res_right, res_top = resistor_string(c, devices, x0, c_top + 0.9)
-    if resistors:
+    if res_top > c_top + 0.9:
         x0 = res_right + 1.5
     y_n = c_top + 0.6 + n_height + GATE_CONT
     n_right, _ = c.row(nmos, y_n, False, x0)
-    tracks = {'C': c.channel('C', y_c0, True)}
 
-    # channel B between the rows
+    # channel B between the rows, channel A above the PMOS row
     y_b0 = y_n + 1.0
     p_height = max(c.pcell(item[0], item[1])[1].height() for item in pmos)
-    b_nets = {net for item in nmos + pmos for net in item[2]}
-    y_p = y_b0 + (len(b_nets) - 1) * PITCH + 0.6
+    y_p = y_b0 + (counts['B'] - 1) * PITCH + 0.6
     p_right, p_far = c.row(pmos, y_p, True, x0)
-    tracks['B'] = c.channel('B', y_b0, True)
     y_a0 = p_far + 0.6
-    tracks['A'] = c.channel('A', y_a0, True)
-    a_top = y_a0 + (len(tracks['A']) - 1) * PITCH
+    a_top = y_a0 + (counts['A'] - 1) * PITCH
+    c.x_min = RING + 1.0
+    tie_y = a_top + 0.8
+    tie_height = 1.0
+    risers = c.route({'A': y_a0, 'B': y_b0, 'C': y_c0}, ports,
+                     {'VDD': [tie_y + tie_height / 2], 'VSS': [RING / 2]})
+    if c.counts != counts:
+        return None, dict(c.counts)
 
     # one implant over the PMOS row, so the PCells' own pSD leave no notches
     c.box('pSD', x0 - 0.3, y_p - 0.3, p_right + 0.3, y_p + p_height + 0.3)
 
-    # well tie, risers and ring
-    right = max(res_right, n_right, p_right) + 1.0
-    tie_y = a_top + 0.8
-    tie_height = 1.0
-    risers = c.route(tracks, right + 0.4, ports,
-                     {'VDD': [tie_y + tie_height / 2], 'VSS': [RING / 2]})
-    last = max(risers.values())
-    c.ntap(x0 - 0.4, tie_y, risers['VDD'] + 0.4, tie_y + tie_height)
-    c.stack_down(risers['VDD'], tie_y + tie_height / 2)
-    c.stack_down(risers['VSS'], RING / 2)
-    c.box('NWell', x0 - 0.9, y_p - 0.6, risers['VDD'] + 0.8, tie_y + tie_height + 0.4)
-    c.ptap_ring(0, 0, max(last + 0.6, risers['VDD'] + 0.8) + 0.8 + RING,
-                max(tie_y + tie_height + 0.4, res_top) + 0.8 + RING)
-    return c
+    # well tie over the PMOS row, and the ring round everything
+    left = min(x0, risers['VDD']) - 0.4
+    right = max(p_right, risers['VDD']) + 0.4
+    c.ntap(left, tie_y, right, tie_y + tie_height)
+    c.box('NWell', left - 0.5, y_p - 0.6, right + 0.5, tie_y + tie_height + 0.4)
+    box = c.cell.dbbox()
+    c.ptap_ring(0, 0, box.right + 0.8 + RING, max(box.top, res_top) + 0.8 + RING)
+    return c, counts
 
 
 def core(out, sizes):
@@ -450,6 +515,7 @@ def core(out, sizes):
         top.insert(db.DCellInstArray(index, db.DTrans(x, sizes['detect'][1])))
         x += sizes[cell][0]
     top.insert(db.DCellInstArray(ly.cell_by_name('detect'), db.DTrans(0, 0)))
+    # cells are drawn from their ring's corner at the origin
     ly.write(os.path.join(out, 'detector_core.gds'))
     box = top.dbbox()
     print('%-8s %6.2f x %6.2f um' % ('core', box.width(), box.height()))
@@ -484,7 +550,10 @@ def main(out, folder):
     for cell in CELLS:
         ly = db.Layout()
         ly.technology_name = 'sg13g2'
-        c = build(ly, cell, folder)
+        scratch = db.Layout()
+        scratch.technology_name = 'sg13g2'
+        _, counts = build(scratch, cell, folder)
+        c, _ = build(ly, cell, folder, counts)
         c.cell.flatten(True)
         for other in list(ly.each_cell()):
             if other.cell_index() != c.cell.cell_index():
