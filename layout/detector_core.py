@@ -1,8 +1,9 @@
 # Maytrip detector core layout: detect, rangesw, compare and latch
 #
 # Draws each leaf cell from the kit's PCells and writes build/gds/CELL.gds,
-# and the placed core as build/gds/detector_core.gds. Device sizes come from
-# the committed netlists cells/CELL.spice; only placement and routing live here.
+# and the core, its cells placed on shelves, as build/gds/detector_core.gds.
+# Device sizes come from the committed netlists cells/CELL.spice; only
+# placement and routing live here.
 #
 #   $PYTHON_EXE layout/detector_core.py [OUT_DIR [NETLIST_DIR]] draw (make layout)
 #   klayout -zz -r layout/detector_core.py -rd png=FILE -rd gds=DIR
@@ -132,8 +133,9 @@ class Cell:
                               for p in conts.merged().each()})
             gates = sorted((round(p.bbox().left * dbu, 3), round(p.bbox().right * dbu, 3))
                            for p in (region('GatPoly') & active).merged().each())
+            # rppd heads: the start first, then the end (right, or above)
             heads = sorted((p.bbox().to_dtype(dbu) for p in region('Metal1').merged().each()),
-                           key=lambda b: (b.bottom, b.left))
+                           key=lambda b: (round(b.left, 1), b.bottom))
             self.pcells[key] = (index, abox, columns, gates, heads)
         return self.pcells[key]
 
@@ -392,8 +394,8 @@ def resistor_string(c, devices, x0, y0):
     """rppd devices in netlist order, then a dummy at each end.
 
     A bent device is the kit PCell's serpentine; a straight one beside it has
-    its top head level with the serpentine's last head, so the two heads
-    bridge and the tap is the boundary between the segments. Separate PCells
+    a head level with the serpentine's last head, so the two heads bridge and
+    the tap is the boundary between the segments. Separate PCells
     sit RES_GAP apart: their salicide blocks keep 0.42 um, and heads 0.2 um."""
     res = [(n, d) for n, d in devices.items() if d['model'] == 'rppd']
     if not res:
@@ -416,17 +418,22 @@ def resistor_string(c, devices, x0, y0):
         index, _, _, _, heads = c.pcell('rppd', params)
         left = min(h.left for h in heads)
         oy = y0 - heads[0].bottom
-        if previous is not None and name != 'dummy' and params['b'] == 0:
-            oy = previous[-1].top - heads[-1].top
-        if name == 'dummy' and placed and placed[-1][0] != 'dummy':
-            oy = placed[-1][2][-1].top - heads[-1].top
+        shared_at = -1          # the node shared with the string: the far head
+        if previous is not None and params['b'] == 0:
+            # level with the string's last head, at the top or the bottom
+            end = previous[-1]
+            if end.bottom > min(h.bottom for h in previous) + 1:
+                oy = end.top - heads[-1].top
+            else:
+                oy = end.bottom - heads[0].bottom
+                shared_at = 0
         ox = x - left
         c.place('rppd', params, ox, oy)
         moved = [db.DBox(h.left + ox, h.bottom + oy, h.right + ox, h.top + oy) for h in heads]
         nodes = list(dev['nodes'][:2])
         others = [s for i, s in enumerate(chain_nets) if res[i][0] != name]
-        if any(nodes[0] in s for s in others):
-            nodes.reverse()     # the node shared with the string goes to the far head
+        if any(nodes[1 + shared_at] in s for s in others):
+            nodes.reverse()
         placed.append((name, nodes, moved))
         top = max(top, max(h.top for h in moved))
         if name != 'dummy':
@@ -503,19 +510,41 @@ def build(ly, cell, folder, counts=None):
     return c, counts
 
 
+def shelves(sizes):
+    """Cells on shelves, bottom up: the arrangement that best fits 80 x 50 um."""
+    import itertools
+    best = None
+    for order in itertools.permutations(CELLS):
+        for cuts in itertools.product((0, 1), repeat=len(order) - 1):
+            rows, row = [], [order[0]]
+            for cell, cut in zip(order[1:], cuts):
+                if cut:
+                    rows.append(row)
+                    row = []
+                row.append(cell)
+            rows.append(row)
+            width = max(sum(sizes[c][0] for c in r) for r in rows)
+            height = sum(max(sizes[c][1] for c in r) for r in rows)
+            score = (max(width - 80, 0) + max(height - 50, 0), width * height)
+            if best is None or score < best[0]:
+                best = (score, rows)
+    return best[1]
+
+
 def core(out, sizes):
-    """The four cells placed as the core: detect below, the rest in a row above."""
+    """The four cells placed side by side on shelves, rings touching."""
     ly = db.Layout()
     for cell in CELLS:
         ly.read(os.path.join(out, cell + '.gds'))
     top = ly.create_cell('detector_core')
-    x = 0.0
-    for cell in ('compare', 'latch', 'rangesw'):
-        index = ly.cell_by_name(cell)
-        top.insert(db.DCellInstArray(index, db.DTrans(x, sizes['detect'][1])))
-        x += sizes[cell][0]
-    top.insert(db.DCellInstArray(ly.cell_by_name('detect'), db.DTrans(0, 0)))
-    # cells are drawn from their ring's corner at the origin
+    y = 0.0
+    for row in shelves(sizes):
+        x = 0.0
+        for cell in row:
+            # each cell is drawn from its ring's corner at the origin
+            top.insert(db.DCellInstArray(ly.cell_by_name(cell), db.DTrans(x, y)))
+            x += sizes[cell][0]
+        y += max(sizes[cell][1] for cell in row)
     ly.write(os.path.join(out, 'detector_core.gds'))
     box = top.dbbox()
     print('%-8s %6.2f x %6.2f um' % ('core', box.width(), box.height()))
@@ -535,6 +564,7 @@ def picture(gds, png):
             hidden.visible = False
             view.set_layer_properties(layers, hidden)
         layers.next()
+    view.set_config('text-visible', 'false')
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, 960, 640)
