@@ -214,7 +214,7 @@ class Cell:
         for net in needed:
             xs = [x for chan in spans[net].values() for x in chan]
             best = None
-            for i in range(int((max(xs) - min(xs) + 8) / 0.05) + 1):
+            for i in range(int((max(xs) - min(xs) + 20) / 0.05) + 1):
                 x = round(max(min(xs) - 4, self.x_min) + i * 0.05, 3)
                 if any(abs(x - s) < 0.41 for ch in spans[net] for s in stubs[ch]):
                     continue
@@ -223,6 +223,8 @@ class Cell:
                 cost = sum(max(chan + [x]) - min(chan + [x]) for chan in spans[net].values())
                 if best is None or cost < best[0]:
                     best = (cost, x)
+            if best is None:
+                raise SystemExit('%s: no room for the riser of %s' % (self.name, net))
             risers[net] = best[1]
         tracks = {}
         for ch in 'ABC':
@@ -458,8 +460,10 @@ def resistor_string(c, devices, x0, y0):
     return x - RES_GAP, top
 
 
-def build(ly, cell, folder, counts=None):
-    """Draw one cell. Channel heights come from a first pass (counts=None)."""
+def build(ly, cell, folder, counts=None, string='beside'):
+    """Draw one cell. Channel heights come from a first pass (counts=None).
+
+    A resistor string stands beside the rows or below channel C."""
     ports, devices = netlist(cell, folder)
     for name, dev in devices.items():
         if dev['model'] not in PCELL and dev['model'] != 'rppd':
@@ -470,15 +474,20 @@ def build(ly, cell, folder, counts=None):
     pmos, nmos = mos_rows(cell, devices)
     x0 = RING + 1.2
     y_c0 = RING + 1.2
+    res_right, res_top = x0, y_c0
+    if string == 'below':
+        res_right, res_top = resistor_string(c, devices, x0, y_c0)
+        if res_top > y_c0:
+            y_c0 = res_top + 0.9
 
-    # channel C along the bottom: NMOS gates, and the resistor string's heads
+    # channel C: NMOS gates, and the resistor string's heads
     n_height = max(c.pcell(item[0], item[1])[1].height() for item in nmos)
     c_top = y_c0 + (counts['C'] - 1) * PITCH
-
-    # the string stands left of the rows, above channel C
-    res_right, res_top = resistor_string(c, devices, x0, c_top + 0.9)
-    if res_top > c_top + 0.9:
-        x0 = res_right + 1.5
+    if string == 'beside':
+        # the string stands left of the rows, above channel C
+        res_right, res_top = resistor_string(c, devices, x0, c_top + 0.9)
+        if res_top > c_top + 0.9:
+            x0 = res_right + 1.5
     y_n = c_top + 0.6 + n_height + GATE_CONT
     n_right, _ = c.row(nmos, y_n, False, x0)
 
@@ -510,35 +519,39 @@ def build(ly, cell, folder, counts=None):
     return c, counts
 
 
-def shelves(sizes):
-    """Cells on shelves, bottom up: the arrangement that best fits 80 x 50 um."""
+def shelves(choices):
+    """Cells on shelves, bottom up, and the form of each cell: the
+    arrangement that best fits the 80 x 50 um budget."""
     import itertools
     best = None
-    for order in itertools.permutations(CELLS):
-        for cuts in itertools.product((0, 1), repeat=len(order) - 1):
-            rows, row = [], [order[0]]
-            for cell, cut in zip(order[1:], cuts):
-                if cut:
-                    rows.append(row)
-                    row = []
-                row.append(cell)
-            rows.append(row)
-            width = max(sum(sizes[c][0] for c in r) for r in rows)
-            height = sum(max(sizes[c][1] for c in r) for r in rows)
-            score = (max(width - 80, 0) + max(height - 50, 0), width * height)
-            if best is None or score < best[0]:
-                best = (score, rows)
-    return best[1]
+    forms = [[(cell, form) for form in choices[cell]] for cell in CELLS]
+    for pick in itertools.product(*forms):
+        sizes = {cell: choices[cell][form] for cell, form in pick}
+        for order in itertools.permutations(CELLS):
+            for cuts in itertools.product((0, 1), repeat=len(order) - 1):
+                rows, row = [], [order[0]]
+                for cell, cut in zip(order[1:], cuts):
+                    if cut:
+                        rows.append(row)
+                        row = []
+                    row.append(cell)
+                rows.append(row)
+                width = max(sum(sizes[c][0] for c in r) for r in rows)
+                height = sum(max(sizes[c][1] for c in r) for r in rows)
+                score = (max(width - 80, 0) + max(height - 50, 0), width * height)
+                if best is None or score < best[0]:
+                    best = (score, rows, dict(pick), sizes)
+    return best[1], best[2], best[3]
 
 
-def core(out, sizes):
+def core(out, rows, sizes):
     """The four cells placed side by side on shelves, rings touching."""
     ly = db.Layout()
     for cell in CELLS:
         ly.read(os.path.join(out, cell + '.gds'))
     top = ly.create_cell('detector_core')
     y = 0.0
-    for row in shelves(sizes):
+    for row in rows:
         x = 0.0
         for cell in row:
             # each cell is drawn from its ring's corner at the origin
@@ -576,23 +589,29 @@ def main(out, folder):
     sys.path.append(os.path.join(K, 'python', 'pycell4klayout-api', 'source', 'python'))
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
     os.makedirs(out, exist_ok=True)
-    sizes = {}
+    drawn, choices = {}, {}
     for cell in CELLS:
-        ly = db.Layout()
-        ly.technology_name = 'sg13g2'
-        scratch = db.Layout()
-        scratch.technology_name = 'sg13g2'
-        _, counts = build(scratch, cell, folder)
-        c, _ = build(ly, cell, folder, counts)
-        c.cell.flatten(True)
-        for other in list(ly.each_cell()):
-            if other.cell_index() != c.cell.cell_index():
-                ly.delete_cell(other.cell_index())
-        ly.write(os.path.join(out, cell + '.gds'))
-        box = c.cell.dbbox()
-        sizes[cell] = (box.width(), box.height())
-        print('%-8s %6.2f x %6.2f um' % (cell, box.width(), box.height()))
-    core(out, sizes)
+        forms = ('beside', 'below') if cell == 'detect' else ('beside',)
+        for form in forms:
+            ly = db.Layout()
+            ly.technology_name = 'sg13g2'
+            scratch = db.Layout()
+            scratch.technology_name = 'sg13g2'
+            _, counts = build(scratch, cell, folder, string=form)
+            c, _ = build(ly, cell, folder, counts, string=form)
+            c.cell.flatten(True)
+            for other in list(ly.each_cell()):
+                if other.cell_index() != c.cell.cell_index():
+                    ly.delete_cell(other.cell_index())
+            box = c.cell.dbbox()
+            drawn[cell, form] = ly
+            choices.setdefault(cell, {})[form] = (box.width(), box.height())
+    rows, forms, sizes = shelves(choices)
+    for cell in CELLS:
+        drawn[cell, forms[cell]].write(os.path.join(out, cell + '.gds'))
+        form = '  string %s the rows' % forms[cell] if cell == 'detect' else ''
+        print('%-8s %6.2f x %6.2f um%s' % ((cell,) + sizes[cell] + (form,)))
+    core(out, rows, sizes)
 
 
 if 'png' in globals():
