@@ -143,7 +143,7 @@ class Cell:
         index = self.pcell(model, params)[0]
         self.cell.insert(db.DCellInstArray(index, db.DTrans(x, y)))
 
-    def row(self, items, y_edge, pmos, x0):
+    def row(self, items, y_edge, pmos, x0, tier=0):
         """Place a row of MOS; y_edge is the active edge that faces channel B.
 
         Each item is (PCell, parameters, net of each S/D column, net of each gate)."""
@@ -166,7 +166,7 @@ class Cell:
                     vy = y_edge + 0.145
                     self.box('Metal1', cx - 0.12, vy - 0.195, cx + 0.12, vy + 0.195)
                     self.via(1, cx, vy)
-                    self.terms.append(('B', net, cx, vy, 'Metal2'))
+                    self.terms.append(('B%d' % tier, net, cx, vy, 'Metal2'))
                 else:
                     vy = y_edge - 0.145
                     self.box('Metal1', cx - 0.12, vy - 0.195, cx + 0.12, vy + 0.195)
@@ -175,7 +175,7 @@ class Cell:
                     # pads run toward channel B, away from the gate contacts
                     self.box('Metal2', cx - 0.1, vy - 0.15, cx + 0.1, vy + 0.6)
                     self.box('Metal3', cx - 0.1, vy - 0.15, cx + 0.1, vy + 0.6)
-                    self.terms.append(('B', net, cx, vy, 'Metal4'))
+                    self.terms.append(('B%d' % tier, net, cx, vy, 'Metal4'))
             for gate, (left, right) in zip(gate_nets, gates):
                 gx = ox + (left + right) / 2
                 half = (right - left) / 2
@@ -188,7 +188,7 @@ class Cell:
                 self.square('Cont', gx, gy, CONT / 2)
                 self.box('Metal1', gx - 0.13, gy - 0.18, gx + 0.13, gy + 0.18)
                 self.via(1, gx, gy)
-                self.terms.append(('A' if pmos else 'C', gate, gx, gy, 'Metal2'))
+                self.terms.append(('%s%d' % ('A' if pmos else 'C', tier), gate, gx, gy, 'Metal2'))
                 top_far = max(top_far, gy) if pmos else min(top_far, gy)
             x = ox + abox.right
             prev_hv = hv
@@ -206,8 +206,9 @@ class Cell:
         spans = {}
         for ch, net, x, _, _ in self.terms:
             spans.setdefault(net, {}).setdefault(ch, []).append(x)
+        channels = sorted({t[0] for t in self.terms})
         stubs = {ch: [x for c, _, x, _, layer in self.terms if c == ch and layer == 'Metal4']
-                 for ch in 'ABC'}
+                 for ch in channels}
         needed = [n for n in spans if len(spans[n]) > 1 or n in ('VDD', 'VSS')]
         needed.sort(key=lambda n: (n not in self.sensitive, n))
         risers = {}
@@ -227,7 +228,7 @@ class Cell:
                 raise SystemExit('%s: no room for the riser of %s' % (self.name, net))
             risers[net] = best[1]
         tracks = {}
-        for ch in 'ABC':
+        for ch in channels:
             runs = []
             for net, chans in spans.items():
                 if ch in chans:
@@ -292,7 +293,7 @@ class Cell:
                 self.stack_down(x, end)
         # port labels on the Metal3 track of the port's first channel
         for port in ports:
-            chans = [ch for ch in 'ABC' if port in plan[ch]]
+            chans = [ch for ch in sorted(plan) if port in plan[ch]]
             if not chans:
                 raise SystemExit('%s: port %s has no connection' % (self.name, port))
             ch = chans[0]
@@ -374,7 +375,12 @@ def array_item(units):
             columns, [columns[0]] + [g] * fingers + [columns[-1]])
 
 
-def mos_rows(cell, devices):
+def mos_rows(cell, devices, tiers, width):
+    """PMOS and NMOS items of each tier, bottom tier first.
+
+    With two tiers the matched group is split into two arrays, one above the
+    other with their middles aligned, and the other devices are cut where
+    each row's width is halved."""
     pmos, nmos = [], []
     for name, dev in devices.items():
         if dev['model'] in PCELL:
@@ -387,9 +393,26 @@ def mos_rows(cell, devices):
     nmos.sort(key=late)
     gate = MATCHED.get(cell)
     group = [dev for dev in nmos if dev['nodes'][1] == gate]
+    pmos = [device_item(dev) for dev in pmos]
     rest = [device_item(dev) for dev in nmos if dev not in group]
-    nmos = rest + ([array_item(group)] if group else [])
-    return [device_item(dev) for dev in pmos], nmos
+    if tiers == 1:
+        return [(pmos, rest + ([array_item(group)] if group else []))]
+
+    def halve(items):
+        total = sum(width(item) for item in items)
+        done, cut = 0.0, len(items)
+        for i, item in enumerate(items):
+            if done + width(item) / 2 > total / 2:
+                cut = i
+                break
+            done += width(item)
+        return items[:cut], items[cut:]
+    p_low, p_high = halve(pmos)
+    n_low, n_high = halve(rest)
+    half = (len(group) + 1) // 2
+    low = [array_item(group[:half])] if group else []
+    high = [array_item(group[half:])] if group[half:] else []
+    return [(p_low, n_low + low), (p_high, n_high + high)]
 
 
 def resistor_string(c, devices, x0, y0):
@@ -456,64 +479,72 @@ def resistor_string(c, devices, x0, y0):
                 c.via(n, cx, cy)
             c.square('Metal2', cx, cy, 0.195)
             c.square('Metal3', cx, cy, 0.195)
-            c.terms.append(('C', net, cx, cy, 'Metal4'))
+            c.terms.append(('C0', net, cx, cy, 'Metal4'))
     return x - RES_GAP, top
 
 
-def build(ly, cell, folder, counts=None, string='beside'):
+def build(ly, cell, folder, counts=None, string='beside', tiers=1):
     """Draw one cell. Channel heights come from a first pass (counts=None).
 
-    A resistor string stands beside the rows or below channel C."""
+    A resistor string stands beside the rows or below the first channel C.
+    The rows come in one tier, or in two one above the other."""
     ports, devices = netlist(cell, folder)
     for name, dev in devices.items():
         if dev['model'] not in PCELL and dev['model'] != 'rppd':
             raise SystemExit('%s: %s is a %s, which has no drawn form'
                              % (cell, name, dev['model']))
     c = Cell(ly, cell)
-    counts = counts or {'A': 1, 'B': 1, 'C': 1}
-    pmos, nmos = mos_rows(cell, devices)
+    counts = counts or {}
+    rows = mos_rows(cell, devices, tiers, lambda item: c.pcell(item[0], item[1])[1].width())
     x0 = RING + 1.2
-    y_c0 = RING + 1.2
-    res_right, res_top = x0, y_c0
+    y = RING + 1.2
+    res_right, res_top = x0, y
     if string == 'below':
-        res_right, res_top = resistor_string(c, devices, x0, y_c0)
-        if res_top > y_c0:
-            y_c0 = res_top + 0.9
+        res_right, res_top = resistor_string(c, devices, x0, y)
+        if res_top > y:
+            y = res_top + 0.9
+    base, ties, implants = {}, [], []
+    right = x0
+    for tier, (pmos, nmos) in enumerate(rows):
+        # channel C: NMOS gates, and on the first tier the string's heads
+        base['C%d' % tier] = y
+        c_top = y + (counts.get('C%d' % tier, 1) - 1) * PITCH
+        if string == 'beside' and tier == 0:
+            # the string stands left of the rows, above channel C
+            res_right, res_top = resistor_string(c, devices, x0, c_top + 0.9)
+            if res_top > c_top + 0.9:
+                x0 = res_right + 1.5
+        n_height = max([c.pcell(item[0], item[1])[1].height() for item in nmos] + [0.3])
+        y_n = c_top + 0.6 + n_height + GATE_CONT
+        n_right, _ = c.row(nmos, y_n, False, x0, tier)
 
-    # channel C: NMOS gates, and the resistor string's heads
-    n_height = max(c.pcell(item[0], item[1])[1].height() for item in nmos)
-    c_top = y_c0 + (counts['C'] - 1) * PITCH
-    if string == 'beside':
-        # the string stands left of the rows, above channel C
-        res_right, res_top = resistor_string(c, devices, x0, c_top + 0.9)
-        if res_top > c_top + 0.9:
-            x0 = res_right + 1.5
-    y_n = c_top + 0.6 + n_height + GATE_CONT
-    n_right, _ = c.row(nmos, y_n, False, x0)
-
-    # channel B between the rows, channel A above the PMOS row
-    y_b0 = y_n + 1.0
-    p_height = max(c.pcell(item[0], item[1])[1].height() for item in pmos)
-    y_p = y_b0 + (counts['B'] - 1) * PITCH + 0.6
-    p_right, p_far = c.row(pmos, y_p, True, x0)
-    y_a0 = p_far + 0.6
-    a_top = y_a0 + (counts['A'] - 1) * PITCH
+        # channel B between the rows, channel A above the PMOS row
+        base['B%d' % tier] = y_n + 1.0
+        p_height = max([c.pcell(item[0], item[1])[1].height() for item in pmos] + [0.3])
+        y_p = base['B%d' % tier] + (counts.get('B%d' % tier, 1) - 1) * PITCH + 0.6
+        p_right, p_far = c.row(pmos, y_p, True, x0, tier)
+        base['A%d' % tier] = p_far + 0.6
+        tie_y = base['A%d' % tier] + (counts.get('A%d' % tier, 1) - 1) * PITCH + 0.8
+        ties.append((tie_y, y_p, p_right))
+        implants.append((y_p, p_height, p_right))
+        right = max(right, n_right, p_right)
+        y = tie_y + 1.0 + 0.4 + 1.0
     c.x_min = RING + 1.0
-    tie_y = a_top + 0.8
-    tie_height = 1.0
-    risers = c.route({'A': y_a0, 'B': y_b0, 'C': y_c0}, ports,
-                     {'VDD': [tie_y + tie_height / 2], 'VSS': [RING / 2]})
+    risers = c.route(base, ports, {'VDD': [t[0] + 0.5 for t in ties], 'VSS': [RING / 2]})
     if c.counts != counts:
         return None, dict(c.counts)
 
-    # one implant over the PMOS row, so the PCells' own pSD leave no notches
-    c.box('pSD', x0 - 0.3, y_p - 0.3, p_right + 0.3, y_p + p_height + 0.3)
+    # one implant over each PMOS row, so the PCells' own pSD leave no notches
+    for y_p, p_height, p_right in implants:
+        if p_right > x0:
+            c.box('pSD', x0 - 0.3, y_p - 0.3, p_right + 0.3, y_p + p_height + 0.3)
 
-    # well tie over the PMOS row, and the ring round everything
+    # well tie over each PMOS row, and the ring round everything
     left = min(x0, risers['VDD']) - 0.4
-    right = max(p_right, risers['VDD']) + 0.4
-    c.ntap(left, tie_y, right, tie_y + tie_height)
-    c.box('NWell', left - 0.5, y_p - 0.6, right + 0.5, tie_y + tie_height + 0.4)
+    for tie_y, y_p, p_right in ties:
+        right = max(p_right, risers['VDD']) + 0.4
+        c.ntap(left, tie_y, right, tie_y + 1.0)
+        c.box('NWell', left - 0.5, y_p - 0.6, right + 0.5, tie_y + 1.0 + 0.4)
     box = c.cell.dbbox()
     c.ptap_ring(0, 0, box.right + 0.8 + RING, max(box.top, res_top) + 0.8 + RING)
     return c, counts
@@ -583,6 +614,15 @@ def picture(gds, png):
     view.save_image(png, 960, 640)
 
 
+# Forms each cell may take; the core takes the set that fits best
+FORMS = {'detect': {'beside 1': 'string beside one tier of rows',
+                    'beside 2': 'string beside two tiers of rows',
+                    'below 1': 'string below one tier of rows'},
+         'rangesw': {'beside 1': 'one tier'},
+         'compare': {'beside 1': 'one tier', 'beside 2': 'two tiers'},
+         'latch': {'beside 1': 'one tier', 'beside 2': 'two tiers'}}
+
+
 def main(out, folder):
     K = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout')
     sys.path.append(os.path.join(K, 'python'))
@@ -591,14 +631,14 @@ def main(out, folder):
     os.makedirs(out, exist_ok=True)
     drawn, choices = {}, {}
     for cell in CELLS:
-        forms = ('beside', 'below') if cell == 'detect' else ('beside',)
-        for form in forms:
+        for form in FORMS[cell]:
+            string, tiers = form.split()[0], int(form.split()[1])
             ly = db.Layout()
             ly.technology_name = 'sg13g2'
             scratch = db.Layout()
             scratch.technology_name = 'sg13g2'
-            _, counts = build(scratch, cell, folder, string=form)
-            c, _ = build(ly, cell, folder, counts, string=form)
+            _, counts = build(scratch, cell, folder, string=string, tiers=tiers)
+            c, _ = build(ly, cell, folder, counts, string=string, tiers=tiers)
             c.cell.flatten(True)
             for other in list(ly.each_cell()):
                 if other.cell_index() != c.cell.cell_index():
@@ -607,10 +647,11 @@ def main(out, folder):
             drawn[cell, form] = ly
             choices.setdefault(cell, {})[form] = (box.width(), box.height())
     rows, forms, sizes = shelves(choices)
+    if os.environ.get('LAYOUT_FORMS'):
+        print(choices)
     for cell in CELLS:
         drawn[cell, forms[cell]].write(os.path.join(out, cell + '.gds'))
-        form = '  string %s the rows' % forms[cell] if cell == 'detect' else ''
-        print('%-8s %6.2f x %6.2f um%s' % ((cell,) + sizes[cell] + (form,)))
+        print('%-8s %6.2f x %6.2f um  %s' % ((cell,) + sizes[cell] + (FORMS[cell][forms[cell]],)))
     core(out, rows, sizes)
 
 
