@@ -143,17 +143,29 @@ class Cell:
         index = self.pcell(model, params)[0]
         self.cell.insert(db.DCellInstArray(index, db.DTrans(x, y)))
 
-    def row(self, items, y_edge, pmos, x0, tier=0):
-        """Place a row of MOS; y_edge is the active edge that faces channel B.
-
-        Each item is (PCell, parameters, net of each S/D column, net of each gate)."""
-        x = x0
-        prev_hv = False
-        top_far = y_edge
-        for model, params, column_nets, gate_nets in items:
+    def starts(self, items, x0):
+        """Left active edge of each item of a row, and the row's right end."""
+        x, prev_hv, lefts = x0, False, []
+        for model, params, _, _ in items:
             hv = 'HV' in model
             if x > x0:
                 x += GAP_HV if (hv or prev_hv) else GAP
+            lefts.append(x)
+            x += self.pcell(model, params)[1].width()
+            prev_hv = hv
+        return lefts, x
+
+    def row(self, items, y_edge, pmos, x0, tier=0, last_at=None):
+        """Place a row of MOS; y_edge is the active edge that faces channel B.
+
+        Each item is (PCell, parameters, net of each S/D column, net of each gate).
+        last_at moves the last item right to that x."""
+        lefts, _ = self.starts(items, x0)
+        if last_at is not None and items:
+            lefts[-1] = max(lefts[-1], last_at)
+        top_far = y_edge
+        x = x0
+        for (model, params, column_nets, gate_nets), x in zip(items, lefts):
             index, abox, columns, gates, _ = self.pcell(model, params)
             # PMOS sit above channel B: active bottom on y_edge; NMOS below: top
             oy = y_edge - abox.bottom if pmos else y_edge - abox.top
@@ -191,7 +203,6 @@ class Cell:
                 self.terms.append(('%s%d' % ('A' if pmos else 'C', tier), gate, gx, gy, 'Metal2'))
                 top_far = max(top_far, gy) if pmos else min(top_far, gy)
             x = ox + abox.right
-            prev_hv = hv
         return x, top_far
 
     # routing
@@ -505,6 +516,8 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1):
             y = res_top + 0.9
     base, ties, implants = {}, [], []
     right = x0
+    arrays = tiers > 1 and all(n and len(n[-1][3]) > 2 and n[-1][3][1] == MATCHED.get(cell)
+                               for _, n in rows)
     for tier, (pmos, nmos) in enumerate(rows):
         # channel C: NMOS gates, and on the first tier the string's heads
         base['C%d' % tier] = y
@@ -516,7 +529,9 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1):
                 x0 = res_right + 1.5
         n_height = max([c.pcell(item[0], item[1])[1].height() for item in nmos] + [0.3])
         y_n = c_top + 0.6 + n_height + GATE_CONT
-        n_right, _ = c.row(nmos, y_n, False, x0, tier)
+        # the arrays of a split group stand one above the other
+        last_at = max(c.starts(n[:-1], x0)[1] + GAP for _, n in rows) if arrays else None
+        n_right, _ = c.row(nmos, y_n, False, x0, tier, last_at)
 
         # channel B between the rows, channel A above the PMOS row
         base['B%d' % tier] = y_n + 1.0
