@@ -566,44 +566,54 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1):
 
 
 def shelves(choices):
-    """Cells on shelves, bottom up, and the form of each cell: the
-    arrangement that best fits the 80 x 50 um budget."""
+    """Cells on shelves, bottom up, each shelf a row of columns of one or two
+    cells, and the form of each cell: the arrangement that best fits the
+    80 x 50 um budget."""
     import itertools
     best = None
     forms = [[(cell, form) for form in choices[cell]] for cell in CELLS]
     for pick in itertools.product(*forms):
         sizes = {cell: choices[cell][form] for cell, form in pick}
         for order in itertools.permutations(CELLS):
-            for cuts in itertools.product((0, 1), repeat=len(order) - 1):
-                rows, row = [], [order[0]]
-                for cell, cut in zip(order[1:], cuts):
-                    if cut:
-                        rows.append(row)
-                        row = []
-                    row.append(cell)
-                rows.append(row)
-                width = max(sum(sizes[c][0] for c in r) for r in rows)
-                height = sum(max(sizes[c][1] for c in r) for r in rows)
+            # between neighbours: 0 beside, 1 next shelf, 2 stacked
+            for joins in itertools.product((0, 1, 2), repeat=len(order) - 1):
+                shelves = [[[order[0]]]]
+                for cell, join in zip(order[1:], joins):
+                    if join == 1:
+                        shelves.append([[cell]])
+                    elif join == 2:
+                        shelves[-1][-1].append(cell)
+                    else:
+                        shelves[-1].append([cell])
+                if any(len(col) > 2 for shelf in shelves for col in shelf):
+                    continue
+                width = max(sum(max(sizes[c][0] for c in col) for col in shelf)
+                            for shelf in shelves)
+                height = sum(max(sum(sizes[c][1] for c in col) for col in shelf)
+                             for shelf in shelves)
                 score = (max(width - 80, 0) + max(height - 50, 0), width * height)
                 if best is None or score < best[0]:
-                    best = (score, rows, dict(pick), sizes)
+                    best = (score, shelves, dict(pick), sizes)
     return best[1], best[2], best[3]
 
 
-def core(out, rows, sizes):
-    """The four cells placed side by side on shelves, rings touching."""
+def core(out, shelves, sizes):
+    """The four cells placed on their shelves, rings touching."""
     ly = db.Layout()
     for cell in CELLS:
         ly.read(os.path.join(out, cell + '.gds'))
     top = ly.create_cell('detector_core')
     y = 0.0
-    for row in rows:
+    for shelf in shelves:
         x = 0.0
-        for cell in row:
-            # each cell is drawn from its ring's corner at the origin
-            top.insert(db.DCellInstArray(ly.cell_by_name(cell), db.DTrans(x, y)))
-            x += sizes[cell][0]
-        y += max(sizes[cell][1] for cell in row)
+        for column in shelf:
+            yc = y
+            for cell in column:
+                # each cell is drawn from its ring's corner at the origin
+                top.insert(db.DCellInstArray(ly.cell_by_name(cell), db.DTrans(x, yc)))
+                yc += sizes[cell][1]
+            x += max(sizes[cell][0] for cell in column)
+        y += max(sum(sizes[cell][1] for cell in column) for column in shelf)
     ly.write(os.path.join(out, 'detector_core.gds'))
     box = top.dbbox()
     print('%-8s %6.2f x %6.2f um' % ('core', box.width(), box.height()))
@@ -661,13 +671,13 @@ def main(out, folder):
             box = c.cell.dbbox()
             drawn[cell, form] = ly
             choices.setdefault(cell, {})[form] = (box.width(), box.height())
-    rows, forms, sizes = shelves(choices)
+    shelves_of_cells, forms, sizes = shelves(choices)
     if os.environ.get('LAYOUT_FORMS'):
         print(choices)
     for cell in CELLS:
         drawn[cell, forms[cell]].write(os.path.join(out, cell + '.gds'))
         print('%-8s %6.2f x %6.2f um  %s' % ((cell,) + sizes[cell] + (FORMS[cell][forms[cell]],)))
-    core(out, rows, sizes)
+    core(out, shelves_of_cells, sizes)
 
 
 if 'png' in globals():
