@@ -78,4 +78,4 @@ bash scripts/test.sh    # builds everything, runs the project's tests and signs 
 
 `signoff` is a tool that this project needs: it judges the built circuit against the specification's locked rows at every corner. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-Other make targets: `make devices` prints the kit's threshold and β shifts (doc/design-notes.md), `make netlists` rewrites the committed netlists from the schematics, and `make rtl` builds the sequencer's simulation image.
+Other make targets: `make devices` prints the kit's threshold and β shifts (doc/design-notes.md), `make netlists` rewrites the committed netlists from the schematics, `make rtl` builds the sequencer's simulation image, `make layout` draws the detector core's cells from the kit's PCells into build/gds/ (layout/detector_core.py, run with $PYTHON_EXE), and `make layout-png` renders the drawn core to doc/detector_core.png.
