@@ -4,7 +4,7 @@ These notes record how the first transistor-level cut of Maytrip was sized, and 
 
 ## Device shifts
 
-`make devices` runs benches/devices.spice at the kit's tt, ss and ff MOS corners and prints the table below (scripts/devices_table.py). The threshold is taken at a constant current of 100 nA × W/L at |Vds| = 50 mV, and β from the peak linear-region transconductance. The shifts are at 27 °C; the drift is over −40 to 125 °C at tt. Devices are 1 µm wide unless the name says wide (10 µm) or narrow (0.15 µm).
+`make devices` runs benches/devices.spice at the kit's tt, ss and ff MOS corners and prints the table below (scripts/devices_table.py). The threshold is taken at a constant current of 100 nA × W/L at |Vds| = 50 mV, and β from the peak linear-region transconductance. The shifts are at 27 °C; the drift is over −40 to 125 °C at tt. Devices are 1 µm wide unless the name says wide (10 µm) or narrow (0.15 µm for sg13_lv, 0.3 µm for sg13_hv PMOS). The gate sweep starts 0.4 V beyond off, because at ff and 125 °C the narrow sg13_lv NMOS at L ≥ 2 µm passes its threshold current below 0 V (−1 to −29 mV).
 
 | Device | L (um) | Vth tt 27 C (mV) | dVth ss (mV) | dVth ff (mV) | beta ss/tt | beta ff/tt | dVth/dT tt (uV/K) | beta 125 C / -40 C |
 |---|---|---|---|---|---|---|---|---|
@@ -18,6 +18,10 @@ These notes record how the first transistor-level cut of Maytrip was sized, and 
 | hv_pmos | 1 | 687 | +56 | -56 | 0.953 | 1.047 | -1042 | 0.535 |
 | hv_pmos | 3 | 706 | +53 | -52 | 0.959 | 1.039 | -1040 | 0.522 |
 | hv_pmos | 10 | 712 | +52 | -51 | 0.962 | 1.036 | -1040 | 0.523 |
+| hv_pmos_narrow | 0.5 | 632 | +79 | -80 | 0.933 | 1.075 | -1057 | 0.513 |
+| hv_pmos_narrow | 1 | 656 | +61 | -61 | 0.951 | 1.050 | -1001 | 0.476 |
+| hv_pmos_narrow | 2 | 670 | +55 | -54 | 0.957 | 1.042 | -965 | 0.474 |
+| hv_pmos_narrow | 5 | 679 | +52 | -51 | 0.960 | 1.038 | -946 | 0.480 |
 | lv_nmos | 0.13 | 452 | +61 | -61 | 1.014 | 0.968 | -676 | 0.651 |
 | lv_nmos | 0.5 | 262 | +56 | -53 | 0.979 | 1.015 | -819 | 0.410 |
 | lv_nmos | 1 | 225 | +52 | -49 | 0.974 | 1.024 | -828 | 0.377 |
@@ -28,6 +32,9 @@ These notes record how the first transistor-level cut of Maytrip was sized, and 
 | lv_nmos_narrow | 0.5 | 234 | +89 | -86 | 0.963 | 1.026 | -899 | 0.440 |
 | lv_nmos_narrow | 0.7 | 213 | +87 | -84 | 0.961 | 1.032 | -905 | 0.422 |
 | lv_nmos_narrow | 1 | 196 | +85 | -82 | 0.959 | 1.036 | -909 | 0.408 |
+| lv_nmos_narrow | 2 | 172 | +80 | -79 | 0.958 | 1.040 | -913 | 0.394 |
+| lv_nmos_narrow | 5 | 150 | +75 | -74 | 0.957 | 1.042 | -917 | 0.385 |
+| lv_nmos_narrow | 10 | 137 | +71 | -70 | 0.958 | 1.043 | -919 | 0.382 |
 | lv_nmos_wide | 0.5 | 227 | +49 | -46 | 0.982 | 1.012 | -820 | 0.392 |
 | lv_nmos_wide | 1 | 192 | +44 | -42 | 0.977 | 1.021 | -827 | 0.361 |
 | lv_nmos_wide | 2 | 169 | +40 | -37 | 0.974 | 1.027 | -831 | 0.347 |
@@ -38,12 +45,30 @@ These notes record how the first transistor-level cut of Maytrip was sized, and 
 | lv_pmos | 1 | 363 | +49 | -52 | 0.986 | 1.027 | -627 | 0.575 |
 | lv_pmos | 3 | 353 | +49 | -53 | 0.992 | 1.017 | -617 | 0.559 |
 | lv_pmos | 10 | 350 | +50 | -53 | 0.994 | 1.014 | -614 | 0.554 |
+| lv_pmos_narrow | 0.5 | 381 | +67 | -82 | 0.976 | 1.002 | -642 | 0.502 |
+| lv_pmos_narrow | 1 | 366 | +67 | -82 | 0.976 | 1.000 | -602 | 0.487 |
+| lv_pmos_narrow | 2 | 357 | +68 | -83 | 0.975 | 0.999 | -583 | 0.480 |
+| lv_pmos_narrow | 5 | 352 | +68 | -83 | 0.975 | 0.998 | -573 | 0.476 |
 
 Three facts from the table set the detector:
 
 - A wide, long sg13_lv NMOS moves least with process (+37 mV at ss for 1 µm × 10 µm, and +34 mV for the 10 µm × 5 µm diode).
 - A narrow sg13_lv NMOS moves most (+85 to +91 mV at ss for W = 0.15 µm), almost independent of its length, because the kit's narrow-width term adds to the process shift.
 - The PMOS shifts are close to 50 mV whatever the flavour once L ≥ 0.5 µm, and the sg13_hv PMOS has the largest threshold and the steepest temperature drift (−1.04 mV/K).
+
+## Device mismatch
+
+The kit's mismatch sections (mos_tt_mismatch and the like) draw, for each instance, a threshold shift of sigma A_vt/√(WL), a mobility factor of sigma A_β/√(WL), and absolute width and length deviations of sigma σW and σL that do not shrink with area (W and L in µm). So σVth² = A_vt²/(WL) + (∂Vth/∂W·σW)² + (∂Vth/∂L·σL)², and (σβ/β)² = A_β²/(WL) + (∂lnβ/∂W·σW)² + (∂lnβ/∂L·σL)². The kit's values are A_vt = 3.9, 2.2 and 4.5 mV·µm, A_β = 0.50, 0.33 and 0.40 %·µm, σW = 4, 4 and 3 nm and σL = 2, 2 and 3 nm for sg13_lv NMOS, sg13_lv PMOS and sg13_hv PMOS. A copy made with m divides the area terms by √m but keeps one width and length draw, so matched devices are repeated instances.
+
+`make mismatch` checks the formula: benches/device_mismatch.spice at mos_tt for the width and length slopes (copies 10 nm off), and at mos_tt_mismatch with seeds 1 to 30, set as the sign-off sets its samples; scripts/device_mismatch.py takes the threshold by linear extrapolation at peak gm, which a mobility factor does not move, at 27 °C and |Vds| = 50 mV. From the schematic device bench:
+
+| Device | W x L (um) | A_vt (mV um) | A_beta (% um) | sigma_W, sigma_L (nm) | dVth/dW, dVth/dL (mV/nm) | sigma Vth: area, W, L terms (mV) | sigma Vth predicted (mV) | sigma Vth of seeds (mV) | sigma beta/beta predicted (%) | sigma beta/beta of seeds (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lv_nmos | 0.15 x 0.5 | 3.90 | 0.50 | 4, 2 | +0.23, -0.17 | 14.2, 0.9, 0.3 | 14.3 | 12.3 | 2.70 | 2.23 |
+| lv_pmos | 0.15 x 1 | 2.20 | 0.33 | 4, 2 | -0.02, -0.02 | 5.7, 0.1, 0.0 | 5.7 | 5.1 | 2.83 | 3.74 |
+| hv_pmos | 0.3 x 2 | 4.50 | 0.40 | 3, 3 | +0.11, +0.01 | 5.8, 0.3, 0.0 | 5.8 | 5.7 | 1.00 | 1.18 |
+
+A 30-sample sigma is uncertain by about 13 %; a repeat by hand with the same bench and seeds 31 to 130 gave 13.9, 6.3 and 6.2 mV and 2.49, 2.69 and 1.03 %, within 10 % of the formula on every entry. At 0.15 × 0.5 µm the compare NMOS's threshold sigma is almost all area term: its width draw adds 0.9 mV through the narrow-width slope.
 
 ## Choice of devices (design review R1)
 
@@ -71,6 +96,51 @@ The choice came from static .dc sweeps of several hundred candidate sizings (dio
 
 The dynamic offset (clocked trip less static trip) is 0.5 to 11.5 mV, largest at 125 °C. Every flag step gave the right first latched flag. The trip mismatch sigma at tt is 48.7 mV (1.10 V) and 57.2 mV (1.20 V) over 30 samples, four to five times the 12 mV limit.
 
+## Trip mismatch budget
+
+`make sigma-budget` (scripts/sigma_budget.py) finds every transistor and resistor of the detector core by walking the netlists that benches/trip.spice includes, from its detector instance down to the kit devices, and runs the trip bench's circuit at mos_tt, res_typ and cap_typ, 27 °C, for both settings. The trip is the static one of the trip bench's bracket: the rail where the compare output equals the gain inverter's output on a .dc sweep with EVAL high, taken again on a 50 µV grid within 15 mV of the bench's 1 mV sweep, with reltol = 1e-6 and vntol = 1e-8 in place of the bench's tolerances, since a weight is a difference of microvolts. Each transistor is shifted alone with `alter` on the PSP instance inside the kit's wrapper: delvto by ±1 mV for the threshold weight, factuo by ±1 % for the β weight (central differences). Each rppd is shifted by ±1 kit sigma of each of its three r3_cmc mismatch draws (sheet resistance, width, length; sw_mman = 1 on that resistor alone). The threshold and β sigmas follow the formula of the device mismatch section, with area terms over √(m·W·L) and the width and length slopes taken from copies 10 nm off each size at mos_tt. A transistor's contribution is its two weights times its two sigmas in root-sum-square; devices whose every weight is under 0.01 (V/V, or V per unit of β) are folded into one row.
+
+A known-answer deck runs first: with the drain voltage held, the gate step that restores the current after a 1 mV delvto is 1.000 mV for sg13_lv_nmos, 1.006 mV for sg13_lv_pmos and 1.015 mV for sg13_hv_pmos; a factuo of 1.01 raises a weak-inversion current by 1.0000, 1.0000 and 0.9999 %; one kit sigma of rppd sheet resistance raises a 1 µm × 12 µm segment by 0.42 %; and every copy returns to its untouched twin when the shift is undone. The PMOS figures show that the PSP delvto of a PMOS is not exactly a gate shift; the weights are per unit of delvto, which is what the kit's mismatch sections draw.
+
+From the schematic netlists of the first cut (`make sigma-budget`, tt, 27 °C):
+
+| Device | Flavour | W (um) | L (um) | ng | sigma Vth (mV) | sigma beta/beta (%) | 1.10 V: dtrip/dVth (mV/mV) | 1.10 V: dtrip/d(beta/beta) (mV/%) | 1.10 V: contribution (mV) | 1.20 V: dtrip/dVth (mV/mV) | 1.20 V: dtrip/d(beta/beta) (mV/%) | 1.20 V: contribution (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| compare XM5 | sg13_lv_nmos | 0.15 | 0.5 | 1 | 14.3 | 2.70 | -3.231 | +1.615 | 46.33 | -3.809 | +2.214 | 54.71 |
+| compare XM4 | sg13_hv_pmos | 0.6 | 2 | 2 | 4.1 | 0.58 | +1.442 | -1.604 | 6.00 | +1.597 | -2.194 | 6.69 |
+| detect XM4 | sg13_lv_nmos | 10 | 5 | 1 | 0.6 | 0.09 | +4.152 | -3.162 | 2.31 | +4.723 | -3.732 | 2.63 |
+| compare XM8 | sg13_lv_nmos | 0.15 | 4 | 1 | 5.1 | 2.84 | +0.047 | -0.054 | 0.29 | +0.059 | -0.078 | 0.38 |
+| compare XM7 | sg13_lv_pmos | 0.15 | 4 | 1 | 2.9 | 2.95 | -0.030 | +0.054 | 0.18 | -0.036 | +0.078 | 0.25 |
+| others (53 devices, every weight below 0.01) | | | | | | | | | 0.14 | | | 0.06 |
+
+| Device | Flavour | W (um) | L (um) | segments | 1.10 V: rsh, w, l (mV per kit sigma) | 1.10 V: contribution (mV) | 1.20 V: rsh, w, l (mV per kit sigma) | 1.20 V: contribution (mV) |
+|---|---|---|---|---|---|---|---|---|
+| detect XR2 | rppd | 1 | 12 | 1 | -0.03, +0.02, -0.01 | 0.04 | +0.40, -0.27, +0.08 | 0.49 |
+| detect XR1 | rppd | 1 | 12 | 41 | -0.20, +0.13, -0.01 | 0.24 | -0.30, +0.20, -0.01 | 0.36 |
+
+| Setting | Transistors RSS (mV) | Resistors RSS (mV) | Total RSS (mV) | Total with each W and L draw moving threshold and beta together (mV) | Trip bench, 30 samples (mV) |
+|---|---|---|---|---|---|
+| 1.10 V | 46.8 | 0.2 | 46.8 | 46.6 | 48.7 |
+| 1.20 V | 55.2 | 0.6 | 55.2 | 54.9 | 57.2 |
+
+The static budget is 3.5 to 4 % under the sigma of the trip bench's 30 samples at both settings, within the 13 % uncertainty of a 30-sample sigma; the budget leaves out the clocked trip's dynamic offset and the kit cells that drive the bench. The compare NMOS XM5 alone gives 46.3 of the 46.8 mV and 54.7 of the 55.2 mV: its 14.3 mV of threshold sigma times a weight of −3.2 and −3.8. The next terms are the sg13_hv PMOS (6.0 and 6.7 mV) and the diode (2.3 and 2.6 mV, from its weight of +4.2 and +4.7 on 0.6 mV). So the 12 mV limit needs XM5's threshold contribution cut about four- to fivefold, while the PMOS and diode terms can stay as they are; every device of the latch, the range switch and the equalising and clock paths has weights under 0.01. Weights of up to 0.005 on latch devices, which are off the static path, are at the resolution of the run. The run takes about 4.5 minutes with two ngspice processes. The last column takes each width and length draw as one draw that moves threshold and β together, which the table's root-sum-square of separate sigmas does not; the difference is 0.3 mV.
+
+## Crossings and segment width (outside CI)
+
+`make crossings` (scripts/crossings.py) runs the trip, boost, latch and range switch benches once at each crossing of benches/crossings.toml through `signoff sim`, two simulations at a time, at the crossing's temperature only (`--at temp`) and without mismatch samples, and writes build/crossings/results.md. ss and ff carry the conventional passive pairing (ss with rppd wcs and cap_cmim bcs, ff with rppd bcs and cap_cmim wcs); sf and fs carry typical passives at 1.00 V. A missed row (stretch rows aside), a wrong latch capture or a run that prints no figures is recorded as a failure and the other crossings still run. The latch and range switch benches print dotted figure names, which the script reads from their logs.
+
+`make rppd-width` (scripts/rppd_width.py) copies cells/detect.spice under build/rppd-width/ with every rppd w times 0.97 and 1.03, runs the trip bench through a copy of the sign-off configuration that points at each, and tabulates the trips and their shifts from the drawn width.
+
+First check of both targets on the first-cut detector (schematic netlists), one crossing or corner each:
+
+| Run | Point | 1.10 V setting | 1.20 V setting | Other figures |
+|---|---|---|---|---|
+| `make crossings CROSSINGS=sf_cold` | sf, 1.00 V, −40 °C, typical passives | 1.035 V, met | 1.099 V, missed (1.13 to 1.27) | wl_high 1.385 V; wl_stress 1.716 V; latch 8 of 8 captures, 1.38 ns mid-rail resolution; range switch error under 2 µV |
+| `make crossings CROSSINGS=ff_hot_1v00` | ff, 1.00 V, 125 °C, rppd bcs, cap_cmim wcs | 1.241 V, missed | 1.390 V, missed | wl_high 1.380 V; wl_stress 1.700 V; latch 8 of 8, 0.60 ns; range switch leakage 45 µV |
+| `make rppd-width RPPD_CORNERS=tt` | tt at −40, 27, 125 °C | −6.2 to −13.4 mV narrower, +6.0 to +13.7 mV wider | −6.8 to −15.8 mV narrower, +6.5 to +15.8 mV wider | all in the window at tt |
+
+Each crossing takes about 3.5 minutes (205 and 212 s), so all seven take about 25 minutes; the segment-width run took 43 s per width at tt for six trips. The ff_hot_1v00 trips equal those of the ff_hot_rlow corner at 125 °C, since the trip bench drives its own rail; the first cut was sized against the earlier three corners, before each extreme corner ran with rppd at both ends.
+
 ## Design failures
 
 Each entry gives what failed, its cause and the fix.
@@ -78,7 +148,7 @@ Each entry gives what failed, its cause and the fix.
 1. **Equal diode and compare NMOS.** A static sweep of equal sg13_lv devices put the 1.10 V trip 130 mV higher at ss than at tt. Cause: both thresholds shift together, and the small slope difference S multiplies the residue by three or four. Fix: the narrow compare NMOS and wide diode described above.
 2. **A large tap fraction spreads the trip.** With the tap at 6 % of the string, the 1.20 V trip spread over 170 to 250 mV across corners. Cause: the tap adds k·(VDD − VDET) to VCMP, which steepens VCMP and shrinks S. Fix: a tap of one segment in 42 (about 2.4 %), just enough to move the trip by 100 mV.
 3. **Trip below the window at ss and 125 °C.** With 150 kΩ the 1.10 V trip was 1.028 V and the 1.20 V trip 1.128 V at the ss_cold corner's process and rppd at 125 °C, 2 mV under both windows. Cause: the trip still falls by 40 to 60 mV from −40 to 125 °C at ss, and the nominal sat 20 mV low in the 140 mV window. Fix: the string shortened to 140 kΩ (12 µm segments), which centres both windows.
-4. **Trip mismatch.** 48.7 and 57.2 mV sigma (first attempt, still open). Cause: the 0.15 µm × 0.5 µm compare NMOS has 3.9 mV·µm/√(WL) = 14 mV of threshold sigma and a 4 nm width sigma that the narrow-width term turns into more threshold, and S multiplies both. Planned fix: the same narrow fingers as separate instances at a longer length, so that area grows about twenty times while W/L and the narrow-width shift stay.
+4. **Trip mismatch.** 48.7 and 57.2 mV sigma (first attempt, still open). Cause: the 0.15 µm × 0.5 µm compare NMOS has 3.9 mV·µm/√(WL) = 14 mV of threshold sigma and a 4 nm width sigma that the narrow-width term turns into more threshold (0.9 mV, from `make mismatch`), and S multiplies both. Planned fix: the same narrow fingers as separate instances at a longer length, so that area grows about twenty times while W/L and the narrow-width shift stay.
 5. **Trip search stalled with "Timestep too small".** A few percent of the trip runs (2 of 60 mismatch runs in one trial, 1 of 78 trip runs in the first CI run) stopped a few nanoseconds after an EVAL rise, with ngspice naming the rail node. In each, VOUT was crossing the latch's input threshold slowly, at a rail within a millivolt of the trip, which suggests (not shown) that a 0.5 ns step carried the transparent latch across its switching point in one step. Tighter absolute tolerances (abstol = 1e-11, vntol = 1e-5, gmin = 1e-11) and 1 pF of local decoupling on the bench rail cured the runs tried but not the next one, and trapezoidal integration still failed 2 of 78. Fix: the probes' largest time step is limited to 0.2 ns. With it, 0 of 78 trip runs (three corners, three temperatures, 60 mismatch samples) failed, against 1 of 78 without it, and the figures were unchanged to 0.1 mV. One search then takes about 13 s of CPU at tt.
 6. **Control-language traps in the benches.** A loop variable named `temp` set the simulator's temperature option; `>` inside an expression redirected output to a file; `destroy all` removed the search's vectors. Fix: a loop variable named `celsius`, the operators `gt` and `lt`, and the search state kept in shell variables.
 7. **Latch resolution at ss, −40 °C, 1.00 V.** A balanced input took 6.2 ns to resolve with minimum widths. Cause: every device of the capture loop is below threshold near mid-rail. Fix: the loop doubled in width and the hold stage fed from the complementary node, giving 3.7 to 4.6 ns against the 10 ns allowed.
@@ -90,6 +160,9 @@ Each entry gives what failed, its cause and the fix.
 13. **Unknown EVAL at the start of co-simulation.** With RST_N held low from time zero, EVAL was unknown for the first STROBE high phase. Cause: d_cosim sets its inputs before Icarus's processes wait on them, so a reset held low from time zero is never seen as an edge. Fix: every deck drives RST_N low with a falling edge after time zero.
 14. **The machine names another kit in PDK.** The environment sets PDK to a kit that this design does not use, so the Makefile's default was overridden and the xschem rule failed. Fix: the Makefile fixes PDK to ihp-sg13g2.
 15. **Boost stress above the gate limit (open).** boost.wl_stress_v is 1.70 V at VDD 1.32 V against 1.65 V. Cause: a 1.275 ratio at 1.32 V. The trade-off against the 1.30 V floor of wl_high is open and listed in signoff/pending.
+16. **Device bench found no threshold for long narrow NMOS at ff, 125 °C.** With the gate swept from 0 V, the narrow sg13_lv NMOS at L = 2, 5 and 10 µm already passed 100 nA × W/L at 0 V, the measure failed, and the row would have carried the previous row's value. Cause: the narrow-width shift, the ff corner and 125 °C together put its constant-current threshold just below 0 V. Fix: the sweep starts 0.4 V beyond off, each measure starts from a 99 V placeholder that the table script rejects, and `make devices` still fails on any error in the log.
+
+17. **Trip weights quantised in the sensitivity run.** The first `make sigma-budget` printed each shifted trip with `echo`, which keeps six digits, so every trip was rounded to 10 µV and the weights of the small devices were lost in the rounding; the log's own `meas` lines also began with the same word as the results and were read as garbled results. Fix: each trip is printed in µV from a printed reference, the known-answer deck compares altered and untouched copies within one operating point, and every result line starts with `result`.
 
 ## Run time
 
