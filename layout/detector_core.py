@@ -55,7 +55,8 @@ GATE_CONT = 0.45        # gate contact centre beyond the active edge, clear of S
 RING = 0.6              # substrate ring and well tie width
 CONT = 0.16
 CONT_SPACE = 0.2
-RES_GAP = 0.9          # rppd PCell to PCell
+RES_GAP = 0.9           # rppd PCell to PCell
+ROW_GAP = 1.2           # rppd row to row, head to head
 
 
 def netlist(cell, folder):
@@ -335,6 +336,13 @@ class Cell:
                                      x2 - RING - 0.1, y2 - RING - 0.1).to_itype(dbu))
         self.cell.shapes(self.ly.layer(*L['pSD'])).insert(implant)
 
+    def ptap_bar(self, x1, y1, x2, y2):
+        """P+ substrate tie joined to the ring's side at x2."""
+        self.box('Activ', x1, y1, x2, y2)
+        self.box('Metal1', x1, y1, x2, y2)
+        self.box('pSD', x1 - 0.1, y1 - 0.1, x2, y2 + 0.1)
+        self.contacts(x1, y1, x2, y2)
+
     def ntap(self, x1, y1, x2, y2):
         self.box('Activ', x1, y1, x2, y2)
         self.box('Metal1', x1, y1, x2, y2)
@@ -368,8 +376,9 @@ def device_item(dev):
             [s if i % 2 == 0 else d for i in range(ng + 1)], [g] * ng)
 
 
-def array_item(units):
-    """Units in parallel as the fingers of one diffusion, a dummy at each end."""
+def array_item(units, dummies=True):
+    """Units in parallel as the fingers of one diffusion, with or without a
+    dummy finger at each end."""
     model, w, l, ng = size(units[0])
     d, g, s = units[0]['nodes'][:3]
     for unit in units:
@@ -378,20 +387,23 @@ def array_item(units):
     fingers = len(units) * ng
     width = float(re.sub('u$', '', w)) * (1 if w.endswith('u') else 1e6)
     columns = [s if i % 2 == 0 else d for i in range(fingers + 1)]
-    # each dummy end has its gate and both sides on the edge net, so it
-    # carries no current and LVS drops it; with an even unit count both
-    # edges are the source
-    columns = [columns[0]] + columns + [columns[-1]]
-    return (model, {'w': '%gu' % round(width * (fingers + 2), 4), 'l': l, 'ng': fingers + 2},
-            columns, [columns[0]] + [g] * fingers + [columns[-1]])
+    gates = [g] * fingers
+    if dummies:
+        # each dummy end has its gate and both sides on the edge net, so it
+        # carries no current and LVS drops it; with an even unit count both
+        # edges are the source
+        columns = [columns[0]] + columns + [columns[-1]]
+        gates = [columns[0]] + gates + [columns[-1]]
+    return (model, {'w': '%gu' % round(width * len(gates), 4), 'l': l, 'ng': len(gates)},
+            columns, gates)
 
 
 def mos_rows(cell, devices, tiers, width):
     """PMOS and NMOS items of each tier, bottom tier first.
 
-    With two tiers the matched group is split into two arrays, one above the
-    other with their middles aligned, and the other devices are cut where
-    each row's width is halved."""
+    Devices alike in size and nets are one array. The matched group is cut
+    into one array a tier, the arrays one above the other and aligned; the
+    other items of each row are cut where the row's width divides evenly."""
     pmos, nmos = [], []
     for name, dev in devices.items():
         if dev['model'] in PCELL:
@@ -404,101 +416,181 @@ def mos_rows(cell, devices, tiers, width):
     nmos.sort(key=late)
     gate = MATCHED.get(cell)
     group = [dev for dev in nmos if dev['nodes'][1] == gate]
-    pmos = [device_item(dev) for dev in pmos]
-    rest = [device_item(dev) for dev in nmos if dev not in group]
+
+    def items(devs):
+        """One item a device, and one a set of alike devices."""
+        out, done = [], []
+        for dev in devs:
+            if any(dev is d for d in done):
+                continue
+            key = (size(dev), frozenset(dev['nodes'][:4]))
+            alike = [d for d in devs if (size(d), frozenset(d['nodes'][:4])) == key]
+            done += alike
+            out.append(array_item(alike, False) if len(alike) > 1 else device_item(dev))
+        return out
+    pmos = items(pmos)
+    rest = items([dev for dev in nmos if not any(dev is g for g in group)])
     if tiers == 1:
         return [(pmos, rest + ([array_item(group)] if group else []))]
 
-    def halve(items):
-        total = sum(width(item) for item in items)
-        done, cut = 0.0, len(items)
-        for i, item in enumerate(items):
-            if done + width(item) / 2 > total / 2:
-                cut = i
-                break
+    def cut(row):
+        total = sum(width(item) for item in row)
+        parts, done = [[] for _ in range(tiers)], 0.0
+        for item in row:
+            k = min(int((done + width(item) / 2) / total * tiers), tiers - 1)
+            parts[k].append(item)
             done += width(item)
-        return items[:cut], items[cut:]
-    p_low, p_high = halve(pmos)
-    n_low, n_high = halve(rest)
-    half = (len(group) + 1) // 2
-    low = [array_item(group[:half])] if group else []
-    high = [array_item(group[half:])] if group[half:] else []
-    return [(p_low, n_low + low), (p_high, n_high + high)]
+        return parts
+    per = -(-len(group) // tiers)
+    arrays = [[array_item(group[i * per:(i + 1) * per])] if group[i * per:(i + 1) * per] else []
+              for i in range(tiers)]
+    return list(zip(cut(pmos), [n + a for n, a in zip(cut(rest), arrays)]))
 
 
-def resistor_string(c, devices, x0, y0):
-    """rppd devices in netlist order, then a dummy at each end.
+def odd_parts(segments, folds):
+    """A segment count cut into folds odd counts, as equal as can be."""
+    base = segments // folds
+    base -= 1 - base % 2
+    parts = [base] * folds
+    extra = segments - base * folds
+    for i in range(folds - 1, -1, -1):
+        if extra >= 2:
+            parts[i] += 2
+            extra -= 2
+    if extra or min(parts) < 1:
+        return None
+    return parts
 
-    A bent device is the kit PCell's serpentine; a straight one beside it has
-    a head level with the serpentine's last head, so the two heads bridge and
-    the tap is the boundary between the segments. Separate PCells
-    sit RES_GAP apart: their salicide blocks keep 0.42 um, and heads 0.2 um."""
+
+def resistor_string(c, devices, x0, y0, folds=1):
+    """rppd devices in netlist order: one string, folded into rows.
+
+    The bent device is the kit PCell's serpentine. Folded, it is that many
+    serpentines in series, each of an odd segment count, every other one
+    mirrored, one above the other, the end head of each joined by Metal1 to
+    the start head of the next. A straight device follows at the end of the
+    top row, one head level with the serpentine's last head; the Metal1
+    bridge between those two heads is the tap. Each row has a dummy segment
+    at each end. Separate PCells sit RES_GAP apart: their salicide blocks
+    keep 0.42 um, and heads 0.2 um."""
     res = [(n, d) for n, d in devices.items() if d['model'] == 'rppd']
     if not res:
         return x0, y0
     first = res[0][1]['params']
     ps = float(first.get('ps', '0.18e-6')) * 1e6
 
-    def size(dev):
-        p = dev['params']
-        return {'w': p['w'], 'l': p['l'], 'b': int(p.get('b', 0)), 'ps': '%gu' % ps}
-    chain_nets = [set(d['nodes'][:2]) for _, d in res]
-    dummy = {'model': 'rppd', 'nodes': ['VSS', 'VSS', 'VSS'], 'params': dict(first, b='0')}
-    chain = [('dummy', dummy)] + res + [('dummy', dummy)]
-    x = x0
-    top = y0
-    previous = None
-    placed = []
-    for name, dev in chain:
-        params = size(dev)
-        index, _, _, _, heads = c.pcell('rppd', params)
-        left = min(h.left for h in heads)
-        oy = y0 - heads[0].bottom
-        shared_at = -1          # the node shared with the string: the far head
-        if previous is not None and params['b'] == 0:
-            # level with the string's last head, at the top or the bottom
-            end = previous[-1]
-            if end.bottom > min(h.bottom for h in previous) + 1:
-                oy = end.top - heads[-1].top
+    def size(p, b):
+        return {'w': p['w'], 'l': p['l'], 'b': b, 'ps': '%gu' % ps}
+    bent = [(n, d) for n, d in res if int(d['params'].get('b', 0)) > 0]
+    straight = [(n, d) for n, d in res if int(d['params'].get('b', 0)) == 0]
+    if len(bent) > 1:
+        raise SystemExit('%s: more than one bent rppd' % c.name)
+    parts = [int(bent[0][1]['params']['b']) + 1] if bent else []
+    if bent and folds > 1:
+        parts = odd_parts(parts[0], folds)
+        if parts is None:
+            return None
+    rows = max(len(parts), 1)
+    dummy = size(first, 0)
+
+    def heads_of(params, mirror):
+        """Start and end head of a PCell placed at the origin."""
+        heads = c.pcell('rppd', params)[4]
+        if mirror:
+            heads = [db.DBox(-h.right, h.bottom, -h.left, h.top) for h in heads]
+        return heads[0], heads[-1]
+
+    def moved(box, dx, dy):
+        return db.DBox(box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
+    placed = []     # (params, mirror, dx, dy, start head, end head, nets or None)
+    links = []
+    y = y0
+    prev_end = None
+    for r in range(rows):
+        mirror = (rows - 1 - r) % 2 == 1
+        if parts:
+            params = size(bent[0][1]['params'], parts[r] - 1)
+            start, end = heads_of(params, mirror)
+            dy = y - min(start.bottom, end.bottom)
+            if prev_end is None:
+                dx = -start.left
             else:
-                oy = end.bottom - heads[0].bottom
-                shared_at = 0
-        ox = x - left
-        c.place('rppd', params, ox, oy)
-        moved = [db.DBox(h.left + ox, h.bottom + oy, h.right + ox, h.top + oy) for h in heads]
-        nodes = list(dev['nodes'][:2])
-        others = [s for i, s in enumerate(chain_nets) if res[i][0] != name]
-        if any(nodes[1 + shared_at] in s for s in others):
-            nodes.reverse()
-        placed.append((name, nodes, moved))
-        top = max(top, max(h.top for h in moved))
-        if name != 'dummy':
-            previous = moved
-        width = max(h.right for h in moved) - min(h.left for h in moved)
-        x += width + RES_GAP
+                dx = prev_end.center().x - start.center().x
+                links.append((prev_end, moved(start, dx, dy)))
+            nets = [bent[0][1]['nodes'][0] if r == 0 else None,
+                    bent[0][1]['nodes'][1] if r == rows - 1 else None]
+            placed.append((params, mirror, dx, dy, moved(start, dx, dy), moved(end, dx, dy), nets))
+            prev_end = placed[-1][5]
+        row = [placed[-1]] if parts else []
+        if r == rows - 1:
+            for name, dev in straight:
+                params = size(dev['params'], 0)
+                start, end = heads_of(params, False)
+                if row:
+                    last = row[-1][5]
+                    at_top = last.bottom > row[-1][4].bottom + 1
+                    dy = last.top - end.top if at_top else last.bottom - start.bottom
+                    dx = max(h.right for h in (row[-1][4], row[-1][5])) + RES_GAP - start.left
+                else:
+                    at_top, dy, dx = True, y - start.bottom, -start.left
+                nodes = list(dev['nodes'][:2])
+                shared = set().union(*(set(d['nodes'][:2]) for n, d in res if n != name))
+                # the node shared with the string goes to the head level with it
+                if (nodes[0] in shared) == at_top:
+                    nodes.reverse()
+                placed.append((params, False, dx, dy, moved(start, dx, dy), moved(end, dx, dy), nodes))
+                row.append(placed[-1])
+        # a dummy segment at each end of the row
+        lo = min(min(e[4].left, e[5].left) for e in row)
+        hi = max(max(e[4].right, e[5].right) for e in row)
+        for dx_edge, edge in ((lo - RES_GAP, row[0]), (hi + RES_GAP, row[-1])):
+            start, end = heads_of(dummy, False)
+            dy = min(edge[4].bottom, edge[5].bottom) - start.bottom
+            dx = dx_edge - (end.right if dx_edge < lo else start.left)
+            placed.append((dummy, False, dx, dy, moved(start, dx, dy), moved(end, dx, dy),
+                           ['VSS', 'VSS']))
+        y = max(max(e[4].top, e[5].top) for e in placed) + ROW_GAP
+    # shift so the string starts at x0
+    shift = x0 - min(min(e[4].left, e[5].left) for e in placed)
+    for params, mirror, dx, dy, start, end, nets in placed:
+        trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, dx + shift, dy)
+        c.cell.insert(db.DCellInstArray(c.pcell('rppd', params)[0], trans))
+    for a, b in links:
+        c.box('Metal1', a.left + shift, a.bottom, a.right + shift, b.top)
     # heads to nets; a head level with an earlier one of its net is bridged
-    seen = {}
-    for name, nodes, heads in placed:
-        for net, head in zip(nodes, (heads[0], heads[-1])):
+    seen, stubs = {}, []
+    for params, mirror, dx, dy, start, end, nets in placed:
+        for net, head in zip(nets, (start, end)):
+            if net is None:
+                continue
+            head = moved(head, shift, 0)
             key = (net, round(head.top, 3))
-            if key in seen and name != 'dummy':
-                c.box('Metal1', seen[key].left, head.bottom, head.right, head.top)
+            if key in seen and net != 'VSS':
+                other = seen[key]
+                c.box('Metal1', min(other.left, head.left), head.bottom,
+                      max(other.right, head.right), head.top)
                 continue
             seen[key] = head
             cx, cy = head.center().x, head.center().y
+            if any(n != net and abs(x - cx) < 0.45 for x, n in stubs):
+                return None     # two nets' heads in one column: not this fold
+            stubs.append((cx, net))
             for n in (1, 2, 3):
                 c.via(n, cx, cy)
             c.square('Metal2', cx, cy, 0.195)
             c.square('Metal3', cx, cy, 0.195)
             c.terms.append(('C0', net, cx, cy, 'Metal4'))
-    return x - RES_GAP, top
+    right = max(max(e[4].right, e[5].right) for e in placed) + shift
+    top = max(max(e[4].top, e[5].top) for e in placed)
+    return right, top
 
 
-def build(ly, cell, folder, counts=None, string='beside', tiers=1):
+def build(ly, cell, folder, counts=None, string='beside', tiers=1, folds=1):
     """Draw one cell. Channel heights come from a first pass (counts=None).
 
-    A resistor string stands beside the rows or below the first channel C.
-    The rows come in one tier, or in two one above the other."""
+    A resistor string, in folds rows, stands beside the rows of devices or
+    below the first channel C. The rows of devices come in tiers, one above
+    the other. Returns None for a form that the cell cannot take."""
     ports, devices = netlist(cell, folder)
     for name, dev in devices.items():
         if dev['model'] not in PCELL and dev['model'] != 'rppd':
@@ -511,10 +603,12 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1):
     y = RING + 1.2
     res_right, res_top = x0, y
     if string == 'below':
-        res_right, res_top = resistor_string(c, devices, x0, y)
+        res_right, res_top = resistor_string(c, devices, x0, y, folds) or (None, None)
+        if res_top is None:
+            return None, None
         if res_top > y:
             y = res_top + 0.9
-    base, ties, implants = {}, [], []
+    base, ties, implants, bars = {}, [], [], []
     right = x0
     arrays = tiers > 1 and all(n and len(n[-1][3]) > 2 and n[-1][3][1] == MATCHED.get(cell)
                                for _, n in rows)
@@ -524,7 +618,9 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1):
         c_top = y + (counts.get('C%d' % tier, 1) - 1) * PITCH
         if string == 'beside' and tier == 0:
             # the string stands left of the rows, above channel C
-            res_right, res_top = resistor_string(c, devices, x0, c_top + 0.9)
+            res_right, res_top = resistor_string(c, devices, x0, c_top + 0.9, folds) or (None, None)
+            if res_top is None:
+                return None, None
             if res_top > c_top + 0.9:
                 x0 = res_right + 1.5
         n_height = max([c.pcell(item[0], item[1])[1].height() for item in nmos] + [0.3])
@@ -543,7 +639,10 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1):
         ties.append((tie_y, y_p, p_right))
         implants.append((y_p, p_height, p_right))
         right = max(right, n_right, p_right)
-        y = tie_y + 1.0 + 0.4 + 1.0
+        if tier < len(rows) - 1:
+            # a substrate tie between tiers keeps the ties within 20 um
+            bars.append(tie_y + 1.0 + 0.4 + 0.6)
+            y = bars[-1] + RING + 1.0
     c.x_min = RING + 1.0
     risers = c.route(base, ports, {'VDD': [t[0] + 0.5 for t in ties], 'VSS': [RING / 2]})
     if c.counts != counts:
@@ -561,7 +660,11 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1):
         c.ntap(left, tie_y, right, tie_y + 1.0)
         c.box('NWell', left - 0.5, y_p - 0.6, right + 0.5, tie_y + 1.0 + 0.4)
     box = c.cell.dbbox()
-    c.ptap_ring(0, 0, box.right + 0.8 + RING, max(box.top, res_top) + 0.8 + RING)
+    ring_right = box.right + 0.8 + RING
+    c.ptap_ring(0, 0, ring_right, max(box.top, res_top) + 0.8 + RING)
+    for bar in bars:
+        left = x0 - 1.0 if x0 - 1.0 > RING + 0.5 else RING     # or joined to the ring
+        c.ptap_bar(left, bar, ring_right - RING, bar + RING)
     return c, counts
 
 
@@ -639,13 +742,21 @@ def picture(gds, png):
     view.save_image(png, 960, 640)
 
 
-# Forms each cell may take; the core takes the set that fits best
-FORMS = {'detect': {'beside 1': 'string beside one tier of rows',
-                    'beside 2': 'string beside two tiers of rows',
-                    'below 1': 'string below one tier of rows'},
-         'rangesw': {'beside 1': 'one tier'},
-         'compare': {'beside 1': 'one tier', 'beside 2': 'two tiers'},
-         'latch': {'beside 1': 'one tier', 'beside 2': 'two tiers'}}
+# Forms each cell may take: where its resistor string stands, how many
+# tiers of rows, how many rows of resistor; the core takes the set that fits
+FORMS = {'detect': [(string, tiers, folds) for string in ('beside', 'below')
+                    for tiers in (1, 2) for folds in (1, 2, 3, 4)],
+         'rangesw': [('beside', 1, 1)],
+         'compare': [('beside', tiers, 1) for tiers in (1, 2, 3, 4)],
+         'latch': [('beside', tiers, 1) for tiers in (1, 2)]}
+
+
+def describe(cell, form):
+    string, tiers, folds = form
+    text = '%d tier%s of rows' % (tiers, 's' if tiers > 1 else '')
+    if cell == 'detect':
+        text = 'string in %d row%s %s %s' % (folds, 's' if folds > 1 else '', string, text)
+    return text
 
 
 def main(out, folder):
@@ -657,13 +768,15 @@ def main(out, folder):
     drawn, choices = {}, {}
     for cell in CELLS:
         for form in FORMS[cell]:
-            string, tiers = form.split()[0], int(form.split()[1])
+            string, tiers, folds = form
             ly = db.Layout()
             ly.technology_name = 'sg13g2'
             scratch = db.Layout()
             scratch.technology_name = 'sg13g2'
-            _, counts = build(scratch, cell, folder, string=string, tiers=tiers)
-            c, _ = build(ly, cell, folder, counts, string=string, tiers=tiers)
+            _, counts = build(scratch, cell, folder, string=string, tiers=tiers, folds=folds)
+            if counts is None:
+                continue
+            c, _ = build(ly, cell, folder, counts, string=string, tiers=tiers, folds=folds)
             c.cell.flatten(True)
             for other in list(ly.each_cell()):
                 if other.cell_index() != c.cell.cell_index():
@@ -673,10 +786,12 @@ def main(out, folder):
             choices.setdefault(cell, {})[form] = (box.width(), box.height())
     shelves_of_cells, forms, sizes = shelves(choices)
     if os.environ.get('LAYOUT_FORMS'):
-        print(choices)
+        for cell in CELLS:
+            for form, size in choices[cell].items():
+                print('  %-8s %6.2f x %6.2f um  %s' % ((cell,) + size + (describe(cell, form),)))
     for cell in CELLS:
         drawn[cell, forms[cell]].write(os.path.join(out, cell + '.gds'))
-        print('%-8s %6.2f x %6.2f um  %s' % ((cell,) + sizes[cell] + (FORMS[cell][forms[cell]],)))
+        print('%-8s %6.2f x %6.2f um  %s' % ((cell,) + sizes[cell] + (describe(cell, forms[cell]),)))
     core(out, shelves_of_cells, sizes)
 
 
