@@ -663,8 +663,7 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1, folds=1):
     ring_right = box.right + 0.8 + RING
     c.ptap_ring(0, 0, ring_right, max(box.top, res_top) + 0.8 + RING)
     for bar in bars:
-        left = x0 - 1.0 if x0 - 1.0 > RING + 0.5 else RING     # or joined to the ring
-        c.ptap_bar(left, bar, ring_right - RING, bar + RING)
+        c.ptap_bar(x0 - 0.3, bar, ring_right - RING, bar + RING)
     return c, counts
 
 
