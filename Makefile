@@ -13,7 +13,7 @@ STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 all: fresh-netlists rtl
 
 # Build from source and run the project's own tests
-test: fresh-netlists rtl devices
+test: fresh-netlists rtl devices layout
 	python3 tests/run_tests.py
 
 # Netlist each leaf schematic with xschem

@@ -359,9 +359,9 @@ MATCHED = {'detect': 'VDET', 'compare': 'VCMP'}
 
 # High-impedance nets: their devices sit together at the end of each row, and
 # their tracks keep the tracks beside them empty. CMP is the compare stage's
-# output, which a clock track beside it would kick.
+# output and VOUT the gain stage's, which a clock track beside them would kick.
 SENSITIVE = {'detect': ['VDET', 'TAP_HI'], 'rangesw': ['VCMP'],
-             'compare': ['CMP', 'VCMP'], 'latch': []}
+             'compare': ['CMP', 'VCMP', 'VOUT'], 'latch': ['VOUT']}
 
 
 def size(dev):
