@@ -22,6 +22,7 @@
 # C. A net found in more than one channel is joined by a Metal5 riser inside
 # its own span; VDD's reaches the well tie and VSS's the ring.
 
+import math
 import os
 import re
 import sys
@@ -59,6 +60,11 @@ RES_GAP = 0.9           # rppd PCell to PCell
 ROW_GAP = 1.2           # rppd row to row, head to head
 
 
+def grid(value):
+    """A coordinate on the kit's 5 nm drawing grid; halves go up."""
+    return math.floor(value / 0.005 + 0.5 + 1e-6) * 0.005
+
+
 def netlist(cell, folder):
     """Ports and devices of FOLDER/CELL.spice, by instance name."""
     ports, devices = [], {}
@@ -93,10 +99,12 @@ class Cell:
 
     def box(self, layer, x1, y1, x2, y2):
         li = self.ly.layer(*L[layer])
+        x1, y1, x2, y2 = (grid(v) for v in (x1, y1, x2, y2))
         self.cell.shapes(li).insert(db.DBox(min(x1, x2), min(y1, y2),
                                             max(x1, x2), max(y1, y2)))
 
     def square(self, layer, x, y, half):
+        x, y = grid(x), grid(y)
         self.box(layer, x - half, y - half, x + half, y + half)
 
     def via(self, n, x, y):
@@ -107,7 +115,7 @@ class Cell:
         def places(a, b):
             n = max(1, int((b - a - 2 * 0.07 + CONT_SPACE) // (CONT + CONT_SPACE)))
             span = n * CONT + (n - 1) * CONT_SPACE
-            start = (a + b - span) / 2
+            start = grid((a + b - span) / 2)
             return [start + i * (CONT + CONT_SPACE) + CONT / 2 for i in range(n)]
         for x in places(x1, x2):
             for y in places(y1, y2):
@@ -169,8 +177,8 @@ class Cell:
         for (model, params, column_nets, gate_nets), x in zip(items, lefts):
             index, abox, columns, gates, _ = self.pcell(model, params)
             # PMOS sit above channel B: active bottom on y_edge; NMOS below: top
-            oy = y_edge - abox.bottom if pmos else y_edge - abox.top
-            ox = x - abox.left
+            oy = grid(y_edge - abox.bottom if pmos else y_edge - abox.top)
+            ox = grid(x - abox.left)
             self.place(model, params, ox, oy)
             height = abox.height()
             for net, cx in zip(column_nets, columns):
@@ -190,7 +198,7 @@ class Cell:
                     self.box('Metal3', cx - 0.1, vy - 0.15, cx + 0.1, vy + 0.6)
                     self.terms.append(('B%d' % tier, net, cx, vy, 'Metal4'))
             for gate, (left, right) in zip(gate_nets, gates):
-                gx = ox + (left + right) / 2
+                gx = grid(ox + (left + right) / 2)
                 half = (right - left) / 2
                 far = y_edge + height if pmos else y_edge - height
                 sign = 1 if pmos else -1
@@ -403,7 +411,8 @@ def mos_rows(cell, devices, tiers, width):
 
     Devices alike in size and nets are one array. The matched group is cut
     into one array a tier, the arrays one above the other and aligned; the
-    other items of each row are cut where the row's width divides evenly."""
+    other items fill the tiers in order, each to the width of the widest,
+    so a tier may hold no PMOS."""
     pmos, nmos = [], []
     for name, dev in devices.items():
         if dev['model'] in PCELL:
@@ -433,18 +442,25 @@ def mos_rows(cell, devices, tiers, width):
     if tiers == 1:
         return [(pmos, rest + ([array_item(group)] if group else []))]
 
-    def cut(row):
-        total = sum(width(item) for item in row)
-        parts, done = [[] for _ in range(tiers)], 0.0
-        for item in row:
-            k = min(int((done + width(item) / 2) / total * tiers), tiers - 1)
-            parts[k].append(item)
-            done += width(item)
-        return parts
     per = -(-len(group) // tiers)
     arrays = [[array_item(group[i * per:(i + 1) * per])] if group[i * per:(i + 1) * per] else []
               for i in range(tiers)]
-    return list(zip(cut(pmos), [n + a for n, a in zip(cut(rest), arrays)]))
+    array_width = max([width(a[0]) + GAP for a in arrays if a] + [0])
+    widest = max(array_width + sum(width(i) + GAP for i in rest) / tiers,
+                 sum(width(i) + GAP for i in pmos) / tiers, array_width)
+
+    def fill(row, room):
+        """Items into tiers in order, the next tier once one is full."""
+        parts, used, k = [[] for _ in range(tiers)], 0.0, 0
+        for item in row:
+            if used and used + width(item) > room + 0.01 and k < tiers - 1:
+                k, used = k + 1, 0.0
+            parts[k].append(item)
+            used += width(item) + GAP
+        return parts
+    tiered = zip(fill(pmos, widest), [n + a for n, a in zip(fill(rest, widest - array_width),
+                                                            arrays)])
+    return [(p, n) for p, n in tiered if p or n]
 
 
 def odd_parts(segments, folds):
@@ -551,10 +567,15 @@ def resistor_string(c, devices, x0, y0, folds=1):
                            ['VSS', 'VSS']))
         y = max(max(e[4].top, e[5].top) for e in placed) + ROW_GAP
     # shift so the string starts at x0
-    shift = x0 - min(min(e[4].left, e[5].left) for e in placed)
+    shift = grid(x0 - min(min(e[4].left, e[5].left) for e in placed))
+    on_grid = []
     for params, mirror, dx, dy, start, end, nets in placed:
-        trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, dx + shift, dy)
+        ex, ey = grid(dx + shift) - (dx + shift), grid(dy) - dy
+        on_grid.append((params, mirror, dx + ex, dy + ey, moved(start, ex, ey),
+                        moved(end, ex, ey), nets))
+        trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, grid(dx + shift), grid(dy))
         c.cell.insert(db.DCellInstArray(c.pcell('rppd', params)[0], trans))
+    placed = on_grid
     for a, b in links:
         c.box('Metal1', a.left + shift, a.bottom, a.right + shift, b.top)
     # heads to nets; a head level with an earlier one of its net is bridged
@@ -631,17 +652,22 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1, folds=1):
 
         # channel B between the rows, channel A above the PMOS row
         base['B%d' % tier] = y_n + 1.0
-        p_height = max([c.pcell(item[0], item[1])[1].height() for item in pmos] + [0.3])
-        y_p = base['B%d' % tier] + (counts.get('B%d' % tier, 1) - 1) * PITCH + 0.6
-        p_right, p_far = c.row(pmos, y_p, True, x0, tier)
-        base['A%d' % tier] = p_far + 0.6
-        tie_y = base['A%d' % tier] + (counts.get('A%d' % tier, 1) - 1) * PITCH + 0.8
-        ties.append((tie_y, y_p, p_right))
-        implants.append((y_p, p_height, p_right))
-        right = max(right, n_right, p_right)
+        b_top = base['B%d' % tier] + (counts.get('B%d' % tier, 1) - 1) * PITCH
+        top = b_top + 0.2
+        if pmos:
+            p_height = max(c.pcell(item[0], item[1])[1].height() for item in pmos)
+            y_p = b_top + 0.6
+            p_right, p_far = c.row(pmos, y_p, True, x0, tier)
+            base['A%d' % tier] = p_far + 0.6
+            tie_y = base['A%d' % tier] + (counts.get('A%d' % tier, 1) - 1) * PITCH + 0.8
+            ties.append((tie_y, y_p, p_right))
+            implants.append((y_p, p_height, p_right))
+            right = max(right, p_right)
+            top = tie_y + 1.0 + 0.4
+        right = max(right, n_right)
         if tier < len(rows) - 1:
             # a substrate tie between tiers keeps the ties within 20 um
-            bars.append(tie_y + 1.0 + 0.4 + 0.6)
+            bars.append(top + 0.6)
             y = bars[-1] + RING + 1.0
     c.x_min = RING + 1.0
     risers = c.route(base, ports, {'VDD': [t[0] + 0.5 for t in ties], 'VSS': [RING / 2]})
@@ -744,7 +770,7 @@ def picture(gds, png):
 # Forms each cell may take: where its resistor string stands, how many
 # tiers of rows, how many rows of resistor; the core takes the set that fits
 FORMS = {'detect': [(string, tiers, folds) for string in ('beside', 'below')
-                    for tiers in (1, 2) for folds in (1, 2, 3, 4)],
+                    for tiers in (1, 2, 3, 4) for folds in (1, 2, 3, 4)],
          'rangesw': [('beside', 1, 1)],
          'compare': [('beside', tiers, 1) for tiers in (1, 2, 3, 4)],
          'latch': [('beside', tiers, 1) for tiers in (1, 2)]}
