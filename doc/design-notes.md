@@ -167,3 +167,19 @@ Each entry gives what failed, its cause and the fix.
 ## Run time
 
 The CI run of this version (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores) took 2511 s, 42 minutes, against the 30-minute aim; an earlier run of the version before the 0.2 ns step limit took 2577 s. The system bench sets it: one run of the whole circuit through its rail profile takes 20 CPU minutes at tt and ff_hot and 42 at ss_cold, and the three run side by side. The boost bench takes 65 to 80 s of CPU a run, and one trip search (static bracket, five probes and the flag steps) about 13 s of CPU at tt with the 0.2 ns step limit, within the 20 s budget. The rest of sign-off finishes while the ss_cold system run is still going, so a shorter system profile, or a lighter row model for the pulses that no figure reads, is the way to the 30-minute aim.
+
+## Layout of the detector core
+
+layout/detector_core.py (`make layout`) draws detect, rangesw, compare and latch from the kit's PCells into build/gds/CELL.gds, and takes every size from the committed netlist of the cell. Each cell has rows of PMOS and NMOS between horizontal Metal3 tracks, a Metal5 riser inside the span of each net that reaches more than one channel, an n-well tie over each PMOS row, a P+ substrate tie between tiers of rows and a P+ ring round the cell. Devices alike in size and nets are the fingers of one diffusion; the matched NMOS groups (the compare NMOS and the diode) have a dummy finger at each end, and when cut over several tiers their arrays stand one above the other with their middles aligned. Magic extracts each finger as a device of its own, so each unit keeps its own mismatch draw. The rppd string is the kit's serpentine, in one row or folded into rows of odd segment counts in series; the straight segment beside its last head is the 1.20 V segment, the Metal1 bridge between those two heads is the tap, and each row has a dummy segment at each end. The script draws every form of each cell (one to four tiers of rows; for detect, the string in one to four rows, beside or below the devices) and keeps the set whose core comes nearest the 80 µm × 50 µm budget. doc/detector_core.png shows the drawn core (`make layout-png`, from the layout).
+
+Design failures of the layout, each with its cause and fix:
+
+1. **Clocks coupled into the delay chain and the compare output (extracted netlist, trip bench at ss, 125 °C, first sizing).** The first routing took every net that spans two channels to a riser in the cell's right margin, so most tracks ran the whole width of the cell side by side. The extraction had 11 fF between DLY1 and DLY2, 10 fF between DLY2 and DLY3, and 5 fF from CMP to EVAL; the delay chain slowed until CMP was no longer equalised when EVAL rose, the 1.10 V search found no trip above 0.90 V, and the 1.20 V trip fell from 1.063 V (schematic) to 0.918 V. VSS shields round CMP and VCMP cut their coupling to other signals but added 20 fF to ground and left 31 mV of dynamic offset. Fix: each riser stands inside its own net's span, tracks are packed left edge first, and the tracks beside a high-impedance net (VDET, TAP_HI, VCMP, CMP, VOUT) stay empty along its run. With the first sizing the extraction then moved the trip by −1.0 and 0.0 mV at tt and by −6 and −3 mV at ss, 125 °C (1.10 and 1.20 V settings).
+2. **The clock beside the latch input.** The extracted latch had 1.65 fF from EVAL to VOUT, and the compare 3.2 fF from HEAD to VOUT. Fix: VOUT is kept clear like the other high-impedance nets (now 0.03 and 0.11 fF).
+3. **pSD notches between PMOS PCells (DRC pSD.b).** Each PCell draws its own pSD 0.18 µm beyond its active, so two PMOS 0.6 µm apart left a 0.24 µm gap. Fix: one pSD rectangle over each PMOS row.
+4. **rppd PCells side by side at the serpentine's own 0.18 µm spacing (DRC Sal.e, Rppd.a, Rppd.c, Rppd.e).** The salicide block of one PCell covered the contact head of the next. Fix: separate rppd PCells stand 0.9 µm apart, and rows of them 1.2 µm; inside a serpentine the kit's pitch stays.
+5. **Dummy fingers not dropped by LVS.** A dummy finger with its gate on VSS and its diffusion shared with FOOT or VDET counts as a device. Fix: each dummy's gate is on the net of the diffusion that it shares, so gate, source and drain are one net and LVS drops it.
+6. **VDET shorted to TAP_HI, and TOP to TAP_HI (LVS).** Both heads of the straight segment had their stubs in one column; and with an odd bend count the kit's PCell puts the serpentine's end head 0.12 µm lower than its start head, so sorting the heads by height put the end first. Fix: heads are taken from left to right; the node that the straight segment shares with the string goes to the head level with the serpentine's last head, which only the Metal1 bridge reaches; a fold that would put two nets' heads in one column is not drawn.
+7. **N+ more than 20 µm from a substrate tie (DRC LU.b).** Two tiers of rows beside a folded string left the diode 29 µm from the ring. Fix: a P+ tie across the cell between tiers, joined to the ring.
+8. **Contacts off the 5 nm grid (DRC cont_drw_Offgrid, CntB.a, CntB.a1, CntB.b2).** Centring a contact array between two edges can land on a 2.5 nm half step; the contact, rounded to the 1 nm database unit, was then no longer 0.16 µm square and was judged a contact bar. An empty tier also let the ring's contacts overlap a tie's. Fix: every shape and PCell origin is snapped to the 5 nm grid, and empty tiers are dropped.
+9. **Least-area and notch errors (DRC M3.d, M4.b, M5.d).** A track with one connection, a riser with one pad, and two Metal4 pads of one riser 0.15 µm apart. Fix: tracks and risers are at least 0.6 µm long, and pads of a riser closer than 0.25 µm merge.
