@@ -142,13 +142,46 @@ def counting(mode):
 
 
 status, figures, _ = counting("clean")
-check("system_counting_clean", status == 0 and figures.get("errors") == 0 and figures.get("pulses_judged", 0) > 20,
-      f"errors={figures.get('errors')} judged={figures.get('pulses_judged')}")
+check("system_counting_clean", status == 0 and [figures.get(name) for name in ("errors", "pulses", "pulses_judged", "range_pulses", "bits_read")] == [0, 35, 17, 6, 256],
+      " ".join(f"{name}={figures.get(name)}" for name in ("errors", "pulses", "pulses_judged", "range_pulses", "bits_read")))
+# The highest wordline is the highest level that the stand-in drives
+deck = subprocess.run([sys.executable, str(CASES / "system_counting.py"), "clean", "synth.raw"],
+                      capture_output=True, text=True, check=True).stdout
+wordline = next(line for line in deck.splitlines() if line.startswith("vwl "))
+levels = [float(value) for value in wordline.split("(")[1].rstrip(")").split()[1::2]]
+check("system_counting_wl_max", abs(figures.get("wl_max_v", 0) - max(levels)) < 1e-3,
+      f"wl_max_v={figures.get('wl_max_v')} driven {max(levels)}")
 status, figures, _ = counting("faults")
 check("system_counting_planted", status == 0 and [figures.get(name) for name in ("boost_errors", "range_errors", "bit_errors", "errors")] == [4, 1, 3, 8],
       " ".join(f"{name}={figures.get(name)}" for name in ("boost_errors", "range_errors", "bit_errors", "errors")))
 status, figures, output = counting("no_q7")
 check("system_counting_missing_output_fails", status != 0 and "errors" not in figures and "q7 missing" in output, f"exit {status}")
+status, figures, output = counting("lost_write")
+check("system_counting_read_without_write_fails", status != 0 and "errors" not in figures and "without its write" in output, f"exit {status}")
+
+# Kit SOA warnings counted after each marker of a run log
+def soa(log_text):
+    with tempfile.TemporaryDirectory() as folder:
+        if log_text is not None:
+            (Path(folder) / "run.log").write_text(log_text)
+        done = subprocess.run([sys.executable, str(ROOT / "scripts" / "soa_count.py"), folder],
+                              capture_output=True, text=True)
+        figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+        return done.returncode, {name: int(value) for name, value in figures.items()}
+
+
+log = (CASES / "soa_run.txt").read_text()
+status, figures = soa(log)
+check("soa_count_known_answer", status == 0 and figures == {"soa_warnings": 3, "soa_devices": 2,
+                                                            "soa_stress_warnings": 2, "soa_stress_devices": 1}, str(figures))
+status, figures = soa(log.replace("soa count: soa_warnings\n", ""))
+check("soa_count_operating_point_skipped", status == 0 and figures == {"soa_stress_warnings": 2, "soa_stress_devices": 1}, str(figures))
+status, figures = soa(log.replace("soa count: ", "soa count "))
+check("soa_count_missing_marker_fails", status != 0 and not figures, f"exit {status}")
+status, figures = soa(log.replace("Vgs=1.63 has", "Vgs=1.63 V has"))
+check("soa_count_garbled_warning_fails", status != 0 and not figures, f"exit {status}")
+status, figures = soa(None)
+check("soa_count_missing_log_fails", status != 0 and not figures, f"exit {status}")
 
 # Trip mismatch budget: formulas, ordering and the reading of ngspice results
 sys.path.insert(0, str(ROOT / "scripts"))
