@@ -478,7 +478,7 @@ def odd_parts(segments, folds):
     return parts
 
 
-def resistor_string(c, devices, x0, y0, folds=1):
+def resistor_string(c, devices, x0, y0, folds=1, channel_above=False):
     """rppd devices in netlist order: one string, folded into rows.
 
     The bent device is the kit PCell's serpentine. Folded, it is that many
@@ -580,27 +580,43 @@ def resistor_string(c, devices, x0, y0, folds=1):
         c.box('Metal1', a.left + shift, a.bottom, a.right + shift, b.top)
     # heads to nets; a head level with an earlier one of its net is bridged
     seen, stubs = {}, []
+
+    def stub(net, head):
+        cx, cy = head.center().x, head.center().y
+        if any(n != net and abs(x - cx) < 0.45 for x, n in stubs):
+            return False
+        stubs.append((cx, net))
+        for n in (1, 2, 3):
+            c.via(n, cx, cy)
+        c.square('Metal2', cx, cy, 0.195)
+        c.square('Metal3', cx, cy, 0.195)
+        c.terms.append(('C0', net, cx, cy, 'Metal4'))
+        return True
     for params, mirror, dx, dy, start, end, nets in placed:
+        if params is dummy:
+            continue
         for net, head in zip(nets, (start, end)):
             if net is None:
                 continue
             head = moved(head, shift, 0)
             key = (net, round(head.top, 3))
-            if key in seen and net != 'VSS':
+            if key in seen:
                 other = seen[key]
                 c.box('Metal1', min(other.left, head.left), head.bottom,
                       max(other.right, head.right), head.top)
                 continue
             seen[key] = head
-            cx, cy = head.center().x, head.center().y
-            if any(n != net and abs(x - cx) < 0.45 for x, n in stubs):
+            if not stub(net, head):
                 return None     # two nets' heads in one column: not this fold
-            stubs.append((cx, net))
-            for n in (1, 2, 3):
-                c.via(n, cx, cy)
-            c.square('Metal2', cx, cy, 0.195)
-            c.square('Metal3', cx, cy, 0.195)
-            c.terms.append(('C0', net, cx, cy, 'Metal4'))
+    # each dummy's heads joined along it, and to VSS from the head nearer the
+    # channel where that column is free (else it stays shorted and floating)
+    for params, mirror, dx, dy, start, end, nets in placed:
+        if params is dummy:
+            low, high = sorted((moved(start, shift, 0), moved(end, shift, 0)),
+                               key=lambda h: h.bottom)
+            middle = low.center().x
+            c.box('Metal1', middle - 0.2, low.bottom, middle + 0.2, high.top)
+            stub('VSS', high if channel_above else low)
     right = max(max(e[4].right, e[5].right) for e in placed) + shift
     top = max(max(e[4].top, e[5].top) for e in placed)
     return right, top
@@ -624,7 +640,7 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1, folds=1):
     y = RING + 1.2
     res_right, res_top = x0, y
     if string == 'below':
-        res_right, res_top = resistor_string(c, devices, x0, y, folds) or (None, None)
+        res_right, res_top = resistor_string(c, devices, x0, y, folds, True) or (None, None)
         if res_top is None:
             return None, None
         if res_top > y:
