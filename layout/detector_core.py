@@ -609,14 +609,27 @@ def resistor_string(c, devices, x0, y0, folds=1, channel_above=False):
             if not stub(net, head):
                 return None     # two nets' heads in one column: not this fold
     # each dummy's heads joined along it, and to VSS from the head nearer the
-    # channel where that column is free (else it stays shorted and floating)
+    # channel where that column is free, else through a P+ substrate tie
+    # beside its outer edge (a floating dummy leaves ngspice a singular node)
+    middle_x = (min(min(e[4].left, e[5].left) for e in placed)
+                + max(max(e[4].right, e[5].right) for e in placed)) / 2 + shift
     for params, mirror, dx, dy, start, end, nets in placed:
         if params is dummy:
             low, high = sorted((moved(start, shift, 0), moved(end, shift, 0)),
                                key=lambda h: h.bottom)
             middle = low.center().x
             c.box('Metal1', middle - 0.2, low.bottom, middle + 0.2, high.top)
-            stub('VSS', high if channel_above else low)
+            head = high if channel_above else low
+            if not stub('VSS', head):
+                side = -1 if middle < middle_x else 1
+                edge = head.left if side < 0 else head.right
+                tx = edge + side * 1.0
+                ty = head.center().y
+                c.box('Activ', tx - 0.3, ty - 0.3, tx + 0.3, ty + 0.3)
+                c.box('pSD', tx - 0.4, ty - 0.4, tx + 0.4, ty + 0.4)
+                c.square('Cont', tx, ty, CONT / 2)
+                c.box('Metal1', tx - 0.3, ty - 0.3, tx + 0.3, ty + 0.3)
+                c.box('Metal1', min(edge, tx), head.bottom, max(edge, tx), head.top)
     right = max(max(e[4].right, e[5].right) for e in placed) + shift
     top = max(max(e[4].top, e[5].top) for e in placed)
     return right, top
@@ -659,7 +672,7 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1, folds=1):
             if res_top is None:
                 return None, None
             if res_top > c_top + 0.9:
-                x0 = res_right + 1.5
+                x0 = res_right + 2.8     # room for a dummy's substrate tie
         n_height = max([c.pcell(item[0], item[1])[1].height() for item in nmos] + [0.3])
         y_n = c_top + 0.6 + n_height + GATE_CONT
         # the arrays of a split group stand one above the other
