@@ -801,8 +801,7 @@ def picture(gds, png):
 FORMS = {'detect': [(string, tiers, folds) for string in ('beside', 'below')
                     for tiers in (1, 2, 3, 4) for folds in (1, 2, 3, 4)],
          'rangesw': [('beside', 1, 1)],
-         # more tiers ran the equaliser clock EQ beside VOUT (1.25 fF at four)
-         'compare': [('beside', tiers, 1) for tiers in (1, 2)],
+         'compare': [('beside', tiers, 1) for tiers in (1, 2, 3, 4)],
          'latch': [('beside', tiers, 1) for tiers in (1, 2)]}
 
 
