@@ -183,3 +183,15 @@ Design failures of the layout, each with its cause and fix:
 7. **N+ more than 20 µm from a substrate tie (DRC LU.b).** Two tiers of rows beside a folded string left the diode 29 µm from the ring. Fix: a P+ tie across the cell between tiers, joined to the ring.
 8. **Contacts off the 5 nm grid (DRC cont_drw_Offgrid, CntB.a, CntB.a1, CntB.b2).** Centring a contact array between two edges can land on a 2.5 nm half step; the contact, rounded to the 1 nm database unit, was then no longer 0.16 µm square and was judged a contact bar. An empty tier also let the ring's contacts overlap a tie's. Fix: every shape and PCell origin is snapped to the 5 nm grid, and empty tiers are dropped.
 9. **Least-area and notch errors (DRC M3.d, M4.b, M5.d).** A track with one connection, a riser with one pad, and two Metal4 pads of one riser 0.15 µm apart. Fix: tracks and risers are at least 0.6 µm long, and pads of a riser closer than 0.25 µm merge.
+10. **No operating point with a floating dummy segment (extracted, core_static bench at ss_cold_rlow).** With the string folded into three rows, some dummy segments had no free column for their stub to VSS; left floating, their node made the matrix singular and the .dc sweep stopped. Fix: such a dummy is tied to a P+ substrate tie beside its outer edge.
+
+Extraction against the schematic with the final sizes (trip bench, `signoff sim signoff/maytrip.toml trip`, the layout chosen by the script: detect with its string in three rows below one tier, compare in four tiers), 1.10 V and 1.20 V settings:
+
+| Corner | Schematic trip (V) | Extracted trip (V) | Shift (mV) |
+|---|---|---|---|
+| tt, 27 °C | 1.1032, 1.2040 | 1.0986, 1.2016 | −4.6, −2.4 |
+| ss_cold_rhigh process at 125 °C | 1.0201, 1.1132 | 0.9945, 1.0940 | −25.6, −19.2 |
+
+Both exceed the architecture's ±2 mV extraction budget; the shift comes from the compare cell. Removing the wiring capacitance of VOUT alone in the extracted compare brings the ss, 125 °C trip back to 1.0195 V; removing its 1.25 fF to EQ alone, to 1.0115 V. In the two-tier form of compare, where VOUT has 0.04 fF to EQ, the shift was still −23 mV at ss, 125 °C and grew to −12 mV at tt. So the gain stage (0.15 µm × 4 µm) is slow against any realistic load on VOUT at ss and 125 °C, where the schematic, with its wire estimates removed, carries none; this is open for the sizing. The static trip moves by 0.2 to 0.6 mV only.
+
+One extracted trip search (static bracket, probes and flag steps) at the ss_cold_rhigh process and 125 °C, 1.10 V setting, takes 47 s of CPU with 11 probes (the dynamic offset moved the bracket) and took 26.5 s with 5 probes on an earlier layout, against 22.4 s for the 5-probe schematic search at the same point and the 20 s budget; ngspice alone, run from the bench's own folder under /usr/bin/time. `make layout` takes 6 s.
