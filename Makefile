@@ -8,12 +8,12 @@ BUILD := build
 CELLS := detect rangesw compare latch wlboost
 STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl test clean
+.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl test clean layout layout-png layout-rules
 
 all: fresh-netlists rtl
 
 # Build from source and run the project's own tests
-test: fresh-netlists rtl devices
+test: fresh-netlists rtl devices layout layout-rules
 	python3 tests/run_tests.py
 
 # Netlist each leaf schematic with xschem
@@ -88,6 +88,28 @@ crossings:
 
 rppd-width:
 	python3 scripts/rppd_width.py $(RPPD_CORNERS)
+
+# Draw the detector core's leaf cells from the kit's PCells
+# The script runs the kit's PCells one at a time, in one process.
+PYTHON_EXE ?= python3
+LAYOUT_CELLS := detect rangesw compare latch
+GDS := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/detector_core.gds
+
+layout: $(GDS)
+
+$(GDS) &: layout/detector_core.py $(LAYOUT_CELLS:%=cells/%.spice)
+	@mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout $(PYTHON_EXE) layout/detector_core.py $(BUILD)/gds
+
+# Measure LU.b and the wide-metal spacing on each drawn cell and the core
+layout-rules: $(GDS)
+	for gds in $(GDS); do $(PYTHON_EXE) scripts/layout_rules.py $$gds || exit 1; done
+
+# Picture of the core for the datasheet
+layout-png: doc/detector_core.png
+
+doc/detector_core.png: $(BUILD)/gds/detector_core.gds layout/detector_core.py
+	klayout -zz -r layout/detector_core.py -rd gds=$< -rd png=$@
 
 clean:
 	rm -rf $(BUILD) spec

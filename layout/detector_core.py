@@ -1,0 +1,856 @@
+# Maytrip detector core layout: detect, rangesw, compare and latch
+#
+# Draws each leaf cell from the kit's PCells and writes build/gds/CELL.gds,
+# and the core, its cells placed on shelves, as build/gds/detector_core.gds.
+# Device sizes come from the committed netlists cells/CELL.spice; only
+# placement and routing live here.
+#
+#   $PYTHON_EXE layout/detector_core.py [OUT_DIR [NETLIST_DIR]] draw (make layout)
+#   klayout -zz -r layout/detector_core.py -rd png=FILE -rd gds=DIR
+#                                                              picture (make layout-png)
+#
+# Each cell is built the same way, from the bottom up:
+#   substrate ring (P+ tie, VSS)
+#   [resistor string]            detect only
+#   channel C: NMOS gate nets    horizontal Metal3 tracks
+#   NMOS row                     gate contacts below, Metal2 stubs down
+#   channel B: drain/source nets PMOS stubs down on Metal2, NMOS stubs up on Metal4
+#   PMOS row, in one n-well      gate contacts above, Metal2 stubs up
+#   channel A: PMOS gate nets
+#   n-well tie (VDD)
+# The resistor string of detect stands left of the rows, its heads on channel
+# C. A net found in more than one channel is joined by a Metal5 riser inside
+# its own span; VDD's reaches the well tie and VSS's the ring.
+
+import math
+import os
+import re
+import sys
+
+try:
+    import pya as db            # inside klayout -zz
+except ImportError:
+    import klayout.db as db     # $PYTHON_EXE
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), '..'))
+CELLS = ['detect', 'rangesw', 'compare', 'latch']
+
+# Layers (GDS layer, datatype)
+L = {'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0),
+     'pSD': (14, 0), 'Via1': (19, 0), 'Metal2': (10, 0), 'Via2': (29, 0),
+     'Metal3': (30, 0), 'Via3': (49, 0), 'Metal4': (50, 0), 'Via4': (66, 0),
+     'Metal5': (67, 0), 'NWell': (31, 0), 'Metal3.pin': (30, 2),
+     'Metal5.pin': (67, 2)}
+
+PCELL = {'sg13_lv_nmos': 'nmos', 'sg13_lv_pmos': 'pmos',
+         'sg13_hv_nmos': 'nmosHV', 'sg13_hv_pmos': 'pmosHV'}
+
+# Rules used by the router (um)
+VIA = 0.19              # Via1..Via4 size
+WIRE = 0.2              # Metal2..5 width
+PITCH = 0.45            # Metal3 track pitch: 0.2 tracks 0.25 apart, vias need no pad
+RISER_PITCH = 0.5       # Metal5 riser to riser: 0.2 x 0.75 Metal4 pads 0.3 apart
+GAP = 0.6               # active to active in a row
+GAP_HV = 1.3            # beside a thick-oxide device: its 0.62 oxide ring and 0.68 more
+GATE_CONT = 0.45        # gate contact centre beyond the active edge, clear of S/D Metal1
+RING = 0.6              # substrate ring and well tie width
+CONT = 0.16
+CONT_SPACE = 0.2
+RES_GAP = 0.9           # rppd PCell to PCell
+ROW_GAP = 1.2           # rppd row to row, head to head
+
+
+def grid(value):
+    """A coordinate on the kit's 5 nm drawing grid; halves go up."""
+    return math.floor(value / 0.005 + 0.5 + 1e-6) * 0.005
+
+
+def netlist(cell, folder):
+    """Ports and devices of FOLDER/CELL.spice, by instance name."""
+    ports, devices = [], {}
+    text = open(os.path.join(folder, cell + '.spice')).read()
+    text = re.sub(r'\n\+', ' ', text)
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith('*'):
+            continue
+        if words[0].lower() == '.subckt':
+            ports = words[2:]
+        elif words[0][0] in 'Xx':
+            params = dict(w.split('=', 1) for w in words if '=' in w)
+            plain = [w for w in words[1:] if '=' not in w]
+            model = plain[-1]
+            devices[words[0][1:]] = {'model': model, 'nodes': plain[:-1],
+                                     'params': params}
+    return ports, devices
+
+
+class Cell:
+    """One leaf cell: devices in rows, tracks in channels, risers."""
+
+    def __init__(self, layout, name):
+        self.ly = layout
+        self.cell = layout.create_cell(name)
+        self.name = name
+        self.terms = []         # (channel, net, x, y, layer of the stub)
+        self.pcells = {}
+        self.sensitive = SENSITIVE.get(name, [])
+        self.counts = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        li = self.ly.layer(*L[layer])
+        x1, y1, x2, y2 = (grid(v) for v in (x1, y1, x2, y2))
+        self.cell.shapes(li).insert(db.DBox(min(x1, x2), min(y1, y2),
+                                            max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, half):
+        x, y = grid(x), grid(y)
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def via(self, n, x, y):
+        self.square('Via%d' % n, x, y, VIA / 2)
+
+    def contacts(self, x1, y1, x2, y2):
+        """Contact array inside a box, centred."""
+        def places(a, b):
+            n = max(1, int((b - a - 2 * 0.07 + CONT_SPACE) // (CONT + CONT_SPACE)))
+            span = n * CONT + (n - 1) * CONT_SPACE
+            start = grid((a + b - span) / 2)
+            return [start + i * (CONT + CONT_SPACE) + CONT / 2 for i in range(n)]
+        for x in places(x1, x2):
+            for y in places(y1, y2):
+                self.square('Cont', x, y, CONT / 2)
+
+    # devices
+
+    def pcell(self, model, params):
+        """A PCell variant and where its active, S/D columns and gates lie."""
+        key = (model, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            lib_cell = self.ly.create_cell(model, 'SG13_dev', params)
+            if lib_cell is None:
+                raise SystemExit('no PCell %s in SG13_dev' % model)
+            index = lib_cell.cell_index()
+            dbu = self.ly.dbu
+
+            def region(layer):
+                return db.Region(lib_cell.begin_shapes_rec(self.ly.layer(*L[layer])))
+            active = region('Activ')
+            abox = active.bbox().to_dtype(dbu)
+            conts = region('Cont') & active
+            columns = sorted({round(p.bbox().center().x * dbu, 3)
+                              for p in conts.merged().each()})
+            gates = sorted((round(p.bbox().left * dbu, 3), round(p.bbox().right * dbu, 3))
+                           for p in (region('GatPoly') & active).merged().each())
+            # rppd heads: the start first, then the end (right, or above)
+            heads = sorted((p.bbox().to_dtype(dbu) for p in region('Metal1').merged().each()),
+                           key=lambda b: (round(b.left, 1), b.bottom))
+            self.pcells[key] = (index, abox, columns, gates, heads)
+        return self.pcells[key]
+
+    def place(self, model, params, x, y):
+        index = self.pcell(model, params)[0]
+        self.cell.insert(db.DCellInstArray(index, db.DTrans(x, y)))
+
+    def starts(self, items, x0):
+        """Left active edge of each item of a row, and the row's right end."""
+        x, prev_hv, lefts = x0, False, []
+        for model, params, _, _ in items:
+            hv = 'HV' in model
+            if x > x0:
+                x += GAP_HV if (hv or prev_hv) else GAP
+            lefts.append(x)
+            x += self.pcell(model, params)[1].width()
+            prev_hv = hv
+        return lefts, x
+
+    def row(self, items, y_edge, pmos, x0, tier=0, last_at=None):
+        """Place a row of MOS; y_edge is the active edge that faces channel B.
+
+        Each item is (PCell, parameters, net of each S/D column, net of each gate).
+        last_at moves the last item right to that x."""
+        lefts, _ = self.starts(items, x0)
+        if last_at is not None and items:
+            lefts[-1] = max(lefts[-1], last_at)
+        top_far = y_edge
+        x = x0
+        for (model, params, column_nets, gate_nets), x in zip(items, lefts):
+            index, abox, columns, gates, _ = self.pcell(model, params)
+            # PMOS sit above channel B: active bottom on y_edge; NMOS below: top
+            oy = grid(y_edge - abox.bottom if pmos else y_edge - abox.top)
+            ox = grid(x - abox.left)
+            self.place(model, params, ox, oy)
+            height = abox.height()
+            for net, cx in zip(column_nets, columns):
+                cx += ox
+                if pmos:
+                    vy = y_edge + 0.145
+                    self.box('Metal1', cx - 0.12, vy - 0.195, cx + 0.12, vy + 0.195)
+                    self.via(1, cx, vy)
+                    self.terms.append(('B%d' % tier, net, cx, vy, 'Metal2'))
+                else:
+                    vy = y_edge - 0.145
+                    self.box('Metal1', cx - 0.12, vy - 0.195, cx + 0.12, vy + 0.195)
+                    for n in (1, 2, 3):
+                        self.via(n, cx, vy)
+                    # pads run toward channel B, away from the gate contacts
+                    self.box('Metal2', cx - 0.1, vy - 0.15, cx + 0.1, vy + 0.6)
+                    self.box('Metal3', cx - 0.1, vy - 0.15, cx + 0.1, vy + 0.6)
+                    self.terms.append(('B%d' % tier, net, cx, vy, 'Metal4'))
+            for gate, (left, right) in zip(gate_nets, gates):
+                gx = grid(ox + (left + right) / 2)
+                half = (right - left) / 2
+                far = y_edge + height if pmos else y_edge - height
+                sign = 1 if pmos else -1
+                gy = far + sign * GATE_CONT
+                self.box('GatPoly', gx - half, far, gx + half, gy)
+                self.box('GatPoly', gx - max(half, 0.15), gy - 0.15,
+                         gx + max(half, 0.15), gy + 0.15)
+                self.square('Cont', gx, gy, CONT / 2)
+                self.box('Metal1', gx - 0.13, gy - 0.18, gx + 0.13, gy + 0.18)
+                self.via(1, gx, gy)
+                self.terms.append(('%s%d' % ('A' if pmos else 'C', tier), gate, gx, gy, 'Metal2'))
+                top_far = max(top_far, gy) if pmos else min(top_far, gy)
+            x = ox + abox.right
+        return x, top_far
+
+    # routing
+
+    def plan(self):
+        """Riser of each net found in more than one channel, and its tracks.
+
+        A riser stands inside its net's span, where its Metal4 pads clear
+        the Metal4 stubs of the NMOS row and the resistor heads, so tracks
+        stay short. Tracks are packed left-edge first; a sensitive net's
+        track keeps the tracks beside it empty along its run."""
+        spans = {}
+        for ch, net, x, _, _ in self.terms:
+            spans.setdefault(net, {}).setdefault(ch, []).append(x)
+        channels = sorted({t[0] for t in self.terms})
+        stubs = {ch: [x for c, _, x, _, layer in self.terms if c == ch and layer == 'Metal4']
+                 for ch in channels}
+        needed = [n for n in spans if len(spans[n]) > 1 or n in ('VDD', 'VSS')]
+        needed.sort(key=lambda n: (n not in self.sensitive, n))
+        risers = {}
+        for net in needed:
+            xs = [x for chan in spans[net].values() for x in chan]
+            best = None
+            for i in range(int((max(xs) - min(xs) + 20) / 0.05) + 1):
+                x = round(max(min(xs) - 4, self.x_min) + i * 0.05, 3)
+                if any(abs(x - s) < 0.41 for ch in spans[net] for s in stubs[ch]):
+                    continue
+                if any(abs(x - r) < RISER_PITCH for r in risers.values()):
+                    continue
+                cost = sum(max(chan + [x]) - min(chan + [x]) for chan in spans[net].values())
+                if best is None or cost < best[0]:
+                    best = (cost, x)
+            if best is None:
+                raise SystemExit('%s: no room for the riser of %s' % (self.name, net))
+            risers[net] = best[1]
+        tracks = {}
+        for ch in channels:
+            runs = []
+            for net, chans in spans.items():
+                if ch in chans:
+                    xs = chans[ch] + ([risers[net]] if net in risers else [])
+                    runs.append((min(xs) - 0.15, max(max(xs), min(xs) + 0.45) + 0.15, net))
+            used = []           # per track: occupied (left, right)
+            tracks[ch] = {}
+            for left, right, net in sorted(runs):
+                guard = net in self.sensitive
+
+                def free(k, l, r):
+                    return k < 0 or k >= len(used) or all(r + 0.3 < a or l - 0.3 > b for a, b in used[k])
+                k = 1 if guard else 0
+                while not (free(k, left, right) and (not guard or (
+                        free(k - 1, left - 1, right + 1) and free(k + 1, left - 1, right + 1)))):
+                    k += 1
+                while len(used) <= k + 1:
+                    used.append([])
+                used[k].append((left, right))
+                if guard:
+                    used[k - 1].append((left - 1, right + 1))
+                    used[k + 1].append((left - 1, right + 1))
+                tracks[ch][net] = (k, left, right)
+            self.counts[ch] = max([k + (2 if net in self.sensitive else 1)
+                                   for net, (k, _, _) in tracks[ch].items()] + [1])
+        return risers, tracks
+
+    def stub(self, layer, x, y1, y2):
+        lo, hi = min(y1, y2) - 0.15, max(y1, y2) + 0.15
+        if hi - lo < 0.75:      # Metal2..5 least area 0.144 um2
+            hi = lo + 0.75 if y2 >= y1 else hi
+            lo = hi - 0.75 if y2 < y1 else lo
+        self.box(layer, x - WIRE / 2, lo, x + WIRE / 2, hi)
+
+    def route(self, base, ports, riser_ends):
+        """Stubs, tracks and risers; base is the y of each channel's first track."""
+        risers, plan = self.plan()
+        y = {ch: {net: base[ch] + k * PITCH for net, (k, _, _) in plan[ch].items()}
+             for ch in plan}
+        for ch, net, x, ty, layer in self.terms:
+            self.stub(layer, x, ty, y[ch][net])
+            self.via(2 if layer == 'Metal2' else 3, x, y[ch][net])
+        for ch in plan:
+            for net, (k, left, right) in plan[ch].items():
+                self.box('Metal3', left, y[ch][net] - WIRE / 2, right, y[ch][net] + WIRE / 2)
+        for net, x in risers.items():
+            ys = sorted(y[ch][net] for ch in plan if net in plan[ch])
+            pads = []       # Metal4 landing pads, merged where closer than 0.21
+            for ty in ys:
+                self.via(3, x, ty)
+                self.via(4, x, ty)
+                if pads and ty - 0.375 - pads[-1][1] < 0.25:
+                    pads[-1][1] = ty + 0.375
+                else:
+                    pads.append([ty - 0.375, ty + 0.375])
+            for lo, hi in pads:
+                self.box('Metal4', x - WIRE / 2, lo, x + WIRE / 2, hi)
+            ys += riser_ends.get(net, [])
+            lo, hi = min(ys) - 0.15, max(max(ys) + 0.15, min(ys) + 0.6)   # least area
+            self.box('Metal5', x - WIRE / 2, lo, x + WIRE / 2, hi)
+            for end in riser_ends.get(net, []):
+                self.stack_down(x, end)
+        # port labels on the Metal3 track of the port's first channel
+        for port in ports:
+            chans = [ch for ch in sorted(plan) if port in plan[ch]]
+            if not chans:
+                raise SystemExit('%s: port %s has no connection' % (self.name, port))
+            ch = chans[0]
+            x = plan[ch][port][1] + 0.3
+            ty = y[ch][port]
+            self.box('Metal3.pin', x - 0.15, ty - WIRE / 2, x + 0.15, ty + WIRE / 2)
+            li = self.ly.layer(*L['Metal3.pin'])
+            self.cell.shapes(li).insert(db.DText(port, db.DTrans(x, ty)))
+        return risers
+
+    def stack_down(self, x, y):
+        """Metal5 down to Metal1 at one point."""
+        for n in (4, 3, 2, 1):
+            self.via(n, x, y)
+        for layer in ('Metal4', 'Metal3', 'Metal2'):
+            self.square(layer, x, y, 0.195)
+
+    def ptap_ring(self, x1, y1, x2, y2):
+        """P+ substrate ring with contacts and Metal1, outer box given."""
+        for bx in ((x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
+                   (x1, y1 + RING, x1 + RING, y2 - RING), (x2 - RING, y1 + RING, x2, y2 - RING)):
+            self.box('Activ', *bx)
+            self.box('Metal1', *bx)
+            self.contacts(*bx)
+        dbu = self.ly.dbu
+        implant = db.Region(db.DBox(x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1).to_itype(dbu))
+        implant -= db.Region(db.DBox(x1 + RING + 0.1, y1 + RING + 0.1,
+                                     x2 - RING - 0.1, y2 - RING - 0.1).to_itype(dbu))
+        self.cell.shapes(self.ly.layer(*L['pSD'])).insert(implant)
+
+    def ptap_bar(self, x1, y1, x2, y2):
+        """P+ substrate tie joined to the ring's side at x2."""
+        self.box('Activ', x1, y1, x2, y2)
+        self.box('Metal1', x1, y1, x2, y2)
+        self.box('pSD', x1 - 0.1, y1 - 0.1, x2, y2 + 0.1)
+        self.contacts(x1, y1, x2, y2)
+
+    def ntap(self, x1, y1, x2, y2):
+        self.box('Activ', x1, y1, x2, y2)
+        self.box('Metal1', x1, y1, x2, y2)
+        self.contacts(x1, y1, x2, y2)
+
+
+# Placement: the only per-cell choices. Devices not named here go in
+# netlist order, PMOS in one row and NMOS in the other. A matched group is
+# every NMOS whose gate is on the named net: its units are the fingers of one
+# diffusion, in a row between two dummy fingers, so the group's centroid is the row's middle whatever the unit count. Magic
+# extracts each finger as a device of its own, so each unit keeps its own
+# mismatch draw in the extracted netlist.
+MATCHED = {'detect': 'VDET', 'compare': 'VCMP'}
+
+# High-impedance nets: their devices sit together at the end of each row, and
+# their tracks keep the tracks beside them empty. CMP is the compare stage's
+# output and VOUT the gain stage's, which a clock track beside them would kick.
+SENSITIVE = {'detect': ['VDET', 'TAP_HI'], 'rangesw': ['VCMP'],
+             'compare': ['CMP', 'VCMP', 'VOUT'], 'latch': ['VOUT']}
+
+
+def size(dev):
+    p = dev['params']
+    return PCELL[dev['model']], p['w'], p['l'], int(p.get('ng', 1))
+
+
+def device_item(dev):
+    model, w, l, ng = size(dev)
+    d, g, s = dev['nodes'][:3]
+    return (model, {'w': w, 'l': l, 'ng': ng},
+            [s if i % 2 == 0 else d for i in range(ng + 1)], [g] * ng)
+
+
+def array_item(units, dummies=True):
+    """Units in parallel as the fingers of one diffusion, with or without a
+    dummy finger at each end."""
+    model, w, l, ng = size(units[0])
+    d, g, s = units[0]['nodes'][:3]
+    for unit in units:
+        if size(unit) != (model, w, l, ng) or set(unit['nodes'][:3]) != {d, g, s}:
+            raise SystemExit('matched units differ: %s' % units)
+    fingers = len(units) * ng
+    width = float(re.sub('u$', '', w)) * (1 if w.endswith('u') else 1e6)
+    columns = [s if i % 2 == 0 else d for i in range(fingers + 1)]
+    gates = [g] * fingers
+    if dummies:
+        # each dummy end has its gate and both sides on the edge net, so it
+        # carries no current and LVS drops it; with an even unit count both
+        # edges are the source
+        columns = [columns[0]] + columns + [columns[-1]]
+        gates = [columns[0]] + gates + [columns[-1]]
+    return (model, {'w': '%gu' % round(width * len(gates), 4), 'l': l, 'ng': len(gates)},
+            columns, gates)
+
+
+def mos_rows(cell, devices, tiers, width):
+    """PMOS and NMOS items of each tier, bottom tier first.
+
+    Devices alike in size and nets are one array. The matched group is cut
+    into one array a tier, the arrays one above the other and aligned; the
+    other items fill the tiers in order, each to the width of the widest,
+    so a tier may hold no PMOS."""
+    pmos, nmos = [], []
+    for name, dev in devices.items():
+        if dev['model'] in PCELL:
+            (pmos if 'pmos' in dev['model'] else nmos).append(dev)
+    quiet = set(SENSITIVE.get(cell, []))
+
+    def late(dev):
+        return bool(quiet & set(dev['nodes'][:3]))
+    pmos.sort(key=late)
+    nmos.sort(key=late)
+    gate = MATCHED.get(cell)
+    group = [dev for dev in nmos if dev['nodes'][1] == gate]
+
+    def items(devs):
+        """One item a device, and one a set of alike devices."""
+        out, done = [], []
+        for dev in devs:
+            if any(dev is d for d in done):
+                continue
+            key = (size(dev), frozenset(dev['nodes'][:4]))
+            alike = [d for d in devs if (size(d), frozenset(d['nodes'][:4])) == key]
+            done += alike
+            out.append(array_item(alike, False) if len(alike) > 1 else device_item(dev))
+        return out
+    pmos = items(pmos)
+    rest = items([dev for dev in nmos if not any(dev is g for g in group)])
+    if tiers == 1:
+        return [(pmos, rest + ([array_item(group)] if group else []))]
+
+    per = -(-len(group) // tiers)
+    arrays = [[array_item(group[i * per:(i + 1) * per])] if group[i * per:(i + 1) * per] else []
+              for i in range(tiers)]
+    array_width = max([width(a[0]) + GAP for a in arrays if a] + [0])
+    widest = max(array_width + sum(width(i) + GAP for i in rest) / tiers,
+                 sum(width(i) + GAP for i in pmos) / tiers, array_width)
+
+    def fill(row, room):
+        """Items into tiers in order, the next tier once one is full."""
+        parts, used, k = [[] for _ in range(tiers)], 0.0, 0
+        for item in row:
+            if used and used + width(item) > room + 0.01 and k < tiers - 1:
+                k, used = k + 1, 0.0
+            parts[k].append(item)
+            used += width(item) + GAP
+        return parts
+    tiered = zip(fill(pmos, widest), [n + a for n, a in zip(fill(rest, widest - array_width),
+                                                            arrays)])
+    return [(p, n) for p, n in tiered if p or n]
+
+
+def odd_parts(segments, folds):
+    """A segment count cut into folds odd counts, as equal as can be."""
+    base = segments // folds
+    base -= 1 - base % 2
+    parts = [base] * folds
+    extra = segments - base * folds
+    for i in range(folds - 1, -1, -1):
+        if extra >= 2:
+            parts[i] += 2
+            extra -= 2
+    if extra or min(parts) < 1:
+        return None
+    return parts
+
+
+def resistor_string(c, devices, x0, y0, folds=1, channel_above=False):
+    """rppd devices in netlist order: one string, folded into rows.
+
+    The bent device is the kit PCell's serpentine. Folded, it is that many
+    serpentines in series, each of an odd segment count, every other one
+    mirrored, one above the other, the end head of each joined by Metal1 to
+    the start head of the next. A straight device follows at the end of the
+    top row, one head level with the serpentine's last head; the Metal1
+    bridge between those two heads is the tap. Each row has a dummy segment
+    at each end. Separate PCells sit RES_GAP apart: their salicide blocks
+    keep 0.42 um, and heads 0.2 um."""
+    res = [(n, d) for n, d in devices.items() if d['model'] == 'rppd']
+    if not res:
+        return x0, y0
+    first = res[0][1]['params']
+    ps = float(first.get('ps', '0.18e-6')) * 1e6
+
+    def size(p, b):
+        return {'w': p['w'], 'l': p['l'], 'b': b, 'ps': '%gu' % ps}
+    bent = [(n, d) for n, d in res if int(d['params'].get('b', 0)) > 0]
+    straight = [(n, d) for n, d in res if int(d['params'].get('b', 0)) == 0]
+    if len(bent) > 1:
+        raise SystemExit('%s: more than one bent rppd' % c.name)
+    parts = [int(bent[0][1]['params']['b']) + 1] if bent else []
+    if bent and folds > 1:
+        parts = odd_parts(parts[0], folds)
+        if parts is None:
+            return None
+    rows = max(len(parts), 1)
+    dummy = size(first, 0)
+
+    def heads_of(params, mirror):
+        """Start and end head of a PCell placed at the origin."""
+        heads = c.pcell('rppd', params)[4]
+        if mirror:
+            heads = [db.DBox(-h.right, h.bottom, -h.left, h.top) for h in heads]
+        return heads[0], heads[-1]
+
+    def moved(box, dx, dy):
+        return db.DBox(box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
+    placed = []     # (params, mirror, dx, dy, start head, end head, nets or None)
+    links = []
+    y = y0
+    prev_end = None
+    for r in range(rows):
+        mirror = (rows - 1 - r) % 2 == 1
+        if parts:
+            params = size(bent[0][1]['params'], parts[r] - 1)
+            start, end = heads_of(params, mirror)
+            dy = y - min(start.bottom, end.bottom)
+            if prev_end is None:
+                dx = -start.left
+            else:
+                dx = prev_end.center().x - start.center().x
+                links.append((prev_end, moved(start, dx, dy)))
+            nets = [bent[0][1]['nodes'][0] if r == 0 else None,
+                    bent[0][1]['nodes'][1] if r == rows - 1 else None]
+            placed.append((params, mirror, dx, dy, moved(start, dx, dy), moved(end, dx, dy), nets))
+            prev_end = placed[-1][5]
+        row = [placed[-1]] if parts else []
+        if r == rows - 1:
+            for name, dev in straight:
+                params = size(dev['params'], 0)
+                start, end = heads_of(params, False)
+                if row:
+                    last = row[-1][5]
+                    at_top = last.bottom > row[-1][4].bottom + 1
+                    dy = last.top - end.top if at_top else last.bottom - start.bottom
+                    dx = max(h.right for h in (row[-1][4], row[-1][5])) + RES_GAP - start.left
+                else:
+                    at_top, dy, dx = True, y - start.bottom, -start.left
+                nodes = list(dev['nodes'][:2])
+                shared = set().union(*(set(d['nodes'][:2]) for n, d in res if n != name))
+                # the node shared with the string goes to the head level with it
+                if (nodes[0] in shared) == at_top:
+                    nodes.reverse()
+                placed.append((params, False, dx, dy, moved(start, dx, dy), moved(end, dx, dy), nodes))
+                row.append(placed[-1])
+        # a dummy segment at each end of the row
+        lo = min(min(e[4].left, e[5].left) for e in row)
+        hi = max(max(e[4].right, e[5].right) for e in row)
+        for dx_edge, edge in ((lo - RES_GAP, row[0]), (hi + RES_GAP, row[-1])):
+            start, end = heads_of(dummy, False)
+            dy = min(edge[4].bottom, edge[5].bottom) - start.bottom
+            dx = dx_edge - (end.right if dx_edge < lo else start.left)
+            placed.append((dummy, False, dx, dy, moved(start, dx, dy), moved(end, dx, dy),
+                           ['VSS', 'VSS']))
+        y = max(max(e[4].top, e[5].top) for e in placed) + ROW_GAP
+    # shift so the string starts at x0
+    shift = grid(x0 - min(min(e[4].left, e[5].left) for e in placed))
+    on_grid = []
+    for params, mirror, dx, dy, start, end, nets in placed:
+        ex, ey = grid(dx + shift) - (dx + shift), grid(dy) - dy
+        on_grid.append((params, mirror, dx + ex, dy + ey, moved(start, ex, ey),
+                        moved(end, ex, ey), nets))
+        trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, grid(dx + shift), grid(dy))
+        c.cell.insert(db.DCellInstArray(c.pcell('rppd', params)[0], trans))
+    placed = on_grid
+    for a, b in links:
+        c.box('Metal1', a.left + shift, a.bottom, a.right + shift, b.top)
+    # heads to nets; a head level with an earlier one of its net is bridged
+    seen, stubs = {}, []
+
+    def stub(net, head):
+        cx, cy = head.center().x, head.center().y
+        if any(n != net and abs(x - cx) < 0.45 for x, n in stubs):
+            return False
+        stubs.append((cx, net))
+        for n in (1, 2, 3):
+            c.via(n, cx, cy)
+        c.square('Metal2', cx, cy, 0.195)
+        c.square('Metal3', cx, cy, 0.195)
+        c.terms.append(('C0', net, cx, cy, 'Metal4'))
+        return True
+    for params, mirror, dx, dy, start, end, nets in placed:
+        if params is dummy:
+            continue
+        for net, head in zip(nets, (start, end)):
+            if net is None:
+                continue
+            head = moved(head, shift, 0)
+            key = (net, round(head.top, 3))
+            if key in seen:
+                other = seen[key]
+                c.box('Metal1', min(other.left, head.left), head.bottom,
+                      max(other.right, head.right), head.top)
+                continue
+            seen[key] = head
+            if not stub(net, head):
+                return None     # two nets' heads in one column: not this fold
+    # each dummy's heads joined along it, and to VSS from the head nearer the
+    # channel where that column is free, else through a P+ substrate tie
+    # beside its outer edge (a floating dummy leaves ngspice a singular node)
+    middle_x = (min(min(e[4].left, e[5].left) for e in placed)
+                + max(max(e[4].right, e[5].right) for e in placed)) / 2 + shift
+    for params, mirror, dx, dy, start, end, nets in placed:
+        if params is dummy:
+            low, high = sorted((moved(start, shift, 0), moved(end, shift, 0)),
+                               key=lambda h: h.bottom)
+            middle = low.center().x
+            c.box('Metal1', middle - 0.2, low.bottom, middle + 0.2, high.top)
+            head = high if channel_above else low
+            if not stub('VSS', head):
+                side = -1 if middle < middle_x else 1
+                edge = head.left if side < 0 else head.right
+                tx = edge + side * 1.0
+                ty = head.center().y
+                c.box('Activ', tx - 0.3, ty - 0.3, tx + 0.3, ty + 0.3)
+                c.box('pSD', tx - 0.4, ty - 0.4, tx + 0.4, ty + 0.4)
+                c.square('Cont', tx, ty, CONT / 2)
+                c.box('Metal1', tx - 0.3, ty - 0.3, tx + 0.3, ty + 0.3)
+                c.box('Metal1', min(edge, tx), head.bottom, max(edge, tx), head.top)
+    right = max(max(e[4].right, e[5].right) for e in placed) + shift
+    top = max(max(e[4].top, e[5].top) for e in placed)
+    return right, top
+
+
+def build(ly, cell, folder, counts=None, string='beside', tiers=1, folds=1):
+    """Draw one cell. Channel heights come from a first pass (counts=None).
+
+    A resistor string, in folds rows, stands beside the rows of devices or
+    below the first channel C. The rows of devices come in tiers, one above
+    the other. Returns None for a form that the cell cannot take."""
+    ports, devices = netlist(cell, folder)
+    for name, dev in devices.items():
+        if dev['model'] not in PCELL and dev['model'] != 'rppd':
+            raise SystemExit('%s: %s is a %s, which has no drawn form'
+                             % (cell, name, dev['model']))
+    c = Cell(ly, cell)
+    counts = counts or {}
+    rows = mos_rows(cell, devices, tiers, lambda item: c.pcell(item[0], item[1])[1].width())
+    x0 = RING + 1.2
+    y = RING + 1.2
+    res_right, res_top = x0, y
+    if string == 'below':
+        res_right, res_top = resistor_string(c, devices, x0, y, folds, True) or (None, None)
+        if res_top is None:
+            return None, None
+        if res_top > y:
+            y = res_top + 0.9
+    base, ties, implants, bars = {}, [], [], []
+    right = x0
+    arrays = tiers > 1 and all(n and len(n[-1][3]) > 2 and n[-1][3][1] == MATCHED.get(cell)
+                               for _, n in rows)
+    for tier, (pmos, nmos) in enumerate(rows):
+        # channel C: NMOS gates, and on the first tier the string's heads
+        base['C%d' % tier] = y
+        c_top = y + (counts.get('C%d' % tier, 1) - 1) * PITCH
+        if string == 'beside' and tier == 0:
+            # the string stands left of the rows, above channel C
+            res_right, res_top = resistor_string(c, devices, x0, c_top + 0.9, folds) or (None, None)
+            if res_top is None:
+                return None, None
+            if res_top > c_top + 0.9:
+                x0 = res_right + 2.8     # room for a dummy's substrate tie
+        n_height = max([c.pcell(item[0], item[1])[1].height() for item in nmos] + [0.3])
+        y_n = c_top + 0.6 + n_height + GATE_CONT
+        # the arrays of a split group stand one above the other
+        last_at = max(c.starts(n[:-1], x0)[1] + GAP for _, n in rows) if arrays else None
+        n_right, _ = c.row(nmos, y_n, False, x0, tier, last_at)
+
+        # channel B between the rows, channel A above the PMOS row
+        base['B%d' % tier] = y_n + 1.0
+        b_top = base['B%d' % tier] + (counts.get('B%d' % tier, 1) - 1) * PITCH
+        top = b_top + 0.2
+        if pmos:
+            p_height = max(c.pcell(item[0], item[1])[1].height() for item in pmos)
+            y_p = b_top + 0.6
+            p_right, p_far = c.row(pmos, y_p, True, x0, tier)
+            base['A%d' % tier] = p_far + 0.6
+            tie_y = base['A%d' % tier] + (counts.get('A%d' % tier, 1) - 1) * PITCH + 0.8
+            ties.append((tie_y, y_p, p_right))
+            implants.append((y_p, p_height, p_right))
+            right = max(right, p_right)
+            top = tie_y + 1.0 + 0.4
+        right = max(right, n_right)
+        if tier < len(rows) - 1:
+            # a substrate tie between tiers keeps the ties within 20 um
+            bars.append(top + 0.6)
+            y = bars[-1] + RING + 1.0
+    c.x_min = RING + 1.0
+    risers = c.route(base, ports, {'VDD': [t[0] + 0.5 for t in ties], 'VSS': [RING / 2]})
+    if c.counts != counts:
+        return None, dict(c.counts)
+
+    # one implant over each PMOS row, so the PCells' own pSD leave no notches
+    for y_p, p_height, p_right in implants:
+        if p_right > x0:
+            c.box('pSD', x0 - 0.3, y_p - 0.3, p_right + 0.3, y_p + p_height + 0.3)
+
+    # well tie over each PMOS row, and the ring round everything
+    left = min(x0, risers['VDD']) - 0.4
+    for tie_y, y_p, p_right in ties:
+        right = max(p_right, risers['VDD']) + 0.4
+        c.ntap(left, tie_y, right, tie_y + 1.0)
+        c.box('NWell', left - 0.5, y_p - 0.6, right + 0.5, tie_y + 1.0 + 0.4)
+    box = c.cell.dbbox()
+    ring_right = box.right + 0.8 + RING
+    c.ptap_ring(0, 0, ring_right, max(box.top, res_top) + 0.8 + RING)
+    for bar in bars:
+        c.ptap_bar(x0 - 0.3, bar, ring_right - RING, bar + RING)
+    return c, counts
+
+
+def shelves(choices):
+    """Cells on shelves, bottom up, each shelf a row of columns of one or two
+    cells, and the form of each cell: the arrangement that best fits the
+    80 x 50 um budget."""
+    import itertools
+    best = None
+    forms = [[(cell, form) for form in choices[cell]] for cell in CELLS]
+    for pick in itertools.product(*forms):
+        sizes = {cell: choices[cell][form] for cell, form in pick}
+        for order in itertools.permutations(CELLS):
+            # between neighbours: 0 beside, 1 next shelf, 2 stacked
+            for joins in itertools.product((0, 1, 2), repeat=len(order) - 1):
+                shelves = [[[order[0]]]]
+                for cell, join in zip(order[1:], joins):
+                    if join == 1:
+                        shelves.append([[cell]])
+                    elif join == 2:
+                        shelves[-1][-1].append(cell)
+                    else:
+                        shelves[-1].append([cell])
+                if any(len(col) > 2 for shelf in shelves for col in shelf):
+                    continue
+                width = max(sum(max(sizes[c][0] for c in col) for col in shelf)
+                            for shelf in shelves)
+                height = sum(max(sum(sizes[c][1] for c in col) for col in shelf)
+                             for shelf in shelves)
+                score = (max(width - 80, 0) + max(height - 50, 0), width * height)
+                if best is None or score < best[0]:
+                    best = (score, shelves, dict(pick), sizes)
+    return best[1], best[2], best[3]
+
+
+def core(out, shelves, sizes):
+    """The four cells placed on their shelves, rings touching."""
+    ly = db.Layout()
+    for cell in CELLS:
+        ly.read(os.path.join(out, cell + '.gds'))
+    top = ly.create_cell('detector_core')
+    y = 0.0
+    for shelf in shelves:
+        x = 0.0
+        for column in shelf:
+            yc = y
+            for cell in column:
+                # each cell is drawn from its ring's corner at the origin
+                top.insert(db.DCellInstArray(ly.cell_by_name(cell), db.DTrans(x, yc)))
+                yc += sizes[cell][1]
+            x += max(sizes[cell][0] for cell in column)
+        y += max(sum(sizes[cell][1] for cell in column) for column in shelf)
+    ly.write(os.path.join(out, 'detector_core.gds'))
+    box = top.dbbox()
+    print('%-8s %6.2f x %6.2f um' % ('core', box.width(), box.height()))
+
+
+def picture(gds, png):
+    """The core as a small PNG, in the kit's layer colours."""
+    view = db.LayoutView()
+    view.load_layout(gds, 0)
+    view.load_layer_props(os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech',
+                                       'klayout', 'tech', 'sg13g2.lyp'))
+    layers = view.begin_layers()
+    while not layers.at_end():
+        props = layers.current()
+        if props.source_layer == 63:        # the PCells' own text
+            hidden = props.dup()
+            hidden.visible = False
+            view.set_layer_properties(layers, hidden)
+        layers.next()
+    view.set_config('text-visible', 'false')
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 960, 640)
+
+
+# Forms each cell may take: where its resistor string stands, how many
+# tiers of rows, how many rows of resistor; the core takes the set that fits
+FORMS = {'detect': [(string, tiers, folds) for string in ('beside', 'below')
+                    for tiers in (1, 2, 3, 4) for folds in (1, 2, 3, 4)],
+         'rangesw': [('beside', 1, 1)],
+         'compare': [('beside', tiers, 1) for tiers in (1, 2, 3, 4)],
+         'latch': [('beside', tiers, 1) for tiers in (1, 2)]}
+
+
+def describe(cell, form):
+    string, tiers, folds = form
+    text = '%d tier%s of rows' % (tiers, 's' if tiers > 1 else '')
+    if cell == 'detect':
+        text = 'string in %d row%s %s %s' % (folds, 's' if folds > 1 else '', string, text)
+    return text
+
+
+def main(out, folder):
+    K = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout')
+    sys.path.append(os.path.join(K, 'python'))
+    sys.path.append(os.path.join(K, 'python', 'pycell4klayout-api', 'source', 'python'))
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    os.makedirs(out, exist_ok=True)
+    drawn, choices = {}, {}
+    for cell in CELLS:
+        for form in FORMS[cell]:
+            string, tiers, folds = form
+            ly = db.Layout()
+            ly.technology_name = 'sg13g2'
+            scratch = db.Layout()
+            scratch.technology_name = 'sg13g2'
+            _, counts = build(scratch, cell, folder, string=string, tiers=tiers, folds=folds)
+            if counts is None:
+                continue
+            c, _ = build(ly, cell, folder, counts, string=string, tiers=tiers, folds=folds)
+            c.cell.flatten(True)
+            for other in list(ly.each_cell()):
+                if other.cell_index() != c.cell.cell_index():
+                    ly.delete_cell(other.cell_index())
+            box = c.cell.dbbox()
+            drawn[cell, form] = ly
+            choices.setdefault(cell, {})[form] = (box.width(), box.height())
+    shelves_of_cells, forms, sizes = shelves(choices)
+    if os.environ.get('LAYOUT_FORMS'):
+        for cell in CELLS:
+            for form, size in choices[cell].items():
+                print('  %-8s %6.2f x %6.2f um  %s' % ((cell,) + size + (describe(cell, form),)))
+    for cell in CELLS:
+        drawn[cell, forms[cell]].write(os.path.join(out, cell + '.gds'))
+        print('%-8s %6.2f x %6.2f um  %s' % ((cell,) + sizes[cell] + (describe(cell, forms[cell]),)))
+    core(out, shelves_of_cells, sizes)
+
+
+if 'png' in globals():
+    picture(globals()['gds'], globals()['png'])
+elif __name__ == '__main__':
+    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, 'build', 'gds'),
+         sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, 'cells'))
