@@ -1,7 +1,7 @@
-Design review of the plan
-=========================
+Design review
+=============
 
-The plan was read twice against the specification and the kit's process data, once before any design work and once during the first transistor cut; nothing was simulated in either reading. Each row below is a failing case found that way, its severity, the fix taken into the design, and the test or run that covers it. The status of each run, with its figure, is kept in the design review status table.
+The plan was read twice against the specification and the kit's process data, once before any design work and once during the first transistor cut; nothing was simulated in either reading. The landed first cut was then read a third time, with one static sensitivity deck run. Each row below is a failing case found that way, its severity, the fix taken into the design, and the test or run that covers it. The status of each run, with its figure, is in the status table at the end.
 
 First review
 ------------
@@ -128,3 +128,69 @@ The landed first cut (schematics, benches, sequencer, sign-off configuration and
      - Medium
      - The current bench also runs with WL_IN pulsing every strobe and BOOST_EN low; the detect string drops toward its 3 µA budget.
      - ``current.idd_avg_ua`` (locked row, WL_IN idle) and the pulsing figure
+
+Status
+------
+
+Each finding, the run that shows it and that run's figure now. ``signoff sim`` runs are single benches of signoff/maytrip.toml; the schematic figures come from the runs named in the design notes, and the extracted figures from the CI run of ``signoff run`` that the README names. Rows that no locked row judges are printed by their bench in every sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 40 22
+
+   * - #
+     - Run that shows it
+     - Figure now
+     - Status
+   * - R1
+     - ``make devices``; trip rows at the five corners
+     - Device shifts in the design notes; trips 1.020 to 1.184 V (1.10 V setting) and 1.113 to 1.280 V (1.20 V setting), schematic
+     - Open: 2 and 3 of 15 points outside their windows, listed
+   * - R2, T2
+     - Trip, flag and boost rows at the five corners
+     - Each extreme corner runs with rppd at both ends; the conventional pairing ran as a crossing (``make crossings``)
+     - Corners in place; trip rows open
+   * - R3
+     - ``make rppd-width``
+     - Trip shift with every segment 3 % narrower and wider, in the design notes
+     - Recorded as unsimulated margin
+   * - R4
+     - ``trip.dyn_offset_mv`` at every corner
+     - −0.5 to −3.5 mV, schematic, with the compare pair biased between decisions
+     - Within the ±5 mV budget
+   * - R5, S2
+     - ``boost.well_fwd_v`` (own row ``boost_well_forward``)
+     - 0.208 to 0.229 V against 0.3 V
+     - Met
+   * - R6, T3
+     - ``boost.wl_peak_v`` (own row ``wl_peak_gate_limit``), ``boost.wl_stress_v``, ``system.wl_max_v``
+     - 1.572 to 1.588 V at 1.27 V against 1.6 V; 1.633 to 1.649 V with the boost firing at 1.32 V; highest WL over the system profile 1.481 to 1.598 V
+     - Peak met; stress at 1.32 V open, listed
+   * - R7, S3
+     - System bench (rows ``function_tt`` and ``function``); sequencer bench and reset test
+     - system.errors = 0 at the five corners, schematic; range_errors = 0; the sequencer bench is not built yet
+     - Met in the system bench; bench not built yet
+   * - R8, S1
+     - ``boost.partial_pulses`` and ``boost.stale_pulses`` (own rows)
+     - 0 at the five corners
+     - Met
+   * - R9
+     - Rows ``function_tt`` and ``function``
+     - 256 bits read at each corner, 0 wrong, schematic
+     - Met
+   * - R10
+     - CI log time; one extracted trip search timed at ss, 125 °C
+     - See the README and the design notes' run time
+     - See the run time section
+   * - T1
+     - ``trip_sigma_1v10`` and ``trip_sigma_1v20``; ``make sigma-budget``
+     - 5.98 and 7.75 mV over 30 samples, schematic
+     - Met
+   * - T4
+     - ``current.idd_avg_ua`` (locked row) and ``current.idd_wl_pulsing_ua``
+     - 4.04 µA with WL_IN idle and 5.92 µA with WL_IN pulsing every strobe, tt, schematic
+     - Met
+   * - Boost junction
+     - ``boost.boosted_peak_v`` and ``boost.soa_warnings``
+     - The boosted node peaks at 1.66 V (1.08 V) and 1.94 to 1.96 V (1.27 V), over the sg13_hv 1.6 V drain-to-bulk limit
+     - Open, listed

@@ -58,7 +58,7 @@ def scaled_config(label, netlist):
 
 
 def run(label, config, corners):
-    command = ["signoff", "sim", str(config), "trip", "--samples", "0", "-j", "2", "--out", str(OUT / label / "run")]
+    command = ["signoff", "sim", str(config), "trip", "--schematic", "--samples", "0", "-j", "2", "--out", str(OUT / label / "run")]
     if corners:
         command += ["--corner", ",".join(corners)]
     print(f"rppd_width: {label}: {' '.join(command)}", flush=True)

@@ -20,7 +20,7 @@ if [ -n "$missing" ]; then
 fi
 
 # Check tools and kit
-for tool in ngspice xschem iverilog yosys signoff; do
+for tool in ngspice xschem iverilog yosys klayout magic netgen signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not installed"; exit 1; }
 done
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}

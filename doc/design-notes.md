@@ -238,6 +238,6 @@ Extraction against the schematic with the final sizes (trip bench, `signoff sim 
 | tt, 27 °C | 1.1032, 1.2040 | 1.0986, 1.2016 | −4.6, −2.4 |
 | ss_cold_rhigh process at 125 °C | 1.0201, 1.1132 | 0.9945, 1.0940 | −25.6, −19.2 |
 
-Both exceed the architecture's ±2 mV extraction budget; the shift comes from the compare cell. Removing the wiring capacitance of VOUT alone in the extracted compare brings the ss, 125 °C trip back to 1.0195 V; removing its 1.25 fF to EQ alone, to 1.0115 V. In the two-tier form of compare, where VOUT has 0.04 fF to EQ, the shift was still −23 mV at ss, 125 °C and grew to −12 mV at tt. So the gain stage (0.15 µm × 4 µm) is slow against any realistic load on VOUT at ss and 125 °C, where the schematic, with its wire estimates removed, carries none; this is open for the sizing. The static trip moves by 0.2 to 0.6 mV only.
+Both exceed the architecture's ±2 mV extraction budget; the shift comes from the compare cell. Removing the wiring capacitance of VOUT alone in the extracted compare brings the ss, 125 °C trip back to 1.0195 V; removing its 1.25 fF to EQ alone, to 1.0115 V. In the two-tier form of compare, where VOUT has 0.04 fF to EQ, the shift was still −23 mV at ss, 125 °C and grew to −12 mV at tt. So the gain stage (0.15 µm × 4 µm) is slow against any realistic load on VOUT at ss and 125 °C, where the schematic, with its wire estimates removed, carries none; this is open for the sizing. The static trip moves by 0.2 to 0.6 mV only. A gain stage four times stronger (0.15 µm × 1 µm) was tried and not taken: its own threshold moved the extracted trip at the ss_cold_rhigh process and 125 °C further down, to 0.965 V (1.10 V setting), `signoff sim … trip --corner ss_cold_rhigh --at temp=125` on a copy.
 
 One extracted trip search (static bracket, probes and flag steps) at the ss_cold_rhigh process and 125 °C, 1.10 V setting, takes 47 s of CPU with 11 probes (the dynamic offset moved the bracket) and took 26.5 s with 5 probes on an earlier layout, against 22.4 s for the 5-probe schematic search at the same point and the 20 s budget; ngspice alone, run from the bench's own folder under /usr/bin/time. `make layout` takes 6 s.
