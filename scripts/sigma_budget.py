@@ -188,7 +188,15 @@ def folded(rows, weights, limit=FOLD):
 
 # Decks
 
-def bench_parts():
+ARRAY_NAME = re.compile(r"^(x\S*?)\[(\d+)\]", re.IGNORECASE | re.MULTILINE)
+
+
+def plain(name):
+    """An xschem array instance such as XM5[3] as a name that alter can reach"""
+    return ARRAY_NAME.sub(lambda match: f"{match[1]}_{match[2]}", name)
+
+
+def bench_parts(copies=None):
     """Circuit lines, sweep and crossing of the trip bench's static bracket"""
     text = BENCH.read_text()
     head, _, control = text.partition("\n.control")
@@ -205,6 +213,12 @@ def bench_parts():
             if not path.exists():
                 fail(f"{BENCH}: missing include {path}")
             includes.append(path)
+            if copies is not None and ROOT in path.parents:
+                # Rename array instances in a copy, since @dev[param] cannot hold brackets
+                copies.mkdir(parents=True, exist_ok=True)
+                copy = copies / path.name
+                copy.write_text(plain(path.read_text()))
+                path = copy
             line = f".include {path}"
         circuit.append(line)
     sweep = re.search(r"^dc\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", control, re.MULTILINE)
@@ -541,9 +555,9 @@ def table(nominal, transistors, resistors, checks):
 
 # Running
 
-def find_devices():
-    circuit, includes, sweep, crossing = bench_parts()
-    subckts = read_subckts([path for path in includes if ROOT in path.parents])
+def find_devices(copies=None):
+    circuit, includes, sweep, crossing = bench_parts(copies)
+    subckts = read_subckts([path for path in includes if ROOT in path.parents or (copies is not None and copies in path.parents)])
     if TOP not in subckts:
         fail(f"no subcircuit {TOP} in the trip bench's netlists")
     tops = [element(line) for line in logical_lines("\n".join(circuit)) if line.lower().startswith("x")]
@@ -560,7 +574,7 @@ def find_devices():
         if device["model"] not in inner:
             inner[device["model"]] = wrapper_instance(models, device["model"])
         device["inner"] = inner[device["model"]]
-        device["instance"] = f"n.{'.'.join(device['path'])}.{device['inner']}"
+        device["instance"] = f"n.{'.'.join(plain(part) for part in device['path'])}.{device['inner']}"
     return devices, circuit, sweep, crossing, models
 
 
@@ -587,7 +601,7 @@ def main(arguments):
     if len(arguments) != 2 or arguments[0] not in ("run", "table"):
         raise SystemExit("usage: sigma_budget.py run|table FOLDER")
     folder = Path(arguments[1])
-    devices, circuit, sweep, crossing, models = find_devices()
+    devices, circuit, sweep, crossing, models = find_devices((folder / "netlists").resolve())
     slopes_text, sizes = slopes_deck(devices, models)
     if arguments[0] == "run":
         folder.mkdir(parents=True, exist_ok=True)

@@ -162,6 +162,21 @@ From the schematic netlists of the first cut (`make sigma-budget`, tt, 27 °C):
 
 The static budget is 3.5 to 4 % under the sigma of the trip bench's 30 samples at both settings, within the 13 % uncertainty of a 30-sample sigma; the budget leaves out the clocked trip's dynamic offset and the kit cells that drive the bench. The compare NMOS XM5 alone gives 46.3 of the 46.8 mV and 54.7 of the 55.2 mV: its 14.3 mV of threshold sigma times a weight of −3.2 and −3.8. The next terms are the sg13_hv PMOS (6.0 and 6.7 mV) and the diode (2.3 and 2.6 mV, from its weight of +4.2 and +4.7 on 0.6 mV). So the 12 mV limit needs XM5's threshold contribution cut about four- to fivefold, while the PMOS and diode terms can stay as they are; every device of the latch, the range switch and the equalising and clock paths has weights under 0.01. Weights of up to 0.005 on latch devices, which are off the static path, are at the resolution of the run. The run takes about 4.5 minutes with two ngspice processes. The last column takes each width and length draw as one draw that moves threshold and β together, which the table's root-sum-square of separate sigmas does not; the difference is 0.3 mV.
 
+From the schematic netlists of the second cut (`make sigma-budget`, tt, 27 °C; the run lists every finger, summed here by matched group: weights add, contributions add in root-sum-square):
+
+| Group | Fingers | Flavour | W x L (um) | sigma Vth of a finger (mV) | sigma beta/beta of a finger (%) | 1.10 V: dtrip/dVth, group (mV/mV) | 1.10 V: contribution (mV) | 1.20 V: dtrip/dVth, group (mV/mV) | 1.20 V: contribution (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| compare XM5 | 24 | sg13_lv_nmos | 0.47 x 2.97 | 3.3 | 0.97 | −6.41 | 4.34 | −8.54 | 5.78 |
+| detect XM4 (diode) | 4 | sg13_lv_nmos | 7.67 x 3.22 | 0.8 | 0.13 | +7.26 | 2.86 | +9.32 | 3.66 |
+| compare XM4 | 6 | sg13_hv_pmos | 0.33 x 3.29 | 4.3 | 0.87 | +1.27 | 2.30 | +1.42 | 2.62 |
+| compare XM25 | 6 | sg13_lv_pmos | 0.15 x 3.9 | 2.9 | 2.94 | +0.11 | 0.83 | +0.16 | 1.32 |
+| compare XM8, XM7 (gain stage) | 1 each | sg13_lv | 0.15 x 4 | 5.1, 2.9 | 2.84, 2.95 | +0.08, −0.05 | 0.58 | +0.11, −0.07 | 0.80 |
+| rppd XR1, XR2 | 79 + 1 segments | rppd | 1 x 17.25 | | | | 0.13 | | 0.55 |
+| Total (root-sum-square) | | | | | | | 5.8 | | 7.5 |
+| Trip bench, 30 samples (`signoff sim … trip`, tt) | | | | | | | 5.98 | | 7.75 |
+
+The group weights show how small S has become: the diode's weight of +7.3 (1.10 V) and +9.3 (1.20 V) is 1/S, so S is about 0.14 and 0.11, against 0.21 and 0.19 in the first cut. Area, not S, brought the sigma down: the compare NMOS's threshold sigma fell from 14.3 mV to 3.3 mV a finger, and 0.67 mV for the group of 24.
+
 ## Crossings and segment width (outside CI)
 
 `make crossings` (scripts/crossings.py) runs the trip, boost, latch and range switch benches once at each crossing of benches/crossings.toml through `signoff sim`, two simulations at a time, at the crossing's temperature only (`--at temp`) and without mismatch samples, and writes build/crossings/results.md. ss and ff carry the conventional passive pairing (ss with rppd wcs and cap_cmim bcs, ff with rppd bcs and cap_cmim wcs); sf and fs carry typical passives at 1.00 V. A missed row (stretch rows aside), a wrong latch capture or a run that prints no figures is recorded as a failure and the other crossings still run. The latch and range switch benches print dotted figure names, which the script reads from their logs.
@@ -177,6 +192,22 @@ First check of both targets on the first-cut detector (schematic netlists), one 
 | `make rppd-width RPPD_CORNERS=tt` | tt at −40, 27, 125 °C | −6.2 to −13.4 mV narrower, +6.0 to +13.7 mV wider | −6.8 to −15.8 mV narrower, +6.5 to +15.8 mV wider | all in the window at tt |
 
 Each crossing takes about 3.5 minutes (205 and 212 s), so all seven take about 25 minutes; the segment-width run took 43 s per width at tt for six trips. The ff_hot_1v00 trips equal those of the ff_hot_rlow corner at 125 °C, since the trip bench drives its own rail; the first cut was sized against the earlier three corners, before each extreme corner ran with rppd at both ends.
+
+Full runs of both targets on the second cut (drawn cells extracted, capacitance only, through benches/crossings.toml, which includes the sign-off configuration; boost stage schematic), `make crossings`, 1728 s for the seven crossings:
+
+| Crossing | 1.10 V trip | 1.20 V trip | Dynamic offset | Flags, latch | wl_high at 1.08 V | wl_peak at 1.27 V |
+|---|---|---|---|---|---|---|
+| ss_hot: ss, rppd wcs, cap_cmim bcs, 125 °C | 0.994 V, missed | 1.094 V, missed | −29.5, −23.5 mV | 0 wrong; 8 of 8 | 1.309 V | 1.565 V |
+| ff_cold: ff, rppd bcs, cap_cmim wcs, −40 °C | 1.148 V | 1.273 V, missed | −1.5, −0.5 mV | 0 wrong; 8 of 8 | 1.343 V | 1.601 V, over 1.6 V |
+| ff_hot_1v00: ff, rppd bcs, cap_cmim wcs, 125 °C, 1.00 V | 1.120 V | 1.277 V, missed | −6.5, −6.5 mV | 0 wrong; 8 of 8 | 1.332 V | 1.587 V |
+| sf_cold: sf, typical passives, −40 °C | 1.077 V | 1.150 V | −4.5, −2.5 mV | 0 wrong; 8 of 8 | 1.331 V | 1.589 V |
+| sf_hot: sf, typical passives, 125 °C | 0.947 V, missed | 1.047 V, missed | −18.5, −14.5 mV | 0 wrong; 8 of 8 | 1.321 V | 1.577 V |
+| fs_cold: fs, typical passives, −40 °C | 1.195 V, missed | 1.308 V, missed | −2.5, −1.5 mV | 0 wrong; 8 of 8 | 1.331 V | 1.590 V |
+| fs_hot: fs, typical passives, 125 °C | 1.135 V | 1.281 V, missed | −10.5, −8.5 mV | 0 wrong; 8 of 8 | 1.324 V | 1.579 V |
+
+For the first cut at the same places (schematic, the first check above and the design review's hand runs with typical passives) the trips were 1.215 to 1.232 V and 1.313 to 1.374 V at fs, and 0.961 to 1.035 V and 1.055 to 1.099 V at sf, over −40 to 125 °C. The second cut's skewed trips lie 50 to 100 mV closer to the windows, but still outside them at fs, −40 °C and sf, 125 °C, because the compare's PMOS shift is not cancelled (second cut's section). The latch and the range switch worked at every crossing. The boost's peak at 1.27 V passes 1.6 V by 1 mV at ff, −40 °C, a crossing that no locked corner covers. Every miss here is listed in signoff/pending.
+
+`make rppd-width` (schematic netlists, five corners, three temperatures, 1226 s): every segment 3 % narrower moves the trip by −4.1 to −17.2 mV, and 3 % wider by +4.7 to +17.3 mV, the largest at 125 °C and at the 1.20 V setting. It adds one point outside the windows to the drawn width's five (ff_hot_rhigh, 1.10 V setting, 125 °C: 1.027 V with narrower segments). It stays an unsimulated margin for the datasheet.
 
 ## Design failures
 
