@@ -11,11 +11,11 @@ C {ipin.sym} -640 -680 0 0 {name=p3 lab=WL_IN}
 C {ipin.sym} -640 -660 0 0 {name=p4 lab=BOOST_EN}
 C {opin.sym} -640 -640 0 0 {name=p5 lab=WL}
 T {Delay chain} -560 -560 0 0 0.3 0.3 {}
-T {dlygate4sd3, 0.35 to 0.6 ns a stage. D2 starts the controls two stages after WL_IN,
+T {dlygate4sd3, 0.25 to 0.6 ns a stage. D2 starts the controls two stages after WL_IN,
 so the latch has closed and settled first. D3 to D6 run only for a boosted pulse,
-which saves four of the six stages' energy on every plain pulse. D4 raises the plate
-once the precharge gate is up, D5 turns the driver on once the plate is up, D6 ends
-the plate.} -560 -460 0 0 0.2 0.2 {}
+which saves four of the six stages' energy on every plain pulse. WL reaches VDD
+before the plate rises: D3 joins BOOSTED to WL, D4 ends the direct drive, D5 ends
+the precharge and D6 raises the plate.} -560 -460 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -500 -500 0 0 {name=XU1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -540 -500 0 0 {name=p6 lab=WL_IN}
 C {lab_pin.sym} -460 -500 0 1 {name=p7 lab=D1}
@@ -48,44 +48,31 @@ C {sg13g2_stdcells/sg13g2_dlhq_1.sym} -250 -350 0 0 {name=XU8 VDD=VDD VSS=VSS pr
 C {lab_pin.sym} -340 -370 0 0 {name=p21 lab=OPEN}
 C {lab_pin.sym} -340 -330 0 0 {name=p22 lab=BOOST_EN}
 C {lab_pin.sym} -160 -370 0 1 {name=p23 lab=MODE}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -20 -350 0 0 {name=XU9 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -60 -350 0 0 {name=p24 lab=MODE}
-C {lab_pin.sym} 20 -350 0 1 {name=p25 lab=MODE_N}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 200 -350 0 0 {name=XU17 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 140 -370 0 0 {name=p105 lab=D2}
 C {lab_pin.sym} 140 -330 0 0 {name=p106 lab=MODE}
 C {lab_pin.sym} 260 -350 0 1 {name=p107 lab=BOOST_START}
 T {Controls} -560 -260 0 0 0.3 0.3 {}
-T {When MODE is high the precharge is off from the BOOST_START rise to the D5 fall,
-the plate is high from the D4 rise to the D6 fall, and the boost driver is on from
-the D5 rise to the D2 fall. When MODE is low the direct driver is on from the D2
-rise to the D2 fall. The pull-down follows D2 inverted, so it turns on as the
-driver turns off and WL never floats high at the end of a pulse.} -560 240 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} -480 -200 0 0 {name=XU10 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -540 -220 0 0 {name=p26 lab=BOOST_START}
-C {lab_pin.sym} -540 -180 0 0 {name=p27 lab=D5}
-C {lab_pin.sym} -420 -200 0 1 {name=p28 lab=PRECHARGE_SPAN}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} -300 -200 0 0 {name=XU11 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -360 -220 0 0 {name=p29 lab=MODE}
-C {lab_pin.sym} -360 -180 0 0 {name=p30 lab=PRECHARGE_SPAN}
-C {lab_pin.sym} -240 -200 0 1 {name=p31 lab=PRECHARGE_OFF_N}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} -480 -80 0 0 {name=XU12 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -540 -100 0 0 {name=p32 lab=D4}
-C {lab_pin.sym} -540 -60 0 0 {name=p33 lab=D6}
-C {lab_pin.sym} -420 -80 0 1 {name=p34 lab=PLATE_SPAN}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} -300 -80 0 0 {name=XU13 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -360 -100 0 0 {name=p35 lab=MODE}
-C {lab_pin.sym} -360 -60 0 0 {name=p36 lab=PLATE_SPAN}
-C {lab_pin.sym} -240 -80 0 1 {name=p37 lab=PLATE_N}
-C {sg13g2_stdcells/sg13g2_and3_1.sym} -480 60 0 0 {name=XU14 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -540 20 0 0 {name=p38 lab=MODE}
-C {lab_pin.sym} -540 60 0 0 {name=p39 lab=D2}
-C {lab_pin.sym} -540 100 0 0 {name=p40 lab=D5}
-C {lab_pin.sym} -420 60 0 1 {name=p41 lab=DRIVER_ON}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -300 60 0 0 {name=XU15 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -360 40 0 0 {name=p42 lab=MODE_N}
-C {lab_pin.sym} -360 80 0 0 {name=p43 lab=D2}
-C {lab_pin.sym} -240 60 0 1 {name=p45 lab=DIRECT_ON}
+T {The direct driver is on from the D2 rise to the D4 rise, or to the D2 fall when
+MODE is low, so every pulse starts with WL at VDD. For a boosted pulse the boost
+driver is on from the D3 rise to the D2 fall, the precharge is off for D5 and the
+plate is high for D6: BOOSTED and WL rise together and never exceed the shared
+level. The pull-down follows D2 inverted, so it turns on as the drivers turn off
+and WL never floats high at the end of a pulse.} -560 240 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -480 -200 0 0 {name=XU11 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -520 -200 0 0 {name=p29 lab=D5}
+C {lab_pin.sym} -440 -200 0 1 {name=p31 lab=PRECHARGE_OFF_N}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -480 -80 0 0 {name=XU13 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -520 -80 0 0 {name=p35 lab=D6}
+C {lab_pin.sym} -440 -80 0 1 {name=p37 lab=PLATE_N}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} -480 60 0 0 {name=XU15 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -540 40 0 0 {name=p38 lab=D4}
+C {lab_pin.sym} -540 80 0 0 {name=p39 lab=D2}
+C {lab_pin.sym} -420 60 0 1 {name=p41 lab=DIRECT_ON}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} -300 60 0 0 {name=XU14 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -360 40 0 0 {name=p42 lab=D2}
+C {lab_pin.sym} -360 80 0 0 {name=p43 lab=D3}
+C {lab_pin.sym} -240 60 0 1 {name=p45 lab=DRIVER_ON}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -480 180 0 0 {name=XU16 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -520 180 0 0 {name=p46 lab=D2}
 C {lab_pin.sym} -440 180 0 1 {name=p47 lab=PULL_DOWN}
@@ -126,30 +113,30 @@ C {lab_pin.sym} 420 -90 0 1 {name=p71 lab=VSS}
 T {Switches and wordline driver} 0 20 0 0 0.3 0.3 {}
 T {Every n-well on the boosted path is tied to BOOSTED, which never drops more
 than about 0.13 V below VDD, so no well switch is needed.} 0 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=M7 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=M7 l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=p72 lab=VDD}
 C {lab_pin.sym} -20 100 0 0 {name=p73 lab=PRECHARGE_GATE}
 C {lab_pin.sym} 20 130 0 1 {name=p74 lab=BOOSTED}
 C {lab_pin.sym} 20 100 0 1 {name=p75 lab=BOOSTED}
-T {precharge 4u: holds
-BOOSTED near VDD while
-the plate falls at ss} 40 60 0 0 0.2 0.2 {}
+T {precharge 8u: refills
+BOOSTED after the gates
+swing, holds it as the plate falls} 40 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=M8 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=p76 lab=BOOSTED}
 C {lab_pin.sym} 180 100 0 0 {name=p77 lab=DRIVER_GATE}
 C {lab_pin.sym} 220 130 0 1 {name=p78 lab=WL}
 C {lab_pin.sym} 220 100 0 1 {name=p79 lab=BOOSTED}
 T {boost driver 4u:
-shares BOOSTED with
-the row in under 1 ns} 240 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 100 0 0 {name=M9 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+WL follows BOOSTED
+as the plate rises} 240 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 100 0 0 {name=M9 l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 1 {name=p80 lab=VDD}
 C {lab_pin.sym} 380 100 0 0 {name=p81 lab=DIRECT_GATE}
 C {lab_pin.sym} 420 130 0 1 {name=p82 lab=WL}
 C {lab_pin.sym} 420 100 0 1 {name=p83 lab=BOOSTED}
-T {direct driver 4u: WL at
-VDD without drawing on
-BOOSTED when not boosting} 440 60 0 0 0.2 0.2 {}
+T {direct driver 8u: WL near
+VDD within two stages,
+before the plate rises} 440 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=M10 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=p84 lab=WL}
 C {lab_pin.sym} 580 100 0 0 {name=p85 lab=PULL_DOWN}
@@ -175,16 +162,17 @@ C {lab_pin.sym} 20 420 0 1 {name=p95 lab=VSS}
 T {plate pull-down 0.15u/1u, slow on purpose:
 the plate falls over 5 to 15 ns, so the
 precharge keeps BOOSTED within 0.1 V of VDD} 40 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 350 0 0 {name=C1 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 350 0 0 {name=C1 model=cap_cmim w=5.4e-6 l=5.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 320 0 0 {name=p96 lab=BOOSTED}
 C {lab_pin.sym} 300 380 0 0 {name=p97 lab=PLATE}
-T {Cb 6.5u x 6.5u, 63 fF, top plate on BOOSTED.
-VWL = VDD (2Cb + Cp)/(Cb + Cp + Cw) = 1.23 VDD
-with Cp about 54 fF and Cw about 29 fF} 320 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=C4 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {Cb 5.4u x 5.4u, 44 fF, top plate on BOOSTED.
+VWL = V0 + VDD Cb/(Cb + Cx + Cp + Cw) = 1.23 VDD
+with Cp + Cw about 60 fF; V0 is about VDD - 50 mV,
+as the gate drivers draw on BOOSTED} 320 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=C4 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 450 470 0 0 {name=p102 lab=BOOSTED}
 C {lab_pin.sym} 450 530 0 0 {name=p103 lab=VSS}
-T {Cx 4u x 4u, 24 fF: lowers the ratio
+T {Cx 6u x 6u, 54 fF: sets the ratio
 to 1.23 and moves with Cb, so the ratio
 follows mainly the row's gate capacitance} 470 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
