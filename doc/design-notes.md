@@ -234,12 +234,14 @@ Each entry gives what failed, its cause and the fix.
 19. **Splitting the diode into four fingers moved the trip by +230 mV.** The sizing search had used one 13.8 µm wide diode; four separate fingers of 3.45 µm, the same total width, put the tt trip at 1.335 V instead of 1.103 V, and one device with ng = 4 did the same. Cause: the kit's threshold depends on the finger width well above the narrow-width range, and 1/S multiplies the difference. Fix: the search was rerun with the four fingers that are drawn (7.67 µm each); every later sizing step used the drawn finger geometry.
 20. **sg13_hv PMOS below its drawable width.** The search moved the hv compare PMOS to 0.2 µm fingers, which the model wrapper accepts (its wmin is 0.15 µm) but the kit's PCell refuses (pmosHV_minW is 0.30 µm). Fix: the search bounds the hv width at 0.30 µm; the drawn fingers are 0.33 µm.
 21. **Trip window missed at ss (open, second attempt).** The second cut's 1.10 V trip spans 1.020 to 1.184 V and its 1.20 V trip 1.113 to 1.280 V over the five corners and three temperatures, against windows of 140 mV. Cause: the rppd corner, the steeper temperature slope at ss and the process residue add up to about 165 mV (see the second cut's section). Not fixed; listed in signoff/pending with both attempts' figures.
-22. **Boost ratio of 1.275 over the gate limit at 1.27 V (design review T3).** Fix: a 4 × 4 µm cap_cmim (24 fF) from the boosted node to VSS, so that Cp follows the cap_cmim corner; the ratio at 1.08 V is 1.231 at tt, wl_high is 1.317 to 1.332 V and wl_peak 1.572 to 1.588 V at the five corners (`signoff sim … boost`, schematic).
+22. **Boost ratio of 1.275 over the gate limit at 1.27 V (design review T3).** Fix: a cap_cmim from the boosted node to VSS, so that Cp follows the cap_cmim corner, and a ratio near 1.23; first a 4 × 4 µm one (24 fF) with the old order, wl_high 1.317 to 1.332 V and wl_peak 1.572 to 1.588 V at the five corners (`signoff sim … boost`, schematic), then the sizes of entry 28 with the new order.
 23. **System bench too slow for CI.** One run took 20 to 42 CPU minutes. Cause: about 80 % went on wordline pulses, about 17 s of CPU each at ss_cold, and ngspice sets trtol to 1 in any deck with XSPICE devices, which doubled every run. Fix: wordline, precharge, write and data traffic only in seven windows (35 pulses in place of 98), each starting on an even strobe so that every read follows its write, and `set xtrtol=7` to restore the usual trtol. One run now takes 8.6 to 11.2 CPU minutes.
 24. **System bench with a 2 ns largest time step.** "Timestep too small" at ss_cold_rhigh inside a detector evaluation, in two runs; the cause is likely that of entry 5 but was not shown. Fix: the 0.5 ns step is kept; the time came back from trtol instead. A reltol of 1e-3 halved a 1 µs probe but was not adopted.
 25. **No operating point for the system bench at ss_cold with the new boost stage.** Cause: the plain Newton start, as in entry 10. Fix: `noopiter` in the system deck.
-26. **The boosted node exceeds the sg13_hv junction limit (open).** The boost bench's boosted node peaks at 1.66 V at VDD 1.08 V and 1.94 to 1.96 V at 1.27 V before it shares charge with the wordline, above the kit's 1.6 V drain-to-bulk limit of its sg13_hv devices, and the kit's SOA check prints thousands of lines a run for them. Cause: the plate rises while WL is still low. Listed in signoff/pending.
+26. **The boosted node exceeded the sg13_hv junction limit.** The boost bench's boosted node peaked at 1.66 V at VDD 1.08 V and 1.94 to 1.96 V at 1.27 V before it shared charge with the wordline, above the kit's 1.6 V drain-to-bulk limit of its sg13_hv devices, and the kit's SOA check printed thousands of lines a run for them. Cause: the plate rose while WL was still low. Fix: on a boosted pulse the direct driver first takes WL to VDD (D2), the boost driver joins BOOSTED to WL (D3), the direct drive ends (D4), the precharge turns off (D5) and only then the plate rises (D6), so BOOSTED and WL rise together; the node now stays within 5 to 16 mV of WL and peaks at 1.570 to 1.585 V at 1.27 V (own row boosted_node_junction_limit). Still open: at 1.27 V the SOA check flags M3's drain junction (up to 1.698 V at ff_hot_rhigh), because DRIVER_GATE undershoots VSS by 0.12 to 0.17 V at the end of a pulse; a larger M10 barely moved it, and a smaller M4 cut the undershoot to 0.118 V only.
 27. **Wordline stage energy with WL_IN pulsing (design review T4).** The stage took 449 fJ for a plain pulse, 260 fJ of it in the delay chain, so the current with WL_IN pulsing every strobe was 10.90 µA. Fix: delay stages 3 to 6 run only for boosted pulses; a plain pulse costs 227 fJ and the current with WL_IN pulsing is 9.05 µA at tt with the first-cut detector.
+28. **The new boost order first left WL at 1.0 V.** A ratio of only 1.16, with WL and BOOSTED starting 0.05 to 0.08 V below VDD. Cause: the 4 µm sg13_hv PMOS drivers are weak near zero Vds (about 12 kΩ), and the gate drivers draw on BOOSTED as they swing. Fix: direct driver and precharge at 8 µm, the boost driver joining only from D3, direct drive, precharge and plate staggered one stage each, and Cb re-set (5.4 µm square, with 6 µm square from BOOSTED to VSS) for a ratio near 1.23: wl_high 1.316 to 1.338 V and wl_peak 1.578 to 1.589 V at the five corners.
+29. **A pull-down delayed one stage after driver-off, to stop the DRIVER_GATE undershoot.** WL floated up to 1.407 V, 0.12 V above BOOSTED. Cause: DRIVER_GATE rising couples into the floating WL through M8. Fix: reverted; the pull-down still follows D2 inverted.
 
 ## Run time
 
