@@ -144,7 +144,7 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Status
    * - R1
      - ``make devices``; trip rows at the five corners
-     - Device shifts in the design notes; trips 1.020 to 1.184 V (1.10 V setting) and 1.113 to 1.280 V (1.20 V setting), schematic
+     - Device shifts in the design notes; trips 0.994 to 1.179 V (1.10 V setting) and 1.094 to 1.277 V (1.20 V setting) extracted, 1.020 to 1.184 V and 1.113 to 1.280 V schematic
      - Open: 2 and 3 of 15 points outside their windows, listed
    * - R2, T2
      - Trip, flag and boost rows at the five corners
@@ -156,19 +156,19 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Recorded as unsimulated margin
    * - R4
      - ``trip.dyn_offset_mv`` at every corner
-     - −0.5 to −3.5 mV, schematic, with the compare pair biased between decisions
-     - Within the ±5 mV budget
+     - −0.5 to −3.5 mV on the schematic, with the compare pair biased between decisions; −0.5 to −29.5 mV extracted, largest at ss and 125 °C
+     - Met on the schematic; open on the drawn core, listed
    * - R5, S2
      - ``boost.well_fwd_v`` (own row ``boost_well_forward``)
-     - 0.208 to 0.229 V against 0.3 V
+     - 0.244 to 0.261 V against 0.3 V
      - Met
    * - R6, T3
      - ``boost.wl_peak_v`` (own row ``wl_peak_gate_limit``), ``boost.wl_stress_v``, ``system.wl_max_v``
-     - 1.572 to 1.588 V at 1.27 V against 1.6 V; 1.633 to 1.649 V with the boost firing at 1.32 V; highest WL over the system profile 1.481 to 1.598 V
-     - Peak met; stress at 1.32 V open, listed
+     - 1.578 to 1.589 V at 1.27 V against 1.6 V; 1.640 to 1.650 V with the boost firing at 1.32 V; highest WL over the system profile 1.489 to 1.610 V
+     - Peak met; stress at 1.32 V and over the profile open, listed
    * - R7, S3
      - System bench (rows ``function_tt`` and ``function``); sequencer bench and reset test
-     - system.errors = 0 at the five corners, schematic; range_errors = 0; the sequencer bench is not built yet
+     - system.errors = 0 at the five corners (extracted core); range_errors = 0; the sequencer bench is not built yet
      - Met in the system bench; bench not built yet
    * - R8, S1
      - ``boost.partial_pulses`` and ``boost.stale_pulses`` (own rows)
@@ -176,21 +176,21 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Met
    * - R9
      - Rows ``function_tt`` and ``function``
-     - 256 bits read at each corner, 0 wrong, schematic
+     - 256 bits read at each corner, 0 wrong (extracted core)
      - Met
    * - R10
      - CI log time; one extracted trip search timed at ss, 125 °C
-     - See the README and the design notes' run time
-     - See the run time section
+     - Whole CI 1132 s on 8 cores; one extracted search 47 s of CPU with 11 probes at ss, 125 °C (26.5 s with 5 probes on an earlier layout)
+     - CI within its 30-minute aim; the extracted search over its 20 s budget
    * - T1
      - ``trip_sigma_1v10`` and ``trip_sigma_1v20``; ``make sigma-budget``
-     - 5.98 and 7.75 mV over 30 samples, schematic
+     - 5.49 and 6.93 mV over 30 samples extracted (5.98 and 7.75 mV schematic; static budget 5.8 and 7.5 mV)
      - Met
    * - T4
      - ``current.idd_avg_ua`` (locked row) and ``current.idd_wl_pulsing_ua``
-     - 4.04 µA with WL_IN idle and 5.92 µA with WL_IN pulsing every strobe, tt, schematic
+     - 5.15 µA with WL_IN idle and 7.28 µA with WL_IN pulsing every strobe, tt, extracted core
      - Met
    * - Boost junction
      - ``boost.boosted_peak_v`` and ``boost.soa_warnings``
-     - The boosted node peaks at 1.66 V (1.08 V) and 1.94 to 1.96 V (1.27 V), over the sg13_hv 1.6 V drain-to-bulk limit
-     - Open, listed
+     - With WL brought to VDD before the plate rises, the boosted node peaks at 1.585 V at most (own row boosted_node_junction_limit); at 1.27 V the SOA check still flags the driver-gate inverter's PMOS (up to 1.698 V)
+     - Node met; the driver-gate undershoot open, listed

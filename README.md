@@ -46,24 +46,31 @@ Maytrip is a clocked supply-region detector with a bootstrapped SRAM wordline bo
 
 ## Results
 
-Every figure below comes from the schematic netlists (nothing is drawn or extracted yet), from the CI run of `signoff run signoff/maytrip.toml` on this version, at the locked corners: tt (1.20 V, 27 °C), ss_cold (ss, 1.00 V, −40 °C, rppd and cap_cmim bcs) and ff_hot (ff, 1.32 V, 125 °C, rppd and cap_cmim wcs). The trip and flag rows also run each corner's process at −40, 27 and 125 °C.
+![Drawn detector core](doc/detector_core.png)
 
-| Row | Limit | Result | Status |
-|---|---|---|---|
-| Trip, 1.10 V setting | 1.03 to 1.17 V | 1.063 to 1.147 V | met |
-| Trip, 1.20 V setting | 1.13 to 1.27 V | 1.169 to 1.262 V | met |
-| Trip within ±40 mV of nominal (stretch) | 1.06 to 1.14 V, 1.16 to 1.24 V | 1.063 to 1.147 V, 1.169 to 1.262 V | missed, gates nothing |
-| Trip mismatch sigma at tt, 30 samples | 12 mV or less | 48.7 mV (1.10 V), 57.2 mV (1.20 V) | missed, listed in signoff/pending |
-| Wrong latched flags after a 30 mV step | 0 | 0 at every corner and temperature | met |
-| Boosted wordline at VDD 1.08 V, 16-cell row | 1.30 to 1.45 V | 1.368 V (ss_cold) to 1.383 V (tt) | met |
-| Wordline peak, boost firing at 1.27 V (reported) | none | 1.636 to 1.652 V | reported |
-| Analog supply current, 10 MHz, 1.20 V, tt | 10 µA or less | 7.16 µA | met |
-| Whole circuit through the rail profile, tt | 0 wrong | 0 wrong of 29 judged pulses and 784 bits | met |
-| Whole circuit through the rail profile, every corner | 0 wrong | 0 wrong at tt, ss_cold and ff_hot (29 to 32 judged pulses and 784 bits each) | met |
-| Model trip against the transistors | within 10 mV | the model is not built yet | listed in signoff/pending |
-| Sequencer bench, reset test, setup, hold, routing | 0 failures, slack ≥ 0, 0 violations | not built yet | listed in signoff/pending |
+The drawn detector core (detect, rangesw, compare and latch, `make layout-png`) is 86.1 µm × 88.6 µm, over the 80 µm × 50 µm aim because of its 80-segment rppd string and 24-finger compare NMOS array; every cell has zero DRC errors and an LVS match in the CI run of `signoff run signoff/detector_core.toml`, and the project's own rule script finds nothing in it.
 
-Figures that no locked row judges, from the same run: the dynamic offset of the clocked compare is 0.5 to 11.5 mV; the highest forward bias of a p+ area over its well in the boost stage is 0.22 V; no wordline pulse was partly boosted or used a stale decision; and the wordline reaches 1.70 to 1.71 V with the boost on at 1.32 V, above the 1.65 V gate limit of the row's sg13_lv devices (listed in signoff/pending).
+Figures are given twice where the row is about the drawn core. The schematic column comes from single-bench runs of `signoff sim signoff/maytrip.toml BENCH` on the schematic netlists, as the design notes name them. The extracted column comes from the CI run of `signoff run signoff/maytrip.toml` of this version (`bash .ci/run` in a fresh clone, 1132 s), where detect, rangesw, compare and latch are simulated from their capacitance-only extraction and the boost stage from its schematic. The corners are the locked five: tt (1.20 V, 27 °C), ss_cold_rlow and ss_cold_rhigh (ss, 1.00 V, −40 °C, rppd bcs or wcs, cap_cmim bcs) and ff_hot_rlow and ff_hot_rhigh (ff, 1.32 V, 125 °C, rppd bcs or wcs, cap_cmim wcs). The trip and flag rows also run each corner's process at −40, 27 and 125 °C.
+
+| Row | Limit | Schematic | Extracted core | Status |
+|---|---|---|---|---|
+| Trip, 1.10 V setting | 1.03 to 1.17 V | 1.020 to 1.184 V | 0.994 to 1.179 V, 2 of 15 points outside (ss_cold_rhigh at 125 °C, ss_cold_rlow at −40 °C) | missed, listed in signoff/pending (second attempt) |
+| Trip, 1.20 V setting | 1.13 to 1.27 V | 1.113 to 1.280 V | 1.094 to 1.277 V, 3 of 15 outside (ss_cold_rhigh at 125 °C, ff_hot_rlow at −40 and 125 °C) | missed, listed in signoff/pending (second attempt) |
+| Trip within ±40 mV of nominal (stretch) | 1.06 to 1.14 V, 1.16 to 1.24 V | as above | 7 of 15 outside at each setting | missed, gates nothing |
+| Trip mismatch sigma at tt, 30 samples | 12 mV or less | 5.98 mV (1.10 V), 7.75 mV (1.20 V) | 5.49 mV, 6.93 mV | met |
+| Wrong latched flags after a 30 mV step | 0 | 0 | 0 at every corner and temperature | met |
+| Boosted wordline at VDD 1.08 V, 16-cell row | 1.30 to 1.45 V | 1.316 V (ss_cold) to 1.338 V (ff_hot) | (boost stage is schematic) | met |
+| Wordline peak, boost firing at 1.27 V (reported) | none | 1.578 to 1.589 V | (schematic) | reported |
+| Analog supply current, 10 MHz, 1.20 V, tt | 10 µA or less | 4.04 µA with the earlier boost stage | 5.15 µA | met |
+| Whole circuit through the rail profile, tt | 0 wrong | 0 | 0 wrong of 19 judged pulses and 256 bits | met |
+| Whole circuit through the rail profile, every corner | 0 wrong | 0 | 0 wrong at the five corners (15 to 19 judged pulses, 256 bits each) | met |
+| Model trip against the transistors | within 10 mV | | the model is not built yet | listed in signoff/pending |
+| Sequencer bench, reset test, setup, hold, routing | 0 failures, slack ≥ 0, 0 violations | | not built yet | listed in signoff/pending |
+| Core alone: static trip, 1.10 V setting (signoff/detector_core.toml) | 1.03 to 1.17 V | 1.041 to 1.185 V | 1.041 to 1.185 V | missed at ss_cold_rlow, listed in signoff/pending |
+
+Rows of the project's own, met at the five corners in the same run (boost stage schematic): the highest forward bias of a p+ area over its well in the boost stage is 0.244 to 0.261 V (below 0.3 V); no wordline pulse was partly boosted or used a stale decision; the wordline peak at 1.27 V is below the kit's 1.6 V sg13_lv limit (1.589 V at most); and the boosted node stays below the 1.6 V junction limit of its sg13_hv devices (1.585 V at most).
+
+Figures that no locked row judges, from the same runs: the dynamic offset of the clocked compare is −0.5 to −3.5 mV on the schematic and −0.5 to −29.5 mV extracted, largest at ss and 125 °C, where the wiring on the compare's output slows its weak gain stage; the supply current with WL_IN pulsing every strobe and BOOST_EN low is 7.28 µA at tt (extracted core); the wordline reaches 1.640 to 1.650 V with the boost firing at 1.32 V, above the kit's 1.6 V sg13_lv limit, and 1.610 V at most over the system profile (ff_hot_rlow); and at 1.27 V the kit's SOA check still flags one sg13_hv device of the boost stage's driver gate. These are listed in signoff/pending, as are the crossings outside CI that miss a window (design notes).
 
 ## Use
 
@@ -74,11 +81,11 @@ bash scripts/run.sh     # the whole circuit through its rail profile at the typi
 bash scripts/test.sh    # builds everything, runs the project's tests and signs off
 ```
 
-`scripts/run.sh` netlists the schematics, compiles the sequencer for ngspice's d_cosim under Icarus, and runs benches/system.spice at tt, printing the trips it measured, the boost decisions it judged and the bits it read back. `scripts/test.sh` is the test command that CI runs: `make test` (fresh netlists, the sequencer, the device bench and the project's own tests), then `signoff run` on every configuration in signoff/.
+`scripts/run.sh` netlists the schematics, compiles the sequencer for ngspice's d_cosim under Icarus, and runs benches/system.spice at tt, printing the trips it measured, the boost decisions it judged and the bits it read back. `scripts/test.sh` is the test command that CI runs: `make test` (fresh netlists, the sequencer, the device bench, the drawn core and its rule check, and the project's own tests), then `signoff run` on every configuration in signoff/: signoff/maytrip.toml (kind models, every locked row) and signoff/detector_core.toml (kind analog, DRC, LVS and extraction of the drawn core, with one row on the core alone). The whole CI run took 1132 s on 8 cores.
 
 `signoff` is a tool that this project needs: it judges the built circuit against the specification's locked rows at every corner. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-Other make targets: `make devices` prints the kit's threshold and β shifts and `make mismatch` checks the kit's mismatch formula against 30 seeds (doc/design-notes.md), `make netlists` rewrites the committed netlists from the schematics, `make rtl` builds the sequencer's simulation image, `make layout` draws the detector core's cells from the kit's PCells into build/gds/ (layout/detector_core.py, run with $PYTHON_EXE), and `make layout-png` renders the drawn core to doc/detector_core.png.
+Other make targets: `make layout-rules` runs the rule script below on every drawn cell (part of `make test`), `make sigma-budget` writes the trip mismatch budget from a static sensitivity run, `make devices` prints the kit's threshold and β shifts and `make mismatch` checks the kit's mismatch formula against 30 seeds (doc/design-notes.md), `make netlists` rewrites the committed netlists from the schematics, `make rtl` builds the sequencer's simulation image, `make layout` draws the detector core's cells from the kit's PCells into build/gds/ (layout/detector_core.py, run with $PYTHON_EXE), and `make layout-png` renders the drawn core to doc/detector_core.png.
 
 Outside CI, `make crossings` runs the trip, boost, latch and range switch benches once at each crossing of benches/crossings.toml (ss at 125 °C, ff at −40 °C, ff at 125 °C and 1.00 V, sf and fs at −40 and 125 °C) and writes build/crossings/results.md; `make rppd-width` runs the trip bench with every rppd segment 3 % narrower and wider and writes build/rppd-width/results.md. `make crossings CROSSINGS=sf_cold` or `make rppd-width RPPD_CORNERS=tt` runs a subset.
 

@@ -245,32 +245,4 @@ Each entry gives what failed, its cause and the fix.
 
 ## Run time
 
-The CI run of this version (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores) took 2511 s, 42 minutes, against the 30-minute aim; an earlier run of the version before the 0.2 ns step limit took 2577 s. The system bench sets it: one run of the whole circuit through its rail profile takes 20 CPU minutes at tt and ff_hot and 42 at ss_cold, and the three run side by side. The boost bench takes 65 to 80 s of CPU a run, and one trip search (static bracket, five probes and the flag steps) about 13 s of CPU at tt with the 0.2 ns step limit, within the 20 s budget. The rest of sign-off finishes while the ss_cold system run is still going, so a shorter system profile, or a lighter row model for the pulses that no figure reads, is the way to the 30-minute aim.
-
-## Layout of the detector core
-
-layout/detector_core.py (`make layout`) draws detect, rangesw, compare and latch from the kit's PCells into build/gds/CELL.gds, and takes every size from the committed netlist of the cell. Each cell has rows of PMOS and NMOS between horizontal Metal3 tracks, a Metal5 riser inside the span of each net that reaches more than one channel, an n-well tie over each PMOS row, a P+ substrate tie between tiers of rows and a P+ ring round the cell. Devices alike in size and nets are the fingers of one diffusion; the matched NMOS groups (the compare NMOS and the diode) have a dummy finger at each end, and when cut over several tiers their arrays stand one above the other with their middles aligned. Magic extracts each finger as a device of its own, so each unit keeps its own mismatch draw. The rppd string is the kit's serpentine, in one row or folded into rows of odd segment counts in series; the straight segment beside its last head is the 1.20 V segment, the Metal1 bridge between those two heads is the tap, and each row has a dummy segment at each end. The script draws every form of each cell (one to four tiers of rows; for detect, the string in one to four rows, beside or below the devices) and keeps the set whose core comes nearest the 80 µm × 50 µm budget. doc/detector_core.png shows the drawn core (`make layout-png`, from the layout).
-
-Design failures of the layout, each with its cause and fix:
-
-1. **Clocks coupled into the delay chain and the compare output (extracted netlist, trip bench at ss, 125 °C, first sizing).** The first routing took every net that spans two channels to a riser in the cell's right margin, so most tracks ran the whole width of the cell side by side. The extraction had 11 fF between DLY1 and DLY2, 10 fF between DLY2 and DLY3, and 5 fF from CMP to EVAL; the delay chain slowed until CMP was no longer equalised when EVAL rose, the 1.10 V search found no trip above 0.90 V, and the 1.20 V trip fell from 1.063 V (schematic) to 0.918 V. VSS shields round CMP and VCMP cut their coupling to other signals but added 20 fF to ground and left 31 mV of dynamic offset. Fix: each riser stands inside its own net's span, tracks are packed left edge first, and the tracks beside a high-impedance net (VDET, TAP_HI, VCMP, CMP, VOUT) stay empty along its run. With the first sizing the extraction then moved the trip by −1.0 and 0.0 mV at tt and by −6 and −3 mV at ss, 125 °C (1.10 and 1.20 V settings).
-2. **The clock beside the latch input.** The extracted latch had 1.65 fF from EVAL to VOUT, and the compare 3.2 fF from HEAD to VOUT. Fix: VOUT is kept clear like the other high-impedance nets (now 0.03 and 0.11 fF).
-3. **pSD notches between PMOS PCells (DRC pSD.b).** Each PCell draws its own pSD 0.18 µm beyond its active, so two PMOS 0.6 µm apart left a 0.24 µm gap. Fix: one pSD rectangle over each PMOS row.
-4. **rppd PCells side by side at the serpentine's own 0.18 µm spacing (DRC Sal.e, Rppd.a, Rppd.c, Rppd.e).** The salicide block of one PCell covered the contact head of the next. Fix: separate rppd PCells stand 0.9 µm apart, and rows of them 1.2 µm; inside a serpentine the kit's pitch stays.
-5. **Dummy fingers not dropped by LVS.** A dummy finger with its gate on VSS and its diffusion shared with FOOT or VDET counts as a device. Fix: each dummy's gate is on the net of the diffusion that it shares, so gate, source and drain are one net and LVS drops it.
-6. **VDET shorted to TAP_HI, and TOP to TAP_HI (LVS).** Both heads of the straight segment had their stubs in one column; and with an odd bend count the kit's PCell puts the serpentine's end head 0.12 µm lower than its start head, so sorting the heads by height put the end first. Fix: heads are taken from left to right; the node that the straight segment shares with the string goes to the head level with the serpentine's last head, which only the Metal1 bridge reaches; a fold that would put two nets' heads in one column is not drawn.
-7. **N+ more than 20 µm from a substrate tie (DRC LU.b).** Two tiers of rows beside a folded string left the diode 29 µm from the ring. Fix: a P+ tie across the cell between tiers, joined to the ring.
-8. **Contacts off the 5 nm grid (DRC cont_drw_Offgrid, CntB.a, CntB.a1, CntB.b2).** Centring a contact array between two edges can land on a 2.5 nm half step; the contact, rounded to the 1 nm database unit, was then no longer 0.16 µm square and was judged a contact bar. An empty tier also let the ring's contacts overlap a tie's. Fix: every shape and PCell origin is snapped to the 5 nm grid, and empty tiers are dropped.
-9. **Least-area and notch errors (DRC M3.d, M4.b, M5.d).** A track with one connection, a riser with one pad, and two Metal4 pads of one riser 0.15 µm apart. Fix: tracks and risers are at least 0.6 µm long, and pads of a riser closer than 0.25 µm merge.
-10. **No operating point with a floating dummy segment (extracted, core_static bench at ss_cold_rlow).** With the string folded into three rows, some dummy segments had no free column for their stub to VSS; left floating, their node made the matrix singular and the .dc sweep stopped. Fix: such a dummy is tied to a P+ substrate tie beside its outer edge.
-
-Extraction against the schematic with the final sizes (trip bench, `signoff sim signoff/maytrip.toml trip`, the layout chosen by the script: detect with its string in three rows below one tier, compare in four tiers), 1.10 V and 1.20 V settings:
-
-| Corner | Schematic trip (V) | Extracted trip (V) | Shift (mV) |
-|---|---|---|---|
-| tt, 27 °C | 1.1032, 1.2040 | 1.0986, 1.2016 | −4.6, −2.4 |
-| ss_cold_rhigh process at 125 °C | 1.0201, 1.1132 | 0.9945, 1.0940 | −25.6, −19.2 |
-
-Both exceed the architecture's ±2 mV extraction budget; the shift comes from the compare cell. Removing the wiring capacitance of VOUT alone in the extracted compare brings the ss, 125 °C trip back to 1.0195 V; removing its 1.25 fF to EQ alone, to 1.0115 V. In the two-tier form of compare, where VOUT has 0.04 fF to EQ, the shift was still −23 mV at ss, 125 °C and grew to −12 mV at tt. So the gain stage (0.15 µm × 4 µm) is slow against any realistic load on VOUT at ss and 125 °C, where the schematic, with its wire estimates removed, carries none; this is open for the sizing. The static trip moves by 0.2 to 0.6 mV only. A gain stage four times stronger (0.15 µm × 1 µm) was tried and not taken: its own threshold moved the extracted trip at the ss_cold_rhigh process and 125 °C further down, to 0.965 V (1.10 V setting), `signoff sim … trip --corner ss_cold_rhigh --at temp=125` on a copy.
-
-One extracted trip search (static bracket, probes and flag steps) at the ss_cold_rhigh process and 125 °C, 1.10 V setting, takes 47 s of CPU with 11 probes (the dynamic offset moved the bracket) and took 26.5 s with 5 probes on an earlier layout, against 22.4 s for the 5-probe schematic search at the same point and the 20 s budget; ngspice alone, run from the bench's own folder under /usr/bin/time. `make layout` takes 6 s.
+The CI run of this version (`bash .ci/run` in a fresh clone with an empty HOME and a copy of the shared folder beside it, 8 cores) took 1132 s, 19 minutes, within the 30-minute aim; its make test step ran 102 tests, all passed. The first cut's run took 2511 s. The system bench no longer sets the time: one run takes 8.6 to 13 CPU minutes a corner (design failure 23), and the five run side by side. signoff/maytrip.toml's spec check took 971 s of the run, with the trip rows on the extracted core. One extracted trip search at the ss_cold_rhigh process and 125 °C takes 47 s of CPU with 11 probes, because the extracted dynamic offset moves the static bracket twice, against 22.4 s for the schematic search at the same point and the 20 s budget (layout section). The outside-CI targets took 1728 s (`make crossings`), 1226 s (`make rppd-width`) and about 10 minutes (`make sigma-budget`).
