@@ -227,7 +227,7 @@ Each entry gives what failed, its cause and the fix.
 12. **Unboosted pulses drawing charge from the boosted node.** WL's charge would pull the boosted node 0.29·VDD below VDD, at the 0.3 V forward-bias limit of the tied wells. Fix: a second driver PMOS from VDD straight to WL for unboosted pulses.
 13. **Unknown EVAL at the start of co-simulation.** With RST_N held low from time zero, EVAL was unknown for the first STROBE high phase. Cause: d_cosim sets its inputs before Icarus's processes wait on them, so a reset held low from time zero is never seen as an edge. Fix: every deck drives RST_N low with a falling edge after time zero.
 14. **The machine names another kit in PDK.** The environment sets PDK to a kit that this design does not use, so the Makefile's default was overridden and the xschem rule failed. Fix: the Makefile fixes PDK to ihp-sg13g2.
-15. **Boost stress above the gate limit (open).** boost.wl_stress_v was 1.70 V at VDD 1.32 V with a 1.275 ratio; the kit's limit is 1.6 V on every terminal pair, not 1.65 V (design review T3). The ratio is now 1.23 (entry 22), which brings the peak at 1.27 V under 1.6 V, but a boost that fires at 1.32 V still reaches 1.63 to 1.65 V. It is listed in signoff/pending.
+15. **Boost stress above the gate limit (open).** boost.wl_stress_v was 1.70 V at VDD 1.32 V with a 1.275 ratio; the kit's limit is 1.6 V on every terminal pair, not 1.65 V (design review T3). The ratio is now near 1.23 (entries 22 and 28), which brings the peak at 1.27 V under 1.6 V, but a boost that fires at 1.32 V still reaches 1.640 to 1.650 V. It is listed in signoff/pending.
 16. **Device bench found no threshold for long narrow NMOS at ff, 125 °C.** With the gate swept from 0 V, the narrow sg13_lv NMOS at L = 2, 5 and 10 µm already passed 100 nA × W/L at 0 V, the measure failed, and the row would have carried the previous row's value. Cause: the narrow-width shift, the ff corner and 125 °C together put its constant-current threshold just below 0 V. Fix: the sweep starts 0.4 V beyond off, each measure starts from a 99 V placeholder that the table script rejects, and `make devices` still fails on any error in the log.
 17. **Trip weights quantised in the sensitivity run.** The first `make sigma-budget` printed each shifted trip with `echo`, which keeps six digits, so every trip was rounded to 10 µV and the weights of the small devices were lost in the rounding; the log's own `meas` lines also began with the same word as the results and were read as garbled results. Fix: each trip is printed in µV from a printed reference, the known-answer deck compares altered and untouched copies within one operating point, and every result line starts with `result`.
 18. **Dynamic offset of 20 to 62 mV in the second cut's first form.** With the compare pair's header and footer switched by EVAL, the trip bench's clocked trip lay 29.5 mV (1.10 V setting) and 50.5 mV (1.20 V setting) above the static trip at tt, 27 °C, growing with temperature. Cause: at each EVAL rise the compare's sources and internal node swing, and the 24 large compare gates couple that into VCMP, which rose by about 10 mV and was still 4 mV high at the decision (a transient at the static trip at tt); S of about 0.12 turns 4 mV into 30 mV of trip. Fix: the header, the footer and the EVAL inverter that drove them are removed, so the compare pair stays biased while the detector is enabled (with EN low, VCMP is at ground and the compare draws nothing), and only its output is equalised while EVAL is low. The dynamic offset is now −0.5 to −3.5 mV at every corner and temperature.
