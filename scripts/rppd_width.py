@@ -17,13 +17,18 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 OUT = Path("build/rppd-width")
 CONFIG = Path("signoff/maytrip.toml")
 DETECT = "cells/detect.spice"
 WIDTHS = [("narrow", 0.97), ("drawn", 1.00), ("wide", 1.03)]
-WINDOWS = {"0": (1.03, 1.17), "1": (1.13, 1.27)}
+LIMITS = Path("signoff/maytrip.limits.toml")
+# Trip windows of each setting, from the locked rows
+ROWS = {row["name"]: row for row in tomllib.loads(LIMITS.read_text()).get("spec", [])}
+WINDOWS = {"0": (ROWS["trip_1v10"]["min"], ROWS["trip_1v10"]["max"]),
+           "1": (ROWS["trip_1v20"]["min"], ROWS["trip_1v20"]["max"])}
 SUMMARY = re.compile(r"^trip (\S+) range_sel=(\d) temp=(\S+): .*\btrip_v=(\S+?),")
 RPPD_WIDTH = re.compile(r"^(X\S+ .* rppd .*\bw=)(\S+)(.*)$", re.IGNORECASE)
 

@@ -557,7 +557,7 @@ def table(nominal, transistors, resistors, checks):
 
 def find_devices(copies=None):
     circuit, includes, sweep, crossing = bench_parts(copies)
-    subckts = read_subckts([path for path in includes if ROOT in path.parents or (copies is not None and copies in path.parents)])
+    subckts = read_subckts([path for path in includes if ROOT in path.parents])
     if TOP not in subckts:
         fail(f"no subcircuit {TOP} in the trip bench's netlists")
     tops = [element(line) for line in logical_lines("\n".join(circuit)) if line.lower().startswith("x")]
