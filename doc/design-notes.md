@@ -242,6 +242,9 @@ Each entry gives what failed, its cause and the fix.
 27. **Wordline stage energy with WL_IN pulsing (design review T4).** The stage took 449 fJ for a plain pulse, 260 fJ of it in the delay chain, so the current with WL_IN pulsing every strobe was 10.90 µA. Fix: delay stages 3 to 6 run only for boosted pulses; a plain pulse costs 227 fJ and the current with WL_IN pulsing is 9.05 µA at tt with the first-cut detector.
 28. **The new boost order first left WL at 1.0 V.** A ratio of only 1.16, with WL and BOOSTED starting 0.05 to 0.08 V below VDD. Cause: the 4 µm sg13_hv PMOS drivers are weak near zero Vds (about 12 kΩ), and the gate drivers draw on BOOSTED as they swing. Fix: direct driver and precharge at 8 µm, the boost driver joining only from D3, direct drive, precharge and plate staggered one stage each, and Cb re-set (5.4 µm square, with 6 µm square from BOOSTED to VSS) for a ratio near 1.23: wl_high 1.316 to 1.338 V and wl_peak 1.578 to 1.589 V at the five corners.
 29. **A pull-down delayed one stage after driver-off, to stop the DRIVER_GATE undershoot.** WL floated up to 1.407 V, 0.12 V above BOOSTED. Cause: DRIVER_GATE rising couples into the floating WL through M8. Fix: reverted; the pull-down still follows D2 inverted.
+30. **Segment-width run blind to its own change once the core was drawn.** `make rppd-width` pointed a copy of the configuration at a detect netlist with every rppd w scaled, but with detect's layout key set the trip bench simulated the extracted layout, so the narrow and wide runs would have repeated the drawn one. Fix: scripts/rppd_width.py runs `signoff sim` with `--schematic`, so all three widths use the schematic netlists, and its results say so.
+31. **Crossings report named the wrong netlists.** scripts/crossings.py headed its results "schematic netlists", written before the layout keys existed; its runs go through the sign-off configuration and so simulate the drawn cells' extraction. Fix: the heading names the configuration's netlists, extracted where a cell has its layout key.
+32. **Sensitivity run could not reach the fingers of an xschem array.** `make sigma-budget` stopped with "no such device" on xdut.xdetect.xm4, because an array instance such as XM4[0] cannot be named inside `alter @dev[param]`. Fix: the script includes copies of the project's netlists in its run folder with XM4[0] renamed XM4_0, and alters those names; the table keeps the netlists' own names.
 
 ## Run time
 
