@@ -145,7 +145,7 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
    * - R1
      - ``make devices``; trip rows at the five corners
      - Device shifts in the design notes; trips 0.994 to 1.179 V (1.10 V setting) and 1.094 to 1.277 V (1.20 V setting) extracted, 1.020 to 1.184 V and 1.113 to 1.280 V schematic
-     - Open: 2 and 3 of 15 points outside their windows, listed
+     - Open after three recorded attempts: 2 and 3 of 15 points outside their windows, listed (design notes, third attempt)
    * - R2, T2
      - Trip, flag and boost rows at the five corners
      - Each extreme corner runs with rppd at both ends; the conventional pairing ran as a crossing (``make crossings``)
@@ -156,7 +156,7 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Recorded as unsimulated margin
    * - R4
      - ``trip.dyn_offset_mv`` at every corner
-     - −0.5 to −3.5 mV on the schematic, with the compare pair biased between decisions; −0.5 to −29.5 mV extracted, largest at ss and 125 °C
+     - −0.5 to −3.5 mV on the schematic, with the compare pair biased between decisions; −0.5 to −29.5 mV extracted, largest at ss and 125 °C, from clock lines coupling into VOUT, CMP and PMID (design notes, third attempt)
      - Met on the schematic; open on the drawn core, listed
    * - R5, S2
      - ``boost.well_fwd_v`` (own row ``boost_well_forward``)

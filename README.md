@@ -54,8 +54,8 @@ Figures are given twice where the row is about the drawn core. The schematic col
 
 | Row | Limit | Schematic | Extracted core | Status |
 |---|---|---|---|---|
-| Trip, 1.10 V setting | 1.03 to 1.17 V | 1.020 to 1.184 V | 0.994 to 1.179 V, 2 of 15 points outside (ss_cold_rhigh at 125 °C, ss_cold_rlow at −40 °C) | missed, listed in signoff/pending (second attempt) |
-| Trip, 1.20 V setting | 1.13 to 1.27 V | 1.113 to 1.280 V | 1.094 to 1.277 V, 3 of 15 outside (ss_cold_rhigh at 125 °C, ff_hot_rlow at −40 and 125 °C) | missed, listed in signoff/pending (second attempt) |
+| Trip, 1.10 V setting | 1.03 to 1.17 V | 1.020 to 1.184 V | 0.994 to 1.179 V, 2 of 15 points outside (ss_cold_rhigh at 125 °C, ss_cold_rlow at −40 °C) | missed, listed in signoff/pending (three attempts recorded; best figure shown) |
+| Trip, 1.20 V setting | 1.13 to 1.27 V | 1.113 to 1.280 V | 1.094 to 1.277 V, 3 of 15 outside (ss_cold_rhigh at 125 °C, ff_hot_rlow at −40 and 125 °C) | missed, listed in signoff/pending (three attempts recorded; best figure shown) |
 | Trip within ±40 mV of nominal (stretch) | 1.06 to 1.14 V, 1.16 to 1.24 V | as above | 7 of 15 outside at each setting | missed, gates nothing |
 | Trip mismatch sigma at tt, 30 samples | 12 mV or less | 5.98 mV (1.10 V), 7.75 mV (1.20 V) | 5.49 mV, 6.93 mV | met |
 | Wrong latched flags after a 30 mV step | 0 | 0 | 0 at every corner and temperature | met |

@@ -209,6 +209,41 @@ For the first cut at the same places (schematic, the first check above and the d
 
 `make rppd-width` (schematic netlists, five corners, three temperatures, 1226 s): every segment 3 % narrower moves the trip by −4.1 to −17.2 mV, and 3 % wider by +4.7 to +17.3 mV, the largest at 125 °C and at the 1.20 V setting. It adds one point outside the windows to the drawn width's five (ff_hot_rhigh, 1.10 V setting, 125 °C: 1.027 V with narrower segments). It stays an unsimulated margin for the datasheet.
 
+## Third attempt at the trip window
+
+The trip rows still missed after the second cut (extracted core 0.994 to 1.179 V and 1.094 to 1.277 V). The third attempt tried two things: new sizing freedoms in the static search, and the extraction shift.
+
+**Sizing search with new freedoms.** The exploratory static search of the second cut (detect stage, range switch, compare pair and gain inverter, EVAL held high, five corners at −40, 27 and 125 °C) was rerun as a differential evolution (population 20, fixed seeds) with the figure of merit twice the largest distance of any of the 15 trips from the setting's nominal, the larger of the two settings, so that a sizing counts only once centred. The mismatch estimate from the gate-offset weights was held under 8 mV and the detect current under 3.8 µA. The sizes of the second cut score 170 mV on this measure with the drawn 80-segment string (a spread of 162 and 166 mV).
+
+| Run | Free sizes | Candidates | Best (mV) | Outcome |
+|---|---|---|---|---|
+| Second cut's freedoms plus two new ones | both compare PMOS halves, compare NMOS, diode, string length and tap, a second group of up to six compare NMOS fingers of its own width and length, and the sg13_hv PMOS's n-well tied to its source instead of VDD | 650 | 186.8 (continuous tap, 1.10 V setting 1.02 to 1.19 V) | no better than the second cut; the best candidates carry no second NMOS group, and the well tied to the source moved the spread from 162 to 186 mV at the second cut's sizes |
+| High-S region | narrow 0.15 µm compare NMOS, a stronger compare PMOS, two denser diode fingers, detect current up to 5 µA | 256 | 257 | S reaches about 0.31 at tt (diode weight −3.2 against −7.2), but the trip's temperature slope is then −184 mV over the range with the diode at W/L 0.4, and +113 mV with rppd term 130 mV at W/L 0.1 |
+
+These scripts are exploratory and not part of the project; their figures are static predictions on the schematic, and the trip rows of sign-off are the figures that count.
+
+**Why the window stays out of reach with this topology.** Two terms of the trip share the factor 1/S. The rppd corner moves VCMP by n·V_T·ln(R_wcs/R_bcs) with the diode in weak inversion, 0.2 × n·V_T for the kit's 286 and 234 Ω/sq, about 7 mV at 27 °C and 9 mV at 125 °C (n ≈ 1.3), which S ≈ 0.14 turns into about 50 and 64 mV of trip; the trip bench measured 51 and 77 mV between ss_cold_rlow and ss_cold_rhigh at those temperatures. The term grows with absolute temperature and, once the diode leaves weak inversion, with its overdrive. The temperature slope is (dVCMP/dT − dVsw/dT)/S. The switching point's drift is the weighted difference of the compare thresholds' drifts, (1 − s)·dVtn/dT − s·d|Vtp|/dT, between about −0.6 and −0.1 mV/K for the kit's devices (device table), while a diode in weak inversion drifts by about −1 to −1.2 mV/K and more at ss, where its threshold is higher at the same current. Matching the drifts needs the diode nearer moderate inversion, which raises the rppd term, and every knob of the search (string length, diode size, compare lengths, PMOS halves) moved the two terms together, as in this one-step table at the second cut's sizes (static, schematic; temperature slope and rppd term are means over the four outer corners):
+
+| Step | tt trip (V) | Temperature slope, 125 less −40 °C (mV) | rppd term, rlow less rhigh (mV) |
+|---|---|---|---|
+| second cut | 1.105 | −73 | +61 |
+| string 14 µm segments | 1.164 | −30 | +72 |
+| compare NMOS L 2.4 µm | 1.124 | −33 | +67 |
+| four lv PMOS halves | 1.140 | −25 | +70 |
+| diode fingers 9.5 µm | 1.016 | −116 | +48 |
+
+A larger S is the only lever that cuts both, and its ceiling is set by the process cancellation, (1 − s)·ΔVtn,c = ΔVtn,d + s·Δ|Vtp|: with the narrowest compare NMOS (+89 mV at ss) against the wide diode (+34 mV) and a PMOS shift near 50 mV, s cannot pass about 0.4; the high-S run shows that the temperature cancellation then costs more than S gains.
+
+**Extraction shift.** The extracted clocked trip at ss_cold_rhigh, 125 °C lies 22 to 26 mV below the schematic one. Runs of the trip bench at that point, and held-rail transients and searches on edited copies of the extracted netlist (capacitors removed one at a time), found three couplings that the schematic does not have:
+
+1. The EQ riser ran 0.5 µm beside the VOUT riser (1.25 fF). At EVAL's rise it kicks VOUT down by about 80 mV, where in the schematic the kicks of the two equaliser devices cancel within 1.5 ns; the weak gain inverter needs most of the 50 ns to recover. Removing that one capacitor from the extracted netlist turned a probe 14 mV below the trip to the right decision.
+2. VOUT's 25 µm track (the gain inverter's PMOS sits in the other tier) couples into CMP, PMID and VCMP, a Miller path. Removing all of VOUT's extracted capacitors gave the schematic's −3.5 mV dynamic offset back.
+3. DLY4, EQ and EQ_B couple into CMP and PMID. DLY4 rises about 10 ns after EVAL in the extracted core (about 3 ns in the schematic), inside the evaluation.
+
+CMP is driven by the fixed, weak compare pair, so a kick costs the same whatever CMP's own capacitance: across seven trial layouts, sub-femtofarad changes moved the extracted dynamic offset at ss_cold_rhigh, 125 °C between −44.5 and +0.5 mV. A guard of two riser slots beside each sensitive riser (1.5 µm) cut the EQ–VOUT capacitance to 0.39 fF and gave 1.0195 and 1.1180 V there (dynamic offset −4.5 and +0.5 mV; schematic 1.0201 and 1.1132 V), but +6.5 and +7.5 mV at ff_hot_rlow, −40 °C (1.1562 and 1.2806 V, against 1.1490 and 1.2720 V on the schematic), over the ±5 mV budget; it was not taken, because it balances one corner's couplings against another's rather than removing them (design failure 33). `signoff sim signoff/maytrip.toml trip --corner C --samples 0 --at temp=T -j 1`, extracted and with `--schematic`, one run a point. The fix still open is structural: a short VOUT with a ground shield between the clock lines (DLY4, EQ, EQ_B) and CMP, PMID and VOUT, the equaliser released from the delayed EVAL, and a latch input threshold nearer the gain inverter's (VOUT starts about 110 mV below it at ss_cold_rhigh, 125 °C).
+
+The trip rows stay in signoff/pending with the three attempts and their best figure: the extracted core of the second cut, which is the drawn one.
+
 ## Design failures
 
 Each entry gives what failed, its cause and the fix.
@@ -245,6 +280,8 @@ Each entry gives what failed, its cause and the fix.
 30. **Segment-width run blind to its own change once the core was drawn.** `make rppd-width` pointed a copy of the configuration at a detect netlist with every rppd w scaled, but with detect's layout key set the trip bench simulated the extracted layout, so the narrow and wide runs would have repeated the drawn one. Fix: scripts/rppd_width.py runs `signoff sim` with `--schematic`, so all three widths use the schematic netlists, and its results say so.
 31. **Crossings report named the wrong netlists.** scripts/crossings.py headed its results "schematic netlists", written before the layout keys existed; its runs go through the sign-off configuration and so simulate the drawn cells' extraction. Fix: the heading names the configuration's netlists, extracted where a cell has its layout key.
 32. **Sensitivity run could not reach the fingers of an xschem array.** `make sigma-budget` stopped with "no such device" on xdut.xdetect.xm4, because an array instance such as XM4[0] cannot be named inside `alter @dev[param]`. Fix: the script includes copies of the project's netlists in its run folder with XM4[0] renamed XM4_0, and alters those names; the table keeps the netlists' own names.
+33. **Riser guard for the extraction shift.** Keeping two riser slots clear beside each sensitive riser removed the extracted trip's −26 mV at ss_cold_rhigh, 125 °C but put the dynamic offset at +6.5 and +7.5 mV at ff_hot_rlow, −40 °C. Cause: the clock lines still couple into CMP, PMID and VOUT; the guard only rebalanced the kicks. Not taken; open (third attempt's section).
+34. **More trials on the extraction shift, none taken.** PMID marked sensitive as well (−15.5 and −12.5 mV: the risers moved and CMP picked up DLY3 and DLY4 inside the evaluation); a gain inverter of two to six repeated 0.15/4 µm copies, which keeps its threshold (−6.5 to −12.5 mV against −16.5 and −22.5 mV in the two layouts tried, since the copies' gates slow CMP; about 0.3 µA more each); a short VOUT in one tier (VOUT's wiring from 5.5 to 1.9 fF, but DLY4 to CMP rose to 1.4 fF: −32.5 and −33.5 mV); the equaliser released from an inverted DLY4, so the delay chain toggles while CMP and VOUT are held (cures the clock kicks, −22.5 mV left from VOUT's load; the schematic goes from −3.5 to −5.5 mV); a guard of two tracks and 3 µm (−29.5 and −28.5 mV); a four-times EQ driver (no change). Runs on edited copies of the extracted netlist and trial layouts, ss_cold_rhigh at 125 °C.
 
 ## Run time
 
