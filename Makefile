@@ -8,7 +8,7 @@ BUILD := build
 CELLS := detect rangesw compare latch wlboost
 STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl test clean layout layout-png layout-rules
+.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl test clean layout layout-png layout-rules datasheet-runs datasheet-plots
 
 all: fresh-netlists rtl
 
@@ -110,6 +110,26 @@ layout-png: doc/detector_core.png
 
 doc/detector_core.png: $(BUILD)/gds/detector_core.gds layout/detector_core.py
 	klayout -zz -r layout/detector_core.py -rd gds=$< -rd png=$@
+
+# Outside CI: the datasheet's boost and current sweeps, then its plots from
+# them and from a sign-off run's spec folder (DATASHEET_SPEC)
+DATASHEET_SPEC ?= $(BUILD)/signoff/maytrip/spec
+BOOST_CORNERS := tt ss_cold_rlow ff_hot_rhigh
+
+datasheet-runs:
+	for corner in $(BOOST_CORNERS); do \
+	  signoff sim signoff/maytrip.toml boost --corner $$corner --samples 0 --at vdd=1.00,1.08,1.16,1.24,1.32 \
+	    -j 1 --out $(BUILD)/ds_boost_$$corner >$(BUILD)/ds_boost_$$corner.log 2>&1 || exit 1; done
+	signoff sim signoff/maytrip.toml current --corner tt --samples 0 --at vdd=1.00,1.10,1.20,1.32 \
+	  -j 1 --out $(BUILD)/ds_current >$(BUILD)/ds_current.log 2>&1
+
+$(BUILD)/plotenv/done:
+	python3 -m venv $(BUILD)/plotenv
+	$(BUILD)/plotenv/bin/pip install -q matplotlib==3.9.2
+	touch $@
+
+datasheet-plots: $(BUILD)/plotenv/done
+	$(BUILD)/plotenv/bin/python scripts/datasheet_plots.py $(DATASHEET_SPEC) $(BUILD) $(BUILD)/ds_current doc
 
 clean:
 	rm -rf $(BUILD) spec

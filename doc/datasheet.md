@@ -1,0 +1,110 @@
+# Maytrip datasheet
+
+Clocked, reference-free supply-region detector with a bootstrapped SRAM wordline boost, on IHP SG13G2.
+
+## What it does
+
+Maytrip watches the core rail (VDD) of an SRAM macro. Once every strobe (10 MHz) it decides whether the rail is below a trip point of 1.10 V or 1.20 V, chosen by RANGE_SEL. After two agreeing "low rail" decisions it raises SAG and boosts the wordline of the SRAM row: each WL_IN pulse then drives WL above the rail through a cap_cmim bootstrap. It stops boosting at the first decision that the rail is back. It has no reference and no trim: the trip comes from an rppd resistor over a diode-connected sg13_lv NMOS, judged by a clocked CMOS inverter whose own switching point rises with the rail faster than the diode node does (the reference-free adaptive voltage detection of the two papers behind the technique).
+
+Blocks: detect stage, range switch, compare inverter with gain stage, strobed latch (the drawn detector core); wordline boost stage (schematic); sequencer in SystemVerilog (rtl/maytrip_seq.sv) with the kit's clock-gate cell.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | Monitored rail, 1.00 to 1.32 V; also supplies the analog blocks and the sequencer |
+| VSS | supply | Ground |
+| STROBE | input | 10 MHz clock, 50 % duty; each period is one decision |
+| RST_N | input | Asynchronous reset, active low; released on a STROBE rise |
+| RANGE_SEL | input | 0: 1.10 V trip, 1: 1.20 V trip; registered at each STROBE rise |
+| WL_IN | input | Wordline pulse from the SRAM's row decoder |
+| WL | output | Wordline to the row: WL_IN at VDD, or boosted while SAG is high |
+| SAG | output | High while the debounced decision is that the rail has sagged (the sequencer's BOOST_EN) |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Rail VDD | 1.00 to 1.32 V |
+| Temperature | −40 to 125 °C |
+| STROBE | 100 ns period, 50 % duty |
+| STROBE while WL_IN runs | required: STROBE must run while WL_IN runs. If STROBE stops, SAG holds its last value and the boost keeps following it |
+| Largest rail slew with the boost on | see below; at most 5 mV/µs at the 1.20 V setting for the drawn core as signed off, 30 mV/µs once its trip lies within the specified window, and 330 mV/µs at the 1.10 V setting (estimate) |
+| Wordline load | the bench's 16 six-transistor cells with 8 fF of wire; a heavier row lowers the boosted level |
+
+**Rail slew with the boost on.** A boost that outlives the sag while the rail recovers takes WL to the boost ratio times the rising rail. The highest ratio measured is 1.2509 (boost bench, wl_peak at VDD 1.27 V, 1.5886 V at ff_hot_rlow, schematic boost stage), so WL stays below the kit's 1.6 V sg13_lv limit only while VDD is below 1.279 V during a boosted pulse. From the rail crossing the trip upward to the last boosted pulse there are at most three strobes, 300 ns: the evaluation that sees the rail back ends up to 150 ns after the crossing, SAG falls at the next STROBE rise, and the boost stage takes SAG at the next WL_IN fall. The largest slew is therefore (1.279 V − highest trip)/300 ns: with the highest extracted 1.20 V trip of the sign-off run (1.2774 V, ff_hot_rlow, 125 °C) that is 1.7 mV in 300 ns, about 5 mV/µs; with a trip at the window's top (1.27 V), 30 mV/µs; at the 1.10 V setting (highest trip 1.179 V), about 330 mV/µs. These are estimates from bench figures, not a simulation of each slew. The system bench's profile, which ramps the rail by about 25 mV a strobe (250 mV/µs), reached WL = 1.610 V at ff_hot_rlow (system.wl_max_v, extracted core, schematic boost stage), over the limit, as the estimate predicts.
+
+## Timing
+
+| Time in a strobe period | Event |
+|---|---|
+| 0 ns, STROBE rises | FLAG of the last evaluation is sampled, RANGE_SEL is registered, EVAL rises |
+| 0 to 50 ns | compare and gain inverters decide |
+| 50 ns, STROBE falls | EVAL falls, the latch fires; FLAG settles within 10 ns and holds |
+
+After reset, EN rises at the first STROBE rise and the first evaluation follows one strobe later. Samples taken before the first evaluation has ended, and the sample at a range change, are discarded. SAG rises after two consecutive valid high samples (at most three strobes after the rail falls through the trip) and falls at the first valid low sample (at most two strobes after it recovers). A range change keeps SAG. A change of SAG takes effect at the next wordline pulse, never inside one.
+
+## Results
+
+From `signoff run signoff/maytrip.toml` in the CI run named in the README, at the five locked corners (tt; ss at 1.00 V and −40 °C and ff at 1.32 V and 125 °C, each with rppd at both ends), the trip and flag rows each at −40, 27 and 125 °C. "Extracted" means the drawn detector core's capacitance-only extraction, with the boost stage from its schematic; "schematic" means the schematic netlists. Margins are to the nearer limit; a negative margin is a miss.
+
+| Figure | Limit | Worst | Where | Margin | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Trip, 1.10 V setting | 1.03 to 1.17 V | 0.9945 V and 1.1789 V | ss_cold_rhigh 125 °C; ss_cold_rlow −40 °C | −35.5 mV | extracted | missed at 2 of 15 points |
+| Trip, 1.20 V setting | 1.13 to 1.27 V | 1.0940 V and 1.2774 V | ss_cold_rhigh 125 °C; ff_hot_rlow 125 °C | −36.0 mV | extracted | missed at 3 of 15 points |
+| Trip within ±40 mV of nominal (stretch) | 1.06 to 1.14 V, 1.16 to 1.24 V | as above | | −65.5 mV | extracted | missed |
+| Trip mismatch sigma, 1.10 V setting | ≤ 12 mV | 5.49 mV | tt, 30 samples | 6.51 mV | extracted | met |
+| Trip mismatch sigma, 1.20 V setting | ≤ 12 mV | 6.93 mV | tt, 30 samples | 5.07 mV | extracted | met |
+| Wrong first latched flags, 30 mV steps | 0 | 0 | all 15 points, both settings | | extracted | met |
+| Boosted WL at VDD 1.08 V, 16-cell row | 1.30 to 1.45 V | 1.3162 V (1.3376 V highest) | ss_cold_rhigh | 16.2 mV | schematic boost stage | met |
+| WL peak with the boost at 1.27 V | reported; below 1.6 V (own row) | 1.5886 V | ff_hot_rlow | 11.4 mV | schematic boost stage | met |
+| Boosted node peak | < 1.6 V (own row) | 1.5848 V | ff_hot_rlow | 15.2 mV | schematic boost stage | met |
+| p+ forward bias over its well | < 0.3 V (own row) | 0.2615 V | ss_cold_rlow | 38.5 mV | schematic boost stage | met |
+| Partial and stale boosted pulses | 0 (own rows) | 0 | every corner | | schematic boost stage | met |
+| Analog supply current, 1.20 V, WL_IN idle | ≤ 10 µA | 5.147 µA | tt | 4.85 µA | extracted core | met |
+| Analog supply current, WL_IN every strobe | aim 10 µA | 7.28 µA | tt | | extracted core | within aim |
+| Whole circuit, wrong strobes and bits | 0 | 0 | every corner | | extracted core | met |
+| Model trip against transistors | ≤ 10 mV | not measured | | | model and extracted | not built yet, listed |
+| Sequencer bench and reset test | 0 failures | not measured | | | RTL | not built yet, listed |
+| Sequencer setup and hold slack, 5 % derate | ≥ 0 ns | not measured | | | routed netlist | not built yet, listed |
+| Sequencer routing violations | 0 | not measured | | | routed | not built yet, listed |
+
+The signoff tool's own table labels every row "on the schematic"; the cells it simulated for the trip, flag, mismatch, current and system rows read "extracted by Magic" for detect, rangesw, compare and latch (each run's cells.spice), and the plot script checks that for every run it reads.
+
+Unsimulated margins and figures outside the locked corners:
+- rppd segment width ±3 %: the trip moves by −4.1 to −17.2 mV (narrower) and +4.7 to +17.3 mV (wider) (`make rppd-width`, schematic netlists, five corners, three temperatures).
+- Skewed process corners and crossings (`make crossings`, extracted core): the trip misses its window at ss with rppd wcs at 125 °C (0.994 and 1.094 V), at sf at 125 °C (0.947 and 1.047 V), at fs at −40 °C (1.195 and 1.308 V) and at several 1.20 V points; the boost's peak at 1.27 V is 1.601 V at ff, −40 °C.
+- With the boost firing at VDD 1.32 V, WL reaches 1.640 to 1.650 V (boost bench, schematic), over the 1.6 V limit: see the rail-slew condition.
+- Noise of the clocked compare: not given. ngspice has no periodic noise analysis, and no .noise estimate has been run.
+
+## Curves
+
+Trip against temperature at each corner and setting (extracted core, sign-off run):
+
+![Trip against temperature](trip_temperature.png)
+
+Trip mismatch histogram, 30 fixed-seed samples at tt (extracted core, sign-off run):
+
+![Trip histogram](trip_histogram.png)
+
+Boosted wordline against the rail (boost bench, schematic boost stage; `signoff sim signoff/maytrip.toml boost --corner C --samples 0 --at vdd=1.00,1.08,1.16,1.24,1.32` at tt, ss_cold_rlow and ff_hot_rhigh):
+
+![Boosted wordline against the rail](boost_rail.png)
+
+The boosted level (mean of WL over the last 2 ns of a 10 ns pulse) rises from 1.210 to 1.238 V at VDD 1.00 V to 1.617 to 1.632 V at 1.32 V across the three corners, a ratio of 1.21 to 1.24; it crosses 1.6 V near VDD 1.30 V. In the same runs at VDD 1.32 V the boosted node peaked at 1.630 to 1.646 V, over the sg13_hv devices' 1.6 V junction limit, and WL at 1.640 to 1.648 V, cases of the 1.32 V stress listed in signoff/pending.
+
+Supply current against the rail (current bench, extracted core; `signoff sim signoff/maytrip.toml current --corner tt --samples 0 --at vdd=1.00,1.10,1.20,1.32`):
+
+![Supply current](supply_current.png)
+
+With WL_IN idle the current is 4.14, 5.20, 5.15 and 6.08 µA at VDD 1.00, 1.10, 1.20 and 1.32 V; with WL_IN pulsing every strobe and BOOST_EN low, 5.85, 7.12, 7.28 and 8.47 µA. At 1.10 V the rail sits at the 1.10 V setting's trip, where the compare inverter's output rests near mid-rail.
+
+`make datasheet-plots` draws the four plots with scripts/datasheet_plots.py from those runs (it installs matplotlib in a virtual environment under build/).
+
+## Model
+
+The real-number model is not built yet; it is listed in signoff/pending.
+
+## Open items
+
+The trip windows are missed at the extreme corners after three recorded attempts (design notes, third attempt); every open item is listed in signoff/pending, which CI prints.
