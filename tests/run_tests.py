@@ -237,6 +237,54 @@ errored = BUDGET_LOG + "Error: measure  trip  when(WHEN) : out of interval\n"
 check("sigma_budget_ngspice_error_fails", "out of interval" in fails(lambda: budget_weights(errored)))
 check("sigma_budget_missing_log_fails", "missing" in fails(lambda: sigma_budget.trip_shifts(Path("/nonexistent/trip.log"), BUDGET_DEVICES)))
 
+# Trip search on a stand-in detector with a known trip
+# The trip bench runs with the project's latch behind a stand-in compare
+# (tests/cases/trip_known_detector.spice) whose VOUT crosses CMP at 1.1234 V
+# (RSEL low) or 1.2345 V (RSEL high); the search's 1 mV bracket holds it.
+STAND_IN_CELLS = {"detect", "rangesw", "compare"}
+
+
+def trip_search(stand_in, range_sel=0, known_1v10=None):
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = []
+    for line in (ROOT / "benches" / "trip.spice").read_text().splitlines():
+        line = line.replace("$PDK_ROOT", pdk_root)
+        m = re.match(r"^\.include \.\./(\S+)$", line)
+        if m and Path(m[1]).stem in STAND_IN_CELLS:
+            continue
+        if m and m[1] == "spice/detector.spice":
+            line = ".include stand_in.spice"
+        elif m:
+            line = f".include {ROOT / m[1]}"
+        line = re.sub(r"^\.param range_sel=\d", f".param range_sel={range_sel}", line)
+        lines.append(line)
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / "trip.spice").write_text("\n".join(lines) + "\n")
+        shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
+        if stand_in is not None:
+            text = stand_in.read_text()
+            if known_1v10 is not None:
+                text = text.replace("known_1v10=1.1234", f"known_1v10={known_1v10}")
+            (Path(folder) / "stand_in.spice").write_text(text)
+        done = subprocess.run(["ngspice", "-b", "trip.spice"], cwd=folder, capture_output=True, text=True,
+                              env=dict(os.environ, PDK="ihp-sg13g2"), timeout=600)
+    figures = dict(re.findall(r"^(trip_v|static_v|flag_errors) = (\S+)$", done.stdout, re.M))
+    return done.returncode, figures, done.stdout + done.stderr
+
+
+STAND_IN = CASES / "trip_known_detector.spice"
+for range_sel, known in ((0, 1.1234), (1, 1.2345)):
+    code, figures, _ = trip_search(STAND_IN, range_sel)
+    try:
+        good = code == 0 and abs(float(figures["trip_v"]) - known) <= 0.001 and float(figures["flag_errors"]) == 0
+    except (KeyError, ValueError):
+        good = False
+    check(f"trip_search_known_trip_range_{range_sel}", good, str(figures))
+code, figures, log = trip_search(STAND_IN, 0, known_1v10=0.80)
+check("trip_search_trip_below_range_fails", code != 0 and "trip_v" not in figures and "below 0.90 V" in log, str(figures))
+code, figures, log = trip_search(None)
+check("trip_search_missing_detector_fails", code != 0 and "trip_v" not in figures, str(figures))
+
 passed = sum(results)
 print(f"tests: {passed} passed, {len(results) - passed} failed")
 sys.exit(0 if passed == len(results) else 1)
