@@ -8,7 +8,7 @@ BUILD := build
 CELLS := detect rangesw compare latch wlboost
 STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl test clean layout layout-png layout-rules
+.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl seqbench test clean layout layout-png layout-rules
 
 all: fresh-netlists rtl
 
@@ -45,6 +45,21 @@ $(BUILD)/rtl/maytrip_seq.vvp: rtl/maytrip_seq.sv
 	iverilog -g2012 -s maytrip_seq -o $@ \
 	  $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v $< \
 	  >$(@D)/maytrip_seq.log 2>&1 || { cat $(@D)/maytrip_seq.log; exit 1; }
+
+# Sequencer bench around the detector model, and reset test, in Icarus
+# Compiled afresh on each run, so that MODEL_DIR may name another model.
+MODEL_DIR ?= model
+SEQ_MODEL := $(MODEL_DIR)/maytrip_detector_params.sv $(MODEL_DIR)/maytrip_detector.sv
+SEQ_CELLS := $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v
+SEQ_BUILD := $(BUILD)/seqbench
+
+seqbench:
+	@mkdir -p $(SEQ_BUILD)
+	@iverilog -g2012 -s seq_bench -o $(SEQ_BUILD)/seq_bench.vvp $(SEQ_CELLS) $(SEQ_MODEL) rtl/maytrip_seq.sv \
+	  benches/seq_bench.sv >$(SEQ_BUILD)/seq_bench.compile.log 2>&1 || { grep -v "sorry: ifnone" $(SEQ_BUILD)/seq_bench.compile.log; exit 1; }
+	@iverilog -g2012 -s seq_reset -o $(SEQ_BUILD)/seq_reset.vvp $(SEQ_CELLS) rtl/maytrip_seq.sv \
+	  benches/seq_reset.sv >$(SEQ_BUILD)/seq_reset.compile.log 2>&1 || { grep -v "sorry: ifnone" $(SEQ_BUILD)/seq_reset.compile.log; exit 1; }
+	@python3 scripts/seqbench.py $(SEQ_BUILD)
 
 # Kit device shifts at tt, ss and ff
 DEVICE_CORNERS := tt ss ff

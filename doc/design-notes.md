@@ -244,6 +244,18 @@ CMP is driven by the fixed, weak compare pair, so a kick costs the same whatever
 
 The trip rows stay in signoff/pending with the three attempts and their best figure: the extracted core of the second cut, which is the drawn one.
 
+## Sequencer bench and reset test
+
+`make seqbench` (and the command bench seqbench in signoff/maytrip.toml) compiles and runs two Icarus benches and prints `failures = N`, their sum; it exits non-zero when a compilation or a run fails, or a run ends without its count. `make seqbench MODEL_DIR=DIR` runs the bench around another model of the same interface.
+
+benches/seq_bench.sv runs rtl/maytrip_seq.sv around the real-number model of the detector, placing its rail levels 45 mV outside the model's own trips (TRIP_1V10 and TRIP_1V20) and at their midpoint, where only the 1.20 V setting sees a sag. A reference of the architecture's sequencing rules (Sequencer and Timing sections) sees only STROBE, RST_N, RANGE_SEL and FLAG and predicts EN, EVAL, RSEL and BOOST_EN, which are compared every nanosecond from the first reset on; each mismatch counts once until it clears. It also compares each decision of the model with the rail where the rail is more than 10 mV from the trip. Directed steps cover the reset released mid-strobe, EN one strobe before the first EVAL, the samples discarded after reset and at range changes (including discarded samples that would have raised or released BOOST_EN), the rise after two valid high samples, the release at the first valid low sample, the boost kept across range changes in both directions, STROBE stopped high and low with the boost on, asynchronous reset during an evaluation, and the system bench's rail profile; 6000 random periods (fixed seed) follow. The bench fails when any of these was not met at least once. Three points where the architecture leaves a choice are fixed in the reference: the reset releases on the second STROBE rise after RST_N rises (a two-stage synchroniser), so EN rises on the third; RSEL is judged from EN's rise on, and only for being known before; and an EVAL pulse already running when reset asserts runs to STROBE's fall, since EVAL is never a runt.
+
+benches/seq_reset.sv drives two sequencers, one whose STROBE starts low and one whose STROBE starts high, with unknown RST_N and RANGE_SEL at power-up, RANGE_SEL unknown while reset is held, and a FLAG that is unknown from each reset until the first evaluation after it. It fails on any x or z output 0.5 ns after every STROBE edge and every reset assertion, through 46 resets of every length and phase, several with the boost on. It made 3576 checks with no failure (`make seqbench`).
+
+Every mutation tried on a copy of the RTL was caught by the bench: the range-change sample counted (75 failures), BOOST_EN after one high sample (547), a one-stage reset synchroniser (166), the first sample after reset counted (23; 136 in the reset test), a release one sample late (401), a range change that clears the boost (197), BOOST_EN without reset (40; 33), RSEL without reset (1; 21), EVAL as a plain AND of STROBE and EN (105), RSEL registered only once EN is high (37). These counts come from a stand-in model with trips of 1.103 and 1.197 V. The planted fault tests/faults/seq_range_sample_late.patch discards the sample one rise late; the bench reports 171 BOOST_EN errors with it.
+
+The kit's clock-gate cell has no reset. If STROBE is high at power-up, its latch holds a level of no meaning until STROBE's first low phase, so EVAL may be high until STROBE falls, while EN and BOOST_EN are low; that evaluation's flag is discarded. The reset test judges EVAL from STROBE's first low phase on; the datasheet is to state the behaviour.
+
 ## Design failures
 
 Each entry gives what failed, its cause and the fix.
@@ -282,6 +294,10 @@ Each entry gives what failed, its cause and the fix.
 32. **Sensitivity run could not reach the fingers of an xschem array.** `make sigma-budget` stopped with "no such device" on xdut.xdetect.xm4, because an array instance such as XM4[0] cannot be named inside `alter @dev[param]`. Fix: the script includes copies of the project's netlists in its run folder with XM4[0] renamed XM4_0, and alters those names; the table keeps the netlists' own names.
 33. **Riser guard for the extraction shift.** Keeping two riser slots clear beside each sensitive riser removed the extracted trip's −26 mV at ss_cold_rhigh, 125 °C but put the dynamic offset at +6.5 and +7.5 mV at ff_hot_rlow, −40 °C. Cause: the clock lines still couple into CMP, PMID and VOUT; the guard only rebalanced the kicks. Not taken; open (third attempt's section).
 34. **More trials on the extraction shift, none taken.** PMID marked sensitive as well (−15.5 and −12.5 mV: the risers moved and CMP picked up DLY3 and DLY4 inside the evaluation); a gain inverter of two to six repeated 0.15/4 µm copies, which keeps its threshold (−6.5 to −12.5 mV against −16.5 and −22.5 mV in the two layouts tried, since the copies' gates slow CMP; about 0.3 µA more each); a short VOUT in one tier (VOUT's wiring from 5.5 to 1.9 fF, but DLY4 to CMP rose to 1.4 fF: −32.5 and −33.5 mV); the equaliser released from an inverted DLY4, so the delay chain toggles while CMP and VOUT are held (cures the clock kicks, −22.5 mV left from VOUT's load; the schematic goes from −3.5 to −5.5 mV); a guard of two tracks and 3 µm (−29.5 and −28.5 mV); a four-times EQ driver (no change). Runs on edited copies of the extracted netlist and trial layouts, ss_cold_rhigh at 125 °C.
+
+35. **Sequencer bench saw no reset held from time zero.** EN, RSEL and BOOST_EN were unknown until the first STROBE rise, and EVAL in the first high phase. Cause: as in entry 13, a level set at time zero makes no edge for the flops' asynchronous reset in Icarus. Fix: both benches assert RST_N with a falling edge after time zero.
+36. **Reset test counted known outputs as unknown.** Every check failed with all four outputs at 0 or 1. Cause: Icarus 13's `$isunknown` returns 1 for a fully known vector. Fix: the test takes the reduction XOR of the outputs and compares it with x.
+37. **Reset test failed at power-up with STROBE high.** EVAL was unknown 0.5 ns after the reset assertion at 7 ns. Cause: the kit's clock-gate latch had never been open, and it has no reset. Not a fault of the RTL (sequencer bench section); the test judges EVAL from STROBE's first low phase on.
 
 ## Run time
 
