@@ -8,7 +8,7 @@ BUILD := build
 CELLS := detect rangesw compare latch wlboost
 STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl test clean layout layout-png layout-rules
+.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl test clean layout layout-png layout-rules seqflow seqflow-png
 
 all: fresh-netlists rtl
 
@@ -45,6 +45,16 @@ $(BUILD)/rtl/maytrip_seq.vvp: rtl/maytrip_seq.sv
 	iverilog -g2012 -s maytrip_seq -o $@ \
 	  $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v $< \
 	  >$(@D)/maytrip_seq.log 2>&1 || { cat $(@D)/maytrip_seq.log; exit 1; }
+
+# Place and route the sequencer on the stock OpenROAD flow, then time it
+# at the slow and fast corners (work under build/seqflow)
+seqflow:
+	bash flow/seq_flow.sh
+
+# Picture of the routed sequencer for the datasheet (after make seqflow)
+seqflow-png:
+	klayout -zz -r flow/seq_layout_png.py \
+	  -rd gds=$(BUILD)/seqflow/results/ihp-sg13g2/maytrip_seq/base/6_final.gds -rd png=doc/maytrip_seq.png
 
 # Kit device shifts at tt, ss and ff
 DEVICE_CORNERS := tt ss ff

@@ -237,6 +237,66 @@ errored = BUDGET_LOG + "Error: measure  trip  when(WHEN) : out of interval\n"
 check("sigma_budget_ngspice_error_fails", "out of interval" in fails(lambda: budget_weights(errored)))
 check("sigma_budget_missing_log_fails", "missing" in fails(lambda: sigma_budget.trip_shifts(Path("/nonexistent/trip.log"), BUDGET_DEVICES)))
 
+# Sequencer flow figures: worst slack over both corners, the router's count
+SEQFLOW_REPORT = ROOT / "flow" / "seq_report.py"
+SEQFLOW_CASES = {name: (CASES / f"seqflow_{case}").read_text()
+                 for name, case in (("sta_slow.log", "sta_slow.txt"), ("sta_fast.log", "sta_fast.txt"),
+                                    ("route.log", "route.txt"), ("drc.rpt", "drc.rpt"))}
+
+
+def seqflow(changes=None, missing=(), corners=("sta_slow.log", "sta_fast.log")):
+    texts = dict(SEQFLOW_CASES, **(changes or {}))
+    with tempfile.TemporaryDirectory() as folder:
+        for name, text in texts.items():
+            if name not in missing:
+                (Path(folder) / name).write_text(text)
+        done = subprocess.run([sys.executable, str(SEQFLOW_REPORT),
+                               "--sta", *[str(Path(folder) / name) for name in corners],
+                               "--route-log", str(Path(folder) / "route.log"),
+                               "--drc", str(Path(folder) / "drc.rpt")], capture_output=True, text=True)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
+    return done.returncode, figures, done.stderr.strip()
+
+
+status, figures, _ = seqflow()
+check("seqflow_report_known_answer", status == 0 and figures == {
+    "setup_slack_ns": "8.9426", "hold_slack_ns": "-0.0250", "route_violations": "2"}, str(figures))
+clean_route = SEQFLOW_CASES["route.log"].replace("Number of violations = 2.", "Number of violations = 0.")
+status, figures, _ = seqflow({"route.log": clean_route, "drc.rpt": ""})
+check("seqflow_report_clean_route", status == 0 and figures.get("route_violations") == "0", str(figures))
+
+slow = SEQFLOW_CASES["sta_slow.log"]
+failing = {
+    "missing_timing_log": dict(missing=("sta_fast.log",)),
+    "one_corner": dict(corners=("sta_slow.log",)),
+    "same_corner_twice": dict(changes={"sta_fast.log": slow}),
+    "unfinished_timing": dict(changes={"sta_slow.log": slow.replace("sta_done = 1\n", "")}),
+    "missing_hold_slack": dict(changes={"sta_slow.log": slow.replace("sta_hold_slack_ns = 0.3643\n", "")}),
+    "garbled_slack": dict(changes={"sta_slow.log": slow.replace("0.3643", "0.36.43")}),
+    "not_a_number_slack": dict(changes={"sta_slow.log": slow.replace("0.3643", "nan")}),
+    "slack_in_seconds": dict(changes={"sta_slow.log": slow.replace("0.3643", "3.643e-10")}),
+    "untimed_slack": dict(changes={"sta_slow.log": slow.replace("8.9426", "1e+30")}),
+    "slack_printed_twice": dict(changes={"sta_slow.log": slow + "sta_setup_slack_ns = 9.0000\n"}),
+    "unannotated_net": dict(changes={"sta_slow.log": slow.replace("Found 1 unannotated", "Found 2 unannotated")}),
+    "partly_annotated_net": dict(changes={"sta_slow.log": slow.replace("Found 0 partially", "Found 1 partially")}),
+    "no_annotation_report": dict(changes={"sta_slow.log": slow.replace("Found 1 unannotated drivers.", "")}),
+    "missing_route_log": dict(missing=("route.log",)),
+    "route_log_without_count": dict(changes={"route.log": "\n".join(
+        line for line in SEQFLOW_CASES["route.log"].splitlines() if "DRT-0199" not in line)}),
+    "missing_drc_report": dict(missing=("drc.rpt",)),
+    "empty_drc_report_against_count": dict(changes={"drc.rpt": ""}),
+    "truncated_drc_report": dict(changes={"drc.rpt": "".join(SEQFLOW_CASES["drc.rpt"].splitlines(True)[:3])}),
+    "garbled_drc_report": dict(changes={"drc.rpt": SEQFLOW_CASES["drc.rpt"].replace("srcs:", "srcs;")}),
+}
+for name, case in failing.items():
+    status, figures, error = seqflow(**case)
+    check(f"seqflow_report_{name}_fails", status != 0 and not figures, error)
+
+# The flow script stops, printing nothing, when the flow is not there
+done = subprocess.run(["bash", str(ROOT / "flow" / "seq_flow.sh")], capture_output=True, text=True,
+                      env=dict(os.environ, FLOW_HOME="/nonexistent/flow"))
+check("seqflow_missing_flow_fails", done.returncode != 0 and "_ns =" not in done.stdout, done.stderr.strip())
+
 passed = sum(results)
 print(f"tests: {passed} passed, {len(results) - passed} failed")
 sys.exit(0 if passed == len(results) else 1)

@@ -65,10 +65,16 @@ Figures are given twice where the row is about the drawn core. The schematic col
 | Whole circuit through the rail profile, tt | 0 wrong | 0 | 0 wrong of 19 judged pulses and 256 bits | met |
 | Whole circuit through the rail profile, every corner | 0 wrong | 0 | 0 wrong at the five corners (15 to 19 judged pulses, 256 bits each) | met |
 | Model trip against the transistors | within 10 mV | | the model is not built yet | listed in signoff/pending |
-| Sequencer bench, reset test, setup, hold, routing | 0 failures, slack ≥ 0, 0 violations | | not built yet | listed in signoff/pending |
+| Sequencer bench, reset test | 0 failures | | not built yet | listed in signoff/pending |
+| Sequencer setup and hold slack, slow and fast corners, 5 % derate | 0 ns or more | | 1.529 ns and 0.119 ns (routed and extracted, `signoff sim signoff/maytrip.toml seqflow`) | met |
+| Sequencer routing violations | 0 | | 0 | met |
 | Core alone: static trip, 1.10 V setting (signoff/detector_core.toml) | 1.03 to 1.17 V | 1.041 to 1.185 V | 1.041 to 1.185 V | missed at ss_cold_rlow, listed in signoff/pending |
 
 Rows of the project's own, met at the five corners in the same run (boost stage schematic): the highest forward bias of a p+ area over its well in the boost stage is 0.244 to 0.261 V (below 0.3 V); no wordline pulse was partly boosted or used a stale decision; the wordline peak at 1.27 V is below the kit's 1.6 V sg13_lv limit (1.589 V at most); and the boosted node stays below the 1.6 V junction limit of its sg13_hv devices (1.585 V at most).
+
+![Routed sequencer](doc/maytrip_seq.png)
+
+The sequencer is placed and routed on the kit's standard cells by the stock OpenROAD flow (`make seqflow`, flow/seq_flow.sh): 33 cells with the kit's clock gate kept, in a 96.2 µm square die, 0 routing violations. OpenSTA times the extracted layout at the slow and fast corners with 5 % derates: worst setup slack 1.529 ns (EVAL within 2 ns of STROBE), worst hold slack 0.119 ns; the outputs EN, RSEL and BOOST_EN arrive 0.86 ns after STROBE's rise at the slow corner, against 10 ns allowed. The figures come from `signoff sim signoff/maytrip.toml seqflow --out build/sf` on this version; the design notes give the constraints.
 
 Figures that no locked row judges, from the same runs: the dynamic offset of the clocked compare is −0.5 to −3.5 mV on the schematic and −0.5 to −29.5 mV extracted, largest at ss and 125 °C, where the wiring on the compare's output slows its weak gain stage; the supply current with WL_IN pulsing every strobe and BOOST_EN low is 7.28 µA at tt (extracted core); the wordline reaches 1.640 to 1.650 V with the boost firing at 1.32 V, above the kit's 1.6 V sg13_lv limit, and 1.610 V at most over the system profile (ff_hot_rlow); and at 1.27 V the kit's SOA check still flags one sg13_hv device of the boost stage's driver gate. These are listed in signoff/pending, as are the crossings outside CI that miss a window (design notes).
 
@@ -85,7 +91,7 @@ bash scripts/test.sh    # builds everything, runs the project's tests and signs 
 
 `signoff` is a tool that this project needs: it judges the built circuit against the specification's locked rows at every corner. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-Other make targets: `make layout-rules` runs the rule script below on every drawn cell (part of `make test`), `make sigma-budget` writes the trip mismatch budget from a static sensitivity run, `make devices` prints the kit's threshold and β shifts and `make mismatch` checks the kit's mismatch formula against 30 seeds (doc/design-notes.md), `make netlists` rewrites the committed netlists from the schematics, `make rtl` builds the sequencer's simulation image, `make layout` draws the detector core's cells from the kit's PCells into build/gds/ (layout/detector_core.py, run with $PYTHON_EXE), and `make layout-png` renders the drawn core to doc/detector_core.png.
+Other make targets: `make layout-rules` runs the rule script below on every drawn cell (part of `make test`), `make sigma-budget` writes the trip mismatch budget from a static sensitivity run, `make devices` prints the kit's threshold and β shifts and `make mismatch` checks the kit's mismatch formula against 30 seeds (doc/design-notes.md), `make netlists` rewrites the committed netlists from the schematics, `make rtl` builds the sequencer's simulation image, `make layout` draws the detector core's cells from the kit's PCells into build/gds/ (layout/detector_core.py, run with $PYTHON_EXE), `make layout-png` renders the drawn core to doc/detector_core.png, `make seqflow` places, routes and times the sequencer (flow/seq_flow.sh, about 2 minutes on two threads, work under build/seqflow), and `make seqflow-png` renders its layout to doc/maytrip_seq.png.
 
 Outside CI, `make crossings` runs the trip, boost, latch and range switch benches once at each crossing of benches/crossings.toml (ss at 125 °C, ff at −40 °C, ff at 125 °C and 1.00 V, sf and fs at −40 and 125 °C) and writes build/crossings/results.md; `make rppd-width` runs the trip bench with every rppd segment 3 % narrower and wider and writes build/rppd-width/results.md. `make crossings CROSSINGS=sf_cold` or `make rppd-width RPPD_CORNERS=tt` runs a subset.
 

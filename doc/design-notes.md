@@ -244,6 +244,29 @@ CMP is driven by the fixed, weak compare pair, so a kick costs the same whatever
 
 The trip rows stay in signoff/pending with the three attempts and their best figure: the extracted core of the second cut, which is the drawn one.
 
+## Sequencer flow
+
+`bash flow/seq_flow.sh` (also `make seqflow`) places and routes rtl/maytrip_seq.sv on the kit's sg13g2_stdcell with the stock OpenROAD flow in $FLOW_HOME, working under build/seqflow, and then times the routed layout itself. The flow reads flow/config.mk and flow/maytrip_seq.sdc:
+
+- CORNERS = slow fast, with the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty, so that every repair sees both; HOLD_SLACK_MARGIN = 0.1 ns.
+- CTS_CLUSTER_SIZE = 8 and CTS_BUF_DISTANCE = 100, because the Liberty fanout limit of 8 binds the tree too; tracks at 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5 (flow/make_tracks.tcl), a global-route layer adjustment of 0.3 (flow/fastroute.tcl), and fill without decap cells.
+- The clock gate eval_gate (sg13g2_lgcp_1, which the platform lists as dont-use) is dont-touch from the floorplan on, lifted only while the grid connects supplies and while the tree builder rewires its clock pin (entries 36 and 37 below). The script fails unless the routed netlist still holds it as that cell.
+- Two threads (NUM_CORES = 2); synthesis through read_slang.
+
+The constraints: STROBE at 100 ns, 50 % duty, with 0.2 ns setup and 0.05 ns hold uncertainty; 5 % derates early and late on every cell and net; each input driven by sg13g2_buf_4. FLAG counts from STROBE's fall, at most 12 ns (its 10 ns of settling after EVAL's fall, plus 2 ns for the tree, the gate and the wire) and at least 0.5 ns. RANGE_SEL comes from host logic on STROBE, 0.1 to 20 ns after its rise. RST_N is asynchronous: its path to the synchroniser's clears is bounded at 10 ns and has no hold check. EN, RSEL and BOOST_EN must settle within 10 ns of STROBE's rise (output delay 90 ns), and EVAL, a clock with no register behind it, within 2 ns of STROBE at either edge (set_max_delay), the 2 ns that FLAG's input delay assumes. The loads are the analog core's gates plus about 5 fF of wire: 15 fF on EVAL, 10 fF on EN, RSEL and BOOST_EN.
+
+After the flow, flow/seq_extract.tcl extracts the routed layout with the platform's OpenRCX rules, scaled by 1.11 for the slow corner and 0.89 for the fast one (resistance and both capacitances), and flow/seq_sta.tcl times it in OpenSTA with one corner's Liberty loaded, clocks propagated and the derate set again. flow/seq_report.py prints the worst setup and hold slack over both corners and the detailed router's violation count; it fails on a missing or unfinished timing log, a slack that is not a number, looks like seconds or means that nothing was timed, a driver without parasitics that drives something, a missing router log or violation report, or a report whose entries differ from the router's last count. `make test` checks it on the cases under tests/cases/ without running the flow.
+
+Figures from the routed and extracted layout, `signoff sim signoff/maytrip.toml seqflow --out build/sf` (and again from `make seqflow`, identical):
+
+| Figure | Slow | Fast | Worst |
+|---|---|---|---|
+| Setup slack (ns) | 1.529 (STROBE to EVAL, 0.47 ns against 2 ns) | 1.804 | 1.529 |
+| Hold slack (ns) | 0.364 (removal at the range and debounce flops) | 0.119 (EN to the clock gate's GATE) | 0.119 |
+| Routing violations | | | 0 |
+
+The outputs EN, RSEL and BOOST_EN arrive 0.86 ns after STROBE's rise at the slow corner and keep 8.9 ns of their 10 ns. The layout holds 33 cells: 7 flip-flops, the clock gate, 6 tree buffers, 3 input and 3 output buffers, 3 hold delay cells, 8 logic cells and 2 ties, on a core of 3456 µm² (about 59 µm square, 18 % used) inside a 96.2 µm square die; the core is this large because the platform's TopMetal2 stripe needs a core over 54 µm wide. doc/maytrip_seq.png (`make seqflow-png`) shows it.
+
 ## Design failures
 
 Each entry gives what failed, its cause and the fix.
@@ -282,7 +305,13 @@ Each entry gives what failed, its cause and the fix.
 32. **Sensitivity run could not reach the fingers of an xschem array.** `make sigma-budget` stopped with "no such device" on xdut.xdetect.xm4, because an array instance such as XM4[0] cannot be named inside `alter @dev[param]`. Fix: the script includes copies of the project's netlists in its run folder with XM4[0] renamed XM4_0, and alters those names; the table keeps the netlists' own names.
 33. **Riser guard for the extraction shift.** Keeping two riser slots clear beside each sensitive riser removed the extracted trip's −26 mV at ss_cold_rhigh, 125 °C but put the dynamic offset at +6.5 and +7.5 mV at ff_hot_rlow, −40 °C. Cause: the clock lines still couple into CMP, PMID and VOUT; the guard only rebalanced the kicks. Not taken; open (third attempt's section).
 34. **More trials on the extraction shift, none taken.** PMID marked sensitive as well (−15.5 and −12.5 mV: the risers moved and CMP picked up DLY3 and DLY4 inside the evaluation); a gain inverter of two to six repeated 0.15/4 µm copies, which keeps its threshold (−6.5 to −12.5 mV against −16.5 and −22.5 mV in the two layouts tried, since the copies' gates slow CMP; about 0.3 µA more each); a short VOUT in one tier (VOUT's wiring from 5.5 to 1.9 fF, but DLY4 to CMP rose to 1.4 fF: −32.5 and −33.5 mV); the equaliser released from an inverted DLY4, so the delay chain toggles while CMP and VOUT are held (cures the clock kicks, −22.5 mV left from VOUT's load; the schematic goes from −3.5 to −5.5 mV); a guard of two tracks and 3 µm (−29.5 and −28.5 mV); a four-times EQ driver (no change). Runs on edited copies of the extracted netlist and trial layouts, ss_cold_rhigh at 125 °C.
+35. **Power grid refused the sequencer's first floorplan.** PDN-0185: insufficient width (52.92 µm) for the TopMetal2 straps at 15 % utilisation. Cause: the platform's grid puts a TopMetal2 stripe 13.6 µm into the core with 40 µm of strap width, more than a core sized for 30 cells. Fix: CORE_UTILIZATION = 12, a core of about 59 µm.
+36. **The kept clock gate lost its supplies.** With eval_gate dont-touch from the floorplan, the grid step printed ODB-0383 (skipped in global connections), which would have left its VDD and VSS open. Fix: the grid step lifts dont-touch before it connects and sets it again after (PRE_PDN_TCL, POST_PDN_TCL).
+37. **Tree builder stopped at the clock gate.** ODB-0370: attempt to disconnect term CLK of dont_touch instance eval_gate. Cause: clock tree synthesis rewires the gate's clock pin to a tree buffer. Fix: dont-touch lifted for the tree (PRE_CTS_TCL), the flow's repair after the tree switched off (SKIP_CTS_REPAIR_TIMING = 1), and run in POST_CTS_TCL once the gate is kept again, with detailed placement and a placement check.
+38. **Both slacks printed as 0.0000.** The first timing script formatted `sta::worst_slack_cmd`, which returns seconds, with four decimals, so a 9 ns slack read as 0 ns and would still have met a row of at least 0. Fix: `worst_slack` (in ns) printed with %g, and the report script rejects a slack whose size lies between 0 and 1e-6 (a case in `make test`).
 
 ## Run time
 
 The CI run of this version (`bash .ci/run` in a fresh clone with an empty HOME and a copy of the shared folder beside it, 8 cores) took 1132 s, 19 minutes, within the 30-minute aim; its make test step ran 102 tests, all passed. The first cut's run took 2511 s. The system bench no longer sets the time: one run takes 8.6 to 13 CPU minutes a corner (design failure 23), and the five run side by side. signoff/maytrip.toml's spec check took 971 s of the run, with the trip rows on the extracted core. One extracted trip search at the ss_cold_rhigh process and 125 °C takes 47 s of CPU with 11 probes, because the extracted dynamic offset moves the static bracket twice, against 22.4 s for the schematic search at the same point and the 20 s budget (layout section). The outside-CI targets took 1728 s (`make crossings`), 1226 s (`make rppd-width`) and about 10 minutes (`make sigma-budget`).
+
+The sequencer's flow script (`make seqflow`, two threads) takes 80 to 111 s on this machine, 44 to 63 s of it in the flow's steps and most of that in detailed routing; the timing at both corners adds about 2 s. CI runs it once, as the seqflow bench.
