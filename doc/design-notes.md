@@ -265,7 +265,7 @@ Figures from the routed and extracted layout, `signoff sim signoff/maytrip.toml 
 | Hold slack (ns) | 0.364 (removal at the range and debounce flops) | 0.119 (EN to the clock gate's GATE) | 0.119 |
 | Routing violations | | | 0 |
 
-The outputs EN, RSEL and BOOST_EN arrive 0.86 ns after STROBE's rise at the slow corner and keep 8.9 ns of their 10 ns. The layout holds 33 cells: 7 flip-flops, the clock gate, 6 tree buffers, 3 input and 3 output buffers, 3 hold delay cells, 8 logic cells and 2 ties, on a core of 3456 µm² (about 59 µm square, 18 % used) inside a 96.2 µm square die; the core is this large because the platform's TopMetal2 stripe needs a core over 54 µm wide. doc/maytrip_seq.png (`make seqflow-png`) shows it.
+The flow's own last report, with both corners in one session and its own extraction, gave 1.535 ns and 0.116 ns, within 6 ps of these. The outputs EN, RSEL and BOOST_EN arrive 0.86 ns after STROBE's rise at the slow corner and keep 8.9 ns of their 10 ns. The layout holds 33 cells: 7 flip-flops, the clock gate, 6 tree buffers, 3 input and 3 output buffers, 3 hold delay cells, 8 logic cells and 2 ties, on a core of 3456 µm² (about 59 µm square, 18 % used) inside a 96.2 µm square die; the core is this large because the platform's TopMetal2 stripe needs a core over 54 µm wide. doc/maytrip_seq.png (`make seqflow-png`) shows it.
 
 ## Design failures
 
