@@ -8,7 +8,7 @@ BUILD := build
 CELLS := detect rangesw compare latch wlboost
 STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl seqbench test clean layout layout-png layout-rules datasheet-runs datasheet-plots
+.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl seqbench seqflow seqflow-png test clean layout layout-png layout-rules datasheet-runs datasheet-plots
 
 all: fresh-netlists rtl
 
@@ -60,6 +60,16 @@ seqbench:
 	@iverilog -g2012 -s seq_reset -o $(SEQ_BUILD)/seq_reset.vvp $(SEQ_CELLS) rtl/maytrip_seq.sv \
 	  benches/seq_reset.sv >$(SEQ_BUILD)/seq_reset.compile.log 2>&1 || { grep -v "sorry: ifnone" $(SEQ_BUILD)/seq_reset.compile.log; exit 1; }
 	@python3 scripts/seqbench.py $(SEQ_BUILD)
+
+# Place and route the sequencer on the stock OpenROAD flow, then time it
+# at the slow and fast corners (work under build/seqflow)
+seqflow:
+	bash flow/seq_flow.sh
+
+# Picture of the routed sequencer for the datasheet (after make seqflow)
+seqflow-png:
+	klayout -zz -r flow/seq_layout_png.py \
+	  -rd gds=$(BUILD)/seqflow/results/ihp-sg13g2/maytrip_seq/base/6_final.gds -rd png=doc/maytrip_seq.png
 
 # Kit device shifts at tt, ss and ff
 DEVICE_CORNERS := tt ss ff
