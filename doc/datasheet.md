@@ -42,7 +42,7 @@ Blocks: detect stage, range switch, compare inverter with gain stage, strobed la
 | 0 to 50 ns | compare and gain inverters decide |
 | 50 ns, STROBE falls | EVAL falls, the latch fires; FLAG settles within 10 ns and holds |
 
-After reset, EN rises at the first STROBE rise and the first evaluation follows one strobe later. Samples taken before the first evaluation has ended, and the sample at a range change, are discarded. SAG rises after two consecutive valid high samples (at most three strobes after the rail falls through the trip) and falls at the first valid low sample (at most two strobes after it recovers). A range change keeps SAG. A change of SAG takes effect at the next wordline pulse, never inside one.
+RST_N is synchronised by two flops: after RST_N rises, reset ends at the second STROBE rise, EN rises at the next one, and the first evaluation follows one strobe later. EVAL comes from the kit's clock-gate cell, which has no reset: if STROBE is high at power-up, EVAL is undefined until STROBE first falls, and that evaluation's flag is discarded. Samples taken before the first evaluation has ended, and the sample at a range change, are discarded. SAG rises after two consecutive valid high samples (at most three strobes after the rail falls through the trip) and falls at the first valid low sample (at most two strobes after it recovers). A range change keeps SAG. A change of SAG takes effect at the next wordline pulse, never inside one.
 
 ## Results
 
@@ -66,8 +66,8 @@ From `signoff run signoff/maytrip.toml` in the CI run named in the README, at th
 | Whole circuit, wrong strobes and bits | 0 | 0 | every corner | | extracted core | met |
 | Model trip against transistors | ≤ 10 mV | not measured | | | model and extracted | not built yet, listed |
 | Sequencer bench and reset test | 0 failures | not measured | | | RTL | not built yet, listed |
-| Sequencer setup and hold slack, 5 % derate | ≥ 0 ns | not measured | | | routed netlist | not built yet, listed |
-| Sequencer routing violations | 0 | not measured | | | routed | not built yet, listed |
+| Sequencer setup and hold slack, 5 % derate | ≥ 0 ns | 1.529 ns setup, 0.119 ns hold | slow (setup), fast (hold) | 1.529 ns, 0.119 ns | routed and extracted sequencer | met |
+| Sequencer routing violations | 0 | 0 | | | routed sequencer | met |
 
 The signoff tool's own table labels every row "on the schematic"; the cells it simulated for the trip, flag, mismatch, current and system rows read "extracted by Magic" for detect, rangesw, compare and latch (each run's cells.spice), and the plot script checks that for every run it reads.
 
