@@ -1,0 +1,62 @@
+* Maytrip model: compare switching point against the rail
+
+.param logic_high=1.4
+
+* Rail and EVAL through a kit buffer
+* EVAL is held high, so the compare stage stays on as in an evaluation.
+vrail vdd 0 dc 1.2
+vev eval_source 0 dc {logic_high}
+xeval eval eval_source vdd 0 sg13g2_buf_2
+
+* Input through one rppd segment of the detect string
+vin input_source 0 dc 0.2
+xsource input_source vcmp 0 rppd w=1e-6 l=17.25e-6 b=0
+
+* Compare stage loaded by the latch
+xcompare vdd 0 eval vcmp vout compare
+xlatch vdd 0 eval vout flag latch
+
+.control
+set num_threads=1
+set wr_singlescale
+set appendwrite
+save v(vdd) v(vcmp) v(vout) v(xcompare.cmp)
+
+* Find the switching point at the lowest rail level
+* It is where the gain inverter's output meets its input.
+alter vrail dc = 0.98
+dc vin 0.05 0.45 2m
+meas dc coarse when v(vout)=v(xcompare.cmp) cross=1
+set found = "$&coarse"
+set previous = "$&coarse"
+destroy all
+
+* Follow it up the rail in 10 mV steps
+* A 1.5 mV sweep over 48 mV about the point extrapolated from the last two
+* finds it, and a 0.05 mV sweep over 3.2 mV resolves it. A point outside
+* either stops the run with a failed measure.
+let rail = 0.98
+while rail < 1.3405
+  let center = 2 * $found - $previous
+  let low = center - 0.024
+  let high = center + 0.024
+  set low = "$&low"
+  set high = "$&high"
+  set rail_text = "$&rail"
+  alter vrail dc = rail
+  dc vin $low $high 1.5m
+  meas dc coarse when v(vout)=v(xcompare.cmp) cross=1
+  let low = coarse - 0.0016
+  let high = coarse + 0.0016
+  set low = "$&low"
+  set high = "$&high"
+  destroy all
+  dc vin $low $high 0.05m
+  meas dc fine when v(vout)=v(xcompare.cmp) cross=1
+  set previous = $found
+  set found = "$&fine"
+  wrdata compare.txt v(vdd) v(vcmp) v(vout) v(xcompare.cmp)
+  destroy all
+  let rail = $rail_text + 0.01
+end
+.endc

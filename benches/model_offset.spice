@@ -1,0 +1,71 @@
+* Maytrip model: clocked offset of compare and latch at a held rail
+
+.param logic_high=1.4
+.param rail=1.1
+.param source_rail=1.1
+.param source_center=1.1
+.param range_sel=0
+.csparam bracket_center={source_center}
+
+* Held rail of compare and latch, with its decoupling
+vrail rail_source 0 dc {rail}
+rrail rail_source vdd 2
+xdecap vdd 0 cparasitic C=1p
+
+* Detect stage and range switch on a rail of their own
+* Moving only this rail moves VCMP through its real source impedance, so
+* the compare's kickback sees the detect node as in the core.
+vsource detect_source 0 dc {source_rail}
+rsource detect_source vdd_detect 2
+xdecap_detect vdd_detect 0 cparasitic C=1p
+ven en_source 0 dc {logic_high}
+vrs rsel_source 0 dc {range_sel*logic_high}
+xen en en_source vdd_detect 0 sg13g2_buf_1
+xrsel rsel rsel_source vdd_detect 0 sg13g2_buf_1
+xdetect vdd_detect 0 en vdet tap_hi detect
+xrange vdd_detect 0 rsel vdet tap_hi vcmp rangesw
+
+* EVAL through a kit buffer, as in the trip search
+vev eval_source 0 dc {logic_high} pulse(0 {logic_high} 50n 0.2n 0.2n 49.8n 100n)
+xeval eval eval_source vdd 0 sg13g2_buf_2
+
+* Compare and latch, FLAG loaded by the sequencer's input buffer
+xcompare vdd 0 eval vcmp vout compare
+xlatch vdd 0 eval vout flag latch
+xload flag_seen flag vdd 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save v(vdd) v(flag) v(vout)
+
+* Bisect the detect rail at which the third latched FLAG turns high
+* Nine probes take the 320 mV bracket to 0.6 mV of detect rail, about
+* 0.03 mV at VCMP. Each probe prints its FLAG, VOUT just before the EVAL
+* fall and VOUT at the end of the equalised phase before it.
+let low = bracket_center - 0.16
+let high = bracket_center + 0.16
+set low = "$&low"
+set high = "$&high"
+let probe = 0
+while probe < 9
+  let target = ($low + $high) / 2
+  set target = "$&target"
+  set probe_text = "$&probe"
+  alterparam source_rail = $target
+  reset
+  tran 0.5n 320n 0 0.2n
+  meas tran probe_flag find v(flag) at=312n
+  meas tran probe_rail find v(vdd) at=312n
+  meas tran decision find v(vout) at=299.9n
+  meas tran equalised find v(vout) at=249n
+  let sagged = probe_flag gt probe_rail / 2
+  echo "probe $probe_text $target $&sagged $&decision $&equalised"
+  if sagged
+    set high = $target
+  else
+    set low = $target
+  end
+  destroy all
+  let probe = $probe_text + 1
+end
+.endc

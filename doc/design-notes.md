@@ -282,6 +282,7 @@ Each entry gives what failed, its cause and the fix.
 32. **Sensitivity run could not reach the fingers of an xschem array.** `make sigma-budget` stopped with "no such device" on xdut.xdetect.xm4, because an array instance such as XM4[0] cannot be named inside `alter @dev[param]`. Fix: the script includes copies of the project's netlists in its run folder with XM4[0] renamed XM4_0, and alters those names; the table keeps the netlists' own names.
 33. **Riser guard for the extraction shift.** Keeping two riser slots clear beside each sensitive riser removed the extracted trip's −26 mV at ss_cold_rhigh, 125 °C but put the dynamic offset at +6.5 and +7.5 mV at ff_hot_rlow, −40 °C. Cause: the clock lines still couple into CMP, PMID and VOUT; the guard only rebalanced the kicks. Not taken; open (third attempt's section).
 34. **More trials on the extraction shift, none taken.** PMID marked sensitive as well (−15.5 and −12.5 mV: the risers moved and CMP picked up DLY3 and DLY4 inside the evaluation); a gain inverter of two to six repeated 0.15/4 µm copies, which keeps its threshold (−6.5 to −12.5 mV against −16.5 and −22.5 mV in the two layouts tried, since the copies' gates slow CMP; about 0.3 µA more each); a short VOUT in one tier (VOUT's wiring from 5.5 to 1.9 fF, but DLY4 to CMP rose to 1.4 fF: −32.5 and −33.5 mV); the equaliser released from an inverted DLY4, so the delay chain toggles while CMP and VOUT are held (cures the clock kicks, −22.5 mV left from VOUT's load; the schematic goes from −3.5 to −5.5 mV); a guard of two tracks and 3 µm (−29.5 and −28.5 mV); a four-times EQ driver (no change). Runs on edited copies of the extracted netlist and trial layouts, ss_cold_rhigh at 125 °C.
+35. **Model bench: the compare's switching point escaped its sweep window at ss_cold_rlow.** The characterisation followed the switching point up the rail in 10 mV steps with a 6 mV sweep centred on a straight extrapolation, and stopped with a failed measure at 0.99 V. Cause: at ss and −40 °C the point rises by 3.9 mV per 10 mV of rail, against about 2 mV at tt, and the first step had no slope to extrapolate from. Fix: each rail level takes a 1.5 mV sweep over 48 mV about the extrapolated point, then a 0.05 mV sweep over 3.2 mV about the crossing that it finds.
 
 ## Run time
 
