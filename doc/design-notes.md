@@ -324,6 +324,7 @@ Each entry gives what failed, its cause and the fix.
 39. **Sequencer bench saw no reset held from time zero.** EN, RSEL and BOOST_EN were unknown until the first STROBE rise, and EVAL in the first high phase. Cause: as in entry 13, a level set at time zero makes no edge for the flops' asynchronous reset in Icarus. Fix: both benches assert RST_N with a falling edge after time zero.
 40. **Reset test counted known outputs as unknown.** Every check failed with all four outputs at 0 or 1. Cause: Icarus 13's `$isunknown` returns 1 for a fully known vector. Fix: the test takes the reduction XOR of the outputs and compares it with x.
 41. **Reset test failed at power-up with STROBE high.** EVAL was unknown 0.5 ns after the reset assertion at 7 ns. Cause: the kit's clock-gate latch had never been open, and it has no reset. Not a fault of the RTL (sequencer bench section); the test judges EVAL from STROBE's first low phase on.
+42. **Model bench: the compare's switching point escaped its sweep window at ss_cold_rlow.** The characterisation followed the switching point up the rail in 10 mV steps with a 6 mV sweep centred on a straight extrapolation, and stopped with a failed measure at 0.99 V. Cause: at ss and −40 °C the point rises by 3.9 mV per 10 mV of rail, against about 2 mV at tt, and the first step had no slope to extrapolate from. Fix: each rail level takes a 1.5 mV sweep over 48 mV about the extrapolated point, then a 0.05 mV sweep over 3.2 mV about the crossing that it finds.
 
 ## Run time
 
