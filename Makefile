@@ -8,7 +8,7 @@ BUILD := build
 CELLS := detect rangesw compare latch wlboost
 STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl test clean layout layout-png layout-rules
+.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl test clean layout layout-png layout-rules model-records
 
 all: fresh-netlists rtl
 
@@ -88,6 +88,11 @@ crossings:
 
 rppd-width:
 	python3 scripts/rppd_width.py $(RPPD_CORNERS)
+
+# Outside CI: the model's trip over the rail at each corner and at -40, 27
+# and 125 C, characterised by the model bench's block benches
+model-records: layout
+	python3 scripts/model_records.py
 
 # Draw the detector core's leaf cells from the kit's PCells
 # The script runs the kit's PCells one at a time, in one process.
