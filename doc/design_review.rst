@@ -194,3 +194,29 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - ``boost.boosted_peak_v`` and ``boost.soa_warnings``
      - With WL brought to VDD before the plate rises, the boosted node peaks at 1.585 V at most (own row boosted_node_junction_limit); at 1.27 V the SOA check still flags the driver-gate inverter's PMOS (up to 1.698 V)
      - Node met; the driver-gate undershoot open, listed
+
+Review of the architecture changes
+----------------------------------
+
+Two changes of the second cut alter the plan: the compare pair stays biased while the detector is enabled, with only its output equalised while EVAL is low, and a boosted pulse takes WL to VDD through a direct driver before the boost driver joins and the plate rises. A reviewer with no part in them, given the specification, the plan and the two changed netlists, worked cases through them with single-bench runs (``signoff sim signoff/maytrip.toml boost`` at ff_hot_rhigh, 1.27 V and ss_cold_rlow, 1.08 V; ``current`` at tt) and small decks of its own that include the project's netlists. The review ran in part: the trip bench, mismatch, the equaliser delay at ff and −40 °C and the system bench were not run, because a configuration file was mid-merge when the trip run started.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run that covers it
+   * - A1
+     - End of every boosted pulse at ff_hot_rhigh, VDD 1.27 V: DRIVER_GATE falls to −0.18 V while BOOSTED is near 1.53 V, so the driver-gate PMOS XM3 (sg13_hv, bulk on BOOSTED) sees 1.713 V drain to bulk against 1.6 V; the kit's SOA check prints 183 lines for it (1.456 V at ss_cold_rlow, 1.08 V). The node's own row passes because it judges BOOSTED alone
+     - Kit limit, every boosted pulse at the top of the 1.20 V window
+     - Turn the driver XM8 off before the pull-down XM10 turns on (pull-down from a later tap, or gated by DRIVER_GATE high), and a row on BOOSTED less DRIVER_GATE or on the SOA count; not done yet, listed (boost_hv_junction)
+     - Boost bench at ff_hot_rhigh, 1.27 V, with more probes
+   * - A2
+     - The boost bench's pulse at VDD 1.32 V: BOOSTED 1.647 V and WL 1.649 V at ff_hot_rhigh (1.630 and 1.640 V at ss_cold_rlow), so every sg13_hv device on BOOSTED passes 1.6 V drain to bulk (XM10 1.649 V, level-shifter NMOS drains 1.604 to 1.644 V, XM3 1.780 to 1.786 V); the junction row runs only at 1.08 and 1.27 V
+     - Kit limit, in the rail-recovery case
+     - The datasheet's rail-slew condition must cover the sg13_hv junctions as well as WL's sg13_lv limit; the boost itself exceeds 1.6 V at 1.32 V (boost_wl_stress), listed
+     - ``boost.wl_stress_v`` 1.6486 V (ff_hot_rhigh), 1.6395 V (ss_cold_rlow)
+
+Cases tried that held: the compare and gain inverters draw 0.81 µA with EVAL high and 1.19 µA equalised at tt, 1.20 V (about 1.0 µA on average, inside the 1.5 µA line, although that line's "on while EVAL is high" no longer describes the design; 2.2 µA equalised at 1.40 V); the detect string draws 2.65 µA; the equaliser turns on 1.74 ns (ff, 125 °C, 1.32 V) and 2.19 ns (ss, −40 °C, 1.00 V) after EVAL's fall, against at least 1 ns; VCMP is within 0.74 mV of final 100 ns after EN rises and the first flag is right at ff, 125 °C and ss, −40 °C; VCMP dips 4.7 mV about 2 ns after EVAL falls, after the latch has fired; with the new order the boost follows VWL = VDD·(2Cb + Cp + Cw)/(Cb + Cp + Cw) and gives 1.316 to 1.338 V at 1.08 V and 1.210 V at ss, −40 °C, 1.00 V; no p+ area rose above its well (0.261 V at most); BOOST_EN moved ±0.2 ns about both WL_IN edges gave no partial or stale pulse.
