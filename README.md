@@ -64,8 +64,8 @@ Figures are given twice where the row is about the drawn core. The schematic col
 | Analog supply current, 10 MHz, 1.20 V, tt | 10 µA or less | 4.04 µA with the earlier boost stage | 5.15 µA | met |
 | Whole circuit through the rail profile, tt | 0 wrong | 0 | 0 wrong of 19 judged pulses and 256 bits | met |
 | Whole circuit through the rail profile, every corner | 0 wrong | 0 | 0 wrong at the five corners (15 to 19 judged pulses, 256 bits each) | met |
-| Model trip against the transistors | within 10 mV | | the model is not built yet | listed in signoff/pending |
-| Sequencer bench, reset test | 0 failures | | not built yet | listed in signoff/pending |
+| Model trip against the transistors | within 10 mV | | −0.35 to +1.52 mV at the five corners, both settings (model bench on the extracted cells, `signoff sim signoff/maytrip.toml model`) | met |
+| Sequencer bench, reset test | 0 failures | | 0 failures around the tt model (`make seqbench`) | met |
 | Sequencer setup and hold slack, slow and fast corners, 5 % derate | 0 ns or more | | 1.529 ns and 0.119 ns (routed and extracted, `signoff sim signoff/maytrip.toml seqflow`) | met |
 | Sequencer routing violations | 0 | | 0 | met |
 | Core alone: static trip, 1.10 V setting (signoff/detector_core.toml) | 1.03 to 1.17 V | 1.041 to 1.185 V | 1.041 to 1.185 V | missed at ss_cold_rlow, listed in signoff/pending |

@@ -64,8 +64,8 @@ From `signoff run signoff/maytrip.toml` in the CI run named in the README, at th
 | Analog supply current, 1.20 V, WL_IN idle | ≤ 10 µA | 5.147 µA | tt | 4.85 µA | extracted core | met |
 | Analog supply current, WL_IN every strobe | aim 10 µA | 7.28 µA | tt | | extracted core | within aim |
 | Whole circuit, wrong strobes and bits | 0 | 0 | every corner | | extracted core | met |
-| Model trip against transistors | ≤ 10 mV | not measured | | | model and extracted | not built yet, listed |
-| Sequencer bench and reset test | 0 failures | not measured | | | RTL | not built yet, listed |
+| Model trip against transistors | ≤ 10 mV | +1.52 mV | ss_cold_rhigh, 1.10 V setting | 8.48 mV | model and extracted | met |
+| Sequencer bench and reset test | 0 failures | 0 | Icarus, around the tt model | | RTL and model | met |
 | Sequencer setup and hold slack, 5 % derate | ≥ 0 ns | 1.529 ns setup, 0.119 ns hold | slow (setup), fast (hold) | 1.529 ns, 0.119 ns | routed and extracted sequencer | met |
 | Sequencer routing violations | 0 | 0 | | | routed sequencer | met |
 
@@ -103,7 +103,7 @@ With WL_IN idle the current is 4.14, 5.20, 5.15 and 6.08 µA at VDD 1.00, 1.10, 
 
 ## Model
 
-The real-number model is not built yet; it is listed in signoff/pending.
+model/maytrip_detector.sv is a real-number SystemVerilog model of the detector for the chip's own simulations: `maytrip_detector (input real vdd, input logic en, eval, rsel, output logic flag)`. It takes the detect node and the compare inverter's switching point as lines in VDD, fitted per setting within 30 mV of its trip, VCMP = Vdet + k(VDD − Vdet) with the tap fraction k, solves for the trip where the lines meet, adds the dynamic and latch offsets, and latches FLAG at EVAL's fall. Its parameters come as a package, model/maytrip_detector_params.sv, written by scripts/model_params.py from the model bench's block runs at one corner (the committed package is tt's). The model bench's figures, model less transistors on the extracted cells at each corner's own temperature (`signoff sim signoff/maytrip.toml model`): +0.40 / +0.23 mV (tt), +0.98 / −0.35 mV (ss_cold_rlow), +1.52 / +0.97 mV (ss_cold_rhigh), −0.32 / +0.87 mV (ff_hot_rlow), +0.75 / +0.09 mV (ff_hot_rhigh) at the 1.10 / 1.20 V settings. `make model-records` runs the model over the whole rail and −40, 27 and 125 °C at each corner (model trips 0.999 to 1.180 V and 1.097 to 1.279 V); the trip histogram from the mismatch samples' parameters and the boost ratio are not in the model yet (signoff/pending).
 
 ## Open items
 
