@@ -50,7 +50,7 @@ Maytrip is a clocked supply-region detector with a bootstrapped SRAM wordline bo
 
 The drawn detector core (detect, rangesw, compare and latch, `make layout-png`) is 86.1 µm × 88.6 µm, over the 80 µm × 50 µm aim because of its 80-segment rppd string and 24-finger compare NMOS array; every cell has zero DRC errors and an LVS match in the CI run of `signoff run signoff/detector_core.toml`, and the project's own rule script finds nothing in it.
 
-Figures are given twice where the row is about the drawn core. The schematic column comes from single-bench runs of `signoff sim signoff/maytrip.toml BENCH` on the schematic netlists, as the design notes name them. The extracted column comes from the CI run of `signoff run signoff/maytrip.toml` of this version (`bash .ci/run` in a fresh clone, 1132 s), where detect, rangesw, compare and latch are simulated from their capacitance-only extraction and the boost stage from its schematic. The corners are the locked five: tt (1.20 V, 27 °C), ss_cold_rlow and ss_cold_rhigh (ss, 1.00 V, −40 °C, rppd bcs or wcs, cap_cmim bcs) and ff_hot_rlow and ff_hot_rhigh (ff, 1.32 V, 125 °C, rppd bcs or wcs, cap_cmim wcs). The trip and flag rows also run each corner's process at −40, 27 and 125 °C.
+Figures are given twice where the row is about the drawn core. The schematic column comes from single-bench runs of `signoff sim signoff/maytrip.toml BENCH` on the schematic netlists, as the design notes name them. The extracted column comes from the CI run of `signoff run signoff/maytrip.toml` of this version (`bash .ci/run` in a fresh clone, 1341 s), where detect, rangesw, compare and latch are simulated from their capacitance-only extraction and the boost stage from its schematic. The corners are the locked five: tt (1.20 V, 27 °C), ss_cold_rlow and ss_cold_rhigh (ss, 1.00 V, −40 °C, rppd bcs or wcs, cap_cmim bcs) and ff_hot_rlow and ff_hot_rhigh (ff, 1.32 V, 125 °C, rppd bcs or wcs, cap_cmim wcs). The trip and flag rows also run each corner's process at −40, 27 and 125 °C.
 
 | Row | Limit | Schematic | Extracted core | Status |
 |---|---|---|---|---|
@@ -87,7 +87,7 @@ bash scripts/run.sh     # the whole circuit through its rail profile at the typi
 bash scripts/test.sh    # builds everything, runs the project's tests and signs off
 ```
 
-`scripts/run.sh` netlists the schematics, compiles the sequencer for ngspice's d_cosim under Icarus, and runs benches/system.spice at tt, printing the trips it measured, the boost decisions it judged and the bits it read back. `scripts/test.sh` is the test command that CI runs: `make test` (fresh netlists, the sequencer, the device bench, the drawn core and its rule check, and the project's own tests), then `signoff run` on every configuration in signoff/: signoff/maytrip.toml (kind models, every locked row) and signoff/detector_core.toml (kind analog, DRC, LVS and extraction of the drawn core, with one row on the core alone). The whole CI run took 1132 s on 8 cores.
+`scripts/run.sh` netlists the schematics, compiles the sequencer for ngspice's d_cosim under Icarus, and runs benches/system.spice at tt, printing the trips it measured, the boost decisions it judged and the bits it read back. `scripts/test.sh` is the test command that CI runs: `make test` (fresh netlists, the sequencer, the device bench, the drawn core and its rule check, and the project's own tests), then `signoff run` on every configuration in signoff/: signoff/maytrip.toml (kind models, every locked row) and signoff/detector_core.toml (kind analog, DRC, LVS and extraction of the drawn core, with one row on the core alone). The whole CI run of this version took 1341 s on 8 cores (fresh clone, empty HOME; make test 133 passed).
 
 `signoff` is a tool that this project needs: it judges the built circuit against the specification's locked rows at every corner. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 

@@ -331,3 +331,5 @@ Each entry gives what failed, its cause and the fix.
 The CI run of this version (`bash .ci/run` in a fresh clone with an empty HOME and a copy of the shared folder beside it, 8 cores) took 1132 s, 19 minutes, within the 30-minute aim; its make test step ran 102 tests, all passed. The first cut's run took 2511 s. The system bench no longer sets the time: one run takes 8.6 to 13 CPU minutes a corner (design failure 23), and the five run side by side. signoff/maytrip.toml's spec check took 971 s of the run, with the trip rows on the extracted core. One extracted trip search at the ss_cold_rhigh process and 125 °C takes 47 s of CPU with 11 probes, because the extracted dynamic offset moves the static bracket twice, against 22.4 s for the schematic search at the same point and the 20 s budget (layout section). The outside-CI targets took 1728 s (`make crossings`), 1226 s (`make rppd-width`) and about 10 minutes (`make sigma-budget`).
 
 The sequencer's flow script (`make seqflow`, two threads) takes 80 to 111 s on this machine, 44 to 63 s of it in the flow's steps and most of that in detailed routing; the timing at both corners adds about 2 s. CI runs it once, as the seqflow bench.
+
+The CI run of the version with the model, the sequencer bench and flow (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores) took 1341 s, 22 minutes: make test 133 passed; signoff/maytrip.toml's spec check 837 s and its three faults 409 s; both configurations SIGNOFF OPEN with every miss in signoff/pending.
