@@ -29,13 +29,18 @@ def environment(name):
     return value
 
 
+def deck_head(title, body):
+    """Title and includes: this corner's header and cells, the kit's cells, then the body"""
+    return [f"* {title}",
+            f".include {environment('SIGNOFF_HEADER')}",
+            f".include {environment('SIGNOFF_NETLIST')}",
+            f".include {STDCELL}",
+            f".include {ROOT / body}"]
+
+
 def wrapper(title, body, params=()):
     """A deck around one of the model benches, on this corner's header and cells"""
-    lines = [f"* {title}",
-             f".include {environment('SIGNOFF_HEADER')}",
-             f".include {environment('SIGNOFF_NETLIST')}",
-             f".include {STDCELL}",
-             f".include {ROOT / body}"]
+    lines = deck_head(title, body)
     lines += [f".param {name}={value}" for name, value in params]
     return "\n".join(lines + [".end", ""])
 
@@ -72,11 +77,7 @@ def trip_search_deck(range_sel):
         if line.startswith(".param range_sel="):
             line = f".param range_sel={range_sel}"
         lines.append(line)
-    head = ["* Maytrip transistor trip search for the model bench",
-            f".include {environment('SIGNOFF_HEADER')}",
-            f".include {environment('SIGNOFF_NETLIST')}",
-            f".include {STDCELL}",
-            f".include {ROOT / 'spice/detector.spice'}"]
+    head = deck_head("Maytrip transistor trip search for the model bench", "spice/detector.spice")
     tail = ['echo "search_trip $trip"', 'echo "search_static $static"', 'echo "search_probes $probes"',
             ".endc", ".end", ""]
     return "\n".join(head + lines + tail)
