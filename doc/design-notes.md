@@ -333,3 +333,4 @@ The CI run of this version (`bash .ci/run` in a fresh clone with an empty HOME a
 The sequencer's flow script (`make seqflow`, two threads) takes 80 to 111 s on this machine, 44 to 63 s of it in the flow's steps and most of that in detailed routing; the timing at both corners adds about 2 s. CI runs it once, as the seqflow bench.
 
 The CI run of the version with the model, the sequencer bench and flow (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores) took 1341 s, 22 minutes: make test 133 passed; signoff/maytrip.toml's spec check 837 s and its three faults 409 s; both configurations SIGNOFF OPEN with every miss in signoff/pending.
+A second CI run, of the last code change (the model bench's shared deck head), took 1714 s, 29 minutes: make test 133 passed; the spec check 1222 s; both configurations SIGNOFF OPEN. The spec check's time varied by 385 s between the two runs with the same benches, so the 30-minute aim has little margin.
