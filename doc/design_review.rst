@@ -198,7 +198,7 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
 Review of the architecture changes
 ----------------------------------
 
-Two changes of the second cut alter the plan: the compare pair stays biased while the detector is enabled, with only its output equalised while EVAL is low, and a boosted pulse takes WL to VDD through a direct driver before the boost driver joins and the plate rises. A reviewer with no part in them, given the specification, the plan and the two changed netlists, worked cases through them with single-bench runs (``signoff sim signoff/maytrip.toml boost`` at ff_hot_rhigh, 1.27 V and ss_cold_rlow, 1.08 V; ``current`` at tt) and small decks of its own that include the project's netlists. The review ran in part: the trip bench, mismatch, the equaliser delay at ff and −40 °C and the system bench were not run, because a configuration file was mid-merge when the trip run started.
+Two changes of the second cut alter the plan: the compare pair stays biased while the detector is enabled, with only its output equalised while EVAL is low, and a boosted pulse takes WL to VDD through a direct driver before the boost driver joins and the plate rises. A reviewer with no part in them, given the specification, the plan and the two changed netlists, worked cases through them with single-bench runs (``signoff sim signoff/maytrip.toml boost`` at ff_hot_rhigh, 1.27 V and ss_cold_rlow, 1.08 V; ``current`` at tt) and small decks of its own that include the project's netlists. That first part did not run the trip bench, mismatch, the equaliser delay at ff and −40 °C or the system bench, because a configuration file was mid-merge when the trip run started. The rest was worked afterwards by the designers of the two changes, not by an independent reviewer: they read every trip, mismatch and system run of the CI run of 25bcca7 (``bash .ci/run`` on a fresh clone, extracted detector core, schematic boost stage), which carries both changes, and ran one deck for the equaliser at ff and −40 °C (below).
 
 .. list-table::
    :header-rows: 1
@@ -218,5 +218,25 @@ Two changes of the second cut alter the plan: the compare pair stays biased whil
      - Kit limit, in the rail-recovery case
      - The datasheet's rail-slew condition must cover the sg13_hv junctions as well as WL's sg13_lv limit; the boost itself exceeds 1.6 V at 1.32 V (boost_wl_stress), listed
      - ``boost.wl_stress_v`` 1.6486 V (ff_hot_rhigh), 1.6395 V (ss_cold_rlow)
+   * - A3
+     - The clocked trip's dynamic offset (clocked less static trip) lies outside the ±5 mV budget at 18 of the 30 extracted trip points of the CI run of 25bcca7, all negative, worst −29.5 and −23.5 mV at ss_cold_rhigh and 125 °C; with the compare pair biased between decisions CMP is driven by the fixed, weak pair alone, so a kick from a clock line costs the same however CMP is loaded
+     - Budget of the trip, worst at ss and 125 °C where it takes the trip out of its window
+     - Not a fault of the change on the schematic (−3.5 mV there at ss_cold_rhigh, 125 °C); the extracted couplings of the clock lines into VOUT, CMP and PMID are listed (extraction_shift)
+     - Trip bench at the five corners, −40, 27 and 125 °C, extracted core (dyn_offset_mv)
+   * - A4
+     - The system profile's highest WL is 1.610 V at ff_hot_rlow and 1.597 V at ss_cold_rlow, where the boost outlives the sag as the rail recovers at 250 mV/µs; the case of A2 inside the whole circuit
+     - Kit limit, rail-recovery case
+     - No fix in the boost order; the datasheet's rail-slew condition bounds it (listed with A2, boost_wl_stress)
+     - System bench, ``system.wl_max_v``, five corners
 
 Cases tried that held: the compare and gain inverters draw 0.81 µA with EVAL high and 1.19 µA equalised at tt, 1.20 V (about 1.0 µA on average, inside the 1.5 µA line, although that line's "on while EVAL is high" no longer describes the design; 2.2 µA equalised at 1.40 V); the detect string draws 2.65 µA; the equaliser turns on 1.74 ns (ff, 125 °C, 1.32 V) and 2.19 ns (ss, −40 °C, 1.00 V) after EVAL's fall, against at least 1 ns; VCMP is within 0.74 mV of final 100 ns after EN rises and the first flag is right at ff, 125 °C and ss, −40 °C; VCMP dips 4.7 mV about 2 ns after EVAL falls, after the latch has fired; with the new order the boost follows VWL = VDD·(2Cb + Cp + Cw)/(Cb + Cp + Cw) and gives 1.316 to 1.338 V at 1.08 V and 1.210 V at ss, −40 °C, 1.00 V; no p+ area rose above its well (0.261 V at most); BOOST_EN moved ±0.2 ns about both WL_IN edges gave no partial or stale pulse.
+
+Cases tried in the second part that held (CI run of 25bcca7 unless named):
+
+- Trip bench, 30 points (five corners, −40, 27 and 125 °C, both settings), extracted core: every search ended with a bisected trip and 0 wrong first flags after the 30 mV steps each way (flag_1v10 and flag_1v20 are 0 at every point); the trip window misses at ss_cold_rhigh and 125 °C and at ff_hot_rlow (1.20 V setting) are the ones listed with the trip rows, and are not caused by either change (the schematic gives 1.020 and 1.113 V there against 0.994 and 1.094 V extracted).
+- Mismatch, 30 samples at tt, extracted core: trip sigma 5.49 mV (1.10 V setting) and 6.93 mV (1.20 V setting) against 12 mV.
+- System bench at the five corners (extracted core, schematic boost stage): system.errors 0 everywhere (no boost disagreeing with the rail, no range-change miss, no bit read back wrong).
+- Equaliser at ff and −40 °C, a crossing that no locked corner holds: a deck of the trip bench's circuit at the ff process, −40 °C, rail held at 1.32 V and 1.00 V, EVAL from the kit buffer, measured the time from EVAL's fall to EQ's rise and to the latch's internal eval_n rise (which closes the latch). With the schematic compare EQ turns on 1.07 ns (1.32 V) and 1.54 ns (1.00 V) after EVAL's fall; with the extracted compare of the CI run 3.69 and 5.60 ns. The latch closes 0.11 ns after EVAL's fall in both, so the equaliser never reaches VOUT while the latch is open; the margin is 0.96 ns at the schematic's fastest point. The trip bench's searches at ff_hot_rlow and −40 °C (1.148 and 1.273 V, dynamic offset −1.5 and −0.5 mV, extracted) show no wrong decision there.
+- Supply current at tt, 1.20 V: 5.15 µA (idd_avg) against 10 µA.
+
+With these, every run that the review named has been made on the design as it stands. The fix of A1 is not in the design yet; its boost bench at ff_hot_rhigh and 1.27 V is to be run when it is.
