@@ -57,8 +57,9 @@ T {The direct driver is on from the D2 rise to the D4 rise, or to the D2 fall wh
 MODE is low, so every pulse starts with WL at VDD. For a boosted pulse the boost
 driver is on from the D3 rise to the D2 fall, the precharge is off for D5 and the
 plate is high for D6: BOOSTED and WL rise together and never exceed the shared
-level. The pull-down follows D2 inverted, so it turns on as the drivers turn off
-and WL never floats high at the end of a pulse.} -560 240 0 0 0.2 0.2 {}
+level. The pull-down follows D2 inverted, but the interlock in series with it
+waits for DRIVER_GATE, so WL falls only as the boost driver turns off. A falling
+WL then cannot pull DRIVER_GATE below VSS through the driver's gate.} -560 240 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -480 -200 0 0 {name=XU11 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -520 -200 0 0 {name=p29 lab=D5}
 C {lab_pin.sym} -440 -200 0 1 {name=p31 lab=PRECHARGE_OFF_N}
@@ -79,7 +80,10 @@ C {lab_pin.sym} -440 180 0 1 {name=p47 lab=PULL_DOWN}
 T {Gate drivers on the boosted node} 0 -300 0 0 0.3 0.3 {}
 T {Inverters supplied from BOOSTED swing the PMOS gates to the boosted level.
 A low output leaves only BOOSTED - VDD, about 0.4 V at most, on its PMOS,
-so it stays off without a level shifter. Pull-up 2u follows the plate step.} 0 -40 0 0 0.2 0.2 {}
+so it stays off without a level shifter. Pull-up 2u follows the plate step.
+M4 returns the driver gate to PULL_DOWN, not VSS, until D3 falls, so at the
+end of a pulse the gate rises with PULL_DOWN and cannot be kicked below VSS,
+which would put M3's drain junction over 1.6 V. M4 2u for the interlock's gate.} 0 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -210 0 0 {name=M1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -240 0 1 {name=p48 lab=BOOSTED}
 C {lab_pin.sym} -20 -210 0 0 {name=p49 lab=PRECHARGE_OFF_N}
@@ -95,10 +99,10 @@ C {lab_pin.sym} 220 -240 0 1 {name=p56 lab=BOOSTED}
 C {lab_pin.sym} 180 -210 0 0 {name=p57 lab=DRIVER_ON}
 C {lab_pin.sym} 220 -180 0 1 {name=p58 lab=DRIVER_GATE}
 C {lab_pin.sym} 220 -210 0 1 {name=p59 lab=BOOSTED}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -90 0 0 {name=M4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -90 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -120 0 1 {name=p60 lab=DRIVER_GATE}
-C {lab_pin.sym} 180 -90 0 0 {name=p61 lab=DRIVER_ON}
-C {lab_pin.sym} 220 -60 0 1 {name=p62 lab=VSS}
+C {lab_pin.sym} 180 -90 0 0 {name=p61 lab=D3}
+C {lab_pin.sym} 220 -60 0 1 {name=p62 lab=PULL_DOWN}
 C {lab_pin.sym} 220 -90 0 1 {name=p63 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -210 0 0 {name=M5 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -240 0 1 {name=p64 lab=BOOSTED}
@@ -137,14 +141,31 @@ C {lab_pin.sym} 420 100 0 1 {name=p83 lab=BOOSTED}
 T {direct driver 8u: WL near
 VDD within two stages,
 before the plate rises} 440 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=M10 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=M13 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=p84 lab=WL}
-C {lab_pin.sym} 580 100 0 0 {name=p85 lab=PULL_DOWN}
-C {lab_pin.sym} 620 130 0 1 {name=p86 lab=VSS}
-C {lab_pin.sym} 620 100 0 1 {name=p87 lab=VSS}
-T {pull-down 2u: WL
-low before the
-precharge returns} 640 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 100 0 0 {name=p108 lab=DRIVER_GATE}
+C {lab_pin.sym} 620 130 0 1 {name=p109 lab=INTERLOCK_DRAIN}
+C {lab_pin.sym} 620 100 0 1 {name=p110 lab=VSS}
+T {interlock 3u: WL falls only once
+DRIVER_GATE is past the boost
+driver's turn-off; on for plain pulses} 640 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 250 0 0 {name=M10 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 220 0 1 {name=p111 lab=INTERLOCK_DRAIN}
+C {lab_pin.sym} 580 250 0 0 {name=p85 lab=PULL_DOWN}
+C {lab_pin.sym} 620 280 0 1 {name=p86 lab=VSS}
+C {lab_pin.sym} 620 250 0 1 {name=p87 lab=VSS}
+T {pull-down 4u, doubled for the
+stack: WL low before the
+precharge returns} 640 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 100 0 0 {name=M14 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 70 0 1 {name=p112 lab=WL}
+C {lab_pin.sym} 780 100 0 0 {name=p113 lab=D2}
+C {lab_pin.sym} 820 130 0 1 {name=p114 lab=WL}
+C {lab_pin.sym} 820 100 0 1 {name=p115 lab=BOOSTED}
+T {dummy 3u: as D2 falls it takes back
+the charge that the boost driver's
+gate pushes into WL at turn-off;
+off while WL rises} 840 60 0 0 0.2 0.2 {}
 T {Bootstrap} 0 220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=p88 lab=VDD}
@@ -162,24 +183,32 @@ C {lab_pin.sym} 20 420 0 1 {name=p95 lab=VSS}
 T {plate pull-down 0.15u/1u, slow on purpose:
 the plate falls over 5 to 15 ns, so the
 precharge keeps BOOSTED within 0.1 V of VDD} 40 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 350 0 0 {name=C1 model=cap_cmim w=5.4e-6 l=5.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 350 0 0 {name=C1 model=cap_cmim w=7.6e-6 l=7.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 320 0 0 {name=p96 lab=BOOSTED}
 C {lab_pin.sym} 300 380 0 0 {name=p97 lab=PLATE}
-T {Cb 5.4u x 5.4u, 44 fF, top plate on BOOSTED.
+T {Cb 7.6u x 7.6u, 87 fF, top plate on BOOSTED.
 VWL = V0 + VDD Cb/(Cb + Cx + Cp + Cw) = 1.23 VDD
-with Cp + Cw about 60 fF; V0 is about VDD - 50 mV,
+with Cp + Cw about 60 fF; V0 is about VDD - 40 mV,
 as the gate drivers draw on BOOSTED} 320 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=C4 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=C4 model=cap_cmim w=10.9e-6 l=10.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 450 470 0 0 {name=p102 lab=BOOSTED}
 C {lab_pin.sym} 450 530 0 0 {name=p103 lab=VSS}
-T {Cx 6u x 6u, 54 fF: sets the ratio
-to 1.23 and moves with Cb, so the ratio
-follows mainly the row's gate capacitance} 470 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+T {Cx 10.9u x 10.9u, 178 fF: ratio 1.23.
+Cb and Cx doubled so that Cp + Cw, which miss
+the cap_cmim corner, are a fifth of the node:
+half the ratio's spread over the corners} 470 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 750 350 0 0 {name=C5 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 750 320 0 0 {name=p116 lab=PRECHARGE_GATE}
+C {lab_pin.sym} 750 380 0 0 {name=p117 lab=BOOSTED}
+T {Cg 2.6u x 2.6u, 10 fF: loads the precharge
+gate, so the rise of PRECHARGE_OFF_N cannot
+kick it 0.16 V over BOOSTED, past 1.6 V on
+M2's drain junction} 770 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=C2 model=cparasitic C=11f spiceprefix=X}
 C {lab_pin.sym} 300 470 0 0 {name=p98 lab=BOOSTED}
 C {lab_pin.sym} 300 530 0 0 {name=p99 lab=VSS}
-T {n-well of the six PMOS on BOOSTED
-to substrate 8 fF, wire 2 fF} 320 480 0 0 0.2 0.2 {}
+T {n-well of the seven PMOS on BOOSTED
+to substrate 9 fF, wire 2 fF} 320 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 600 470 0 0 {name=p100 lab=PLATE}
 C {lab_pin.sym} 600 530 0 0 {name=p101 lab=VSS}
