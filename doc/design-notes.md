@@ -297,7 +297,7 @@ Each entry gives what failed, its cause and the fix.
 12. **Unboosted pulses drawing charge from the boosted node.** WL's charge would pull the boosted node 0.29·VDD below VDD, at the 0.3 V forward-bias limit of the tied wells. Fix: a second driver PMOS from VDD straight to WL for unboosted pulses.
 13. **Unknown EVAL at the start of co-simulation.** With RST_N held low from time zero, EVAL was unknown for the first STROBE high phase. Cause: d_cosim sets its inputs before Icarus's processes wait on them, so a reset held low from time zero is never seen as an edge. Fix: every deck drives RST_N low with a falling edge after time zero.
 14. **The machine names another kit in PDK.** The environment sets PDK to a kit that this design does not use, so the Makefile's default was overridden and the xschem rule failed. Fix: the Makefile fixes PDK to ihp-sg13g2.
-15. **Boost stress above the gate limit (open).** boost.wl_stress_v was 1.70 V at VDD 1.32 V with a 1.275 ratio; the kit's limit is 1.6 V on every terminal pair, not 1.65 V (design review T3). The ratio is now near 1.23 (entries 22 and 28), which brings the peak at 1.27 V under 1.6 V, but a boost that fires at 1.32 V still reaches 1.640 to 1.650 V. It is listed in signoff/pending.
+15. **Boost stress above the gate limit (open).** boost.wl_stress_v was 1.70 V at VDD 1.32 V with a 1.275 ratio; the kit's limit is 1.6 V on every terminal pair, not 1.65 V (design review T3). The ratio is now near 1.23 (entries 22 and 28), which brings the peak at 1.27 V under 1.6 V, but a boost that fires at 1.32 V still reached 1.640 to 1.650 V. Third attempt: Cb and Cx doubled with the interlocked pull-down (entries 43 to 46) cut the ratio's spread over the corners from 0.030 to 0.013 and brought the 1.32 V peak to 1.628 to 1.632 V (boost bench, five corners, schematic). No linear ratio can meet both ends: the 1.30 V floor at 1.08 V and 1.6 V at 1.32 V leave a ratio window of 1.204 to 1.212, 0.0084 wide, while the boosted level's ratio spans 1.2227 (ss_cold, 1.08 V) to 1.2358 (ff, 1.32 V peak), 1.6 times that window; what remains is the cap_cmim corner acting on Cp + Cw, which do not follow it. It stays listed in signoff/pending, and the datasheet's rail-slew condition bounds it.
 16. **Device bench found no threshold for long narrow NMOS at ff, 125 °C.** With the gate swept from 0 V, the narrow sg13_lv NMOS at L = 2, 5 and 10 µm already passed 100 nA × W/L at 0 V, the measure failed, and the row would have carried the previous row's value. Cause: the narrow-width shift, the ff corner and 125 °C together put its constant-current threshold just below 0 V. Fix: the sweep starts 0.4 V beyond off, each measure starts from a 99 V placeholder that the table script rejects, and `make devices` still fails on any error in the log.
 17. **Trip weights quantised in the sensitivity run.** The first `make sigma-budget` printed each shifted trip with `echo`, which keeps six digits, so every trip was rounded to 10 µV and the weights of the small devices were lost in the rounding; the log's own `meas` lines also began with the same word as the results and were read as garbled results. Fix: each trip is printed in µV from a printed reference, the known-answer deck compares altered and untouched copies within one operating point, and every result line starts with `result`.
 18. **Dynamic offset of 20 to 62 mV in the second cut's first form.** With the compare pair's header and footer switched by EVAL, the trip bench's clocked trip lay 29.5 mV (1.10 V setting) and 50.5 mV (1.20 V setting) above the static trip at tt, 27 °C, growing with temperature. Cause: at each EVAL rise the compare's sources and internal node swing, and the 24 large compare gates couple that into VCMP, which rose by about 10 mV and was still 4 mV high at the decision (a transient at the static trip at tt); S of about 0.12 turns 4 mV into 30 mV of trip. Fix: the header, the footer and the EVAL inverter that drove them are removed, so the compare pair stays biased while the detector is enabled (with EN low, VCMP is at ground and the compare draws nothing), and only its output is equalised while EVAL is low. The dynamic offset is now −0.5 to −3.5 mV at every corner and temperature.
@@ -311,7 +311,7 @@ Each entry gives what failed, its cause and the fix.
 26. **The boosted node exceeded the sg13_hv junction limit.** The boost bench's boosted node peaked at 1.66 V at VDD 1.08 V and 1.94 to 1.96 V at 1.27 V before it shared charge with the wordline, above the kit's 1.6 V drain-to-bulk limit of its sg13_hv devices, and the kit's SOA check printed thousands of lines a run for them. Cause: the plate rose while WL was still low. Fix: on a boosted pulse the direct driver first takes WL to VDD (D2), the boost driver joins BOOSTED to WL (D3), the direct drive ends (D4), the precharge turns off (D5) and only then the plate rises (D6), so BOOSTED and WL rise together; the node now stays within 5 to 16 mV of WL and peaks at 1.570 to 1.585 V at 1.27 V (own row boosted_node_junction_limit). Still open: at 1.27 V the SOA check flags M3's drain junction (up to 1.698 V at ff_hot_rhigh), because DRIVER_GATE undershoots VSS by 0.12 to 0.17 V at the end of a pulse; a larger M10 barely moved it, and a smaller M4 cut the undershoot to 0.118 V only.
 27. **Wordline stage energy with WL_IN pulsing (design review T4).** The stage took 449 fJ for a plain pulse, 260 fJ of it in the delay chain, so the current with WL_IN pulsing every strobe was 10.90 µA. Fix: delay stages 3 to 6 run only for boosted pulses; a plain pulse costs 227 fJ and the current with WL_IN pulsing is 9.05 µA at tt with the first-cut detector.
 28. **The new boost order first left WL at 1.0 V.** A ratio of only 1.16, with WL and BOOSTED starting 0.05 to 0.08 V below VDD. Cause: the 4 µm sg13_hv PMOS drivers are weak near zero Vds (about 12 kΩ), and the gate drivers draw on BOOSTED as they swing. Fix: direct driver and precharge at 8 µm, the boost driver joining only from D3, direct drive, precharge and plate staggered one stage each, and Cb re-set (5.4 µm square, with 6 µm square from BOOSTED to VSS) for a ratio near 1.23: wl_high 1.316 to 1.338 V and wl_peak 1.578 to 1.589 V at the five corners.
-29. **A pull-down delayed one stage after driver-off, to stop the DRIVER_GATE undershoot.** WL floated up to 1.407 V, 0.12 V above BOOSTED. Cause: DRIVER_GATE rising couples into the floating WL through M8. Fix: reverted; the pull-down still follows D2 inverted.
+29. **A pull-down delayed one stage after driver-off, to stop the DRIVER_GATE undershoot.** WL floated up to 1.407 V, 0.12 V above BOOSTED. Cause: DRIVER_GATE rising couples into the floating WL through M8. Fix: reverted; the pull-down still followed D2 inverted, until the interlock of entry 43.
 30. **Segment-width run blind to its own change once the core was drawn.** `make rppd-width` pointed a copy of the configuration at a detect netlist with every rppd w scaled, but with detect's layout key set the trip bench simulated the extracted layout, so the narrow and wide runs would have repeated the drawn one. Fix: scripts/rppd_width.py runs `signoff sim` with `--schematic`, so all three widths use the schematic netlists, and its results say so.
 31. **Crossings report named the wrong netlists.** scripts/crossings.py headed its results "schematic netlists", written before the layout keys existed; its runs go through the sign-off configuration and so simulate the drawn cells' extraction. Fix: the heading names the configuration's netlists, extracted where a cell has its layout key.
 32. **Sensitivity run could not reach the fingers of an xschem array.** `make sigma-budget` stopped with "no such device" on xdut.xdetect.xm4, because an array instance such as XM4[0] cannot be named inside `alter @dev[param]`. Fix: the script includes copies of the project's netlists in its run folder with XM4[0] renamed XM4_0, and alters those names; the table keeps the netlists' own names.
@@ -325,6 +325,10 @@ Each entry gives what failed, its cause and the fix.
 40. **Reset test counted known outputs as unknown.** Every check failed with all four outputs at 0 or 1. Cause: Icarus 13's `$isunknown` returns 1 for a fully known vector. Fix: the test takes the reduction XOR of the outputs and compares it with x.
 41. **Reset test failed at power-up with STROBE high.** EVAL was unknown 0.5 ns after the reset assertion at 7 ns. Cause: the kit's clock-gate latch had never been open, and it has no reset. Not a fault of the RTL (sequencer bench section); the test judges EVAL from STROBE's first low phase on.
 42. **Model bench: the compare's switching point escaped its sweep window at ss_cold_rlow.** The characterisation followed the switching point up the rail in 10 mV steps with a 6 mV sweep centred on a straight extrapolation, and stopped with a failed measure at 0.99 V. Cause: at ss and −40 °C the point rises by 3.9 mV per 10 mV of rail, against about 2 mV at tt, and the first step had no slope to extrapolate from. Fix: each rail level takes a 1.5 mV sweep over 48 mV about the extrapolated point, then a 0.05 mV sweep over 3.2 mV about the crossing that it finds.
+43. **DRIVER_GATE undershoot at the end of a boosted pulse (design review A1).** DRIVER_GATE fell to −0.16 V at ff_hot_rhigh, 1.27 V, so the driver-gate PMOS XM3 (bulk on BOOSTED) saw 1.698 to 1.712 V drain to bulk. Cause, from the waveforms: PULL_DOWN and DRIVER_ON both switched from D2 within 20 ps; XM10 pulled WL, and through the still-on XM8 also BOOSTED, down while DRIVER_GATE was held only by the releasing XM4; DRIVER_ON's falling edge coupled through XM3 and XM4, which also conducted together for a moment. Coupling through XM8 alone left −0.107 V. Fix: an sg13_hv NMOS XM13 in series above XM10 with its gate on DRIVER_GATE, so WL falls only once the driver is off, and XM4 gated by D3 with its source on PULL_DOWN, so DRIVER_GATE cannot go below VSS. DRIVER_GATE's minimum is now −0.012 to −0.022 V and XM3 sees at most 1.579 V (boost bench, five corners and ff at −40 °C, schematic).
+44. **WL overshoot of 40 mV once the interlock was in.** The 1.27 V peak reached 1.61 V. Cause: DRIVER_GATE now rose fast while WL was held only by XM8 near zero drain-source voltage, so XM8's gate charge went into WL. Fix: a dummy sg13_hv PMOS XM14 with drain and source on WL; gated by DRIVER_ON it cut the bump to 12 mV, gated by D2 (off while WL rises) to about 2 mV at ff; 13 to 16 mV remain at ss_cold, which sets no limit.
+45. **wl_high at ss_cold, 1.08 V, fell to 1.294 V with the interlock.** Cause: the interlock's gate load slowed DRIVER_GATE's fall at the start of the pulse, so WL was about 20 mV short of VDD when the plate rose. Fix: XM4 at 2 µm, the interlock at 3 µm and the dummy gated by D2; 1.3205 V.
+46. **XM2's drain junction at 1.62 to 1.65 V after the interlock.** Cause: without the overlap current at the pulse's end BOOSTED stays about 0.07 V higher when the precharge returns, and PRECHARGE_OFF_N's rising edge kicked the lightly loaded PRECHARGE_GATE 0.16 V above BOOSTED. Fix: a 10 fF cap_cmim C5 from PRECHARGE_GATE to BOOSTED; the gate now peaks at 1.567 to 1.569 V.
 
 ## Run time
 
