@@ -147,9 +147,12 @@ DATASHEET_SPEC ?= $(BUILD)/signoff/maytrip/spec
 BOOST_CORNERS := tt ss_cold_rlow ff_hot_rhigh
 
 datasheet-runs:
+	# signoff sim exits non-zero whenever a swept rail leaves a row's window
+	# (wl_high above 1.08 V), so its code is not a run's failure here; the
+	# plot script stops on any run log or figure that is missing
 	for corner in $(BOOST_CORNERS); do \
 	  signoff sim signoff/maytrip.toml boost --corner $$corner --samples 0 --at vdd=1.00,1.08,1.16,1.24,1.32 \
-	    -j 1 --out $(BUILD)/ds_boost_$$corner >$(BUILD)/ds_boost_$$corner.log 2>&1 || exit 1; done
+	    -j 1 --out $(BUILD)/ds_boost_$$corner >$(BUILD)/ds_boost_$$corner.log 2>&1 || true; done
 	signoff sim signoff/maytrip.toml current --corner tt --samples 0 --at vdd=1.00,1.10,1.20,1.32 \
 	  -j 1 --out $(BUILD)/ds_current >$(BUILD)/ds_current.log 2>&1
 

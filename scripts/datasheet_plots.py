@@ -134,6 +134,8 @@ def plot_boost(folder, out):
     fig, ax = plt.subplots(figsize=(5, 3.4))
     for corner in ("tt", "ss_cold_rlow", "ff_hot_rhigh"):
         points = rail_points(pathlib.Path(folder) / f"ds_boost_{corner}", "boost")
+        if [v for v, _ in points] != [1.00, 1.08, 1.16, 1.24, 1.32]:
+            fail(f"ds_boost_{corner} lacks a rail point of make datasheet-runs")
         ax.plot([v for v, _ in points], [figure_in(log, "wl_high_v") for _, log in points], marker="o", label=corner)
     ax.axhline(1.6, color="r", lw=0.8)
     ax.text(1.0, 1.605, "sg13_lv 1.6 V limit", fontsize=7, color="r")
