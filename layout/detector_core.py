@@ -9,7 +9,8 @@
 #   klayout -zz -r layout/detector_core.py -rd png=FILE -rd gds=DIR
 #                                                              picture (make layout-png)
 #
-# Each cell is built the same way, from the bottom up:
+# Each cell is built the same way, from the bottom up (the compare's rows
+# as PLAN lays them, the others' in netlist order):
 #   substrate ring (P+ tie, VSS)
 #   [resistor string]            detect only
 #   channel C: NMOS gate nets    horizontal Metal3 tracks
@@ -58,6 +59,8 @@ CONT = 0.16
 CONT_SPACE = 0.2
 RES_GAP = 0.9           # rppd PCell to PCell
 ROW_GAP = 1.2           # rppd row to row, head to head
+CLEAR = 1.5             # clock riser to a sensitive net's wiring
+JOG = 0.7               # a first column's stub moved left on Metal1
 
 
 def grid(value):
@@ -95,6 +98,7 @@ class Cell:
         self.terms = []         # (channel, net, x, y, layer of the stub)
         self.pcells = {}
         self.sensitive = SENSITIVE.get(name, [])
+        self.noisy = NOISY.get(name, [])
         self.counts = {}
 
     def box(self, layer, x1, y1, x2, y2):
@@ -154,11 +158,16 @@ class Cell:
 
     def starts(self, items, x0):
         """Left active edge of each item of a row, and the row's right end."""
-        x, prev_hv, lefts = x0, False, []
+        x, prev_hv, lefts, floor = x0, False, [], x0
         for model, params, _, _ in items:
+            if model == 'space':
+                lefts.append(None)
+                floor = max(floor, x + params['w'] + (GAP if x > x0 else 0))
+                continue
             hv = 'HV' in model
             if x > x0:
                 x += GAP_HV if (hv or prev_hv) else GAP
+            x = max(x, floor)
             lefts.append(x)
             x += self.pcell(model, params)[1].width()
             prev_hv = hv
@@ -175,6 +184,8 @@ class Cell:
         top_far = y_edge
         x = x0
         for (model, params, column_nets, gate_nets), x in zip(items, lefts):
+            if model == 'space':
+                continue
             index, abox, columns, gates, _ = self.pcell(model, params)
             # PMOS sit above channel B: active bottom on y_edge; NMOS below: top
             oy = grid(y_edge - abox.bottom if pmos else y_edge - abox.top)
@@ -183,6 +194,21 @@ class Cell:
             height = abox.height()
             for net, cx in zip(column_nets, columns):
                 cx += ox
+                vy = y_edge + 0.145 if pmos else y_edge - 0.145
+                if net[0] == '<':
+                    # no stub: joined on Metal1 to the next device's first column
+                    self.box('Metal1', cx - 0.12, vy - 0.195, cx + 0.12, vy + 0.195)
+                    last_cx = cx
+                    continue
+                if net[0] == '>':
+                    self.box('Metal1', last_cx - 0.12, vy - 0.195, cx + 0.12, vy + 0.195)
+                    net = net[1:]
+                last_cx = cx
+                if net[0] == '{':
+                    # the stub stands JOG to the left, off the device's other column
+                    self.box('Metal1', cx - JOG - 0.12, vy - 0.195, cx + 0.12, vy + 0.195)
+                    cx -= JOG
+                    net = net[1:]
                 if pmos:
                     vy = y_edge + 0.145
                     self.box('Metal1', cx - 0.12, vy - 0.195, cx + 0.12, vy + 0.195)
@@ -216,24 +242,48 @@ class Cell:
 
     # routing
 
-    def plan(self):
+    def plan(self, base):
         """Riser of each net found in more than one channel, and its tracks.
 
         A riser stands inside its net's span, where its Metal4 pads clear
         the Metal4 stubs of the NMOS row and the resistor heads, so tracks
         stay short. Tracks are packed left-edge first; a sensitive net's
-        track keeps the tracks beside it empty along its run."""
+        track keeps the tracks beside it empty along its run. A noisy
+        (clock) net's riser stays CLEAR from the wiring of every sensitive
+        net in the channels it passes, as does a net of an APART pair from
+        the other's; sensitive risers stand 2 pitches apart. Where a
+        channel holds both kinds, a VSS track across the channel parts the
+        sensitive tracks (first) from the noisy ones."""
         spans = {}
         for ch, net, x, _, _ in self.terms:
             spans.setdefault(net, {}).setdefault(ch, []).append(x)
-        channels = sorted({t[0] for t in self.terms})
+        channels = sorted({t[0] for t in self.terms}, key=lambda ch: base[ch])
         stubs = {ch: [x for c, _, x, _, layer in self.terms if c == ch and layer == 'Metal4']
                  for ch in channels}
+        shielded = [ch for ch in channels
+                    if any(ch in spans.get(n, {}) for n in self.sensitive)
+                    and any(ch in spans.get(n, {}) for n in self.noisy)]
+        for ch in shielded:
+            spans.setdefault('VSS', {}).setdefault(ch, [])
         needed = [n for n in spans if len(spans[n]) > 1 or n in ('VDD', 'VSS')]
-        needed.sort(key=lambda n: (n not in self.sensitive, n))
+        needed.sort(key=lambda n: (n not in self.sensitive, n in self.noisy, n))
         risers = {}
         for net in needed:
             xs = [x for chan in spans[net].values() for x in chan]
+            keep_out = []
+            apart = [b for a, b in APART.get(self.name, []) if a == net]
+            apart += [a for a, b in APART.get(self.name, []) if b == net]
+            if net in self.noisy:
+                apart += self.sensitive
+            if apart:
+                order = [channels.index(ch) for ch in spans[net]]
+                passed = channels[min(order):max(order) + 1]
+                for other in apart:
+                    for ch in passed:
+                        near = spans.get(other, {}).get(ch, [])
+                        near = near + ([risers[other]] if near and other in risers else [])
+                        if near:
+                            keep_out.append((min(near) - CLEAR, max(near) + CLEAR))
             best = None
             for i in range(int((max(xs) - min(xs) + 20) / 0.05) + 1):
                 x = round(max(min(xs) - 4, self.x_min) + i * 0.05, 3)
@@ -241,7 +291,12 @@ class Cell:
                     continue
                 if any(abs(x - r) < RISER_PITCH for r in risers.values()):
                     continue
-                cost = sum(max(chan + [x]) - min(chan + [x]) for chan in spans[net].values())
+                if net in self.sensitive and any(
+                        abs(x - r) < 2 * RISER_PITCH for n, r in risers.items() if n in self.sensitive):
+                    continue
+                if any(a < x < b for a, b in keep_out):
+                    continue
+                cost = sum(max(chan + [x]) - min(chan + [x]) for chan in spans[net].values() if chan)
                 if best is None or cost < best[0]:
                     best = (cost, x)
             if best is None:
@@ -256,22 +311,42 @@ class Cell:
                     runs.append((min(xs) - 0.15, max(max(xs), min(xs) + 0.45) + 0.15, net))
             used = []           # per track: occupied (left, right)
             tracks[ch] = {}
-            for left, right, net in sorted(runs):
-                guard = net in self.sensitive
 
-                def free(k, l, r):
-                    return k < 0 or k >= len(used) or all(r + 0.3 < a or l - 0.3 > b for a, b in used[k])
-                k = 1 if guard else 0
-                while not (free(k, left, right) and (not guard or (
-                        free(k - 1, left - 1, right + 1) and free(k + 1, left - 1, right + 1)))):
-                    k += 1
+            def free(k, l, r):
+                return k < 0 or k >= len(used) or all(r + 0.3 < a or l - 0.3 > b for a, b in used[k])
+
+            first_nets = FIRST.get(self.name, {}).get(ch[0], [])
+
+            def pack(group, first):
+                def order(run):
+                    net = run[2]
+                    return (first_nets.index(net) if net in first_nets else len(first_nets), run)
+                for left, right, net in sorted(group, key=order):
+                    guard = net in self.sensitive
+                    k = max(first, 1 if guard else 0)
+                    while not (free(k, left, right) and (not guard or (
+                            free(k - 1, left - 1, right + 1) and free(k + 1, left - 1, right + 1)))):
+                        k += 1
+                    while len(used) <= k + 1:
+                        used.append([])
+                    used[k].append((left, right))
+                    if guard:
+                        used[k - 1].append((left - 1, right + 1))
+                        used[k + 1].append((left - 1, right + 1))
+                    tracks[ch][net] = (k, left, right)
+            if ch in shielded:
+                quiet = [r for r in runs if r[2] not in self.noisy and r[2] != 'VSS']
+                pack(quiet, 0)
+                k = max([k + 1 for k, _, _ in tracks[ch].values()] + [0])
+                left = min(r[0] for r in runs)
+                right = max(r[1] for r in runs)
                 while len(used) <= k + 1:
                     used.append([])
                 used[k].append((left, right))
-                if guard:
-                    used[k - 1].append((left - 1, right + 1))
-                    used[k + 1].append((left - 1, right + 1))
-                tracks[ch][net] = (k, left, right)
+                tracks[ch]['VSS'] = (k, left, right)
+                pack([r for r in runs if r[2] in self.noisy], k + 1)
+            else:
+                pack(runs, 0)
             self.counts[ch] = max([k + (2 if net in self.sensitive else 1)
                                    for net, (k, _, _) in tracks[ch].items()] + [1])
         return risers, tracks
@@ -285,7 +360,7 @@ class Cell:
 
     def route(self, base, ports, riser_ends):
         """Stubs, tracks and risers; base is the y of each channel's first track."""
-        risers, plan = self.plan()
+        risers, plan = self.plan(base)
         y = {ch: {net: base[ch] + k * PITCH for net, (k, _, _) in plan[ch].items()}
              for ch in plan}
         for ch, net, x, ty, layer in self.terms:
@@ -367,9 +442,44 @@ MATCHED = {'detect': 'VDET', 'compare': 'VCMP'}
 
 # High-impedance nets: their devices sit together at the end of each row, and
 # their tracks keep the tracks beside them empty. CMP is the compare stage's
-# output and VOUT the gain stage's, which a clock track beside them would kick.
+# output and VOUT the gain stage's, which a clock track beside them would kick;
+# PMID is the node between the compare PMOS halves.
 SENSITIVE = {'detect': ['VDET', 'TAP_HI'], 'rangesw': ['VCMP'],
-             'compare': ['CMP', 'VCMP', 'VOUT'], 'latch': ['VOUT']}
+             'compare': ['CMP', 'VCMP', 'VOUT', 'PMID'], 'latch': ['VOUT']}
+
+# Clock nets: their risers keep CLEAR of the sensitive nets' wiring, and a
+# VSS track parts their tracks from the sensitive ones in a shared channel.
+NOISY = {'compare': ['EVAL', 'DLY1', 'DLY2', 'DLY3', 'DLY4', 'NOR', 'EQ', 'EQ_B']}
+
+# Pairs of nets whose risers keep CLEAR of each other's wiring: CMP's riser
+# beside VOUT adds to the gain stage's Miller capacitance, and beside the
+# equaliser's gates it takes their edges.
+APART = {'compare': [('CMP', 'VOUT'), ('CMP', 'EQ'), ('CMP', 'EQ_B')]}
+
+# Nets whose tracks are packed first in a channel (by its letter), in order,
+# nearest the NMOS row: the compare arrays' CMP drain stubs stay short (about
+# 1 fF less on CMP), and in the gain tier VOUT's track lies below CMP's.
+FIRST = {'compare': {'B': ['VOUT', 'CMP']}}
+
+# Rows laid by hand, bottom tier first: (PMOS row, NMOS row) of instance
+# names; '*' is the next part of the matched group, '~' swaps a device's
+# source and drain columns, '^' joins the last column of the device before
+# to its own first column on Metal1 (one stub for both, away from the
+# other net's column), '{' moves the stub of its first column JOG to the
+# left, off the device's other column, '+N' leaves N um before the next
+# device. The
+# compare's clock logic has the bottom tier to itself; the gain inverter and
+# the equaliser stand above it alone, so VOUT stays in one short channel and
+# only EQ and EQ_B cross the substrate bar; the compare pair's arrays stand
+# above them, where no clock net goes.
+PLAN = {'compare': [
+    (['M23', 'M20', 'M19', 'M17', 'M15', 'M13', 'M11'],
+     ['M24', 'M22', 'M21', 'M18', 'M16', 'M14', 'M12']),
+    (['+4.5', '{M10', '^~M7'], ['+4.5', '{~M9', '^~M8']),
+    (['M4'], ['*']),
+    (['M25'], ['*']),
+    ([], ['*']),
+    ([], ['*'])]}
 
 
 def size(dev):
@@ -461,6 +571,53 @@ def mos_rows(cell, devices, tiers, width):
     tiered = zip(fill(pmos, widest), [n + a for n, a in zip(fill(rest, widest - array_width),
                                                             arrays)])
     return [(p, n) for p, n in tiered if p or n]
+
+
+def planned_rows(cell, devices):
+    """PMOS and NMOS items of each tier from PLAN; every MOS used once."""
+    gate = MATCHED.get(cell)
+    group = [d for d in devices.values() if 'nmos' in d['model'] and d['nodes'][1] == gate]
+    parts = sum(n.count('*') for _, n in PLAN[cell])
+    per = -(-len(group) // parts)
+    chunks = [group[i * per:(i + 1) * per] for i in range(parts)]
+    used = [id(d) for d in group]
+
+    def item(name):
+        if name == '*':
+            return array_item(chunks.pop(0))
+        if name.startswith('+'):
+            return ('space', {'w': float(name[1:])}, [], [])
+        jog = name.startswith('{')
+        name = name.lstrip('{')
+        strap = name.startswith('^')
+        flip = name.lstrip('^').startswith('~')
+        name = name.lstrip('^~')
+        devs = [d for n, d in devices.items() if re.sub(r'\[\d+\]$', '', n) == name]
+        if not devs:
+            raise SystemExit('%s: no device %s' % (cell, name))
+        used.extend(id(d) for d in devs)
+        model, params, columns, gates = array_item(devs, False) if len(devs) > 1 else device_item(devs[0])
+        if flip:
+            columns, gates = columns[::-1], gates[::-1]
+        if strap:
+            columns = ['^' + columns[0]] + columns[1:]
+        if jog:
+            columns = ['{' + columns[0]] + columns[1:]
+        return model, params, columns, gates
+
+    def row(names):
+        items = [item(n) for n in names]
+        for before, it in zip(items, items[1:]):
+            if it[2] and it[2][0].startswith('^'):
+                # the stub stays on this column; the one before joins it
+                before[2][-1] = '<' + before[2][-1]
+                it[2][0] = '>' + it[2][0][1:]
+        return items
+    rows = [(row(p), row(nm)) for p, nm in PLAN[cell]]
+    left = [n for n, d in devices.items() if d['model'] in PCELL and id(d) not in used]
+    if left or sorted(used) != sorted(set(used)):
+        raise SystemExit('%s: placement plan leaves out or repeats %s' % (cell, left))
+    return rows
 
 
 def odd_parts(segments, folds):
@@ -648,7 +805,10 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1, folds=1):
                              % (cell, name, dev['model']))
     c = Cell(ly, cell)
     counts = counts or {}
-    rows = mos_rows(cell, devices, tiers, lambda item: c.pcell(item[0], item[1])[1].width())
+    if cell in PLAN:
+        rows = planned_rows(cell, devices)
+    else:
+        rows = mos_rows(cell, devices, tiers, lambda item: c.pcell(item[0], item[1])[1].width())
     x0 = RING + 1.2
     y = RING + 1.2
     res_right, res_top = x0, y
@@ -660,8 +820,10 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1, folds=1):
             y = res_top + 0.9
     base, ties, implants, bars = {}, [], [], []
     right = x0
-    arrays = tiers > 1 and all(n and len(n[-1][3]) > 2 and n[-1][3][1] == MATCHED.get(cell)
-                               for _, n in rows)
+
+    def is_array(row):
+        return row and len(row[-1][3]) > 2 and row[-1][3][1] == MATCHED.get(cell)
+    arrays = sum(1 for _, n in rows if is_array(n)) > 1
     for tier, (pmos, nmos) in enumerate(rows):
         # channel C: NMOS gates, and on the first tier the string's heads
         base['C%d' % tier] = y
@@ -673,10 +835,12 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1, folds=1):
                 return None, None
             if res_top > c_top + 0.9:
                 x0 = res_right + 2.8     # room for a dummy's substrate tie
-        n_height = max([c.pcell(item[0], item[1])[1].height() for item in nmos] + [0.3])
+        n_height = max([c.pcell(item[0], item[1])[1].height() for item in nmos
+                        if item[0] != 'space'] + [0.3])
         y_n = c_top + 0.6 + n_height + GATE_CONT
         # the arrays of a split group stand one above the other
-        last_at = max(c.starts(n[:-1], x0)[1] + GAP for _, n in rows) if arrays else None
+        last_at = (max(c.starts(n[:-1], x0)[1] + GAP for _, n in rows if is_array(n))
+                   if arrays and is_array(nmos) else None)
         n_right, _ = c.row(nmos, y_n, False, x0, tier, last_at)
 
         # channel B between the rows, channel A above the PMOS row
@@ -684,7 +848,8 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1, folds=1):
         b_top = base['B%d' % tier] + (counts.get('B%d' % tier, 1) - 1) * PITCH
         top = b_top + 0.2
         if pmos:
-            p_height = max(c.pcell(item[0], item[1])[1].height() for item in pmos)
+            p_height = max(c.pcell(item[0], item[1])[1].height() for item in pmos
+                           if item[0] != 'space')
             y_p = b_top + 0.6
             p_right, p_far = c.row(pmos, y_p, True, x0, tier)
             base['A%d' % tier] = p_far + 0.6
@@ -801,7 +966,7 @@ def picture(gds, png):
 FORMS = {'detect': [(string, tiers, folds) for string in ('beside', 'below')
                     for tiers in (1, 2, 3, 4) for folds in (1, 2, 3, 4)],
          'rangesw': [('beside', 1, 1)],
-         'compare': [('beside', tiers, 1) for tiers in (1, 2, 3, 4)],
+         'compare': [('beside', len(PLAN['compare']), 1)],
          'latch': [('beside', tiers, 1) for tiers in (1, 2)]}
 
 

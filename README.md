@@ -48,7 +48,7 @@ Maytrip is a clocked supply-region detector with a bootstrapped SRAM wordline bo
 
 ![Drawn detector core](doc/detector_core.png)
 
-The drawn detector core (detect, rangesw, compare and latch, `make layout-png`) is 86.1 µm × 88.6 µm, over the 80 µm × 50 µm aim because of its 80-segment rppd string and 24-finger compare NMOS array; every cell has zero DRC errors and an LVS match in the CI run of `signoff run signoff/detector_core.toml`, and the project's own rule script finds nothing in it.
+The drawn detector core (detect, rangesw, compare and latch, `make layout-png`) is 79.9 µm × 88.6 µm, taller than the 80 µm × 50 µm aim because of its 80-segment rppd string and 24-finger compare NMOS array. The compare's clock logic has the bottom tier to itself, the gain inverter and equaliser stand alone in the tier above it, so VOUT stays in one short channel, and VSS tracks part the clock tracks from CMP where both must share a channel. Every cell has zero DRC errors and an LVS match (`signoff run signoff/detector_core.toml --only drc,lvs,pex`), and the project's own rule script finds nothing in it.
 
 Figures are given twice where the row is about the drawn core. The schematic column comes from single-bench runs of `signoff sim signoff/maytrip.toml BENCH` on the schematic netlists, as the design notes name them. The extracted column comes from the CI run of `signoff run signoff/maytrip.toml` of this version (`bash .ci/run` in a fresh clone, 1341 s), where detect, rangesw, compare and latch are simulated from their capacitance-only extraction and the boost stage from its schematic. The corners are the locked five: tt (1.20 V, 27 °C), ss_cold_rlow and ss_cold_rhigh (ss, 1.00 V, −40 °C, rppd bcs or wcs, cap_cmim bcs) and ff_hot_rlow and ff_hot_rhigh (ff, 1.32 V, 125 °C, rppd bcs or wcs, cap_cmim wcs). The trip and flag rows also run each corner's process at −40, 27 and 125 °C.
 
