@@ -244,6 +244,27 @@ CMP is driven by the fixed, weak compare pair, so a kick costs the same whatever
 
 The trip rows stay in signoff/pending with the three attempts and their best figure: the extracted core of the second cut, which is the drawn one.
 
+## Extraction shift removed
+
+The compare was redrawn (layout/detector_core.py, placement and routing only) so that the clock lines no longer reach the slow nodes: the delay chain, NOR and EQ inverter sit alone in the bottom tier; the gain stage and the equaliser sit in the tier above, so VOUT lives in one short channel and only EQ and EQ_B cross the substrate bar; the compare arrays and both PMOS halves stand above, where no clock net goes. Clock risers keep 1.5 µm from the wiring of CMP, VCMP, PMID and VOUT, a VSS track runs between clock and sensitive tracks where a channel holds both, and each equaliser device's VOUT column joins the gain device's on Metal1. Coupling read from the compare's extraction, before and after: EQ–VOUT 1.251 to 0.007 fF, CMP–VOUT 1.501 to 0.358 fF, PMID–VOUT 0.956 to 0 fF, EQ–PMID 0.947 to 0 fF, CMP–DLY4 0.156 to 0 fF; VOUT's wiring 7.15 to 0.88 fF in all. The core became 79.9 µm × 88.6 µm (was 86.1 µm × 88.6 µm).
+
+That left −4.6 and −3.2 mV of shift at ss_cold_rhigh and 125 °C (dynamic offset −8.5 and −7.5 mV). Edited copies of the extracted netlist showed the rest to be plain wiring load on the slow CMP and VOUT nodes and inside the latch, turned into offset because VOUT started about 110 mV below the latch's input threshold there; removing all clock-line capacitors to CMP changed nothing. The latch's input NMOS MN1 went from 0.3 to 0.9 µm, which puts the latch threshold within 21 mV of the gain inverter's output at the start of evaluation at every corner (58 to 106 mV above it before; DC sweeps of the latch input stage against the self-biased gain inverter).
+
+Trip bench, extracted against schematic, one run a point (`signoff sim signoff/maytrip.toml trip --corner C --samples 0 --at temp=T --at range_sel=R -j 1`, with and without `--schematic`):
+
+| Point | Schematic trip (V), dynamic offset (mV) | Extracted trip (V), dynamic offset (mV) | Shift (mV) |
+|---|---|---|---|
+| ss_cold_rhigh 125 °C, 1.10 V | 1.02313, −0.5 | 1.02148, −2.5 | −1.65 |
+| ss_cold_rhigh 125 °C, 1.20 V | 1.11615, −0.5 | 1.11599, −1.5 | −0.16 |
+| ff_hot_rlow −40 °C, 1.10 V | 1.14902, −0.5 | 1.14919, −0.5 | +0.17 |
+| ff_hot_rlow −40 °C, 1.20 V | 1.27299, +0.5 | 1.27364, +0.5 | +0.65 |
+| tt 27 °C, 1.10 V | 1.10418, −0.5 | 1.10359, −1.5 | −0.59 |
+| tt 27 °C, 1.20 V | 1.20500, −0.5 | 1.20560, −0.5 | +0.60 |
+| ff_hot_rhigh 125 °C, 1.10 V | 1.03983, −0.5 | 1.03931, −1.5 | −0.52 |
+| ff_hot_rhigh 125 °C, 1.20 V | 1.16822, −0.5 | 1.16917, −0.5 | +0.95 |
+
+flag_errors is 0 in every run; the bench brackets the trip to 1 mV, so differences under 1 mV are within its resolution. The wider input stage draws current at the start of each evaluation: the current bench at tt gives 5.21 µA against 4.73 µA with the old latch on the new compare layout (extracted). The latch bench at ss_cold_rlow (`signoff sim benches/crossings.toml cell_latch`) still captures 8 of 8, with a delay of 1.485 ns against 1.470 ns. The 1.20 V trip at ff_hot_rlow and −40 °C rose by 2 mV to 1.2736 V, further over its 1.27 V limit, because the small negative dynamic offset that had pulled it down is gone; its static point is already 1.2731 V. The whole trip table is the CI run's.
+
 ## Sequencer bench and reset test
 
 `make seqbench` (and the command bench seqbench in signoff/maytrip.toml) compiles and runs two Icarus benches and prints `failures = N`, their sum; it exits non-zero when a compilation or a run fails, or a run ends without its count. `make seqbench MODEL_DIR=DIR` runs the bench around another model of the same interface.
@@ -329,6 +350,12 @@ Each entry gives what failed, its cause and the fix.
 44. **WL overshoot of 40 mV once the interlock was in.** The 1.27 V peak reached 1.61 V. Cause: DRIVER_GATE now rose fast while WL was held only by XM8 near zero drain-source voltage, so XM8's gate charge went into WL. Fix: a dummy sg13_hv PMOS XM14 with drain and source on WL; gated by DRIVER_ON it cut the bump to 12 mV, gated by D2 (off while WL rises) to about 2 mV at ff; 13 to 16 mV remain at ss_cold, which sets no limit.
 45. **wl_high at ss_cold, 1.08 V, fell to 1.294 V with the interlock.** Cause: the interlock's gate load slowed DRIVER_GATE's fall at the start of the pulse, so WL was about 20 mV short of VDD when the plate rose. Fix: XM4 at 2 µm, the interlock at 3 µm and the dummy gated by D2; 1.3205 V.
 46. **XM2's drain junction at 1.62 to 1.65 V after the interlock.** Cause: without the overlap current at the pulse's end BOOSTED stays about 0.07 V higher when the precharge returns, and PRECHARGE_OFF_N's rising edge kicked the lightly loaded PRECHARGE_GATE 0.16 V above BOOSTED. Fix: a 10 fF cap_cmim C5 from PRECHARGE_GATE to BOOSTED; the gate now peaks at 1.567 to 1.569 V.
+47. **Clock logic and gain stage in one tier.** The tall clock channel kept the equaliser's CMP and VOUT columns side by side: 1.1 fF and a −12.5 mV dynamic offset at ss_cold_rhigh, 125 °C. Fix: a tier for the clock logic alone.
+48. **The equaliser's own via stack beside VOUT.** Its CMP stack next to its VOUT column carried about 0.8 fF of CMP–VOUT (regions cut out and extracted with Magic one at a time). Fix: the columns joined on Metal1, with one VOUT stub 1.5 µm from CMP's; 0.95 to 0.375 fF.
+49. **Join on the wrong side after mirroring the gain group.** VOUT's stub ended 0.5 µm from CMP's, 0.83 fF. Fix: the stub kept on the far device.
+50. **CMP's gate tracks past the equaliser gates.** EQ_B put 0.17 fF and EQ 0.08 fF on CMP, −11.5 mV. Fix: the equaliser at the outer end and CMP's riser kept clear; 0.063 and 0.071 fF, balanced.
+51. **Latch routing trials, none taken.** VSS shield tracks raised VOUT–VSS from 0.88 to 1.26 fF for no gain; a VOUT riser clear of all stubs gave 0.96 fF and no gain; a two-tier latch put 0.84 fF between eval_n and VOUT; series pairs joined on Metal1 cut the capture wiring from 8.0 to 3.4 fF but added 0.064 and 0.071 fF from EVAL and eval_n onto VOUT, worth 1 mV alone. Magic counts coupling out to 8 µm, which keeps these.
+52. **Narrow latch input pair, not taken.** MP1 and MN1 both at 0.15 µm × 2 µm tracked the gain inverter's threshold within 1.4 to 10.4 mV at every corner with unchanged current, but the extracted 1.10 V trip at ss_cold_rhigh, 125 °C came out 3.35 mV above the schematic (1.02548 against 1.02213 V), over the 2 mV budget; cause not isolated. Fix: MN1 at 0.9 µm with MP1 unchanged.
 
 ## Run time
 
