@@ -240,7 +240,7 @@ A larger S is the only lever that cuts both, and its ceiling is set by the proce
 2. VOUT's 25 µm track (the gain inverter's PMOS sits in the other tier) couples into CMP, PMID and VCMP, a Miller path. Removing all of VOUT's extracted capacitors gave the schematic's −3.5 mV dynamic offset back.
 3. DLY4, EQ and EQ_B couple into CMP and PMID. DLY4 rises about 10 ns after EVAL in the extracted core (about 3 ns in the schematic), inside the evaluation.
 
-CMP is driven by the fixed, weak compare pair, so a kick costs the same whatever CMP's own capacitance: across seven trial layouts, sub-femtofarad changes moved the extracted dynamic offset at ss_cold_rhigh, 125 °C between −44.5 and +0.5 mV. A guard of two riser slots beside each sensitive riser (1.5 µm) cut the EQ–VOUT capacitance to 0.39 fF and gave 1.0195 and 1.1180 V there (dynamic offset −4.5 and +0.5 mV; schematic 1.0201 and 1.1132 V), but +6.5 and +7.5 mV at ff_hot_rlow, −40 °C (1.1562 and 1.2806 V, against 1.1490 and 1.2720 V on the schematic), over the ±5 mV budget; it was not taken, because it balances one corner's couplings against another's rather than removing them (design failure 33). `signoff sim signoff/maytrip.toml trip --corner C --samples 0 --at temp=T -j 1`, extracted and with `--schematic`, one run a point. The fix still open is structural: a short VOUT with a ground shield between the clock lines (DLY4, EQ, EQ_B) and CMP, PMID and VOUT, the equaliser released from the delayed EVAL, and a latch input threshold nearer the gain inverter's (VOUT starts about 110 mV below it at ss_cold_rhigh, 125 °C).
+CMP is driven by the fixed, weak compare pair, so a kick costs the same whatever CMP's own capacitance: across seven trial layouts, sub-femtofarad changes moved the extracted dynamic offset at ss_cold_rhigh, 125 °C between −44.5 and +0.5 mV. A guard of two riser slots beside each sensitive riser (1.5 µm) cut the EQ–VOUT capacitance to 0.39 fF and gave 1.0195 and 1.1180 V there (dynamic offset −4.5 and +0.5 mV; schematic 1.0201 and 1.1132 V), but +6.5 and +7.5 mV at ff_hot_rlow, −40 °C (1.1562 and 1.2806 V, against 1.1490 and 1.2720 V on the schematic), over the ±5 mV budget; it was not taken, because it balances one corner's couplings against another's rather than removing them (design failure 33). `signoff sim signoff/maytrip.toml trip --corner C --samples 0 --at temp=T -j 1`, extracted and with `--schematic`, one run a point. The fix left open then was structural (taken in the next section): a short VOUT with a ground shield between the clock lines (DLY4, EQ, EQ_B) and CMP, PMID and VOUT, the equaliser released from the delayed EVAL, and a latch input threshold nearer the gain inverter's (VOUT starts about 110 mV below it at ss_cold_rhigh, 125 °C).
 
 The trip rows stay in signoff/pending with the three attempts and their best figure: the extracted core of the second cut, which is the drawn one.
 
