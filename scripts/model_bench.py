@@ -91,23 +91,49 @@ def transistor_trip(folder, setting, range_sel):
     return float(found[0])
 
 
-def model_trips(folder, package):
-    """Compile the model with the package and run its trip search in Icarus"""
-    build = folder / "model.vvp"
-    sources = [str(package), str(ROOT / "model/maytrip_detector.sv"), str(ROOT / "model/maytrip_detector_search.sv")]
-    done = subprocess.run(["iverilog", "-g2012", "-s", "maytrip_detector_search", "-o", str(build)] + sources,
+def icarus(folder, name, top, sources):
+    """Compile one model bench with the package and run it; its output"""
+    build = folder / f"{name}.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(build)] + [str(path) for path in sources],
                           capture_output=True, text=True)
-    (folder / "model_compile.log").write_text(done.stdout + done.stderr)
+    (folder / f"{name}_compile.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or done.stderr.strip():
         raise BenchError(f"iverilog: {done.stderr.strip()[:400]}")
     done = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, timeout=120)
-    (folder / "model_search.log").write_text(done.stdout + done.stderr)
+    (folder / f"{name}_run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "failed" in done.stdout:
-        raise BenchError(f"model search: {done.stdout.strip()[-400:]}")
-    trips = dict(re.findall(r"^(model_trip_1v[12]0|solved_trip_1v[12]0) (\S+)", done.stdout, re.MULTILINE))
+        raise BenchError(f"{name}: {done.stdout.strip()[-400:]}")
+    return done.stdout
+
+
+def model_trips(folder, package):
+    """The model's trip search in Icarus"""
+    output = icarus(folder, "model_search", "maytrip_detector_search",
+                    [package, ROOT / "model/maytrip_detector.sv", ROOT / "model/maytrip_detector_search.sv"])
+    trips = dict(re.findall(r"^(model_trip_1v[12]0|solved_trip_1v[12]0) (\S+)", output, re.MULTILINE))
     if len(trips) != 4:
         raise BenchError("model search printed no trips")
     return {name: float(value) for name, value in trips.items()}
+
+
+def model_boost_ratio(folder, package):
+    """The model's boosted and plain wordline pulses in Icarus; WL over VDD on the boosted one"""
+    output = icarus(folder, "model_pulse", "maytrip_wlboost_pulse",
+                    [package, ROOT / "model/maytrip_wlboost.sv", ROOT / "model/maytrip_wlboost_pulse.sv"])
+    ratios = dict(re.findall(r"^model_(boost|plain)_ratio (\S+)", output, re.MULTILINE))
+    if len(ratios) != 2:
+        raise BenchError("model pulses printed no ratio")
+    return float(ratios["boost"])
+
+
+def boost_level(folder):
+    """Boosted wordline level and its held rail, from the boost stage's block bench"""
+    text = ngspice(folder, "boost", wrapper("Maytrip model, wordline boost", "benches/model_boost.spice"))
+    found = {name: re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE) for name in ("boost_rail", "boost_level")}
+    if any(len(values) != 1 for values in found.values()):
+        raise BenchError("boost: the bench printed no boosted level")
+    (folder / "boost.log").write_text(f"rail {found['boost_rail'][0]}\nlevel {found['boost_level'][0]}\n")
+    return float(found["boost_level"][0])
 
 
 def characterise(folder):
@@ -122,6 +148,7 @@ def characterise(folder):
                        wrapper("Maytrip model, clocked offset", "benches/model_offset.spice", params))
         probes = [line for line in text.splitlines() if line.startswith("probe ")]
         (folder / f"offset_{setting}.log").write_text(f"held {held:.6f}\n" + "\n".join(probes) + "\n")
+    level = boost_level(folder)
     package = folder / "maytrip_detector_params.sv"
     try:
         run = f"model bench in {folder.resolve().relative_to(ROOT)}"
@@ -137,6 +164,7 @@ def characterise(folder):
     if done.returncode != 0:
         raise BenchError(done.stderr.strip())
     print(done.stdout.strip(), flush=True)
+    print(f"boost_wl_v = {level:.4f}")
     return package
 
 
@@ -152,6 +180,7 @@ def main():
         model = model_trips(folder, package)
         print(f"trip_1v10_model_v = {model['model_trip_1v10']:.4f}")
         print(f"trip_1v20_model_v = {model['model_trip_1v20']:.4f}")
+        print(f"boost_ratio = {model_boost_ratio(folder, package):.4f}")
 
         # Characterisation only, for the long records
         if os.environ.get("MODEL_CHARACTERISE_ONLY"):

@@ -190,6 +190,27 @@ def solve(detect, switching, setting, offset, center):
             "slope_difference": slope_difference, "trip": center, "residual": residual}
 
 
+def read_boost(folder):
+    """Wordline boost ratio: boosted level over the held rail"""
+    path = Path(folder) / "boost.log"
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in ("rail", "level"):
+            try:
+                values[fields[0]] = float(fields[1])
+            except ValueError:
+                raise CharacterisationError(f"{path}: not a number: {line.strip()}")
+    if set(values) != {"rail", "level"} or not all(math.isfinite(value) for value in values.values()):
+        raise CharacterisationError(f"{path}: expected a finite rail and level")
+    if values["rail"] <= 0.5 or values["level"] <= 0:
+        raise CharacterisationError(f"{path}: rail {values['rail']} V, level {values['level']} V")
+    return {"boost_rail": values["rail"], "boost_level": values["level"],
+            "boost_ratio": values["level"] / values["rail"]}
+
+
 def static_estimates(folder):
     """Static trip and the detect rail that meets the switching point there, per setting"""
     switching = read_switching(folder)
@@ -213,6 +234,7 @@ def characterise(folder):
         fitted = solve(detect, switching, setting, dynamic + latch, static_trip(detect, switching))
         fitted.update(dynamic=dynamic, latch=latch, held=held)
         result[setting] = fitted
+    result["boost"] = read_boost(folder)
     return result
 
 
@@ -231,6 +253,9 @@ def package(result, run, corner):
                   f"  localparam real SWITCH_SLOPE_{tag} = {values['switch_slope']:.9f};",
                   f"  localparam real DYNAMIC_OFFSET_{tag} = {values['dynamic']:.9f};",
                   f"  localparam real LATCH_OFFSET_{tag} = {values['latch']:.9f};", ""]
+    boost = result["boost"]
+    lines += [f"  // Wordline boost, WL over VDD on a boosted pulse, 16-cell row, VDD {boost['boost_rail']:.3f} V",
+              f"  localparam real BOOST_RATIO = {boost['boost_ratio']:.9f};", ""]
     lines += ["  // Solved trips, V"]
     for setting in SETTINGS:
         tag = setting.upper()
@@ -267,6 +292,8 @@ def main():
         print(f"{setting}: held {values['held']:.4f} V, S {values['slope_difference']:.4f}, "
               f"tap {values['tap']:.5f}, dynamic {values['dynamic'] * 1e3:+.3f} mV, latch {values['latch'] * 1e3:+.3f} mV, "
               f"line residual {values['residual'] * 1e6:.1f} uV, trip {values['trip']:.4f} V")
+    boost = result["boost"]
+    print(f"boost: WL {boost['boost_level']:.4f} V at VDD {boost['boost_rail']:.4f} V, ratio {boost['boost_ratio']:.4f}")
     return 0
 
 

@@ -364,9 +364,10 @@ with tempfile.TemporaryDirectory() as folder:
     model_params_cases.write_case(folder)
     done = generate(folder)
     values = {name: package_value(folder, name) for name in
-              ("DETECT_SLOPE_1V10", "TAP_FRACTION_1V20", "SWITCH_SLOPE_1V20", "DYNAMIC_OFFSET_1V10", "LATCH_OFFSET_1V20")}
+              ("DETECT_SLOPE_1V10", "TAP_FRACTION_1V20", "SWITCH_SLOPE_1V20", "DYNAMIC_OFFSET_1V10", "LATCH_OFFSET_1V20",
+               "BOOST_RATIO")}
     expected = {"DETECT_SLOPE_1V10": 0.04, "TAP_FRACTION_1V20": 0.012, "SWITCH_SLOPE_1V20": 0.17,
-                "DYNAMIC_OFFSET_1V10": 0.0002, "LATCH_OFFSET_1V20": 0.0006}
+                "DYNAMIC_OFFSET_1V10": 0.0002, "LATCH_OFFSET_1V20": 0.0006, "BOOST_RATIO": 1.23}
     close = done.returncode == 0 and all(values[name] is not None and abs(values[name] - expected[name]) < 2e-6
                                          for name in expected)
     check("model_params_known_answer", close, str(values) if not close else "")
@@ -383,6 +384,23 @@ with tempfile.TemporaryDirectory() as folder:
     known = {"solved_trip_1v10": 1.070769, "solved_trip_1v20": 1.160702}
     check("model_trips_known_answer", all(abs(float(trips.get(name, 0)) - value) < 2e-6 for name, value in known.items())
           and all(abs(float(trips.get(f"model_{name[7:]}", 0)) - value) < 0.001 for name, value in known.items()), str(trips))
+
+    # Known boost: WL at 1.23 VDD on a boosted pulse, VDD on a plain one
+    build = Path(folder) / "pulse.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "maytrip_wlboost_pulse", "-o", str(build),
+                               str(Path(folder) / "params.sv"), str(ROOT / "model" / "maytrip_wlboost.sv"),
+                               str(ROOT / "model" / "maytrip_wlboost_pulse.sv")], capture_output=True, text=True)
+    ran = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True) if compiled.returncode == 0 else compiled
+    ratios = dict(re.findall(r"^model_(boost|plain)_ratio (\S+)", ran.stdout, re.MULTILINE))
+    check("model_boost_known_answer", "failed" not in ran.stdout and len(ratios) == 2
+          and abs(float(ratios["boost"]) - 1.23) < 2e-6 and float(ratios["plain"]) == 1.0, ran.stdout.strip())
+
+with tempfile.TemporaryDirectory() as folder:
+    model_params_cases.write_case(folder)
+    (Path(folder) / "boost.log").unlink()
+    done = generate(folder)
+    check("model_params_missing_boost_fails", done.returncode != 0 and not (Path(folder) / "params.sv").exists(),
+          done.stderr.strip())
 
 with tempfile.TemporaryDirectory() as folder:
     model_params_cases.write_case(folder)

@@ -9,6 +9,9 @@ SWITCH = (0.0, 0.17)
 DYNAMIC = 0.0002
 LATCH = 0.0006
 
+# Boosted wordline 1.3284 V at 1.08 V, a ratio of 1.23
+BOOST = (1.08, 1.3284)
+
 
 def compare_input(setting, rail):
     vdet = DETECT[0] + DETECT[1] * rail
@@ -53,3 +56,6 @@ def write_case(folder):
             sagged = int(rail > flag_rail)
             lines.append(f"probe {index} {rail:.9f} {sagged} {0.39 + 4.6 * (rail - compare_rail):.9f} 0.39")
         (folder / f"offset_{setting}.log").write_text("\n".join(lines) + "\n")
+
+    # Boosted level at its held rail
+    (folder / "boost.log").write_text(f"rail {BOOST[0]:.9e}\nlevel {BOOST[1]:.9e}\n")
