@@ -115,9 +115,12 @@ rppd-width:
 	python3 scripts/rppd_width.py $(RPPD_CORNERS)
 
 # Outside CI: the model's trip over the rail at each corner and at -40, 27
-# and 125 C, characterised by the model bench's block benches
+# and 125 C, and its trip histogram over the 30 mismatch samples at tt, each
+# characterised by the model bench's block benches (MODEL_RECORDS: rail or
+# mismatch alone)
+MODEL_RECORDS ?=
 model-records: layout
-	python3 scripts/model_records.py
+	python3 scripts/model_records.py $(MODEL_RECORDS)
 
 # Draw the detector core's leaf cells from the kit's PCells
 # The script runs the kit's PCells one at a time, in one process.

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Maytrip model records over rail and temperature"""
+"""Maytrip model records: trip over rail and temperature, and trip mismatch"""
+import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +13,17 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build/model-records"
 CORNERS = ("tt", "ss_cold_rlow", "ss_cold_rhigh", "ff_hot_rlow", "ff_hot_rhigh")
 TEMPERATURES = (-40, 27, 125)
-JOBS = 3
+JOBS = 2
+
+# Mismatch record: the transistor mismatch rows' samples and corner
+SAMPLES = 30
+MISMATCH_CORNER = "tt"
+BIN_MV = 2.0
+
+# Transistor figures of the trip mismatch rows, for comparison
+TRANSISTOR_SIGMA_MV = {"1v10": 5.49, "1v20": 6.93}
+TRANSISTOR_RUN = ("the CI run of `signoff run signoff/maytrip.toml` on the version with the model "
+                  "(`bash .ci/run` in a fresh clone, 1341 s; extracted detector core), as the README gives them")
 
 # Rail record: the model's FLAG at every held level from 1.00 to 1.32 V
 RAIL_BENCH = """`timescale 1ns / 1ps
@@ -72,8 +84,137 @@ def rail_record(package):
     return trips, "; ".join(failures)
 
 
-def main():
-    OUT.mkdir(parents=True, exist_ok=True)
+def search_record(package):
+    """The model's own trip search (Icarus) on one package: trips by setting, or a problem"""
+    build = package.parent / "search.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "maytrip_detector_search", "-o", str(build), str(package),
+                           str(ROOT / "model/maytrip_detector.sv"), str(ROOT / "model/maytrip_detector_search.sv")],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or done.stderr.strip():
+        return None, "model compile: " + done.stderr.strip()[-200:]
+    done = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, timeout=120)
+    trips = dict(re.findall(r"^model_trip_(1v[12]0) (\S+)", done.stdout, re.MULTILINE))
+    if done.returncode != 0 or "failed" in done.stdout or len(trips) != 2:
+        return None, "model search: " + (done.stdout + done.stderr).strip()[-200:]
+    return {setting: float(value) for setting, value in trips.items()}, ""
+
+
+def statistics(values):
+    """Mean and sigma (n - 1) of a list"""
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1)) if len(values) > 1 else float("nan")
+    return mean, sigma
+
+
+def histogram(values, mean):
+    """Bins of BIN_MV about the mean, in mV from it, as table rows"""
+    offsets = [(value - mean) * 1000 for value in values]
+    low = math.floor(min(offsets) / BIN_MV) * BIN_MV
+    rows = []
+    while low <= max(offsets):
+        count = sum(1 for offset in offsets if low <= offset < low + BIN_MV)
+        rows.append(f"| {low:+.0f} to {low + BIN_MV:+.0f} | {count} | {'#' * count} |")
+        low += BIN_MV
+    return rows
+
+
+def mismatch_record():
+    """The model bench's characterisation on each mismatch sample, then the model's trip search"""
+    folder = OUT / f"mismatch_{MISMATCH_CORNER}"
+    command = ["signoff", "sim", "signoff/maytrip.toml", "model", "--corner", MISMATCH_CORNER,
+               "--samples", str(SAMPLES), "-j", str(JOBS), "--out", str(folder.relative_to(ROOT))]
+    environment = dict(os.environ, MODEL_CHARACTERISE_ONLY="1")
+    shutil.rmtree(folder, ignore_errors=True)
+    done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    (OUT / f"mismatch_{MISMATCH_CORNER}.log").write_text(done.stdout + done.stderr)
+    # signoff runs the corner's nominal once, then each sample in a folder of its own
+    runs = sorted((path for path in folder.glob(f"spec/model/{MISMATCH_CORNER}_sample_*") if path.is_dir()),
+                  key=lambda path: int(path.name.rsplit("_", 1)[1]) if path.name.rsplit("_", 1)[1].isdigit() else 0)
+    nominal = folder / f"spec/model/{MISMATCH_CORNER}/maytrip_detector_params.sv"
+    nominal_trips, nominal_problem = search_record(nominal) if nominal.is_file() else (None, "no package")
+
+    results, failures = [], []
+    for run in runs:
+        package = run / "maytrip_detector_params.sv"
+        seed = re.search(r"mismatch seed (\d+)", package.read_text()) if package.is_file() else None
+        name = f"{run.name}, seed {seed.group(1)}" if seed else run.name
+        if not package.is_file():
+            log = run / "command.log"
+            tail = log.read_text(errors="replace").strip().splitlines()[-1:] if log.is_file() else ["no log"]
+            failures.append(f"{name}: characterisation wrote no package ({tail[0][:200] if tail else 'empty log'})")
+            continue
+        trips, problem = search_record(package)
+        ratio = re.search(r"localparam real BOOST_RATIO = (\S+);", package.read_text())
+        if problem:
+            failures.append(f"{name}: {problem}")
+        elif not ratio:
+            failures.append(f"{name}: the package has no boost ratio")
+        else:
+            trips["boost"] = float(ratio.group(1))
+            results.append((name, trips))
+    # Which netlist each cell was, from the first run's cells
+    cells = runs[0] / "cells.spice" if runs else None
+    netlists = [f"{found.group(1)}, {found.group(2) or 'schematic'}" for found in
+                (re.match(r"^\* (\w+)(?:, (.+))?$", line) for line in cells.read_text().splitlines()[1:]) if found] \
+        if cells and cells.is_file() else ["unknown: no run"]
+    if nominal_problem:
+        failures.append(f"{MISMATCH_CORNER} nominal: {nominal_problem}")
+    if len(runs) != SAMPLES:
+        failures.append(f"{len(runs)} sample runs found of {SAMPLES}; signoff exit {done.returncode}")
+
+    # The characterisation prints no model rows' figures, so signoff finds them unmeasured and exits 1;
+    # any other row line or exit is a failure
+    rows = [line for line in (done.stdout + done.stderr).splitlines() if line.startswith("row ")]
+    unmeasured = [line for line in rows if re.match(r"^row model_1v[12]0, not measured: .*no line 'error_1v[12]0_mv", line)]
+    if done.returncode not in (0, 1) or len(unmeasured) != len(rows) or (done.returncode == 1 and not unmeasured):
+        unexpected = [line for line in rows if line not in unmeasured]
+        detail = "; ".join(unexpected) or (done.stdout + done.stderr).strip()[-200:] or "no output"
+        failures.append(f"signoff exit {done.returncode}: {detail[:300]}")
+
+    lines = [f"Model trip mismatch at {MISMATCH_CORNER}, {SAMPLES} samples (model, characterised on the "
+             "configured netlists by `make model-records`)", "",
+             f"Run: `MODEL_CHARACTERISE_ONLY=1 {' '.join(command)}`, with the mismatch seeds that signoff sets, "
+             "then the model's trip search (model/maytrip_detector_search.sv, Icarus) on each sample's package. "
+             "Each sample's block benches are separate decks with the sample's seed, and each deck draws its own "
+             "devices. The offsets are taken against the detect and compare decks' lines, so the model's trip is "
+             "that of the offset runs' devices wherever the decks' line slopes agree: their intercepts cancel. "
+             "Trips are resolved to 0.9 mV by the search's bisection.", "",
+             f"Cells: {'; '.join(netlists)}.", "",
+             "signoff's own verdict on the model rows is left out: the characterisation prints no model less "
+             "transistor figure, so it finds them unmeasured.", "",
+             f"Samples: {len(runs)} run, {len(results)} with both trips, {len(failures)} failures.", "",
+             "Nominal run without mismatch: " + (f"{nominal_trips['1v10']:.4f} V and {nominal_trips['1v20']:.4f} V"
+                                                 if nominal_trips else f"failed ({nominal_problem})") + ".", "",
+             "| Setting | Model mean (V) | Model sigma (mV) | Model min to max (V) | Transistor sigma (mV) |",
+             "|---|---|---|---|---|"]
+    summary = {}
+    for setting, title in (("1v10", "1.10 V"), ("1v20", "1.20 V")):
+        values = [trips[setting] for _, trips in results]
+        if len(values) < 2:
+            lines.append(f"| {title} | none | none | none | {TRANSISTOR_SIGMA_MV[setting]:.2f} |")
+            continue
+        mean, sigma = statistics(values)
+        summary[setting] = (mean, sigma, values)
+        lines.append(f"| {title} | {mean:.4f} | {sigma * 1000:.2f} | {min(values):.4f} to {max(values):.4f} | "
+                     f"{TRANSISTOR_SIGMA_MV[setting]:.2f} |")
+    if len(results) > 1:
+        mean, sigma = statistics([trips["boost"] for _, trips in results])
+        lines += ["", f"Boost ratio over the same samples (VDD 1.08 V, 16-cell row): mean {mean:.4f}, sigma {sigma:.4f}."]
+    lines += ["", f"Sigma is taken with n - 1. Transistor sigma: the rows trip_sigma_1v10 and trip_sigma_1v20 from "
+              f"{TRANSISTOR_RUN}; its samples are other decks' draws, so only the statistics compare."]
+    for setting, (mean, sigma, values) in summary.items():
+        lines += ["", f"Histogram, {setting[0]}.{setting[2:]} V setting, {BIN_MV:.0f} mV bins about the mean "
+                  f"{mean:.4f} V:", "", "| mV from the mean | Samples | |", "|---|---|---|"]
+        lines += histogram(values, mean)
+    lines += ["", "| Sample | 1.10 V setting trip (V) | 1.20 V setting trip (V) | Boost ratio |", "|---|---|---|---|"]
+    lines += [f"| {name} | {trips['1v10']:.4f} | {trips['1v20']:.4f} | {trips['boost']:.4f} |" for name, trips in results]
+    lines += ["", "Failures:" if failures else "Failures: none"] + [f"- {failure}" for failure in failures]
+    (OUT / "mismatch.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines), flush=True)
+    return len(failures)
+
+
+def rail_records():
     cases = [(corner, temperature) for corner in CORNERS for temperature in TEMPERATURES]
     with ThreadPoolExecutor(JOBS) as pool:
         results = list(pool.map(lambda case: characterise(*case), cases))
@@ -92,7 +233,22 @@ def main():
     table = "\n".join(["Model trips from the rail record (model, characterised on the configured netlists "
                        "by `make model-records`)", ""] + lines) + "\n"
     (OUT / "table.md").write_text(table)
-    print(f"records: {len(results) - failed} passed, {failed} failed")
+    print(f"rail records: {len(results) - failed} passed, {failed} failed")
+    return failed
+
+
+def main():
+    records = sys.argv[1:] or ["rail", "mismatch"]
+    unknown = [name for name in records if name not in ("rail", "mismatch")]
+    if unknown:
+        print(f"model_records: unknown record {unknown[0]}; give rail, mismatch or none for both", file=sys.stderr)
+        return 2
+    OUT.mkdir(parents=True, exist_ok=True)
+    failed = 0
+    if "rail" in records:
+        failed += rail_records()
+    if "mismatch" in records:
+        failed += mismatch_record()
     return 1 if failed else 0
 
 

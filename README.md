@@ -91,7 +91,7 @@ bash scripts/test.sh    # builds everything, runs the project's tests and signs 
 
 `signoff` is a tool that this project needs: it judges the built circuit against the specification's locked rows at every corner. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-Other make targets: `make layout-rules` runs the rule script below on every drawn cell (part of `make test`), `make sigma-budget` writes the trip mismatch budget from a static sensitivity run, `make devices` prints the kit's threshold and β shifts and `make mismatch` checks the kit's mismatch formula against 30 seeds (doc/design-notes.md), `make netlists` rewrites the committed netlists from the schematics, `make rtl` builds the sequencer's simulation image, `make seqbench` runs the sequencer's self-checking bench around the detector model and its reset test in Icarus and prints their failures, `make layout` draws the detector core's cells from the kit's PCells into build/gds/ (layout/detector_core.py, run with $PYTHON_EXE), `make layout-png` renders the drawn core to doc/detector_core.png, `make seqflow` places, routes and times the sequencer (flow/seq_flow.sh, about 2 minutes on two threads, work under build/seqflow), `make seqflow-png` renders its layout to doc/maytrip_seq.png, and `make datasheet-runs` and `make datasheet-plots` make the datasheet's boost and current sweeps and its plots (doc/datasheet.md).
+Other make targets: `make layout-rules` runs the rule script below on every drawn cell (part of `make test`), `make sigma-budget` writes the trip mismatch budget from a static sensitivity run, `make devices` prints the kit's threshold and β shifts and `make mismatch` checks the kit's mismatch formula against 30 seeds (doc/design-notes.md), `make netlists` rewrites the committed netlists from the schematics, `make rtl` builds the sequencer's simulation image, `make seqbench` runs the sequencer's self-checking bench around the detector model and its reset test in Icarus and prints their failures, `make model-records` writes the model's trip over rail and temperature at each corner and its trip histogram over the 30 mismatch samples at tt (doc/datasheet.md, Model), `make layout` draws the detector core's cells from the kit's PCells into build/gds/ (layout/detector_core.py, run with $PYTHON_EXE), `make layout-png` renders the drawn core to doc/detector_core.png, `make seqflow` places, routes and times the sequencer (flow/seq_flow.sh, about 2 minutes on two threads, work under build/seqflow), `make seqflow-png` renders its layout to doc/maytrip_seq.png, and `make datasheet-runs` and `make datasheet-plots` make the datasheet's boost and current sweeps and its plots (doc/datasheet.md).
 
 Outside CI, `make crossings` runs the trip, boost, latch and range switch benches once at each crossing of benches/crossings.toml (ss at 125 °C, ff at −40 °C, ff at 125 °C and 1.00 V, sf and fs at −40 and 125 °C) and writes build/crossings/results.md; `make rppd-width` runs the trip bench with every rppd segment 3 % narrower and wider and writes build/rppd-width/results.md. `make crossings CROSSINGS=sf_cold` or `make rppd-width RPPD_CORNERS=tt` runs a subset.
 
