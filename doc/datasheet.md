@@ -105,9 +105,9 @@ With WL_IN idle the current is 4.14, 5.20, 5.15 and 6.08 µA at VDD 1.00, 1.10, 
 
 model/maytrip_detector.sv is a real-number SystemVerilog model of the detector for the chip's own simulations: `maytrip_detector (input real vdd, input logic en, eval, rsel, output logic flag)`. It takes the detect node and the compare inverter's switching point as lines in VDD, fitted per setting within 30 mV of its trip, VCMP = Vdet + k(VDD − Vdet) with the tap fraction k, solves for the trip where the lines meet, adds the dynamic and latch offsets, and latches FLAG at EVAL's fall. model/maytrip_wlboost.sv models the boost stage: `maytrip_wlboost (input real vdd, input logic wl_in, boost_en, output real wl)` gives WL = BOOST_RATIO·VDD on a boosted pulse, VDD on a plain one and 0 between pulses, with BOOST_EN passed while WL_IN is low and held through a pulse; BOOST_RATIO stands for the architecture's (2Cb + Cp)/(Cb + Cp + Cw), measured. Their parameters come as one package, model/maytrip_detector_params.sv, written by scripts/model_params.py from the model bench's block runs at one corner (the committed package is tt's, from `signoff sim signoff/maytrip.toml model --corner tt --samples 0 -j 1 --out build/model_tt`).
 
-The boost ratio's block bench, benches/model_boost.spice, drives the boost stage (schematic) and the 16-cell row through kit buffers from a 1.08 V rail with a 2 Ω source, gives one boosted 10 ns read pulse, and takes WL's mean over the pulse's last 2 ns, as the boost bench does; it adds 5 to 8 s of CPU to a model bench run. The ratio is 1.2328 at tt (WL 1.3314 V, where the boost bench gives 1.3316 V) and 1.2184 at ss_cold_rhigh (1.3159 V) (model bench runs build/model_tt and build/model_ss_cold_rhigh, schematic boost stage).
+The boost ratio's block bench, benches/model_boost.spice, drives the boost stage (schematic) and the 16-cell row through kit buffers from a 1.08 V rail with a 2 Ω source, gives one boosted 10 ns read pulse, and takes WL's mean over the pulse's last 2 ns, as the boost bench does; it adds 4 to 8 s of CPU to a model bench run. The ratio is 1.2328 at tt (WL 1.3314 V, where the boost bench gives 1.3316 V), 1.2184 at ss_cold_rhigh (1.3159 V) and 1.2385 at ff_hot_rhigh (1.3376 V) (model bench runs build/model_tt, build/model_ss_cold_rhigh and build/model_ff_hot_rhigh, schematic boost stage).
 
-The model bench's figures, model less transistors on the extracted cells at each corner's own temperature (`signoff sim signoff/maytrip.toml model`): +0.40 / +0.23 mV (tt), +0.98 / −0.35 mV (ss_cold_rlow), +1.52 / +0.97 mV (ss_cold_rhigh), −0.32 / +0.87 mV (ff_hot_rlow), +0.75 / +0.09 mV (ff_hot_rhigh) at the 1.10 / 1.20 V settings; with the boost ratio added, tt and ss_cold_rhigh gave the same figures again.
+The model bench's figures, model less transistors on the extracted cells at each corner's own temperature (`signoff sim signoff/maytrip.toml model`): +0.40 / +0.23 mV (tt), +0.98 / −0.35 mV (ss_cold_rlow), +1.52 / +0.97 mV (ss_cold_rhigh), −0.32 / +0.87 mV (ff_hot_rlow), +0.75 / +0.09 mV (ff_hot_rhigh) at the 1.10 / 1.20 V settings; with the boost ratio added, tt, ss_cold_rhigh and ff_hot_rhigh gave the same figures again.
 
 `make model-records` writes two records under build/model-records/, each characterised by the model bench's block benches on the extracted detector cells. The rail record runs the model over the whole rail and −40, 27 and 125 °C at each corner (model trips 0.999 to 1.180 V and 1.097 to 1.279 V). The mismatch record (`make model-records MODEL_RECORDS=mismatch`, mismatch.md) characterises each of the 30 mismatch samples at tt with signoff's fixed seeds and solves each sample's trips with the model's search in Icarus: mean 1.0985 V and 1.2010 V, sigma 5.12 mV and 6.36 mV at the 1.10 and 1.20 V settings, 30 of 30 samples solved, against 5.49 mV and 6.93 mV from the transistor mismatch rows of the CI run of `signoff run` on the version with the model. Its samples' boost ratio is 1.2329 with a sigma of 0.0006. Each of a sample's block benches is its own deck and draws its own devices; the offsets are taken against the other decks' lines, so the model's trip is that of the offset run's devices wherever the decks' line slopes agree.
 
