@@ -2,25 +2,25 @@
 package maytrip_detector_params;
 
   // 1.10 V setting, lines fitted within 30 mV of its trip
-  localparam real DETECT_INTERCEPT_1V10 = 0.143354904;
-  localparam real DETECT_SLOPE_1V10 = 0.040410396;
+  localparam real DETECT_INTERCEPT_1V10 = 0.143579795;
+  localparam real DETECT_SLOPE_1V10 = 0.040206341;
   localparam real TAP_FRACTION_1V10 = 0.000000000;
-  localparam real SWITCH_INTERCEPT_1V10 = -0.001040825;
-  localparam real SWITCH_SLOPE_1V10 = 0.171064841;
-  localparam real DYNAMIC_OFFSET_1V10 = 0.000025313;
-  localparam real LATCH_OFFSET_1V10 = 0.000784507;
+  localparam real SWITCH_INTERCEPT_1V10 = 0.001762389;
+  localparam real SWITCH_SLOPE_1V10 = 0.168516777;
+  localparam real DYNAMIC_OFFSET_1V10 = 0.000024637;
+  localparam real LATCH_OFFSET_1V10 = 0.000113500;
 
   // 1.20 V setting, lines fitted within 30 mV of its trip
-  localparam real DETECT_INTERCEPT_1V20 = 0.146996877;
-  localparam real DETECT_SLOPE_1V20 = 0.037239208;
-  localparam real TAP_FRACTION_1V20 = 0.011830013;
-  localparam real SWITCH_INTERCEPT_1V20 = 0.025680025;
-  localparam real SWITCH_SLOPE_1V20 = 0.147759746;
-  localparam real DYNAMIC_OFFSET_1V20 = -0.000055931;
-  localparam real LATCH_OFFSET_1V20 = 0.000524798;
+  localparam real DETECT_INTERCEPT_1V20 = 0.147132347;
+  localparam real DETECT_SLOPE_1V20 = 0.037126608;
+  localparam real TAP_FRACTION_1V20 = 0.011830136;
+  localparam real SWITCH_INTERCEPT_1V20 = 0.025680023;
+  localparam real SWITCH_SLOPE_1V20 = 0.147759753;
+  localparam real DYNAMIC_OFFSET_1V20 = 0.000043364;
+  localparam real LATCH_OFFSET_1V20 = 0.000032328;
 
   // Wordline boost, WL over VDD on a boosted pulse, 16-cell row, VDD 1.080 V
-  localparam real BOOST_RATIO = 1.232778704;
+  localparam real BOOST_RATIO = 1.230743519;
 
   // Solved trips, V
   localparam real TRIP_1V10 =
