@@ -356,6 +356,8 @@ Each entry gives what failed, its cause and the fix.
 50. **CMP's gate tracks past the equaliser gates.** EQ_B put 0.17 fF and EQ 0.08 fF on CMP, −11.5 mV. Fix: the equaliser at the outer end and CMP's riser kept clear; 0.063 and 0.071 fF, balanced.
 51. **Latch routing trials, none taken.** VSS shield tracks raised VOUT–VSS from 0.88 to 1.26 fF for no gain; a VOUT riser clear of all stubs gave 0.96 fF and no gain; a two-tier latch put 0.84 fF between eval_n and VOUT; series pairs joined on Metal1 cut the capture wiring from 8.0 to 3.4 fF but added 0.064 and 0.071 fF from EVAL and eval_n onto VOUT, worth 1 mV alone. Magic counts coupling out to 8 µm, which keeps these.
 52. **Narrow latch input pair, not taken.** MP1 and MN1 both at 0.15 µm × 2 µm tracked the gain inverter's threshold within 1.4 to 10.4 mV at every corner with unchanged current, but the extracted 1.10 V trip at ss_cold_rhigh, 125 °C came out 3.35 mV above the schematic (1.02548 against 1.02213 V), over the 2 mV budget; cause not isolated. Fix: MN1 at 0.9 µm with MP1 unchanged.
+53. **The first mismatch record on the model took the nominal run as a 31st sample.** Cause: `signoff sim --samples 30` also runs the corner's nominal, in spec/model/tt beside tt_sample_1 to 30. Fix: only the sample folders count as samples, and the nominal is reported apart. Found in the run folder before any record was written.
+54. **The first whole mismatch record on the model listed a failure that was none.** Cause: with MODEL_CHARACTERISE_ONLY the bench prints no model errors, so signoff reports model_1v10 and model_1v20 as not measured and exits 1. Fix: that exit is accepted only when every row line is exactly that case; any other row line or exit code, or a missing sample folder, counts as a failure.
 
 ## Run time
 
