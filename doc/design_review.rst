@@ -211,8 +211,8 @@ Two changes of the second cut alter the plan: the compare pair stays biased whil
    * - A1
      - End of every boosted pulse at ff_hot_rhigh, VDD 1.27 V: DRIVER_GATE falls to −0.18 V while BOOSTED is near 1.53 V, so the driver-gate PMOS XM3 (sg13_hv, bulk on BOOSTED) sees 1.713 V drain to bulk against 1.6 V; the kit's SOA check prints 183 lines for it (1.456 V at ss_cold_rlow, 1.08 V). The node's own row passes because it judges BOOSTED alone
      - Kit limit, every boosted pulse at the top of the 1.20 V window
-     - Turn the driver XM8 off before the pull-down XM10 turns on (pull-down from a later tap, or gated by DRIVER_GATE high), and a row on BOOSTED less DRIVER_GATE or on the SOA count; not done yet, listed (boost_hv_junction)
-     - Boost bench at ff_hot_rhigh, 1.27 V, with more probes
+     - Fixed: an sg13_hv NMOS XM13 in series above the pull-down XM10, gated by DRIVER_GATE, so WL falls only once the driver is off, and the driver-gate inverter's NMOS XM4 gated by D3 with its source on PULL_DOWN (design notes, failures 43 to 46). No row counts the SOA lines, because they include Newton iterates that ngspice rejected
+     - Boost bench at the five corners and ff at −40 °C, 1.27 V, run by the designers of the fix: DRIVER_GATE's minimum −0.012 to −0.022 V, XM3 at most 1.579 V drain to bulk
    * - A2
      - The boost bench's pulse at VDD 1.32 V: BOOSTED 1.647 V and WL 1.649 V at ff_hot_rhigh (1.630 and 1.640 V at ss_cold_rlow), so every sg13_hv device on BOOSTED passes 1.6 V drain to bulk (XM10 1.649 V, level-shifter NMOS drains 1.604 to 1.644 V, XM3 1.780 to 1.786 V); the junction row runs only at 1.08 and 1.27 V
      - Kit limit, in the rail-recovery case
@@ -239,4 +239,4 @@ Cases tried in the second part that held (CI run of 25bcca7 unless named):
 - Equaliser at ff and −40 °C, a crossing that no locked corner holds: a deck of the trip bench's circuit at the ff process, −40 °C, rail held at 1.32 V and 1.00 V, EVAL from the kit buffer, measured the time from EVAL's fall to EQ's rise and to the latch's internal eval_n rise (which closes the latch). With the schematic compare EQ turns on 1.07 ns (1.32 V) and 1.54 ns (1.00 V) after EVAL's fall; with the extracted compare of the CI run 3.69 and 5.60 ns. The latch closes 0.11 ns after EVAL's fall in both, so the equaliser never reaches VOUT while the latch is open; the margin is 0.96 ns at the schematic's fastest point. The trip bench's searches at ff_hot_rlow and −40 °C (1.148 and 1.273 V, dynamic offset −1.5 and −0.5 mV, extracted) show no wrong decision there.
 - Supply current at tt, 1.20 V: 5.15 µA (idd_avg) against 10 µA.
 
-With these, every run that the review named has been made on the design as it stands. The fix of A1 is not in the design yet; its boost bench at ff_hot_rhigh and 1.27 V is to be run when it is.
+With these, every run that the review named has been made. The runs above were of the design before A1's fix, the compare's redrawing and the latch's wider input; the trip, mismatch and system rows of the next CI run carry all three.
