@@ -50,33 +50,33 @@ Maytrip is a clocked supply-region detector with a bootstrapped SRAM wordline bo
 
 The drawn detector core (detect, rangesw, compare and latch, `make layout-png`) is 79.9 µm × 88.6 µm, taller than the 80 µm × 50 µm aim because of its 80-segment rppd string and 24-finger compare NMOS array. The compare's clock logic has the bottom tier to itself, the gain inverter and equaliser stand alone in the tier above it, so VOUT stays in one short channel, and VSS tracks part the clock tracks from CMP where both must share a channel. Every cell has zero DRC errors and an LVS match (`signoff run signoff/detector_core.toml --only drc,lvs,pex`), and the project's own rule script finds nothing in it.
 
-Figures are given twice where the row is about the drawn core. The schematic column comes from single-bench runs of `signoff sim signoff/maytrip.toml BENCH` on the schematic netlists, as the design notes name them. The extracted column comes from the CI run of `signoff run signoff/maytrip.toml` of this version (`bash .ci/run` in a fresh clone, 1341 s), where detect, rangesw, compare and latch are simulated from their capacitance-only extraction and the boost stage from its schematic. The corners are the locked five: tt (1.20 V, 27 °C), ss_cold_rlow and ss_cold_rhigh (ss, 1.00 V, −40 °C, rppd bcs or wcs, cap_cmim bcs) and ff_hot_rlow and ff_hot_rhigh (ff, 1.32 V, 125 °C, rppd bcs or wcs, cap_cmim wcs). The trip and flag rows also run each corner's process at −40, 27 and 125 °C.
+Figures are given twice where the row is about the drawn core. The schematic column comes from single-bench runs of `signoff sim signoff/maytrip.toml BENCH --schematic` on the schematic netlists, as the design notes name them; for the trip rows, one run of all 30 points on this version (the extracted trip lies within −1.65 to +1.80 mV of it at every point). The extracted column comes from the CI run of `signoff run signoff/maytrip.toml` of this version (`bash .ci/run` in a fresh clone, 1508 s), where detect, rangesw, compare and latch are simulated from their capacitance-only extraction and the boost stage from its schematic. The corners are the locked five: tt (1.20 V, 27 °C), ss_cold_rlow and ss_cold_rhigh (ss, 1.00 V, −40 °C, rppd bcs or wcs, cap_cmim bcs) and ff_hot_rlow and ff_hot_rhigh (ff, 1.32 V, 125 °C, rppd bcs or wcs, cap_cmim wcs). The trip and flag rows also run each corner's process at −40, 27 and 125 °C.
 
 | Row | Limit | Schematic | Extracted core | Status |
 |---|---|---|---|---|
-| Trip, 1.10 V setting | 1.03 to 1.17 V | 1.020 to 1.184 V | 0.994 to 1.179 V, 2 of 15 points outside (ss_cold_rhigh at 125 °C, ss_cold_rlow at −40 °C) | missed, listed in signoff/pending (three attempts recorded; best figure shown) |
-| Trip, 1.20 V setting | 1.13 to 1.27 V | 1.113 to 1.280 V | 1.094 to 1.277 V, 3 of 15 outside (ss_cold_rhigh at 125 °C, ff_hot_rlow at −40 and 125 °C) | missed, listed in signoff/pending (three attempts recorded; best figure shown) |
-| Trip within ±40 mV of nominal (stretch) | 1.06 to 1.14 V, 1.16 to 1.24 V | as above | 7 of 15 outside at each setting | missed, gates nothing |
-| Trip mismatch sigma at tt, 30 samples | 12 mV or less | 5.98 mV (1.10 V), 7.75 mV (1.20 V) | 5.49 mV, 6.93 mV | met |
+| Trip, 1.10 V setting | 1.03 to 1.17 V | 1.023 to 1.185 V | 1.0215 to 1.1848 V, 2 of 15 points outside (ss_cold_rhigh at 125 °C, ss_cold_rlow at −40 °C) | missed, listed in signoff/pending (three attempts recorded; best figure shown) |
+| Trip, 1.20 V setting | 1.13 to 1.27 V | 1.116 to 1.283 V | 1.1160 to 1.2824 V, 3 of 15 outside (ss_cold_rhigh at 125 °C, ff_hot_rlow at −40 and 125 °C) | missed, listed in signoff/pending (three attempts recorded; best figure shown) |
+| Trip within ±40 mV of nominal (stretch) | 1.06 to 1.14 V, 1.16 to 1.24 V | as above | 7 of 15 (1.10 V) and 6 of 15 (1.20 V) outside | missed, gates nothing |
+| Trip mismatch sigma at tt, 30 samples | 12 mV or less | 5.98 mV (1.10 V), 7.75 mV (1.20 V), before the latch's input was widened (not rerun) | 4.98 mV, 6.36 mV | met |
 | Wrong latched flags after a 30 mV step | 0 | 0 | 0 at every corner and temperature | met |
-| Boosted wordline at VDD 1.08 V, 16-cell row | 1.30 to 1.45 V | 1.316 V (ss_cold) to 1.338 V (ff_hot) | (boost stage is schematic) | met |
-| Wordline peak, boost firing at 1.27 V (reported) | none | 1.578 to 1.589 V | (schematic) | reported |
-| Analog supply current, 10 MHz, 1.20 V, tt | 10 µA or less | 4.04 µA with the earlier boost stage | 5.15 µA | met |
+| Boosted wordline at VDD 1.08 V, 16-cell row | 1.30 to 1.45 V | 1.3205 V (ss_cold) to 1.3317 V (ff_hot) | (boost stage is schematic) | met |
+| Wordline peak, boost firing at 1.27 V (reported) | none | 1.568 to 1.570 V | (schematic) | reported |
+| Analog supply current, 10 MHz, 1.20 V, tt | 10 µA or less | 4.04 µA with the first boost stage and latch (not rerun) | 5.21 µA | met |
 | Whole circuit through the rail profile, tt | 0 wrong | 0 | 0 wrong of 19 judged pulses and 256 bits | met |
 | Whole circuit through the rail profile, every corner | 0 wrong | 0 | 0 wrong at the five corners (15 to 19 judged pulses, 256 bits each) | met |
-| Model trip against the transistors | within 10 mV | | −0.35 to +1.52 mV at the five corners, both settings (model bench on the extracted cells, `signoff sim signoff/maytrip.toml model`) | met |
+| Model trip against the transistors | within 10 mV | | −1.06 to +1.00 mV at the five corners, both settings (model bench on the extracted cells) | met |
 | Sequencer bench, reset test | 0 failures | | 0 failures around the tt model (`make seqbench`) | met |
 | Sequencer setup and hold slack, slow and fast corners, 5 % derate | 0 ns or more | | 1.529 ns and 0.119 ns (routed and extracted, `signoff sim signoff/maytrip.toml seqflow`) | met |
 | Sequencer routing violations | 0 | | 0 | met |
 | Core alone: static trip, 1.10 V setting (signoff/detector_core.toml) | 1.03 to 1.17 V | 1.041 to 1.185 V | 1.041 to 1.185 V | missed at ss_cold_rlow, listed in signoff/pending |
 
-Rows of the project's own, met at the five corners in the same run (boost stage schematic): the highest forward bias of a p+ area over its well in the boost stage is 0.244 to 0.261 V (below 0.3 V); no wordline pulse was partly boosted or used a stale decision; the wordline peak at 1.27 V is below the kit's 1.6 V sg13_lv limit (1.589 V at most); and the boosted node stays below the 1.6 V junction limit of its sg13_hv devices (1.585 V at most).
+Rows of the project's own, met at the five corners in the same run (boost stage schematic): the highest forward bias of a p+ area over its well in the boost stage is 0.132 to 0.140 V (below 0.3 V); no wordline pulse was partly boosted or used a stale decision; the wordline peak at 1.27 V is below the kit's 1.6 V sg13_lv limit (1.570 V at most); and the boosted node stays below the 1.6 V junction limit of its sg13_hv devices (1.5695 V at most).
 
 ![Routed sequencer](doc/maytrip_seq.png)
 
 The sequencer is placed and routed on the kit's standard cells by the stock OpenROAD flow (`make seqflow`, flow/seq_flow.sh): 33 cells with the kit's clock gate kept, in a 96.2 µm square die, 0 routing violations. OpenSTA times the extracted layout at the slow and fast corners with 5 % derates: worst setup slack 1.529 ns (EVAL within 2 ns of STROBE), worst hold slack 0.119 ns; the outputs EN, RSEL and BOOST_EN arrive 0.86 ns after STROBE's rise at the slow corner, against 10 ns allowed. The figures come from `signoff sim signoff/maytrip.toml seqflow --out build/sf` on this version; the design notes give the constraints.
 
-Figures that no locked row judges, from the same runs: the dynamic offset of the clocked compare is −0.5 to −3.5 mV on the schematic and −0.5 to −29.5 mV extracted, largest at ss and 125 °C, where the wiring on the compare's output slows its weak gain stage; the supply current with WL_IN pulsing every strobe and BOOST_EN low is 7.28 µA at tt (extracted core); the wordline reaches 1.640 to 1.650 V with the boost firing at 1.32 V, above the kit's 1.6 V sg13_lv limit, and 1.610 V at most over the system profile (ff_hot_rlow); and at 1.27 V the kit's SOA check still flags one sg13_hv device of the boost stage's driver gate. These are listed in signoff/pending, as are the crossings outside CI that miss a window (design notes).
+Figures that no locked row judges, from the same runs: the dynamic offset of the clocked compare (clocked less static trip) is −2.5 to +0.5 mV extracted at all 30 trip points, within its ±5 mV budget, now that the compare is redrawn without clock couplings and the latch's input threshold sits near the gain inverter's output; the supply current with WL_IN pulsing every strobe and BOOST_EN low is 7.43 µA at tt (extracted core, `make datasheet-runs`); the wordline reaches 1.628 to 1.631 V with the boost firing at 1.32 V, above the kit's 1.6 V sg13_lv limit, and 1.625 V at most over the system profile (ff_hot_rlow), where the boost outlives the sag as the rail recovers; with the boost firing at 1.32 V the boosted node reaches 1.624 to 1.631 V, over its sg13_hv devices' junction limit. These are listed in signoff/pending with the datasheet's rail-slew condition that bounds them, as are the crossings outside CI that miss a window (design notes).
 
 ## Use
 
@@ -87,11 +87,11 @@ bash scripts/run.sh     # the whole circuit through its rail profile at the typi
 bash scripts/test.sh    # builds everything, runs the project's tests and signs off
 ```
 
-`scripts/run.sh` netlists the schematics, compiles the sequencer for ngspice's d_cosim under Icarus, and runs benches/system.spice at tt, printing the trips it measured, the boost decisions it judged and the bits it read back. `scripts/test.sh` is the test command that CI runs: `make test` (fresh netlists, the sequencer, the device bench, the drawn core and its rule check, and the project's own tests), then `signoff run` on every configuration in signoff/: signoff/maytrip.toml (kind models, every locked row) and signoff/detector_core.toml (kind analog, DRC, LVS and extraction of the drawn core, with one row on the core alone). The whole CI run of this version took 1341 s and, for its last code change, 1714 s on 8 cores (fresh clone, empty HOME; make test 133 passed).
+`scripts/run.sh` netlists the schematics, compiles the sequencer for ngspice's d_cosim under Icarus, and runs benches/system.spice at tt, printing the trips it measured, the boost decisions it judged and the bits it read back. `scripts/test.sh` is the test command that CI runs: `make test` (fresh netlists, the sequencer, the device bench, the drawn core and its rule check, and the project's own tests), then `signoff run` on every configuration in signoff/: signoff/maytrip.toml (kind models, every locked row) and signoff/detector_core.toml (kind analog, DRC, LVS and extraction of the drawn core, with one row on the core alone). The whole CI run of this version took 1508 s on 8 cores (fresh clone, empty HOME; make test 135 passed).
 
 `signoff` is a tool that this project needs: it judges the built circuit against the specification's locked rows at every corner. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-Other make targets: `make layout-rules` runs the rule script below on every drawn cell (part of `make test`), `make sigma-budget` writes the trip mismatch budget from a static sensitivity run, `make devices` prints the kit's threshold and β shifts and `make mismatch` checks the kit's mismatch formula against 30 seeds (doc/design-notes.md), `make netlists` rewrites the committed netlists from the schematics, `make rtl` builds the sequencer's simulation image, `make seqbench` runs the sequencer's self-checking bench around the detector model and its reset test in Icarus and prints their failures, `make model-records` writes the model's trip over rail and temperature at each corner and its trip histogram over the 30 mismatch samples at tt (doc/datasheet.md, Model), `make layout` draws the detector core's cells from the kit's PCells into build/gds/ (layout/detector_core.py, run with $PYTHON_EXE), `make layout-png` renders the drawn core to doc/detector_core.png, `make seqflow` places, routes and times the sequencer (flow/seq_flow.sh, about 2 minutes on two threads, work under build/seqflow), `make seqflow-png` renders its layout to doc/maytrip_seq.png, and `make datasheet-runs` and `make datasheet-plots` make the datasheet's boost and current sweeps and its plots (doc/datasheet.md).
+Other make targets: `make layout-rules` runs the rule script below on every drawn cell (part of `make test`), `make sigma-budget` writes the trip mismatch budget from a static sensitivity run, `make devices` prints the kit's threshold and β shifts and `make mismatch` checks the kit's mismatch formula against 30 seeds (doc/design-notes.md), `make netlists` rewrites the committed netlists from the schematics, `make rtl` builds the sequencer's simulation image, `make seqbench` runs the sequencer's self-checking bench around the detector model and its reset test in Icarus and prints their failures, `make model-records` writes the model's trip over rail and temperature at each corner and its trip histogram over the 30 mismatch samples at tt, or one of them with `MODEL_RECORDS=rail` or `MODEL_RECORDS=mismatch` (doc/datasheet.md, Model), `make layout` draws the detector core's cells from the kit's PCells into build/gds/ (layout/detector_core.py, run with $PYTHON_EXE), `make layout-png` renders the drawn core to doc/detector_core.png, `make seqflow` places, routes and times the sequencer (flow/seq_flow.sh, about 2 minutes on two threads, work under build/seqflow), `make seqflow-png` renders its layout to doc/maytrip_seq.png, and `make datasheet-runs` and `make datasheet-plots` make the datasheet's boost and current sweeps and its plots (doc/datasheet.md).
 
 Outside CI, `make crossings` runs the trip, boost, latch and range switch benches once at each crossing of benches/crossings.toml (ss at 125 °C, ff at −40 °C, ff at 125 °C and 1.00 V, sf and fs at −40 and 125 °C) and writes build/crossings/results.md; `make rppd-width` runs the trip bench with every rppd segment 3 % narrower and wider and writes build/rppd-width/results.md. `make crossings CROSSINGS=sf_cold` or `make rppd-width RPPD_CORNERS=tt` runs a subset.
 

@@ -263,7 +263,7 @@ Trip bench, extracted against schematic, one run a point (`signoff sim signoff/m
 | ff_hot_rhigh 125 °C, 1.10 V | 1.03983, −0.5 | 1.03931, −1.5 | −0.52 |
 | ff_hot_rhigh 125 °C, 1.20 V | 1.16822, −0.5 | 1.16917, −0.5 | +0.95 |
 
-flag_errors is 0 in every run; the bench brackets the trip to 1 mV, so differences under 1 mV are within its resolution. The wider input stage draws current at the start of each evaluation: the current bench at tt gives 5.21 µA against 4.73 µA with the old latch on the new compare layout (extracted). The latch bench at ss_cold_rlow (`signoff sim benches/crossings.toml cell_latch`) still captures 8 of 8, with a delay of 1.485 ns against 1.470 ns. The 1.20 V trip at ff_hot_rlow and −40 °C rose by 2 mV to 1.2736 V, further over its 1.27 V limit, because the small negative dynamic offset that had pulled it down is gone; its static point is already 1.2731 V. The whole trip table is the CI run's.
+flag_errors is 0 in every run; the bench brackets the trip to 1 mV, so differences under 1 mV are within its resolution. On the whole table, the CI run of this version (extracted, 1508 s) against one `signoff sim signoff/maytrip.toml trip --schematic --samples 0 -j 4` run of the same 30 points puts the extracted trip within −1.65 to +1.80 mV of the schematic's (largest at ff_hot_rlow, 27 °C, 1.20 V setting) and the extracted dynamic offset at −2.5 to +0.5 mV (schematic −0.5 to +0.5 mV), inside the 2 mV and ±5 mV budgets; every extracted search took 5 probes. The wider input stage draws current at the start of each evaluation: the current bench at tt gives 5.21 µA against 4.73 µA with the old latch on the new compare layout (extracted). The latch bench at ss_cold_rlow (`signoff sim benches/crossings.toml cell_latch`) still captures 8 of 8, with a delay of 1.485 ns against 1.470 ns. The 1.20 V trip at ff_hot_rlow and −40 °C rose by 2 mV to 1.2736 V, further over its 1.27 V limit, because the small negative dynamic offset that had pulled it down is gone; its static point is already 1.2731 V. 
 
 ## Sequencer bench and reset test
 
@@ -367,3 +367,5 @@ The sequencer's flow script (`make seqflow`, two threads) takes 80 to 111 s on t
 
 The CI run of the version with the model, the sequencer bench and flow (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores) took 1341 s, 22 minutes: make test 133 passed; signoff/maytrip.toml's spec check 837 s and its three faults 409 s; both configurations SIGNOFF OPEN with every miss in signoff/pending.
 A second CI run, of the last code change (the model bench's shared deck head), took 1714 s, 29 minutes: make test 133 passed; the spec check 1222 s; both configurations SIGNOFF OPEN. The spec check's time varied by 385 s between the two runs with the same benches, so the 30-minute aim has little margin.
+
+The CI run of the version with the interlocked boost stage, the redrawn compare and the wider latch input (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores) took 1508 s, 25 minutes: make test 135 passed; signoff/maytrip.toml's spec check 974 s and its three faults 400 s; both configurations SIGNOFF OPEN. Every extracted trip search now takes 5 probes.
