@@ -221,8 +221,8 @@ Two changes of the second cut alter the plan: the compare pair stays biased whil
    * - A3
      - The clocked trip's dynamic offset (clocked less static trip) lies outside the ±5 mV budget at 18 of the 30 extracted trip points of the CI run of 25bcca7, all negative, worst −29.5 and −23.5 mV at ss_cold_rhigh and 125 °C; with the compare pair biased between decisions CMP is driven by the fixed, weak pair alone, so a kick from a clock line costs the same however CMP is loaded
      - Budget of the trip, worst at ss and 125 °C where it takes the trip out of its window
-     - Not a fault of the change on the schematic (−3.5 mV there at ss_cold_rhigh, 125 °C); the extracted couplings of the clock lines into VOUT, CMP and PMID are listed (extraction_shift)
-     - Trip bench at the five corners, −40, 27 and 125 °C, extracted core (dyn_offset_mv)
+     - Not a fault of the change on the schematic (−3.5 mV there at ss_cold_rhigh, 125 °C). Fixed in the layout and the latch: the compare redrawn with its clock logic in a tier of its own and a short VOUT, and the latch's input NMOS widened so that its threshold sits near the gain inverter's output (design notes, extraction shift removed)
+     - Trip bench at the five corners, −40, 27 and 125 °C, extracted core (dyn_offset_mv): −2.5 to +0.5 mV in the CI run of the fixed version (1508 s)
    * - A4
      - The system profile's highest WL is 1.610 V at ff_hot_rlow and 1.597 V at ss_cold_rlow, where the boost outlives the sag as the rail recovers at 250 mV/µs; the case of A2 inside the whole circuit
      - Kit limit, rail-recovery case
@@ -239,4 +239,4 @@ Cases tried in the second part that held (CI run of 25bcca7 unless named):
 - Equaliser at ff and −40 °C, a crossing that no locked corner holds: a deck of the trip bench's circuit at the ff process, −40 °C, rail held at 1.32 V and 1.00 V, EVAL from the kit buffer, measured the time from EVAL's fall to EQ's rise and to the latch's internal eval_n rise (which closes the latch). With the schematic compare EQ turns on 1.07 ns (1.32 V) and 1.54 ns (1.00 V) after EVAL's fall; with the extracted compare of the CI run 3.69 and 5.60 ns. The latch closes 0.11 ns after EVAL's fall in both, so the equaliser never reaches VOUT while the latch is open; the margin is 0.96 ns at the schematic's fastest point. The trip bench's searches at ff_hot_rlow and −40 °C (1.148 and 1.273 V, dynamic offset −1.5 and −0.5 mV, extracted) show no wrong decision there.
 - Supply current at tt, 1.20 V: 5.15 µA (idd_avg) against 10 µA.
 
-With these, every run that the review named has been made. The runs above were of the design before A1's fix, the compare's redrawing and the latch's wider input; the trip, mismatch and system rows of the next CI run carry all three.
+With these, every run that the review named has been made. The runs above were of the design before A1's fix, the compare's redrawing and the latch's wider input. The CI run of the version that carries all three (1508 s) gives: 0 wrong first flags at all 30 trip points, dynamic offsets of −2.5 to +0.5 mV, trip sigma 4.98 and 6.36 mV, system.errors 0 at the five corners, and system.wl_max_v 1.625 V at ff_hot_rlow (the case of A2 and A4). The equaliser deck at ff and −40 °C was not rerun on the redrawn compare.
