@@ -239,4 +239,4 @@ Cases tried in the second part that held (CI run of 25bcca7 unless named):
 - Equaliser at ff and −40 °C, a crossing that no locked corner holds: a deck of the trip bench's circuit at the ff process, −40 °C, rail held at 1.32 V and 1.00 V, EVAL from the kit buffer, measured the time from EVAL's fall to EQ's rise and to the latch's internal eval_n rise (which closes the latch). With the schematic compare EQ turns on 1.07 ns (1.32 V) and 1.54 ns (1.00 V) after EVAL's fall; with the extracted compare of the CI run 3.69 and 5.60 ns. The latch closes 0.11 ns after EVAL's fall in both, so the equaliser never reaches VOUT while the latch is open; the margin is 0.96 ns at the schematic's fastest point. The trip bench's searches at ff_hot_rlow and −40 °C (1.148 and 1.273 V, dynamic offset −1.5 and −0.5 mV, extracted) show no wrong decision there.
 - Supply current at tt, 1.20 V: 5.15 µA (idd_avg) against 10 µA.
 
-With these, every run that the review named has been made. The runs above were of the design before A1's fix, the compare's redrawing and the latch's wider input. The CI run of the version that carries all three (1508 s) gives: 0 wrong first flags at all 30 trip points, dynamic offsets of −2.5 to +0.5 mV, trip sigma 4.98 and 6.36 mV, system.errors 0 at the five corners, and system.wl_max_v 1.625 V at ff_hot_rlow (the case of A2 and A4). The equaliser deck at ff and −40 °C was not rerun on the redrawn compare.
+With these, every run that the review named has been made. The runs above were of the design before A1's fix, the compare's redrawing and the latch's wider input. The CI run of the version that carries all three (1508 s) gives: 0 wrong first flags at all 30 trip points, dynamic offsets of −2.5 to +0.5 mV, trip sigma 4.98 and 6.36 mV, system.errors 0 at the five corners, and system.wl_max_v 1.625 V at ff_hot_rlow (the case of A2 and A4). The equaliser deck at ff and −40 °C, rerun on the redrawn compare's extraction from that CI run, gives EQ 2.35 ns (1.32 V) and 3.52 ns (1.00 V) after EVAL's fall, with the latch closed 0.11 and 0.20 ns after it.
