@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Maytrip model records: trip over rail and temperature, and trip mismatch"""
+import csv
 import math
 import os
 import re
@@ -20,10 +21,19 @@ SAMPLES = 30
 MISMATCH_CORNER = "tt"
 BIN_MV = 2.0
 
-# Transistor figures of the trip mismatch rows, for comparison
-TRANSISTOR_SIGMA_MV = {"1v10": 5.49, "1v20": 6.93}
-TRANSISTOR_RUN = ("the CI run of `signoff run signoff/maytrip.toml` on the version with the model "
-                  "(`bash .ci/run` in a fresh clone, 1341 s; extracted detector core), as the README gives them")
+# Transistor figures of the trip mismatch rows, for comparison: the
+# values.csv of a sign-off run (TRANSISTOR_VALUES), named in the record
+TRANSISTOR_VALUES = Path(os.environ.get("TRANSISTOR_VALUES", ROOT / "build/signoff/maytrip/spec/values.csv"))
+
+
+def transistor_sigmas():
+    """Sigma in mV of trip_sigma_1v10 and _1v20 from TRANSISTOR_VALUES, or none"""
+    sigmas = {}
+    if TRANSISTOR_VALUES.is_file():
+        for fields in csv.reader(TRANSISTOR_VALUES.read_text().splitlines()[1:]):
+            if len(fields) >= 3 and fields[0] in ("trip_sigma_1v10", "trip_sigma_1v20"):
+                sigmas[fields[0][-4:]] = float(fields[2]) * 1000
+    return sigmas
 
 # Rail record: the model's FLAG at every held level from 1.00 to 1.32 V
 RAIL_BENCH = """`timescale 1ns / 1ps
@@ -188,20 +198,24 @@ def mismatch_record():
              "| Setting | Model mean (V) | Model sigma (mV) | Model min to max (V) | Transistor sigma (mV) |",
              "|---|---|---|---|---|"]
     summary = {}
+    transistor = transistor_sigmas()
     for setting, title in (("1v10", "1.10 V"), ("1v20", "1.20 V")):
         values = [trips[setting] for _, trips in results]
         if len(values) < 2:
-            lines.append(f"| {title} | none | none | none | {TRANSISTOR_SIGMA_MV[setting]:.2f} |")
+            lines.append(f"| {title} | none | none | none | {transistor.get(setting, math.nan):.2f} |")
             continue
         mean, sigma = statistics(values)
         summary[setting] = (mean, sigma, values)
         lines.append(f"| {title} | {mean:.4f} | {sigma * 1000:.2f} | {min(values):.4f} to {max(values):.4f} | "
-                     f"{TRANSISTOR_SIGMA_MV[setting]:.2f} |")
+                     f"{transistor.get(setting, math.nan):.2f} |")
     if len(results) > 1:
         mean, sigma = statistics([trips["boost"] for _, trips in results])
         lines += ["", f"Boost ratio over the same samples (VDD 1.08 V, 16-cell row): mean {mean:.4f}, sigma {sigma:.4f}."]
-    lines += ["", f"Sigma is taken with n - 1. Transistor sigma: the rows trip_sigma_1v10 and trip_sigma_1v20 from "
-              f"{TRANSISTOR_RUN}; its samples are other decks' draws, so only the statistics compare."]
+    source = (f"the rows trip_sigma_1v10 and trip_sigma_1v20 in {TRANSISTOR_VALUES} (a sign-off run's values; "
+              "TRANSISTOR_VALUES names another)" if len(transistor) == 2 else
+              f"not given (nan): {TRANSISTOR_VALUES} holds no trip_sigma_1v10 and trip_sigma_1v20")
+    lines += ["", f"Sigma is taken with n - 1. Transistor sigma: {source}; its samples are other decks' draws, "
+              "so only the statistics compare."]
     for setting, (mean, sigma, values) in summary.items():
         lines += ["", f"Histogram, {setting[0]}.{setting[2:]} V setting, {BIN_MV:.0f} mV bins about the mean "
                   f"{mean:.4f} V:", "", "| mV from the mean | Samples | |", "|---|---|---|"]

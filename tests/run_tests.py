@@ -415,6 +415,18 @@ with tempfile.TemporaryDirectory() as folder:
     done = generate(folder)
     check("model_params_missing_run_fails", done.returncode != 0 and not (Path(folder) / "params.sv").exists(), done.stderr.strip())
 
+with tempfile.TemporaryDirectory() as folder:
+    values = Path(folder) / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ntrip_1v10,tt range_sel=0 temp=27,1.1,V,schematic\n"
+                      "trip_sigma_1v10,\"tt range_sel=0, sigma of 30 samples\",0.0049795,V,schematic\n"
+                      "trip_sigma_1v20,tt range_sel=1,0.0063562,V,schematic\n")
+    reading = ("import sys; sys.path.insert(0, 'scripts'); import model_records; "
+               "print(sorted(model_records.transistor_sigmas().items()))")
+    read = subprocess.run([sys.executable, "-c", reading], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, TRANSISTOR_VALUES=str(values)))
+    check("model_records_transistor_sigmas", read.returncode == 0 and "('1v10', 4.9795" in read.stdout
+          and "('1v20', 6.3562" in read.stdout, read.stdout.strip() + read.stderr.strip())
+
 passed = sum(results)
 print(f"tests: {passed} passed, {len(results) - passed} failed")
 sys.exit(0 if passed == len(results) else 1)
