@@ -73,7 +73,7 @@ The signoff tool's own table labels every row "on the schematic"; the cells it s
 
 Unsimulated margins and figures outside the locked corners:
 - rppd segment width ±3 %: the trip moves by −4.1 to −17.2 mV (narrower) and +4.7 to +17.3 mV (wider) (`make rppd-width`, schematic netlists, five corners, three temperatures).
-- Skewed process corners and crossings (`make crossings`, extracted core): on the second cut's core, before the compare was redrawn and the latch's input widened (not rerun on this version), the trip missed its window at ss with rppd wcs at 125 °C (0.994 and 1.094 V), at sf at 125 °C (0.947 and 1.047 V), at fs at −40 °C (1.195 and 1.308 V) and at several 1.20 V points. The boost's peak at 1.27 V at ff, −40 °C is 1.5707 V with this version's boost stage (`signoff sim benches/crossings.toml boost --corner ff_cold --at temp=-40`, schematic).
+- Skewed process corners and crossings (`make crossings` on this version, extracted core, schematic boost stage): the trip misses its window at ss with rppd wcs at 125 °C (1.0215 and 1.1160 V), at sf at 125 °C (0.9654 and 1.0612 V), at fs at −40 °C (1.1972 and 1.3091 V), and at the 1.20 V setting at ff at −40 °C (1.2736 V), ff at 125 °C and 1.00 V (1.2824 V) and fs at 125 °C (1.2890 V). The boost, latch and range switch meet their rows at every crossing; the boost's peak at 1.27 V is 1.5707 V at most (ff, −40 °C).
 - With the boost firing at VDD 1.32 V, WL reaches 1.628 to 1.632 V and the boosted node 1.624 to 1.631 V (boost bench, schematic), over the 1.6 V limits: see the rail-slew condition. No linear boost ratio meets both the 1.30 V floor at 1.08 V and 1.6 V at 1.32 V across the corners (design notes, failure 15).
 - Noise of the clocked compare: not given. ngspice has no periodic noise analysis, and no .noise estimate has been run.
 
