@@ -109,7 +109,7 @@ The boost ratio's block bench, benches/model_boost.spice, drives the boost stage
 
 The model bench's figures, model less transistors on the extracted cells at each corner's own temperature (model bench in the CI run of `signoff run` named in the README): +0.66 / −0.28 mV (tt), +0.26 / +0.05 mV (ss_cold_rlow), +0.55 / +0.37 mV (ss_cold_rhigh), −1.06 / +0.23 mV (ff_hot_rlow), +0.78 / +1.00 mV (ff_hot_rhigh) at the 1.10 / 1.20 V settings.
 
-`make model-records` writes two records under build/model-records/, each characterised by the model bench's block benches on the extracted detector cells. The rail record runs the model over the whole rail and −40, 27 and 125 °C at each corner (model trips 0.999 to 1.180 V and 1.097 to 1.279 V). The mismatch record (`make model-records MODEL_RECORDS=mismatch`, mismatch.md) characterises each of the 30 mismatch samples at tt with signoff's fixed seeds and solves each sample's trips with the model's search in Icarus: mean 1.0985 V and 1.2010 V, sigma 5.12 mV and 6.36 mV at the 1.10 and 1.20 V settings, 30 of 30 samples solved, against 5.49 mV and 6.93 mV from the transistor mismatch rows of the CI run of `signoff run` on the version with the model. Its samples' boost ratio is 1.2329 with a sigma of 0.0006. Each of a sample's block benches is its own deck and draws its own devices; the offsets are taken against the other decks' lines, so the model's trip is that of the offset run's devices wherever the decks' line slopes agree.
+`make model-records` writes two records under build/model-records/, each characterised by the model bench's block benches on the extracted detector cells. The rail record (table.md) runs the model over the whole rail and −40, 27 and 125 °C at each corner: 15 of 15 points with one flag change each, model trips 1.0225 to 1.1855 V and 1.1165 to 1.2825 V, against the extracted trip bench's 1.0215 to 1.1848 V and 1.1160 to 1.2824 V. The mismatch record (`make model-records MODEL_RECORDS=mismatch`, mismatch.md) characterises each of the 30 mismatch samples at tt with signoff's fixed seeds and solves each sample's trips with the model's search in Icarus: 29 of 30 samples solved (sample 11's offset deck stops with "Timestep too small", listed in signoff/pending), mean 1.1039 V and 1.2051 V, sigma 6.03 mV and 7.66 mV at the 1.10 and 1.20 V settings, against 4.98 mV and 6.36 mV from the transistor mismatch rows of the CI run named in the README (the record reads them from that run's values.csv). Its samples' boost ratio is 1.2307 with a sigma of 0.0005. Each of a sample's block benches is its own deck and draws its own devices; the offsets are taken against the other decks' lines, so the model's trip is that of the offset run's devices wherever the decks' line slopes agree. Both records are from this version (model, extracted detector cells).
 
 ## Open items
 
