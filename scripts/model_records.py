@@ -10,6 +10,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_bench  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build/model-records"
 CORNERS = ("tt", "ss_cold_rlow", "ss_cold_rhigh", "ff_hot_rlow", "ff_hot_rhigh")
@@ -96,17 +99,11 @@ def rail_record(package):
 
 def search_record(package):
     """The model's own trip search (Icarus) on one package: trips by setting, or a problem"""
-    build = package.parent / "search.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-s", "maytrip_detector_search", "-o", str(build), str(package),
-                           str(ROOT / "model/maytrip_detector.sv"), str(ROOT / "model/maytrip_detector_search.sv")],
-                          capture_output=True, text=True)
-    if done.returncode != 0 or done.stderr.strip():
-        return None, "model compile: " + done.stderr.strip()[-200:]
-    done = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, timeout=120)
-    trips = dict(re.findall(r"^model_trip_(1v[12]0) (\S+)", done.stdout, re.MULTILINE))
-    if done.returncode != 0 or "failed" in done.stdout or len(trips) != 2:
-        return None, "model search: " + (done.stdout + done.stderr).strip()[-200:]
-    return {setting: float(value) for setting, value in trips.items()}, ""
+    try:
+        trips = model_bench.model_trips(package.parent, package)
+    except model_bench.BenchError as error:
+        return None, f"model search: {str(error)[-200:]}"
+    return {setting: trips[f"model_trip_{setting}"] for setting in ("1v10", "1v20")}, ""
 
 
 def statistics(values):
