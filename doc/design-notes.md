@@ -359,6 +359,7 @@ Each entry gives what failed, its cause and the fix.
 53. **The first mismatch record on the model took the nominal run as a 31st sample.** Cause: `signoff sim --samples 30` also runs the corner's nominal, in spec/model/tt beside tt_sample_1 to 30. Fix: only the sample folders count as samples, and the nominal is reported apart. Found in the run folder before any record was written.
 54. **The first whole mismatch record on the model listed a failure that was none.** Cause: with MODEL_CHARACTERISE_ONLY the bench prints no model errors, so signoff reports model_1v10 and model_1v20 as not measured and exits 1. Fix: that exit is accepted only when every row line is exactly that case; any other row line or exit code, or a missing sample folder, counts as a failure.
 55. **Model offset deck stalled on one mismatch sample (open).** In `make model-records MODEL_RECORDS=mismatch`, the offset block bench of sample 11 at tt stopped with "Timestep too small" 2.3 ns into a held-rail probe at the 1.20 V setting, naming the rail node, in two runs with the same seeds; the deck already limits the step to 0.2 ns (entry 5). Cause not shown. The record lists the sample as a failure and solves the other 29; listed in signoff/pending.
+56. **make datasheet-runs would stop at its first corner.** The boost sweep runs VDD up to 1.32 V, where wl_high leaves its 1.30 to 1.45 V window by design, and signoff sim then exits non-zero; the target treated that exit as a failed run. Fix: the sweep goes on past signoff's exit code, and scripts/datasheet_plots.py stops on any missing run log, figure or rail point instead.
 
 ## Run time
 
