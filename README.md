@@ -87,7 +87,7 @@ bash scripts/run.sh     # the whole circuit through its rail profile at the typi
 bash scripts/test.sh    # builds everything, runs the project's tests and signs off
 ```
 
-`scripts/run.sh` netlists the schematics, compiles the sequencer for ngspice's d_cosim under Icarus, and runs benches/system.spice at tt, printing the trips it measured, the boost decisions it judged and the bits it read back. `scripts/test.sh` is the test command that CI runs: `make test` (fresh netlists, the sequencer, the device bench, the drawn core and its rule check, and the project's own tests), then `signoff run` on every configuration in signoff/: signoff/maytrip.toml (kind models, every locked row) and signoff/detector_core.toml (kind analog, DRC, LVS and extraction of the drawn core, with one row on the core alone). The whole CI run of this version took 1508 s on 8 cores (fresh clone, empty HOME; make test 135 passed); the commits after it change text and the model records' script, and add one test of that script (make test 136 passed, run alone).
+`scripts/run.sh` netlists the schematics, compiles the sequencer for ngspice's d_cosim under Icarus, and runs benches/system.spice at tt, printing the trips it measured, the boost decisions it judged and the bits it read back. `scripts/test.sh` is the test command that CI runs: `make test` (fresh netlists, the sequencer, the device bench, the drawn core and its rule check, and the project's own tests), then `signoff run` on every configuration in signoff/: signoff/maytrip.toml (kind models, every locked row) and signoff/detector_core.toml (kind analog, DRC, LVS and extraction of the drawn core, with one row on the core alone). The whole CI run of this version took 1508 s on 8 cores (fresh clone, empty HOME; make test 135 passed). A second run, of the model records' script that now reads the transistor figures from a run and calls the model bench's search, with one test added, took 1623 s (make test 136 passed) and gave the same values.csv.
 
 `signoff` is a tool that this project needs: it judges the built circuit against the specification's locked rows at every corner. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 

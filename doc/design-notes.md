@@ -370,4 +370,4 @@ The sequencer's flow script (`make seqflow`, two threads) takes 80 to 111 s on t
 The CI run of the version with the model, the sequencer bench and flow (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores) took 1341 s, 22 minutes: make test 133 passed; signoff/maytrip.toml's spec check 837 s and its three faults 409 s; both configurations SIGNOFF OPEN with every miss in signoff/pending.
 A second CI run, of the last code change (the model bench's shared deck head), took 1714 s, 29 minutes: make test 133 passed; the spec check 1222 s; both configurations SIGNOFF OPEN. The spec check's time varied by 385 s between the two runs with the same benches, so the 30-minute aim has little margin.
 
-The CI run of the version with the interlocked boost stage, the redrawn compare and the wider latch input (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores) took 1508 s, 25 minutes: make test 135 passed; signoff/maytrip.toml's spec check 974 s and its three faults 400 s; both configurations SIGNOFF OPEN. Every extracted trip search now takes 5 probes. Outside CI on this version, `make crossings` took 1481 s and `make model-records` about 27 minutes for the mismatch record (two jobs).
+The CI run of the version with the interlocked boost stage, the redrawn compare and the wider latch input (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores) took 1508 s, 25 minutes: make test 135 passed; signoff/maytrip.toml's spec check 974 s and its three faults 400 s; both configurations SIGNOFF OPEN. Every extracted trip search now takes 5 probes. A second CI run, of the model records' script changes and one added test, took 1623 s (make test 136 passed; spec check 1093 s) with the same values.csv. Outside CI on this version, `make crossings` took 1481 s and `make model-records` about 27 minutes for the mismatch record (two jobs).
