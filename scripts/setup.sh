@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Maytrip set-up
-# Sourced by run.sh and test.sh: installs the system packages that the
-# project runs and checks the tools and kit that the machine provides.
+# Sourced by run.sh, test.sh and .ci/run: installs the system packages
+# that the project runs and checks the tools and kit that the machine
+# provides.
 
 if [ -z "${HOME:-}" ] || [ ! -w "${HOME:-/nonexistent}" ]; then
     export HOME=$(mktemp -d)
@@ -10,7 +11,7 @@ fi
 # Install system packages
 echo "setup: checking system packages"
 missing=""
-for package in make patch python3 coreutils findutils sed grep; do
+for package in make patch python3 coreutils findutils sed grep git; do
     dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
 done
 if [ -n "$missing" ]; then
