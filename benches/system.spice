@@ -247,8 +247,9 @@ let sample_points = nint(32e-9 / step)
 
 * Judge every wordline pulse
 * Strobes outside the traffic windows have no pulse and are skipped. A pulse
-* counts as boosted when WL peaks more than 0.1 V above the rail
-* within 30 ns of WL_IN's rise, and as a full unboosted pulse when it peaks
+* counts as boosted when WL peaks at 1.20 times the rail at that pulse or
+* more within 30 ns of WL_IN's rise, the ratio that the boosted wordline's
+* 1.30 V floor at 1.08 V asks for, and as a full unboosted pulse when it peaks
 * within 0.1 V of the rail. The rail demands a boost below the selected
 * setting's window (1.03 to 1.17 V, or 1.13 to 1.27 V) and none above it, and
 * a pulse is judged when the rail and the setting at it and at the four
@@ -287,7 +288,7 @@ while j lt strobes
   * Classify the pulse
   let rail = vdd[index]
   let peak = vecmax(wl[index,index + window_points])
-  let boosted = peak gt rail + 0.1
+  let boosted = peak ge 1.20 * rail
   let full = peak gt rail - 0.1
   let setting = range_sel[index] gt rail / 2
   if (j gt 0) & (setting ne setting_last)

@@ -3,8 +3,12 @@
 Writes a deck of sources alone whose waveforms mimic a run of
 benches/system.spice with known counts. Mode clean has none to count;
 mode faults plants 4 boost errors, 1 range error and 3 bit errors; mode
-no_q7 leaves one sense output out of the saved vectors; mode lost_write
-drops the write before a read from the traffic windows.
+weak_boost drives three pulses that are due a boost to 1.15 times the rail,
+above the rail by more than 0.1 V but short of the 1.20 ratio, for 2 boost
+errors and 1 range error, and two others to 1.21 times the rail, which
+count as boosted; mode no_q7 leaves one sense output out of the saved
+vectors; mode lost_write drops the write before a read from the traffic
+windows.
 """
 import sys
 
@@ -71,6 +75,14 @@ if mode == 'faults':
     boosted[88] = False   # range check: 0 to 1 at 8475, pulse at 8880 must be boosted
     boosted[47] = False   # after the 0 to 1 change at 4575 with the boost on: kept rule
     boosted[60] = 'half'  # rail at 1.32 V after leaving: a partial pulse -> error
+if mode == 'weak_boost':
+    # short of the ratio, though more than 0.1 V above the rail
+    boosted[21] = 'weak'  # rail 1.00 V, judged: 1.150 V -> error
+    boosted[73] = 'weak'  # rail 1.08 V, 1.20 V setting, judged: 1.242 V -> error
+    boosted[89] = 'weak'  # range check after the 0 to 1 change at 8475 -> error
+    # just over the ratio: boosted
+    boosted[20] = 'edge'
+    boosted[72] = 'edge'
 lines = ['* Source-only stand-in for the system bench counting']
 pts = ' '.join(f'{t}n {v}' for t, v in profile)
 lines.append(f'vprofile rail_profile 0 pwl({pts})')
@@ -91,7 +103,7 @@ wl = ['0 0']
 for j in sorted(traffic):
     w = 80 + 100 * j
     r = rail(w)
-    level = {True: 1.27 * r, False: r, 'half': 0.72 * r}[boosted[j]]
+    level = {True: 1.27 * r, False: r, 'half': 0.72 * r, 'weak': 1.15 * r, 'edge': 1.21 * r}[boosted[j]]
     wl.append(f'{w + 5}n 0 {w + 6}n {level:.4f} {w + 12}n {level:.4f} {w + 13}n 0')
 lines.append('vwl wl 0 pwl(' + ' '.join(wl) + ')')
 for n in range(16):
