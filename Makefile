@@ -5,10 +5,12 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
+space := $(subst ,, )
+comma := ,
 CELLS := detect rangesw compare latch wlboost
 STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl seqbench seqflow seqflow-png test clean layout layout-png layout-rules datasheet-runs datasheet-plots model-records
+.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl seqbench seqflow seqflow-png test clean layout layout-png layout-rules datasheet-runs datasheet-plots model-records model-package
 
 all: fresh-netlists rtl
 
@@ -49,7 +51,7 @@ $(BUILD)/rtl/maytrip_seq.vvp: rtl/maytrip_seq.sv
 # Sequencer bench around the detector model, and reset test, in Icarus
 # Compiled afresh on each run, so that MODEL_DIR may name another model.
 MODEL_DIR ?= model
-SEQ_MODEL := $(MODEL_DIR)/maytrip_detector_params.sv $(MODEL_DIR)/maytrip_detector.sv
+SEQ_MODEL := $(MODEL_DIR)/maytrip_detector_params.sv $(MODEL_DIR)/maytrip_detector_equations.sv $(MODEL_DIR)/maytrip_detector.sv
 SEQ_CELLS := $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v
 SEQ_BUILD := $(BUILD)/seqbench
 
@@ -114,10 +116,27 @@ crossings:
 rppd-width:
 	python3 scripts/rppd_width.py $(RPPD_CORNERS)
 
-# Outside CI: the model's trip over the rail at each corner and at -40, 27
-# and 125 C, and its trip histogram over the 30 mismatch samples at tt, each
-# characterised by the model bench's block benches (MODEL_RECORDS: rail or
-# mismatch alone)
+# Model package at the five corners, written to model/ from the model
+# bench's block runs at -40, 27 and 125 C, with the bench's own comparison
+# against the transistors (work and log under build/model-package)
+# signoff sim's exit code is not the package's: its rows are printed, and
+# the generator stops on any corner whose block runs are missing.
+MODEL_CORNERS := tt ss_cold_rlow ss_cold_rhigh ff_hot_rlow ff_hot_rhigh
+MODEL_JOBS ?= 5
+MODEL_PACKAGE := $(BUILD)/model-package
+
+model-package: layout
+	signoff sim signoff/maytrip.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) \
+	  --samples 0 -j $(MODEL_JOBS) --out $(MODEL_PACKAGE) >$(BUILD)/model-package.log 2>&1 || true
+	grep '^row ' $(BUILD)/model-package.log || true
+	python3 scripts/model_params.py $(foreach corner,$(MODEL_CORNERS),--corner $(corner)=$(MODEL_PACKAGE)/spec/model/$(corner) \
+	  --run "$(corner)=model bench in $(MODEL_PACKAGE)/spec/model/$(corner) (make model-package)") \
+	  --output model/maytrip_detector_params.sv
+
+# Outside CI: the model's trip over the rail at each corner and at -40, 0,
+# 27, 85 and 125 C, and its trip histogram over the 30 mismatch samples at
+# tt, each characterised by the model bench's block benches (MODEL_RECORDS:
+# rail or mismatch alone)
 MODEL_RECORDS ?=
 model-records: layout
 	python3 scripts/model_records.py $(MODEL_RECORDS)

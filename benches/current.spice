@@ -25,16 +25,17 @@ rana ana_source vdd_ana 1
 vlogic vdd_logic 0 dc {vdd}
 
 * Sequencer outputs through kit buffers
-* A 10 MHz EVAL with EN high, the 1.10 V setting and BOOST_EN held low: no
-* boost event. WL_IN is held low in the first run and pulses 30 ns into
-* every strobe in the second.
+* A 10 MHz EVAL with EN high and BOOST_EN held low: no boost event. RSEL
+* and WL_IN are set per run below; WL_IN, when it pulses, rises 30 ns into
+* every strobe.
 vev eval_source 0 dc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 ven en_source 0 dc {vdd}
 vlow low_source 0 dc 0
+vrsel rsel_source 0 dc 0
 vwlin wl_in_source 0 dc 0 pulse(0 {vdd} 80n 0.2n 0.2n 9.8n 100n)
 xeval eval eval_source vdd_logic 0 sg13g2_buf_2
 xen en en_source vdd_logic 0 sg13g2_buf_1
-xrsel rsel low_source vdd_logic 0 sg13g2_buf_1
+xrsel rsel rsel_source vdd_logic 0 sg13g2_buf_1
 xwlin wl_in wl_in_source vdd_logic 0 sg13g2_buf_1
 xboost boost_en low_source vdd_logic 0 sg13g2_buf_1
 
@@ -47,36 +48,54 @@ xrow wl vdd_logic 0 0 0 0 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 
 
 .control
 set num_threads=1
-save i(vana) v(flag)
-
-* Hold WL_IN low
+save i(vana)
 let rail = @vana[dc]
 set rail = "$&rail"
-alter @vwlin[pulse] = [ 0 0 80n 0.2n 0.2n 9.8n 100n ]
 
-* Settle ten strobes, then average ten
-* The first microsecond lets the detect node, latch and boost stage settle
-* from whatever the operating point gave them.
-tran 1n 2u
-let idd_avg = 0
-meas tran idd_avg avg i(vana) from=1u to=2u
-let idd_avg_ua = -idd_avg * 1e6
-set idle = "$&idd_avg_ua"
-
-* Pulse WL_IN every strobe
-alter @vwlin[pulse] = [ 0 $rail 80n 0.2n 0.2n 9.8n 100n ]
-tran 1n 2u
-let idd_pulsing = 0
-meas tran idd_pulsing avg i(vana) from=1u to=2u
-let idd_wl_pulsing_ua = -idd_pulsing * 1e6
+* Both settings, WL_IN idle then pulsing
+* Each run settles ten strobes, then averages ten. The first microsecond
+* lets the detect node, latch and boost stage settle from whatever the
+* operating point gave them. At VDD 1.20 V the rail sits at the 1.20 V
+* setting's trip, where the compare output rests near mid-rail.
+set run = 0
+foreach name idle_1v10 pulsing_1v10 idle_1v20 pulsing_1v20
+  let rsel_level = $rail * ($run ge 2)
+  let wl_in_level = $rail * (($run eq 1) + ($run eq 3))
+  alter @vrsel[dc] = $&rsel_level
+  alter @vwlin[pulse] = [ 0 $&wl_in_level 80n 0.2n 0.2n 9.8n 100n ]
+  tran 1n 2u
+  * Placeholder of the wrong sign
+  let idd = 1
+  meas tran idd avg i(vana) from=1u to=2u
+  if idd lt 0
+    let idd_ua = -idd * 1e6
+    set idd_{$name} = "$&idd_ua"
+  else
+    echo "current bench: no average for $name"
+  end
+  let next = $run + 1
+  set run = "$&next"
+end
 
 * Print what was measured
-let idd_avg_ua = $idle
-if idd_avg_ua gt 0
-  echo "idd_avg_ua = $&idd_avg_ua"
+* The specification's row takes both idle runs, or neither.
+if $?idd_idle_1v10
+  if $?idd_idle_1v20
+    echo "idd_avg_ua = $idd_idle_1v10"
+    echo "idd_avg_ua = $idd_idle_1v20"
+  end
 end
-if idd_wl_pulsing_ua gt 0
-  echo "idd_wl_pulsing_ua = $&idd_wl_pulsing_ua"
+if $?idd_idle_1v10
+  echo "idd_idle_1v10_ua = $idd_idle_1v10"
+end
+if $?idd_pulsing_1v10
+  echo "idd_pulsing_1v10_ua = $idd_pulsing_1v10"
+end
+if $?idd_idle_1v20
+  echo "idd_idle_1v20_ua = $idd_idle_1v20"
+end
+if $?idd_pulsing_1v20
+  echo "idd_pulsing_1v20_ua = $idd_pulsing_1v20"
 end
 .endc
 .end

@@ -32,22 +32,23 @@ set previous = "$&coarse"
 destroy all
 
 * Follow it up the rail in 10 mV steps
-* A 1.5 mV sweep over 48 mV about the point extrapolated from the last two
-* finds it, and a 0.05 mV sweep over 3.2 mV resolves it. A point outside
-* either stops the run with a failed measure.
+* A 1.5 mV sweep over 24 mV about the point extrapolated from the last two
+* finds it, and a 0.05 mV sweep over 1.6 mV resolves it. The point moves
+* about 2 mV a step and bends by under 0.05 mV, so both windows hold it
+* with room; a point outside either stops the run with a failed measure.
 let rail = 0.98
 while rail < 1.3405
   let center = 2 * $found - $previous
-  let low = center - 0.024
-  let high = center + 0.024
+  let low = center - 0.012
+  let high = center + 0.012
   set low = "$&low"
   set high = "$&high"
   set rail_text = "$&rail"
   alter vrail dc = rail
   dc vin $low $high 1.5m
   meas dc coarse when v(vout)=v(xcompare.cmp) cross=1
-  let low = coarse - 0.0016
-  let high = coarse + 0.0016
+  let low = coarse - 0.0008
+  let high = coarse + 0.0008
   set low = "$&low"
   set high = "$&high"
   destroy all

@@ -23,10 +23,13 @@ set wr_vecnames
 save v(vdd) v(vdet) v(tap_hi) v(vcmp)
 
 * Sweep the rail at each setting
-dc vrail 0.95 1.40 2m
+* The range reaches well below and above the trips, since the offset runs
+* move the detect stage's own rail by about four times the distance between
+* their held rail and the trip.
+dc vrail 0.70 1.55 2m
 wrdata detect_1v10.txt v(vdet) v(tap_hi) v(vcmp)
 destroy all
 alter vrs dc = 1.4
-dc vrail 0.95 1.40 2m
+dc vrail 0.70 1.55 2m
 wrdata detect_1v20.txt v(vdet) v(tap_hi) v(vcmp)
 .endc

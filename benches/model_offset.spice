@@ -39,15 +39,18 @@ set num_threads=1
 save v(vdd) v(flag) v(vout)
 
 * Bisect the detect rail at which the third latched FLAG turns high
-* Nine probes take the 320 mV bracket to 0.6 mV of detect rail, about
-* 0.03 mV at VCMP. Each probe prints its FLAG, VOUT just before the EVAL
-* fall and VOUT at the end of the equalised phase before it.
-let low = bracket_center - 0.16
-let high = bracket_center + 0.16
+* The detect rail moves VCMP by about 0.04 V/V, so the 80 mV bracket spans
+* about 3 mV at VCMP, five times the largest clocked offset of the extracted
+* trip runs (0.3 mV), and seven probes take it to 0.6 mV of detect rail,
+* about 0.03 mV at VCMP.
+* Each probe prints its FLAG, VOUT just before the EVAL fall and VOUT at the
+* end of the equalised phase before it.
+let low = bracket_center - 0.04
+let high = bracket_center + 0.04
 set low = "$&low"
 set high = "$&high"
 let probe = 0
-while probe < 9
+while probe < 7
   let target = ($low + $high) / 2
   set target = "$&target"
   set probe_text = "$&probe"

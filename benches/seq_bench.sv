@@ -4,6 +4,7 @@
 
 module seq_bench;
     import maytrip_detector_params::*;
+    import maytrip_detector_equations::*;
 
     localparam real HALF_PERIOD_NS   = 50.0;   // STROBE 100 ns, 50% duty
     localparam int  RESET_SYNC_RISES = 2;      // rises through the two-stage reset synchroniser
@@ -12,7 +13,10 @@ module seq_bench;
     localparam int  RANDOM_PERIODS   = 6000;
     localparam int  SEED             = 24121;
 
-    // Rail levels placed from the model's own trips
+    // Rail levels placed from the model's own trips at tt and 27 C
+    localparam real TEMPERATURE  = 27.0;
+    localparam real TRIP_1V10    = solved_trip(TT, 1'b0, TEMPERATURE);
+    localparam real TRIP_1V20    = solved_trip(TT, 1'b1, TEMPERATURE);
     localparam real RAIL_SAGGED  = TRIP_1V10 - RAIL_MARGIN_V;         // sagged at both settings
     localparam real RAIL_BETWEEN = 0.5 * (TRIP_1V10 + TRIP_1V20);     // sagged at the 1.20 V setting only
     localparam real RAIL_GOOD    = TRIP_1V20 + RAIL_MARGIN_V;         // sagged at neither
@@ -21,6 +25,7 @@ module seq_bench;
     logic rst_n;
     logic range_sel = 1'b0;
     real  rail      = RAIL_GOOD;
+    real  die_temp  = TEMPERATURE;
     bit   strobe_running = 1'b1;
     wire  flag, en, eval, rsel, boost_en;
     integer seed = SEED;
@@ -36,8 +41,9 @@ module seq_bench;
         .boost_en (boost_en)
     );
 
-    maytrip_detector detector (
+    maytrip_detector #(.CORNER(TT)) detector (
         .vdd (rail),
+        .temp(die_temp),
         .en  (en),
         .eval(eval),
         .rsel(rsel),

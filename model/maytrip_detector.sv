@@ -1,42 +1,34 @@
 // Maytrip detector real-number model
 
-// The detect node and the compare's switching point are lines in VDD, each
-// fitted within 30 mV of its setting's own trip, so every line is fitted
-// twice, once per setting. The compare input is
-//   VCMP = Vdet + k (VDD - Vdet),  Vdet = DETECT_INTERCEPT + DETECT_SLOPE VDD
+// The detect node and the compare's switching point are lines in VDD whose
+// coefficients follow the die temperature T, each quadratic in T about 27 C
+// and fitted per setting within 30 mV of that setting's trip at -40, 27 and
+// 125 C (parameter package). The diode's node adds its weak-inversion drain
+// term, with the slope factor n of its own sweep:
+//   Vdet = a_det(T) + b_det(T) VDD - n UT ln(1 - exp(-Vdet/UT))
+//   VCMP = Vdet + k(T) (VDD - Vdet)
 // with the tap fraction k (0 at the 1.10 V setting). FLAG latches high at
-// EVAL's fall when VCMP lies above the switching point plus the dynamic and
-// latch offsets, both referred to the compare input. The trip is where the
-// two sides meet (TRIP_1V10 and TRIP_1V20 in the parameter package).
-module maytrip_detector (
+// EVAL's fall when
+//   VCMP > a_sw(T) + b_sw(T) VDD + dynamic offset(T) + latch offset(T)
+// with both offsets referred to the compare input (equations package).
+// CORNER picks the corner's coefficients (TT, SS_COLD_RLOW, SS_COLD_RHIGH,
+// FF_HOT_RLOW, FF_HOT_RHIGH), and temp is the die temperature in C.
+module maytrip_detector #(
+  parameter int CORNER = maytrip_detector_params::TT
+) (
   input  real  vdd,
+  input  real  temp,
   input  logic en,
   input  logic eval,
   input  logic rsel,
   output logic flag
 );
   import maytrip_detector_params::*;
+  import maytrip_detector_equations::*;
 
-  // Detect node
-  function automatic real detect_node(input logic range_select, input real rail);
-    return range_select ? DETECT_INTERCEPT_1V20 + DETECT_SLOPE_1V20 * rail
-                        : DETECT_INTERCEPT_1V10 + DETECT_SLOPE_1V10 * rail;
-  endfunction
-
-  // Compare input through the range switch
-  function automatic real compare_input(input logic range_select, input real rail);
-    real vdet, tap;
-    vdet = detect_node(range_select, rail);
-    tap = range_select ? TAP_FRACTION_1V20 : TAP_FRACTION_1V10;
-    return vdet + tap * (rail - vdet);
-  endfunction
-
-  // Switching point with the clocked offsets
-  function automatic real decision_point(input logic range_select, input real rail);
-    return range_select
-      ? SWITCH_INTERCEPT_1V20 + SWITCH_SLOPE_1V20 * rail + DYNAMIC_OFFSET_1V20 + LATCH_OFFSET_1V20
-      : SWITCH_INTERCEPT_1V10 + SWITCH_SLOPE_1V10 * rail + DYNAMIC_OFFSET_1V10 + LATCH_OFFSET_1V10;
-  endfunction
+  initial
+    if (!characterised(CORNER))
+      $fatal(1, "maytrip_detector: the parameter package holds no corner %0d", CORNER);
 
   // Latch at EVAL's fall
   // A disabled detector keeps its last flag, as the hold stage does.
@@ -44,6 +36,6 @@ module maytrip_detector (
 
   always @(negedge eval)
     if (en === 1'b1)
-      flag <= compare_input(rsel, vdd) > decision_point(rsel, vdd);
+      flag <= compare_input(CORNER, rsel, vdd, temp) > decision_point(CORNER, rsel, vdd, temp);
 
 endmodule

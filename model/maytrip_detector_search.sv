@@ -2,16 +2,22 @@
 
 // Held rail levels, three strobes each, bisected over 0.95 to 1.40 V as the
 // transistor search does: FLAG after the third EVAL fall decides a probe.
-// Nine bisections close the bracket to 0.9 mV.
+// Nine bisections close the bracket to 0.9 mV. The die temperature comes
+// from +temp=T (C), and the corner from the CORNER parameter.
 `timescale 1ns / 1ps
-module maytrip_detector_search;
+module maytrip_detector_search #(
+  parameter int CORNER = maytrip_detector_params::TT
+);
   import maytrip_detector_params::*;
+  import maytrip_detector_equations::*;
 
   real vdd = 1.2;
+  real temp = 27.0;
   logic en = 1'b0, eval = 1'b0, rsel = 1'b0;
   logic flag;
 
-  maytrip_detector detector (.vdd(vdd), .en(en), .eval(eval), .rsel(rsel), .flag(flag));
+  maytrip_detector #(.CORNER(CORNER)) detector (
+    .vdd(vdd), .temp(temp), .en(en), .eval(eval), .rsel(rsel), .flag(flag));
 
   // Three strobes at a held rail
   task automatic probe(input real rail, output logic sagged);
@@ -54,12 +60,17 @@ module maytrip_detector_search;
   real trip_1v10, trip_1v20;
 
   initial begin
+    if (!$value$plusargs("temp=%f", temp)) begin
+      $display("model trip search failed: no +temp=T given");
+      $finish(1);
+    end
     search(1'b0, trip_1v10);
     search(1'b1, trip_1v20);
+    $display("temperature %.1f", temp);
     $display("model_trip_1v10 %.6f", trip_1v10);
     $display("model_trip_1v20 %.6f", trip_1v20);
-    $display("solved_trip_1v10 %.6f", TRIP_1V10);
-    $display("solved_trip_1v20 %.6f", TRIP_1V20);
+    $display("solved_trip_1v10 %.6f", solved_trip(CORNER, 1'b0, temp));
+    $display("solved_trip_1v20 %.6f", solved_trip(CORNER, 1'b1, temp));
     $finish;
   end
 endmodule

@@ -2,15 +2,17 @@
 
 // A boosted and a plain 10 ns pulse at a held rail, each with BOOST_EN
 // turned over in the middle of the pulse, which must not move WL. The
-// boosted pulse's WL over VDD is the model's boost ratio.
+// boosted pulse's WL over VDD is the model's boost ratio at CORNER.
 `timescale 1ns / 1ps
-module maytrip_wlboost_pulse;
+module maytrip_wlboost_pulse #(
+  parameter int CORNER = maytrip_detector_params::TT
+);
   real vdd = 1.08;
   logic wl_in = 1'b0, boost_en = 1'b0;
   real wl;
   integer failures = 0;
 
-  maytrip_wlboost stage (.vdd(vdd), .wl_in(wl_in), .boost_en(boost_en), .wl(wl));
+  maytrip_wlboost #(.CORNER(CORNER)) stage (.vdd(vdd), .wl_in(wl_in), .boost_en(boost_en), .wl(wl));
 
   // One pulse; WL sampled before and after BOOST_EN turns over
   task automatic pulse(input logic decision, output real level);

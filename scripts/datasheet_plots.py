@@ -154,9 +154,9 @@ def plot_current(folder, out):
     for _, log in points:
         extracted(log.parent)
     fig, ax = plt.subplots(figsize=(5, 3.4))
-    ax.plot([v for v, _ in points], [figure_in(log, "idd_avg_ua") for _, log in points], marker="o",
+    ax.plot([v for v, _ in points], [figure_in(log, "idd_idle_1v10_ua") for _, log in points], marker="o",
             label="WL_IN idle")
-    ax.plot([v for v, _ in points], [figure_in(log, "idd_wl_pulsing_ua") for _, log in points], marker="s",
+    ax.plot([v for v, _ in points], [figure_in(log, "idd_pulsing_1v10_ua") for _, log in points], marker="s",
             label="WL_IN every strobe, BOOST_EN low")
     ax.axhline(10, color="r", lw=0.8)
     ax.set_xlabel("VDD (V)")

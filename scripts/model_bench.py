@@ -16,6 +16,12 @@ STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TRIP_DECK = ROOT / "benches/trip.spice"
 FLAG_STEP_MARK = "* Step the rail 30 mV each way"
 SIMULATION_LIMIT_S = 900
+SETTINGS = (("1v10", 0), ("1v20", 1))
+
+# The fit's temperatures are the trip rows' own; the model is also judged
+# at two temperatures that the fit does not use
+FIT_TEMPERATURES = (-40, 27, 125)
+HELD_OUT_TEMPERATURES = (0, 85)
 
 
 class BenchError(Exception):
@@ -29,20 +35,54 @@ def environment(name):
     return value
 
 
-def deck_head(title, body):
-    """Title and includes: this corner's header and cells, the kit's cells, then the body"""
+def tag(temperature):
+    return f"m{-temperature}" if temperature < 0 else f"{temperature}"
+
+
+def fit_temperatures():
+    """The fit's temperatures, or MODEL_TEMPERATURES (comma list) for the long records"""
+    text = os.environ.get("MODEL_TEMPERATURES")
+    if not text:
+        return FIT_TEMPERATURES
+    try:
+        return tuple(int(value) for value in text.split(","))
+    except ValueError:
+        raise BenchError(f"MODEL_TEMPERATURES={text}: not a comma list of whole degrees")
+
+
+def corner_header(folder, temperature):
+    """This corner's header with its temperature set to another, as a file in the folder"""
+    lines = Path(environment("SIGNOFF_HEADER")).read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.lower().startswith(".temp ")]
+    if len(found) != 1:
+        raise BenchError(f"the corner header has {len(found)} .temp lines, expected 1")
+    lines[found[0]] = f".temp {temperature}"
+    path = folder / f"header_{tag(temperature)}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def deck_head(title, body, header):
+    """Title and includes: the corner's header and cells, the kit's cells, then the body"""
     return [f"* {title}",
-            f".include {environment('SIGNOFF_HEADER')}",
+            f".include {header}",
             f".include {environment('SIGNOFF_NETLIST')}",
             f".include {STDCELL}",
             f".include {ROOT / body}"]
 
 
-def wrapper(title, body, params=()):
-    """A deck around one of the model benches, on this corner's header and cells"""
-    lines = deck_head(title, body)
+def wrapper(title, body, header, params=()):
+    """A deck around one of the model benches, on the corner's cells"""
+    lines = deck_head(title, body, header)
     lines += [f".param {name}={value}" for name, value in params]
     return "\n".join(lines + [".end", ""])
+
+
+def spice_init(folder):
+    """Load the kit's compact models by path, since PDK may name another kit"""
+    osdi = KIT / "libs.tech/ngspice/osdi"
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
+        f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
 
 
 def ngspice(folder, name, deck):
@@ -58,13 +98,13 @@ def ngspice(folder, name, deck):
     errors = [line for line in text.splitlines()
               if re.search(r"\berror\b|failed!|search failed|timestep too small", line, re.IGNORECASE)]
     if done.returncode != 0 or errors:
-        raise BenchError(f"{name}: ngspice exit {done.returncode}: " + "; ".join(errors[:3]))
+        raise BenchError(f"{folder.name}/{name}: ngspice exit {done.returncode}: " + "; ".join(errors[:3]))
     child = os.times()
-    print(f"ran {name} ({child.children_user:.0f} s of CPU so far)", flush=True)
+    print(f"ran {folder.name}/{name} ({child.children_user:.0f} s of CPU so far)", flush=True)
     return text
 
 
-def trip_search_deck(range_sel):
+def trip_search_deck(range_sel, header):
     """benches/trip.spice's own search on this corner's cells, without its flag steps"""
     text = TRIP_DECK.read_text()
     if FLAG_STEP_MARK not in text or ".control" not in text:
@@ -77,49 +117,56 @@ def trip_search_deck(range_sel):
         if line.startswith(".param range_sel="):
             line = f".param range_sel={range_sel}"
         lines.append(line)
-    head = deck_head("Maytrip transistor trip search for the model bench", "spice/detector.spice")
+    head = deck_head("Maytrip transistor trip search for the model bench", "spice/detector.spice", header)
     tail = ['echo "search_trip $trip"', 'echo "search_static $static"', 'echo "search_probes $probes"',
             ".endc", ".end", ""]
     return "\n".join(head + lines + tail)
 
 
-def transistor_trip(folder, setting, range_sel):
-    text = ngspice(folder, f"trip_{setting}", trip_search_deck(range_sel))
+def transistor_trip(folder, header, temperature, setting, range_sel):
+    name = f"trip_{setting}_{tag(temperature)}"
+    text = ngspice(folder, name, trip_search_deck(range_sel, header))
     found = re.findall(r"^search_trip\s+(\S+)", text, re.MULTILINE)
     if len(found) != 1:
-        raise BenchError(f"trip_{setting}: the search printed no trip")
+        raise BenchError(f"{name}: the search printed no trip")
     return float(found[0])
 
 
-def icarus(folder, name, top, sources):
-    """Compile one model bench with the package and run it; its output"""
+def icarus(folder, name, top, sources, corner, plusargs=()):
+    """Compile one model bench with the package at the corner and run it; its output"""
     build = folder / f"{name}.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(build)] + [str(path) for path in sources],
-                          capture_output=True, text=True)
-    (folder / f"{name}_compile.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or done.stderr.strip():
-        raise BenchError(f"iverilog: {done.stderr.strip()[:400]}")
-    done = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, timeout=120)
-    (folder / f"{name}_run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "failed" in done.stdout:
-        raise BenchError(f"{name}: {done.stdout.strip()[-400:]}")
+    if not build.is_file():
+        index = model_params.CORNERS.index(corner)
+        done = subprocess.run(["iverilog", "-g2012", "-s", top, f"-P{top}.CORNER={index}", "-o", str(build)]
+                              + [str(path) for path in sources], capture_output=True, text=True)
+        (folder / f"{name}_compile.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or done.stderr.strip():
+            build.unlink(missing_ok=True)
+            raise BenchError(f"iverilog: {done.stderr.strip()[:400]}")
+    done = subprocess.run(["vvp", "-n", str(build)] + list(plusargs), capture_output=True, text=True, timeout=120)
+    suffix = "_".join(argument.lstrip("+").replace("=", "") for argument in plusargs)
+    (folder / f"{name}_run{'_' + suffix if suffix else ''}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "failed" in done.stdout or "FATAL" in done.stdout + done.stderr:
+        raise BenchError(f"{name}: {(done.stdout + done.stderr).strip()[-400:]}")
     return done.stdout
 
 
-def model_trips(folder, package):
-    """The model's trip search in Icarus"""
+def model_trips(folder, package, corner, temperature):
+    """The model's trip search in Icarus at one temperature"""
     output = icarus(folder, "model_search", "maytrip_detector_search",
-                    [package, ROOT / "model/maytrip_detector.sv", ROOT / "model/maytrip_detector_search.sv"])
+                    [package, ROOT / "model/maytrip_detector_equations.sv", ROOT / "model/maytrip_detector.sv",
+                     ROOT / "model/maytrip_detector_search.sv"],
+                    corner, [f"+temp={temperature}"])
     trips = dict(re.findall(r"^(model_trip_1v[12]0|solved_trip_1v[12]0) (\S+)", output, re.MULTILINE))
     if len(trips) != 4:
         raise BenchError("model search printed no trips")
     return {name: float(value) for name, value in trips.items()}
 
 
-def model_boost_ratio(folder, package):
+def model_boost_ratio(folder, package, corner):
     """The model's boosted and plain wordline pulses in Icarus; WL over VDD on the boosted one"""
     output = icarus(folder, "model_pulse", "maytrip_wlboost_pulse",
-                    [package, ROOT / "model/maytrip_wlboost.sv", ROOT / "model/maytrip_wlboost_pulse.sv"])
+                    [package, ROOT / "model/maytrip_wlboost.sv", ROOT / "model/maytrip_wlboost_pulse.sv"], corner)
     ratios = dict(re.findall(r"^model_(boost|plain)_ratio (\S+)", output, re.MULTILINE))
     if len(ratios) != 2:
         raise BenchError("model pulses printed no ratio")
@@ -128,7 +175,8 @@ def model_boost_ratio(folder, package):
 
 def boost_level(folder):
     """Boosted wordline level and its held rail, from the boost stage's block bench"""
-    text = ngspice(folder, "boost", wrapper("Maytrip model, wordline boost", "benches/model_boost.spice"))
+    header = Path(environment("SIGNOFF_HEADER"))
+    text = ngspice(folder, "boost", wrapper("Maytrip model, wordline boost", "benches/model_boost.spice", header))
     found = {name: re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE) for name in ("boost_rail", "boost_level")}
     if any(len(values) != 1 for values in found.values()):
         raise BenchError("boost: the bench printed no boosted level")
@@ -136,18 +184,27 @@ def boost_level(folder):
     return float(found["boost_level"][0])
 
 
-def characterise(folder):
-    """Block benches, then the package"""
-    ngspice(folder, "detect", wrapper("Maytrip model, detect stage", "benches/model_detect.spice"))
-    ngspice(folder, "compare", wrapper("Maytrip model, compare stage", "benches/model_compare.spice"))
+def characterise_temperature(folder, temperature):
+    """Detect, compare and offset block runs at one temperature, in a folder of their own"""
+    folder.mkdir(exist_ok=True)
+    spice_init(folder)
+    header = corner_header(folder, temperature)
+    ngspice(folder, "detect", wrapper("Maytrip model, detect stage", "benches/model_detect.spice", header))
+    ngspice(folder, "compare", wrapper("Maytrip model, compare stage", "benches/model_compare.spice", header))
     estimates = model_params.static_estimates(folder)
-    for setting, range_sel in (("1v10", 0), ("1v20", 1)):
+    for setting, range_sel in SETTINGS:
         held, center = estimates[setting]
         params = [("range_sel", range_sel), ("rail", f"{held:.6f}"), ("source_center", f"{center:.6f}")]
         text = ngspice(folder, f"offset_{setting}_run",
-                       wrapper("Maytrip model, clocked offset", "benches/model_offset.spice", params))
+                       wrapper("Maytrip model, clocked offset", "benches/model_offset.spice", header, params))
         probes = [line for line in text.splitlines() if line.startswith("probe ")]
         (folder / f"offset_{setting}.log").write_text(f"held {held:.6f}\n" + "\n".join(probes) + "\n")
+
+
+def characterise(folder, corner):
+    """Block benches at each fit temperature and the boost stage's, then the package"""
+    for temperature in fit_temperatures():
+        characterise_temperature(folder / f"temp_{temperature}", temperature)
     level = boost_level(folder)
     package = folder / "maytrip_detector_params.sv"
     try:
@@ -156,9 +213,8 @@ def characterise(folder):
         run = f"model bench in {folder}"
     if os.environ.get("SIGNOFF_SEED"):
         run += f", mismatch seed {os.environ['SIGNOFF_SEED']}"
-    done = subprocess.run([sys.executable, str(ROOT / "scripts/model_params.py"), str(folder),
-                           "--run", os.environ.get("MODEL_RUN_NAME", run),
-                           "--corner", environment("SIGNOFF_CORNER"), "--output", str(package)],
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/model_params.py"), "--corner", f"{corner}={folder}",
+                           "--run", f"{corner}={os.environ.get('MODEL_RUN_NAME', run)}", "--output", str(package)],
                           capture_output=True, text=True)
     (folder / "model_params.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -168,31 +224,44 @@ def characterise(folder):
     return package
 
 
+def compare(folder, package, corner, temperature):
+    """The model's and the transistors' trips at one temperature; differences in mV by setting"""
+    model = model_trips(folder, package, corner, temperature)
+    header = corner_header(folder, temperature)
+    differences = {}
+    for setting, range_sel in SETTINGS:
+        transistor = transistor_trip(folder, header, temperature, setting, range_sel)
+        differences[setting] = (model[f"model_trip_{setting}"] - transistor) * 1000
+        print(f"at {temperature} C, {setting[0]}.{setting[2:]} V setting: transistors {transistor:.4f} V, "
+              f"model {model[f'model_trip_{setting}']:.4f} V, difference {differences[setting]:+.2f} mV", flush=True)
+    return differences
+
+
 def main():
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         folder.mkdir(parents=True, exist_ok=True)
-        # Load the kit's compact models by path, since PDK may name another kit
-        osdi = KIT / "libs.tech/ngspice/osdi"
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-            f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
-        package = characterise(folder)
-        model = model_trips(folder, package)
-        print(f"trip_1v10_model_v = {model['model_trip_1v10']:.4f}")
-        print(f"trip_1v20_model_v = {model['model_trip_1v20']:.4f}")
-        print(f"boost_ratio = {model_boost_ratio(folder, package):.4f}")
+        spice_init(folder)
+        corner = environment("SIGNOFF_CORNER")
+        if corner not in model_params.CORNERS:
+            raise BenchError(f"corner {corner}: the model's package numbers only {', '.join(model_params.CORNERS)}")
+        package = characterise(folder, corner)
+        print(f"boost_ratio = {model_boost_ratio(folder, package, corner):.4f}")
 
         # Characterisation only, for the long records
         if os.environ.get("MODEL_CHARACTERISE_ONLY"):
             return 0
 
-        transistors = {setting: transistor_trip(folder, setting, range_sel)
-                       for setting, range_sel in (("1v10", 0), ("1v20", 1))}
-        for setting in ("1v10", "1v20"):
-            difference = (model[f"model_trip_{setting}"] - transistors[setting]) * 1000
-            print(f"trip_{setting}_transistor_v = {transistors[setting]:.4f}")
-            print(f"difference_{setting}_mv = {difference:.2f}")
-            print(f"error_{setting}_mv = {abs(difference):.2f}")
+        # The trip rows' temperatures, then the held-out ones
+        for temperature in FIT_TEMPERATURES:
+            for setting, difference in compare(folder, package, corner, temperature).items():
+                print(f"difference_{setting}_mv = {difference:.2f}")
+                print(f"error_{setting}_mv = {abs(difference):.2f}")
+        for temperature in HELD_OUT_TEMPERATURES:
+            for setting, difference in compare(folder, package, corner, temperature).items():
+                print(f"heldout_difference_mv = {difference:.2f}")
+                print(f"heldout_error_mv = {abs(difference):.2f}")
+        print(f"model bench: {os.times().children_user:.0f} s of CPU", flush=True)
     except (BenchError, model_params.CharacterisationError, OSError, subprocess.SubprocessError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

@@ -13,6 +13,33 @@ SETTINGS = ("1v10", "1v20")
 # so the fit stays where the curvature is negligible.
 FIT_HALF_WIDTH = 0.030
 SOLVE_PASSES = 4
+OFFSET_PROBES = 7
+
+# The offset runs hold the compare's rail at the setting's nominal trip, a
+# level that no corner's trip is tied to
+HELD_RAIL = {"1v10": 1.10, "1v20": 1.20}
+
+# The model's fixed points: the drain term's passes, and Newton steps from
+# TRIP_START for the trip, each with a numeric slope over TRIP_STEP
+BOLTZMANN_OVER_Q = 8.617333262e-5
+DRAIN_PASSES = 8
+TRIP_START = 1.15
+TRIP_STEP = 1e-4
+TRIP_PASSES = 12
+
+# Corners the package can hold, as the model's CORNER parameter numbers them
+CORNERS = ("tt", "ss_cold_rlow", "ss_cold_rhigh", "ff_hot_rlow", "ff_hot_rhigh")
+REFERENCE_TEMP = 27.0
+QUANTITIES = (("detect_intercept", "Detect node intercept, V"),
+              ("detect_slope", "Detect node slope against VDD"),
+              ("tap", "Tap fraction of VDD above the detect node at the compare input"),
+              ("switch_intercept", "Switching point intercept, V"),
+              ("switch_slope", "Switching point slope against VDD"),
+              ("dynamic", "Dynamic offset at the compare input, V"),
+              ("latch", "Latch offset at the compare input, V"))
+FUNCTIONS = {"detect_intercept": "detect_intercept", "detect_slope": "detect_slope", "tap": "tap_fraction",
+             "switch_intercept": "switch_intercept", "switch_slope": "switch_slope",
+             "dynamic": "dynamic_offset", "latch": "latch_offset"}
 
 
 class CharacterisationError(Exception):
@@ -128,8 +155,8 @@ def read_offset(folder, setting):
             probes.append((float(fields[2]), int(float(fields[3])), float(fields[4]), float(fields[5])))
     if held is None:
         raise CharacterisationError(f"{path}: no held rail")
-    if len(probes) != 9:
-        raise CharacterisationError(f"{path}: {len(probes)} probes, expected 9")
+    if len(probes) != OFFSET_PROBES:
+        raise CharacterisationError(f"{path}: {len(probes)} probes, expected {OFFSET_PROBES}")
     return held, probes
 
 
@@ -158,33 +185,88 @@ def offsets(detect, switching, held, probes):
     return dynamic, total - dynamic
 
 
-def solve(detect, switching, setting, offset, center):
-    """Lines about the trip and the rail where they meet"""
+def thermal_voltage(temperature):
+    return BOLTZMANN_OVER_Q * (temperature + 273.15)
+
+
+def drain_term(vdet, temperature, slope_factor):
+    """Lift of the diode's node by its weak-inversion drain factor (1 - exp(-Vdet/UT)), V"""
+    ut = thermal_voltage(temperature)
+    return -slope_factor * ut * math.log1p(-math.exp(-vdet / ut))
+
+
+def detect_node(values, rail, temperature, slope_factor):
+    """The model's detect node: its line plus the drain term, by the package's fixed point"""
+    line = values["detect_intercept"] + values["detect_slope"] * rail
+    vdet = line
+    for _ in range(DRAIN_PASSES):
+        vdet = line + drain_term(vdet, temperature, slope_factor)
+    return vdet
+
+
+def model_margin(values, rail, temperature, slope_factor):
+    """Compare input less the decision point, as the model takes them"""
+    vdet = detect_node(values, rail, temperature, slope_factor)
+    return (vdet + values["tap"] * (rail - vdet) - values["switch_intercept"] - values["switch_slope"] * rail
+            - values["dynamic"] - values["latch"])
+
+
+def model_trip(values, temperature, slope_factor):
+    """Rail where the model's margin is zero, by the package's Newton steps"""
+    rail = TRIP_START
+    for _ in range(TRIP_PASSES):
+        margin = model_margin(values, rail, temperature, slope_factor)
+        slope = (model_margin(values, rail + TRIP_STEP, temperature, slope_factor) - margin) / TRIP_STEP
+        if slope >= 0:
+            raise CharacterisationError("the switching point does not rise faster than the compare input")
+        rail -= margin / slope
+    return rail
+
+
+def slope_factor(detect, center, temperature):
+    """The diode's weak-inversion slope factor n, from dVdet/dln(I) about a rail
+
+    The string carries I = (VDD - Vdet)/R, so dVdet/dln(I) = b (VDD - Vdet)/(1 - b)
+    with b the detect node's slope against VDD; it is n UT where the drain term
+    is negligible, as at 27 C."""
+    window = [index for index, rail in enumerate(detect["rail"]) if abs(rail - center) <= FIT_HALF_WIDTH]
+    rails = [detect["rail"][index] for index in window]
+    vdet = [detect["vdet"][index] for index in window]
+    intercept, slope = fit_line(rails, vdet)
+    headroom = center - (intercept + slope * center)
+    return slope * headroom / ((1 - slope) * thermal_voltage(temperature))
+
+
+def solve(detect, switching, setting, offset, center, temperature, factor):
+    """Lines about the trip and the rail where they meet
+
+    The detect line is fitted to the diode's node less its drain term, which
+    the model adds back."""
     for _ in range(SOLVE_PASSES):
         window = [index for index, rail in enumerate(detect["rail"]) if abs(rail - center) <= FIT_HALF_WIDTH]
         rails = [detect["rail"][index] for index in window]
         vdet = [detect["vdet"][index] for index in window]
         vcmp = [detect["vcmp"][index] for index in window]
-        detect_intercept, detect_slope = fit_line(rails, vdet)
+        detect_intercept, detect_slope = fit_line(rails, [value - drain_term(value, temperature, factor)
+                                                          for value in vdet])
 
         # Tap fraction: least squares of VCMP - Vdet against VDD - Vdet
         tap = 0.0
         if setting != "1v10":
-            lines = [detect_intercept + detect_slope * rail for rail in rails]
-            above = [rail - line for rail, line in zip(rails, lines)]
-            lift = [value - line for value, line in zip(vcmp, lines)]
+            above = [rail - value for rail, value in zip(rails, vdet)]
+            lift = [compare - value for compare, value in zip(vcmp, vdet)]
             tap = sum(a * b for a, b in zip(above, lift)) / sum(a * a for a in above)
 
         points = [index for index, rail in enumerate(switching["rail"]) if abs(rail - center) <= FIT_HALF_WIDTH + 1e-9]
         switch_intercept, switch_slope = fit_line([switching["rail"][index] for index in points],
                                                   [switching["switch"][index] for index in points])
-        slope_difference = switch_slope - (1 - tap) * detect_slope - tap
-        if slope_difference <= 0:
-            raise CharacterisationError(f"{setting}: the switching point does not rise faster than the compare input")
-        center = ((1 - tap) * detect_intercept - switch_intercept - offset) / slope_difference
+        values = {"detect_intercept": detect_intercept, "detect_slope": detect_slope, "tap": tap,
+                  "switch_intercept": switch_intercept, "switch_slope": switch_slope, "dynamic": offset, "latch": 0.0}
+        center = model_trip(values, temperature, factor)
 
-    residual = max(abs((1 - tap) * (detect_intercept + detect_slope * rail) + tap * rail - value)
-                   for rail, value in zip(rails, vcmp))
+    slope_difference = switch_slope - (1 - tap) * detect_slope - tap
+    residual = max(abs(model_margin(values, rail, temperature, factor) + switch_intercept + switch_slope * rail
+                       + offset - value) for rail, value in zip(rails, vcmp))
     return {"detect_intercept": detect_intercept, "detect_slope": detect_slope, "tap": tap,
             "switch_intercept": switch_intercept, "switch_slope": switch_slope,
             "slope_difference": slope_difference, "trip": center, "residual": residual}
@@ -212,88 +294,191 @@ def read_boost(folder):
 
 
 def static_estimates(folder):
-    """Static trip and the detect rail that meets the switching point there, per setting"""
+    """Held rail of each setting's offset run and the detect rail that meets the switching point there"""
     switching = read_switching(folder)
     estimates = {}
     for setting in SETTINGS:
         detect = read_detect(folder, setting)
-        held = static_trip(detect, switching)
+        held = HELD_RAIL[setting]
         switch = interpolate(switching["rail"], switching["switch"], held)
         center = interpolate(detect["vcmp"], detect["rail"], switch)
         estimates[setting] = (held, center)
     return estimates
 
 
-def characterise(folder):
+def characterise_temperature(folder, temperature, factor):
+    """Lines about each setting's trip and the offsets, from one temperature's block runs"""
     switching = read_switching(folder)
     result = {}
     for setting in SETTINGS:
         detect = read_detect(folder, setting)
         held, probes = read_offset(folder, setting)
         dynamic, latch = offsets(detect, switching, held, probes)
-        fitted = solve(detect, switching, setting, dynamic + latch, static_trip(detect, switching))
+        fitted = solve(detect, switching, setting, dynamic + latch, static_trip(detect, switching), temperature, factor)
         fitted.update(dynamic=dynamic, latch=latch, held=held)
         result[setting] = fitted
-    result["boost"] = read_boost(folder)
     return result
 
 
-def package(result, run, corner):
-    lines = [f"// Generated by scripts/model_params.py from run {run}, corner {corner}; do not edit",
-             "package maytrip_detector_params;", ""]
-    names = {"1v10": "1.10 V", "1v20": "1.20 V"}
+def temperature_terms(temperatures, values):
+    """c0, c1 and c2 of c0 + c1 dT + c2 dT^2, dT from REFERENCE_TEMP, through every point"""
+    if not 1 <= len(temperatures) <= 3 or len(set(temperatures)) != len(temperatures):
+        raise CharacterisationError(f"temperatures {temperatures}: give one to three different ones")
+
+    # Newton's divided differences, then the monomials about REFERENCE_TEMP
+    deltas = [temperature - REFERENCE_TEMP for temperature in temperatures]
+    table = list(values)
+    divided = [table[0]]
+    for order in range(1, len(deltas)):
+        table = [(table[index + 1] - table[index]) / (deltas[index + order] - deltas[index])
+                 for index in range(len(table) - 1)]
+        divided.append(table[0])
+    terms = [0.0, 0.0, 0.0]
+    basis = [1.0]
+    for order, coefficient in enumerate(divided):
+        for power, factor in enumerate(basis):
+            terms[power] += coefficient * factor
+        if order < len(divided) - 1:
+            shifted = [0.0] + basis
+            basis = [shifted[power] - deltas[order] * (basis[power] if power < len(basis) else 0.0)
+                     for power in range(len(shifted))]
+    return terms
+
+
+def temperature_value(terms, temperature):
+    delta = temperature - REFERENCE_TEMP
+    return terms[0] + (terms[1] + terms[2] * delta) * delta
+
+
+def characterise_corner(folder):
+    """Every temperature folder (temp_T) of one corner's run, its temperature terms and its boost"""
+    folder = Path(folder)
+    runs = {}
+    for path in folder.glob("temp_*"):
+        try:
+            runs[float(path.name[5:])] = path
+        except ValueError:
+            raise CharacterisationError(f"{path}: not a temperature folder")
+    if not runs:
+        raise CharacterisationError(f"{folder}: no temperature folder")
+    temperatures = sorted(runs)
+
+    # The diode's slope factor where its drain term is negligible
+    nearest = min(temperatures, key=lambda temperature: abs(temperature - REFERENCE_TEMP))
+    detect = read_detect(runs[nearest], "1v10")
+    factor = slope_factor(detect, static_trip(detect, read_switching(runs[nearest])), nearest)
+    if not 1.0 <= factor <= 2.5:
+        raise CharacterisationError(f"{runs[nearest]}: diode slope factor {factor:.3f} is not a weak-inversion one")
+
+    fits = {temperature: characterise_temperature(runs[temperature], temperature, factor)
+            for temperature in temperatures}
+    result = {"temperatures": temperatures, "fits": fits, "boost": read_boost(folder), "slope_factor": factor}
     for setting in SETTINGS:
-        tag = setting.upper()
-        values = result[setting]
-        lines += [f"  // {names[setting]} setting, lines fitted within {FIT_HALF_WIDTH * 1000:.0f} mV of its trip",
-                  f"  localparam real DETECT_INTERCEPT_{tag} = {values['detect_intercept']:.9f};",
-                  f"  localparam real DETECT_SLOPE_{tag} = {values['detect_slope']:.9f};",
-                  f"  localparam real TAP_FRACTION_{tag} = {values['tap']:.9f};",
-                  f"  localparam real SWITCH_INTERCEPT_{tag} = {values['switch_intercept']:.9f};",
-                  f"  localparam real SWITCH_SLOPE_{tag} = {values['switch_slope']:.9f};",
-                  f"  localparam real DYNAMIC_OFFSET_{tag} = {values['dynamic']:.9f};",
-                  f"  localparam real LATCH_OFFSET_{tag} = {values['latch']:.9f};", ""]
-    boost = result["boost"]
-    lines += [f"  // Wordline boost, WL over VDD on a boosted pulse, 16-cell row, VDD {boost['boost_rail']:.3f} V",
-              f"  localparam real BOOST_RATIO = {boost['boost_ratio']:.9f};", ""]
-    lines += ["  // Solved trips, V"]
-    for setting in SETTINGS:
-        tag = setting.upper()
-        lines.append(f"  localparam real TRIP_{tag} =\n"
-                     f"    ((1.0 - TAP_FRACTION_{tag}) * DETECT_INTERCEPT_{tag} - SWITCH_INTERCEPT_{tag}\n"
-                     f"     - DYNAMIC_OFFSET_{tag} - LATCH_OFFSET_{tag})\n"
-                     f"    / (SWITCH_SLOPE_{tag} - (1.0 - TAP_FRACTION_{tag}) * DETECT_SLOPE_{tag} - TAP_FRACTION_{tag});")
-    lines += ["", "endpackage", ""]
+        result[setting] = {quantity: temperature_terms(temperatures, [fits[temperature][setting][quantity]
+                                                                      for temperature in temperatures])
+                           for quantity, _ in QUANTITIES}
+    return result
+
+
+def corner_trip(result, setting, temperature):
+    """The model's trip of one corner and setting at a temperature, from its temperature terms"""
+    values = {quantity: temperature_value(result[setting][quantity], temperature) for quantity, _ in QUANTITIES}
+    return model_trip(values, temperature, result["slope_factor"])
+
+
+def number(value):
+    return f"{value:.9e}"
+
+
+def package(results, runs):
+    """The parameter package of the characterised corners, in the order of CORNERS"""
+    corners = [corner for corner in CORNERS if corner in results]
+    lines = ["// Generated by scripts/model_params.py; do not edit", "// Characterised by"]
+    lines += [f"//   {corner}: {runs[corner]}" for corner in corners]
+    lines += ["package maytrip_detector_params;", "",
+             "  // Corners, as the models' CORNER parameter takes them"]
+    lines += [f"  localparam int {corner.upper()} = {index};" for index, corner in enumerate(CORNERS)]
+    lines += ["", "  function automatic bit characterised(input int corner);",
+              "    return " + " || ".join(f"corner == {corner.upper()}" for corner in corners) + ";",
+              "  endfunction", "",
+              "  // Temperature terms about 27 C: c0 + c1 (T - 27) + c2 (T - 27)^2",
+              f"  localparam real REFERENCE_TEMP = {REFERENCE_TEMP:.1f};", "",
+              "  function automatic real temperature_term(input real temp, input real c0, input real c1, input real c2);",
+              "    real delta;",
+              "    delta = temp - REFERENCE_TEMP;",
+              "    return c0 + (c1 + c2 * delta) * delta;",
+              "  endfunction"]
+
+    # Each line's coefficients, by corner; the 1.20 V setting first
+    for quantity, title in QUANTITIES:
+        name = FUNCTIONS[quantity]
+        lines += ["", f"  // {title}",
+                  f"  function automatic real {name}(input int corner, input logic range_select, input real temp);",
+                  "    case (corner)"]
+        for corner in corners:
+            high, low = (", ".join(number(value) for value in results[corner][setting][quantity])
+                         for setting in ("1v20", "1v10"))
+            lines += [f"      {corner.upper()}: return range_select ? temperature_term(temp, {high})",
+                      f"                     {' ' * len(corner)}: temperature_term(temp, {low});"]
+        lines += ["      default: return 0.0;", "    endcase", "  endfunction"]
+
+    # Diode slope factor, boost ratio
+    lines += ["", "  // Weak-inversion slope factor of the detect diode, from its sweep nearest 27 C",
+              "  function automatic real diode_slope_factor(input int corner);", "    case (corner)"]
+    lines += [f"      {corner.upper()}: return {results[corner]['slope_factor']:.6f};" for corner in corners]
+    lines += ["      default: return 0.0;", "    endcase", "  endfunction"]
+    lines += ["", "  // Wordline boost, WL over VDD on a boosted pulse, 16-cell row, at the corner's temperature",
+              "  function automatic real boost_ratio(input int corner);", "    case (corner)"]
+    for corner in corners:
+        boost = results[corner]["boost"]
+        lines.append(f"      {corner.upper()}: return {boost['boost_ratio']:.9f};  "
+                     f"// {boost['boost_level']:.4f} V at VDD {boost['boost_rail']:.3f} V")
+    lines += ["      default: return 0.0;", "    endcase", "  endfunction", "", "endpackage", ""]
     return "\n".join(lines)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="characterisation run folder")
-    parser.add_argument("--run", help="name of the run, for the package's first line")
-    parser.add_argument("--corner", help="corner of the run")
+    parser.add_argument("--corner", action="append", default=[], metavar="NAME=FOLDER",
+                        help="a corner's characterisation run folder, holding temp_T folders and boost.log")
+    parser.add_argument("--run", action="append", default=[], metavar="NAME=TEXT",
+                        help="name of a corner's run, for the package's header")
     parser.add_argument("--output", help="package to write")
-    parser.add_argument("--static", action="store_true", help="print the static trips and stop")
+    parser.add_argument("--static", metavar="FOLDER", help="print one temperature's offset-run rails and stop")
     arguments = parser.parse_args()
     try:
         if arguments.static:
-            for setting, (held, center) in static_estimates(arguments.folder).items():
+            for setting, (held, center) in static_estimates(arguments.static).items():
                 print(f"static {setting} {held:.6f} {center:.6f}")
             return 0
-        if not (arguments.run and arguments.corner and arguments.output):
-            parser.error("--run, --corner and --output are needed")
-        result = characterise(arguments.folder)
+        if not (arguments.corner and arguments.output):
+            parser.error("--corner and --output are needed")
+        folders = dict(item.split("=", 1) for item in arguments.corner if "=" in item)
+        runs = dict(item.split("=", 1) for item in arguments.run if "=" in item)
+        unknown = [name for name in folders if name not in CORNERS]
+        if unknown or len(folders) != len(arguments.corner):
+            raise CharacterisationError(f"corners must be NAME=FOLDER with NAME one of {', '.join(CORNERS)}")
+        results = {corner: characterise_corner(folder) for corner, folder in folders.items()}
     except CharacterisationError as error:
         print(f"model_params: {error}", file=sys.stderr)
         return 1
-    Path(arguments.output).write_text(package(result, arguments.run, arguments.corner))
-    for setting in SETTINGS:
-        values = result[setting]
-        print(f"{setting}: held {values['held']:.4f} V, S {values['slope_difference']:.4f}, "
-              f"tap {values['tap']:.5f}, dynamic {values['dynamic'] * 1e3:+.3f} mV, latch {values['latch'] * 1e3:+.3f} mV, "
-              f"line residual {values['residual'] * 1e6:.1f} uV, trip {values['trip']:.4f} V")
-    boost = result["boost"]
-    print(f"boost: WL {boost['boost_level']:.4f} V at VDD {boost['boost_rail']:.4f} V, ratio {boost['boost_ratio']:.4f}")
+    Path(arguments.output).write_text(package(results, {corner: runs.get(corner, folders[corner]) for corner in folders}))
+
+    # Report each fit
+    for corner, result in results.items():
+        for temperature in result["temperatures"]:
+            for setting in SETTINGS:
+                values = result["fits"][temperature][setting]
+                print(f"{corner} {temperature:+.0f} C {setting}: held {values['held']:.4f} V, "
+                      f"S {values['slope_difference']:.4f}, tap {values['tap']:.5f}, "
+                      f"dynamic {values['dynamic'] * 1e3:+.3f} mV, latch {values['latch'] * 1e3:+.3f} mV, "
+                      f"line residual {values['residual'] * 1e6:.1f} uV, trip {values['trip']:.4f} V")
+        print(f"{corner} diode slope factor {result['slope_factor']:.4f}; model trips "
+              + ", ".join(f"{temperature:+.0f} C {corner_trip(result, '1v10', temperature):.4f} / "
+                          f"{corner_trip(result, '1v20', temperature):.4f} V" for temperature in (-40, 0, 27, 85, 125)))
+        boost = result["boost"]
+        print(f"{corner} boost: WL {boost['boost_level']:.4f} V at VDD {boost['boost_rail']:.4f} V, "
+              f"ratio {boost['boost_ratio']:.4f}")
     return 0
 
 

@@ -16,12 +16,14 @@ import model_bench  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build/model-records"
 CORNERS = ("tt", "ss_cold_rlow", "ss_cold_rhigh", "ff_hot_rlow", "ff_hot_rhigh")
-TEMPERATURES = (-40, 27, 125)
+TEMPERATURES = (-40, 0, 27, 85, 125)
 JOBS = 2
 
-# Mismatch record: the transistor mismatch rows' samples and corner
+# Mismatch record: the transistor mismatch rows' samples, corner and
+# temperature, which is the only one that its block runs characterise
 SAMPLES = 30
 MISMATCH_CORNER = "tt"
+MISMATCH_TEMPERATURE = 27
 BIN_MV = 2.0
 
 # Transistor figures of the trip mismatch rows, for comparison: the
@@ -40,13 +42,14 @@ def transistor_sigmas():
 
 # Rail record: the model's FLAG at every held level from 1.00 to 1.32 V
 RAIL_BENCH = """`timescale 1ns / 1ps
-module maytrip_detector_rail;
-  real vdd = 1.0;
+module maytrip_detector_rail #(parameter int CORNER = 0);
+  real vdd = 1.0, temp = 27.0;
   logic en = 1'b1, eval = 1'b0, rsel = 1'b0;
   logic flag;
   integer step, setting;
-  maytrip_detector detector (.vdd(vdd), .en(en), .eval(eval), .rsel(rsel), .flag(flag));
+  maytrip_detector #(.CORNER(CORNER)) detector (.vdd(vdd), .temp(temp), .en(en), .eval(eval), .rsel(rsel), .flag(flag));
   initial begin
+    if (!$value$plusargs("temp=%f", temp)) $fatal(1, "no +temp=T given");
     for (setting = 0; setting < 2; setting = setting + 1)
       for (step = 0; step <= 320; step = step + 1) begin
         rsel = setting;
@@ -61,28 +64,34 @@ endmodule
 """
 
 
-def characterise(corner, temperature):
-    folder = OUT / f"{corner}_{temperature}"
+def characterise(corner):
+    """The model bench's block runs at the corner, at the fit's temperatures; its package or a problem"""
+    folder = OUT / corner
     environment = dict(os.environ, MODEL_CHARACTERISE_ONLY="1")
     done = subprocess.run(["signoff", "sim", "signoff/maytrip.toml", "model", "--corner", corner,
-                           "--at", f"temp={temperature}", "--samples", "0", "-j", "1", "--out", str(folder)],
+                           "--samples", "0", "-j", "1", "--out", str(folder)],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
-    (OUT / f"{corner}_{temperature}.log").write_text(done.stdout + done.stderr)
+    (OUT / f"{corner}.log").write_text(done.stdout + done.stderr)
     packages = list(folder.glob("spec/model/*/maytrip_detector_params.sv"))
     if len(packages) != 1:
-        return corner, temperature, None, "no package: " + (done.stdout + done.stderr).strip()[-300:]
-    return corner, temperature, packages[0], ""
+        return corner, None, "no package: " + (done.stdout + done.stderr).strip()[-300:]
+    return corner, packages[0], ""
 
 
-def rail_record(package):
+def rail_record(package, corner, temperature):
     build = package.parent / "rail.vvp"
     bench = package.parent / "rail.sv"
-    bench.write_text(RAIL_BENCH)
-    done = subprocess.run(["iverilog", "-g2012", "-s", "maytrip_detector_rail", "-o", str(build), str(package),
-                           str(ROOT / "model/maytrip_detector.sv"), str(bench)], capture_output=True, text=True)
-    if done.returncode != 0:
-        return None, done.stderr.strip()
-    done = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True)
+    if not build.is_file():
+        bench.write_text(RAIL_BENCH)
+        done = subprocess.run(["iverilog", "-g2012", "-s", "maytrip_detector_rail",
+                               f"-Pmaytrip_detector_rail.CORNER={CORNERS.index(corner)}", "-o", str(build), str(package),
+                               str(ROOT / "model/maytrip_detector_equations.sv"), str(ROOT / "model/maytrip_detector.sv"),
+                               str(bench)], capture_output=True, text=True)
+        if done.returncode != 0:
+            return None, done.stderr.strip()
+    done = subprocess.run(["vvp", "-n", str(build), f"+temp={temperature}"], capture_output=True, text=True)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        return None, (done.stdout + done.stderr).strip()[-200:]
     trips, failures = {}, []
     for setting in ("0", "1"):
         flags = [(float(rail), value) for tag, rail, value in
@@ -98,9 +107,9 @@ def rail_record(package):
 
 
 def search_record(package):
-    """The model's own trip search (Icarus) on one package: trips by setting, or a problem"""
+    """The model's own trip search (Icarus) on one package at the mismatch corner: trips by setting, or a problem"""
     try:
-        trips = model_bench.model_trips(package.parent, package)
+        trips = model_bench.model_trips(package.parent, package, MISMATCH_CORNER, MISMATCH_TEMPERATURE)
     except model_bench.BenchError as error:
         return None, f"model search: {str(error)[-200:]}"
     return {setting: trips[f"model_trip_{setting}"] for setting in ("1v10", "1v20")}, ""
@@ -130,7 +139,7 @@ def mismatch_record():
     folder = OUT / f"mismatch_{MISMATCH_CORNER}"
     command = ["signoff", "sim", "signoff/maytrip.toml", "model", "--corner", MISMATCH_CORNER,
                "--samples", str(SAMPLES), "-j", str(JOBS), "--out", str(folder.relative_to(ROOT))]
-    environment = dict(os.environ, MODEL_CHARACTERISE_ONLY="1")
+    environment = dict(os.environ, MODEL_CHARACTERISE_ONLY="1", MODEL_TEMPERATURES=str(MISMATCH_TEMPERATURE))
     shutil.rmtree(folder, ignore_errors=True)
     done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     (OUT / f"mismatch_{MISMATCH_CORNER}.log").write_text(done.stdout + done.stderr)
@@ -151,7 +160,7 @@ def mismatch_record():
             failures.append(f"{name}: characterisation wrote no package ({tail[0][:200] if tail else 'empty log'})")
             continue
         trips, problem = search_record(package)
-        ratio = re.search(r"localparam real BOOST_RATIO = (\S+);", package.read_text())
+        ratio = re.search(rf"{MISMATCH_CORNER.upper()}: return (\S+);", package.read_text())
         if problem:
             failures.append(f"{name}: {problem}")
         elif not ratio:
@@ -178,10 +187,13 @@ def mismatch_record():
         detail = "; ".join(unexpected) or (done.stdout + done.stderr).strip()[-200:] or "no output"
         failures.append(f"signoff exit {done.returncode}: {detail[:300]}")
 
-    lines = [f"Model trip mismatch at {MISMATCH_CORNER}, {SAMPLES} samples (model, characterised on the "
-             "configured netlists by `make model-records`)", "",
-             f"Run: `MODEL_CHARACTERISE_ONLY=1 {' '.join(command)}`, with the mismatch seeds that signoff sets, "
-             "then the model's trip search (model/maytrip_detector_search.sv, Icarus) on each sample's package. "
+    lines = [f"Model trip mismatch at {MISMATCH_CORNER} and {MISMATCH_TEMPERATURE} C, {SAMPLES} samples (model, "
+             "characterised on the configured netlists by `make model-records`)", "",
+             f"Run: `MODEL_CHARACTERISE_ONLY=1 MODEL_TEMPERATURES={MISMATCH_TEMPERATURE} {' '.join(command)}`, "
+             "with the mismatch seeds that signoff sets, then the model's trip search "
+             f"(model/maytrip_detector_search.sv, Icarus, +temp={MISMATCH_TEMPERATURE}) on each sample's package. "
+             f"The block runs are made at {MISMATCH_TEMPERATURE} C alone, so each sample's package has no "
+             "temperature term. "
              "Each sample's block benches are separate decks with the sample's seed, and each deck draws its own "
              "devices. The offsets are taken against the detect and compare decks' lines, so the model's trip is "
              "that of the offset runs' devices wherever the decks' line slopes agree: their intercepts cancel. "
@@ -226,25 +238,27 @@ def mismatch_record():
 
 
 def rail_records():
-    cases = [(corner, temperature) for corner in CORNERS for temperature in TEMPERATURES]
     with ThreadPoolExecutor(JOBS) as pool:
-        results = list(pool.map(lambda case: characterise(*case), cases))
+        results = list(pool.map(characterise, CORNERS))
     lines = ["| Corner | Temperature (°C) | 1.10 V setting trip (V) | 1.20 V setting trip (V) | Result |",
              "|---|---|---|---|---|"]
     failed = 0
-    for corner, temperature, package, problem in results:
-        trips = {}
-        if package:
-            trips, problem = rail_record(package)
-            trips = trips or {}
-        failed += bool(problem)
-        cells = [f"{trips[key]:.4f}" if key in trips else "none" for key in ("0", "1")]
-        lines.append(f"| {corner} | {temperature} | {cells[0]} | {cells[1]} | {problem or 'one flag change over 1.00 to 1.32 V'} |")
-        print(lines[-1], flush=True)
+    for corner, package, problem in results:
+        for temperature in TEMPERATURES:
+            trips, found = {}, problem
+            if package:
+                trips, found = rail_record(package, corner, temperature)
+                trips = trips or {}
+            failed += bool(found)
+            cells = [f"{trips[key]:.4f}" if key in trips else "none" for key in ("0", "1")]
+            lines.append(f"| {corner} | {temperature} | {cells[0]} | {cells[1]} | "
+                         f"{found or 'one flag change over 1.00 to 1.32 V'} |")
+            print(lines[-1], flush=True)
     table = "\n".join(["Model trips from the rail record (model, characterised on the configured netlists "
-                       "by `make model-records`)", ""] + lines) + "\n"
+                       "at -40, 27 and 125 C by `make model-records`; 0 and 85 C lie between the fit's points)",
+                       ""] + lines) + "\n"
     (OUT / "table.md").write_text(table)
-    print(f"rail records: {len(results) - failed} passed, {failed} failed")
+    print(f"rail records: {len(results) * len(TEMPERATURES) - failed} passed, {failed} failed")
     return failed
 
 

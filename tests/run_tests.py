@@ -154,6 +154,10 @@ check("system_counting_wl_max", abs(figures.get("wl_max_v", 0) - max(levels)) < 
 status, figures, _ = counting("faults")
 check("system_counting_planted", status == 0 and [figures.get(name) for name in ("boost_errors", "range_errors", "bit_errors", "errors")] == [4, 1, 3, 8],
       " ".join(f"{name}={figures.get(name)}" for name in ("boost_errors", "range_errors", "bit_errors", "errors")))
+# A boost of 1.15 x VDD falls short of the 1.20 ratio; 1.21 x VDD counts
+status, figures, _ = counting("weak_boost")
+check("system_counting_weak_boost", status == 0 and [figures.get(name) for name in ("boost_errors", "range_errors", "bit_errors", "errors", "pulses_judged")] == [2, 1, 0, 3, 17],
+      " ".join(f"{name}={figures.get(name)}" for name in ("boost_errors", "range_errors", "bit_errors", "errors", "pulses_judged")))
 status, figures, output = counting("no_q7")
 check("system_counting_missing_output_fails", status != 0 and "errors" not in figures and "q7 missing" in output, f"exit {status}")
 status, figures, output = counting("lost_write")
@@ -349,46 +353,74 @@ sys.path.insert(0, str(CASES))
 import model_params_cases  # noqa: E402
 
 
-def generate(folder):
-    return subprocess.run([sys.executable, str(ROOT / "scripts" / "model_params.py"), str(folder),
-                           "--run", "test case", "--corner", "tt", "--output", str(Path(folder) / "params.sv")],
-                          capture_output=True, text=True)
+def generate(folder, corners=("tt",)):
+    """The generator on case folders, one a corner: FOLDER/CORNER"""
+    arguments = []
+    for corner in corners:
+        arguments += ["--corner", f"{corner}={Path(folder) / corner}", "--run", f"{corner}=test case {corner}"]
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "model_params.py"), *arguments,
+                           "--output", str(Path(folder) / "params.sv")], capture_output=True, text=True)
 
 
-def run_model(folder, top, sources):
+def run_model(folder, top, sources, corner=0, plusargs=()):
     """Compile a model bench of model/ with the folder's params.sv in Icarus and run it; its output"""
     build = Path(folder) / f"{top}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(build), str(Path(folder) / "params.sv")]
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, f"-P{top}.CORNER={corner}", "-o", str(build),
+                               str(Path(folder) / "params.sv")]
                               + [str(ROOT / "model" / source) for source in sources], capture_output=True, text=True)
-    ran = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True) if compiled.returncode == 0 else compiled
-    return ran.stdout
+    ran = subprocess.run(["vvp", "-n", str(build), *plusargs], capture_output=True, text=True) \
+        if compiled.returncode == 0 else compiled
+    return ran.stdout + ran.stderr
 
 
-def package_value(folder, name):
-    found = re.search(rf"localparam real {name} = (\S+);", (Path(folder) / "params.sv").read_text())
-    return float(found.group(1)) if found else None
+def package_terms(folder, function, corner="TT"):
+    """c0, c1 and c2 of one function's line at a corner, 1.20 V setting then 1.10 V setting"""
+    text = (Path(folder) / "params.sv").read_text()
+    body = text[text.find(f"function automatic real {function}("):]
+    found = re.search(rf"{corner}: return range_select \? temperature_term\(temp, (\S+), (\S+), (\S+)\)\s*"
+                      r": temperature_term\(temp, (\S+), (\S+), (\S+)\);", body)
+    return [float(value) for value in found.groups()] if found else None
+
+
+def search_trips(folder, corner, temperature):
+    output = run_model(folder, "maytrip_detector_search", ["maytrip_detector_equations.sv", "maytrip_detector.sv", "maytrip_detector_search.sv"],
+                       corner, [f"+temp={temperature}"])
+    return {name: float(value) for name, value in re.findall(r"^(\w+_trip_1v[12]0) (\S+)", output, re.MULTILINE)}, output
+
+
+def trips_agree(trips, temperature, latch=model_params_cases.LATCH):
+    """Solved trips within 2 uV, and the search's within 1 mV, of the case's own"""
+    known = {setting: model_params_cases.trip(setting, temperature, latch) for setting in ("1v10", "1v20")}
+    return len(trips) == 4 and all(abs(trips[f"solved_trip_{setting}"] - value) < 2e-6
+                                   and abs(trips[f"model_trip_{setting}"] - value) < 0.001
+                                   for setting, value in known.items())
 
 
 with tempfile.TemporaryDirectory() as folder:
-    model_params_cases.write_case(folder)
+    model_params_cases.write_case(Path(folder) / "tt")
     done = generate(folder)
-    values = {name: package_value(folder, name) for name in
-              ("DETECT_SLOPE_1V10", "TAP_FRACTION_1V20", "SWITCH_SLOPE_1V20", "DYNAMIC_OFFSET_1V10", "LATCH_OFFSET_1V20",
-               "BOOST_RATIO")}
-    expected = {"DETECT_SLOPE_1V10": 0.04, "TAP_FRACTION_1V20": 0.012, "SWITCH_SLOPE_1V20": 0.17,
-                "DYNAMIC_OFFSET_1V10": 0.0002, "LATCH_OFFSET_1V20": 0.0006, "BOOST_RATIO": 1.23}
-    close = done.returncode == 0 and all(values[name] is not None and abs(values[name] - expected[name]) < 2e-6
-                                         for name in expected)
-    check("model_params_known_answer", close, str(values) if not close else "")
-    first = (Path(folder) / "params.sv").read_text().splitlines()[0] if done.returncode == 0 else ""
-    check("model_params_names_its_run", "Generated by scripts/model_params.py from run test case, corner tt" in first, first)
+    case = model_params_cases
+    expected = {"detect_intercept": list(case.DETECT_INTERCEPT) * 2, "detect_slope": list(case.DETECT_SLOPE) * 2,
+                "tap_fraction": [0.012, 0, 0, 0, 0, 0], "switch_intercept": list(case.SWITCH_INTERCEPT) * 2,
+                "switch_slope": list(case.SWITCH_SLOPE) * 2, "dynamic_offset": [case.DYNAMIC, 0, 0] * 2,
+                "latch_offset": [case.LATCH, 0, 0] * 2}
+    values = {name: package_terms(folder, name) if done.returncode == 0 else None for name in expected}
+    close = done.returncode == 0 and all(values[name] is not None and all(
+        abs(value - want) < 2e-6 * max(1.0, abs(want)) and abs(value - want) <= 1e-3 * abs(want) + 1e-12
+        for value, want in zip(values[name], expected[name])) for name in expected)
+    check("model_params_known_temperature_terms", close, str(values) if not close else "")
+    header = (Path(folder) / "params.sv").read_text().splitlines()[:3] if done.returncode == 0 else []
+    check("model_params_names_its_runs", header == ["// Generated by scripts/model_params.py; do not edit",
+                                                     "// Characterised by", "//   tt: test case tt"], str(header))
 
-    # Known trips, in Icarus: 1.070769 and 1.160702 V
-    output = run_model(folder, "maytrip_detector_search", ["maytrip_detector.sv", "maytrip_detector_search.sv"])
-    trips = dict(re.findall(r"^(\w+_trip_1v[12]0) (\S+)", output, re.MULTILINE))
-    known = {"solved_trip_1v10": 1.070769, "solved_trip_1v20": 1.160702}
-    check("model_trips_known_answer", all(abs(float(trips.get(name, 0)) - value) < 2e-6 for name, value in known.items())
-          and all(abs(float(trips.get(f"model_{name[7:]}", 0)) - value) < 0.001 for name, value in known.items()), str(trips))
+    # Known trips in Icarus at the fit's temperatures and at two it does not use
+    for temperature in (-40, 0, 27, 85, 125):
+        trips, output = search_trips(folder, 0, temperature)
+        check(f"model_trips_known_answer_{temperature}", trips_agree(trips, temperature), output.strip()[-300:])
+
+    # A search with no temperature fails
+    output = run_model(folder, "maytrip_detector_search", ["maytrip_detector_equations.sv", "maytrip_detector.sv", "maytrip_detector_search.sv"])
+    check("model_search_without_temperature_fails", "failed" in output and "model_trip" not in output, output.strip())
 
     # Known boost: WL at 1.23 VDD on a boosted pulse, VDD on a plain one
     output = run_model(folder, "maytrip_wlboost_pulse", ["maytrip_wlboost.sv", "maytrip_wlboost_pulse.sv"])
@@ -396,25 +428,58 @@ with tempfile.TemporaryDirectory() as folder:
     check("model_boost_known_answer", "failed" not in output and len(ratios) == 2
           and abs(float(ratios["boost"]) - 1.23) < 2e-6 and float(ratios["plain"]) == 1.0, output.strip())
 
+# Two corners: CORNER picks each one's terms, and a corner not held stops the model
 with tempfile.TemporaryDirectory() as folder:
-    model_params_cases.write_case(folder)
-    (Path(folder) / "boost.log").unlink()
-    done = generate(folder)
-    check("model_params_missing_boost_fails", done.returncode != 0 and not (Path(folder) / "params.sv").exists(),
-          done.stderr.strip())
+    model_params_cases.write_case(Path(folder) / "tt")
+    model_params_cases.write_case(Path(folder) / "ff_hot_rlow", latch=0.0011, boost=(1.08, 1.296))
+    done = generate(folder, ("tt", "ff_hot_rlow"))
+    trips_tt, _ = search_trips(folder, 0, 85)
+    trips_ff, output = search_trips(folder, 3, 85)
+    check("model_corner_parameter_picks_terms", done.returncode == 0 and trips_agree(trips_tt, 85)
+          and trips_agree(trips_ff, 85, latch=0.0011), output.strip()[-300:])
+    output = run_model(folder, "maytrip_wlboost_pulse", ["maytrip_wlboost.sv", "maytrip_wlboost_pulse.sv"], 3)
+    check("model_corner_parameter_picks_boost", re.search(r"^model_boost_ratio 1\.2000", output, re.MULTILINE) is not None,
+          output.strip())
+    trips, output = search_trips(folder, 1, 27)
+    check("model_corner_not_held_fails", not trips and "holds no corner 1" in output, output.strip()[-300:])
 
+# One temperature gives no temperature term
 with tempfile.TemporaryDirectory() as folder:
-    model_params_cases.write_case(folder)
-    path = Path(folder) / "compare.txt"
+    model_params_cases.write_case(Path(folder) / "tt", temperatures=(27,))
+    done = generate(folder)
+    terms = [package_terms(folder, name) if done.returncode == 0 else None for name in
+             ("detect_intercept", "detect_slope", "tap_fraction", "switch_intercept", "switch_slope",
+              "dynamic_offset", "latch_offset")]
+    trips, output = search_trips(folder, 0, 27)
+    check("model_params_one_temperature_has_no_term", all(values is not None and values[1:3] == [0.0, 0.0]
+                                                         and values[4:6] == [0.0, 0.0] for values in terms)
+          and trips_agree(trips, 27), output.strip()[-300:])
+
+# Missing or garbled characterisation fails and writes no package
+def broken(change):
+    with tempfile.TemporaryDirectory() as folder:
+        model_params_cases.write_case(Path(folder) / "tt")
+        change(Path(folder) / "tt")
+        done = generate(folder)
+        return done.returncode != 0 and not (Path(folder) / "params.sv").exists(), done.stderr.strip()
+
+
+def garble(path):
     path.write_text(path.read_text().replace("e-01 ", "e-O1 ", 1))
-    done = generate(folder)
-    check("model_params_garbled_table_fails", done.returncode != 0, done.stderr.strip())
+
+
+for name, change in {"missing_boost": lambda case: (case / "boost.log").unlink(),
+                     "garbled_table": lambda case: garble(case / "temp_27" / "compare.txt"),
+                     "missing_run": lambda case: (case / "temp_125" / "offset_1v20.log").unlink(),
+                     "no_temperature": lambda case: [shutil.rmtree(path) for path in case.glob("temp_*")]}.items():
+    failed, detail = broken(change)
+    check(f"model_params_{name}_fails", failed, detail)
 
 with tempfile.TemporaryDirectory() as folder:
-    model_params_cases.write_case(folder)
-    (Path(folder) / "offset_1v20.log").unlink()
-    done = generate(folder)
-    check("model_params_missing_run_fails", done.returncode != 0 and not (Path(folder) / "params.sv").exists(), done.stderr.strip())
+    model_params_cases.write_case(Path(folder) / "nokit_corner")
+    done = generate(folder, ("nokit_corner",))
+    check("model_params_unknown_corner_fails", done.returncode != 0 and not (Path(folder) / "params.sv").exists(),
+          done.stderr.strip())
 
 with tempfile.TemporaryDirectory() as folder:
     values = Path(folder) / "values.csv"
