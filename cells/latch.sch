@@ -25,13 +25,16 @@ C {lab_pin.sym} 20 100 0 1 {name=p12 lab=VSS}
 C {lab_pin.sym} 20 130 0 1 {name=p13 lab=VSS}
 T {minimum, drives four clock gates} 120 -20 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MP1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 1 {name=p14 lab=VDD}
 C {lab_pin.sym} 480 -300 0 0 {name=p15 lab=VOUT}
 C {lab_pin.sym} 520 -300 0 1 {name=p16 lab=VDD}
 C {lab_pin.sym} 520 -270 0 1 {name=p17 lab=capture_pullup}
-T {long L: threshold spread and
-mid-rail current down} 640 -330 0 0 0.2 0.2 {}
+T {1 um L: threshold spread and
+mid-rail current down; VOUT rests near
+the threshold at the 1.20 V setting's trip
+(supply 10.16 uA at 0.5 um, 8.83 at 1 um,
+tt, WL_IN pulsing, extracted)} 640 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=MP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=p18 lab=capture_pullup}
 C {lab_pin.sym} 480 -100 0 0 {name=p19 lab=eval_n}
@@ -45,15 +48,16 @@ C {lab_pin.sym} 480 100 0 0 {name=p23 lab=EVAL}
 C {lab_pin.sym} 520 100 0 1 {name=p24 lab=VSS}
 C {lab_pin.sym} 520 130 0 1 {name=p25 lab=capture_pulldown}
 T {minimum clock switch} 640 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MN1 l=0.5u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MN1 l=1u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 270 0 1 {name=p26 lab=capture_pulldown}
 C {lab_pin.sym} 480 300 0 0 {name=p27 lab=VOUT}
 C {lab_pin.sym} 520 300 0 1 {name=p28 lab=VSS}
 C {lab_pin.sym} 520 330 0 1 {name=p29 lab=VSS}
-T {long L, as MP1; 0.9 um brings the
-threshold within 21 mV of the gain
-inverter's at every corner (84 mV above
-it at 0.3 um, ss, 125 C); 5.4 fF input} 640 300 0 0 0.2 0.2 {}
+T {1 um L, as MP1; 0.9 um keeps the
+threshold 1 to 25 mV below the gain
+inverter's self-biased output (tt, ss, ff,
+-40 to 125 C, 1.02 to 1.28 V); about
+11 fF input, twice the 0.5 um one} 640 300 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 1 {name=p30 lab=VDD}

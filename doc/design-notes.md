@@ -1,6 +1,6 @@
 # Maytrip design notes
 
-These notes record how the first transistor-level cut of Maytrip was sized, and each design failure met on the way with its cause and fix. Every figure names the run that made it and whether it comes from the schematic, an extracted layout or the model. No layout exists yet, so every circuit figure here is from the schematic netlists.
+These notes record how the first transistor-level cut of Maytrip was sized, and each design failure met on the way with its cause and fix. Every figure names the run that made it and whether it comes from the schematic, an extracted layout or the model. The early sections predate the drawn core, so their circuit figures are from the schematic netlists; later ones say which netlist each figure comes from.
 
 ## Device shifts
 
@@ -300,6 +300,14 @@ Figures from the routed and extracted layout, `signoff sim signoff/maytrip.toml 
 
 The flow's own last report, with both corners in one session and its own extraction, gave 1.535 ns and 0.116 ns, within 6 ps of these. The outputs EN, RSEL and BOOST_EN arrive 0.86 ns after STROBE's rise at the slow corner and keep 8.9 ns of their 10 ns. The layout holds 33 cells: 7 flip-flops, the clock gate, 6 tree buffers, 3 input and 3 output buffers, 3 hold delay cells, 8 logic cells and 2 ties, on a core of 3456 µm² (about 59 µm square, 18 % used) inside a 96.2 µm square die; the core is this large because the platform's TopMetal2 stripe needs a core over 54 µm wide. doc/maytrip_seq.png (`make seqflow-png`) shows it.
 
+## Model over corners and temperature
+
+The real-number model carries every locked corner and takes the die temperature as an input. The model bench (scripts/model_bench.py) runs the detect, compare and offset block benches at −40, 27 and 125 °C, the trip rows' temperatures, by rewriting the corner header's `.temp` line into a header of its own. At each temperature the detect node and the switching point are fitted as lines within 30 mV of that temperature's trip, and scripts/model_params.py then passes a quadratic in (T − 27 °C) through the three values of each coefficient. The offset runs hold the compare's rail at the setting's nominal trip (1.10 or 1.20 V), a level fixed for every corner, and move the detect stage's own rail to find the flag's change, so the offsets are not measured at the rail that the model rows judge.
+
+The bench then compares the model's Icarus search with benches/trip.spice's own search on the same cells at −40, 27 and 125 °C (rows model_1v10 and model_1v20) and at 0 and 85 °C, where the fit has no point (own row model_heldout). `make model-package` runs it at the five corners and writes the committed package.
+
+A first fit with plain quadratics put the held-out trip 12.5 to 16.1 mV high at 85 °C at ff_hot_rlow and ff_hot_rhigh (design failure 57). Block runs at all five temperatures, made outside CI for the purpose (`MODEL_CHARACTERISE_ONLY=1 MODEL_TEMPERATURES=-40,0,27,85,125`, one `signoff sim ... model` run a corner), showed where: the switching point follows a quadratic in temperature within 0.05 mV at every corner, while the detect node missed it by up to 1.3 mV at 85 °C at the fast corners. The diode there runs in weak inversion at a Vdet of only 80 to 90 mV at 125 °C, some 2.5 thermal voltages, where the drain factor (1 − exp(−Vdet/UT)) of its current lifts Vdet by about 3 mV; that bend sets in between 85 and 125 °C and no quadratic through −40, 27 and 125 °C follows it. The model now adds the term −n·UT·ln(1 − exp(−Vdet/UT)) to the detect line, with the slope factor n read from the diode's own 27 °C sweep (dVdet/dln I = b·(VDD − Vdet)/(1 − b), 1.45 to 1.52 over the corners), and the line is fitted to Vdet less the term. On the same five-temperature tables this brought the held-out error at the fast corners down to 4.0 to 5.0 mV.
+
 ## Design failures
 
 Each entry gives what failed, its cause and the fix.
@@ -360,6 +368,10 @@ Each entry gives what failed, its cause and the fix.
 54. **The first whole mismatch record on the model listed a failure that was none.** Cause: with MODEL_CHARACTERISE_ONLY the bench prints no model errors, so signoff reports model_1v10 and model_1v20 as not measured and exits 1. Fix: that exit is accepted only when every row line is exactly that case; any other row line or exit code, or a missing sample folder, counts as a failure.
 55. **Model offset deck stalled on one mismatch sample (open).** In `make model-records MODEL_RECORDS=mismatch`, the offset block bench of sample 11 at tt stopped with "Timestep too small" 2.3 ns into a held-rail probe at the 1.20 V setting, naming the rail node, in two runs with the same seeds; the deck already limits the step to 0.2 ns (entry 5). Cause not shown. The record lists the sample as a failure and solves the other 29; listed in signoff/pending.
 56. **make datasheet-runs would stop at its first corner.** The boost sweep runs VDD up to 1.32 V, where wl_high leaves its 1.30 to 1.45 V window by design, and signoff sim then exits non-zero; the target treated that exit as a failed run. Fix: the sweep goes on past signoff's exit code, and scripts/datasheet_plots.py stops on any missing run log, figure or rail point instead.
+
+57. **Model's quadratic temperature terms missed the fast corners at 85 °C.** The held-out trip came out 12.5 and 13.5 mV high at ff_hot_rlow and 14.2 and 16.1 mV high at ff_hot_rhigh (1.10 and 1.20 V settings), against 10 mV, on the model's own per-temperature trips from five-temperature block runs (extracted detect, rangesw, compare and latch, outside CI). Cause: the detect diode's weak-inversion drain factor lifts Vdet by about 3 mV at 125 °C at the fast corners and far less at 85 °C, a bend that a quadratic through −40, 27 and 125 °C spreads over the whole range. Fix: the model adds the drain term with the diode's slope factor from its 27 °C sweep (section "Model over corners and temperature"); the model bench's held-out figures are given in the datasheet.
+58. **The offset runs' detect rail would have left the detect table.** With the compare's rail held at the setting's nominal trip instead of at the corner's trip, the detect stage's rail must move about four times the distance between the two (S over the detect node's slope), to about 0.83 V at ss_cold_rlow, −40 °C, outside the detect sweep's 0.95 to 1.40 V. Found by working the case before the first run. Fix: the detect sweep runs from 0.70 to 1.55 V, and the generator stops on any rail outside its tables.
+59. **Supply current over 10 µA at the 1.20 V setting with WL_IN pulsing.** The current bench, run at both settings for the first time, gave 10.159 µA extracted (9.002 µA schematic) at tt, VDD 1.20 V, against 7.426 µA at the 1.10 V setting (`signoff sim signoff/maytrip.toml current --corner tt`). Cause: at VDD 1.20 V the rail sits at the 1.20 V setting's trip, so the gain inverter's output rests at 0.44 to 0.47 V while EVAL is high, near the latch's input threshold, and the capture stack (XMP1 0.5/0.5 µm, XMP2, XMN2, XMN1 0.9/0.5 µm) conducts for the whole 50 ns half period: 2.82 µA of the stack against 0.40 µA at the 1.10 V setting (extracted, each stage on a supply of its own in a copy of the bench). Fix: XMP1 and XMN1 lengthened to 1 µm with their widths kept; the layout follows the netlist. The bench now gives 5.240, 7.458, 6.610 and 8.828 µA extracted (idle and pulsing, 1.10 V then 1.20 V setting) and 4.407, 6.625, 5.842 and 8.058 µA on the schematic. The latch's threshold fell about 20 mV, to 1 to 25 mV below the gain inverter's self-biased output at tt, ss and ff from −40 to 125 °C (DC sweeps outside the project), and its input load doubled to 13.6 fF. At the extraction's worst points (ss_cold_rhigh at 125 °C, ff_hot_rlow at −40 °C) the extracted trip lies −0.36 to +0.84 mV from the schematic, the dynamic offset −0.5 to +0.5 mV, with no wrong flag; the latch bench still captures 8 of 8 with the same delay.
 
 ## Run time
 
