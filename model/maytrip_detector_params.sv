@@ -30,16 +30,16 @@ package maytrip_detector_params;
   // Detect node intercept, V
   function automatic real detect_intercept(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.470693526e-01, -8.403786075e-04, -6.082920467e-07)
-                       : temperature_term(temp, 1.435069672e-01, -8.539916774e-04, -6.166699630e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.849006591e-01, -8.325343373e-04, -6.420603345e-07)
-                                 : temperature_term(temp, 1.813851685e-01, -8.478086985e-04, -6.348789592e-07);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.769763503e-01, -8.673066041e-04, -6.692173930e-07)
-                                  : temperature_term(temp, 1.740210833e-01, -8.795974508e-04, -6.817470718e-07);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.205805781e-01, -8.058272496e-04, -4.715903199e-07)
-                                : temperature_term(temp, 1.161417197e-01, -8.212087481e-04, -4.869510142e-07);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.118478560e-01, -8.400370579e-04, -4.564104310e-07)
-                                 : temperature_term(temp, 1.079948806e-01, -8.531885272e-04, -4.816635017e-07);
+      TT: return range_select ? temperature_term(temp, 1.471370677e-01, -8.405748582e-04, -6.133426752e-07)
+                       : temperature_term(temp, 1.435069668e-01, -8.539917935e-04, -6.166716107e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.849006591e-01, -8.327279862e-04, -6.315010193e-07)
+                                 : temperature_term(temp, 1.814617684e-01, -8.480283380e-04, -6.406135676e-07);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.770489332e-01, -8.671497048e-04, -6.693240541e-07)
+                                  : temperature_term(temp, 1.740210833e-01, -8.797953591e-04, -6.698042106e-07);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.205805781e-01, -8.058272486e-04, -4.715903057e-07)
+                                : temperature_term(temp, 1.161417197e-01, -8.212087469e-04, -4.869509973e-07);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.119129167e-01, -8.397300148e-04, -4.663210724e-07)
+                                 : temperature_term(temp, 1.079948798e-01, -8.531886788e-04, -4.816655877e-07);
       default: return 0.0;
     endcase
   endfunction
@@ -47,16 +47,16 @@ package maytrip_detector_params;
   // Detect node slope against VDD
   function automatic real detect_slope(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 3.715973741e-02, 1.022139878e-04, 2.939529014e-08)
-                       : temperature_term(temp, 4.024800303e-02, 1.152114619e-04, 4.379323131e-08);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 3.779568127e-02, 1.032297064e-04, 6.369923188e-08)
-                                 : temperature_term(temp, 4.071628976e-02, 1.169066638e-04, 6.522931656e-08);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 3.814069182e-02, 1.127361608e-04, 8.009545591e-08)
-                                  : temperature_term(temp, 4.071695219e-02, 1.251170471e-04, 1.025327116e-07);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 3.525105014e-02, 8.980909017e-05, -4.247732391e-08)
-                                : temperature_term(temp, 3.895517883e-02, 1.028295140e-04, -3.245671857e-08);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 3.620533027e-02, 9.871115976e-05, -5.850050494e-08)
-                                 : temperature_term(temp, 3.964831561e-02, 1.114469152e-04, -3.790499725e-08);
+      TT: return range_select ? temperature_term(temp, 3.710359376e-02, 1.023703807e-04, 3.364659495e-08)
+                       : temperature_term(temp, 4.024800324e-02, 1.152115287e-04, 4.379418075e-08);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 3.779568127e-02, 1.033722289e-04, 5.518685461e-08)
+                                 : temperature_term(temp, 4.065014618e-02, 1.170844707e-04, 7.030204555e-08);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 3.807960091e-02, 1.125730793e-04, 8.002479909e-08)
+                                  : temperature_term(temp, 4.071695219e-02, 1.252459838e-04, 9.152736168e-08);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 3.525105014e-02, 8.980908969e-05, -4.247733057e-08)
+                                : temperature_term(temp, 3.895517883e-02, 1.028295133e-04, -3.245672753e-08);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 3.615010520e-02, 9.845049010e-05, -5.008878530e-08)
+                                 : temperature_term(temp, 3.964831608e-02, 1.114469998e-04, -3.790383823e-08);
       default: return 0.0;
     endcase
   endfunction
@@ -64,15 +64,15 @@ package maytrip_detector_params;
   // Tap fraction of VDD above the detect node at the compare input
   function automatic real tap_fraction(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.183013615e-02, -2.234856029e-07, 1.163198879e-10)
+      TT: return range_select ? temperature_term(temp, 1.183019747e-02, -2.236953225e-07, 1.120746608e-10)
                        : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.184215268e-02, -2.591028963e-07, 9.110231412e-11)
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.184215268e-02, -2.593897596e-07, 1.023119764e-10)
                                  : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.181140174e-02, -2.236791467e-07, 9.260902705e-11)
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.181147660e-02, -2.235441402e-07, 9.258302391e-11)
                                   : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
       FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.185533687e-02, -2.221044279e-07, 1.588970480e-10)
                                 : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.182272095e-02, -1.857269624e-07, 1.830006931e-10)
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.182277260e-02, -1.854830722e-07, 1.751332660e-10)
                                  : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
@@ -81,16 +81,16 @@ package maytrip_detector_params;
   // Switching point intercept, V
   function automatic real switch_intercept(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 2.568002249e-02, -6.286909501e-04, -5.696938009e-07)
-                       : temperature_term(temp, 1.762388871e-03, -5.387376995e-04, -8.457874023e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 4.770896819e-02, -5.265998788e-04, -1.133528246e-06)
-                                 : temperature_term(temp, 1.842130517e-02, -4.156100042e-04, -1.163519169e-06);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 2.807308174e-02, -4.976120542e-04, -1.135876680e-06)
-                                  : temperature_term(temp, 2.370688087e-04, -4.148989470e-04, -9.548567810e-07);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 2.013840336e-02, -6.939143935e-04, -1.586410580e-07)
-                                : temperature_term(temp, -8.456255571e-04, -6.193008623e-04, -4.876890389e-07);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 6.266328877e-03, -6.911421270e-04, -2.107532573e-08)
-                                 : temperature_term(temp, -1.493651555e-02, -6.076488049e-04, -3.120127196e-07);
+      TT: return range_select ? temperature_term(temp, 2.568273149e-02, -6.286753759e-04, -5.701352149e-07)
+                       : temperature_term(temp, 1.713747656e-03, -5.390212217e-04, -8.391870460e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 4.770897007e-02, -5.265998797e-04, -1.133529065e-06)
+                                 : temperature_term(temp, 1.842234783e-02, -4.156050606e-04, -1.163672736e-06);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 2.807308014e-02, -5.387156846e-04, -7.164524806e-07)
+                                  : temperature_term(temp, 2.370814024e-04, -4.148854346e-04, -9.549954346e-07);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 2.011167758e-02, -6.936387869e-04, -1.586634153e-07)
+                                : temperature_term(temp, -8.455196823e-04, -6.195709265e-04, -4.914103856e-07);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 6.283438825e-03, -6.912346515e-04, -2.620456903e-08)
+                                 : temperature_term(temp, -1.485409999e-02, -6.072283888e-04, -3.240934079e-07);
       default: return 0.0;
     endcase
   endfunction
@@ -98,16 +98,16 @@ package maytrip_detector_params;
   // Switching point slope against VDD
   function automatic real switch_slope(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.477597526e-01, -3.413815530e-05, 1.219439760e-07)
-                       : temperature_term(temp, 1.685167772e-01, -1.042106093e-04, 3.531714609e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.569750830e-01, -1.115342725e-04, 5.511744272e-07)
-                                 : temperature_term(temp, 1.813371328e-01, -1.968086113e-04, 5.666732619e-07);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.730872921e-01, -1.299672385e-04, 5.672735005e-07)
-                                  : temperature_term(temp, 1.974373689e-01, -1.890823569e-04, 3.885523877e-07);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.247414236e-01, 1.752584873e-05, -2.082131127e-07)
-                                : temperature_term(temp, 1.422879626e-01, -4.358395040e-05, 4.794722233e-08);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.361286299e-01, 1.672018230e-05, -3.400668772e-07)
-                                 : temperature_term(temp, 1.551136672e-01, -5.130165153e-05, -1.217280117e-07);
+      TT: return range_select ? temperature_term(temp, 1.477575272e-01, -3.415112167e-05, 1.223083510e-07)
+                       : temperature_term(temp, 1.685601829e-01, -1.039535533e-04, 3.473396375e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.569750817e-01, -1.115342727e-04, 5.511750659e-07)
+                                 : temperature_term(temp, 1.813362217e-01, -1.968129489e-04, 5.668074975e-07);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.730872938e-01, -9.628096928e-05, 2.235365267e-07)
+                                  : temperature_term(temp, 1.974373583e-01, -1.890942703e-04, 3.886744982e-07);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.247620800e-01, 1.730841479e-05, -2.081502390e-07)
+                                : temperature_term(temp, 1.422878718e-01, -4.333922319e-05, 5.114038131e-08);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.361131510e-01, 1.679301792e-05, -3.355860272e-07)
+                                 : temperature_term(temp, 1.550369572e-01, -5.169464524e-05, -1.105084594e-07);
       default: return 0.0;
     endcase
   endfunction
@@ -115,16 +115,16 @@ package maytrip_detector_params;
   // Dynamic offset at the compare input, V
   function automatic real dynamic_offset(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 4.044336289e-05, 1.351701796e-08, -5.101958343e-09)
-                       : temperature_term(temp, 1.880519685e-05, 4.007631038e-07, -4.272944232e-10);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, -2.440284807e-06, 3.816893333e-07, 8.196841688e-10)
-                                 : temperature_term(temp, -6.822337093e-05, 1.099273758e-06, -3.637185000e-09);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.101521769e-07, 3.708662015e-07, 7.818718220e-10)
-                                  : temperature_term(temp, -7.079335700e-05, 1.286245654e-06, -5.282585068e-09);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 5.417229641e-05, 4.738081786e-07, -1.601752119e-09)
-                                : temperature_term(temp, 4.686099696e-05, 3.147950972e-07, 5.371443495e-11);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 5.416881264e-05, 5.185397502e-07, -1.023717202e-09)
-                                 : temperature_term(temp, 5.057316494e-05, 3.646563194e-07, -4.444934748e-11);
+      TT: return range_select ? temperature_term(temp, 9.211311759e-05, 2.790699293e-07, -1.235006763e-10)
+                       : temperature_term(temp, 3.318534536e-05, 6.015221453e-08, 7.595098816e-09);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.238579780e-04, 2.664895130e-07, 1.329140865e-09)
+                                 : temperature_term(temp, 1.217187921e-04, 1.449391446e-07, 1.003750586e-09);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.320552204e-04, 3.393921433e-07, -1.024735753e-10)
+                                  : temperature_term(temp, 1.060959061e-04, 9.653172844e-08, 2.095219790e-09);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.818052283e-05, 1.303897370e-08, 6.166039893e-09)
+                                : temperature_term(temp, 9.358062332e-05, 4.089869240e-07, -5.155501624e-10);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 6.503844771e-05, 2.224172776e-07, -7.658843644e-10)
+                                 : temperature_term(temp, 9.813370213e-05, 5.864431996e-07, -2.575580247e-09);
       default: return 0.0;
     endcase
   endfunction
@@ -132,16 +132,16 @@ package maytrip_detector_params;
   // Latch offset at the compare input, V
   function automatic real latch_offset(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 3.600364374e-05, 5.357246519e-08, -1.781004633e-09)
-                       : temperature_term(temp, 1.214285216e-04, -4.272191856e-07, -6.830800042e-09);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 5.356700782e-05, 1.123898185e-07, -1.407376726e-09)
-                                 : temperature_term(temp, 2.441983838e-04, -1.055724686e-06, 8.312644762e-11);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 4.485379593e-05, 1.971125402e-07, 8.372576770e-10)
-                                  : temperature_term(temp, 2.160112042e-04, -1.381870562e-06, 6.453297730e-09);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 2.629321928e-05, 1.426563794e-07, -3.965186487e-09)
-                                : temperature_term(temp, 4.678695807e-05, -9.019474454e-08, 1.340577689e-09);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.764195627e-05, 1.508391692e-07, -2.054844464e-09)
-                                 : temperature_term(temp, 4.861814828e-05, 2.261235680e-08, -7.144041059e-10);
+      TT: return range_select ? temperature_term(temp, -7.666563378e-05, -1.875596355e-07, -1.118124358e-08)
+                       : temperature_term(temp, -4.592288738e-05, 7.022171090e-07, -6.948117362e-09);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, -2.774688191e-04, 4.317237370e-07, -2.284504153e-09)
+                                 : temperature_term(temp, -2.340135004e-04, 1.459071083e-06, -1.076917150e-08);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -2.681488735e-04, 2.813005412e-07, -7.029835787e-10)
+                                  : temperature_term(temp, -2.250406502e-04, 1.258411150e-06, -1.613073766e-08);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, -3.429579930e-05, 1.488419322e-07, 2.982124132e-09)
+                                : temperature_term(temp, 6.428828439e-08, 2.920276997e-08, -3.032542721e-10);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -1.081226156e-04, -2.241144609e-07, 1.326494258e-08)
+                                 : temperature_term(temp, 9.880034781e-07, -2.363533103e-08, 7.473316520e-12);
       default: return 0.0;
     endcase
   endfunction
@@ -149,11 +149,11 @@ package maytrip_detector_params;
   // Weak-inversion slope factor of the detect diode, from its sweep nearest 27 C
   function automatic real diode_slope_factor(input int corner);
     case (corner)
-      TT: return 1.485231;
+      TT: return 1.485239;
       SS_COLD_RLOW: return 1.523397;
       SS_COLD_RHIGH: return 1.459226;
       FF_HOT_RLOW: return 1.519001;
-      FF_HOT_RHIGH: return 1.454036;
+      FF_HOT_RHIGH: return 1.454040;
       default: return 0.0;
     endcase
   endfunction
