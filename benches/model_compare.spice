@@ -31,11 +31,12 @@ set found = "$&coarse"
 set previous = "$&coarse"
 destroy all
 
-* Follow it up the rail in 10 mV steps
+* Follow it up the rail in 20 mV steps
 * A 1.5 mV sweep over 24 mV about the point extrapolated from the last two
 * finds it, and a 0.05 mV sweep over 1.6 mV resolves it. The point moves
-* about 2 mV a step and bends by under 0.05 mV, so both windows hold it
+* about 3.5 mV a step and bends by about 0.1 mV, so both windows hold it
 * with room; a point outside either stops the run with a failed measure.
+* The lines fitted over 60 mV of rail then take three or four points.
 let rail = 0.98
 while rail < 1.3405
   let center = 2 * $found - $previous
@@ -58,6 +59,6 @@ while rail < 1.3405
   set found = "$&fine"
   wrdata compare.txt v(vdd) v(vcmp) v(vout) v(xcompare.cmp)
   destroy all
-  let rail = $rail_text + 0.01
+  let rail = $rail_text + 0.02
 end
 .endc

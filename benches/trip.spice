@@ -46,20 +46,21 @@ save v(vdd) v(flag) v(xdut.vout) v(xdut.xcompare.cmp)
 * The search state lives in shell variables, since destroy clears vectors.
 dc vrail 0.95 1.40 1m
 meas dc static_crossing when v(xdut.vout)=v(xdut.xcompare.cmp) cross=1
-let bound = static_crossing - 0.016
+let bound = static_crossing - 0.004
 set static = "$&static_crossing"
 set low = "$&bound"
-let bound = static_crossing + 0.016
+let bound = static_crossing + 0.004
 set high = "$&bound"
 destroy all
 
 * Bisect with held rail levels
-* FLAG after the third evaluation at a held level decides each probe. Five
-* probes take the 32 mV bracket to 1 mV. Where all five agree, one probe at
-* the bracket's end tells whether the trip lies outside it, and the bracket
-* then moves by its width, so a large dynamic offset still prints its real
-* figure. The search stops with an error after 30 probes or outside
-* 0.90 to 1.45 V.
+* FLAG after the third evaluation at a held level decides each probe. Three
+* probes take the 8 mV bracket about the static trip to 1 mV, since the
+* clocked trip lies within 4 mV of it at every corner (dynamic offsets of
+* -3.5 to +0.5 mV). Where all three agree, one probe at the bracket's end
+* tells whether the trip lies outside it, and the bracket then moves by its
+* width, so a large dynamic offset still prints its real figure. The search
+* stops with an error after 30 probes or outside 0.90 to 1.45 V.
 set probes = 0
 set bisections = 0
 set sagged_count = 0
@@ -79,7 +80,7 @@ while $searching > 0
     quit 1
   end
   let target = ($low + $high) / 2
-  if $bisections >= 5
+  if $bisections >= 3
     let target = $low + ($sagged_count gt 0) * ($high - $low)
   end
   set target = "$&target"
@@ -93,7 +94,7 @@ while $searching > 0
   destroy all
   let count = $probes + 1
   set probes = "$&count"
-  if $bisections < 5
+  if $bisections < 3
     let count = $bisections + 1
     set bisections = "$&count"
     if $sagged > 0
@@ -105,13 +106,13 @@ while $searching > 0
       let count = $clear_count + 1
       set clear_count = "$&count"
     end
-    if $bisections = 5
+    if $bisections = 3
       if $sagged_count * $clear_count > 0
         set searching = 0
       end
     end
   else
-    * end probe: a flag unlike the five bisections closes the search
+    * end probe: a flag unlike the three bisections closes the search
     if $sagged > 0
       if $clear_count > 0
         set searching = 0
@@ -124,11 +125,11 @@ while $searching > 0
     if $searching > 0
       if $sagged_count > 0
         set low = $high
-        let bound = $high + 0.032
+        let bound = $high + 0.008
         set high = "$&bound"
       else
         set high = $low
-        let bound = $low - 0.032
+        let bound = $low - 0.008
         set low = "$&bound"
       end
       set bisections = 0

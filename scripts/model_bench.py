@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,6 +23,10 @@ SETTINGS = (("1v10", 0), ("1v20", 1))
 # at two temperatures that the fit does not use
 FIT_TEMPERATURES = (-40, 27, 125)
 HELD_OUT_TEMPERATURES = (0, 85)
+
+# Decks run three at a time, one ngspice thread each, so that a corner's
+# run takes about a third of its CPU time
+JOBS = 3
 
 
 class BenchError(Exception):
@@ -184,13 +189,15 @@ def boost_level(folder):
     return float(found["boost_level"][0])
 
 
-def characterise_temperature(folder, temperature):
-    """Detect, compare and offset block runs at one temperature, in a folder of their own"""
+def characterise_temperature(folder, temperature, clocked):
+    """Detect and compare block runs at one temperature, in a folder of their own, and the offset runs if clocked"""
     folder.mkdir(exist_ok=True)
     spice_init(folder)
     header = corner_header(folder, temperature)
     ngspice(folder, "detect", wrapper("Maytrip model, detect stage", "benches/model_detect.spice", header))
     ngspice(folder, "compare", wrapper("Maytrip model, compare stage", "benches/model_compare.spice", header))
+    if not clocked:
+        return
     estimates = model_params.static_estimates(folder)
     for setting, range_sel in SETTINGS:
         held, center = estimates[setting]
@@ -203,8 +210,11 @@ def characterise_temperature(folder, temperature):
 
 def characterise(folder, corner):
     """Block benches at each fit temperature and the boost stage's, then the package"""
-    for temperature in fit_temperatures():
-        characterise_temperature(folder / f"temp_{temperature}", temperature)
+    # The clocked offset runs are made at the temperature nearest 27 C alone
+    temperatures = fit_temperatures()
+    clocked = min(temperatures, key=lambda temperature: abs(temperature - model_params.REFERENCE_TEMP))
+    in_parallel([(characterise_temperature, folder / f"temp_{temperature}", temperature, temperature == clocked)
+                 for temperature in temperatures])
     level = boost_level(folder)
     package = folder / "maytrip_detector_params.sv"
     try:
@@ -224,17 +234,26 @@ def characterise(folder, corner):
     return package
 
 
-def compare(folder, package, corner, temperature):
-    """The model's and the transistors' trips at one temperature; differences in mV by setting"""
-    model = model_trips(folder, package, corner, temperature)
-    header = corner_header(folder, temperature)
+def compare(folder, package, corner, temperatures):
+    """The model's less the transistors' trips, in mV, by temperature and setting"""
+    points = [(temperature, setting, range_sel) for temperature in temperatures for setting, range_sel in SETTINGS]
+    transistors = in_parallel([(transistor_trip, folder, corner_header(folder, temperature), temperature, setting,
+                                range_sel) for temperature, setting, range_sel in points])
+    models = {temperature: model_trips(folder, package, corner, temperature) for temperature in temperatures}
     differences = {}
-    for setting, range_sel in SETTINGS:
-        transistor = transistor_trip(folder, header, temperature, setting, range_sel)
-        differences[setting] = (model[f"model_trip_{setting}"] - transistor) * 1000
+    for (temperature, setting, _), transistor in zip(points, transistors):
+        model = models[temperature][f"model_trip_{setting}"]
+        differences[temperature, setting] = (model - transistor) * 1000
         print(f"at {temperature} C, {setting[0]}.{setting[2:]} V setting: transistors {transistor:.4f} V, "
-              f"model {model[f'model_trip_{setting}']:.4f} V, difference {differences[setting]:+.2f} mV", flush=True)
+              f"model {model:.4f} V, difference {differences[temperature, setting]:+.2f} mV", flush=True)
     return differences
+
+
+def in_parallel(calls):
+    """Each (function, arguments...) on a pool of JOBS threads, each running one ngspice; the results in order"""
+    with ThreadPoolExecutor(JOBS) as pool:
+        futures = [pool.submit(function, *arguments) for function, *arguments in calls]
+        return [future.result() for future in futures]
 
 
 def main():
@@ -253,12 +272,12 @@ def main():
             return 0
 
         # The trip rows' temperatures, then the held-out ones
-        for temperature in FIT_TEMPERATURES:
-            for setting, difference in compare(folder, package, corner, temperature).items():
+        differences = compare(folder, package, corner, FIT_TEMPERATURES + HELD_OUT_TEMPERATURES)
+        for (temperature, setting), difference in differences.items():
+            if temperature in FIT_TEMPERATURES:
                 print(f"difference_{setting}_mv = {difference:.2f}")
                 print(f"error_{setting}_mv = {abs(difference):.2f}")
-        for temperature in HELD_OUT_TEMPERATURES:
-            for setting, difference in compare(folder, package, corner, temperature).items():
+            else:
                 print(f"heldout_difference_mv = {difference:.2f}")
                 print(f"heldout_error_mv = {abs(difference):.2f}")
         print(f"model bench: {os.times().children_user:.0f} s of CPU", flush=True)

@@ -35,8 +35,8 @@ QUANTITIES = (("detect_intercept", "Detect node intercept, V"),
               ("tap", "Tap fraction of VDD above the detect node at the compare input"),
               ("switch_intercept", "Switching point intercept, V"),
               ("switch_slope", "Switching point slope against VDD"),
-              ("dynamic", "Dynamic offset at the compare input, V"),
-              ("latch", "Latch offset at the compare input, V"))
+              ("dynamic", "Dynamic offset at the compare input, V, measured nearest 27 C and held over temperature"),
+              ("latch", "Latch offset at the compare input, V, measured nearest 27 C and held over temperature"))
 FUNCTIONS = {"detect_intercept": "detect_intercept", "detect_slope": "detect_slope", "tap": "tap_fraction",
              "switch_intercept": "switch_intercept", "switch_slope": "switch_slope",
              "dynamic": "dynamic_offset", "latch": "latch_offset"}
@@ -306,14 +306,23 @@ def static_estimates(folder):
     return estimates
 
 
-def characterise_temperature(folder, temperature, factor):
-    """Lines about each setting's trip and the offsets, from one temperature's block runs"""
+def clocked_offsets(folder):
+    """Dynamic and latch offsets and the held rail of each setting, from one temperature's runs"""
+    switching = read_switching(folder)
+    result = {}
+    for setting in SETTINGS:
+        held, probes = read_offset(folder, setting)
+        result[setting] = offsets(read_detect(folder, setting), switching, held, probes) + (held,)
+    return result
+
+
+def characterise_temperature(folder, temperature, factor, measured):
+    """Lines about each setting's trip at one temperature, with the offsets measured at another"""
     switching = read_switching(folder)
     result = {}
     for setting in SETTINGS:
         detect = read_detect(folder, setting)
-        held, probes = read_offset(folder, setting)
-        dynamic, latch = offsets(detect, switching, held, probes)
+        dynamic, latch, held = measured[setting]
         fitted = solve(detect, switching, setting, dynamic + latch, static_trip(detect, switching), temperature, factor)
         fitted.update(dynamic=dynamic, latch=latch, held=held)
         result[setting] = fitted
@@ -363,16 +372,20 @@ def characterise_corner(folder):
         raise CharacterisationError(f"{folder}: no temperature folder")
     temperatures = sorted(runs)
 
-    # The diode's slope factor where its drain term is negligible
+    # The diode's slope factor where its drain term is negligible, and the
+    # clocked offsets, a fraction of a millivolt at the compare input, held
+    # over temperature
     nearest = min(temperatures, key=lambda temperature: abs(temperature - REFERENCE_TEMP))
+    measured = clocked_offsets(runs[nearest])
     detect = read_detect(runs[nearest], "1v10")
     factor = slope_factor(detect, static_trip(detect, read_switching(runs[nearest])), nearest)
     if not 1.0 <= factor <= 2.5:
         raise CharacterisationError(f"{runs[nearest]}: diode slope factor {factor:.3f} is not a weak-inversion one")
 
-    fits = {temperature: characterise_temperature(runs[temperature], temperature, factor)
+    fits = {temperature: characterise_temperature(runs[temperature], temperature, factor, measured)
             for temperature in temperatures}
-    result = {"temperatures": temperatures, "fits": fits, "boost": read_boost(folder), "slope_factor": factor}
+    result = {"temperatures": temperatures, "offset_temperature": nearest, "fits": fits,
+              "boost": read_boost(folder), "slope_factor": factor}
     for setting in SETTINGS:
         result[setting] = {quantity: temperature_terms(temperatures, [fits[temperature][setting][quantity]
                                                                       for temperature in temperatures])

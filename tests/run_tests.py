@@ -470,7 +470,7 @@ def garble(path):
 
 for name, change in {"missing_boost": lambda case: (case / "boost.log").unlink(),
                      "garbled_table": lambda case: garble(case / "temp_27" / "compare.txt"),
-                     "missing_run": lambda case: (case / "temp_125" / "offset_1v20.log").unlink(),
+                     "missing_run": lambda case: (case / "temp_27" / "offset_1v20.log").unlink(),
                      "no_temperature": lambda case: [shutil.rmtree(path) for path in case.glob("temp_*")]}.items():
     failed, detail = broken(change)
     check(f"model_params_{name}_fails", failed, detail)
