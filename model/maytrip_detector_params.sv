@@ -30,16 +30,16 @@ package maytrip_detector_params;
   // Detect node intercept, V
   function automatic real detect_intercept(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.471370677e-01, -8.405748582e-04, -6.133426752e-07)
-                       : temperature_term(temp, 1.435069668e-01, -8.539917935e-04, -6.166716107e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.849006591e-01, -8.327279862e-04, -6.315010193e-07)
-                                 : temperature_term(temp, 1.814617684e-01, -8.480283380e-04, -6.406135676e-07);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.770489332e-01, -8.671497048e-04, -6.693240541e-07)
-                                  : temperature_term(temp, 1.740210833e-01, -8.797953591e-04, -6.698042106e-07);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.205805781e-01, -8.058272486e-04, -4.715903057e-07)
-                                : temperature_term(temp, 1.161417197e-01, -8.212087469e-04, -4.869509973e-07);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.119129167e-01, -8.397300148e-04, -4.663210724e-07)
-                                 : temperature_term(temp, 1.079948798e-01, -8.531886788e-04, -4.816655877e-07);
+      TT: return range_select ? temperature_term(temp, 1.471370649e-01, -8.400598793e-04, -6.186189446e-07)
+                       : temperature_term(temp, 1.435069635e-01, -8.539928129e-04, -6.166860853e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.849006589e-01, -8.327280740e-04, -6.315022859e-07)
+                                 : temperature_term(temp, 1.814617681e-01, -8.476506243e-04, -6.349759993e-07);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.770489313e-01, -8.666045686e-04, -6.749078766e-07)
+                                  : temperature_term(temp, 1.740210812e-01, -8.792035418e-04, -6.758673588e-07);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.205805689e-01, -8.055307273e-04, -4.671625788e-07)
+                                : temperature_term(temp, 1.160722016e-01, -8.215390660e-04, -4.763948419e-07);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.119129086e-01, -8.394092525e-04, -4.615317756e-07)
+                                 : temperature_term(temp, 1.079948701e-01, -8.531904857e-04, -4.816904439e-07);
       default: return 0.0;
     endcase
   endfunction
@@ -47,16 +47,16 @@ package maytrip_detector_params;
   // Detect node slope against VDD
   function automatic real detect_slope(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 3.710359376e-02, 1.023703807e-04, 3.364659495e-08)
-                       : temperature_term(temp, 4.024800324e-02, 1.152115287e-04, 4.379418075e-08);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 3.779568127e-02, 1.033722289e-04, 5.518685461e-08)
-                                 : temperature_term(temp, 4.065014618e-02, 1.170844707e-04, 7.030204555e-08);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 3.807960091e-02, 1.125730793e-04, 8.002479909e-08)
-                                  : temperature_term(temp, 4.071695219e-02, 1.252459838e-04, 9.152736168e-08);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 3.525105014e-02, 8.980908969e-05, -4.247733057e-08)
-                                : temperature_term(temp, 3.895517883e-02, 1.028295133e-04, -3.245672753e-08);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 3.615010520e-02, 9.845049010e-05, -5.008878530e-08)
-                                 : temperature_term(temp, 3.964831608e-02, 1.114469998e-04, -3.790383823e-08);
+      TT: return range_select ? temperature_term(temp, 3.710359528e-02, 1.019494263e-04, 3.795321506e-08)
+                       : temperature_term(temp, 4.024800517e-02, 1.152121159e-04, 4.380252094e-08);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 3.779568138e-02, 1.033722743e-04, 5.518751002e-08)
+                                 : temperature_term(temp, 4.065014631e-02, 1.167417173e-04, 6.518629518e-08);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 3.807960193e-02, 1.121260449e-04, 8.459804698e-08)
+                                  : temperature_term(temp, 4.071695342e-02, 1.247320435e-04, 9.678611723e-08);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 3.525105477e-02, 8.957761825e-05, -4.593314377e-08)
+                                : temperature_term(temp, 3.901658089e-02, 1.031205269e-04, -4.179155900e-08);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 3.615010952e-02, 9.817580895e-05, -5.418945276e-08)
+                                 : temperature_term(temp, 3.964832168e-02, 1.114480074e-04, -3.789002786e-08);
       default: return 0.0;
     endcase
   endfunction
@@ -64,15 +64,15 @@ package maytrip_detector_params;
   // Tap fraction of VDD above the detect node at the compare input
   function automatic real tap_fraction(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.183019747e-02, -2.236953225e-07, 1.120746608e-10)
+      TT: return range_select ? temperature_term(temp, 1.183019747e-02, -2.231960759e-07, 1.069803083e-10)
                        : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
       SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.184215268e-02, -2.593897596e-07, 1.023119764e-10)
                                  : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.181147660e-02, -2.235441402e-07, 9.258302391e-11)
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.181147660e-02, -2.229617462e-07, 8.664022731e-11)
                                   : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.185533687e-02, -2.221044279e-07, 1.588970480e-10)
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.185533687e-02, -2.218750481e-07, 1.623206265e-10)
                                 : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.182277260e-02, -1.854830722e-07, 1.751332660e-10)
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.182277260e-02, -1.852424516e-07, 1.787246183e-10)
                                  : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
@@ -81,16 +81,16 @@ package maytrip_detector_params;
   // Switching point intercept, V
   function automatic real switch_intercept(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 2.568273149e-02, -6.286753759e-04, -5.701352149e-07)
-                       : temperature_term(temp, 1.713747656e-03, -5.390212217e-04, -8.391870460e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 4.770897007e-02, -5.265998797e-04, -1.133529065e-06)
-                                 : temperature_term(temp, 1.842234783e-02, -4.156050606e-04, -1.163672736e-06);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 2.807308014e-02, -5.387156846e-04, -7.164524806e-07)
-                                  : temperature_term(temp, 2.370814024e-04, -4.148854346e-04, -9.549954346e-07);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 2.011167758e-02, -6.936387869e-04, -1.586634153e-07)
-                                : temperature_term(temp, -8.455196823e-04, -6.195709265e-04, -4.914103856e-07);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 6.283438825e-03, -6.912346515e-04, -2.620456903e-08)
-                                 : temperature_term(temp, -1.485409999e-02, -6.072283888e-04, -3.240934079e-07);
+      TT: return range_select ? temperature_term(temp, 2.469974112e-02, -6.230652798e-04, -5.925520276e-07)
+                       : temperature_term(temp, 3.831495263e-04, -5.660087986e-04, -4.986311890e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 4.896514648e-02, -5.002120029e-04, -1.454944536e-06)
+                                 : temperature_term(temp, 2.009983484e-02, -3.883108312e-04, -1.712313248e-06);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 2.656012410e-02, -5.217319510e-04, -6.419149903e-07)
+                                  : temperature_term(temp, -1.673638248e-03, -4.557146243e-04, -4.512674876e-07);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.940620462e-02, -7.069088807e-04, -4.385952490e-10)
+                                : temperature_term(temp, 1.666240003e-04, -6.060764785e-04, -7.932262065e-07);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 7.096175014e-03, -6.705889408e-04, -1.484962265e-07)
+                                 : temperature_term(temp, -1.592243775e-02, -6.240341404e-04, 1.594686316e-08);
       default: return 0.0;
     endcase
   endfunction
@@ -98,50 +98,50 @@ package maytrip_detector_params;
   // Switching point slope against VDD
   function automatic real switch_slope(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.477575272e-01, -3.415112167e-05, 1.223083510e-07)
-                       : temperature_term(temp, 1.685601829e-01, -1.039535533e-04, 3.473396375e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.569750817e-01, -1.115342727e-04, 5.511750659e-07)
-                                 : temperature_term(temp, 1.813362217e-01, -1.968129489e-04, 5.668074975e-07);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.730872938e-01, -9.628096928e-05, 2.235365267e-07)
-                                  : temperature_term(temp, 1.974373583e-01, -1.890942703e-04, 3.886744982e-07);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.247620800e-01, 1.730841479e-05, -2.081502390e-07)
-                                : temperature_term(temp, 1.422878718e-01, -4.333922319e-05, 5.114038131e-08);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.361131510e-01, 1.679301792e-05, -3.355860272e-07)
-                                 : temperature_term(temp, 1.550369572e-01, -5.169464524e-05, -1.105084594e-07);
+      TT: return range_select ? temperature_term(temp, 1.485769152e-01, -3.857375192e-05, 1.403451303e-07)
+                       : temperature_term(temp, 1.697691717e-01, -7.984748990e-05, 4.610909952e-08);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.559781597e-01, -1.325648410e-04, 8.051495087e-07)
+                                 : temperature_term(temp, 1.798900805e-01, -2.198181209e-04, 1.039012142e-06);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.743690557e-01, -1.102669530e-04, 1.521944897e-07)
+                                  : temperature_term(temp, 1.991735894e-01, -1.529625312e-04, -5.124506424e-08);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.253223041e-01, 2.771763880e-05, -3.331654572e-07)
+                                : temperature_term(temp, 1.413998489e-01, -5.514344150e-05, 3.164130341e-07);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.354255255e-01, -5.865470133e-07, -2.340485676e-07)
+                                 : temperature_term(temp, 1.560447945e-01, -3.637151955e-05, -4.268909338e-07);
       default: return 0.0;
     endcase
   endfunction
 
-  // Dynamic offset at the compare input, V
+  // Dynamic offset at the compare input, V, measured nearest 27 C and held over temperature
   function automatic real dynamic_offset(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 9.211311759e-05, 2.790699293e-07, -1.235006763e-10)
-                       : temperature_term(temp, 3.318534536e-05, 6.015221453e-08, 7.595098816e-09);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.238579780e-04, 2.664895130e-07, 1.329140865e-09)
-                                 : temperature_term(temp, 1.217187921e-04, 1.449391446e-07, 1.003750586e-09);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.320552204e-04, 3.393921433e-07, -1.024735753e-10)
-                                  : temperature_term(temp, 1.060959061e-04, 9.653172844e-08, 2.095219790e-09);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.818052283e-05, 1.303897370e-08, 6.166039893e-09)
-                                : temperature_term(temp, 9.358062332e-05, 4.089869240e-07, -5.155501624e-10);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 6.503844771e-05, 2.224172776e-07, -7.658843644e-10)
-                                 : temperature_term(temp, 9.813370213e-05, 5.864431996e-07, -2.575580247e-09);
+      TT: return range_select ? temperature_term(temp, 9.146843140e-05, 0.000000000e+00, 0.000000000e+00)
+                       : temperature_term(temp, 3.327214040e-05, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.226452748e-04, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, 1.248971957e-04, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.320233739e-04, 0.000000000e+00, 0.000000000e+00)
+                                  : temperature_term(temp, 1.086048170e-04, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.797279851e-05, 0.000000000e+00, 0.000000000e+00)
+                                : temperature_term(temp, 9.318451418e-05, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 6.573915975e-05, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, 9.795482871e-05, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
   endfunction
 
-  // Latch offset at the compare input, V
+  // Latch offset at the compare input, V, measured nearest 27 C and held over temperature
   function automatic real latch_offset(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, -7.666563378e-05, -1.875596355e-07, -1.118124358e-08)
-                       : temperature_term(temp, -4.592288738e-05, 7.022171090e-07, -6.948117362e-09);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, -2.774688191e-04, 4.317237370e-07, -2.284504153e-09)
-                                 : temperature_term(temp, -2.340135004e-04, 1.459071083e-06, -1.076917150e-08);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -2.681488735e-04, 2.813005412e-07, -7.029835787e-10)
-                                  : temperature_term(temp, -2.250406502e-04, 1.258411150e-06, -1.613073766e-08);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, -3.429579930e-05, 1.488419322e-07, 2.982124132e-09)
-                                : temperature_term(temp, 6.428828439e-08, 2.920276997e-08, -3.032542721e-10);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -1.081226156e-04, -2.241144609e-07, 1.326494258e-08)
-                                 : temperature_term(temp, 9.880034781e-07, -2.363533103e-08, 7.473316520e-12);
+      TT: return range_select ? temperature_term(temp, -7.647810993e-05, 0.000000000e+00, 0.000000000e+00)
+                       : temperature_term(temp, -4.592288738e-05, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, -2.762733800e-04, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, -2.372141782e-04, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -2.681488735e-04, 0.000000000e+00, 0.000000000e+00)
+                                  : temperature_term(temp, -2.277259943e-04, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, -3.400182307e-05, 0.000000000e+00, 0.000000000e+00)
+                                : temperature_term(temp, 1.067278360e-07, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -1.087768168e-04, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, 9.463087538e-07, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
   endfunction
@@ -149,11 +149,11 @@ package maytrip_detector_params;
   // Weak-inversion slope factor of the detect diode, from its sweep nearest 27 C
   function automatic real diode_slope_factor(input int corner);
     case (corner)
-      TT: return 1.485239;
-      SS_COLD_RLOW: return 1.523397;
-      SS_COLD_RHIGH: return 1.459226;
-      FF_HOT_RLOW: return 1.519001;
-      FF_HOT_RHIGH: return 1.454040;
+      TT: return 1.485307;
+      SS_COLD_RLOW: return 1.523419;
+      SS_COLD_RHIGH: return 1.459370;
+      FF_HOT_RLOW: return 1.519079;
+      FF_HOT_RHIGH: return 1.454088;
       default: return 0.0;
     endcase
   endfunction
