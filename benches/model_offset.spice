@@ -38,7 +38,8 @@ xload flag_seen flag vdd 0 sg13g2_buf_1
 set num_threads=1
 save v(vdd) v(flag) v(vout)
 
-* Bisect the detect rail at which the third latched FLAG turns high
+* Bisect the detect rail at which the second latched FLAG turns high, the
+* trip search's decision
 * The detect rail moves VCMP by about 0.04 V/V, so the 80 mV bracket spans
 * about 3 mV at VCMP, five times the largest clocked offset of the extracted
 * trip runs (0.3 mV), and seven probes take it to 0.6 mV of detect rail,
@@ -56,11 +57,11 @@ while probe < 7
   set probe_text = "$&probe"
   alterparam source_rail = $target
   reset
-  tran 0.5n 320n 0 0.2n
-  meas tran probe_flag find v(flag) at=312n
-  meas tran probe_rail find v(vdd) at=312n
-  meas tran decision find v(vout) at=299.9n
-  meas tran equalised find v(vout) at=249n
+  tran 0.5n 220n 0 0.2n
+  meas tran probe_flag find v(flag) at=212n
+  meas tran probe_rail find v(vdd) at=212n
+  meas tran decision find v(vout) at=199.9n
+  meas tran equalised find v(vout) at=149n
   let sagged = probe_flag gt probe_rail / 2
   echo "probe $probe_text $target $&sagged $&decision $&equalised"
   if sagged

@@ -21,7 +21,7 @@
 * The step source sits in series, so one deck serves the held probes
 * (step = 0) and the flag steps (a 10 ns edge down, then back up).
 vrail rail_source 0 dc {rail}
-vstep rail_step rail_source pwl(0 0 330n 0 340n {-step} 530n {-step} 540n 0)
+vstep rail_step rail_source pwl(0 0 230n 0 240n {-step} 430n {-step} 440n 0)
 rrail rail_step vdd 2
 xdecap vdd 0 cparasitic C=1p
 
@@ -54,8 +54,10 @@ set high = "$&bound"
 destroy all
 
 * Bisect with held rail levels
-* FLAG after the third evaluation at a held level decides each probe. Three
-* probes take the 8 mV bracket about the static trip to 1 mV, since the
+* FLAG after the second evaluation at a held level decides each probe: the
+* first starts from the held rail's operating point, and deciding at the
+* third instead gave the same trips at the 30 trip points and the 60
+* mismatch samples (design notes, failure 61). Three probes take the 8 mV bracket about the static trip to 1 mV, since the
 * clocked trip lies within 4 mV of it at every corner (dynamic offsets of
 * -3.5 to +0.5 mV). Where all three agree, one probe at the bracket's end
 * tells whether the trip lies outside it, and the bracket then moves by its
@@ -86,9 +88,9 @@ while $searching > 0
   set target = "$&target"
   alterparam rail = $target
   reset
-  tran 0.5n 320n 0 0.2n
-  meas tran probe_flag find v(flag) at=312n
-  meas tran probe_rail find v(vdd) at=312n
+  tran 0.5n 220n 0 0.2n
+  meas tran probe_flag find v(flag) at=212n
+  meas tran probe_rail find v(vdd) at=212n
   let sagged = probe_flag gt probe_rail / 2
   set sagged = "$&sagged"
   destroy all
@@ -142,20 +144,20 @@ let trip = ($low + $high) / 2
 set trip = "$&trip"
 
 * Step the rail 30 mV each way about the trip
-* The step ends 10 ns before the STROBE rise at 350 ns. FLAG must be low at
-* the start, high after the EVAL fall at 400 ns, and low again after the one
-* at 600 ns; each wrong latched flag counts.
+* The step ends 10 ns before the EVAL rise at 250 ns. FLAG must be low
+* after two evaluations at the start, high after the EVAL fall at 300 ns, and
+* low again after the one at 500 ns; each wrong latched flag counts.
 let start = $trip + 0.030
 set start = "$&start"
 alterparam rail = $start
 alterparam step = 0.060
 reset
-tran 0.5n 620n 0 0.2n
-meas tran flag_before find v(flag) at=312n
-meas tran flag_down find v(flag) at=412n
-meas tran flag_up find v(flag) at=612n
-meas tran rail_down find v(vdd) at=412n
-meas tran rail_up find v(vdd) at=612n
+tran 0.5n 520n 0 0.2n
+meas tran flag_before find v(flag) at=212n
+meas tran flag_down find v(flag) at=312n
+meas tran flag_up find v(flag) at=512n
+meas tran rail_down find v(vdd) at=312n
+meas tran rail_up find v(vdd) at=512n
 let flag_errors = (flag_before gt $start / 2) + (flag_down lt rail_down / 2) + (flag_up gt rail_up / 2)
 
 * Report the figures

@@ -115,16 +115,16 @@ package maytrip_detector_params;
   // Dynamic offset at the compare input, V, measured nearest 27 C and held over temperature
   function automatic real dynamic_offset(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 9.146843140e-05, 0.000000000e+00, 0.000000000e+00)
-                       : temperature_term(temp, 3.327214040e-05, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.226452748e-04, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, 1.248971957e-04, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.320233739e-04, 0.000000000e+00, 0.000000000e+00)
-                                  : temperature_term(temp, 1.086048170e-04, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.797279851e-05, 0.000000000e+00, 0.000000000e+00)
-                                : temperature_term(temp, 9.318451418e-05, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 6.573915975e-05, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, 9.795482871e-05, 0.000000000e+00, 0.000000000e+00);
+      TT: return range_select ? temperature_term(temp, 8.995063921e-05, 0.000000000e+00, 0.000000000e+00)
+                       : temperature_term(temp, 3.168860282e-05, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.247421177e-04, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, 1.409147875e-04, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.299143713e-04, 0.000000000e+00, 0.000000000e+00)
+                                  : temperature_term(temp, 9.271494449e-05, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.794477384e-05, 0.000000000e+00, 0.000000000e+00)
+                                : temperature_term(temp, 9.291549309e-05, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 6.444374891e-05, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, 9.762626190e-05, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
   endfunction
@@ -132,16 +132,16 @@ package maytrip_detector_params;
   // Latch offset at the compare input, V, measured nearest 27 C and held over temperature
   function automatic real latch_offset(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, -7.647810993e-05, 0.000000000e+00, 0.000000000e+00)
-                       : temperature_term(temp, -4.592288738e-05, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, -2.762733800e-04, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, -2.372141782e-04, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -2.681488735e-04, 0.000000000e+00, 0.000000000e+00)
-                                  : temperature_term(temp, -2.277259943e-04, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, -3.400182307e-05, 0.000000000e+00, 0.000000000e+00)
-                                : temperature_term(temp, 1.067278360e-07, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -1.087768168e-04, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, 9.463087538e-07, 0.000000000e+00, 0.000000000e+00);
+      TT: return range_select ? temperature_term(temp, -7.496031774e-05, 0.000000000e+00, 0.000000000e+00)
+                       : temperature_term(temp, -4.433934980e-05, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, -2.783702229e-04, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, -2.532317700e-04, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -2.660398709e-04, 0.000000000e+00, 0.000000000e+00)
+                                  : temperature_term(temp, -2.118361218e-04, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, -3.397379840e-05, 0.000000000e+00, 0.000000000e+00)
+                                : temperature_term(temp, 3.757489238e-07, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -1.074814060e-04, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, 1.274875568e-06, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
   endfunction

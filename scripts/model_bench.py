@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Maytrip model against the transistors"""
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,6 +25,11 @@ SETTINGS = (("1v10", 0), ("1v20", 1))
 # at two temperatures that the fit does not use
 FIT_TEMPERATURES = (-40, 27, 125)
 HELD_OUT_TEMPERATURES = (0, 85)
+
+# Run cache: a deck whose text and inputs equal an earlier run's reuses that
+# run's log and data files instead of simulating again (see deck_key), so
+# a planted fault in the generator reruns only what it changes
+CACHE = Path(os.environ.get("MODEL_CACHE", ROOT / "build/model-cache"))
 
 # Decks run three at a time, one ngspice thread each, so that a corner's
 # run takes about a third of its CPU time
@@ -90,22 +97,106 @@ def spice_init(folder):
         f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
 
 
+def stamp(path):
+    """A kit or tool file by its path, size and time, since it is never edited in place"""
+    state = path.stat()
+    return f"{path}|{state.st_size}|{state.st_mtime_ns}\n"
+
+
+def expanded(text, base, digest, outputs, depth=0):
+    """Feed the deck's lines to the digest with each project file that it includes read in
+    place (comment lines left out, since extracted netlists name their run's folder in them),
+    and each kit file by its stamp; note the files that wrdata writes"""
+    if depth > 8:
+        raise BenchError("deck key: includes nested more than 8 deep")
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword in (".include", ".inc", ".lib") and len(words) >= 2:
+            path = Path(words[1].strip("'\""))
+            path = path if path.is_absolute() else base / path
+            if not path.is_file():
+                digest.update(f"missing {line}\n".encode())
+            elif path.resolve().is_relative_to(PDK_ROOT.resolve()):
+                digest.update(f"{keyword} {' '.join(words[2:])} ".encode() + stamp(path.resolve()).encode())
+            else:
+                digest.update(f"{keyword} {' '.join(words[2:])} {{\n".encode())
+                expanded(path.read_text(errors="replace"), path.parent, digest, outputs, depth + 1)
+                digest.update(b"}\n")
+            continue
+        if keyword == "osdi" and len(words) >= 2:
+            digest.update(f"osdi ".encode() + stamp(Path(words[1].strip("'\""))).encode())
+            continue
+        if keyword == "wrdata" and len(words) >= 2:
+            outputs.append(words[1])
+        digest.update(line.strip().encode() + b"\n")
+
+
+def deck_key(folder, deck):
+    """Hash of everything that the run reads: ngspice itself, the folder's .spiceinit, the
+    deck and every file that it includes; and the data files that the deck writes"""
+    digest, outputs = hashlib.sha256(), []
+    tool = shutil.which("ngspice")
+    if tool is None:
+        raise BenchError("ngspice is not on PATH")
+    digest.update(stamp(Path(tool).resolve()).encode())
+    expanded((folder / ".spiceinit").read_text(), folder, digest, outputs)
+    expanded(deck, folder, digest, outputs)
+    return digest.hexdigest(), outputs
+
+
 def ngspice(folder, name, deck):
-    """Run one deck; any error or a non-zero exit fails the bench"""
+    """Run one deck, or reuse the run cache's copy of an equal run; any error or a
+    non-zero exit fails the bench"""
     (folder / f"{name}.spice").write_text(deck)
+    key, outputs = deck_key(folder, deck)
+    entry = CACHE / key
+    if (entry / "done").is_file():
+        shutil.copyfile(entry / "deck.log", folder / f"{name}.log")
+        for file in outputs:
+            shutil.copyfile(entry / f"out_{Path(file).name}", folder / file)
+        print(f"reused {folder.name}/{name}: same deck and inputs as {(entry / 'done').read_text().strip()}",
+              flush=True)
+        return checked(folder, name, 0)
+    text = simulated(folder, name)
+    # Kept only after a clean run; written aside and renamed, since decks run side by side
+    partial = CACHE / f"{key}.{os.getpid()}.{name}.partial"
+    shutil.rmtree(partial, ignore_errors=True)
+    partial.mkdir(parents=True)
+    shutil.copyfile(folder / f"{name}.log", partial / "deck.log")
+    for file in outputs:
+        shutil.copyfile(folder / file, partial / f"out_{Path(file).name}")
+    (partial / "done").write_text(f"{folder / name}.spice\n")
+    try:
+        partial.rename(entry)
+    except OSError:
+        shutil.rmtree(partial, ignore_errors=True)
+    return text
+
+
+def simulated(folder, name):
+    """Run one deck in its folder"""
     with open(folder / f"{name}.log", "w") as log:
         try:
             done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, stdout=log,
                                   stderr=subprocess.STDOUT, timeout=SIMULATION_LIMIT_S)
         except subprocess.TimeoutExpired:
             raise BenchError(f"{name}: no result after {SIMULATION_LIMIT_S} s")
+    text = checked(folder, name, done.returncode)
+    child = os.times()
+    print(f"ran {folder.name}/{name} ({child.children_user:.0f} s of CPU so far)", flush=True)
+    return text
+
+
+def checked(folder, name, returncode):
+    """The run's log, if it exited cleanly and printed no error"""
     text = (folder / f"{name}.log").read_text(errors="replace")
     errors = [line for line in text.splitlines()
               if re.search(r"\berror\b|failed!|search failed|timestep too small", line, re.IGNORECASE)]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"{folder.name}/{name}: ngspice exit {done.returncode}: " + "; ".join(errors[:3]))
-    child = os.times()
-    print(f"ran {folder.name}/{name} ({child.children_user:.0f} s of CPU so far)", flush=True)
+    if returncode != 0 or errors:
+        raise BenchError(f"{folder.name}/{name}: ngspice exit {returncode}: " + "; ".join(errors[:3]))
     return text
 
 

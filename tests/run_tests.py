@@ -493,6 +493,47 @@ with tempfile.TemporaryDirectory() as folder:
     check("model_records_transistor_sigmas", read.returncode == 0 and "('1v10', 4.9795" in read.stdout
           and "('1v20', 6.3562" in read.stdout, read.stdout.strip() + read.stderr.strip())
 
+# The model bench's run cache: a deck reruns when anything that it reads
+# changes, and is reused, with its data files, when nothing but comments does
+CACHE_DECK = """* run cache case
+.include divider.spice
+vin in 0 dc 1
+xdiv in out divider
+.control
+op
+wrdata cache_case.txt v(out)
+echo "out_v = $&v(out)"
+.endc
+.end
+"""
+
+
+def cache_run(folder, divider):
+    """Run the cache case through model_bench.ngspice; (key, log, reused?)"""
+    (Path(folder) / "divider.spice").write_text(divider)
+    code = ("import sys, pathlib; sys.path.insert(0, 'scripts'); import model_bench as m; "
+            "f = pathlib.Path(sys.argv[1]); (f / '.spiceinit').write_text('set num_threads=1\\n'); "
+            "key, outputs = m.deck_key(f, sys.argv[2]); print('key', key, outputs); "
+            "text = m.ngspice(f, 'case', sys.argv[2]); print([l for l in text.splitlines() if 'out_v' in l])")
+    done = subprocess.run([sys.executable, "-c", code, folder, CACHE_DECK], cwd=ROOT, capture_output=True,
+                          text=True, env=dict(os.environ, MODEL_CACHE=str(Path(folder) / "cache")))
+    key = re.search(r"^key (\S+)", done.stdout, re.MULTILINE)
+    return (key.group(1) if key else None, done.stdout + done.stderr, "reused " in done.stdout,
+            done.returncode)
+
+
+with tempfile.TemporaryDirectory() as folder:
+    divider = ".subckt divider a b\nr1 a b 1k\nr2 b 0 3k\n.ends\n"
+    first = cache_run(folder, divider)
+    (Path(folder) / "cache_case.txt").unlink(missing_ok=True)
+    again = cache_run(folder, "* a comment naming another folder\n" + divider)
+    check("model_bench_cache_reuses", first[3] == 0 and not first[2] and again[3] == 0 and again[2]
+          and first[0] == again[0] and "0.75" in again[1] and (Path(folder) / "cache_case.txt").is_file(),
+          again[1].strip().splitlines()[-1] if again[1].strip() else "no output")
+    changed = cache_run(folder, divider.replace("3k", "1k"))
+    check("model_bench_cache_reruns_on_change", changed[3] == 0 and not changed[2] and changed[0] != first[0]
+          and "0.5" in changed[1], changed[1].strip().splitlines()[-1] if changed[1].strip() else "no output")
+
 passed = sum(results)
 print(f"tests: {passed} passed, {len(results) - passed} failed")
 sys.exit(0 if passed == len(results) else 1)

@@ -302,7 +302,7 @@ The flow's own last report, with both corners in one session and its own extract
 
 ## Model over corners and temperature
 
-The real-number model carries every locked corner and takes the die temperature as an input. The model bench (scripts/model_bench.py) runs the detect, compare and offset block benches at −40, 27 and 125 °C, the trip rows' temperatures, by rewriting the corner header's `.temp` line into a header of its own. At each temperature the detect node and the switching point are fitted as lines within 30 mV of that temperature's trip, and scripts/model_params.py then passes a quadratic in (T − 27 °C) through the three values of each coefficient. The offset runs hold the compare's rail at the setting's nominal trip (1.10 or 1.20 V), a level fixed for every corner, and move the detect stage's own rail to find the flag's change, so the offsets are not measured at the rail that the model rows judge.
+The real-number model carries every locked corner and takes the die temperature as an input. The model bench (scripts/model_bench.py) runs the detect, compare and offset block benches at −40, 27 and 125 °C, the trip rows' temperatures, by rewriting the corner header's `.temp` line into a header of its own. At each temperature the detect node and the switching point are fitted as lines within 30 mV of that temperature's trip, and scripts/model_params.py then passes a quadratic in (T − 27 °C) through the three values of each coefficient. The offset runs hold the compare's rail at the setting's nominal trip (1.10 or 1.20 V), a level fixed for every corner, and move the detect stage's own rail to find the flag's change, so the offsets are not measured at the rail that the model rows judge. They run at 27 °C alone, and the model holds their values over temperature: the dynamic and latch offsets together are 0.07 to 0.14 mV at the compare input at every corner and temperature (first runs of this bench, which measured them at all three), worth at most 0.6 mV of trip between temperatures.
 
 The bench then compares the model's Icarus search with benches/trip.spice's own search on the same cells at −40, 27 and 125 °C (rows model_1v10 and model_1v20) and at 0 and 85 °C, where the fit has no point (own row model_heldout). `make model-package` runs it at the five corners and writes the committed package.
 
@@ -372,6 +372,8 @@ Each entry gives what failed, its cause and the fix.
 57. **Model's quadratic temperature terms missed the fast corners at 85 °C.** The held-out trip came out 12.5 and 13.5 mV high at ff_hot_rlow and 14.2 and 16.1 mV high at ff_hot_rhigh (1.10 and 1.20 V settings), against 10 mV, on the model's own per-temperature trips from five-temperature block runs (extracted detect, rangesw, compare and latch, outside CI). Cause: the detect diode's weak-inversion drain factor lifts Vdet by about 3 mV at 125 °C at the fast corners and far less at 85 °C, a bend that a quadratic through −40, 27 and 125 °C spreads over the whole range. Fix: the model adds the drain term with the diode's slope factor from its 27 °C sweep (section "Model over corners and temperature"); the model bench's held-out figures are given in the datasheet.
 58. **The offset runs' detect rail would have left the detect table.** With the compare's rail held at the setting's nominal trip instead of at the corner's trip, the detect stage's rail must move about four times the distance between the two (S over the detect node's slope), to about 0.83 V at ss_cold_rlow, −40 °C, outside the detect sweep's 0.95 to 1.40 V. Found by working the case before the first run. Fix: the detect sweep runs from 0.70 to 1.55 V, and the generator stops on any rail outside its tables.
 59. **Supply current over 10 µA at the 1.20 V setting with WL_IN pulsing.** The current bench, run at both settings for the first time, gave 10.159 µA extracted (9.002 µA schematic) at tt, VDD 1.20 V, against 7.426 µA at the 1.10 V setting (`signoff sim signoff/maytrip.toml current --corner tt`). Cause: at VDD 1.20 V the rail sits at the 1.20 V setting's trip, so the gain inverter's output rests at 0.44 to 0.47 V while EVAL is high, near the latch's input threshold, and the capture stack (XMP1 0.5/0.5 µm, XMP2, XMN2, XMN1 0.9/0.5 µm) conducts for the whole 50 ns half period: 2.82 µA of the stack against 0.40 µA at the 1.10 V setting (extracted, each stage on a supply of its own in a copy of the bench). Fix: XMP1 and XMN1 lengthened to 1 µm with their widths kept; the layout follows the netlist. The bench now gives 5.240, 7.458, 6.610 and 8.828 µA extracted (idle and pulsing, 1.10 V then 1.20 V setting) and 4.407, 6.625, 5.842 and 8.058 µA on the schematic. The latch's threshold fell about 20 mV, to 1 to 25 mV below the gain inverter's self-biased output at tt, ss and ff from −40 to 125 °C (DC sweeps outside the project), and its input load doubled to 13.6 fF. At the extraction's worst points (ss_cold_rhigh at 125 °C, ff_hot_rlow at −40 °C) the extracted trip lies −0.36 to +0.84 mV from the schematic, the dynamic offset −0.5 to +0.5 mV, with no wrong flag; the latch bench still captures 8 of 8 with the same delay.
+60. **The first CI run of the model over temperature took 2511 s and 218.2 CPU minutes**, against 30 minutes and 180 CPU minutes (`bash .ci/run` on a fresh clone, 8 cores). The spec check took 1296 s and the planted faults 1150 s. Cause: each planted fault reruns its row at every corner on two cores, so the two faults aimed at the model bench (range_tap_swap and model_temperature_term_dropped) ran its 6.2 CPU minutes five times each, in three rounds one after another. Fix: the trip search takes three probes over an 8 mV bracket about the static trip in place of five over 32 mV, since every clocked trip lies within 4 mV of its static one (the end probe still moves the bracket when it does not); the model bench fits its compare table in 20 mV steps, makes the clocked offset runs at 27 °C alone, and runs its decks three at a time. One model bench run then takes 205 s of CPU and 117 s at ff_hot_rhigh. Its transistor searches give the same ten trips as before to 0.1 mV; the model's own trips move by up to 1.8 mV (125 °C, 1.20 V setting: +2.00 mV against +0.24 mV), from the offsets held over temperature, and the worst held-out difference stays +7.95 mV. One extracted trip search at ss_cold_rhigh and 125 °C takes 9.3 to 10.6 s of CPU with the same trip (1.02448 V).
+61. **The second CI run of the model over temperature took 1808 s and 204.1 CPU minutes**, still over 30 minutes and 180 CPU minutes (`bash .ci/run` on a fresh clone, 8 cores; the spec check 1319 s, the planted faults 423 s, make test 148 passed, scripts/run.sh 974 s beside them). Cause: the two faults aimed at the model bench still reran all of its ngspice runs at every corner, about 4.4 CPU minutes a corner each, though a fault in the generator changes none of them and a fault in the detector's netlist only the transistor searches; every trip probe ran three 100 ns evaluations where the second already decides; and the whole-circuit bench, the longest run at about 10 CPU minutes a corner, was listed after four others and started 412 s into the spec check. Fix: the model bench keeps each ngspice run in build/model-cache under a hash of its deck and of every file that the deck reads (the kit's files and ngspice by path, size and time, comment lines left out), and reuses it when all of these are equal; the generator's fault then reran none of its ngspice runs (4 s in place of 142 s at ff_hot_rhigh, `signoff sim signoff/maytrip.toml model` on a patched copy), and two tests show a run reused after a comment changes and rerun after a value does. The trip search's probes and the model's offset probes decide on the second evaluation (220 ns runs) and the flag steps start 100 ns earlier: on this version that gave the same trip and the same flag count at all 30 trip points and all 60 mismatch samples as the CI run's third-evaluation bench (`signoff sim signoff/maytrip.toml trip`, every corner, 27.0 CPU minutes), and the model package written anew from the new offset probes moves each offset by at most 16 µV with the same worst model rows (1.12, 2.00 and 7.95 mV, `make model-package`). The whole-circuit bench is listed first.
 
 ## Run time
 
