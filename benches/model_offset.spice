@@ -43,33 +43,65 @@ save v(vdd) v(flag) v(vout)
 * The detect rail moves VCMP by about 0.04 V/V, so the 80 mV bracket spans
 * about 3 mV at VCMP, five times the largest clocked offset of the extracted
 * trip runs (0.3 mV), and seven probes take it to 0.6 mV of detect rail,
-* about 0.03 mV at VCMP.
+* about 0.03 mV at VCMP. Where all seven agree, the flag's change lies
+* outside the bracket, as in a mismatch sample, whose decks each draw their
+* own devices; the bracket then moves by its width that way and the seven
+* probes run again, up to eight brackets.
 * Each probe prints its FLAG, VOUT just before the EVAL fall and VOUT at the
 * end of the equalised phase before it.
 let low = bracket_center - 0.04
 let high = bracket_center + 0.04
 set low = "$&low"
 set high = "$&high"
-let probe = 0
-while probe < 7
-  let target = ($low + $high) / 2
-  set target = "$&target"
-  set probe_text = "$&probe"
-  alterparam source_rail = $target
-  reset
-  tran 0.5n 220n 0 0.2n
-  meas tran probe_flag find v(flag) at=212n
-  meas tran probe_rail find v(vdd) at=212n
-  meas tran decision find v(vout) at=199.9n
-  meas tran equalised find v(vout) at=149n
-  let sagged = probe_flag gt probe_rail / 2
-  echo "probe $probe_text $target $&sagged $&decision $&equalised"
-  if sagged
-    set high = $target
-  else
-    set low = $target
+* The search state lives in shell variables, since destroy clears vectors.
+set bracket = 0
+set searching = 1
+while $searching > 0
+  set bracket_low = $low
+  set bracket_high = $high
+  set sagged_count = 0
+  set probe = 0
+  while $probe < 7
+    let target = ($low + $high) / 2
+    set target = "$&target"
+    alterparam source_rail = $target
+    reset
+    tran 0.5n 220n 0 0.2n
+    meas tran probe_flag find v(flag) at=212n
+    meas tran probe_rail find v(vdd) at=212n
+    meas tran decision find v(vout) at=199.9n
+    meas tran equalised find v(vout) at=149n
+    let sagged = probe_flag gt probe_rail / 2
+    set sagged = "$&sagged"
+    echo "probe $probe $target $sagged $&decision $&equalised"
+    destroy all
+    if $sagged > 0
+      set high = $target
+      let count = $sagged_count + 1
+      set sagged_count = "$&count"
+    else
+      set low = $target
+    end
+    let count = $probe + 1
+    set probe = "$&count"
   end
-  destroy all
-  let probe = $probe_text + 1
+  set searching = 0
+  if $sagged_count = 0
+    set searching = 1
+    set low = $bracket_high
+    let bound = $bracket_high + 0.08
+    set high = "$&bound"
+  end
+  if $sagged_count = 7
+    set searching = 1
+    set high = $bracket_low
+    let bound = $bracket_low - 0.08
+    set low = "$&bound"
+  end
+  let count = $bracket + 1
+  set bracket = "$&count"
+  if $bracket >= 8
+    set searching = 0
+  end
 end
 .endc

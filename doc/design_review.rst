@@ -180,15 +180,15 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Met
    * - R10
      - CI log time; one extracted trip search timed at ss, 125 °C
-     - Whole CI 1132 s on 8 cores; one extracted search 47 s of CPU with 11 probes at ss, 125 °C (26.5 s with 5 probes on an earlier layout)
-     - CI within its 30-minute aim; the extracted search over its 20 s budget
+     - Whole CI 1132 s on 8 cores; one extracted search 47 s of CPU with 11 probes at ss, 125 °C (26.5 s with 5 probes on an earlier layout). Since the three-probe search that decides on the second evaluation (design notes, failures 60 and 61): whole CI 1415 s and 148.9 CPU minutes (caea1e6); one extracted run at ss_cold_rhigh and 125 °C, search and flag steps together, 16.9 s of CPU (two runs 33.7 s, ``signoff sim signoff/maytrip.toml trip --corner ss_cold_rhigh --at temp=125``, with other runs sharing the machine)
+     - CI within its 30-minute aim; the extracted search within its 20 s budget since failure 61
    * - T1
      - ``trip_sigma_1v10`` and ``trip_sigma_1v20``; ``make sigma-budget``
      - 5.49 and 6.93 mV over 30 samples extracted (5.98 and 7.75 mV schematic; static budget 5.8 and 7.5 mV)
      - Met
    * - T4
-     - ``current.idd_avg_ua`` (locked row) and ``current.idd_wl_pulsing_ua``
-     - 5.15 µA with WL_IN idle and 7.28 µA with WL_IN pulsing every strobe, tt, extracted core
+     - ``current.idd_avg_ua`` (locked row) and the own rows idd_idle_1v10, idd_pulsing_1v10, idd_idle_1v20 and idd_pulsing_1v20
+     - 5.15 µA with WL_IN idle and 7.28 µA with WL_IN pulsing every strobe, tt, extracted core, at the 1.10 V setting alone; since U6 (below), 5.240 and 6.610 µA idle and 7.458 and 8.828 µA pulsing at the 1.10 and 1.20 V settings (CI run of caea1e6)
      - Met
    * - Boost junction
      - ``boost.boosted_peak_v`` and ``boost.soa_warnings``
@@ -240,3 +240,51 @@ Cases tried in the second part that held (CI run of 25bcca7 unless named):
 - Supply current at tt, 1.20 V: 5.15 µA (idd_avg) against 10 µA.
 
 With these, every run that the review named has been made. The runs above were of the design before A1's fix, the compare's redrawing and the latch's wider input. The CI run of the version that carries all three (1508 s) gives: 0 wrong first flags at all 30 trip points, dynamic offsets of −2.5 to +0.5 mV, trip sigma 4.98 and 6.36 mV, system.errors 0 at the five corners, and system.wl_max_v 1.625 V at ff_hot_rlow (the case of A2 and A4). The equaliser deck at ff and −40 °C, rerun on the redrawn compare's extraction from that CI run, gives EQ 2.35 ns (1.32 V) and 3.52 ns (1.00 V) after EVAL's fall, with the latch closed 0.11 and 0.20 ns after it.
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+One reviewer read the landed project, ran four short decks and one KLayout read of a clean-clone CI build, and tried the main command on a fresh clone as a new user would; a second reviewer ran static sweeps of the detector for structural routes to the trip window. Six findings held. U1, U3, U5 and U6 are fixed in this version; U2 and U4 are open and name the work that takes them up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that shows it, and its figure
+   * - U1
+     - ``bash scripts/run.sh`` on a fresh clone with an empty HOME stopped after 2 s: "layout of detect: there is no file build/gds/detect.gds". It built netlists and the sequencer but not the drawn cells that signoff/maytrip.toml names, and CI never ran it
+     - High
+     - run.sh draws the cells (``make layout``) before its run, prints each step, runs the system bench at tt into a folder of its own and fails on a missed row or a run with no figures; .ci/run runs it in a fresh clone beside scripts/test.sh and prints its log
+     - ``bash scripts/run.sh`` in a fresh clone with an empty HOME: 581 s, system.errors 0, 256 bits read (tt, extracted core, schematic boost stage); in CI: the CI run of caea1e6 (1415 s) ran it in a fresh clone beside scripts/test.sh: 847 s, exit 0, system.errors 0 of 19 judged pulses and 256 bits
+   * - U2
+     - A rail held just below a corner's own 1.20 V trip keeps every pulse boosted: WL 1.6108 V and a kit sg13_lv PMOS in the boost stage at Vds 1.655 V at fs, −40 °C and 1.309 V; WL 1.6048 V at ff, −40 °C and 1.300 V
+     - High
+     - Open. The re-centring of the boost ratio, with the boost rows also run at 1.31 V and the boost fired at each crossing's own highest 1.20 V trip, followed by the drawing of the boost stage, takes it up
+     - Not run here; ``boost.wl_peak_v`` and ``boost.boosted_peak_v`` at 1.27 V stay met (CI run named in the README)
+   * - U3
+     - The 'tool:' row on netlist labels was not true: signoff labels a row "schematic" when any cell that its bench simulates has no layout, here the kit's buffers around the benches and the boost stage's schematic
+     - Low
+     - Row dropped from signoff/pending; the README and the datasheet say what the label means and which cells give it to each row
+     - signoff/pending without the row; the spec check's notes of the CI run name the cells
+   * - U4
+     - The diode and the compare NMOS are not one matched group: their arrays' centroids lie about 57 µm apart in the drawn core, and the kit's mismatch model has no gradient term
+     - Medium
+     - Open. The redraw of the diode and compare NMOS as one common-centroid group, with a fourth attempt at the trip window before it, takes it up
+     - Not run here
+   * - U5
+     - The shipped model held tt at 27 °C only, with no temperature input (−30.4 and +56.7 mV from the tt transistor trips at −40 and 125 °C, 1.10 V setting), and its offsets came from a whole-core search at the trip that the model row then judged
+     - High
+     - The package holds the five corners (CORNER parameter) and each line's quadratic temperature term from block runs at −40, 27 and 125 °C; the diode's node adds its weak-inversion drain term (design notes, failure 57); the offsets come from runs held at the settings' nominal rails; the model bench judges the model at the trip rows' 15 points and at 0 and 85 °C (own row model_heldout); the planted fault model_temperature_term_dropped drops the temperature terms from the generator
+     - Model bench, extracted cells (``make model-package``): model_1v10 and model_1v20 at most 1.12 and 2.00 mV, model_heldout at most 7.95 mV (ff_hot_rhigh, 85 °C, 1.20 V setting); in the CI run of caea1e6 the same three figures (model_1v10 at ff_hot_rlow, −40 °C; model_1v20 at ff_hot_rhigh, 125 °C), and the planted fault model_temperature_term_dropped caught by model_heldout at 47.51 mV (ss_cold_rhigh)
+   * - U6
+     - The current bench ran only the 1.10 V setting; at VDD 1.20 V with the 1.20 V setting the compare output rests near mid-rail (6.78 µA idle, 9.00 µA with WL_IN pulsing, schematic)
+     - Medium
+     - The current bench runs both settings, WL_IN idle and pulsing, under four own rows at 10 µA; the first run gave 10.159 µA extracted at the 1.20 V setting with WL_IN pulsing, from the latch's capture stack, whose input pair was then lengthened to 1 µm (design notes, failure 59)
+     - Current bench at tt: 5.240, 7.458, 6.610 and 8.828 µA extracted (idle and pulsing, 1.10 V then 1.20 V setting), 4.407, 6.625, 5.842 and 8.058 µA schematic (``signoff sim signoff/maytrip.toml current --corner tt``); in CI: the CI run of caea1e6 gives the same four extracted figures, each own row met
+
+The review's minor remarks: the README's schematic column now holds this version's runs or is left empty with its reason; the system bench counts a pulse as boosted only at 1.20 × VDD or more (its counting test has a known-answer case at 1.15 × VDD); the compare's PMOS arrays still have no dummies and the layout script still searches over cell forms, both left to the redraw that takes up U4; the trip rows' "falling rail" wording is the locked file's and stays as it is, while the bench holds each probe's rail.
+

@@ -154,14 +154,15 @@ def plot_current(folder, out):
     for _, log in points:
         extracted(log.parent)
     fig, ax = plt.subplots(figsize=(5, 3.4))
-    ax.plot([v for v, _ in points], [figure_in(log, "idd_idle_1v10_ua") for _, log in points], marker="o",
-            label="WL_IN idle")
-    ax.plot([v for v, _ in points], [figure_in(log, "idd_pulsing_1v10_ua") for _, log in points], marker="s",
-            label="WL_IN every strobe, BOOST_EN low")
+    for setting, label, style in (("1v10", "1.10 V setting", "-"), ("1v20", "1.20 V setting", "--")):
+        ax.plot([v for v, _ in points], [figure_in(log, f"idd_idle_{setting}_ua") for _, log in points],
+                marker="o", ls=style, label=f"{label}, WL_IN idle")
+        ax.plot([v for v, _ in points], [figure_in(log, f"idd_pulsing_{setting}_ua") for _, log in points],
+                marker="s", ls=style, label=f"{label}, WL_IN every strobe, BOOST_EN low")
     ax.axhline(10, color="r", lw=0.8)
     ax.set_xlabel("VDD (V)")
     ax.set_ylabel("Average analog current (µA)")
-    ax.set_title("Supply current at tt, 27 °C, 1.10 V setting, extracted core", fontsize=9)
+    ax.set_title("Supply current at tt, 27 °C, both settings, extracted core", fontsize=9)
     ax.set_ylim(0, 11)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7)

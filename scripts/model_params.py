@@ -155,8 +155,8 @@ def read_offset(folder, setting):
             probes.append((float(fields[2]), int(float(fields[3])), float(fields[4]), float(fields[5])))
     if held is None:
         raise CharacterisationError(f"{path}: no held rail")
-    if len(probes) != OFFSET_PROBES:
-        raise CharacterisationError(f"{path}: {len(probes)} probes, expected {OFFSET_PROBES}")
+    if len(probes) < OFFSET_PROBES or len(probes) % OFFSET_PROBES:
+        raise CharacterisationError(f"{path}: {len(probes)} probes, expected {OFFSET_PROBES} a bracket")
     return held, probes
 
 

@@ -40,6 +40,14 @@ def transistor_sigmas():
                 sigmas[fields[0][-4:]] = float(fields[2]) * 1000
     return sigmas
 
+def package_boost_ratio(text, corner):
+    """The corner's value in the package's boost_ratio function, or none; every other
+    function of the package has a case of the same form"""
+    body = re.search(r"function automatic real boost_ratio\(.*?endfunction", text, re.DOTALL)
+    value = re.search(rf"^\s*{corner.upper()}: return (\S+);", body.group(0), re.MULTILINE) if body else None
+    return float(value.group(1)) if value else None
+
+
 # Rail record: the model's FLAG at every held level from 1.00 to 1.32 V
 RAIL_BENCH = """`timescale 1ns / 1ps
 module maytrip_detector_rail #(parameter int CORNER = 0);
@@ -160,13 +168,13 @@ def mismatch_record():
             failures.append(f"{name}: characterisation wrote no package ({tail[0][:200] if tail else 'empty log'})")
             continue
         trips, problem = search_record(package)
-        ratio = re.search(rf"{MISMATCH_CORNER.upper()}: return (\S+);", package.read_text())
+        ratio = package_boost_ratio(package.read_text(), MISMATCH_CORNER)
         if problem:
             failures.append(f"{name}: {problem}")
         elif not ratio:
             failures.append(f"{name}: the package has no boost ratio")
         else:
-            trips["boost"] = float(ratio.group(1))
+            trips["boost"] = ratio
             results.append((name, trips))
     # Which netlist each cell was, from the first run's cells
     cells = runs[0] / "cells.spice" if runs else None
@@ -181,7 +189,8 @@ def mismatch_record():
     # The characterisation prints no model rows' figures, so signoff finds them unmeasured and exits 1;
     # any other row line or exit is a failure
     rows = [line for line in (done.stdout + done.stderr).splitlines() if line.startswith("row ")]
-    unmeasured = [line for line in rows if re.match(r"^row model_1v[12]0, not measured: .*no line 'error_1v[12]0_mv", line)]
+    unmeasured = [line for line in rows if re.match(
+        r"^row model_(1v[12]0|heldout), not measured: .*no line '(error_1v[12]0|heldout_error)_mv", line)]
     if done.returncode not in (0, 1) or len(unmeasured) != len(rows) or (done.returncode == 1 and not unmeasured):
         unexpected = [line for line in rows if line not in unmeasured]
         detail = "; ".join(unexpected) or (done.stdout + done.stderr).strip()[-200:] or "no output"

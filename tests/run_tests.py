@@ -442,6 +442,16 @@ with tempfile.TemporaryDirectory() as folder:
           output.strip())
     trips, output = search_trips(folder, 1, 27)
     check("model_corner_not_held_fails", not trips and "holds no corner 1" in output, output.strip()[-300:])
+    # The mismatch record reads each sample's ratio from the boost_ratio function alone
+    reading = ("import sys; sys.path.insert(0, 'scripts'); import model_records; "
+               "text = open(sys.argv[1]).read(); "
+               "print(model_records.package_boost_ratio(text, 'tt'), model_records.package_boost_ratio(text, 'ff_hot_rlow'), "
+               "model_records.package_boost_ratio(text.replace('boost_ratio', 'other'), 'tt'))")
+    read = subprocess.run([sys.executable, "-c", reading, str(Path(folder) / "params.sv")], cwd=ROOT,
+                          capture_output=True, text=True)
+    values = read.stdout.split()
+    check("model_records_boost_ratio", len(values) == 3 and abs(float(values[0]) - 1.3284 / 1.08) < 1e-6
+          and abs(float(values[1]) - 1.2) < 1e-6 and values[2] == "None", read.stdout.strip() + read.stderr.strip())
 
 # One temperature gives no temperature term
 with tempfile.TemporaryDirectory() as folder:

@@ -374,6 +374,7 @@ Each entry gives what failed, its cause and the fix.
 59. **Supply current over 10 µA at the 1.20 V setting with WL_IN pulsing.** The current bench, run at both settings for the first time, gave 10.159 µA extracted (9.002 µA schematic) at tt, VDD 1.20 V, against 7.426 µA at the 1.10 V setting (`signoff sim signoff/maytrip.toml current --corner tt`). Cause: at VDD 1.20 V the rail sits at the 1.20 V setting's trip, so the gain inverter's output rests at 0.44 to 0.47 V while EVAL is high, near the latch's input threshold, and the capture stack (XMP1 0.5/0.5 µm, XMP2, XMN2, XMN1 0.9/0.5 µm) conducts for the whole 50 ns half period: 2.82 µA of the stack against 0.40 µA at the 1.10 V setting (extracted, each stage on a supply of its own in a copy of the bench). Fix: XMP1 and XMN1 lengthened to 1 µm with their widths kept; the layout follows the netlist. The bench now gives 5.240, 7.458, 6.610 and 8.828 µA extracted (idle and pulsing, 1.10 V then 1.20 V setting) and 4.407, 6.625, 5.842 and 8.058 µA on the schematic. The latch's threshold fell about 20 mV, to 1 to 25 mV below the gain inverter's self-biased output at tt, ss and ff from −40 to 125 °C (DC sweeps outside the project), and its input load doubled to 13.6 fF. At the extraction's worst points (ss_cold_rhigh at 125 °C, ff_hot_rlow at −40 °C) the extracted trip lies −0.36 to +0.84 mV from the schematic, the dynamic offset −0.5 to +0.5 mV, with no wrong flag; the latch bench still captures 8 of 8 with the same delay.
 60. **The first CI run of the model over temperature took 2511 s and 218.2 CPU minutes**, against 30 minutes and 180 CPU minutes (`bash .ci/run` on a fresh clone, 8 cores). The spec check took 1296 s and the planted faults 1150 s. Cause: each planted fault reruns its row at every corner on two cores, so the two faults aimed at the model bench (range_tap_swap and model_temperature_term_dropped) ran its 6.2 CPU minutes five times each, in three rounds one after another. Fix: the trip search takes three probes over an 8 mV bracket about the static trip in place of five over 32 mV, since every clocked trip lies within 4 mV of its static one (the end probe still moves the bracket when it does not); the model bench fits its compare table in 20 mV steps, makes the clocked offset runs at 27 °C alone, and runs its decks three at a time. One model bench run then takes 205 s of CPU and 117 s at ff_hot_rhigh. Its transistor searches give the same ten trips as before to 0.1 mV; the model's own trips move by up to 1.8 mV (125 °C, 1.20 V setting: +2.00 mV against +0.24 mV), from the offsets held over temperature, and the worst held-out difference stays +7.95 mV. One extracted trip search at ss_cold_rhigh and 125 °C takes 9.3 to 10.6 s of CPU with the same trip (1.02448 V).
 61. **The second CI run of the model over temperature took 1808 s and 204.1 CPU minutes**, still over 30 minutes and 180 CPU minutes (`bash .ci/run` on a fresh clone, 8 cores; the spec check 1319 s, the planted faults 423 s, make test 148 passed, scripts/run.sh 974 s beside them). Cause: the two faults aimed at the model bench still reran all of its ngspice runs at every corner, about 4.4 CPU minutes a corner each, though a fault in the generator changes none of them and a fault in the detector's netlist only the transistor searches; every trip probe ran three 100 ns evaluations where the second already decides; and the whole-circuit bench, the longest run at about 10 CPU minutes a corner, was listed after four others and started 412 s into the spec check. Fix: the model bench keeps each ngspice run in build/model-cache under a hash of its deck and of every file that the deck reads (the kit's files and ngspice by path, size and time, comment lines left out), and reuses it when all of these are equal; the generator's fault then reran none of its ngspice runs (4 s in place of 142 s at ff_hot_rhigh, `signoff sim signoff/maytrip.toml model` on a patched copy), and two tests show a run reused after a comment changes and rerun after a value does. The trip search's probes and the model's offset probes decide on the second evaluation (220 ns runs) and the flag steps start 100 ns earlier: on this version that gave the same trip and the same flag count at all 30 trip points and all 60 mismatch samples as the CI run's third-evaluation bench (`signoff sim signoff/maytrip.toml trip`, every corner, 27.0 CPU minutes), and the model package written anew from the new offset probes moves each offset by at most 16 µV with the same worst model rows (1.12, 2.00 and 7.95 mV, `make model-package`). The whole-circuit bench is listed first.
+62. **The model's mismatch record solved 25 of 30 samples and gave a boost ratio of 1.4853.** `make model-records MODEL_RECORDS=mismatch`, first run on the model over corners and temperature. Causes: each sample's block benches are separate decks that draw their own devices, so the offset run's flag change lay up to about 100 mV of detect rail from the centre that the detect and compare decks predict, outside the offset bench's fixed 80 mV bracket, in samples 1, 4, 11, 13 and 28 (sample 11's earlier "Timestep too small" did not recur); the record read each sample's ratio as the first "TT: return" line of the package, which now holds the diode's slope factor first; and it took the new model_heldout row's "not measured" line, expected in a characterisation-only run, as a failure. Fix: the offset bench moves its bracket by its width towards the change when all seven probes agree, up to eight brackets (the nominal corners' runs keep one bracket and the committed package came out unchanged from `make model-package`); the record reads the ratio from the package's boost_ratio function, with a test; and model_heldout's line is expected like the other model rows'. The record then solved 30 of 30 samples, sigma 6.08 and 7.76 mV, boost ratio 1.2307.
 
 ## Run time
 
@@ -385,3 +386,5 @@ The CI run of the version with the model, the sequencer bench and flow (`bash .c
 A second CI run, of the last code change (the model bench's shared deck head), took 1714 s, 29 minutes: make test 133 passed; the spec check 1222 s; both configurations SIGNOFF OPEN. The spec check's time varied by 385 s between the two runs with the same benches, so the 30-minute aim has little margin.
 
 The CI run of the version with the interlocked boost stage, the redrawn compare and the wider latch input (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores) took 1508 s, 25 minutes: make test 135 passed; signoff/maytrip.toml's spec check 974 s and its three faults 400 s; both configurations SIGNOFF OPEN. Every extracted trip search now takes 5 probes. A second CI run, of the model records' script changes and one added test, took 1623 s (make test 136 passed; spec check 1093 s) with the same values.csv. Outside CI on this version, `make crossings` took 1481 s and `make model-records` about 27 minutes for the mismatch record (two jobs).
+
+The CI run of commit caea1e6, the model over corners and temperature with the fixes of failures 60 and 61 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), took 1415 s and 148.9 CPU minutes, against 1800 s and 180 CPU minutes: scripts/run.sh 847 s in its own clone beside the rest (exit 0); make test 150 passed; signoff/maytrip.toml's spec check 1136 s, with the whole-circuit bench's first run folder written at its start and the trip bench's 54 s later; its four planted faults 226 s, the generator's fault reusing all 19 ngspice runs of each corner's model bench and the tap fault 9 of 19; the model bench 186 to 218 s of CPU a corner. Both configurations ended SIGNOFF OPEN with only listed rows open.
