@@ -180,7 +180,7 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Met
    * - R10
      - CI log time; one extracted trip search timed at ss, 125 °C
-     - Whole CI 1132 s on 8 cores; one extracted search 47 s of CPU with 11 probes at ss, 125 °C (26.5 s with 5 probes on an earlier layout). Since the three-probe search that decides on the second evaluation (design notes, failures 60 and 61): whole CI 1415 s and 148.9 CPU minutes (caea1e6); one extracted run at ss_cold_rhigh and 125 °C, search and flag steps together, 16.9 s of CPU (two runs 33.7 s, ``signoff sim signoff/maytrip.toml trip --corner ss_cold_rhigh --at temp=125``, with other runs sharing the machine)
+     - Whole CI 1132 s on 8 cores; one extracted search 47 s of CPU with 11 probes at ss, 125 °C (26.5 s with 5 probes on an earlier layout). Since the three-probe search that decides on the second evaluation (design notes, failures 60 and 61): whole CI 1415 s and 148.9 CPU minutes (caea1e6), 1262 s and 134.3 CPU minutes (0530c20); one extracted run at ss_cold_rhigh and 125 °C, search and flag steps together, 16.9 s of CPU (two runs 33.7 s, ``signoff sim signoff/maytrip.toml trip --corner ss_cold_rhigh --at temp=125``, with other runs sharing the machine)
      - CI within its 30-minute aim; the extracted search within its 20 s budget since failure 61
    * - T1
      - ``trip_sigma_1v10`` and ``trip_sigma_1v20``; ``make sigma-budget``
@@ -188,7 +188,7 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Met
    * - T4
      - ``current.idd_avg_ua`` (locked row) and the own rows idd_idle_1v10, idd_pulsing_1v10, idd_idle_1v20 and idd_pulsing_1v20
-     - 5.15 µA with WL_IN idle and 7.28 µA with WL_IN pulsing every strobe, tt, extracted core, at the 1.10 V setting alone; since U6 (below), 5.240 and 6.610 µA idle and 7.458 and 8.828 µA pulsing at the 1.10 and 1.20 V settings (CI run of caea1e6)
+     - 5.15 µA with WL_IN idle and 7.28 µA with WL_IN pulsing every strobe, tt, extracted core, at the 1.10 V setting alone; since U6 (below), 5.240 and 6.610 µA idle and 7.458 and 8.828 µA pulsing at the 1.10 and 1.20 V settings (CI run of 0530c20)
      - Met
    * - Boost junction
      - ``boost.boosted_peak_v`` and ``boost.soa_warnings``
@@ -259,7 +259,7 @@ One reviewer read the landed project, ran four short decks and one KLayout read 
      - ``bash scripts/run.sh`` on a fresh clone with an empty HOME stopped after 2 s: "layout of detect: there is no file build/gds/detect.gds". It built netlists and the sequencer but not the drawn cells that signoff/maytrip.toml names, and CI never ran it
      - High
      - run.sh draws the cells (``make layout``) before its run, prints each step, runs the system bench at tt into a folder of its own and fails on a missed row or a run with no figures; .ci/run runs it in a fresh clone beside scripts/test.sh and prints its log
-     - ``bash scripts/run.sh`` in a fresh clone with an empty HOME: 581 s, system.errors 0, 256 bits read (tt, extracted core, schematic boost stage); in CI: the CI run of caea1e6 (1415 s) ran it in a fresh clone beside scripts/test.sh: 847 s, exit 0, system.errors 0 of 19 judged pulses and 256 bits
+     - ``bash scripts/run.sh`` in a fresh clone with an empty HOME: 581 s, system.errors 0, 256 bits read (tt, extracted core, schematic boost stage); in CI: the CI run of 0530c20 (1262 s) ran it in a fresh clone beside scripts/test.sh: 747 s, exit 0, system.errors 0 of 19 judged pulses and 256 bits
    * - U2
      - A rail held just below a corner's own 1.20 V trip keeps every pulse boosted: WL 1.6108 V and a kit sg13_lv PMOS in the boost stage at Vds 1.655 V at fs, −40 °C and 1.309 V; WL 1.6048 V at ff, −40 °C and 1.300 V
      - High
@@ -279,12 +279,12 @@ One reviewer read the landed project, ran four short decks and one KLayout read 
      - The shipped model held tt at 27 °C only, with no temperature input (−30.4 and +56.7 mV from the tt transistor trips at −40 and 125 °C, 1.10 V setting), and its offsets came from a whole-core search at the trip that the model row then judged
      - High
      - The package holds the five corners (CORNER parameter) and each line's quadratic temperature term from block runs at −40, 27 and 125 °C; the diode's node adds its weak-inversion drain term (design notes, failure 57); the offsets come from runs held at the settings' nominal rails; the model bench judges the model at the trip rows' 15 points and at 0 and 85 °C (own row model_heldout); the planted fault model_temperature_term_dropped drops the temperature terms from the generator
-     - Model bench, extracted cells (``make model-package``): model_1v10 and model_1v20 at most 1.12 and 2.00 mV, model_heldout at most 7.95 mV (ff_hot_rhigh, 85 °C, 1.20 V setting); in the CI run of caea1e6 the same three figures (model_1v10 at ff_hot_rlow, −40 °C; model_1v20 at ff_hot_rhigh, 125 °C), and the planted fault model_temperature_term_dropped caught by model_heldout at 47.51 mV (ss_cold_rhigh)
+     - Model bench, extracted cells (``make model-package``): model_1v10 and model_1v20 at most 1.12 and 2.00 mV, model_heldout at most 7.95 mV (ff_hot_rhigh, 85 °C, 1.20 V setting); in the CI run of 0530c20 the same three figures (model_1v10 at ff_hot_rlow, −40 °C; model_1v20 at ff_hot_rhigh, 125 °C), and the planted fault model_temperature_term_dropped caught by model_heldout at 47.51 mV (ss_cold_rhigh)
    * - U6
      - The current bench ran only the 1.10 V setting; at VDD 1.20 V with the 1.20 V setting the compare output rests near mid-rail (6.78 µA idle, 9.00 µA with WL_IN pulsing, schematic)
      - Medium
      - The current bench runs both settings, WL_IN idle and pulsing, under four own rows at 10 µA; the first run gave 10.159 µA extracted at the 1.20 V setting with WL_IN pulsing, from the latch's capture stack, whose input pair was then lengthened to 1 µm (design notes, failure 59)
-     - Current bench at tt: 5.240, 7.458, 6.610 and 8.828 µA extracted (idle and pulsing, 1.10 V then 1.20 V setting), 4.407, 6.625, 5.842 and 8.058 µA schematic (``signoff sim signoff/maytrip.toml current --corner tt``); in CI: the CI run of caea1e6 gives the same four extracted figures, each own row met
+     - Current bench at tt: 5.240, 7.458, 6.610 and 8.828 µA extracted (idle and pulsing, 1.10 V then 1.20 V setting), 4.407, 6.625, 5.842 and 8.058 µA schematic (``signoff sim signoff/maytrip.toml current --corner tt``); in CI: the CI run of 0530c20 gives the same four extracted figures, each own row met
 
 The review's minor remarks: the README's schematic column now holds this version's runs or is left empty with its reason; the system bench counts a pulse as boosted only at 1.20 × VDD or more (its counting test has a known-answer case at 1.15 × VDD); the compare's PMOS arrays still have no dummies and the layout script still searches over cell forms, both left to the redraw that takes up U4; the trip rows' "falling rail" wording is the locked file's and stays as it is, while the bench holds each probe's rail.
 

@@ -50,7 +50,7 @@ Maytrip is a clocked supply-region detector with a bootstrapped SRAM wordline bo
 
 The drawn detector core (detect, rangesw, compare and latch, `make layout-png`) is 79.9 µm × 88.6 µm, taller than the 80 µm × 50 µm aim because of its 80-segment rppd string and 24-finger compare NMOS array. The compare's clock logic has the bottom tier to itself, the gain inverter and equaliser stand alone in the tier above it, so VOUT stays in one short channel, and VSS tracks part the clock tracks from CMP where both must share a channel. Every cell has zero DRC errors and an LVS match (`signoff run signoff/detector_core.toml --only drc,lvs,pex`), and the project's own rule script finds nothing in it.
 
-Figures are given twice where the row is about the drawn core. The extracted column comes from the CI run of commit caea1e6 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores: 1415 s, 148.9 CPU minutes), whose circuits, benches and model this version carries unchanged; there `signoff run signoff/maytrip.toml` simulates detect, rangesw, compare and latch from their capacitance-only extraction and the boost stage from its schematic. The schematic column comes from single-bench runs of this version on the schematic netlists, `signoff sim signoff/maytrip.toml BENCH --schematic` (trip at every corner with its mismatch samples; current and system at tt), and of `signoff sim signoff/detector_core.toml core_static --schematic` for the core alone; the extracted trip lies within −1.48 to +1.71 mV of the schematic's at every one of the 30 points. The boost bench simulates no drawn cell, so its one run serves both columns. The corners are the locked five: tt (1.20 V, 27 °C), ss_cold_rlow and ss_cold_rhigh (ss, 1.00 V, −40 °C, rppd bcs or wcs, cap_cmim bcs) and ff_hot_rlow and ff_hot_rhigh (ff, 1.32 V, 125 °C, rppd bcs or wcs, cap_cmim wcs). The trip and flag rows also run each corner's process at −40, 27 and 125 °C.
+Figures are given twice where the row is about the drawn core. The extracted column comes from the CI run of commit 0530c20 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores: 1262 s, 134.3 CPU minutes), whose circuits, benches, model and scripts this version carries unchanged; there `signoff run signoff/maytrip.toml` simulates detect, rangesw, compare and latch from their capacitance-only extraction and the boost stage from its schematic. The schematic column comes from single-bench runs of this version on the schematic netlists, `signoff sim signoff/maytrip.toml BENCH --schematic` (trip at every corner with its mismatch samples; current and system at tt), and of `signoff sim signoff/detector_core.toml core_static --schematic` for the core alone; the extracted trip lies within −1.48 to +1.71 mV of the schematic's at every one of the 30 points. The boost bench simulates no drawn cell, so its one run serves both columns. The corners are the locked five: tt (1.20 V, 27 °C), ss_cold_rlow and ss_cold_rhigh (ss, 1.00 V, −40 °C, rppd bcs or wcs, cap_cmim bcs) and ff_hot_rlow and ff_hot_rhigh (ff, 1.32 V, 125 °C, rppd bcs or wcs, cap_cmim wcs). The trip and flag rows also run each corner's process at −40, 27 and 125 °C.
 
 | Row | Limit | Schematic | Extracted core | Status |
 |---|---|---|---|---|
@@ -91,7 +91,7 @@ bash scripts/run.sh     # the whole circuit through its rail profile at the typi
 bash scripts/test.sh    # builds everything, runs the project's tests and signs off
 ```
 
-`scripts/run.sh` netlists the schematics, compiles the sequencer for ngspice's d_cosim under Icarus, draws the detector core's cells (`make layout`), and runs benches/system.spice at tt into build/run/system, about 10 minutes on one core. It prints a line before each step, then the trips it measured, the boost decisions it judged and the bits it read back, and it fails if a row is missed or no figure came out. A wordline pulse counts as boosted when WL reaches 1.20 × VDD, the ratio that the 1.30 V floor at 1.08 V asks for. `scripts/test.sh` is the test command: it builds the netlists, the sequencer, the device tables and the drawn core with its rule check, then runs `make test` (the project's own tests) and `signoff run` on every configuration in signoff/ side by side, each into its own log under build/test-logs that it prints when all are done. The configurations are signoff/maytrip.toml (kind models, every locked row) and signoff/detector_core.toml (kind analog, DRC, LVS and extraction of the drawn core, with one row on the core alone). CI (`bash .ci/run`) runs both commands at once, scripts/run.sh in a fresh clone of the checkout and scripts/test.sh in the checkout itself, prints run.sh's log, and ends with its wall time and its CPU minutes against 30 minutes on 8 cores and 180 CPU minutes. The CI run of commit caea1e6 took 1415 s and 148.9 CPU minutes: scripts/run.sh 847 s beside the rest (exit 0, system.errors 0), make test 150 passed, signoff/maytrip.toml's spec check 1136 s and its four planted faults 226 s, signoff/detector_core.toml within both; both configurations end SIGNOFF OPEN, with every open row listed in signoff/pending.
+`scripts/run.sh` netlists the schematics, compiles the sequencer for ngspice's d_cosim under Icarus, draws the detector core's cells (`make layout`), and runs benches/system.spice at tt into build/run/system, about 10 minutes on one core. It prints a line before each step, then the trips it measured, the boost decisions it judged and the bits it read back, and it fails if a row is missed or no figure came out. A wordline pulse counts as boosted when WL reaches 1.20 × VDD, the ratio that the 1.30 V floor at 1.08 V asks for. `scripts/test.sh` is the test command: it builds the netlists, the sequencer, the device tables and the drawn core with its rule check, then runs `make test` (the project's own tests) and `signoff run` on every configuration in signoff/ side by side, each into its own log under build/test-logs that it prints when all are done. The configurations are signoff/maytrip.toml (kind models, every locked row) and signoff/detector_core.toml (kind analog, DRC, LVS and extraction of the drawn core, with one row on the core alone). CI (`bash .ci/run`) runs both commands at once, scripts/run.sh in a fresh clone of the checkout and scripts/test.sh in the checkout itself, prints run.sh's log, and ends with its wall time and its CPU minutes against 30 minutes on 8 cores and 180 CPU minutes. The CI run of commit 0530c20 took 1262 s and 134.3 CPU minutes: scripts/run.sh 747 s beside the rest (exit 0, system.errors 0), make test 151 passed, signoff/maytrip.toml's spec check 1010 s and its four planted faults 196 s, signoff/detector_core.toml within both; both configurations end SIGNOFF OPEN, with every open row listed in signoff/pending.
 
 `signoff` is a tool that this project needs: it judges the built circuit against the specification's locked rows at every corner. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 

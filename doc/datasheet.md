@@ -142,7 +142,7 @@ iverilog -g2012 model/maytrip_detector_params.sv model/maytrip_detector_equation
 
 The sequencer is not part of the model: EN, EVAL, RSEL and BOOST_EN come from rtl/maytrip_seq.sv, as in benches/seq_bench.sv. `maytrip_detector_equations::solved_trip(CORNER, rsel, temp)` gives the model's trip without a simulation. `make model-package` runs the model bench at the five corners side by side, three decks each (2 minutes 18 s on this version, with one corner's runs already in build/model-cache), and writes the package anew.
 
-The model bench's figures in the CI run named in the README (model less transistors; detector cells extracted, boost stage schematic): at the trip rows' 15 points of each setting, −1.12 to +0.82 mV at the 1.10 V setting and −0.60 to +2.00 mV at the 1.20 V setting (rows model_1v10 and model_1v20, at most 10 mV); at 0 and 85 °C, where the fit has no point, −1.77 to +7.95 mV (own row model_heldout, at most 10 mV), the largest at ff_hot_rhigh, 85 °C, 1.20 V setting. One model bench run took 186 to 218 s of CPU a corner there, three decks at a time. The model bench keeps each of its ngspice runs under build/model-cache, keyed by a hash of the deck and of every file that it reads, and reuses a run whose inputs are all equal.
+The model bench's figures in the CI run named in the README (model less transistors; detector cells extracted, boost stage schematic): at the trip rows' 15 points of each setting, −1.12 to +0.82 mV at the 1.10 V setting and −0.60 to +2.00 mV at the 1.20 V setting (rows model_1v10 and model_1v20, at most 10 mV); at 0 and 85 °C, where the fit has no point, −1.77 to +7.95 mV (own row model_heldout, at most 10 mV), the largest at ff_hot_rhigh, 85 °C, 1.20 V setting. One model bench run took 168 to 183 s of CPU a corner there, three decks at a time. The model bench keeps each of its ngspice runs under build/model-cache, keyed by a hash of the deck and of every file that it reads, and reuses a run whose inputs are all equal.
 
 The boost ratio's block bench, benches/model_boost.spice, drives the boost stage (schematic) and the 16-cell row through kit buffers from a 1.08 V rail with a 2 Ω source, gives one boosted 10 ns read pulse, and takes WL's mean over the pulse's last 2 ns, as the boost bench does; it adds 4 to 8 s of CPU to a model bench run. The ratio is 1.2307 at tt, 1.2224 at ss_cold_rlow and ss_cold_rhigh and 1.2330 at ff_hot_rlow and ff_hot_rhigh (model bench in the CI run of `signoff run` named in the README, schematic boost stage), where the boost bench gives 1.3294, 1.3205 and 1.3317 V at VDD 1.08 V, ratios of 1.2309, 1.2227 and 1.2331.
 

@@ -388,3 +388,5 @@ A second CI run, of the last code change (the model bench's shared deck head), t
 The CI run of the version with the interlocked boost stage, the redrawn compare and the wider latch input (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores) took 1508 s, 25 minutes: make test 135 passed; signoff/maytrip.toml's spec check 974 s and its three faults 400 s; both configurations SIGNOFF OPEN. Every extracted trip search now takes 5 probes. A second CI run, of the model records' script changes and one added test, took 1623 s (make test 136 passed; spec check 1093 s) with the same values.csv. Outside CI on this version, `make crossings` took 1481 s and `make model-records` about 27 minutes for the mismatch record (two jobs).
 
 The CI run of commit caea1e6, the model over corners and temperature with the fixes of failures 60 and 61 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), took 1415 s and 148.9 CPU minutes, against 1800 s and 180 CPU minutes: scripts/run.sh 847 s in its own clone beside the rest (exit 0); make test 150 passed; signoff/maytrip.toml's spec check 1136 s, with the whole-circuit bench's first run folder written at its start and the trip bench's 54 s later; its four planted faults 226 s, the generator's fault reusing all 19 ngspice runs of each corner's model bench and the tap fault 9 of 19; the model bench 186 to 218 s of CPU a corner. Both configurations ended SIGNOFF OPEN with only listed rows open.
+
+The CI run of commit 0530c20, which adds the model records' fixes (design failure 62) and one test, took 1262 s and 134.3 CPU minutes: scripts/run.sh 747 s, make test 151 passed, the spec check 1010 s and the planted faults 196 s, the model bench 168 to 183 s of CPU a corner; every row of its values.csv has the same count of values, lowest and highest as in caea1e6, and both configurations ended SIGNOFF OPEN with only listed rows open.
