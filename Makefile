@@ -10,7 +10,7 @@ comma := ,
 CELLS := detect rangesw compare latch wlboost
 STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl seqbench seqflow seqflow-png test clean layout layout-png layout-rules datasheet-runs datasheet-plots model-records model-package
+.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl seqbench seqflow seqflow-png test clean layout layout-png layout-rules datasheet-runs datasheet-plots model-records model-package sizing-search
 
 all: fresh-netlists rtl
 
@@ -106,6 +106,17 @@ $(BUILD)/mismatch/%/done: benches/device_mismatch.spice
 # at tt, 27 C, both settings, times the kit's mismatch sigmas
 sigma-budget:
 	python3 scripts/sigma_budget.py run $(BUILD)/sigma-budget
+
+# Outside CI: static sizing search for the trip window, a differential
+# evolution over the detect stage and compare pair at the five corners, -40,
+# 27 and 125 C and both settings, from the drawn sizing (work and
+# results.md under build/sizing-search; SIZING_CANDIDATES: at most 1500)
+SIZING_CANDIDATES ?= 1500
+SIZING_WORKERS ?= 5
+
+sizing-search:
+	python3 scripts/trip_sizing_search.py search --candidates $(SIZING_CANDIDATES) --workers $(SIZING_WORKERS) \
+	  --folder $(BUILD)/sizing-search
 
 # Outside CI: each block's shortest bench at the crossings, and the trip
 # with every rppd segment 3% narrower and wider (CROSSINGS, RPPD_CORNERS:

@@ -244,7 +244,7 @@ With these, every run that the review named has been made. The runs above were o
 Review of the drawn core, the model and the logic
 -------------------------------------------------
 
-One reviewer read the landed project, ran four short decks and one KLayout read of a clean-clone CI build, and tried the main command on a fresh clone as a new user would; a second reviewer ran static sweeps of the detector for structural routes to the trip window. Six findings held. U1, U3, U5 and U6 are fixed in this version; U2 and U4 are open and name the work that takes them up.
+One reviewer read the landed project, ran four short decks and one KLayout read of a clean-clone CI build, and tried the main command on a fresh clone as a new user would; a second reviewer ran static sweeps of the detector for structural routes to the trip window. Six findings held. U1, U3, U5 and U6 were fixed first, and U4 after them; U2 is open and names the work that takes it up.
 
 .. list-table::
    :header-rows: 1
@@ -273,8 +273,8 @@ One reviewer read the landed project, ran four short decks and one KLayout read 
    * - U4
      - The diode and the compare NMOS are not one matched group: their arrays' centroids lie about 57 µm apart in the drawn core, and the kit's mismatch model has no gradient term
      - Medium
-     - Open. The redraw of the diode and compare NMOS as one common-centroid group, with a fourth attempt at the trip window before it, takes it up
-     - Not run here
+     - Fixed after U1, U3, U5 and U6: the compare cell is mirrored so that its NMOS arrays sit at its bottom, and the detect cell draws the diode in two halves, each between dummies, on either side of it at the height of the compare fingers' centroid; the compare's PMOS arrays gained dummies; layout/detector_core.py takes one written-out floorplan, with the search over cell forms removed, and prints the centroid distance read back from the drawn GDS (design notes, "Diode and compare NMOS as one group"). A fourth static sizing search ran before it (doc/trip-attempts/fourth-attempt.md)
+     - ``make layout``: diode and compare NMOS centroids both at (80.750, 21.235) µm, 0.00 µm apart; every cell DRC-clean and LVS-matched, the layout fault tap_bridge_open caught (``signoff run signoff/detector_core.toml``); extracted trip within −1.48 to +1.71 mV of the schematic and dynamic offset −1.5 to +1.5 mV at all 30 points (``signoff sim signoff/maytrip.toml trip --samples 0``)
    * - U5
      - The shipped model held tt at 27 °C only, with no temperature input (−30.4 and +56.7 mV from the tt transistor trips at −40 and 125 °C, 1.10 V setting), and its offsets came from a whole-core search at the trip that the model row then judged
      - High
@@ -286,5 +286,5 @@ One reviewer read the landed project, ran four short decks and one KLayout read 
      - The current bench runs both settings, WL_IN idle and pulsing, under four own rows at 10 µA; the first run gave 10.159 µA extracted at the 1.20 V setting with WL_IN pulsing, from the latch's capture stack, whose input pair was then lengthened to 1 µm (design notes, failure 59)
      - Current bench at tt: 5.240, 7.458, 6.610 and 8.828 µA extracted (idle and pulsing, 1.10 V then 1.20 V setting), 4.407, 6.625, 5.842 and 8.058 µA schematic (``signoff sim signoff/maytrip.toml current --corner tt``); in CI: the CI run of 0530c20 gives the same four extracted figures, each own row met
 
-The review's minor remarks: the README's schematic column now holds this version's runs or is left empty with its reason; the system bench counts a pulse as boosted only at 1.20 × VDD or more (its counting test has a known-answer case at 1.15 × VDD); the compare's PMOS arrays still have no dummies and the layout script still searches over cell forms, both left to the redraw that takes up U4; the trip rows' "falling rail" wording is the locked file's and stays as it is, while the bench holds each probe's rail.
+The review's minor remarks: the README's schematic column now holds this version's runs or is left empty with its reason; the system bench counts a pulse as boosted only at 1.20 × VDD or more (its counting test has a known-answer case at 1.15 × VDD); the compare's PMOS arrays have dummies and the layout script draws one written-out floorplan since the redraw for U4; the trip rows' "falling rail" wording is the locked file's and stays as it is, while the bench holds each probe's rail.
 

@@ -1,27 +1,29 @@
 # Maytrip detector core layout: detect, rangesw, compare and latch
 #
 # Draws each leaf cell from the kit's PCells and writes build/gds/CELL.gds,
-# and the core, its cells placed on shelves, as build/gds/detector_core.gds.
-# Device sizes come from the committed netlists cells/CELL.spice; only
-# placement and routing live here.
+# and the core, its cells placed by the floorplan below, as
+# build/gds/detector_core.gds. Device sizes come from the committed netlists
+# cells/CELL.spice; only placement and routing live here.
 #
 #   $PYTHON_EXE layout/detector_core.py [OUT_DIR [NETLIST_DIR]] draw (make layout)
 #   klayout -zz -r layout/detector_core.py -rd png=FILE -rd gds=DIR
 #                                                              picture (make layout-png)
 #
-# Each cell is built the same way, from the bottom up (the compare's rows
-# as PLAN lays them, the others' in netlist order):
-#   substrate ring (P+ tie, VSS)
-#   [resistor string]            detect only
-#   channel C: NMOS gate nets    horizontal Metal3 tracks
-#   NMOS row                     gate contacts below, Metal2 stubs down
-#   channel B: drain/source nets PMOS stubs down on Metal2, NMOS stubs up on Metal4
-#   PMOS row, in one n-well      gate contacts above, Metal2 stubs up
-#   channel A: PMOS gate nets
-#   n-well tie (VDD)
-# The resistor string of detect stands left of the rows, its heads on channel
-# C. A net found in more than one channel is joined by a Metal5 riser inside
-# its own span; VDD's reaches the well tie and VSS's the ring.
+# Floorplan, left to right: detect body | diode half A, rangesw above |
+# compare, mirrored | diode half B, latch above; all stand on the detect
+# bridge, a P+ ring along the bottom that carries VDET on Metal3. The diode
+# and the compare NMOS are one common-centroid group: the compare's 24
+# fingers stand in four arrays, one above the other, and the diode's four in
+# two halves of two, either side of them at the height of their centroid,
+# mirror images about it. Every array has a dummy finger at each end. The
+# compare is mirrored so that its arrays stand next to the bridge and its
+# clock logic farthest from the diode.
+#
+# Each body is built from the bottom up: substrate ring (P+ tie, VSS),
+# detect's resistor string, then a tier at a time channel C (NMOS gate nets),
+# NMOS row, channel B (drain and source nets), PMOS row in one n-well,
+# channel A (PMOS gate nets) and n-well tie (VDD). Channels hold Metal3
+# tracks; a net in more than one channel is joined by a Metal5 riser.
 
 import math
 import os
@@ -40,8 +42,7 @@ CELLS = ['detect', 'rangesw', 'compare', 'latch']
 L = {'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0),
      'pSD': (14, 0), 'Via1': (19, 0), 'Metal2': (10, 0), 'Via2': (29, 0),
      'Metal3': (30, 0), 'Via3': (49, 0), 'Metal4': (50, 0), 'Via4': (66, 0),
-     'Metal5': (67, 0), 'NWell': (31, 0), 'Metal3.pin': (30, 2),
-     'Metal5.pin': (67, 2)}
+     'Metal5': (67, 0), 'NWell': (31, 0), 'Metal3.pin': (30, 2), 'PolyRes': (128, 0)}
 
 PCELL = {'sg13_lv_nmos': 'nmos', 'sg13_lv_pmos': 'pmos',
          'sg13_hv_nmos': 'nmosHV', 'sg13_hv_pmos': 'pmosHV'}
@@ -82,9 +83,7 @@ def netlist(cell, folder):
         elif words[0][0] in 'Xx':
             params = dict(w.split('=', 1) for w in words if '=' in w)
             plain = [w for w in words[1:] if '=' not in w]
-            model = plain[-1]
-            devices[words[0][1:]] = {'model': model, 'nodes': plain[:-1],
-                                     'params': params}
+            devices[words[0][1:]] = {'model': plain[-1], 'nodes': plain[:-1], 'params': params}
     return ports, devices
 
 
@@ -209,14 +208,11 @@ class Cell:
                     self.box('Metal1', cx - JOG - 0.12, vy - 0.195, cx + 0.12, vy + 0.195)
                     cx -= JOG
                     net = net[1:]
+                self.box('Metal1', cx - 0.12, vy - 0.195, cx + 0.12, vy + 0.195)
                 if pmos:
-                    vy = y_edge + 0.145
-                    self.box('Metal1', cx - 0.12, vy - 0.195, cx + 0.12, vy + 0.195)
                     self.via(1, cx, vy)
                     self.terms.append(('B%d' % tier, net, cx, vy, 'Metal2'))
                 else:
-                    vy = y_edge - 0.145
-                    self.box('Metal1', cx - 0.12, vy - 0.195, cx + 0.12, vy + 0.195)
                     for n in (1, 2, 3):
                         self.via(n, cx, vy)
                     # pads run toward channel B, away from the gate contacts
@@ -225,20 +221,21 @@ class Cell:
                     self.terms.append(('B%d' % tier, net, cx, vy, 'Metal4'))
             for gate, (left, right) in zip(gate_nets, gates):
                 gx = grid(ox + (left + right) / 2)
-                half = (right - left) / 2
                 far = y_edge + height if pmos else y_edge - height
-                sign = 1 if pmos else -1
-                gy = far + sign * GATE_CONT
-                self.box('GatPoly', gx - half, far, gx + half, gy)
-                self.box('GatPoly', gx - max(half, 0.15), gy - 0.15,
-                         gx + max(half, 0.15), gy + 0.15)
-                self.square('Cont', gx, gy, CONT / 2)
-                self.box('Metal1', gx - 0.13, gy - 0.18, gx + 0.13, gy + 0.18)
+                gy = far + (GATE_CONT if pmos else -GATE_CONT)
+                self.gate_contact(gx, (right - left) / 2, far, gy)
                 self.via(1, gx, gy)
                 self.terms.append(('%s%d' % ('A' if pmos else 'C', tier), gate, gx, gy, 'Metal2'))
                 top_far = max(top_far, gy) if pmos else min(top_far, gy)
             x = ox + abox.right
         return x, top_far
+
+    def gate_contact(self, gx, half, edge, gy):
+        """A gate's poly from the active edge on to its contact at gy."""
+        self.box('GatPoly', gx - half, edge, gx + half, gy)
+        self.box('GatPoly', gx - max(half, 0.15), gy - 0.15, gx + max(half, 0.15), gy + 0.15)
+        self.square('Cont', gx, gy, CONT / 2)
+        self.box('Metal1', gx - 0.13, gy - 0.18, gx + 0.13, gy + 0.18)
 
     # routing
 
@@ -432,18 +429,25 @@ class Cell:
         self.contacts(x1, y1, x2, y2)
 
 
-# Placement: the only per-cell choices. Devices not named here go in
-# netlist order, PMOS in one row and NMOS in the other. A matched group is
-# every NMOS whose gate is on the named net: its units are the fingers of one
-# diffusion, in a row between two dummy fingers, so the group's centroid is the row's middle whatever the unit count. Magic
-# extracts each finger as a device of its own, so each unit keeps its own
-# mismatch draw in the extracted netlist.
-MATCHED = {'detect': 'VDET', 'compare': 'VCMP'}
 
-# High-impedance nets: their devices sit together at the end of each row, and
-# their tracks keep the tracks beside them empty. CMP is the compare stage's
-# output and VOUT the gain stage's, which a clock track beside them would kick;
-# PMID is the node between the compare PMOS halves.
+# Placement: the only per-cell choices. A matched group is every NMOS whose
+# gate is on the named net: its units are the fingers of one diffusion
+# between two dummy fingers. Magic extracts each finger as a device of its
+# own, so each unit keeps its own mismatch draw in the extracted netlist.
+# The diode, detect's NMOS on VDET, is drawn in two halves beside the
+# compare's arrays (diode_half), not in the body's rows.
+MATCHED = {'compare': 'VCMP'}
+DIODE = ('detect', 'VDET')
+
+
+def diode_units(cell, devices):
+    return [d for d in devices.values() if cell == DIODE[0]
+            and 'nmos' in d['model'] and d['nodes'][1] == DIODE[1]]
+
+
+# High-impedance nets: their tracks keep the tracks beside them empty. CMP is
+# the compare stage's output and VOUT the gain stage's, which a clock track
+# beside them would kick; PMID is the node between the compare PMOS halves.
 SENSITIVE = {'detect': ['VDET', 'TAP_HI'], 'rangesw': ['VCMP'],
              'compare': ['CMP', 'VCMP', 'VOUT', 'PMID'], 'latch': ['VOUT']}
 
@@ -461,37 +465,45 @@ APART = {'compare': [('CMP', 'VOUT'), ('CMP', 'EQ'), ('CMP', 'EQ_B')]}
 # 1 fF less on CMP), and in the gain tier VOUT's track lies below CMP's.
 FIRST = {'compare': {'B': ['VOUT', 'CMP']}}
 
-# Rows laid by hand, bottom tier first: (PMOS row, NMOS row) of instance
-# names; '*' is the next part of the matched group, '~' swaps a device's
-# source and drain columns, '^' joins the last column of the device before
-# to its own first column on Metal1 (one stub for both, away from the
-# other net's column), '{' moves the stub of its first column JOG to the
-# left, off the device's other column, '+N' leaves N um before the next
-# device. The
-# compare's clock logic has the bottom tier to itself; the gain inverter and
-# the equaliser stand above it alone, so VOUT stays in one short channel and
-# only EQ and EQ_B cross the substrate bar; the compare pair's arrays stand
-# above them, where no clock net goes.
-PLAN = {'compare': [
-    (['M23', 'M20', 'M19', 'M17', 'M15', 'M13', 'M11'],
-     ['M24', 'M22', 'M21', 'M18', 'M16', 'M14', 'M12']),
-    (['+4.5', '{M10', '^~M7'], ['+4.5', '{~M9', '^~M8']),
-    (['M4'], ['*']),
-    (['M25'], ['*']),
-    ([], ['*']),
-    ([], ['*'])]}
+# Rows, bottom tier first: PMOS row and NMOS row of instance names; every MOS
+# of the cell is named once (the diode excepted). '*' is the next part of
+# the matched group, '=' draws a device's repeated units as one array with a
+# dummy finger at each end, '~' swaps a device's source and drain columns,
+# '^' joins the last column of the device before to its own first column on
+# Metal1 (one stub for both, away from the other net's column), '{' moves
+# the stub of its first column JOG to the left, off the device's other
+# column, '+N' leaves N um before the next device. Devices that touch a
+# high-impedance net stand at the end of their row. The compare's clock
+# logic has the bottom tier to itself; the gain inverter and the equaliser
+# stand above it alone, so VOUT stays in one short channel and only EQ and
+# EQ_B cross the substrate bar; the compare pair's arrays stand above them,
+# where no clock net goes.
+PLAN = {
+    'detect': [('M1 M3', 'M2')],
+    'rangesw': [('MP1 MP2 MP3', 'MN1 MN2 MN3')],
+    'compare': [
+        ('M23 M20 M19 M17 M15 M13 M11', 'M24 M22 M21 M18 M16 M14 M12'),
+        ('+4.5 {M10 ^~M7', '+4.5 {~M9 ^~M8'),
+        ('=M4', '*'),
+        ('=M25', '*'),
+        ('', '*'),
+        ('', '*')],
+    'latch': [('MP12 MP2 MP3 MP4 MP5 MP6 MP7 MP8 MP9 MP10 MP11 MP1',
+               'MN12 MN2 MN3 MN5 MN4 MN7 MN6 MN8 MN10 MN9 MN11 MN1')]}
+
+# The resistor string of detect: rows of serpentine below the body's rows
+STRING_FOLDS = 3
+
+# Core floorplan (um)
+BRIDGE = 2.6            # bridge ring below y 0: bottom bar, VDET track, top bar
+BRIDGE_Y = -1.3         # the bridge's VDET track
+ARM_GAP = 1.0           # a diode half's ring to the body's, and to the compare's at least
+CELL_GAP = 1.0          # rangesw and latch above the diode halves
 
 
 def size(dev):
     p = dev['params']
     return PCELL[dev['model']], p['w'], p['l'], int(p.get('ng', 1))
-
-
-def device_item(dev):
-    model, w, l, ng = size(dev)
-    d, g, s = dev['nodes'][:3]
-    return (model, {'w': w, 'l': l, 'ng': ng},
-            [s if i % 2 == 0 else d for i in range(ng + 1)], [g] * ng)
 
 
 def array_item(units, dummies=True):
@@ -516,93 +528,33 @@ def array_item(units, dummies=True):
             columns, gates)
 
 
-def mos_rows(cell, devices, tiers, width):
-    """PMOS and NMOS items of each tier, bottom tier first.
-
-    Devices alike in size and nets are one array. The matched group is cut
-    into one array a tier, the arrays one above the other and aligned; the
-    other items fill the tiers in order, each to the width of the widest,
-    so a tier may hold no PMOS."""
-    pmos, nmos = [], []
-    for name, dev in devices.items():
-        if dev['model'] in PCELL:
-            (pmos if 'pmos' in dev['model'] else nmos).append(dev)
-    quiet = set(SENSITIVE.get(cell, []))
-
-    def late(dev):
-        return bool(quiet & set(dev['nodes'][:3]))
-    pmos.sort(key=late)
-    nmos.sort(key=late)
-    gate = MATCHED.get(cell)
-    group = [dev for dev in nmos if dev['nodes'][1] == gate]
-
-    def items(devs):
-        """One item a device, and one a set of alike devices."""
-        out, done = [], []
-        for dev in devs:
-            if any(dev is d for d in done):
-                continue
-            key = (size(dev), frozenset(dev['nodes'][:4]))
-            alike = [d for d in devs if (size(d), frozenset(d['nodes'][:4])) == key]
-            done += alike
-            out.append(array_item(alike, False) if len(alike) > 1 else device_item(dev))
-        return out
-    pmos = items(pmos)
-    rest = items([dev for dev in nmos if not any(dev is g for g in group)])
-    if tiers == 1:
-        return [(pmos, rest + ([array_item(group)] if group else []))]
-
-    per = -(-len(group) // tiers)
-    arrays = [[array_item(group[i * per:(i + 1) * per])] if group[i * per:(i + 1) * per] else []
-              for i in range(tiers)]
-    array_width = max([width(a[0]) + GAP for a in arrays if a] + [0])
-    widest = max(array_width + sum(width(i) + GAP for i in rest) / tiers,
-                 sum(width(i) + GAP for i in pmos) / tiers, array_width)
-
-    def fill(row, room):
-        """Items into tiers in order, the next tier once one is full."""
-        parts, used, k = [[] for _ in range(tiers)], 0.0, 0
-        for item in row:
-            if used and used + width(item) > room + 0.01 and k < tiers - 1:
-                k, used = k + 1, 0.0
-            parts[k].append(item)
-            used += width(item) + GAP
-        return parts
-    tiered = zip(fill(pmos, widest), [n + a for n, a in zip(fill(rest, widest - array_width),
-                                                            arrays)])
-    return [(p, n) for p, n in tiered if p or n]
-
-
 def planned_rows(cell, devices):
     """PMOS and NMOS items of each tier from PLAN; every MOS used once."""
     gate = MATCHED.get(cell)
     group = [d for d in devices.values() if 'nmos' in d['model'] and d['nodes'][1] == gate]
-    parts = sum(n.count('*') for _, n in PLAN[cell])
-    per = -(-len(group) // parts)
+    plan = [(p.split(), n.split()) for p, n in PLAN[cell]]
+    parts = sum(n.count('*') for _, n in plan)
+    per = -(-len(group) // parts) if parts else 0
     chunks = [group[i * per:(i + 1) * per] for i in range(parts)]
-    used = [id(d) for d in group]
+    used = [id(d) for d in group + diode_units(cell, devices)]
 
     def item(name):
         if name == '*':
             return array_item(chunks.pop(0))
         if name.startswith('+'):
             return ('space', {'w': float(name[1:])}, [], [])
-        jog = name.startswith('{')
-        name = name.lstrip('{')
-        strap = name.startswith('^')
-        flip = name.lstrip('^').startswith('~')
-        name = name.lstrip('^~')
+        marks = name[:len(name) - len(name.lstrip('={^~'))]
+        name = name[len(marks):]
         devs = [d for n, d in devices.items() if re.sub(r'\[\d+\]$', '', n) == name]
         if not devs:
             raise SystemExit('%s: no device %s' % (cell, name))
         used.extend(id(d) for d in devs)
-        model, params, columns, gates = array_item(devs, False) if len(devs) > 1 else device_item(devs[0])
-        if flip:
+        model, params, columns, gates = array_item(devs, '=' in marks)
+        if '~' in marks:
             columns, gates = columns[::-1], gates[::-1]
-        if strap:
-            columns = ['^' + columns[0]] + columns[1:]
-        if jog:
-            columns = ['{' + columns[0]] + columns[1:]
+        for mark in '^{':
+            if mark in marks:
+                columns = [mark + columns[0]] + columns[1:]
         return model, params, columns, gates
 
     def row(names):
@@ -613,13 +565,11 @@ def planned_rows(cell, devices):
                 before[2][-1] = '<' + before[2][-1]
                 it[2][0] = '>' + it[2][0][1:]
         return items
-    rows = [(row(p), row(nm)) for p, nm in PLAN[cell]]
+    rows = [(row(p), row(n)) for p, n in plan]
     left = [n for n, d in devices.items() if d['model'] in PCELL and id(d) not in used]
     if left or sorted(used) != sorted(set(used)):
         raise SystemExit('%s: placement plan leaves out or repeats %s' % (cell, left))
     return rows
-
-
 def odd_parts(segments, folds):
     """A segment count cut into folds odd counts, as equal as can be."""
     base = segments // folds
@@ -635,7 +585,7 @@ def odd_parts(segments, folds):
     return parts
 
 
-def resistor_string(c, devices, x0, y0, folds=1, channel_above=False):
+def resistor_string(c, devices, x0, y0, folds):
     """rppd devices in netlist order: one string, folded into rows.
 
     The bent device is the kit PCell's serpentine. Folded, it is that many
@@ -654,16 +604,14 @@ def resistor_string(c, devices, x0, y0, folds=1, channel_above=False):
 
     def size(p, b):
         return {'w': p['w'], 'l': p['l'], 'b': b, 'ps': '%gu' % ps}
-    bent = [(n, d) for n, d in res if int(d['params'].get('b', 0)) > 0]
+    bent = [d for n, d in res if int(d['params'].get('b', 0)) > 0]
     straight = [(n, d) for n, d in res if int(d['params'].get('b', 0)) == 0]
-    if len(bent) > 1:
-        raise SystemExit('%s: more than one bent rppd' % c.name)
-    parts = [int(bent[0][1]['params']['b']) + 1] if bent else []
-    if bent and folds > 1:
-        parts = odd_parts(parts[0], folds)
-        if parts is None:
-            return None
-    rows = max(len(parts), 1)
+    if len(bent) != 1:
+        raise SystemExit('%s: the string needs one bent rppd' % c.name)
+    bent = bent[0]
+    parts = odd_parts(int(bent['params']['b']) + 1, folds)
+    if parts is None:
+        raise SystemExit('%s: no %d rows of odd segment counts' % (c.name, folds))
     dummy = size(first, 0)
 
     def heads_of(params, mirror):
@@ -679,40 +627,35 @@ def resistor_string(c, devices, x0, y0, folds=1, channel_above=False):
     links = []
     y = y0
     prev_end = None
-    for r in range(rows):
-        mirror = (rows - 1 - r) % 2 == 1
-        if parts:
-            params = size(bent[0][1]['params'], parts[r] - 1)
-            start, end = heads_of(params, mirror)
-            dy = y - min(start.bottom, end.bottom)
-            if prev_end is None:
-                dx = -start.left
-            else:
-                dx = prev_end.center().x - start.center().x
-                links.append((prev_end, moved(start, dx, dy)))
-            nets = [bent[0][1]['nodes'][0] if r == 0 else None,
-                    bent[0][1]['nodes'][1] if r == rows - 1 else None]
-            placed.append((params, mirror, dx, dy, moved(start, dx, dy), moved(end, dx, dy), nets))
-            prev_end = placed[-1][5]
-        row = [placed[-1]] if parts else []
-        if r == rows - 1:
-            for name, dev in straight:
-                params = size(dev['params'], 0)
-                start, end = heads_of(params, False)
-                if row:
-                    last = row[-1][5]
-                    at_top = last.bottom > row[-1][4].bottom + 1
-                    dy = last.top - end.top if at_top else last.bottom - start.bottom
-                    dx = max(h.right for h in (row[-1][4], row[-1][5])) + RES_GAP - start.left
-                else:
-                    at_top, dy, dx = True, y - start.bottom, -start.left
-                nodes = list(dev['nodes'][:2])
-                shared = set().union(*(set(d['nodes'][:2]) for n, d in res if n != name))
-                # the node shared with the string goes to the head level with it
-                if (nodes[0] in shared) == at_top:
-                    nodes.reverse()
-                placed.append((params, False, dx, dy, moved(start, dx, dy), moved(end, dx, dy), nodes))
-                row.append(placed[-1])
+    for r, count in enumerate(parts):
+        mirror = (folds - 1 - r) % 2 == 1
+        params = size(bent['params'], count - 1)
+        start, end = heads_of(params, mirror)
+        dy = y - min(start.bottom, end.bottom)
+        if prev_end is None:
+            dx = -start.left
+        else:
+            dx = prev_end.center().x - start.center().x
+            links.append((prev_end, moved(start, dx, dy)))
+        nets = [bent['nodes'][0] if r == 0 else None,
+                bent['nodes'][1] if r == folds - 1 else None]
+        placed.append((params, mirror, dx, dy, moved(start, dx, dy), moved(end, dx, dy), nets))
+        prev_end = placed[-1][5]
+        row = [placed[-1]]
+        for name, dev in (straight if r == folds - 1 else []):
+            params = size(dev['params'], 0)
+            start, end = heads_of(params, False)
+            last = row[-1][5]
+            at_top = last.bottom > row[-1][4].bottom + 1
+            dy = last.top - end.top if at_top else last.bottom - start.bottom
+            dx = max(h.right for h in (row[-1][4], row[-1][5])) + RES_GAP - start.left
+            nodes = list(dev['nodes'][:2])
+            shared = set().union(*(set(d['nodes'][:2]) for n, d in res if n != name))
+            # the node shared with the string goes to the head level with it
+            if (nodes[0] in shared) == at_top:
+                nodes.reverse()
+            placed.append((params, False, dx, dy, moved(start, dx, dy), moved(end, dx, dy), nodes))
+            row.append(placed[-1])
         # a dummy segment at each end of the row
         lo = min(min(e[4].left, e[5].left) for e in row)
         hi = max(max(e[4].right, e[5].right) for e in row)
@@ -764,7 +707,7 @@ def resistor_string(c, devices, x0, y0, folds=1, channel_above=False):
                 continue
             seen[key] = head
             if not stub(net, head):
-                return None     # two nets' heads in one column: not this fold
+                raise SystemExit('%s: two nets\' heads in one column' % c.name)
     # each dummy's heads joined along it, and to VSS from the head nearer the
     # channel where that column is free, else through a P+ substrate tie
     # beside its outer edge (a floating dummy leaves ngspice a singular node)
@@ -776,7 +719,7 @@ def resistor_string(c, devices, x0, y0, folds=1, channel_above=False):
                                key=lambda h: h.bottom)
             middle = low.center().x
             c.box('Metal1', middle - 0.2, low.bottom, middle + 0.2, high.top)
-            head = high if channel_above else low
+            head = high     # the channel is above the string
             if not stub('VSS', head):
                 side = -1 if middle < middle_x else 1
                 edge = head.left if side < 0 else head.right
@@ -792,12 +735,13 @@ def resistor_string(c, devices, x0, y0, folds=1, channel_above=False):
     return right, top
 
 
-def build(ly, cell, folder, counts=None, string='beside', tiers=1, folds=1):
-    """Draw one cell. Channel heights come from a first pass (counts=None).
 
-    A resistor string, in folds rows, stands beside the rows of devices or
-    below the first channel C. The rows of devices come in tiers, one above
-    the other. Returns None for a form that the cell cannot take."""
+
+def build(ly, cell, folder, counts=None, drop=None):
+    """Draw one cell's body; channel heights come from a first pass
+    (counts=None), which returns no cell. drop, a net and a y below the
+    ring, adds a Metal2 stub from the net's track in the first channel C
+    down to that y, in the middle of the string, where it has no metal."""
     ports, devices = netlist(cell, folder)
     for name, dev in devices.items():
         if dev['model'] not in PCELL and dev['model'] != 'rppd':
@@ -805,21 +749,12 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1, folds=1):
                              % (cell, name, dev['model']))
     c = Cell(ly, cell)
     counts = counts or {}
-    if cell in PLAN:
-        rows = planned_rows(cell, devices)
-    else:
-        rows = mos_rows(cell, devices, tiers, lambda item: c.pcell(item[0], item[1])[1].width())
-    x0 = RING + 1.2
-    y = RING + 1.2
-    res_right, res_top = x0, y
-    if string == 'below':
-        res_right, res_top = resistor_string(c, devices, x0, y, folds, True) or (None, None)
-        if res_top is None:
-            return None, None
-        if res_top > y:
-            y = res_top + 0.9
+    rows = planned_rows(cell, devices)
+    x0 = y = RING + 1.2
+    res_right, res_top = resistor_string(c, devices, x0, y, STRING_FOLDS)
+    if res_top > y:
+        y = res_top + 0.9
     base, ties, implants, bars = {}, [], [], []
-    right = x0
 
     def is_array(row):
         return row and len(row[-1][3]) > 2 and row[-1][3][1] == MATCHED.get(cell)
@@ -828,20 +763,18 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1, folds=1):
         # channel C: NMOS gates, and on the first tier the string's heads
         base['C%d' % tier] = y
         c_top = y + (counts.get('C%d' % tier, 1) - 1) * PITCH
-        if string == 'beside' and tier == 0:
-            # the string stands left of the rows, above channel C
-            res_right, res_top = resistor_string(c, devices, x0, c_top + 0.9, folds) or (None, None)
-            if res_top is None:
-                return None, None
-            if res_top > c_top + 0.9:
-                x0 = res_right + 2.8     # room for a dummy's substrate tie
         n_height = max([c.pcell(item[0], item[1])[1].height() for item in nmos
                         if item[0] != 'space'] + [0.3])
         y_n = c_top + 0.6 + n_height + GATE_CONT
-        # the arrays of a split group stand one above the other
-        last_at = (max(c.starts(n[:-1], x0)[1] + GAP for _, n in rows if is_array(n))
-                   if arrays and is_array(nmos) else None)
-        n_right, _ = c.row(nmos, y_n, False, x0, tier, last_at)
+        # the arrays of a split group stand one above the other, in the
+        # middle of the widest row
+        last_at = None
+        if arrays and is_array(nmos):
+            widest = max(c.starts(row, x0)[1] for pair in rows for row in pair)
+            span = c.pcell(nmos[-1][0], nmos[-1][1])[1].width()
+            last_at = grid(max([c.starts(n[:-1], x0)[1] + GAP for _, n in rows if is_array(n)]
+                               + [(x0 + widest - span) / 2]))
+        c.row(nmos, y_n, False, x0, tier, last_at)
 
         # channel B between the rows, channel A above the PMOS row
         base['B%d' % tier] = y_n + 1.0
@@ -856,13 +789,15 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1, folds=1):
             tie_y = base['A%d' % tier] + (counts.get('A%d' % tier, 1) - 1) * PITCH + 0.8
             ties.append((tie_y, y_p, p_right))
             implants.append((y_p, p_height, p_right))
-            right = max(right, p_right)
             top = tie_y + 1.0 + 0.4
-        right = max(right, n_right)
         if tier < len(rows) - 1:
             # a substrate tie between tiers keeps the ties within 20 um
             bars.append(top + 0.6)
             y = bars[-1] + RING + 1.0
+    if drop:
+        net, y_drop = drop
+        c.drop_x = grid((x0 + res_right) / 2)
+        c.terms.append(('C0', net, c.drop_x, y_drop, 'Metal2'))
     c.x_min = RING + 1.0
     risers = c.route(base, ports, {'VDD': [t[0] + 0.5 for t in ties], 'VSS': [RING / 2]})
     if c.counts != counts:
@@ -881,64 +816,170 @@ def build(ly, cell, folder, counts=None, string='beside', tiers=1, folds=1):
         c.box('NWell', left - 0.5, y_p - 0.6, right + 0.5, tie_y + 1.0 + 0.4)
     box = c.cell.dbbox()
     ring_right = box.right + 0.8 + RING
-    c.ptap_ring(0, 0, ring_right, max(box.top, res_top) + 0.8 + RING)
+    c.ring = (0, 0, ring_right, max(box.top, res_top) + 0.8 + RING)
+    c.ptap_ring(*c.ring)
     for bar in bars:
         c.ptap_bar(x0 - 0.3, bar, ring_right - RING, bar + RING)
     return c, counts
 
 
-def shelves(choices):
-    """Cells on shelves, bottom up, each shelf a row of columns of one or two
-    cells, and the form of each cell: the arrangement that best fits the
-    80 x 50 um budget."""
-    import itertools
-    best = None
-    forms = [[(cell, form) for form in choices[cell]] for cell in CELLS]
-    for pick in itertools.product(*forms):
-        sizes = {cell: choices[cell][form] for cell, form in pick}
-        for order in itertools.permutations(CELLS):
-            # between neighbours: 0 beside, 1 next shelf, 2 stacked
-            for joins in itertools.product((0, 1, 2), repeat=len(order) - 1):
-                shelves = [[[order[0]]]]
-                for cell, join in zip(order[1:], joins):
-                    if join == 1:
-                        shelves.append([[cell]])
-                    elif join == 2:
-                        shelves[-1][-1].append(cell)
-                    else:
-                        shelves[-1].append([cell])
-                if any(len(col) > 2 for shelf in shelves for col in shelf):
-                    continue
-                width = max(sum(max(sizes[c][0] for c in col) for col in shelf)
-                            for shelf in shelves)
-                height = sum(max(sum(sizes[c][1] for c in col) for col in shelf)
-                             for shelf in shelves)
-                score = (max(width - 80, 0) + max(height - 50, 0), width * height)
-                if best is None or score < best[0]:
-                    best = (score, shelves, dict(pick), sizes)
-    return best[1], best[2], best[3]
+def diode_half(c, units, x_left, y_mid):
+    """Diode units as the fingers of one diffusion between two dummy
+    fingers, in a P+ ring of their own from y 0 (on the bridge) up,
+    its left side at x_left and the fingers' middle at y_mid. The diode's
+    gates and drain are joined below the active and go down on Metal2 to the
+    bridge's track; the dummies' gates and the sources are joined above it to
+    the ring. Returns the ring's box and the x of the drop to the bridge."""
+    model, params, columns, gates = array_item(units)
+    net = units[0]['nodes'][0]
+    _, abox, cols, spans, _ = c.pcell(model, params)
+    ox = grid(x_left + RING + 1.2 - abox.left)
+    oy = grid(y_mid - (abox.bottom + abox.top) / 2)
+    c.place(model, params, ox, oy)
+    bottom, top = oy + abox.bottom, oy + abox.top
+    ring = (x_left, 0, ox + abox.right + 1.2 + RING, top + 1.2 + RING)
+    c.ptap_ring(*ring)
+    xs = [grid(ox + x) for x in cols]
+    gxs = [grid(ox + (a + b) / 2) for a, b in spans]
+    yb, yt = bottom - GATE_CONT, top + GATE_CONT
+    for gate, gx, (a, b) in zip(gates, gxs, spans):
+        c.gate_contact(gx, (b - a) / 2, *((bottom, yb) if gate == net else (top, yt)))
+    on = [gx for gx, gate in zip(gxs, gates) if gate == net]
+    c.box('Metal1', min(on) - 0.13, yb - 0.18, max(on) + 0.13, yb + 0.18)
+    drain, = [x for x, n in zip(xs, columns) if n == net]     # one drain column
+    c.box('Metal1', drain - 0.12, yb, drain + 0.12, bottom + 0.3)
+    c.via(1, drain, yb)
+    c.stub('Metal2', drain, yb, BRIDGE_Y)
+    for i, gate in enumerate(gates):
+        if gate != net:
+            # a dummy: its two columns and its gate contact up to the ring
+            c.box('Metal1', xs[i] - 0.12, top - 0.3, xs[i + 1] + 0.12, ring[3] - RING + 0.1)
+    return ring, drain
 
 
-def core(out, shelves, sizes):
-    """The four cells placed on their shelves, rings touching."""
+def draw(cell, folder, drop=None, extra=None):
+    """One cell in a layout of its own: a first pass for the channel
+    heights, then the drawing and extra(c); its PCells flattened into it."""
+    scratch = db.Layout()
+    scratch.technology_name = 'sg13g2'
+    _, counts = build(scratch, cell, folder, drop=drop)
+    ly = db.Layout()
+    ly.technology_name = 'sg13g2'
+    c, _ = build(ly, cell, folder, counts, drop=drop)
+    if c is None:
+        raise SystemExit('%s: channel heights differ between passes' % cell)
+    if extra:
+        extra(c)
+    c.cell.flatten(True)
+    for other in list(ly.each_cell()):
+        if other.cell_index() != c.cell.cell_index():
+            ly.delete_cell(other.cell_index())
+    box = c.cell.dbbox()        # the ring's implant lies 0.1 beyond it
+    return ly, (box.left + 0.1, box.bottom + 0.1, box.right - 0.1, box.top - 0.1)
+
+
+def gate_centroid(ly, cell, net):
+    """Gate area (GatPoly over Activ outside the n-well, um2) of the NMOS
+    fingers whose gate is on net, and its centroid, in the cell's
+    coordinates; nets from the drawn wiring (poly less the resistor bodies,
+    contacts, metals and vias) and the port labels."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
+    wiring = (l2n.make_layer(ly.layer(*L['GatPoly']), 'poly')
+              - l2n.make_layer(ly.layer(*L['PolyRes']), 'res'))
+    l2n.register(wiring, 'wiring')
+    stack = [wiring] + [l2n.make_layer(ly.layer(*L[n]), n) for n in
+                        ('Cont', 'Metal1', 'Via1', 'Metal2', 'Via2', 'Metal3', 'Via3',
+                         'Metal4', 'Via4', 'Metal5')]
+    for layer in stack:
+        l2n.connect(layer)
+    for a, b in zip(stack, stack[1:]):
+        l2n.connect(a, b)
+    l2n.connect(stack[6], l2n.make_text_layer(ly.layer(*L['Metal3.pin']), 'labels'))
+    l2n.extract_netlist()
+    active = (db.Region(cell.begin_shapes_rec(ly.layer(*L['Activ'])))
+              - db.Region(cell.begin_shapes_rec(ly.layer(*L['NWell']))))
+    gates = (db.Region(cell.begin_shapes_rec(ly.layer(*L['GatPoly']))) & active).merged()
+    dbu = ly.dbu
+    area = sx = sy = 0.0
+    for gate in gates.each():
+        middle = gate.bbox().to_dtype(dbu).center()
+        found = l2n.probe_net(wiring, middle)
+        if found is not None and found.name == net:
+            a = gate.area() * dbu * dbu
+            area, sx, sy = area + a, sx + a * middle.x, sy + a * middle.y
+    if not area:
+        raise SystemExit('%s: no gate on %s' % (cell.name, net))
+    return area, db.DPoint(sx / area, sy / area)
+
+
+def floorplan(out, folder):
+    """Draw the four cells, write each, and place them as the floorplan at
+    the top of this file says."""
+    drawn, rings = {}, {}
+    for cell in ('rangesw', 'compare', 'latch'):
+        drawn[cell], rings[cell] = draw(cell, folder)
+    # the compare, mirrored, stands on the bridge, its NMOS arrays at the bottom
+    _, middle = gate_centroid(drawn['compare'], drawn['compare'].cell('compare'),
+                              MATCHED['compare'])
+    width, height = rings['compare'][2:]
+    y_mid, where = height - middle.y, {}
+    units = diode_units('detect', netlist('detect', folder)[1])
+
+    def halves(c):
+        # half A stands ARM_GAP right of the body; half B is its mirror image
+        # about the compare fingers' centroid, ARM_GAP or more from the compare
+        ring_a, drop_a = diode_half(c, units[:len(units) // 2], c.ring[2] + ARM_GAP, y_mid)
+        where['compare'] = ring_a[2] + ARM_GAP + max(0.0, width - 2 * middle.x)
+        x_b = grid(2 * (where['compare'] + middle.x) - ring_a[2])
+        ring_b, drop_b = diode_half(c, units[len(units) // 2:], x_b, y_mid)
+        # the bridge: a P+ ring below y 0 and in it the Metal3 track of VDET
+        c.ptap_ring(0, -BRIDGE, ring_b[2], 0)
+        c.box('Metal3', c.drop_x - 0.15, BRIDGE_Y - WIRE / 2, drop_b + 0.15, BRIDGE_Y + WIRE / 2)
+        for x in (c.drop_x, drop_a, drop_b):
+            c.via(2, x, BRIDGE_Y)
+        where['a'], where['b'] = ring_a, ring_b
+    drawn['detect'], rings['detect'] = draw('detect', folder, (DIODE[1], BRIDGE_Y), halves)
+    for cell in CELLS:
+        drawn[cell].write(os.path.join(out, cell + '.gds'))
+        print('%-8s %6.2f x %6.2f um' % (cell, rings[cell][2] - rings[cell][0],
+                                          rings[cell][3] - rings[cell][1]))
+    a, b = where['a'], where['b']
+    core(out, [('detect', db.DTrans(0, 0)),
+               ('compare', db.DTrans(db.DTrans.M0, grid(where['compare']), height)),
+               ('rangesw', db.DTrans(grid((a[0] + a[2] - rings['rangesw'][2]) / 2),
+                                     a[3] + CELL_GAP)),
+               ('latch', db.DTrans(b[0], b[3] + CELL_GAP))])
+
+
+def core(out, places):
+    """The four cells placed; the core's nets join at their ports. Prints
+    the centroids read back from the written GDS."""
     ly = db.Layout()
     for cell in CELLS:
         ly.read(os.path.join(out, cell + '.gds'))
     top = ly.create_cell('detector_core')
-    y = 0.0
-    for shelf in shelves:
-        x = 0.0
-        for column in shelf:
-            yc = y
-            for cell in column:
-                # each cell is drawn from its ring's corner at the origin
-                top.insert(db.DCellInstArray(ly.cell_by_name(cell), db.DTrans(x, yc)))
-                yc += sizes[cell][1]
-            x += max(sizes[cell][0] for cell in column)
-        y += max(sum(sizes[cell][1] for cell in column) for column in shelf)
-    ly.write(os.path.join(out, 'detector_core.gds'))
-    box = top.dbbox()
-    print('%-8s %6.2f x %6.2f um' % ('core', box.width(), box.height()))
+    for cell, trans in places:
+        # each cell is drawn from its ring's corner at the origin
+        top.insert(db.DCellInstArray(ly.cell_by_name(cell), trans))
+    path = os.path.join(out, 'detector_core.gds')
+    ly.write(path)
+    print('%-8s %6.2f x %6.2f um' % ('core', top.dbbox().width() - 0.2, top.dbbox().height() - 0.2))
+
+    # the gate areas of the diode's and the compare NMOS's fingers in the
+    # core's top cell, through their placements
+    ly = db.Layout()
+    ly.read(path)
+    found = {}
+    groups = {DIODE[0]: ('diode', DIODE[1]), 'compare': ('compare NMOS', MATCHED['compare'])}
+    for inst in ly.cell('detector_core').each_inst():
+        if inst.cell.name in groups:
+            key, net = groups[inst.cell.name]
+            area, point = gate_centroid(ly, inst.cell, net)
+            found[key] = inst.dcplx_trans * point
+            print('%s: %.2f um2 of gate, centroid at (%.3f, %.3f) um'
+                  % (key, area, found[key].x, found[key].y))
+    print('diode to compare NMOS centroid distance: %.2f um'
+          % found['diode'].distance(found['compare NMOS']))
 
 
 def picture(gds, png):
@@ -961,57 +1002,13 @@ def picture(gds, png):
     view.save_image(png, 960, 640)
 
 
-# Forms each cell may take: where its resistor string stands, how many
-# tiers of rows, how many rows of resistor; the core takes the set that fits
-FORMS = {'detect': [(string, tiers, folds) for string in ('beside', 'below')
-                    for tiers in (1, 2, 3, 4) for folds in (1, 2, 3, 4)],
-         'rangesw': [('beside', 1, 1)],
-         'compare': [('beside', len(PLAN['compare']), 1)],
-         'latch': [('beside', tiers, 1) for tiers in (1, 2)]}
-
-
-def describe(cell, form):
-    string, tiers, folds = form
-    text = '%d tier%s of rows' % (tiers, 's' if tiers > 1 else '')
-    if cell == 'detect':
-        text = 'string in %d row%s %s %s' % (folds, 's' if folds > 1 else '', string, text)
-    return text
-
-
 def main(out, folder):
     K = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout')
     sys.path.append(os.path.join(K, 'python'))
     sys.path.append(os.path.join(K, 'python', 'pycell4klayout-api', 'source', 'python'))
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
     os.makedirs(out, exist_ok=True)
-    drawn, choices = {}, {}
-    for cell in CELLS:
-        for form in FORMS[cell]:
-            string, tiers, folds = form
-            ly = db.Layout()
-            ly.technology_name = 'sg13g2'
-            scratch = db.Layout()
-            scratch.technology_name = 'sg13g2'
-            _, counts = build(scratch, cell, folder, string=string, tiers=tiers, folds=folds)
-            if counts is None:
-                continue
-            c, _ = build(ly, cell, folder, counts, string=string, tiers=tiers, folds=folds)
-            c.cell.flatten(True)
-            for other in list(ly.each_cell()):
-                if other.cell_index() != c.cell.cell_index():
-                    ly.delete_cell(other.cell_index())
-            box = c.cell.dbbox()
-            drawn[cell, form] = ly
-            choices.setdefault(cell, {})[form] = (box.width(), box.height())
-    shelves_of_cells, forms, sizes = shelves(choices)
-    if os.environ.get('LAYOUT_FORMS'):
-        for cell in CELLS:
-            for form, size in choices[cell].items():
-                print('  %-8s %6.2f x %6.2f um  %s' % ((cell,) + size + (describe(cell, form),)))
-    for cell in CELLS:
-        drawn[cell, forms[cell]].write(os.path.join(out, cell + '.gds'))
-        print('%-8s %6.2f x %6.2f um  %s' % ((cell,) + sizes[cell] + (describe(cell, forms[cell]),)))
-    core(out, shelves_of_cells, sizes)
+    floorplan(out, folder)
 
 
 if 'png' in globals():

@@ -30,16 +30,16 @@ package maytrip_detector_params;
   // Detect node intercept, V
   function automatic real detect_intercept(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.471370649e-01, -8.400598793e-04, -6.186189446e-07)
+      TT: return range_select ? temperature_term(temp, 1.471370649e-01, -8.400598962e-04, -6.186187723e-07)
                        : temperature_term(temp, 1.435069635e-01, -8.539928129e-04, -6.166860853e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.849006589e-01, -8.327280740e-04, -6.315022859e-07)
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.849006589e-01, -8.327280599e-04, -6.315020755e-07)
                                  : temperature_term(temp, 1.814617681e-01, -8.476506243e-04, -6.349759993e-07);
       SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.770489313e-01, -8.666045686e-04, -6.749078766e-07)
                                   : temperature_term(temp, 1.740210812e-01, -8.792035418e-04, -6.758673588e-07);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.205805689e-01, -8.055307273e-04, -4.671625788e-07)
-                                : temperature_term(temp, 1.160722016e-01, -8.215390660e-04, -4.763948419e-07);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.119129086e-01, -8.394092525e-04, -4.615317756e-07)
-                                 : temperature_term(temp, 1.079948701e-01, -8.531904857e-04, -4.816904439e-07);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.205805689e-01, -8.058290553e-04, -4.716152360e-07)
+                                : temperature_term(temp, 1.161417086e-01, -8.208689947e-04, -4.818776169e-07);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.118478471e-01, -8.395501477e-04, -4.614194304e-07)
+                                 : temperature_term(temp, 1.079948701e-01, -8.528257766e-04, -4.762470244e-07);
       default: return 0.0;
     endcase
   endfunction
@@ -47,16 +47,16 @@ package maytrip_detector_params;
   // Detect node slope against VDD
   function automatic real detect_slope(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 3.710359528e-02, 1.019494263e-04, 3.795321506e-08)
+      TT: return range_select ? temperature_term(temp, 3.710359528e-02, 1.019494401e-04, 3.795307419e-08)
                        : temperature_term(temp, 4.024800517e-02, 1.152121159e-04, 4.380252094e-08);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 3.779568138e-02, 1.033722743e-04, 5.518751002e-08)
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 3.779568138e-02, 1.033722626e-04, 5.518733539e-08)
                                  : temperature_term(temp, 4.065014631e-02, 1.167417173e-04, 6.518629518e-08);
       SS_COLD_RHIGH: return range_select ? temperature_term(temp, 3.807960193e-02, 1.121260449e-04, 8.459804698e-08)
                                   : temperature_term(temp, 4.071695342e-02, 1.247320435e-04, 9.678611723e-08);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 3.525105477e-02, 8.957761825e-05, -4.593314377e-08)
-                                : temperature_term(temp, 3.901658089e-02, 1.031205269e-04, -4.179155900e-08);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 3.615010952e-02, 9.817580895e-05, -5.418945276e-08)
-                                 : temperature_term(temp, 3.964832168e-02, 1.114480074e-04, -3.789002786e-08);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 3.525105477e-02, 8.980994373e-05, -4.246559928e-08)
+                                : temperature_term(temp, 3.895518504e-02, 1.025270398e-04, -3.697262135e-08);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 3.620533498e-02, 9.830623070e-05, -5.434828001e-08)
+                                 : temperature_term(temp, 3.964832168e-02, 1.110973657e-04, -4.312348576e-08);
       default: return 0.0;
     endcase
   endfunction
@@ -64,15 +64,15 @@ package maytrip_detector_params;
   // Tap fraction of VDD above the detect node at the compare input
   function automatic real tap_fraction(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.183019747e-02, -2.231960759e-07, 1.069803083e-10)
+      TT: return range_select ? temperature_term(temp, 1.183019747e-02, -2.231962136e-07, 1.069783552e-10)
                        : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.184215268e-02, -2.593897596e-07, 1.023119764e-10)
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.184215268e-02, -2.593896280e-07, 1.023139404e-10)
                                  : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
       SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.181147660e-02, -2.229617462e-07, 8.664022731e-11)
                                   : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.185533687e-02, -2.218750481e-07, 1.623206265e-10)
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.185533687e-02, -2.221041411e-07, 1.588944060e-10)
                                 : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.182277260e-02, -1.852424516e-07, 1.787246183e-10)
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.182272095e-02, -1.853292998e-07, 1.789432319e-10)
                                  : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
@@ -81,16 +81,16 @@ package maytrip_detector_params;
   // Switching point intercept, V
   function automatic real switch_intercept(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 2.469974112e-02, -6.230652798e-04, -5.925520276e-07)
-                       : temperature_term(temp, 3.831495263e-04, -5.660087986e-04, -4.986311890e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 4.896514648e-02, -5.002120029e-04, -1.454944536e-06)
-                                 : temperature_term(temp, 2.009983484e-02, -3.883108312e-04, -1.712313248e-06);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 2.656012410e-02, -5.217319510e-04, -6.419149903e-07)
-                                  : temperature_term(temp, -1.673638248e-03, -4.557146243e-04, -4.512674876e-07);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.940620462e-02, -7.069088807e-04, -4.385952490e-10)
-                                : temperature_term(temp, 1.666240003e-04, -6.060764785e-04, -7.932262065e-07);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 7.096175014e-03, -6.705889408e-04, -1.484962265e-07)
-                                 : temperature_term(temp, -1.592243775e-02, -6.240341404e-04, 1.594686316e-08);
+      TT: return range_select ? temperature_term(temp, 2.469974109e-02, -6.230651750e-04, -5.925504705e-07)
+                       : temperature_term(temp, 3.831494860e-04, -5.660087310e-04, -4.986301567e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 4.896514649e-02, -5.002116178e-04, -1.454938807e-06)
+                                 : temperature_term(temp, 2.009983457e-02, -3.883107068e-04, -1.712311341e-06);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 2.656012415e-02, -5.217315054e-04, -6.419082963e-07)
+                                  : temperature_term(temp, -1.673637985e-03, -4.557144984e-04, -4.512657053e-07);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.940620458e-02, -7.072225435e-04, -5.120135571e-09)
+                                : temperature_term(temp, 1.666239654e-04, -6.063580778e-04, -7.974291673e-07);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 7.096174985e-03, -6.795110697e-04, -2.816623300e-07)
+                                 : temperature_term(temp, -1.592243773e-02, -6.241162595e-04, 1.472119291e-08);
       default: return 0.0;
     endcase
   endfunction
@@ -98,16 +98,16 @@ package maytrip_detector_params;
   // Switching point slope against VDD
   function automatic real switch_slope(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.485769152e-01, -3.857375192e-05, 1.403451303e-07)
-                       : temperature_term(temp, 1.697691717e-01, -7.984748990e-05, 4.610909952e-08);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.559781597e-01, -1.325648410e-04, 8.051495087e-07)
-                                 : temperature_term(temp, 1.798900805e-01, -2.198181209e-04, 1.039012142e-06);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.743690557e-01, -1.102669530e-04, 1.521944897e-07)
-                                  : temperature_term(temp, 1.991735894e-01, -1.529625312e-04, -5.124506424e-08);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.253223041e-01, 2.771763880e-05, -3.331654572e-07)
-                                : temperature_term(temp, 1.413998489e-01, -5.514344150e-05, 3.164130341e-07);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.354255255e-01, -5.865470133e-07, -2.340485676e-07)
-                                 : temperature_term(temp, 1.560447945e-01, -3.637151955e-05, -4.268909338e-07);
+      TT: return range_select ? temperature_term(temp, 1.485769152e-01, -3.857378769e-05, 1.403446020e-07)
+                       : temperature_term(temp, 1.697691717e-01, -7.984749994e-05, 4.610892828e-08);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.559781597e-01, -1.325651068e-04, 8.051455564e-07)
+                                 : temperature_term(temp, 1.798900808e-01, -2.198181730e-04, 1.039011320e-06);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.743690557e-01, -1.102672920e-04, 1.521893945e-07)
+                                  : temperature_term(temp, 1.991735891e-01, -1.529625825e-04, -5.124574377e-08);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.253223042e-01, 2.796642922e-05, -3.294521631e-07)
+                                : temperature_term(temp, 1.413998489e-01, -5.488860755e-05, 3.202165143e-07);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.354255256e-01, 7.037742265e-06, -1.202532052e-07)
+                                 : temperature_term(temp, 1.560447944e-01, -3.629261155e-05, -4.257131914e-07);
       default: return 0.0;
     endcase
   endfunction
@@ -115,16 +115,16 @@ package maytrip_detector_params;
   // Dynamic offset at the compare input, V, measured nearest 27 C and held over temperature
   function automatic real dynamic_offset(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 8.995063921e-05, 0.000000000e+00, 0.000000000e+00)
-                       : temperature_term(temp, 3.168860282e-05, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.247421177e-04, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, 1.409147875e-04, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.299143713e-04, 0.000000000e+00, 0.000000000e+00)
-                                  : temperature_term(temp, 9.271494449e-05, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.794477384e-05, 0.000000000e+00, 0.000000000e+00)
-                                : temperature_term(temp, 9.291549309e-05, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 6.444374891e-05, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, 9.762626190e-05, 0.000000000e+00, 0.000000000e+00);
+      TT: return range_select ? temperature_term(temp, 9.353063070e-05, 0.000000000e+00, 0.000000000e+00)
+                       : temperature_term(temp, 9.281006088e-05, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.307973349e-04, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, 1.210811059e-04, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.381622440e-04, 0.000000000e+00, 0.000000000e+00)
+                                  : temperature_term(temp, 1.252382164e-04, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 6.208977107e-05, 0.000000000e+00, 0.000000000e+00)
+                                : temperature_term(temp, 6.122695932e-05, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 6.532379169e-05, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, 8.230621612e-05, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
   endfunction
@@ -132,16 +132,16 @@ package maytrip_detector_params;
   // Latch offset at the compare input, V, measured nearest 27 C and held over temperature
   function automatic real latch_offset(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, -7.496031774e-05, 0.000000000e+00, 0.000000000e+00)
-                       : temperature_term(temp, -4.433934980e-05, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, -2.783702229e-04, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, -2.532317700e-04, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -2.660398709e-04, 0.000000000e+00, 0.000000000e+00)
-                                  : temperature_term(temp, -2.118361218e-04, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, -3.397379840e-05, 0.000000000e+00, 0.000000000e+00)
-                                : temperature_term(temp, 3.757489238e-07, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -1.074814060e-04, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, 1.274875568e-06, 0.000000000e+00, 0.000000000e+00);
+      TT: return range_select ? temperature_term(temp, -7.854031370e-05, 0.000000000e+00, 0.000000000e+00)
+                       : temperature_term(temp, -2.897761001e-05, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, -2.844254447e-04, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, -2.655468614e-04, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -2.742877437e-04, 0.000000000e+00, 0.000000000e+00)
+                                  : temperature_term(temp, -2.708233128e-04, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, -1.381805446e-05, 0.000000000e+00, 0.000000000e+00)
+                                : temperature_term(temp, -4.791149288e-05, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 6.309885267e-06, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, -5.240859200e-06, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
   endfunction

@@ -544,6 +544,32 @@ with tempfile.TemporaryDirectory() as folder:
     check("model_bench_cache_reruns_on_change", changed[3] == 0 and not changed[2] and changed[0] != first[0]
           and "0.5" in changed[1], changed[1].strip().splitlines()[-1] if changed[1].strip() else "no output")
 
+# Static sizing search: the deck writer refuses a device under the kit's
+# minimum (the models would simulate it without a warning), and the drawn
+# sizing's static trip at tt, 27 C, 1.10 V setting agrees with
+# benches/core_static.spice on the schematic (1.1047 V)
+import trip_sizing_search  # noqa: E402
+
+SIZING_ZERO = trip_sizing_search.drawn_sizing()
+SIZING_LIMITS = trip_sizing_search.corners()
+for key, value in (("hv_w", 0.29), ("hv_l", 0.39), ("lv_w", 0.14), ("n_l", 0.12), ("tap", 0.49)):
+    try:
+        trip_sizing_search.netlist(dict(SIZING_ZERO, **{key: value}))
+        refused = ""
+    except ValueError as problem:
+        refused = str(problem)
+    check(f"sizing_search_refuses_{key}_{value:g}", "outside the kit's" in refused, refused)
+with tempfile.TemporaryDirectory() as folder:
+    tt = next(corner for corner in SIZING_LIMITS[0] if corner["name"] == "tt")
+    try:
+        found = trip_sizing_search.read_trips(trip_sizing_search.run_deck(
+            Path(folder), "tt", trip_sizing_search.deck(SIZING_ZERO, tt, [27])), "tt")
+        trip = found.get(("tt", 27.0, 0))
+    except RuntimeError as problem:
+        trip = None
+        found = problem
+    check("sizing_search_zero_agrees_with_core_static", trip is not None and abs(trip - 1.1047) <= 0.003, str(found))
+
 passed = sum(results)
 print(f"tests: {passed} passed, {len(results) - passed} failed")
 sys.exit(0 if passed == len(results) else 1)

@@ -308,6 +308,10 @@ The bench then compares the model's Icarus search with benches/trip.spice's own 
 
 A first fit with plain quadratics put the held-out trip 12.5 to 16.1 mV high at 85 °C at ff_hot_rlow and ff_hot_rhigh (design failure 57). Block runs at all five temperatures, made outside CI for the purpose (`MODEL_CHARACTERISE_ONLY=1 MODEL_TEMPERATURES=-40,0,27,85,125`, one `signoff sim ... model` run a corner), showed where: the switching point follows a quadratic in temperature within 0.05 mV at every corner, while the detect node missed it by up to 1.3 mV at 85 °C at the fast corners. The diode there runs in weak inversion at a Vdet of only 80 to 90 mV at 125 °C, some 2.5 thermal voltages, where the drain factor (1 − exp(−Vdet/UT)) of its current lifts Vdet by about 3 mV; that bend sets in between 85 and 125 °C and no quadratic through −40, 27 and 125 °C follows it. The model now adds the term −n·UT·ln(1 − exp(−Vdet/UT)) to the detect line, with the slope factor n read from the diode's own 27 °C sweep (dVdet/dln I = b·(VDD − Vdet)/(1 − b), 1.45 to 1.52 over the corners), and the line is fitted to Vdet less the term. On the same five-temperature tables this brought the held-out error at the fast corners down to 4.0 to 5.0 mV.
 
+## Diode and compare NMOS as one group
+
+The trip moves about +7.8 mV per mV of the diode's threshold and −6.5 mV per mV of the compare NMOS's, so any gradient between their sites goes straight into it, and the kit's mismatch model has no gradient term that the sigma rows could show. The first drawn core put the two arrays' centroids about 57 µm apart (design review, "Review of the drawn core, the model and the logic", U4). layout/detector_core.py now draws one written-out floorplan, with the search over cell forms removed: the compare cell is mirrored so that its four 6-finger NMOS arrays sit at its bottom; the detect cell draws its four diode fingers as two halves of two fingers, each between two dummies in one diffusion, on either side of the compare cell at the height of the compare fingers' centroid, with each half's VDET brought down to a Metal3 bridge along the core's bottom that joins the string's VDET track. Read back from the drawn GDS by `make layout`, the diode's gate area (98.79 µm²) and the compare NMOS's (33.50 µm²) have their centroids at the same point, (80.750, 21.235) µm, 0.00 µm apart. The compare's two PMOS arrays gained a dummy finger at each end. The core grew from 79.9 µm × 88.6 µm to 122.9 µm × 82.8 µm. On the redrawn core, `signoff sim signoff/maytrip.toml trip --samples 0` (extracted) lies within −1.48 to +1.71 mV of the schematic's trip at all 30 points, with dynamic offsets of −1.5 to +1.5 mV and no wrong flag; the couplings of the extraction shift stay removed (EQ to VOUT 0.007 fF, CMP to VOUT 0.36 fF in the tt extraction). Wiring load rose on PMID (7.3 to 14.2 fF, the sg13_hv dummies' gates and stubs), VCMP (41.5 to 47.8 fF) and VDET (19.3 to 31.5 fF, the bridge).
+
 ## Design failures
 
 Each entry gives what failed, its cause and the fix.
@@ -375,6 +379,8 @@ Each entry gives what failed, its cause and the fix.
 60. **The first CI run of the model over temperature took 2511 s and 218.2 CPU minutes**, against 30 minutes and 180 CPU minutes (`bash .ci/run` on a fresh clone, 8 cores). The spec check took 1296 s and the planted faults 1150 s. Cause: each planted fault reruns its row at every corner on two cores, so the two faults aimed at the model bench (range_tap_swap and model_temperature_term_dropped) ran its 6.2 CPU minutes five times each, in three rounds one after another. Fix: the trip search takes three probes over an 8 mV bracket about the static trip in place of five over 32 mV, since every clocked trip lies within 4 mV of its static one (the end probe still moves the bracket when it does not); the model bench fits its compare table in 20 mV steps, makes the clocked offset runs at 27 °C alone, and runs its decks three at a time. One model bench run then takes 205 s of CPU and 117 s at ff_hot_rhigh. Its transistor searches give the same ten trips as before to 0.1 mV; the model's own trips move by up to 1.8 mV (125 °C, 1.20 V setting: +2.00 mV against +0.24 mV), from the offsets held over temperature, and the worst held-out difference stays +7.95 mV. One extracted trip search at ss_cold_rhigh and 125 °C takes 9.3 to 10.6 s of CPU with the same trip (1.02448 V).
 61. **The second CI run of the model over temperature took 1808 s and 204.1 CPU minutes**, still over 30 minutes and 180 CPU minutes (`bash .ci/run` on a fresh clone, 8 cores; the spec check 1319 s, the planted faults 423 s, make test 148 passed, scripts/run.sh 974 s beside them). Cause: the two faults aimed at the model bench still reran all of its ngspice runs at every corner, about 4.4 CPU minutes a corner each, though a fault in the generator changes none of them and a fault in the detector's netlist only the transistor searches; every trip probe ran three 100 ns evaluations where the second already decides; and the whole-circuit bench, the longest run at about 10 CPU minutes a corner, was listed after four others and started 412 s into the spec check. Fix: the model bench keeps each ngspice run in build/model-cache under a hash of its deck and of every file that the deck reads (the kit's files and ngspice by path, size and time, comment lines left out), and reuses it when all of these are equal; the generator's fault then reran none of its ngspice runs (4 s in place of 142 s at ff_hot_rhigh, `signoff sim signoff/maytrip.toml model` on a patched copy), and two tests show a run reused after a comment changes and rerun after a value does. The trip search's probes and the model's offset probes decide on the second evaluation (220 ns runs) and the flag steps start 100 ns earlier: on this version that gave the same trip and the same flag count at all 30 trip points and all 60 mismatch samples as the CI run's third-evaluation bench (`signoff sim signoff/maytrip.toml trip`, every corner, 27.0 CPU minutes), and the model package written anew from the new offset probes moves each offset by at most 16 µV with the same worst model rows (1.12, 2.00 and 7.95 mV, `make model-package`). The whole-circuit bench is listed first.
 62. **The model's mismatch record solved 25 of 30 samples and gave a boost ratio of 1.4853.** `make model-records MODEL_RECORDS=mismatch`, first run on the model over corners and temperature. Causes: each sample's block benches are separate decks that draw their own devices, so the offset run's flag change lay up to about 100 mV of detect rail from the centre that the detect and compare decks predict, outside the offset bench's fixed 80 mV bracket, in samples 1, 4, 11, 13 and 28 (sample 11's earlier "Timestep too small" did not recur); the record read each sample's ratio as the first "TT: return" line of the package, which now holds the diode's slope factor first; and it took the new model_heldout row's "not measured" line, expected in a characterisation-only run, as a failure. Fix: the offset bench moves its bracket by its width towards the change when all seven probes agree, up to eight brackets (the nominal corners' runs keep one bracket and the committed package came out unchanged from `make model-package`); the record reads the ratio from the package's boost_ratio function, with a test; and model_heldout's line is expected like the other model rows'. The record then solved 30 of 30 samples, sigma 6.08 and 7.76 mV, boost ratio 1.2307.
+63. **The compare's sg13_hv PMOS dummies stood in LVS as an extra device.** With their gates tied to VDD, signoff's LVS kept them as a device that the schematic does not have. Fix: each dummy's gate, source and drain go to PMID, the array's edge net, as the NMOS dummies' go to VSS, and LVS drops them; this adds most of PMID's extra wiring load (section "Diode and compare NMOS as one group").
+64. **Diode halves' rings sharing a bar broke the contact rules.** Letting the diode halves' guard rings share a bar with the detect body's and the compare's put contacts too close together (Cnt.b and contact-bar errors in detect). Fix: the rings abut with bars of their own; diode half A stands 1 µm from the body and at least 1 µm from the compare.
 
 ## Run time
 
