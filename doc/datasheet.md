@@ -29,10 +29,10 @@ Blocks: detect stage, range switch, compare inverter with gain stage, strobed la
 | Temperature | −40 to 125 °C |
 | STROBE | 100 ns period, 50 % duty |
 | STROBE while WL_IN runs | required: STROBE must run while WL_IN runs. If STROBE stops, SAG holds its last value and the boost keeps following it |
-| Largest rail slew with the boost on | see below; at most 29 mV/µs at the 1.20 V setting for the drawn core as signed off, 74 mV/µs once its trip lies within the specified window, and 354 mV/µs at the 1.10 V setting (estimate) |
+| Largest rail slew with the boost on | see below; at most 29 mV/µs at the 1.20 V setting for the drawn core as signed off, 74 mV/µs once its trip lies within the specified window, and 351 mV/µs at the 1.10 V setting (estimate) |
 | Wordline load | the bench's 16 six-transistor cells with 8 fF of wire; a heavier row lowers the boosted level |
 
-**Rail slew with the boost on.** A boost that outlives the sag while the rail recovers takes WL to the boost ratio times the rising rail. The highest ratio measured is 1.2382 (boost bench, wl_peak at VDD 1.27 V, 1.5725 V at the sf process and −40 °C, a crossing outside the locked corners, `make crossings` on this version; 1.5700 V at ss_cold_rlow among them; schematic boost stage), so WL stays below the kit's 1.6 V sg13_lv limit only while VDD is below 1.2922 V during a boosted pulse. The same bound holds the boosted node under its sg13_hv devices' 1.6 V junction limit, since it peaks a few millivolts below WL. From the rail crossing the trip upward to the last boosted pulse there are at most three strobes, 300 ns: the evaluation that sees the rail back ends up to 150 ns after the crossing, SAG falls at the next STROBE rise, and the boost stage takes SAG at the next WL_IN fall. The largest slew is therefore (1.2922 V − highest trip)/300 ns: with the highest extracted 1.20 V trip of the sign-off run (1.2834 V, ff_hot_rlow, 125 °C) that is 8.8 mV in 300 ns, about 29 mV/µs; with a trip at the window's top (1.27 V), 74 mV/µs; at the 1.10 V setting (highest trip 1.1859 V), about 354 mV/µs. These are estimates from bench figures, not a simulation of each slew. The system bench's profile, which ramps the rail by about 25 mV a strobe (250 mV/µs), reached WL = 1.625 V at ff_hot_rlow (system.wl_max_v, extracted core, schematic boost stage), over the limit, as the estimate predicts.
+**Rail slew with the boost on.** A boost that outlives the sag while the rail recovers takes WL to the boost ratio times the rising rail. The highest ratio measured is 1.2382 (boost bench, wl_peak at VDD 1.27 V, 1.5725 V at the sf process and −40 °C, a crossing outside the locked corners, `make crossings` on this version; 1.5700 V at ss_cold_rlow among them; schematic boost stage), so WL stays below the kit's 1.6 V sg13_lv limit only while VDD is below 1.2922 V during a boosted pulse. The same bound holds the boosted node under its sg13_hv devices' 1.6 V junction limit, since it peaks a few millivolts below WL. From the rail crossing the trip upward to the last boosted pulse there are at most three strobes, 300 ns: the evaluation that sees the rail back ends up to 150 ns after the crossing, SAG falls at the next STROBE rise, and the boost stage takes SAG at the next WL_IN fall. The largest slew is therefore (1.2922 V − highest trip)/300 ns: with the highest extracted 1.20 V trip of the sign-off run (1.2834 V, ff_hot_rlow, 125 °C) that is 8.8 mV in 300 ns, about 29 mV/µs; with a trip at the window's top (1.27 V), 74 mV/µs; at the 1.10 V setting (highest trip 1.1869 V), about 351 mV/µs. These are estimates from bench figures, not a simulation of each slew. The system bench's profile, which ramps the rail by about 25 mV a strobe (250 mV/µs), reached WL = 1.625 V at ff_hot_rlow (system.wl_max_v, extracted core, schematic boost stage), over the limit, as the estimate predicts.
 
 ## Timing
 
@@ -50,27 +50,27 @@ From `signoff run signoff/maytrip.toml` in the CI run named in the README, at th
 
 | Figure | Limit | Worst | Where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Trip, 1.10 V setting | 1.03 to 1.17 V | 1.0245 V and 1.1859 V | ss_cold_rhigh 125 °C; ss_cold_rlow −40 °C | −15.9 mV | extracted | missed at 2 of 15 points |
+| Trip, 1.10 V setting | 1.03 to 1.17 V | 1.0245 V and 1.1869 V | ss_cold_rhigh 125 °C; ss_cold_rlow −40 °C | −16.9 mV | extracted | missed at 2 of 15 points |
 | Trip, 1.20 V setting | 1.13 to 1.27 V | 1.1180 V and 1.2834 V | ss_cold_rhigh 125 °C; ff_hot_rlow 125 °C (and 1.2726 V at −40 °C) | −13.4 mV | extracted | missed at 3 of 15 points |
-| Trip within ±40 mV of nominal (stretch) | 1.06 to 1.14 V, 1.16 to 1.24 V | as above | | −45.9 mV | extracted | missed |
-| Trip mismatch sigma, 1.10 V setting | ≤ 12 mV | 4.91 mV | tt, 30 samples | 7.09 mV | extracted | met |
-| Trip mismatch sigma, 1.20 V setting | ≤ 12 mV | 6.38 mV | tt, 30 samples | 5.62 mV | extracted | met |
+| Trip within ±40 mV of nominal (stretch) | 1.06 to 1.14 V, 1.16 to 1.24 V | as above | | −46.9 mV | extracted | missed |
+| Trip mismatch sigma, 1.10 V setting | ≤ 12 mV | 6.44 mV | tt, 30 samples | 5.56 mV | extracted | met |
+| Trip mismatch sigma, 1.20 V setting | ≤ 12 mV | 8.07 mV | tt, 30 samples | 3.93 mV | extracted | met |
 | Wrong first latched flags, 30 mV steps | 0 | 0 | all 15 points, both settings | | extracted | met |
 | Boosted WL at VDD 1.08 V, 16-cell row | 1.30 to 1.45 V | 1.3205 V (1.3317 V highest) | ss_cold_rlow and ss_cold_rhigh | 20.5 mV | schematic boost stage | met |
 | WL peak with the boost at 1.27 V | reported; below 1.6 V (own row) | 1.5700 V | ss_cold_rlow | 30.0 mV | schematic boost stage | met |
 | Boosted node peak | < 1.6 V (own row) | 1.5695 V | ff_hot_rlow | 30.5 mV | schematic boost stage | met |
 | p+ forward bias over its well | < 0.3 V (own row) | 0.1399 V | tt, 1.27 V | 160.1 mV | schematic boost stage | met |
 | Partial and stale boosted pulses | 0 (own rows) | 0 | every corner | | schematic boost stage | met |
-| Analog supply current, 1.20 V, WL_IN idle (locked row, both settings) | ≤ 10 µA | 5.240 µA (1.10 V setting), 6.610 µA (1.20 V setting) | tt | 3.39 µA | extracted core | met |
-| Supply current, 1.20 V, WL_IN pulsing every strobe, BOOST_EN low (own rows) | ≤ 10 µA | 7.458 µA (1.10 V setting), 8.828 µA (1.20 V setting) | tt | 1.17 µA | extracted core | met |
+| Analog supply current, 1.20 V, WL_IN idle (locked row, both settings) | ≤ 10 µA | 5.244 µA (1.10 V setting), 6.618 µA (1.20 V setting) | tt | 3.38 µA | extracted core | met |
+| Supply current, 1.20 V, WL_IN pulsing every strobe, BOOST_EN low (own rows) | ≤ 10 µA | 7.461 µA (1.10 V setting), 8.835 µA (1.20 V setting) | tt | 1.17 µA | extracted core | met |
 | Whole circuit, wrong strobes and bits | 0 | 0 | every corner | | extracted core | met |
-| Model trip against transistors, −40, 27 and 125 °C | ≤ 10 mV | +2.00 mV | ff_hot_rhigh, 125 °C, 1.20 V setting | 8.00 mV | model and extracted | met |
-| Model trip against transistors at 0 and 85 °C (own row) | ≤ 10 mV | +7.95 mV | ff_hot_rhigh, 85 °C, 1.20 V setting | 2.05 mV | model and extracted | met |
+| Model trip against transistors, −40, 27 and 125 °C | ≤ 10 mV | +1.70 mV | ff_hot_rlow, 125 °C, 1.10 V setting | 8.30 mV | model and extracted | met |
+| Model trip against transistors at 0 and 85 °C (own row) | ≤ 10 mV | +7.07 mV | ff_hot_rhigh, 85 °C, 1.20 V setting | 2.93 mV | model and extracted | met |
 | Sequencer bench and reset test | 0 failures | 0 | Icarus, around the tt model | | RTL and model | met |
 | Sequencer setup and hold slack, 5 % derate | ≥ 0 ns | 1.529 ns setup, 0.119 ns hold | slow (setup), fast (hold) | 1.529 ns, 0.119 ns | routed and extracted sequencer | met |
 | Sequencer routing violations | 0 | 0 | | | routed sequencer | met |
 
-The worst of the four supply currents is 8.828 µA, at the 1.20 V setting with WL_IN pulsing every strobe (VDD 1.20 V, tt, extracted core, current bench of the CI run named in the README); the setting's compare output rests near mid-rail there, since the rail sits at that setting's trip.
+The worst of the four supply currents is 8.835 µA, at the 1.20 V setting with WL_IN pulsing every strobe (VDD 1.20 V, tt, extracted core, current bench of the CI run named in the README); the setting's compare output rests near mid-rail there, since the rail sits at that setting's trip.
 
 signoff's spec table (spec/table.md) and values.csv label a row "schematic" when any cell that its bench simulates has no layout; that is the tool's definition, and its spec check prints a note naming those cells. The detector core's four cells are simulated from their extraction in every row, so the label comes from the other cells: the kit's sg13g2_buf_1 and sg13g2_buf_2 that drive EN, RSEL and EVAL and load FLAG in the trip, flag and mismatch rows; the boost stage (wlboost) with the kit's sg13g2_buf_1, sg13g2_dlygate4sd3_1 and sg13g2_or2_1 around it in the boost rows; the boost stage with sg13g2_buf_1 and sg13g2_buf_2 in the current rows; the boost stage with sg13g2_inv_1, sg13g2_buf_1, sg13g2_buf_2 and sg13g2_buf_4 in the system rows; and the boost stage, a cell of the model bench, in the model rows. The sequencer's rows read "configured", since their benches simulate no netlist. Each run's cells.spice names the netlist of every cell. The plot script checks, for every run that it reads, that detect, rangesw, compare and latch were their extractions.
 
@@ -100,7 +100,7 @@ Supply current against the rail at both settings (current bench, extracted core;
 
 ![Supply current](supply_current.png)
 
-At the 1.10 V setting the current is 3.84, 5.40, 5.24 and 6.08 µA with WL_IN idle at VDD 1.00, 1.10, 1.20 and 1.32 V, and 5.60, 7.39, 7.46 and 8.57 µA with WL_IN pulsing every strobe and BOOST_EN low; at the 1.20 V setting, 3.78, 4.62, 6.61 and 6.36 µA idle and 5.54, 6.61, 8.83 and 8.85 µA pulsing (this version). Each setting's current peaks where the rail sits at its own trip, 1.10 or 1.20 V, since the compare inverter's output then rests near mid-rail; the highest is 8.85 µA, at the 1.20 V setting with WL_IN pulsing at VDD 1.32 V, outside the row's 1.20 V.
+At the 1.10 V setting the current is 3.84, 5.40, 5.24 and 6.08 µA with WL_IN idle at VDD 1.00, 1.10, 1.20 and 1.32 V, and 5.60, 7.39, 7.46 and 8.57 µA with WL_IN pulsing every strobe and BOOST_EN low; at the 1.20 V setting, 3.78, 4.62, 6.61 and 6.36 µA idle and 5.54, 6.61, 8.83 and 8.85 µA pulsing (`make datasheet-runs` on commit 0530c20, before the core's redraw, which moved the current bench's figures at 1.20 V by at most 8 nA in the CI runs). Each setting's current peaks where the rail sits at its own trip, 1.10 or 1.20 V, since the compare inverter's output then rests near mid-rail; the highest is 8.85 µA, at the 1.20 V setting with WL_IN pulsing at VDD 1.32 V, outside the row's 1.20 V.
 
 `make datasheet-plots` draws the four plots with scripts/datasheet_plots.py from those runs (it installs matplotlib in a virtual environment under build/).
 
@@ -142,11 +142,11 @@ iverilog -g2012 model/maytrip_detector_params.sv model/maytrip_detector_equation
 
 The sequencer is not part of the model: EN, EVAL, RSEL and BOOST_EN come from rtl/maytrip_seq.sv, as in benches/seq_bench.sv. `maytrip_detector_equations::solved_trip(CORNER, rsel, temp)` gives the model's trip without a simulation. `make model-package` runs the model bench at the five corners side by side, three decks each (2 minutes 18 s on this version, with one corner's runs already in build/model-cache), and writes the package anew.
 
-The model bench's figures in the CI run named in the README (model less transistors; detector cells extracted, boost stage schematic): at the trip rows' 15 points of each setting, −1.12 to +0.82 mV at the 1.10 V setting and −0.60 to +2.00 mV at the 1.20 V setting (rows model_1v10 and model_1v20, at most 10 mV); at 0 and 85 °C, where the fit has no point, −1.77 to +7.95 mV (own row model_heldout, at most 10 mV), the largest at ff_hot_rhigh, 85 °C, 1.20 V setting. One model bench run took 168 to 183 s of CPU a corner there, three decks at a time. The model bench keeps each of its ngspice runs under build/model-cache, keyed by a hash of the deck and of every file that it reads, and reuses a run whose inputs are all equal.
+The model bench's figures in the CI run named in the README (model less transistors; detector cells extracted, boost stage schematic): at the trip rows' 15 points of each setting, −0.86 to +1.70 mV at the 1.10 V setting and −1.54 to +1.20 mV at the 1.20 V setting (rows model_1v10 and model_1v20, at most 10 mV); at 0 and 85 °C, where the fit has no point, −1.28 to +7.07 mV (own row model_heldout, at most 10 mV), the largest at ff_hot_rhigh, 85 °C, 1.20 V setting. One model bench run took 170 to 180 s of CPU a corner there, three decks at a time. The model bench keeps each of its ngspice runs under build/model-cache, keyed by a hash of the deck and of every file that it reads, and reuses a run whose inputs are all equal.
 
 The boost ratio's block bench, benches/model_boost.spice, drives the boost stage (schematic) and the 16-cell row through kit buffers from a 1.08 V rail with a 2 Ω source, gives one boosted 10 ns read pulse, and takes WL's mean over the pulse's last 2 ns, as the boost bench does; it adds 4 to 8 s of CPU to a model bench run. The ratio is 1.2307 at tt, 1.2224 at ss_cold_rlow and ss_cold_rhigh and 1.2330 at ff_hot_rlow and ff_hot_rhigh (model bench in the CI run of `signoff run` named in the README, schematic boost stage), where the boost bench gives 1.3294, 1.3205 and 1.3317 V at VDD 1.08 V, ratios of 1.2309, 1.2227 and 1.2331.
 
-`make model-records` writes two records under build/model-records/, each characterised by the model bench's block benches on the extracted detector cells. The rail record (table.md) runs the model over the whole rail at −40, 0, 27, 85 and 125 °C at each corner: 25 of 25 points with one flag change each, model trips at the trip rows' temperatures 1.0255 to 1.1865 V and 1.1185 to 1.2845 V, against the extracted trip bench's 1.0245 to 1.1859 V and 1.1180 to 1.2834 V (CI run named in the README). The mismatch record (`make model-records MODEL_RECORDS=mismatch`, mismatch.md) characterises each of the 30 mismatch samples at tt and 27 °C with signoff's fixed seeds and solves each sample's trips with the model's search in Icarus: 30 of 30 samples solved, mean 1.1042 V and 1.2055 V, sigma 6.08 mV and 7.76 mV at the 1.10 and 1.20 V settings, against 4.91 mV and 6.38 mV from the transistor mismatch rows of the CI run named in the README (the record reads them from that run's values.csv, `TRANSISTOR_VALUES`). Its samples' boost ratio is 1.2307 with a sigma of 0.0005. Each of a sample's block benches is its own deck and draws its own devices; the offsets are taken against the other decks' lines, so the model's trip is that of the offset run's devices wherever the decks' line slopes agree, and its sigma is that of other draws than the transistor rows'. Both records are from this version (model, extracted detector cells).
+`make model-records` writes two records under build/model-records/, each characterised by the model bench's block benches on the extracted detector cells. The rail record (table.md) runs the model over the whole rail at −40, 0, 27, 85 and 125 °C at each corner: 25 of 25 points with one flag change each, model trips at the trip rows' temperatures 1.0255 to 1.1865 V and 1.1185 to 1.2845 V, against that version's extracted trip bench, 1.0245 to 1.1859 V and 1.1180 to 1.2834 V (CI run of 0530c20). The mismatch record (`make model-records MODEL_RECORDS=mismatch`, mismatch.md) characterises each of the 30 mismatch samples at tt and 27 °C with signoff's fixed seeds and solves each sample's trips with the model's search in Icarus: 30 of 30 samples solved, mean 1.1042 V and 1.2055 V, sigma 6.08 mV and 7.76 mV at the 1.10 and 1.20 V settings, against 4.91 mV and 6.38 mV from the transistor mismatch rows of the CI run of 0530c20 (the record reads them from a run's values.csv, `TRANSISTOR_VALUES`). Its samples' boost ratio is 1.2307 with a sigma of 0.0005. Each of a sample's block benches is its own deck and draws its own devices; the offsets are taken against the other decks' lines, so the model's trip is that of the offset run's devices wherever the decks' line slopes agree, and its sigma is that of other draws than the transistor rows'. Both records are from commit 0530c20, before the core was redrawn as one common-centroid group, and were not rerun on the redrawn core (model, extracted detector cells of that version).
 
 ## Open items
 

@@ -244,6 +244,10 @@ CMP is driven by the fixed, weak compare pair, so a kick costs the same whatever
 
 The trip rows stay in signoff/pending with the three attempts and their best figure: the extracted core of the second cut, which is the drawn one.
 
+## Fourth attempt at the trip window
+
+`make sizing-search` (scripts/trip_sizing_search.py, committed) reruns the static search of the second and third attempts as a differential evolution over static decks of the schematic at the five corners, −40, 27 and 125 °C and both settings, with two new freedoms: rppd source degeneration of the compare NMOS and a compare PMOS sized down towards weak inversion. It holds every device at or above the kit's minimum W and L, the mismatch estimate at 8 mV and the supply current row under 10 µA. Of 1,500 candidates, three pass the adoption rule (all 30 points inside both windows with at least 5 mV to each edge). The best, with 17 rppd segments (about 30 kΩ) under a shorter 0.49/0.97 µm compare NMOS, long sg13_hv and sg13_lv PMOS halves (0.81/8.47 and 0.63/8.78 µm), five diode fingers of 7.8/7.38 µm and a 90-segment string, is predicted at 1.0412 to 1.1588 V and 1.1415 to 1.2579 V, 11.2 mV from the nearest edge, with S 0.20 and 0.19 at tt against 0.13 and 0.10, and a mismatch estimate of 4.5 and 4.9 mV. It is not adopted yet: it must be drawn, with the common-centroid group redrawn for five diode fingers, and judged by the trip and mismatch rows on its extraction; until then cells/ keep the drawn sizing. Its figures are in doc/trip-attempts/fourth-attempt.md.
+
 ## Extraction shift removed
 
 The compare was redrawn (layout/detector_core.py, placement and routing only) so that the clock lines no longer reach the slow nodes: the delay chain, NOR and EQ inverter sit alone in the bottom tier; the gain stage and the equaliser sit in the tier above, so VOUT lives in one short channel and only EQ and EQ_B cross the substrate bar; the compare arrays and both PMOS halves stand above, where no clock net goes. Clock risers keep 1.5 µm from the wiring of CMP, VCMP, PMID and VOUT, a VSS track runs between clock and sensitive tracks where a channel holds both, and each equaliser device's VOUT column joins the gain device's on Metal1. Coupling read from the compare's extraction, before and after: EQ–VOUT 1.251 to 0.007 fF, CMP–VOUT 1.501 to 0.358 fF, PMID–VOUT 0.956 to 0 fF, EQ–PMID 0.947 to 0 fF, CMP–DLY4 0.156 to 0 fF; VOUT's wiring 7.15 to 0.88 fF in all. The core became 79.9 µm × 88.6 µm (was 86.1 µm × 88.6 µm).
@@ -396,3 +400,5 @@ The CI run of the version with the interlocked boost stage, the redrawn compare 
 The CI run of commit caea1e6, the model over corners and temperature with the fixes of failures 60 and 61 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), took 1415 s and 148.9 CPU minutes, against 1800 s and 180 CPU minutes: scripts/run.sh 847 s in its own clone beside the rest (exit 0); make test 150 passed; signoff/maytrip.toml's spec check 1136 s, with the whole-circuit bench's first run folder written at its start and the trip bench's 54 s later; its four planted faults 226 s, the generator's fault reusing all 19 ngspice runs of each corner's model bench and the tap fault 9 of 19; the model bench 186 to 218 s of CPU a corner. Both configurations ended SIGNOFF OPEN with only listed rows open.
 
 The CI run of commit 0530c20, which adds the model records' fixes (design failure 62) and one test, took 1262 s and 134.3 CPU minutes: scripts/run.sh 747 s, make test 151 passed, the spec check 1010 s and the planted faults 196 s, the model bench 168 to 183 s of CPU a corner; every row of its values.csv has the same count of values, lowest and highest as in caea1e6, and both configurations ended SIGNOFF OPEN with only listed rows open.
+
+The CI run of commit edfb0b6, with the core redrawn as one common-centroid group and the model package written from it, took 1318 s and 137.1 CPU minutes: scripts/run.sh 775 s, make test 157 passed, the spec check 1036 s and the planted faults 179 s, the model bench 170 to 180 s of CPU a corner; both configurations ended SIGNOFF OPEN with only listed rows open. On the redrawn core the trip rows gave 1.0245 to 1.1869 V and 1.1180 to 1.2834 V, and the trip sigma 6.44 and 8.07 mV, against 4.91 and 6.38 mV before the redraw (still within 12 mV); the cause of that change was not investigated.
