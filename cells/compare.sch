@@ -12,24 +12,28 @@ C {iopin.sym} -400 -180 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -160 0 0 {name=p3 lab=EVAL}
 C {ipin.sym} -400 -140 0 0 {name=p4 lab=VCMP}
 C {opin.sym} -400 -120 0 0 {name=p5 lab=VOUT}
-C {sg13g2_pr/sg13_hv_pmos.sym} 660 0 0 0 {name=M4[5:0] l=3.29u w=0.33u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 0 0 0 {name=M4[5:0] l=4.24u w=0.41u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -30 0 1 {name=l18 lab=PMID}
 C {lab_pin.sym} 640 0 0 0 {name=l19 lab=VCMP}
 C {lab_pin.sym} 680 30 0 1 {name=l20 lab=CMP}
 C {lab_pin.sym} 680 0 0 1 {name=l21 lab=VDD}
-T {Compare PMOS, six matched fingers: thick oxide, its -1.0 mV/K threshold drift sets r and the temperature balance} 690 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -160 0 0 {name=M25[5:0] l=3.9u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Compare PMOS, six matched fingers (10 um2): thick oxide, its threshold drift sets r and the temperature balance; half the search's W and L, since its gate charge kicked VCMP at a rail step and the flag came a strobe late} 690 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -160 0 0 {name=M25[5:0] l=4.39u w=0.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -190 0 1 {name=l100 lab=VDD}
 C {lab_pin.sym} 640 -160 0 0 {name=l101 lab=VCMP}
 C {lab_pin.sym} 680 -130 0 1 {name=l102 lab=PMID}
 C {lab_pin.sym} 680 -160 0 1 {name=l103 lab=VDD}
-T {Compare PMOS, thin-oxide half in series, six narrow fingers: its large ss shift and small drift trim the trip's temperature slope} 690 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M5[23:0] l=2.97u w=0.47u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Compare PMOS, thin-oxide half in series, six fingers (8 um2): its ss shift and small drift trim the trip's corner and temperature balance; scaled with the hv half} 690 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M5[23:0] l=0.97u w=0.49u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l22 lab=CMP}
 C {lab_pin.sym} 860 0 0 0 {name=l23 lab=VCMP}
-C {lab_pin.sym} 900 30 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 900 30 0 1 {name=l24 lab=NSRC}
 C {lab_pin.sym} 900 0 0 1 {name=l25 lab=VSS}
-T {Compare NMOS, 24 matched fingers (33 um2): part-narrow, so its corner shift cancels the diode's; area for the trip mismatch} 910 40 0 0 0.15 0.15 {}
+T {Compare NMOS, 24 matched fingers (11 um2): short, so its gm is large and the degeneration below sets the branch; narrow, so its corner shift cancels the diode's} 910 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=RS w=1e-6 l=6.88e-6 model=rppd body=VSS spiceprefix=X b=16 m=1}
+C {lab_pin.sym} 1100 -30 0 1 {name=l26 lab=NSRC}
+C {lab_pin.sym} 1100 30 0 1 {name=l27 lab=VSS}
+T {Source degeneration, 17 segments of 6.88 um, about 30 kOhm: the compare's switching point then rises with the rail about twice as fast against VCMP (S 0.20 and 0.19 against 0.13 and 0.10), which shrinks every term of the trip spread} 1130 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=M7 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} -20 160 0 0 {name=l31 lab=CMP}

@@ -10,17 +10,19 @@
 #                                                              picture (make layout-png)
 #
 # Floorplan, left to right: detect body | diode half A, rangesw above |
-# compare, mirrored | diode half B, latch above; all stand on the detect
+# compare | diode half B, latch above; all stand on the detect
 # bridge, a P+ ring along the bottom that carries VDET on Metal3. The diode
 # and the compare NMOS are one common-centroid group: the compare's 24
 # fingers stand in four arrays, one above the other, and the diode's four in
 # two halves of two, either side of them at the height of their centroid,
 # mirror images about it. Every array has a dummy finger at each end. The
-# compare is mirrored so that its arrays stand next to the bridge and its
-# clock logic farthest from the diode.
+# compare's bottom tiers hold its arrays, next to the bridge, above its
+# source degeneration resistor, and its top tier the clock logic, farthest
+# from the diode and from the resistor.
 #
 # Each body is built from the bottom up: substrate ring (P+ tie, VSS),
-# detect's resistor string, then a tier at a time channel C (NMOS gate nets),
+# the cell's rppd (detect's string and tap, the compare's source
+# degeneration), then a tier at a time channel C (NMOS gate nets),
 # NMOS row, channel B (drain and source nets), PMOS row in one n-well,
 # channel A (PMOS gate nets) and n-well tie (VDD). Channels hold Metal3
 # tracks; a net in more than one channel is joined by a Metal5 riser.
@@ -447,9 +449,10 @@ def diode_units(cell, devices):
 
 # High-impedance nets: their tracks keep the tracks beside them empty. CMP is
 # the compare stage's output and VOUT the gain stage's, which a clock track
-# beside them would kick; PMID is the node between the compare PMOS halves.
+# beside them would kick; PMID is the node between the compare PMOS halves
+# and NSRC the compare NMOS's sources on their 30 kOhm degeneration.
 SENSITIVE = {'detect': ['VDET', 'TAP_HI'], 'rangesw': ['VCMP'],
-             'compare': ['CMP', 'VCMP', 'VOUT', 'PMID'], 'latch': ['VOUT']}
+             'compare': ['CMP', 'VCMP', 'VOUT', 'PMID', 'NSRC'], 'latch': ['VOUT']}
 
 # Clock nets: their risers keep CLEAR of the sensitive nets' wiring, and a
 # VSS track parts their tracks from the sensitive ones in a shared channel.
@@ -473,26 +476,31 @@ FIRST = {'compare': {'B': ['VOUT', 'CMP']}}
 # Metal1 (one stub for both, away from the other net's column), '{' moves
 # the stub of its first column JOG to the left, off the device's other
 # column, '+N' leaves N um before the next device. Devices that touch a
-# high-impedance net stand at the end of their row. The compare's clock
-# logic has the bottom tier to itself; the gain inverter and the equaliser
-# stand above it alone, so VOUT stays in one short channel and only EQ and
-# EQ_B cross the substrate bar; the compare pair's arrays stand above them,
-# where no clock net goes.
+# high-impedance net stand at the end of their row. The compare pair's
+# arrays fill the bottom tiers, where no clock net goes, with the source
+# degeneration resistor below them, so NSRC's tracks share channel C0 with
+# VCMP alone (beside the clock tier, DLY1 and EQ put 0.4 and 0.15 fF on
+# NSRC and moved the extracted trip by up to +6.7 mV); the gain inverter and
+# the equaliser stand above the arrays alone, so VOUT stays in one short
+# channel and only EQ and EQ_B cross the substrate bar; the clock logic has
+# the top tier to itself.
 PLAN = {
     'detect': [('M1 M3', 'M2')],
     'rangesw': [('MP1 MP2 MP3', 'MN1 MN2 MN3')],
     'compare': [
-        ('M23 M20 M19 M17 M15 M13 M11', 'M24 M22 M21 M18 M16 M14 M12'),
-        ('+4.5 {M10 ^~M7', '+4.5 {~M9 ^~M8'),
-        ('=M4', '*'),
-        ('=M25', '*'),
         ('', '*'),
-        ('', '*')],
+        ('', '*'),
+        ('=M25', '*'),
+        ('=M4', '*'),
+        ('+4.5 {M10 ^~M7', '+4.5 {~M9 ^~M8'),
+        ('M23 M20 M19 M17 M15 M13 M11', 'M24 M22 M21 M18 M16 M14 M12')],
     'latch': [('MP12 MP2 MP3 MP4 MP5 MP6 MP7 MP8 MP9 MP10 MP11 MP1',
                'MN12 MN2 MN3 MN5 MN4 MN7 MN6 MN8 MN10 MN9 MN11 MN1')]}
 
-# The resistor string of detect: rows of serpentine below the body's rows
-STRING_FOLDS = 3
+# Each cell's rppd, rows of serpentine below the body's rows: detect's
+# 90-segment string in four rows of odd counts (an even total needs an even
+# row count), the compare's 17-segment source degeneration in one row
+STRING_FOLDS = {'detect': 4, 'compare': 1}
 
 # Core floorplan (um)
 BRIDGE = 2.6            # bridge ring below y 0: bottom bar, VDET track, top bar
@@ -591,9 +599,11 @@ def resistor_string(c, devices, x0, y0, folds):
     The bent device is the kit PCell's serpentine. Folded, it is that many
     serpentines in series, each of an odd segment count, every other one
     mirrored, one above the other, the end head of each joined by Metal1 to
-    the start head of the next. A straight device follows at the end of the
-    top row, one head level with the serpentine's last head; the Metal1
-    bridge between those two heads is the tap. Each row has a dummy segment
+    the start head of the next. Any other rppd (the tap) follows at the end
+    of the top row, one head level with the serpentine's last head; the
+    Metal1 bridge between those two heads is the tap. A follower of an even
+    segment count has both heads at one end: it is flipped so that they are
+    level with the last head and its body hangs beside the top row. Each row has a dummy segment
     at each end. Separate PCells sit RES_GAP apart: their salicide blocks
     keep 0.42 um, and heads 0.2 um."""
     res = [(n, d) for n, d in devices.items() if d['model'] == 'rppd']
@@ -604,9 +614,13 @@ def resistor_string(c, devices, x0, y0, folds):
 
     def size(p, b):
         return {'w': p['w'], 'l': p['l'], 'b': b, 'ps': '%gu' % ps}
-    bent = [d for n, d in res if int(d['params'].get('b', 0)) > 0]
-    straight = [(n, d) for n, d in res if int(d['params'].get('b', 0)) == 0]
-    if len(bent) != 1:
+    # a placement's transformation: False as drawn, True mirrored left to
+    # right, 'flip' mirrored top to bottom
+    TRANS = {False: db.DTrans.R0, True: db.DTrans.M90, 'flip': db.DTrans.M0}
+    most = max(int(d['params'].get('b', 0)) for n, d in res)
+    bent = [d for n, d in res if int(d['params'].get('b', 0)) == most]
+    followers = [(n, d) for n, d in res if int(d['params'].get('b', 0)) < most]
+    if len(bent) != 1 or most == 0:
         raise SystemExit('%s: the string needs one bent rppd' % c.name)
     bent = bent[0]
     parts = odd_parts(int(bent['params']['b']) + 1, folds)
@@ -617,7 +631,9 @@ def resistor_string(c, devices, x0, y0, folds):
     def heads_of(params, mirror):
         """Start and end head of a PCell placed at the origin."""
         heads = c.pcell('rppd', params)[4]
-        if mirror:
+        if mirror == 'flip':
+            heads = [db.DBox(h.left, -h.top, h.right, -h.bottom) for h in heads]
+        elif mirror:
             heads = [db.DBox(-h.right, h.bottom, -h.left, h.top) for h in heads]
         return heads[0], heads[-1]
 
@@ -642,26 +658,27 @@ def resistor_string(c, devices, x0, y0, folds):
         placed.append((params, mirror, dx, dy, moved(start, dx, dy), moved(end, dx, dy), nets))
         prev_end = placed[-1][5]
         row = [placed[-1]]
-        for name, dev in (straight if r == folds - 1 else []):
-            params = size(dev['params'], 0)
-            start, end = heads_of(params, False)
+        for name, dev in (followers if r == folds - 1 else []):
+            params = size(dev['params'], int(dev['params'].get('b', 0)))
             last = row[-1][5]
             at_top = last.bottom > row[-1][4].bottom + 1
+            flip = 'flip' if at_top and params['b'] % 2 == 1 else False
+            start, end = heads_of(params, flip)
             dy = last.top - end.top if at_top else last.bottom - start.bottom
             dx = max(h.right for h in (row[-1][4], row[-1][5])) + RES_GAP - start.left
             nodes = list(dev['nodes'][:2])
             shared = set().union(*(set(d['nodes'][:2]) for n, d in res if n != name))
             # the node shared with the string goes to the head level with it
-            if (nodes[0] in shared) == at_top:
+            if (nodes[0] in shared) == (at_top and not flip):
                 nodes.reverse()
-            placed.append((params, False, dx, dy, moved(start, dx, dy), moved(end, dx, dy), nodes))
+            placed.append((params, flip, dx, dy, moved(start, dx, dy), moved(end, dx, dy), nodes))
             row.append(placed[-1])
         # a dummy segment at each end of the row
         lo = min(min(e[4].left, e[5].left) for e in row)
         hi = max(max(e[4].right, e[5].right) for e in row)
         for dx_edge, edge in ((lo - RES_GAP, row[0]), (hi + RES_GAP, row[-1])):
             start, end = heads_of(dummy, False)
-            dy = min(edge[4].bottom, edge[5].bottom) - start.bottom
+            dy = min(row[0][4].bottom, row[0][5].bottom) - start.bottom
             dx = dx_edge - (end.right if dx_edge < lo else start.left)
             placed.append((dummy, False, dx, dy, moved(start, dx, dy), moved(end, dx, dy),
                            ['VSS', 'VSS']))
@@ -673,7 +690,7 @@ def resistor_string(c, devices, x0, y0, folds):
         ex, ey = grid(dx + shift) - (dx + shift), grid(dy) - dy
         on_grid.append((params, mirror, dx + ex, dy + ey, moved(start, ex, ey),
                         moved(end, ex, ey), nets))
-        trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, grid(dx + shift), grid(dy))
+        trans = db.DTrans(TRANS[mirror], grid(dx + shift), grid(dy))
         c.cell.insert(db.DCellInstArray(c.pcell('rppd', params)[0], trans))
     placed = on_grid
     for a, b in links:
@@ -751,7 +768,7 @@ def build(ly, cell, folder, counts=None, drop=None):
     counts = counts or {}
     rows = planned_rows(cell, devices)
     x0 = y = RING + 1.2
-    res_right, res_top = resistor_string(c, devices, x0, y, STRING_FOLDS)
+    res_right, res_top = resistor_string(c, devices, x0, y, STRING_FOLDS.get(cell, 1))
     if res_top > y:
         y = res_top + 0.9
     base, ties, implants, bars = {}, [], [], []
@@ -918,11 +935,11 @@ def floorplan(out, folder):
     drawn, rings = {}, {}
     for cell in ('rangesw', 'compare', 'latch'):
         drawn[cell], rings[cell] = draw(cell, folder)
-    # the compare, mirrored, stands on the bridge, its NMOS arrays at the bottom
+    # the compare stands on the bridge, its NMOS arrays at the bottom
     _, middle = gate_centroid(drawn['compare'], drawn['compare'].cell('compare'),
                               MATCHED['compare'])
     width, height = rings['compare'][2:]
-    y_mid, where = height - middle.y, {}
+    y_mid, where = middle.y, {}
     units = diode_units('detect', netlist('detect', folder)[1])
 
     def halves(c):
@@ -945,7 +962,7 @@ def floorplan(out, folder):
                                           rings[cell][3] - rings[cell][1]))
     a, b = where['a'], where['b']
     core(out, [('detect', db.DTrans(0, 0)),
-               ('compare', db.DTrans(db.DTrans.M0, grid(where['compare']), height)),
+               ('compare', db.DTrans(grid(where['compare']), 0)),
                ('rangesw', db.DTrans(grid((a[0] + a[2] - rings['rangesw'][2]) / 2),
                                      a[3] + CELL_GAP)),
                ('latch', db.DTrans(b[0], b[3] + CELL_GAP))])

@@ -30,16 +30,16 @@ package maytrip_detector_params;
   // Detect node intercept, V
   function automatic real detect_intercept(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.471370649e-01, -8.400598962e-04, -6.186187723e-07)
-                       : temperature_term(temp, 1.435069635e-01, -8.539928129e-04, -6.166860853e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.849006589e-01, -8.327280599e-04, -6.315020755e-07)
-                                 : temperature_term(temp, 1.814617681e-01, -8.476506243e-04, -6.349759993e-07);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.770489313e-01, -8.666045686e-04, -6.749078766e-07)
-                                  : temperature_term(temp, 1.740210812e-01, -8.792035418e-04, -6.758673588e-07);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.205805689e-01, -8.058290553e-04, -4.716152360e-07)
-                                : temperature_term(temp, 1.161417086e-01, -8.208689947e-04, -4.818776169e-07);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.118478471e-01, -8.395501477e-04, -4.614194304e-07)
-                                 : temperature_term(temp, 1.079948701e-01, -8.528257766e-04, -4.762470244e-07);
+      TT: return range_select ? temperature_term(temp, 1.541516760e-01, -7.552311477e-04, -5.562706180e-07)
+                       : temperature_term(temp, 1.506850514e-01, -7.668930716e-04, -5.735612226e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.873592822e-01, -7.437484847e-04, -5.596009495e-07)
+                                 : temperature_term(temp, 1.834302270e-01, -7.592429030e-04, -5.602153167e-07);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.790931911e-01, -7.823104405e-04, -6.147494867e-07)
+                                  : temperature_term(temp, 1.756609706e-01, -7.957482379e-04, -6.189137095e-07);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.308311933e-01, -7.235982240e-04, -4.479759377e-07)
+                                : temperature_term(temp, 1.273308720e-01, -7.357308770e-04, -4.478626069e-07);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.220471499e-01, -7.603475565e-04, -4.656831096e-07)
+                                 : temperature_term(temp, 1.189639047e-01, -7.709237289e-04, -4.728866867e-07);
       default: return 0.0;
     endcase
   endfunction
@@ -47,16 +47,16 @@ package maytrip_detector_params;
   // Detect node slope against VDD
   function automatic real detect_slope(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 3.710359528e-02, 1.019494401e-04, 3.795307419e-08)
-                       : temperature_term(temp, 4.024800517e-02, 1.152121159e-04, 4.380252094e-08);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 3.779568138e-02, 1.033722626e-04, 5.518733539e-08)
-                                 : temperature_term(temp, 4.065014631e-02, 1.167417173e-04, 6.518629518e-08);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 3.807960193e-02, 1.121260449e-04, 8.459804698e-08)
-                                  : temperature_term(temp, 4.071695342e-02, 1.247320435e-04, 9.678611723e-08);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 3.525105477e-02, 8.980994373e-05, -4.246559928e-08)
-                                : temperature_term(temp, 3.895518504e-02, 1.025270398e-04, -3.697262135e-08);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 3.620533498e-02, 9.830623070e-05, -5.434828001e-08)
-                                 : temperature_term(temp, 3.964832168e-02, 1.110973657e-04, -4.312348576e-08);
+      TT: return range_select ? temperature_term(temp, 4.418075817e-02, 1.127525658e-04, 2.743271298e-08)
+                       : temperature_term(temp, 4.717762424e-02, 1.230108788e-04, 4.492265980e-08);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 4.541586366e-02, 1.125761907e-04, 4.119156622e-08)
+                                 : temperature_term(temp, 4.869380879e-02, 1.253790955e-04, 4.238716806e-08);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 4.497094678e-02, 1.211935476e-04, 6.920094743e-08)
+                                  : temperature_term(temp, 4.797652749e-02, 1.337781477e-04, 7.889745463e-08);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 4.347957309e-02, 1.044366217e-04, -2.082206246e-08)
+                                : temperature_term(temp, 4.645248754e-02, 1.142759476e-04, -2.280936141e-08);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 4.350937607e-02, 1.123966674e-04, -1.259896709e-08)
+                                 : temperature_term(temp, 4.629539244e-02, 1.222785704e-04, -4.845551120e-09);
       default: return 0.0;
     endcase
   endfunction
@@ -64,15 +64,15 @@ package maytrip_detector_params;
   // Tap fraction of VDD above the detect node at the compare input
   function automatic real tap_fraction(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.183019747e-02, -2.231962136e-07, 1.069783552e-10)
+      TT: return range_select ? temperature_term(temp, 1.903763054e-02, -1.964142400e-07, 2.388449276e-10)
                        : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.184215268e-02, -2.593896280e-07, 1.023139404e-10)
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.904279005e-02, -2.356619359e-07, 2.277574429e-10)
                                  : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.181147660e-02, -2.229617462e-07, 8.664022731e-11)
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.901785933e-02, -2.078753980e-07, 2.177851347e-10)
                                   : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.185533687e-02, -2.221041411e-07, 1.588944060e-10)
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.906504894e-02, -1.674141759e-07, 3.103011151e-10)
                                 : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.182272095e-02, -1.853292998e-07, 1.789432319e-10)
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.903767884e-02, -1.400718006e-07, 2.950250486e-10)
                                  : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
@@ -81,16 +81,16 @@ package maytrip_detector_params;
   // Switching point intercept, V
   function automatic real switch_intercept(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 2.469974109e-02, -6.230651750e-04, -5.925504705e-07)
-                       : temperature_term(temp, 3.831494860e-04, -5.660087310e-04, -4.986301567e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 4.896514649e-02, -5.002116178e-04, -1.454938807e-06)
-                                 : temperature_term(temp, 2.009983457e-02, -3.883107068e-04, -1.712311341e-06);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 2.656012415e-02, -5.217315054e-04, -6.419082963e-07)
-                                  : temperature_term(temp, -1.673637985e-03, -4.557144984e-04, -4.512657053e-07);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.940620458e-02, -7.072225435e-04, -5.120135571e-09)
-                                : temperature_term(temp, 1.666239654e-04, -6.063580778e-04, -7.974291673e-07);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 7.096174985e-03, -6.795110697e-04, -2.816623300e-07)
-                                 : temperature_term(temp, -1.592243773e-02, -6.241162595e-04, 1.472119291e-08);
+      TT: return range_select ? temperature_term(temp, -8.124253687e-02, -4.930853159e-04, -5.116438790e-07)
+                       : temperature_term(temp, -8.010420385e-02, -4.437113897e-04, -7.833278465e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, -3.829036557e-02, -4.493127782e-04, -8.612486461e-07)
+                                 : temperature_term(temp, -4.413220684e-02, -3.096434309e-04, -1.654337244e-06);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -5.608640175e-02, -4.049008339e-04, -8.271270208e-07)
+                                  : temperature_term(temp, -6.424908399e-02, -2.432780261e-04, -1.724580610e-06);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, -1.089771021e-01, -5.237682711e-04, -5.011768704e-07)
+                                : temperature_term(temp, -1.039027906e-01, -5.176705565e-04, -4.232020850e-07);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -1.218900431e-01, -4.712021866e-04, -6.129129666e-07)
+                                 : temperature_term(temp, -1.171746679e-01, -4.774076916e-04, -4.936256316e-07);
       default: return 0.0;
     endcase
   endfunction
@@ -98,16 +98,16 @@ package maytrip_detector_params;
   // Switching point slope against VDD
   function automatic real switch_slope(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.485769152e-01, -3.857378769e-05, 1.403446020e-07)
-                       : temperature_term(temp, 1.697691717e-01, -7.984749994e-05, 4.610892828e-08);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.559781597e-01, -1.325651068e-04, 8.051455564e-07)
-                                 : temperature_term(temp, 1.798900808e-01, -2.198181730e-04, 1.039011320e-06);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.743690557e-01, -1.102672920e-04, 1.521893945e-07)
-                                  : temperature_term(temp, 1.991735891e-01, -1.529625825e-04, -5.124574377e-08);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.253223042e-01, 2.796642922e-05, -3.294521631e-07)
-                                : temperature_term(temp, 1.413998489e-01, -5.488860755e-05, 3.202165143e-07);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.354255256e-01, 7.037742265e-06, -1.202532052e-07)
-                                 : temperature_term(temp, 1.560447944e-01, -3.629261155e-05, -4.257131914e-07);
+      TT: return range_select ? temperature_term(temp, 2.556401700e-01, -9.761098131e-05, 1.434966764e-07)
+                       : temperature_term(temp, 2.546807446e-01, -1.405490232e-04, 3.784110840e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 2.416736747e-01, -1.380887862e-04, 3.925114336e-07)
+                                 : temperature_term(temp, 2.465751638e-01, -2.548278922e-04, 1.057473359e-06);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 2.590373371e-01, -1.545921957e-04, 3.855242035e-07)
+                                  : temperature_term(temp, 2.662410773e-01, -2.936955763e-04, 1.146544159e-06);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 2.551608909e-01, -8.700504989e-05, 1.297283696e-07)
+                                : temperature_term(temp, 2.508713102e-01, -9.126147031e-05, 6.385480426e-08);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 2.719185872e-01, -1.080835708e-04, 2.519857842e-07)
+                                 : temperature_term(temp, 2.676494524e-01, -1.035760535e-04, 1.495489767e-07);
       default: return 0.0;
     endcase
   endfunction
@@ -115,16 +115,16 @@ package maytrip_detector_params;
   // Dynamic offset at the compare input, V, measured nearest 27 C and held over temperature
   function automatic real dynamic_offset(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 9.353063070e-05, 0.000000000e+00, 0.000000000e+00)
-                       : temperature_term(temp, 9.281006088e-05, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.307973349e-04, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, 1.210811059e-04, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.381622440e-04, 0.000000000e+00, 0.000000000e+00)
-                                  : temperature_term(temp, 1.252382164e-04, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 6.208977107e-05, 0.000000000e+00, 0.000000000e+00)
-                                : temperature_term(temp, 6.122695932e-05, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 6.532379169e-05, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, 8.230621612e-05, 0.000000000e+00, 0.000000000e+00);
+      TT: return range_select ? temperature_term(temp, 3.180422570e-05, 0.000000000e+00, 0.000000000e+00)
+                       : temperature_term(temp, 8.571528323e-05, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.542636036e-04, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, 1.408611401e-04, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.655744550e-04, 0.000000000e+00, 0.000000000e+00)
+                                  : temperature_term(temp, 1.105369208e-04, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 6.268797767e-05, 0.000000000e+00, 0.000000000e+00)
+                                : temperature_term(temp, 5.235969736e-05, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.281204237e-04, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, 7.142476040e-05, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
   endfunction
@@ -132,16 +132,16 @@ package maytrip_detector_params;
   // Latch offset at the compare input, V, measured nearest 27 C and held over temperature
   function automatic real latch_offset(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, -7.854031370e-05, 0.000000000e+00, 0.000000000e+00)
-                       : temperature_term(temp, -2.897761001e-05, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, -2.844254447e-04, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, -2.655468614e-04, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -2.742877437e-04, 0.000000000e+00, 0.000000000e+00)
-                                  : temperature_term(temp, -2.708233128e-04, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, -1.381805446e-05, 0.000000000e+00, 0.000000000e+00)
-                                : temperature_term(temp, -4.791149288e-05, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 6.309885267e-06, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, -5.240859200e-06, 0.000000000e+00, 0.000000000e+00);
+      TT: return range_select ? temperature_term(temp, -9.077565704e-05, 0.000000000e+00, 0.000000000e+00)
+                       : temperature_term(temp, -7.049311801e-05, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, -4.386069322e-04, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, -3.838571311e-04, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -4.522688927e-04, 0.000000000e+00, 0.000000000e+00)
+                                  : temperature_term(temp, -3.653452812e-04, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, -2.240675319e-06, 0.000000000e+00, 0.000000000e+00)
+                                : temperature_term(temp, -1.017422309e-04, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -4.102789700e-05, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, -1.088069922e-04, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
   endfunction
@@ -149,11 +149,11 @@ package maytrip_detector_params;
   // Weak-inversion slope factor of the detect diode, from its sweep nearest 27 C
   function automatic real diode_slope_factor(input int corner);
     case (corner)
-      TT: return 1.485307;
-      SS_COLD_RLOW: return 1.523419;
-      SS_COLD_RHIGH: return 1.459370;
-      FF_HOT_RLOW: return 1.519079;
-      FF_HOT_RHIGH: return 1.454088;
+      TT: return 1.739150;
+      SS_COLD_RLOW: return 1.801706;
+      SS_COLD_RHIGH: return 1.698967;
+      FF_HOT_RLOW: return 1.788886;
+      FF_HOT_RHIGH: return 1.682209;
       default: return 0.0;
     endcase
   endfunction

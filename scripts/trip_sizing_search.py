@@ -196,9 +196,15 @@ def drawn_sizing():
     tap = groups["detect.xr2"][0]
     _, seg, _, _, segments = sigma_budget.size({"path": ["xr1"], "parameters": string["parameters"]})
     _, tap_l, _, _, tap_segments = sigma_budget.size({"path": ["xr2"], "parameters": tap["parameters"]})
-    if tap_segments != 1:
-        fail("drawn sizing: the tap resistor is not one segment")
-    c["string"], c["seg"], c["tap"], c["deg"], c["deg_l"] = segments, round(seg, 4), round(tap_l, 4), 0, round(seg, 4)
+    c["string"], c["seg"], c["tap"] = segments, round(seg, 4), round(tap_l, 4)
+    if tap_segments > 1:
+        # a folded tap: the search's candidates have a one-segment tap
+        c["tap_segments"] = tap_segments
+    c["deg"], c["deg_l"] = 0, round(seg, 4)
+    if "compare.xrs" in groups:
+        # the compare NMOS's source degeneration
+        _, deg_l, _, _, c["deg"] = sigma_budget.size({"path": ["xrs"], "parameters": groups["compare.xrs"][0]["parameters"]})
+        c["deg_l"] = round(deg_l, 4)
     return c
 
 
@@ -288,7 +294,7 @@ def netlist(c):
         f"bxr1 top top1 v={on('string XR1:r', RES_SHIFT)}*(v(top1)-v(tap_hi))",
         f"xr1 top1 tap_hi 0 rppd w={RPPD_W:g}u l={c['seg']:.4g}u m=1 b={c['string'] - 1}",
         f"bxr2 tap_hi tap1 v={on('tap XR2:r', RES_SHIFT)}*(v(tap1)-v(vdet))",
-        f"xr2 tap1 vdet 0 rppd w={RPPD_W:g}u l={c['tap']:.4g}u m=1 b=0",
+        f"xr2 tap1 vdet 0 rppd w={RPPD_W:g}u l={c['tap']:.4g}u m=1 b={c.get('tap_segments', 1) - 1}",
         "vsd vdet vdetd 0",
         f"bbd vdetd 0 i={on('detect diode:beta', BETA_SHIFT)}*i(vsd)",
         f"bgd vdg vdet v={on('detect diode:vth', VTH_SHIFT)}",
@@ -355,7 +361,7 @@ def groups(c):
 
 # Resistor instances (one kit mismatch draw each): label, segment length key, segments
 def resistors(c):
-    found = [("string XR1", c["seg"], c["string"]), ("tap XR2", c["tap"], 1)]
+    found = [("string XR1", c["seg"], c["string"]), ("tap XR2", c["tap"], c.get("tap_segments", 1))]
     if c["deg"]:
         found.append(("degeneration", c["deg_l"], c["deg"]))
     return found
@@ -731,8 +737,8 @@ def describe(c):
             f"- compare sg13_lv PMOS: {c['lv_n']} fingers of {c['lv_w']:g}/{c['lv_l']:g} um, in series above",
             f"- compare NMOS: {c['n_n']} fingers of {c['n_w']:g}/{c['n_l']:g} um; source degeneration: {deg}",
             f"- detect diode: {c['d_n']} fingers of {c['d_w']:g}/{c['d_l']:g} um",
-            f"- string: {c['string']} rppd segments of 1/{c['seg']:g} um above TAP_HI, one of 1/{c['tap']:g} um from TAP_HI to VDET "
-            f"(about {(c['string'] * c['seg'] + c['tap']) * 0.26:.0f} kOhm at 260 Ohm/sq)"]
+            f"- string: {c['string']} rppd segments of 1/{c['seg']:g} um above TAP_HI, {c.get('tap_segments', 1)} of 1/{c['tap']:g} um from TAP_HI to VDET "
+            f"(about {(c['string'] * c['seg'] + c.get('tap_segments', 1) * c['tap']) * 0.26:.0f} kOhm at 260 Ohm/sq)"]
 
 
 def threshold_weight(result, range_sel, name, model):

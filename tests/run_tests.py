@@ -547,7 +547,7 @@ with tempfile.TemporaryDirectory() as folder:
 # Static sizing search: the deck writer refuses a device under the kit's
 # minimum (the models would simulate it without a warning), and the drawn
 # sizing's static trip at tt, 27 C, 1.10 V setting agrees with
-# benches/core_static.spice on the schematic (1.1047 V)
+# benches/core_static.spice on the schematic (1.1119 V)
 import trip_sizing_search  # noqa: E402
 
 SIZING_ZERO = trip_sizing_search.drawn_sizing()
@@ -568,7 +568,7 @@ with tempfile.TemporaryDirectory() as folder:
     except RuntimeError as problem:
         trip = None
         found = problem
-    check("sizing_search_zero_agrees_with_core_static", trip is not None and abs(trip - 1.1047) <= 0.003, str(found))
+    check("sizing_search_zero_agrees_with_core_static", trip is not None and abs(trip - 1.1119) <= 0.003, str(found))
 
 passed = sum(results)
 print(f"tests: {passed} passed, {len(results) - passed} failed")

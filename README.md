@@ -48,7 +48,7 @@ Maytrip is a clocked supply-region detector with a bootstrapped SRAM wordline bo
 
 ![Drawn detector core](doc/detector_core.png)
 
-The drawn detector core (detect, rangesw, compare and latch, `make layout-png`) is 122.9 µm × 82.8 µm, against the architecture's 80 µm × 50 µm aim. The diode and the compare NMOS, whose difference sets the trip, stand as one common-centroid group: the compare cell is mirrored so that its four 6-finger NMOS arrays sit at the bottom, and the detect cell draws its diode in two halves of two fingers, each between two dummies, on either side of the compare cell at the height of the compare fingers' centroid, joined by a VDET bridge along the bottom. `make layout` reads the two arrays' gate areas back from the drawn GDS and prints their centroids: both at (80.750, 21.235) µm, 0.00 µm apart. Both compare PMOS arrays carry a dummy finger at each end. The compare's clock logic stays farthest from the group, the gain inverter and equaliser stand alone in their tier, so VOUT stays in one short channel, and VSS tracks part the clock tracks from CMP where both must share a channel. Every cell has zero DRC errors and an LVS match (`signoff run signoff/detector_core.toml --only drc,lvs,pex`), and the project's own rule script finds nothing in it.
+The drawn detector core (detect, rangesw, compare and latch, `make layout-png`) is 153.0 µm × 97.5 µm, against the architecture's 80 µm × 50 µm aim. The diode and the compare NMOS, whose difference sets the trip, stand as one common-centroid group: the compare cell's four 6-finger NMOS arrays sit in its bottom tiers, and the detect cell draws its four diode fingers in two halves of two, each between two dummies, on either side of the compare cell at the height of the compare fingers' centroid, joined by a VDET bridge along the bottom. `make layout` reads the two arrays' gate areas back from the drawn GDS and prints their centroids: both at (95.570, 32.695) µm, 0.00 µm apart. Both compare PMOS arrays carry a dummy finger at each end. The compare NMOS's source degeneration resistor lies below its arrays, away from the clock logic, which has the top tier to itself; the gain inverter and equaliser stand alone in their tier, so VOUT stays in one short channel, and VSS tracks part the clock tracks from CMP where both must share a channel. Every cell has zero DRC errors and an LVS match (`signoff run signoff/detector_core.toml --only drc,lvs,pex`), and the project's own rule script finds nothing in it.
 
 Figures are given twice where the row is about the drawn core. The extracted column comes from the CI run of commit edfb0b6 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores: 1318 s, 137.1 CPU minutes), whose circuits, layout, benches, model and scripts this version carries unchanged; there `signoff run signoff/maytrip.toml` simulates detect, rangesw, compare and latch from their capacitance-only extraction and the boost stage from its schematic. The schematic column comes from single-bench runs of this version on the schematic netlists, `signoff sim signoff/maytrip.toml BENCH --schematic` (trip at every corner with its mismatch samples; current and system at tt), and of `signoff sim signoff/detector_core.toml core_static --schematic` for the core alone; the extracted trip lies within −1.48 to +1.71 mV of the schematic's at every one of the 30 points (`signoff sim signoff/maytrip.toml trip --samples 0` on the redrawn core). The boost bench simulates no drawn cell, so its one run serves both columns. The corners are the locked five: tt (1.20 V, 27 °C), ss_cold_rlow and ss_cold_rhigh (ss, 1.00 V, −40 °C, rppd bcs or wcs, cap_cmim bcs) and ff_hot_rlow and ff_hot_rhigh (ff, 1.32 V, 125 °C, rppd bcs or wcs, cap_cmim wcs). The trip and flag rows also run each corner's process at −40, 27 and 125 °C.
 

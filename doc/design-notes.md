@@ -246,7 +246,11 @@ The trip rows stay in signoff/pending with the three attempts and their best fig
 
 ## Fourth attempt at the trip window
 
-`make sizing-search` (scripts/trip_sizing_search.py, committed) reruns the static search of the second and third attempts as a differential evolution over static decks of the schematic at the five corners, −40, 27 and 125 °C and both settings, with two new freedoms: rppd source degeneration of the compare NMOS and a compare PMOS sized down towards weak inversion. It holds every device at or above the kit's minimum W and L, the mismatch estimate at 8 mV and the supply current row under 10 µA. Of 1,500 candidates, three pass the adoption rule (all 30 points inside both windows with at least 5 mV to each edge). The best, with 17 rppd segments (about 30 kΩ) under a shorter 0.49/0.97 µm compare NMOS, long sg13_hv and sg13_lv PMOS halves (0.81/8.47 and 0.63/8.78 µm), five diode fingers of 7.8/7.38 µm and a 90-segment string, is predicted at 1.0412 to 1.1588 V and 1.1415 to 1.2579 V, 11.2 mV from the nearest edge, with S 0.20 and 0.19 at tt against 0.13 and 0.10, and a mismatch estimate of 4.5 and 4.9 mV. It is not adopted yet: it must be drawn, with the common-centroid group redrawn for five diode fingers, and judged by the trip and mismatch rows on its extraction; until then cells/ keep the drawn sizing. Its figures are in doc/trip-attempts/fourth-attempt.md.
+`make sizing-search` (scripts/trip_sizing_search.py, committed) reruns the static search of the second and third attempts as a differential evolution over static decks of the schematic at the five corners, −40, 27 and 125 °C and both settings, with two new freedoms: rppd source degeneration of the compare NMOS and a compare PMOS sized down towards weak inversion. It holds every device at or above the kit's minimum W and L, the mismatch estimate at 8 mV and the supply current row under 10 µA. Of 1,500 candidates, three pass the adoption rule (all 30 points inside both windows with at least 5 mV to each edge), all variations of one sizing: 17 rppd segments (about 30 kΩ) under a shorter 0.49/0.97 µm compare NMOS, long sg13_hv and sg13_lv PMOS halves, five diode fingers of 7.8/7.38 µm and a 90-segment string, predicted at 1.0412 to 1.1588 V and 1.1415 to 1.2579 V with S 0.20 and 0.19 at tt against 0.13 and 0.10.
+
+The degeneration is what raises S. The compare NMOS's current is set by its 30 kΩ more than by its own gate overdrive, so its share of the switching point's movement against VCMP falls, and the switching point follows the rail about twice as fast relative to the detect node; every term of the spread (the rppd corner, the temperature slope, the process residue and the mismatch) is divided by S. The NMOS's weight on the trip falls from −6.4 to −3.6 mV per mV of threshold and the diode's from +7.3 to +4.5.
+
+The drawn sizing keeps the search's compare NMOS, degeneration and diode finger, with four diode fingers instead of five (two per common-centroid half; the finger width moves the threshold, so four wider fingers would not do, design failure 67), both compare PMOS halves at half the search's W and L (the search's long PMOS made the flag a strobe late, design failure 66), and the string and tap re-centred for those: 90 segments of 15.58 µm and a tap of two 13.94 µm segments. Its static prediction is 1.0484 to 1.1517 V and 1.1422 to 1.2587 V (`python3 scripts/trip_sizing_search.py candidate-zero`). On the extracted core, `signoff sim signoff/maytrip.toml trip -j 8` gives 1.0495 to 1.1538 V and 1.1425 to 1.2612 V, all 30 points inside both windows, 8.5 mV from the nearest edge, with a trip sigma of 4.86 and 5.11 mV at tt and no wrong flag; the schematic gives 1.0482 to 1.1532 V and 1.1430 to 1.2603 V. The record is doc/trip-attempts/fourth-attempt.md.
 
 ## Extraction shift removed
 
@@ -315,6 +319,8 @@ A first fit with plain quadratics put the held-out trip 12.5 to 16.1 mV high at 
 ## Diode and compare NMOS as one group
 
 The trip moves about +7.8 mV per mV of the diode's threshold and −6.5 mV per mV of the compare NMOS's, so any gradient between their sites goes straight into it, and the kit's mismatch model has no gradient term that the sigma rows could show. The first drawn core put the two arrays' centroids about 57 µm apart (design review, "Review of the drawn core, the model and the logic", U4). layout/detector_core.py now draws one written-out floorplan, with the search over cell forms removed: the compare cell is mirrored so that its four 6-finger NMOS arrays sit at its bottom; the detect cell draws its four diode fingers as two halves of two fingers, each between two dummies in one diffusion, on either side of the compare cell at the height of the compare fingers' centroid, with each half's VDET brought down to a Metal3 bridge along the core's bottom that joins the string's VDET track. Read back from the drawn GDS by `make layout`, the diode's gate area (98.79 µm²) and the compare NMOS's (33.50 µm²) have their centroids at the same point, (80.750, 21.235) µm, 0.00 µm apart. The compare's two PMOS arrays gained a dummy finger at each end. The core grew from 79.9 µm × 88.6 µm to 122.9 µm × 82.8 µm. On the redrawn core, `signoff sim signoff/maytrip.toml trip --samples 0` (extracted) lies within −1.48 to +1.71 mV of the schematic's trip at all 30 points, with dynamic offsets of −1.5 to +1.5 mV and no wrong flag; the couplings of the extraction shift stay removed (EQ to VOUT 0.007 fF, CMP to VOUT 0.36 fF in the tt extraction). Wiring load rose on PMID (7.3 to 14.2 fF, the sg13_hv dummies' gates and stubs), VCMP (41.5 to 47.8 fF) and VDET (19.3 to 31.5 fF, the bridge).
+
+With the fourth attempt's sizing the group is drawn again by the same script: four diode fingers of 7.8/7.38 µm in two halves of two (230.26 µm² of gate) and 24 compare NMOS fingers of 0.49/0.97 µm in four arrays (11.41 µm²), centroids 0.00 µm apart, read from the GDS by `make layout`. The compare is no longer mirrored: its tiers run from the arrays at the bottom, above the degeneration resistor, to the clock logic at the top. The detect string is folded in four rows of odd segment counts (an even total needs an even count of rows), and the tap, longer than a row is tall, is one rppd of two segments, flipped so that its two heads stand level with the string's last head. The core is 153.0 µm × 97.5 µm.
 
 ## Design failures
 
@@ -385,6 +391,10 @@ Each entry gives what failed, its cause and the fix.
 62. **The model's mismatch record solved 25 of 30 samples and gave a boost ratio of 1.4853.** `make model-records MODEL_RECORDS=mismatch`, first run on the model over corners and temperature. Causes: each sample's block benches are separate decks that draw their own devices, so the offset run's flag change lay up to about 100 mV of detect rail from the centre that the detect and compare decks predict, outside the offset bench's fixed 80 mV bracket, in samples 1, 4, 11, 13 and 28 (sample 11's earlier "Timestep too small" did not recur); the record read each sample's ratio as the first "TT: return" line of the package, which now holds the diode's slope factor first; and it took the new model_heldout row's "not measured" line, expected in a characterisation-only run, as a failure. Fix: the offset bench moves its bracket by its width towards the change when all seven probes agree, up to eight brackets (the nominal corners' runs keep one bracket and the committed package came out unchanged from `make model-package`); the record reads the ratio from the package's boost_ratio function, with a test; and model_heldout's line is expected like the other model rows'. The record then solved 30 of 30 samples, sigma 6.08 and 7.76 mV, boost ratio 1.2307.
 63. **The compare's sg13_hv PMOS dummies stood in LVS as an extra device.** With their gates tied to VDD, signoff's LVS kept them as a device that the schematic does not have. Fix: each dummy's gate, source and drain go to PMID, the array's edge net, as the NMOS dummies' go to VSS, and LVS drops them; this adds most of PMID's extra wiring load (section "Diode and compare NMOS as one group").
 64. **Diode halves' rings sharing a bar broke the contact rules.** Letting the diode halves' guard rings share a bar with the detect body's and the compare's put contacts too close together (Cnt.b and contact-bar errors in detect). Fix: the rings abut with bars of their own; diode half A stands 1 µm from the body and at least 1 µm from the compare.
+65. **The degeneration resistor beside the compare's clock tier moved the extracted trip by up to +6.7 mV.** Drawn first below the compare's bottom tier, where the clock logic stood, the resistor's NSRC heads shared channel C0 with the clock gates: `signoff sim signoff/maytrip.toml trip -j 8` gave extracted trips −0.5 to +6.7 mV from the schematic's and dynamic offsets up to +6.5 mV, over the 2 mV and ±5 mV budgets (largest at ss_cold_rhigh, 125 °C, 1.10 V setting). Cause, from copies of that point's extracted netlist with capacitors removed: the compare's alone, and in it EVAL and EQ_B onto NSRC (1.8 and 2.6 fF), then DLY1 onto NSRC (0.41 fF) and EQ onto CMP (0.16 fF), each of the last two worth 3 mV. Marking NSRC high-impedance in the layout script removed the first two; the compare's tiers were then turned round, so that the arrays stand above the resistor and the clock logic in the top tier, and the compare is placed without mirroring. Marking NSRC alone left DLY1 and EQ; after the turn NSRC couples to no clock net and EQ and EQ_B put 0.080 and 0.048 fF on CMP (the compare's extraction at ss_cold_rhigh). The extracted trip lies −0.60 to +2.00 mV from the schematic's, dynamic offsets −0.5 to +2.5 mV (30 points).
+66. **The search's long compare PMOS made the flag a strobe late.** With 6 × 0.81/8.47 µm sg13_hv and 6 × 0.63/8.78 µm sg13_lv PMOS, the trip bench's flag step gave flag_errors 2 at every temperature at ss_cold_rhigh (schematic). Cause, from a transient of the flag step at tt: the rail's 60 mV step kicked VCMP by about 15 mV through the PMOS gate capacitance (74 µm² of gate, sources on the rail), as much as the switching point's own move, and VCMP settled through the diode's 1/gm with a time constant of about 35 ns, so the decision 60 ns after the step still went the old way. The static search cannot see this. Fix: both halves at half the search's W and L (a quarter of the gate); no wrong flag at 20 points on the schematic and none at the 30 extracted points and 60 samples.
+67. **Four wider diode fingers moved the trips by −9 to −28 mV.** The search's five 7.8 µm diode fingers cannot make two equal halves; four of 9.75 µm, the same W and L in all, gave a static spread 6 mV wider and trips 9 to 28 mV lower (`trip_sizing_search.py candidate-zero`). Cause: the finger width moves the kit model's threshold; the diode's Vgs at 2 µA, tt, 27 °C is 182.6 mV with 9.75 µm fingers against 187.8 mV with 7.8 µm ones. Fix: four fingers of 7.8 µm, and the string and tap re-centred.
+68. **The 90-segment string would not fold into three rows, and the tap was longer than a row.** The layout script folds the string into rows of odd segment counts, so that each row ends on the side where the next starts; three odd counts cannot sum to 90. The search's 26.71 µm tap then hung past its row into the one below and shorted VDET to VSS in the first drawing. Fix: four rows, and the tap as one rppd of two segments (b = 1), flipped so that both heads stand level with the string's last head; folding the search's tap so changed its static trips by less than 0.1 mV.
 
 ## Run time
 
