@@ -244,7 +244,7 @@ With these, every run that the review named has been made. The runs above were o
 Review of the drawn core, the model and the logic
 -------------------------------------------------
 
-One reviewer read the landed project, ran four short decks and one KLayout read of a clean-clone CI build, and tried the main command on a fresh clone as a new user would; a second reviewer ran static sweeps of the detector for structural routes to the trip window. Six findings held. U1, U3, U5 and U6 were fixed first, and U4 after them; U2 is open and names the work that takes it up.
+One reviewer read the landed project, ran four short decks and one KLayout read of a clean-clone CI build, and tried the main command on a fresh clone as a new user would; a second reviewer ran static sweeps of the detector for structural routes to the trip window. Six findings held. U1, U3, U5 and U6 were fixed first, and U4 after them, together with the fourth attempt at the trip window, which meets the trip rows; U2 is open and names the work that takes it up.
 
 .. list-table::
    :header-rows: 1
@@ -273,8 +273,8 @@ One reviewer read the landed project, ran four short decks and one KLayout read 
    * - U4
      - The diode and the compare NMOS are not one matched group: their arrays' centroids lie about 57 µm apart in the drawn core, and the kit's mismatch model has no gradient term
      - Medium
-     - Fixed after U1, U3, U5 and U6: the compare cell is mirrored so that its NMOS arrays sit at its bottom, and the detect cell draws the diode in two halves, each between dummies, on either side of it at the height of the compare fingers' centroid; the compare's PMOS arrays gained dummies; layout/detector_core.py takes one written-out floorplan, with the search over cell forms removed, and prints the centroid distance read back from the drawn GDS (design notes, "Diode and compare NMOS as one group"). A fourth static sizing search ran before it (doc/trip-attempts/fourth-attempt.md)
-     - ``make layout``: diode and compare NMOS centroids both at (80.750, 21.235) µm, 0.00 µm apart; every cell DRC-clean and LVS-matched, the layout fault tap_bridge_open caught (``signoff run signoff/detector_core.toml``); extracted trip within −1.48 to +1.71 mV of the schematic and dynamic offset −1.5 to +1.5 mV at all 30 points (``signoff sim signoff/maytrip.toml trip --samples 0``); in the CI run of edfb0b6 (1318 s, 137.1 CPU minutes) the centroid distance printed 0.00 µm, every cell passed DRC, LVS and extraction, tap_bridge_open was caught, and the trip rows gave 1.0245 to 1.1869 V and 1.1180 to 1.2834 V, still pending; the trip sigma came out 6.44 and 8.07 mV against 4.91 and 6.38 mV before the redraw, still met, its cause not investigated
+     - Fixed after U1, U3, U5 and U6: the compare cell is mirrored so that its NMOS arrays sit at its bottom, and the detect cell draws the diode in two halves, each between dummies, on either side of it at the height of the compare fingers' centroid; the compare's PMOS arrays gained dummies; layout/detector_core.py takes one written-out floorplan, with the search over cell forms removed, and prints the centroid distance read back from the drawn GDS (design notes, "Diode and compare NMOS as one group"). A fourth static sizing search ran before it, and its sizing was then adopted and the group drawn again for it: four diode fingers of 7.8/7.38 µm in two halves, 24 compare NMOS fingers of 0.49/0.97 µm over a 30 kΩ rppd source degeneration, the compare no longer mirrored, its arrays above the resistor and its clock logic in the top tier (doc/trip-attempts/fourth-attempt.md; design notes, failures 65 to 68)
+     - ``make layout``: diode and compare NMOS centroids both at (95.570, 32.695) µm, 0.00 µm apart; in the CI run of d60b97b (1259 s, 127.4 CPU minutes) every cell passed DRC, LVS and extraction, tap_bridge_open was caught by LVS, and both configurations ended SIGNOFF PASS: the trip rows gave 1.0495 to 1.1538 V and 1.1425 to 1.2612 V, met, with a sigma of 4.86 and 5.11 mV; the extracted trip lies within −0.60 to +2.00 mV of the schematic's and the dynamic offset within −0.5 to +2.5 mV at all 30 points (``signoff sim signoff/maytrip.toml trip``, with and without ``--schematic``). On the first redraw (CI run of edfb0b6) the trip rows still missed, with a sigma of 6.44 and 8.07 mV, whose cause was not investigated
    * - U5
      - The shipped model held tt at 27 °C only, with no temperature input (−30.4 and +56.7 mV from the tt transistor trips at −40 and 125 °C, 1.10 V setting), and its offsets came from a whole-core search at the trip that the model row then judged
      - High

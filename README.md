@@ -50,27 +50,27 @@ Maytrip is a clocked supply-region detector with a bootstrapped SRAM wordline bo
 
 The drawn detector core (detect, rangesw, compare and latch, `make layout-png`) is 153.0 µm × 97.5 µm, against the architecture's 80 µm × 50 µm aim. The diode and the compare NMOS, whose difference sets the trip, stand as one common-centroid group: the compare cell's four 6-finger NMOS arrays sit in its bottom tiers, and the detect cell draws its four diode fingers in two halves of two, each between two dummies, on either side of the compare cell at the height of the compare fingers' centroid, joined by a VDET bridge along the bottom. `make layout` reads the two arrays' gate areas back from the drawn GDS and prints their centroids: both at (95.570, 32.695) µm, 0.00 µm apart. Both compare PMOS arrays carry a dummy finger at each end. The compare NMOS's source degeneration resistor lies below its arrays, away from the clock logic, which has the top tier to itself; the gain inverter and equaliser stand alone in their tier, so VOUT stays in one short channel, and VSS tracks part the clock tracks from CMP where both must share a channel. Every cell has zero DRC errors and an LVS match (`signoff run signoff/detector_core.toml --only drc,lvs,pex`), and the project's own rule script finds nothing in it.
 
-Figures are given twice where the row is about the drawn core. The extracted column comes from the CI run of commit edfb0b6 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores: 1318 s, 137.1 CPU minutes), whose circuits, layout, benches, model and scripts this version carries unchanged; there `signoff run signoff/maytrip.toml` simulates detect, rangesw, compare and latch from their capacitance-only extraction and the boost stage from its schematic. The schematic column comes from single-bench runs of this version on the schematic netlists, `signoff sim signoff/maytrip.toml BENCH --schematic` (trip at every corner with its mismatch samples; current and system at tt), and of `signoff sim signoff/detector_core.toml core_static --schematic` for the core alone; the extracted trip lies within −1.48 to +1.71 mV of the schematic's at every one of the 30 points (`signoff sim signoff/maytrip.toml trip --samples 0` on the redrawn core). The boost bench simulates no drawn cell, so its one run serves both columns. The corners are the locked five: tt (1.20 V, 27 °C), ss_cold_rlow and ss_cold_rhigh (ss, 1.00 V, −40 °C, rppd bcs or wcs, cap_cmim bcs) and ff_hot_rlow and ff_hot_rhigh (ff, 1.32 V, 125 °C, rppd bcs or wcs, cap_cmim wcs). The trip and flag rows also run each corner's process at −40, 27 and 125 °C.
+Figures are given twice where the row is about the drawn core. The extracted column comes from the CI run of commit d60b97b (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores: 1259 s, 127.4 CPU minutes), whose circuits, layout, benches, model and scripts this version carries unchanged; there `signoff run signoff/maytrip.toml` simulates detect, rangesw, compare and latch from their capacitance-only extraction and the boost stage from its schematic. The schematic column comes from single-bench runs of this version on the schematic netlists, `signoff sim signoff/maytrip.toml BENCH --schematic` (trip at every corner without mismatch samples and at tt with them; current and system at tt), and of `signoff sim signoff/detector_core.toml core_static --schematic` for the core alone; the extracted trip lies within −0.60 to +2.00 mV of the schematic's at every one of the 30 points (the bench brackets each trip to 1 mV). The boost bench simulates no drawn cell, so its one run serves both columns. The corners are the locked five: tt (1.20 V, 27 °C), ss_cold_rlow and ss_cold_rhigh (ss, 1.00 V, −40 °C, rppd bcs or wcs, cap_cmim bcs) and ff_hot_rlow and ff_hot_rhigh (ff, 1.32 V, 125 °C, rppd bcs or wcs, cap_cmim wcs). The trip and flag rows also run each corner's process at −40, 27 and 125 °C.
 
 | Row | Limit | Schematic | Extracted core | Status |
 |---|---|---|---|---|
-| Trip, 1.10 V setting | 1.03 to 1.17 V | 1.0241 to 1.1863 V, 2 of 15 outside | 1.0245 to 1.1869 V, 2 of 15 points outside (ss_cold_rhigh at 125 °C, ss_cold_rlow at −40 °C) | missed, listed in signoff/pending (three attempts recorded; best figure shown) |
-| Trip, 1.20 V setting | 1.13 to 1.27 V | 1.1172 to 1.2833 V, 3 of 15 outside | 1.1180 to 1.2834 V, 3 of 15 outside (ss_cold_rhigh at 125 °C, ff_hot_rlow at −40 and 125 °C) | missed, listed in signoff/pending (three attempts recorded; best figure shown) |
-| Trip within ±40 mV of nominal (stretch) | 1.06 to 1.14 V, 1.16 to 1.24 V | 7 and 6 of 15 outside | 7 of 15 (1.10 V) and 6 of 15 (1.20 V) outside | missed, gates nothing |
-| Trip mismatch sigma at tt, 30 samples | 12 mV or less | 5.97 mV (1.10 V), 7.76 mV (1.20 V) | 6.44 mV, 8.07 mV (4.91 and 6.38 mV on the core before its redraw; cause of the change not investigated) | met |
+| Trip, 1.10 V setting | 1.03 to 1.17 V | 1.0482 to 1.1532 V | 1.0495 to 1.1538 V (ff_hot_rhigh at 125 °C; ss_cold_rlow at −40 °C), 16.2 mV from the nearest edge | met (fourth attempt, doc/trip-attempts/) |
+| Trip, 1.20 V setting | 1.13 to 1.27 V | 1.1430 to 1.2603 V | 1.1425 to 1.2612 V (ff_hot_rhigh at 125 °C; ss_cold_rlow at 125 °C), 8.8 mV from the nearest edge | met (fourth attempt) |
+| Trip within ±40 mV of nominal (stretch) | 1.06 to 1.14 V, 1.16 to 1.24 V | 6 and 7 of 15 outside | 6 of 15 (1.10 V) and 7 of 15 (1.20 V) outside | missed, gates nothing |
+| Trip mismatch sigma at tt, 30 samples | 12 mV or less | 4.89 mV (1.10 V), 5.25 mV (1.20 V) | 4.86 mV, 5.11 mV | met |
 | Wrong latched flags after a 30 mV step | 0 | 0 | 0 at every corner and temperature | met |
 | Boosted wordline at VDD 1.08 V, 16-cell row | 1.30 to 1.45 V | 1.3205 V (ss_cold) to 1.3317 V (ff_hot) | (boost stage is schematic) | met |
 | Wordline peak, boost firing at 1.27 V (reported) | none | 1.568 to 1.570 V | (schematic) | reported |
-| Analog supply current, 10 MHz, 1.20 V, tt, WL_IN idle (locked row; 1.10 V and 1.20 V settings) | 10 µA or less | 4.41 and 5.84 µA | 5.24 and 6.62 µA | met |
-| The same with WL_IN pulsing every strobe, BOOST_EN low (own rows) | 10 µA or less | 6.62 and 8.06 µA | 7.46 and 8.83 µA | met |
+| Analog supply current, 10 MHz, 1.20 V, tt, WL_IN idle (locked row; 1.10 V and 1.20 V settings) | 10 µA or less | 4.15 and 5.84 µA | 4.99 and 6.46 µA | met |
+| The same with WL_IN pulsing every strobe, BOOST_EN low (own rows) | 10 µA or less | 6.37 and 8.05 µA | 7.21 and 8.67 µA | met |
 | Whole circuit through the rail profile, tt | 0 wrong | 0 wrong of 19 judged pulses and 256 bits | 0 wrong of 19 judged pulses and 256 bits | met |
 | Whole circuit through the rail profile, every corner | 0 wrong | not run on the schematic at every corner in this version (about 10 CPU minutes a corner) | 0 wrong at the five corners (15 to 19 judged pulses, 256 bits each) | met |
-| Model trip against the transistors, −40, 27 and 125 °C | within 10 mV | (the model bench runs on the extracted cells) | −1.54 to +1.70 mV at the five corners, both settings | met |
-| Model trip against the transistors, 0 and 85 °C (own row) | within 10 mV | (as above) | −1.28 to +7.07 mV | met |
+| Model trip against the transistors, −40, 27 and 125 °C | within 10 mV | (the model bench runs on the extracted cells) | −1.50 to +0.87 mV at the five corners, both settings | met |
+| Model trip against the transistors, 0 and 85 °C (own row) | within 10 mV | (as above) | −1.60 to +3.49 mV | met |
 | Sequencer bench, reset test | 0 failures | | 0 failures around the tt model (`make seqbench`) | met |
 | Sequencer setup and hold slack, slow and fast corners, 5 % derate | 0 ns or more | | 1.529 ns and 0.119 ns (routed and extracted, `signoff sim signoff/maytrip.toml seqflow`) | met |
 | Sequencer routing violations | 0 | | 0 | met |
-| Core alone: static trip, 1.10 V setting (signoff/detector_core.toml) | 1.03 to 1.17 V | 1.040 to 1.185 V (`signoff sim signoff/detector_core.toml core_static --schematic`) | 1.041 to 1.185 V | missed at ss_cold_rlow, listed in signoff/pending |
+| Core alone: static trip, 1.10 V setting (signoff/detector_core.toml) | 1.03 to 1.17 V | 1.0487 to 1.1517 V (`signoff sim signoff/detector_core.toml core_static --schematic`) | 1.0490 to 1.1523 V | met |
 
 signoff's spec table (spec/table.md) and values.csv label a row "schematic" when any cell that its bench simulates has no layout; that is the tool's definition, and its spec check prints a note naming those cells. The detector core's four cells are simulated from their extraction in every row, so the label comes from the other cells: the kit's sg13g2_buf_1 and sg13g2_buf_2 that drive EN, RSEL and EVAL and load FLAG in the trip, flag and mismatch rows; the boost stage (wlboost) with the kit's sg13g2_buf_1, sg13g2_dlygate4sd3_1 and sg13g2_or2_1 around it in the boost rows; the boost stage with sg13g2_buf_1 and sg13g2_buf_2 in the current rows; the boost stage with sg13g2_inv_1, sg13g2_buf_1, sg13g2_buf_2 and sg13g2_buf_4 in the system rows; and the boost stage, a cell of the model bench, in the model rows. The sequencer's rows read "configured", since their benches simulate no netlist. Each run's cells.spice names the netlist of every cell.
 
@@ -80,7 +80,7 @@ Rows of the project's own, met at the five corners in the same run (boost stage 
 
 The sequencer is placed and routed on the kit's standard cells by the stock OpenROAD flow (`make seqflow`, flow/seq_flow.sh): 33 cells with the kit's clock gate kept, in a 96.2 µm square die, 0 routing violations. OpenSTA times the extracted layout at the slow and fast corners with 5 % derates: worst setup slack 1.529 ns (EVAL within 2 ns of STROBE), worst hold slack 0.119 ns; the outputs EN, RSEL and BOOST_EN arrive 0.86 ns after STROBE's rise at the slow corner, against 10 ns allowed. The figures come from `signoff sim signoff/maytrip.toml seqflow --out build/sf` on this version; the design notes give the constraints.
 
-Figures that no locked row judges, from the same runs: the dynamic offset of the clocked compare (clocked less static trip) is −1.5 to +1.5 mV extracted and −0.5 to +1.5 mV on the schematic at all 30 trip points, within its ±5 mV budget; the wordline reaches 1.628 to 1.631 V with the boost firing at 1.32 V, above the kit's 1.6 V sg13_lv limit, and 1.625 V at most over the system profile (ff_hot_rlow), where the boost outlives the sag as the rail recovers; with the boost firing at 1.32 V the boosted node reaches 1.624 to 1.631 V, over its sg13_hv devices' junction limit. These are listed in signoff/pending with the datasheet's rail-slew condition that bounds them, as are the crossings outside CI that miss a window (design notes).
+Figures that no locked row judges, from the same runs: the dynamic offset of the clocked compare (clocked less static trip) is −0.5 to +2.5 mV extracted and −0.5 to +1.5 mV on the schematic at all 30 trip points, within its ±5 mV budget; the wordline reaches 1.628 to 1.631 V with the boost firing at 1.32 V, above the kit's 1.6 V sg13_lv limit, and 1.567 V at most over the system profile (ss_cold_rlow; 1.444 to 1.567 V at the five corners), where the boost outlives the sag as the rail recovers; with the boost firing at 1.32 V the boosted node reaches 1.624 to 1.631 V, over its sg13_hv devices' junction limit. These are listed in signoff/pending with the datasheet's rail-slew condition that bounds them, as are the crossings outside CI that miss a window (design notes).
 
 ## Use
 
@@ -91,7 +91,7 @@ bash scripts/run.sh     # the whole circuit through its rail profile at the typi
 bash scripts/test.sh    # builds everything, runs the project's tests and signs off
 ```
 
-`scripts/run.sh` netlists the schematics, compiles the sequencer for ngspice's d_cosim under Icarus, draws the detector core's cells (`make layout`), and runs benches/system.spice at tt into build/run/system, about 10 minutes on one core. It prints a line before each step, then the trips it measured, the boost decisions it judged and the bits it read back, and it fails if a row is missed or no figure came out. A wordline pulse counts as boosted when WL reaches 1.20 × VDD, the ratio that the 1.30 V floor at 1.08 V asks for. `scripts/test.sh` is the test command: it builds the netlists, the sequencer, the device tables and the drawn core with its rule check, then runs `make test` (the project's own tests) and `signoff run` on every configuration in signoff/ side by side, each into its own log under build/test-logs that it prints when all are done. The configurations are signoff/maytrip.toml (kind models, every locked row) and signoff/detector_core.toml (kind analog, DRC, LVS and extraction of the drawn core, with one row on the core alone). CI (`bash .ci/run`) runs both commands at once, scripts/run.sh in a fresh clone of the checkout and scripts/test.sh in the checkout itself, prints run.sh's log, and ends with its wall time and its CPU minutes against 30 minutes on 8 cores and 180 CPU minutes. The CI run of commit edfb0b6 took 1318 s and 137.1 CPU minutes: scripts/run.sh 775 s beside the rest (exit 0, system.errors 0), make test 157 passed, signoff/maytrip.toml's spec check 1036 s and its four planted faults 179 s, signoff/detector_core.toml within both; both configurations end SIGNOFF OPEN, with every open row listed in signoff/pending.
+`scripts/run.sh` netlists the schematics, compiles the sequencer for ngspice's d_cosim under Icarus, draws the detector core's cells (`make layout`), and runs benches/system.spice at tt into build/run/system, about 10 minutes on one core. It prints a line before each step, then the trips it measured, the boost decisions it judged and the bits it read back, and it fails if a row is missed or no figure came out. A wordline pulse counts as boosted when WL reaches 1.20 × VDD, the ratio that the 1.30 V floor at 1.08 V asks for. `scripts/test.sh` is the test command: it builds the netlists, the sequencer, the device tables and the drawn core with its rule check, then runs `make test` (the project's own tests) and `signoff run` on every configuration in signoff/ side by side, each into its own log under build/test-logs that it prints when all are done. The configurations are signoff/maytrip.toml (kind models, every locked row) and signoff/detector_core.toml (kind analog, DRC, LVS and extraction of the drawn core, with one row on the core alone). CI (`bash .ci/run`) runs both commands at once, scripts/run.sh in a fresh clone of the checkout and scripts/test.sh in the checkout itself, prints run.sh's log, and ends with its wall time and its CPU minutes against 30 minutes on 8 cores and 180 CPU minutes. The CI run of commit d60b97b took 1259 s and 127.4 CPU minutes: scripts/run.sh 655 s beside the rest (exit 0, system.errors 0), make test 157 passed, signoff/maytrip.toml's spec check 950 s and its four planted faults 222 s, signoff/detector_core.toml within both; both configurations end SIGNOFF PASS. signoff/pending, which CI prints, holds no row of either configuration, only figures that no locked row judges and the open review finding U2.
 
 `signoff` is a tool that this project needs: it judges the built circuit against the specification's locked rows at every corner. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 

@@ -29,10 +29,10 @@ Blocks: detect stage, range switch, compare inverter with gain stage, strobed la
 | Temperature | −40 to 125 °C |
 | STROBE | 100 ns period, 50 % duty |
 | STROBE while WL_IN runs | required: STROBE must run while WL_IN runs. If STROBE stops, SAG holds its last value and the boost keeps following it |
-| Largest rail slew with the boost on | see below; at most 29 mV/µs at the 1.20 V setting for the drawn core as signed off, 74 mV/µs once its trip lies within the specified window, and 351 mV/µs at the 1.10 V setting (estimate) |
+| Largest rail slew with the boost on | see below; at most 103 mV/µs at the 1.20 V setting and 461 mV/µs at the 1.10 V setting for the drawn core as signed off (estimate) |
 | Wordline load | the bench's 16 six-transistor cells with 8 fF of wire; a heavier row lowers the boosted level |
 
-**Rail slew with the boost on.** A boost that outlives the sag while the rail recovers takes WL to the boost ratio times the rising rail. The highest ratio measured is 1.2382 (boost bench, wl_peak at VDD 1.27 V, 1.5725 V at the sf process and −40 °C, a crossing outside the locked corners, `make crossings` on this version; 1.5700 V at ss_cold_rlow among them; schematic boost stage), so WL stays below the kit's 1.6 V sg13_lv limit only while VDD is below 1.2922 V during a boosted pulse. The same bound holds the boosted node under its sg13_hv devices' 1.6 V junction limit, since it peaks a few millivolts below WL. From the rail crossing the trip upward to the last boosted pulse there are at most three strobes, 300 ns: the evaluation that sees the rail back ends up to 150 ns after the crossing, SAG falls at the next STROBE rise, and the boost stage takes SAG at the next WL_IN fall. The largest slew is therefore (1.2922 V − highest trip)/300 ns: with the highest extracted 1.20 V trip of the sign-off run (1.2834 V, ff_hot_rlow, 125 °C) that is 8.8 mV in 300 ns, about 29 mV/µs; with a trip at the window's top (1.27 V), 74 mV/µs; at the 1.10 V setting (highest trip 1.1869 V), about 351 mV/µs. These are estimates from bench figures, not a simulation of each slew. The system bench's profile, which ramps the rail by about 25 mV a strobe (250 mV/µs), reached WL = 1.625 V at ff_hot_rlow (system.wl_max_v, extracted core, schematic boost stage), over the limit, as the estimate predicts.
+**Rail slew with the boost on.** A boost that outlives the sag while the rail recovers takes WL to the boost ratio times the rising rail. The highest ratio measured is 1.2382 (boost bench, wl_peak at VDD 1.27 V, 1.5725 V at the sf process and −40 °C, a crossing outside the locked corners, `make crossings` on this version; 1.5700 V at ss_cold_rlow among them; schematic boost stage), so WL stays below the kit's 1.6 V sg13_lv limit only while VDD is below 1.2922 V during a boosted pulse. The same bound holds the boosted node under its sg13_hv devices' 1.6 V junction limit, since it peaks a few millivolts below WL. From the rail crossing the trip upward to the last boosted pulse there are at most three strobes, 300 ns: the evaluation that sees the rail back ends up to 150 ns after the crossing, SAG falls at the next STROBE rise, and the boost stage takes SAG at the next WL_IN fall. The largest slew is therefore (1.2922 V − highest trip)/300 ns: with the highest extracted 1.20 V trip of the sign-off run (1.2612 V, ss_cold_rlow, 125 °C) that is 31 mV in 300 ns, about 103 mV/µs; at the 1.10 V setting (highest trip 1.1538 V), about 461 mV/µs. These are estimates from bench figures, not a simulation of each slew, and a bound rather than a prediction: the system bench's profile, which ramps the rail by about 25 mV a strobe (250 mV/µs), reached at most WL = 1.567 V (ss_cold_rlow; 1.444 to 1.567 V at the five corners, system.wl_max_v, extracted core, schematic boost stage), because its rail does not reach the bound during a boosted pulse.
 
 ## Timing
 
@@ -50,33 +50,33 @@ From `signoff run signoff/maytrip.toml` in the CI run named in the README, at th
 
 | Figure | Limit | Worst | Where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Trip, 1.10 V setting | 1.03 to 1.17 V | 1.0245 V and 1.1869 V | ss_cold_rhigh 125 °C; ss_cold_rlow −40 °C | −16.9 mV | extracted | missed at 2 of 15 points |
-| Trip, 1.20 V setting | 1.13 to 1.27 V | 1.1180 V and 1.2834 V | ss_cold_rhigh 125 °C; ff_hot_rlow 125 °C (and 1.2726 V at −40 °C) | −13.4 mV | extracted | missed at 3 of 15 points |
-| Trip within ±40 mV of nominal (stretch) | 1.06 to 1.14 V, 1.16 to 1.24 V | as above | | −46.9 mV | extracted | missed |
-| Trip mismatch sigma, 1.10 V setting | ≤ 12 mV | 6.44 mV | tt, 30 samples | 5.56 mV | extracted | met |
-| Trip mismatch sigma, 1.20 V setting | ≤ 12 mV | 8.07 mV | tt, 30 samples | 3.93 mV | extracted | met |
+| Trip, 1.10 V setting | 1.03 to 1.17 V | 1.0495 V and 1.1538 V | ff_hot_rhigh 125 °C; ss_cold_rlow −40 °C | 16.2 mV | extracted | met |
+| Trip, 1.20 V setting | 1.13 to 1.27 V | 1.1425 V and 1.2612 V | ff_hot_rhigh 125 °C; ss_cold_rlow 125 °C | 8.8 mV | extracted | met |
+| Trip within ±40 mV of nominal (stretch) | 1.06 to 1.14 V, 1.16 to 1.24 V | as above | | −21.2 mV | extracted | missed at 6 and 7 of 15 points |
+| Trip mismatch sigma, 1.10 V setting | ≤ 12 mV | 4.86 mV | tt, 30 samples | 7.14 mV | extracted | met |
+| Trip mismatch sigma, 1.20 V setting | ≤ 12 mV | 5.11 mV | tt, 30 samples | 6.89 mV | extracted | met |
 | Wrong first latched flags, 30 mV steps | 0 | 0 | all 15 points, both settings | | extracted | met |
 | Boosted WL at VDD 1.08 V, 16-cell row | 1.30 to 1.45 V | 1.3205 V (1.3317 V highest) | ss_cold_rlow and ss_cold_rhigh | 20.5 mV | schematic boost stage | met |
 | WL peak with the boost at 1.27 V | reported; below 1.6 V (own row) | 1.5700 V | ss_cold_rlow | 30.0 mV | schematic boost stage | met |
 | Boosted node peak | < 1.6 V (own row) | 1.5695 V | ff_hot_rlow | 30.5 mV | schematic boost stage | met |
 | p+ forward bias over its well | < 0.3 V (own row) | 0.1399 V | tt, 1.27 V | 160.1 mV | schematic boost stage | met |
 | Partial and stale boosted pulses | 0 (own rows) | 0 | every corner | | schematic boost stage | met |
-| Analog supply current, 1.20 V, WL_IN idle (locked row, both settings) | ≤ 10 µA | 5.244 µA (1.10 V setting), 6.618 µA (1.20 V setting) | tt | 3.38 µA | extracted core | met |
-| Supply current, 1.20 V, WL_IN pulsing every strobe, BOOST_EN low (own rows) | ≤ 10 µA | 7.461 µA (1.10 V setting), 8.835 µA (1.20 V setting) | tt | 1.17 µA | extracted core | met |
+| Analog supply current, 1.20 V, WL_IN idle (locked row, both settings) | ≤ 10 µA | 4.994 µA (1.10 V setting), 6.458 µA (1.20 V setting) | tt | 3.54 µA | extracted core | met |
+| Supply current, 1.20 V, WL_IN pulsing every strobe, BOOST_EN low (own rows) | ≤ 10 µA | 7.211 µA (1.10 V setting), 8.675 µA (1.20 V setting) | tt | 1.33 µA | extracted core | met |
 | Whole circuit, wrong strobes and bits | 0 | 0 | every corner | | extracted core | met |
-| Model trip against transistors, −40, 27 and 125 °C | ≤ 10 mV | +1.70 mV | ff_hot_rlow, 125 °C, 1.10 V setting | 8.30 mV | model and extracted | met |
-| Model trip against transistors at 0 and 85 °C (own row) | ≤ 10 mV | +7.07 mV | ff_hot_rhigh, 85 °C, 1.20 V setting | 2.93 mV | model and extracted | met |
+| Model trip against transistors, −40, 27 and 125 °C | ≤ 10 mV | −1.50 mV | tt, 125 °C, 1.20 V setting | 8.50 mV | model and extracted | met |
+| Model trip against transistors at 0 and 85 °C (own row) | ≤ 10 mV | +3.49 mV | ff_hot_rhigh | 6.51 mV | model and extracted | met |
 | Sequencer bench and reset test | 0 failures | 0 | Icarus, around the tt model | | RTL and model | met |
 | Sequencer setup and hold slack, 5 % derate | ≥ 0 ns | 1.529 ns setup, 0.119 ns hold | slow (setup), fast (hold) | 1.529 ns, 0.119 ns | routed and extracted sequencer | met |
 | Sequencer routing violations | 0 | 0 | | | routed sequencer | met |
 
-The worst of the four supply currents is 8.835 µA, at the 1.20 V setting with WL_IN pulsing every strobe (VDD 1.20 V, tt, extracted core, current bench of the CI run named in the README); the setting's compare output rests near mid-rail there, since the rail sits at that setting's trip.
+The worst of the four supply currents is 8.675 µA, at the 1.20 V setting with WL_IN pulsing every strobe (VDD 1.20 V, tt, extracted core, current bench of the CI run named in the README); the setting's compare output rests near mid-rail there, since the rail sits at that setting's trip.
 
 signoff's spec table (spec/table.md) and values.csv label a row "schematic" when any cell that its bench simulates has no layout; that is the tool's definition, and its spec check prints a note naming those cells. The detector core's four cells are simulated from their extraction in every row, so the label comes from the other cells: the kit's sg13g2_buf_1 and sg13g2_buf_2 that drive EN, RSEL and EVAL and load FLAG in the trip, flag and mismatch rows; the boost stage (wlboost) with the kit's sg13g2_buf_1, sg13g2_dlygate4sd3_1 and sg13g2_or2_1 around it in the boost rows; the boost stage with sg13g2_buf_1 and sg13g2_buf_2 in the current rows; the boost stage with sg13g2_inv_1, sg13g2_buf_1, sg13g2_buf_2 and sg13g2_buf_4 in the system rows; and the boost stage, a cell of the model bench, in the model rows. The sequencer's rows read "configured", since their benches simulate no netlist. Each run's cells.spice names the netlist of every cell. The plot script checks, for every run that it reads, that detect, rangesw, compare and latch were their extractions.
 
 Unsimulated margins and figures outside the locked corners:
 - rppd segment width ±3 %: the trip moves by −4.1 to −17.2 mV (narrower) and +4.7 to +17.3 mV (wider) (`make rppd-width`, schematic netlists, five corners, three temperatures).
-- Skewed process corners and crossings (`make crossings` on this version, extracted core, schematic boost stage, 1440 s): the trip misses its window at ss with rppd wcs at 125 °C (1.0245 and 1.1180 V), at sf at 125 °C (0.9674 and 1.0632 V), at fs at −40 °C (1.1972 and 1.3101 V), and at the 1.20 V setting at ff at −40 °C (1.2726 V), ff at 125 °C and 1.00 V (1.2834 V) and fs at 125 °C (1.2900 V). The boost, latch and range switch meet their rows at every crossing; the boost's peak at 1.27 V is 1.5725 V at most (sf, −40 °C).
+- Skewed process corners and crossings (`make crossings` on commit d60b97b, extracted core, schematic boost stage, 1045 s): the trip misses its window at sf at 125 °C (1.0202 and 1.1203 V), at fs at −40 °C at the 1.10 V setting (1.1731 V; 1.2593 V at the 1.20 V setting) and at fs at 125 °C at the 1.20 V setting (1.2789 V); at ss with rppd wcs at 125 °C, ff at −40 °C, ff at 125 °C and 1.00 V and sf at −40 °C it is inside both windows. The boost, latch and range switch meet their rows at every crossing; the boost's peak at 1.27 V is 1.5725 V at most (sf, −40 °C).
 - With the boost firing at VDD 1.32 V, WL reaches 1.628 to 1.632 V and the boosted node 1.624 to 1.631 V (boost bench, schematic), over the 1.6 V limits: see the rail-slew condition. No linear boost ratio meets both the 1.30 V floor at 1.08 V and 1.6 V at 1.32 V across the corners (design notes, failure 15).
 - Noise of the clocked compare: not given. ngspice has no periodic noise analysis, and no .noise estimate has been run.
 
@@ -100,7 +100,7 @@ Supply current against the rail at both settings (current bench, extracted core;
 
 ![Supply current](supply_current.png)
 
-At the 1.10 V setting the current is 3.84, 5.40, 5.24 and 6.08 µA with WL_IN idle at VDD 1.00, 1.10, 1.20 and 1.32 V, and 5.60, 7.39, 7.46 and 8.57 µA with WL_IN pulsing every strobe and BOOST_EN low; at the 1.20 V setting, 3.78, 4.62, 6.61 and 6.36 µA idle and 5.54, 6.61, 8.83 and 8.85 µA pulsing (`make datasheet-runs` on commit 0530c20, before the core's redraw, which moved the current bench's figures at 1.20 V by at most 8 nA in the CI runs). Each setting's current peaks where the rail sits at its own trip, 1.10 or 1.20 V, since the compare inverter's output then rests near mid-rail; the highest is 8.85 µA, at the 1.20 V setting with WL_IN pulsing at VDD 1.32 V, outside the row's 1.20 V.
+At the 1.10 V setting the current is 3.60, 4.89, 4.99 and 5.82 µA with WL_IN idle at VDD 1.00, 1.10, 1.20 and 1.32 V, and 5.37, 6.88, 7.21 and 8.31 µA with WL_IN pulsing every strobe and BOOST_EN low; at the 1.20 V setting, 3.55, 4.37, 6.46 and 6.00 µA idle and 5.32, 6.36, 8.67 and 8.49 µA pulsing (`signoff sim signoff/maytrip.toml current --corner tt --samples 0 --at vdd=1.00,1.10,1.20,1.32` on commit d60b97b, the command of `make datasheet-runs` with eight jobs; extracted core). Each setting's current peaks where the rail sits at its own trip, 1.10 or 1.20 V, since the compare inverter's output then rests near mid-rail; the highest is 8.67 µA, at the 1.20 V setting with WL_IN pulsing at VDD 1.20 V.
 
 `make datasheet-plots` draws the four plots with scripts/datasheet_plots.py from those runs (it installs matplotlib in a virtual environment under build/).
 
@@ -146,8 +146,8 @@ The model bench's figures in the CI run named in the README (model less transist
 
 The boost ratio's block bench, benches/model_boost.spice, drives the boost stage (schematic) and the 16-cell row through kit buffers from a 1.08 V rail with a 2 Ω source, gives one boosted 10 ns read pulse, and takes WL's mean over the pulse's last 2 ns, as the boost bench does; it adds 4 to 8 s of CPU to a model bench run. The ratio is 1.2307 at tt, 1.2224 at ss_cold_rlow and ss_cold_rhigh and 1.2330 at ff_hot_rlow and ff_hot_rhigh (model bench in the CI run of `signoff run` named in the README, schematic boost stage), where the boost bench gives 1.3294, 1.3205 and 1.3317 V at VDD 1.08 V, ratios of 1.2309, 1.2227 and 1.2331.
 
-`make model-records` writes two records under build/model-records/, each characterised by the model bench's block benches on the extracted detector cells. The rail record (table.md) runs the model over the whole rail at −40, 0, 27, 85 and 125 °C at each corner: 25 of 25 points with one flag change each, model trips at the trip rows' temperatures 1.0255 to 1.1865 V and 1.1185 to 1.2845 V, against that version's extracted trip bench, 1.0245 to 1.1859 V and 1.1180 to 1.2834 V (CI run of 0530c20). The mismatch record (`make model-records MODEL_RECORDS=mismatch`, mismatch.md) characterises each of the 30 mismatch samples at tt and 27 °C with signoff's fixed seeds and solves each sample's trips with the model's search in Icarus: 30 of 30 samples solved, mean 1.1042 V and 1.2055 V, sigma 6.08 mV and 7.76 mV at the 1.10 and 1.20 V settings, against 4.91 mV and 6.38 mV from the transistor mismatch rows of the CI run of 0530c20 (the record reads them from a run's values.csv, `TRANSISTOR_VALUES`). Its samples' boost ratio is 1.2307 with a sigma of 0.0005. Each of a sample's block benches is its own deck and draws its own devices; the offsets are taken against the other decks' lines, so the model's trip is that of the offset run's devices wherever the decks' line slopes agree, and its sigma is that of other draws than the transistor rows'. Both records are from commit 0530c20, before the core was redrawn as one common-centroid group, and were not rerun on the redrawn core (model, extracted detector cells of that version).
+`make model-records` writes two records under build/model-records/, each characterised by the model bench's block benches on the extracted detector cells. The rail record (table.md) runs the model over the whole rail at −40, 0, 27, 85 and 125 °C at each corner: 25 of 25 points with one flag change each, model trips at the trip rows' temperatures 1.0255 to 1.1865 V and 1.1185 to 1.2845 V, against that version's extracted trip bench, 1.0245 to 1.1859 V and 1.1180 to 1.2834 V (CI run of 0530c20). The mismatch record (`make model-records MODEL_RECORDS=mismatch`, mismatch.md) characterises each of the 30 mismatch samples at tt and 27 °C with signoff's fixed seeds and solves each sample's trips with the model's search in Icarus: 30 of 30 samples solved, mean 1.1042 V and 1.2055 V, sigma 6.08 mV and 7.76 mV at the 1.10 and 1.20 V settings, against 4.91 mV and 6.38 mV from the transistor mismatch rows of the CI run of 0530c20 (the record reads them from a run's values.csv, `TRANSISTOR_VALUES`). Its samples' boost ratio is 1.2307 with a sigma of 0.0005. Each of a sample's block benches is its own deck and draws its own devices; the offsets are taken against the other decks' lines, so the model's trip is that of the offset run's devices wherever the decks' line slopes agree, and its sigma is that of other draws than the transistor rows'. Both records are from commit 0530c20, before the core was redrawn as one common-centroid group and resized in the fourth attempt at the trip window, and were not rerun on the present core (model, extracted detector cells of that version).
 
 ## Open items
 
-The trip windows are missed at the extreme corners after three recorded attempts (design notes, third attempt); every open item is listed in signoff/pending, which CI prints.
+The trip windows are met at every locked corner since the fourth attempt (doc/trip-attempts/); the skewed crossings sf at 125 °C and fs at −40 and 125 °C still miss them (above). The boost stage is not yet safe with a rail held just below a corner's own 1.20 V trip (design review U2). Every open item is listed in signoff/pending, which CI prints.

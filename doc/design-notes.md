@@ -250,7 +250,7 @@ The trip rows stay in signoff/pending with the three attempts and their best fig
 
 The degeneration is what raises S. The compare NMOS's current is set by its 30 kΩ more than by its own gate overdrive, so its share of the switching point's movement against VCMP falls, and the switching point follows the rail about twice as fast relative to the detect node; every term of the spread (the rppd corner, the temperature slope, the process residue and the mismatch) is divided by S. The NMOS's weight on the trip falls from −6.4 to −3.6 mV per mV of threshold and the diode's from +7.3 to +4.5.
 
-The drawn sizing keeps the search's compare NMOS, degeneration and diode finger, with four diode fingers instead of five (two per common-centroid half; the finger width moves the threshold, so four wider fingers would not do, design failure 67), both compare PMOS halves at half the search's W and L (the search's long PMOS made the flag a strobe late, design failure 66), and the string and tap re-centred for those: 90 segments of 15.58 µm and a tap of two 13.94 µm segments. Its static prediction is 1.0484 to 1.1517 V and 1.1422 to 1.2587 V (`python3 scripts/trip_sizing_search.py candidate-zero`). On the extracted core, `signoff sim signoff/maytrip.toml trip -j 8` gives 1.0495 to 1.1538 V and 1.1425 to 1.2612 V, all 30 points inside both windows, 8.5 mV from the nearest edge, with a trip sigma of 4.86 and 5.11 mV at tt and no wrong flag; the schematic gives 1.0482 to 1.1532 V and 1.1430 to 1.2603 V. The record is doc/trip-attempts/fourth-attempt.md.
+The drawn sizing keeps the search's compare NMOS, degeneration and diode finger, with four diode fingers instead of five (two per common-centroid half; the finger width moves the threshold, so four wider fingers would not do, design failure 67), both compare PMOS halves at half the search's W and L (the search's long PMOS made the flag a strobe late, design failure 66), and the string and tap re-centred for those: 90 segments of 15.58 µm and a tap of two 13.94 µm segments. Its static prediction is 1.0484 to 1.1517 V and 1.1422 to 1.2587 V (`python3 scripts/trip_sizing_search.py candidate-zero`). On the extracted core, `signoff sim signoff/maytrip.toml trip -j 8` gives 1.0495 to 1.1538 V and 1.1425 to 1.2612 V, all 30 points inside both windows, at least 8.8 mV from the nearest edge, with a trip sigma of 4.86 and 5.11 mV at tt and no wrong flag; the schematic gives 1.0482 to 1.1532 V and 1.1430 to 1.2603 V. The record is doc/trip-attempts/fourth-attempt.md.
 
 ## Extraction shift removed
 
@@ -412,3 +412,5 @@ The CI run of commit caea1e6, the model over corners and temperature with the fi
 The CI run of commit 0530c20, which adds the model records' fixes (design failure 62) and one test, took 1262 s and 134.3 CPU minutes: scripts/run.sh 747 s, make test 151 passed, the spec check 1010 s and the planted faults 196 s, the model bench 168 to 183 s of CPU a corner; every row of its values.csv has the same count of values, lowest and highest as in caea1e6, and both configurations ended SIGNOFF OPEN with only listed rows open.
 
 The CI run of commit edfb0b6, with the core redrawn as one common-centroid group and the model package written from it, took 1318 s and 137.1 CPU minutes: scripts/run.sh 775 s, make test 157 passed, the spec check 1036 s and the planted faults 179 s, the model bench 170 to 180 s of CPU a corner; both configurations ended SIGNOFF OPEN with only listed rows open. On the redrawn core the trip rows gave 1.0245 to 1.1869 V and 1.1180 to 1.2834 V, and the trip sigma 6.44 and 8.07 mV, against 4.91 and 6.38 mV before the redraw (still within 12 mV); the cause of that change was not investigated.
+
+The CI run of commit d60b97b, with the fourth attempt's sizing drawn and the model package written from it, took 1259 s and 127.4 CPU minutes: scripts/run.sh 655 s, make test 157 passed, the spec check 950 s and the planted faults 222 s; both configurations ended SIGNOFF PASS, with signoff/pending holding only figures that no locked row judges and the open review finding U2. Outside CI on that commit, `make crossings` took 1045 s and `make model-package` about 5 minutes with five jobs.

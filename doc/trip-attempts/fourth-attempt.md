@@ -24,11 +24,11 @@ A one-segment tap (26.7 µm in the search's best) is longer than a string row is
 | Nearest window edge (static) | −14.8 mV | +11.2 mV | +11.3 mV |
 | S at tt, 27 °C | 0.128 and 0.099 | 0.202 and 0.186 | 0.208 and 0.193 |
 | Mismatch estimate | 5.78 and 7.51 mV | 4.50 and 4.92 mV | 4.64 and 5.00 mV |
-| sf at 125 °C (typical passives, static) | 0.9653 and 1.0609 V | 1.0084 and 1.1093 V | not run |
-| fs at −40 °C (typical passives, static) | 1.1972 and 1.3089 V | 1.1849 and 1.2760 V | not run |
+| sf at 125 °C (typical passives, static) | 0.9653 and 1.0609 V | 1.0084 and 1.1093 V | 1.0202 and 1.1203 V (trip bench, extracted, `make crossings`) |
+| fs at −40 °C (typical passives, static) | 1.1972 and 1.3089 V | 1.1849 and 1.2760 V | 1.1731 and 1.2593 V (trip bench, extracted, `make crossings`) |
 
 **Runs on the drawn sizing.** Trip bench at all 30 points and its 60 mismatch samples, `signoff sim signoff/maytrip.toml trip -j 8` on this version (extracted detect, rangesw, compare and latch): 1.0495 to 1.1538 V and 1.1425 to 1.2612 V, every point inside both windows; sigma 4.86 and 5.11 mV at tt; no wrong flag at any point or sample. The same bench on the schematic (`--schematic --samples 0`): 1.0482 to 1.1532 V and 1.1430 to 1.2603 V. The extracted trip lies −0.60 to +2.00 mV from the schematic's, with dynamic offsets of −0.5 to +2.5 mV. A first drawing of the degeneration resistor below the compare's clock tier had put up to +6.7 mV between them (design notes, failure 65).
 
-**Outcome.** Adopted. The trip rows are met on the extracted core, 8.5 mV from the nearest edge (ss_cold_rlow, −40 °C, 1.10 V setting, 1.1538 V, and 125 °C, 1.20 V setting, 1.2612 V). The skewed crossings were not rerun on this sizing.
+**Outcome.** Adopted. The trip rows are met on the extracted core, at least 8.8 mV from the nearest edge (1.20 V setting, ss_cold_rlow at 125 °C, 1.2612 V; the 1.10 V setting keeps 16.2 mV, ss_cold_rlow at −40 °C, 1.1538 V). The skewed crossings, rerun on this sizing (`make crossings`), still miss at sf at 125 °C (1.0202 and 1.1203 V), at fs at −40 °C at the 1.10 V setting (1.1731 V) and at fs at 125 °C at the 1.20 V setting (1.2789 V); the locked corners do not include them (signoff/pending).
 
-**Best figure.** 1.0495 to 1.1538 V and 1.1425 to 1.2612 V, extracted core (the run above; the README gives the CI run's figures).
+**Best figure.** 1.0495 to 1.1538 V and 1.1425 to 1.2612 V, extracted core (the run above; the CI run of commit d60b97b gave the same figures, 1259 s).
