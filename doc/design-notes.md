@@ -413,4 +413,4 @@ The CI run of commit 0530c20, which adds the model records' fixes (design failur
 
 The CI run of commit edfb0b6, with the core redrawn as one common-centroid group and the model package written from it, took 1318 s and 137.1 CPU minutes: scripts/run.sh 775 s, make test 157 passed, the spec check 1036 s and the planted faults 179 s, the model bench 170 to 180 s of CPU a corner; both configurations ended SIGNOFF OPEN with only listed rows open. On the redrawn core the trip rows gave 1.0245 to 1.1869 V and 1.1180 to 1.2834 V, and the trip sigma 6.44 and 8.07 mV, against 4.91 and 6.38 mV before the redraw (still within 12 mV); the cause of that change was not investigated.
 
-The CI run of commit d60b97b, with the fourth attempt's sizing drawn and the model package written from it, took 1259 s and 127.4 CPU minutes: scripts/run.sh 655 s, make test 157 passed, the spec check 950 s and the planted faults 222 s; both configurations ended SIGNOFF PASS, with signoff/pending holding only figures that no locked row judges and the open review finding U2. Outside CI on that commit, `make crossings` took 1045 s and `make model-package` about 5 minutes with five jobs.
+The CI run of commit d60b97b, with the fourth attempt's sizing drawn and the model package written from it, took 1259 s and 127.4 CPU minutes: scripts/run.sh 655 s, make test 157 passed, the spec check 950 s and the planted faults 222 s; both configurations ended SIGNOFF PASS, with signoff/pending holding only figures that no locked row judges and the open review finding U2. Outside CI on that commit, `make crossings` took 1045 s and `make model-package` about 2 minutes with five jobs.
