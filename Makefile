@@ -10,12 +10,12 @@ comma := ,
 CELLS := detect rangesw compare latch wlboost
 STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl seqbench seqflow seqflow-png test clean layout layout-png layout-rules datasheet-runs datasheet-plots model-records model-package sizing-search
+.PHONY: all netlists fresh-netlists devices mismatch sigma-budget crossings rppd-width rtl seqbench seqflow seqflow-png test clean layout layout-png layout-rules layout-wlboost layout-wlboost-png datasheet-runs datasheet-plots model-records model-package sizing-search
 
 all: fresh-netlists rtl
 
 # Build from source and run the project's own tests
-test: fresh-netlists rtl devices layout layout-rules
+test: fresh-netlists rtl devices layout layout-wlboost layout-rules
 	python3 tests/run_tests.py
 
 # Netlist each leaf schematic with xschem
@@ -121,10 +121,10 @@ sizing-search:
 # Outside CI: each block's shortest bench at the crossings, and the trip
 # with every rppd segment 3% narrower and wider (CROSSINGS, RPPD_CORNERS:
 # a subset, for a short check)
-crossings:
+crossings: layout layout-wlboost
 	python3 scripts/crossings.py $(CROSSINGS)
 
-rppd-width:
+rppd-width: layout layout-wlboost
 	python3 scripts/rppd_width.py $(RPPD_CORNERS)
 
 # Model package at the five corners, written to model/ from the model
@@ -136,7 +136,7 @@ MODEL_CORNERS := tt ss_cold_rlow ss_cold_rhigh ff_hot_rlow ff_hot_rhigh
 MODEL_JOBS ?= 5
 MODEL_PACKAGE := $(BUILD)/model-package
 
-model-package: layout
+model-package: layout layout-wlboost
 	signoff sim signoff/maytrip.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) \
 	  --samples 0 -j $(MODEL_JOBS) --out $(MODEL_PACKAGE) >$(BUILD)/model-package.log 2>&1 || true
 	grep '^row ' $(BUILD)/model-package.log || true
@@ -149,7 +149,7 @@ model-package: layout
 # tt, each characterised by the model bench's block benches (MODEL_RECORDS:
 # rail or mismatch alone)
 MODEL_RECORDS ?=
-model-records: layout
+model-records: layout layout-wlboost
 	python3 scripts/model_records.py $(MODEL_RECORDS)
 
 # Draw the detector core's leaf cells from the kit's PCells
@@ -164,9 +164,10 @@ $(GDS) &: layout/detector_core.py $(LAYOUT_CELLS:%=cells/%.spice)
 	@mkdir -p $(BUILD)/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout $(PYTHON_EXE) layout/detector_core.py $(BUILD)/gds
 
-# Measure LU.b and the wide-metal spacing on each drawn cell and the core
-layout-rules: $(GDS)
-	for gds in $(GDS); do $(PYTHON_EXE) scripts/layout_rules.py $$gds || exit 1; done
+# Measure LU.b and the wide-metal spacing on each drawn cell, the core and
+# the boost stage
+layout-rules: $(GDS) $(BUILD)/gds/wlboost.gds
+	for gds in $(GDS) $(BUILD)/gds/wlboost.gds; do $(PYTHON_EXE) scripts/layout_rules.py $$gds || exit 1; done
 
 # Picture of the core for the datasheet
 layout-png: doc/detector_core.png
@@ -174,12 +175,26 @@ layout-png: doc/detector_core.png
 doc/detector_core.png: $(BUILD)/gds/detector_core.gds layout/detector_core.py
 	klayout -zz -r layout/detector_core.py -rd gds=$< -rd png=$@
 
+# Draw the wordline boost stage: its devices from the kit's PCells, its
+# standard cells from the kit's GDS
+layout-wlboost: $(BUILD)/gds/wlboost.gds
+
+$(BUILD)/gds/wlboost.gds: layout/wlboost.py cells/wlboost.spice
+	@mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout $(PYTHON_EXE) layout/wlboost.py $(BUILD)/gds
+
+# Picture of the boost stage for the datasheet
+layout-wlboost-png: doc/wlboost.png
+
+doc/wlboost.png: $(BUILD)/gds/wlboost.gds layout/wlboost.py
+	klayout -zz -r layout/wlboost.py -rd gds=$< -rd png=$@
+
 # Outside CI: the datasheet's boost and current sweeps, then its plots from
 # them and from a sign-off run's spec folder (DATASHEET_SPEC)
 DATASHEET_SPEC ?= $(BUILD)/signoff/maytrip/spec
 BOOST_CORNERS := tt ss_cold_rlow ff_hot_rhigh
 
-datasheet-runs:
+datasheet-runs: layout layout-wlboost
 	# signoff sim exits non-zero whenever a swept rail leaves a row's window
 	# (wl_high above 1.08 V), so its code is not a run's failure here; the
 	# plot script stops on any run log or figure that is missing

@@ -90,25 +90,72 @@ xrow wl vdd 0 pre_n we d q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 s
 .control
 set num_threads=1
 save v(vdd) v(wl_in) v(wl) v(xdut.boosted) v(xdut.precharge_gate) v(xdut.driver_gate) v(xdut.direct_gate) v(xdut.plate)
+* every node of the stage's transistors, its standard cells' included, for
+* their SOA peaks: the names in the schematic and in the drawn stage's
+* extraction, as `python3 scripts/soa_peaks.py --nodes RUN_FOLDER` lists
+* them for a run of each; ngspice skips the names that a run does not have,
+* and the peaks fail on any node of the stage that was not written
+set soa_nodes = ( v(boost_en) v(vdd) v(wl) v(wl_in) v(xdut.boost_start) v(xdut.boosted)
++ v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6)
++ v(xdut.direct_gate) v(xdut.direct_on) v(xdut.driver_gate) v(xdut.driver_on)
++ v(xdut.interlock_drain) v(xdut.mode) v(xdut.open) v(xdut.plate)
++ v(xdut.plate_n) v(xdut.precharge_gate) v(xdut.precharge_off_n)
++ v(xdut.pull_down) v(xdut.xu1.net1) v(xdut.xu1.net2) v(xdut.xu1.net3)
++ v(xdut.xu14.net2) v(xdut.xu14.net4) v(xdut.xu15.b) v(xdut.xu15.net1)
++ v(xdut.xu17.net2) v(xdut.xu17.net4) v(xdut.xu2.net1) v(xdut.xu2.net2)
++ v(xdut.xu2.net3) v(xdut.xu3.net1) v(xdut.xu3.net2) v(xdut.xu3.net3)
++ v(xdut.xu4.net1) v(xdut.xu4.net2) v(xdut.xu4.net3) v(xdut.xu5.net1)
++ v(xdut.xu5.net2) v(xdut.xu5.net3) v(xdut.xu6.net1) v(xdut.xu6.net2)
++ v(xdut.xu6.net3) v(xdut.xu7.net2) v(xdut.xu7.net3) v(xdut.xu8.db)
++ v(xdut.xu8.gate_b) v(xdut.xu8.gate_bb) v(xdut.xu8.net4) v(xdut.xu8.net7)
++ v(xdut.xu8.net8) v(xdut.xu8.net9) v(xdut.xu8.qint) v(xdut.xu8.qint_b)
++ v(xdut.xu14_net2) v(xdut.xu14_net4) v(xdut.xu15_b) v(xdut.xu15_net1)
++ v(xdut.xu17_net2) v(xdut.xu17_net4) v(xdut.xu1_net1) v(xdut.xu1_net2)
++ v(xdut.xu1_net3) v(xdut.xu2_net1) v(xdut.xu2_net2) v(xdut.xu2_net3)
++ v(xdut.xu3_net1) v(xdut.xu3_net2) v(xdut.xu3_net3) v(xdut.xu4_net1)
++ v(xdut.xu4_net2) v(xdut.xu4_net3) v(xdut.xu5_net1) v(xdut.xu5_net2)
++ v(xdut.xu5_net3) v(xdut.xu6_net1) v(xdut.xu6_net2) v(xdut.xu6_net3)
++ v(xdut.xu7_net2) v(xdut.xu7_net3) v(xdut.xu8_db) v(xdut.xu8_gate_b)
++ v(xdut.xu8_gate_bb) v(xdut.xu8_net4) v(xdut.xu8_net7) v(xdut.xu8_net8)
++ v(xdut.xu8_net9) v(xdut.xu8_qint) v(xdut.xu8_qint_b) )
+save $soa_nodes
 stop when time > 1n
 tran 1n 21.6u 0 50n
 
-* mark the operating point's end and the stress for the SOA count
+* mark the operating point's end and the stress for the SOA count, and each
+* window's first accepted point for the SOA peaks
 echo "soa count: soa_warnings"
+echo "peak 0" > soa_windows.txt
 delete all
 stop when time > 21.3u
 resume
 echo "soa count: soa_stress_warnings"
+let stress_from = length(time)
+echo "stress_peak $&stress_from" >> soa_windows.txt
 delete all
 resume
+
+* the stage's node voltages at every accepted time point, for the SOA peaks
+set wr_singlescale
+set wr_vecnames
+wrdata soa_nodes.txt all
 
 * measure the reference pulse
 meas tran rail find v(vdd) at=10n
 let half = rail / 2
 meas tran rise_ref when v(wl_in)=half rise=2
-let from = rise_ref + 8n
-let to = rise_ref + 10n
-meas tran high_mean avg v(wl) from=$&from to=$&to
+* WL's mean over the pulse's last 2 ns, from five samples 0.5 ns apart: with
+* the 50 ns step limit a flat pulse may hold no time point inside those 2 ns,
+* where an avg measure fails (tt at 1.31 V), while find interpolates
+let high_sum = 0
+let k = 0
+while k lt 5
+  let at = rise_ref + 8n + k * 0.5n
+  meas tran sample find v(wl) at=$&at
+  let high_sum = high_sum + sample
+  let k = k + 1
+end
+let high_mean = high_sum / 5
 meas tran peak max v(wl) from=0 to=11.3u
 meas tran boosted_peak max v(xdut.boosted) from=0 to=11.3u
 

@@ -183,20 +183,22 @@ C {lab_pin.sym} 20 420 0 1 {name=p95 lab=VSS}
 T {plate pull-down 0.15u/1u, slow on purpose:
 the plate falls over 5 to 15 ns, so the
 precharge keeps BOOSTED within 0.1 V of VDD} 40 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 350 0 0 {name=C1 model=cap_cmim w=7.6e-6 l=7.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 350 0 0 {name=C1 model=cap_cmim w=9.3e-6 l=9.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 320 0 0 {name=p96 lab=BOOSTED}
 C {lab_pin.sym} 300 380 0 0 {name=p97 lab=PLATE}
-T {Cb 7.6u x 7.6u, 87 fF, top plate on BOOSTED.
-VWL = V0 + VDD Cb/(Cb + Cx + Cp + Cw) = 1.23 VDD
-with Cp + Cw about 60 fF; V0 is about VDD - 40 mV,
+T {Cb 9.3u x 9.3u, 131 fF, top plate on BOOSTED.
+VWL = V0 + VDD Cb/(Cb + Cx + Cp + Cw) = 1.21 VDD
+with Cp + Cw, the devices' and the wiring's share,
+under a fifth of the node; V0 is about VDD - 40 mV,
 as the gate drivers draw on BOOSTED} 320 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=C4 model=cap_cmim w=10.9e-6 l=10.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=C4 model=cap_cmim w=14.2e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 450 470 0 0 {name=p102 lab=BOOSTED}
 C {lab_pin.sym} 450 530 0 0 {name=p103 lab=VSS}
-T {Cx 10.9u x 10.9u, 178 fF: ratio 1.23.
-Cb and Cx doubled so that Cp + Cw, which miss
-the cap_cmim corner, are a fifth of the node:
-half the ratio's spread over the corners} 470 560 0 0 0.2 0.2 {}
+T {Cx 14.2u x 16.3u, 350 fF: ratio 1.21 on the extracted stage,
+centred between 1.30 V at 1.08 V (ss) and 1.6 V at 1.31 V (ff).
+Cb and Cx 1.5 times the area that gives the same ratio with
+Cb 87 fF, so that Cp + Cw, which miss the cap_cmim corner,
+weigh less: the ratio's corner spread falls by a fifth} 470 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 750 350 0 0 {name=C5 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 320 0 0 {name=p116 lab=PRECHARGE_GATE}
 C {lab_pin.sym} 750 380 0 0 {name=p117 lab=BOOSTED}
@@ -204,12 +206,5 @@ T {Cg 2.6u x 2.6u, 10 fF: loads the precharge
 gate, so the rise of PRECHARGE_OFF_N cannot
 kick it 0.16 V over BOOSTED, past 1.6 V on
 M2's drain junction} 770 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=C2 model=cparasitic C=11f spiceprefix=X}
-C {lab_pin.sym} 300 470 0 0 {name=p98 lab=BOOSTED}
-C {lab_pin.sym} 300 530 0 0 {name=p99 lab=VSS}
-T {n-well of the seven PMOS on BOOSTED
-to substrate 9 fF, wire 2 fF} 320 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 470 0 0 {name=p100 lab=PLATE}
-C {lab_pin.sym} 600 530 0 0 {name=p101 lab=VSS}
-T {plate wire 2 fF} 620 480 0 0 0.2 0.2 {}
+T {Wire, n-well and junction loads come from the drawn stage's extraction
+(layout/wlboost.py): BOOSTED about 22 fF of wiring and n-well, PLATE 6 fF} 320 480 0 0 0.2 0.2 {}

@@ -244,7 +244,7 @@ With these, every run that the review named has been made. The runs above were o
 Review of the drawn core, the model and the logic
 -------------------------------------------------
 
-One reviewer read the landed project, ran four short decks and one KLayout read of a clean-clone CI build, and tried the main command on a fresh clone as a new user would; a second reviewer ran static sweeps of the detector for structural routes to the trip window. Six findings held. U1, U3, U5 and U6 were fixed first, and U4 after them, together with the fourth attempt at the trip window, which meets the trip rows; U2 is open and names the work that takes it up.
+One reviewer read the landed project, ran four short decks and one KLayout read of a clean-clone CI build, and tried the main command on a fresh clone as a new user would; a second reviewer ran static sweeps of the detector for structural routes to the trip window. Six findings held. U1, U3, U5 and U6 were fixed first, and U4 after them, together with the fourth attempt at the trip window, which meets the trip rows; U2 last, with the boost stage drawn, and one part of it (no transistor over the kit's limits at 1.31 V) still open.
 
 .. list-table::
    :header-rows: 1
@@ -263,8 +263,8 @@ One reviewer read the landed project, ran four short decks and one KLayout read 
    * - U2
      - A rail held just below a corner's own 1.20 V trip keeps every pulse boosted: WL 1.6108 V and a kit sg13_lv PMOS in the boost stage at Vds 1.655 V at fs, −40 °C and 1.309 V; WL 1.6048 V at ff, −40 °C and 1.300 V
      - High
-     - Open. The re-centring of the boost ratio, with the boost rows also run at 1.31 V and the boost fired at each crossing's own highest 1.20 V trip, followed by the drawing of the boost stage, takes it up
-     - Not run here; ``boost.wl_peak_v`` and ``boost.boosted_peak_v`` at 1.27 V stay met (CI run named in the README)
+     - Fixed in its rows, with one part open: the stage is drawn (layout/wlboost.py, signoff/wlboost.toml) and simulated from its extraction; Cb and Cx at 1.5 times the area, centred on the extraction, put the ratio between 1.204 and 1.221 at every corner; the boost rows also run at 1.31 V; ``make crossings`` fires the boost at each crossing's own 1.20 V trip; a new figure, scripts/soa_peaks.py, reads every transistor's terminal pairs on the accepted waveform, and its own row boost_soa_peaks stays pending at 1.31 V (design notes, "Boost ratio held under 1.6 V" and failures 69 to 77)
+     - ``signoff sim signoff/maytrip.toml boost`` on the extraction, five corners: WL's peak and BOOSTED's at most 1.5985 and 1.5982 V at 1.31 V, 1.550 V at 1.27 V; wl_high 1.3027 to 1.3157 V at 1.08 V; boost_soa_peaks 0 at 1.08 and 1.27 V, 2 or 3 pairs over by 4 to 17 mV at 1.31 V (pending); ``signoff run signoff/wlboost.toml``: DRC clean, LVS matched (113 devices), the planted fault wlboost_well_margin caught by DRC
    * - U3
      - The 'tool:' row on netlist labels was not true: signoff labels a row "schematic" when any cell that its bench simulates has no layout, here the kit's buffers around the benches and the boost stage's schematic
      - Low

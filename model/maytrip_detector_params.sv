@@ -161,11 +161,11 @@ package maytrip_detector_params;
   // Wordline boost, WL over VDD on a boosted pulse, 16-cell row, at the corner's temperature
   function automatic real boost_ratio(input int corner);
     case (corner)
-      TT: return 1.230743519;  // 1.3292 V at VDD 1.080 V
-      SS_COLD_RLOW: return 1.222392593;  // 1.3202 V at VDD 1.080 V
-      SS_COLD_RHIGH: return 1.222392593;  // 1.3202 V at VDD 1.080 V
-      FF_HOT_RLOW: return 1.233007839;  // 1.3316 V at VDD 1.080 V
-      FF_HOT_RHIGH: return 1.233007839;  // 1.3316 V at VDD 1.080 V
+      TT: return 1.215252778;  // 1.3125 V at VDD 1.080 V
+      SS_COLD_RLOW: return 1.206007407;  // 1.3025 V at VDD 1.080 V
+      SS_COLD_RHIGH: return 1.206007407;  // 1.3025 V at VDD 1.080 V
+      FF_HOT_RLOW: return 1.218120774;  // 1.3156 V at VDD 1.080 V
+      FF_HOT_RHIGH: return 1.218120774;  // 1.3156 V at VDD 1.080 V
       default: return 0.0;
     endcase
   endfunction

@@ -8,6 +8,10 @@ verdict per crossing. A run that fails, a missed row or a wrong capture is
 recorded there and makes the exit status non-zero; the other crossings
 still run.
 
+At each crossing the boost bench then fires once more with the rail at
+that crossing's own 1.20 V trip, the highest rail at which SAG can stay
+high there, and WL and the boosted node must stay below 1.6 V.
+
 Usage: python3 scripts/crossings.py [CROSSING ...]   (default: all)
 """
 import re
@@ -27,6 +31,11 @@ CROSSINGS = [
 ]
 # Shortest bench of each block: detector core, wordline boost, latch, range switch
 BENCHES = ["trip", "boost", "cell_latch", "cell_rangesw"]
+# The boost stage's limit on WL and on its boosted node (wl_peak_gate_limit
+# and boosted_node_junction_limit in signoff/maytrip.toml)
+BOOST_LIMIT = 1.6
+TRIP_1V20 = re.compile(r"^trip (\S+) range_sel=1(?:\.0)? temp=\S+: .*\btrip_v=([0-9.]+)")
+PEAKS = re.compile(r"\bwl_peak_v=([0-9.]+).*\bboosted_peak_v=([0-9.]+)")
 # The cell benches print dotted names that signoff leaves unread
 CELL_FIGURE = re.compile(r"^((?:latch|rangesw)\.\w+) = (\S+)\s*$")
 SUMMARY = re.compile(r"^(\w+) (\w+)( [^:]*)?: (.*)$")
@@ -81,10 +90,41 @@ def run_crossing(name, temp):
             section.append(f"- signoff: {line}")
     if done.returncode != 0 and not missed:
         failures.append(f"signoff sim exited {done.returncode} with no missed row")
+    seconds += boost_at_trip(name, temp, lines, folder, section, failures)
     section += ["", f"Failures at {name}: {len(failures)}"] + [f"- FAIL {failure}" for failure in failures] + [""]
     for line in section:
         print(line, flush=True)
     return section, failures, seconds
+
+
+def boost_at_trip(name, temp, lines, folder, section, failures):
+    """The boost bench with the rail held at this crossing's 1.20 V trip"""
+    trips = [float(m.group(2)) for m in (TRIP_1V20.match(line) for line in lines) if m and m.group(1) == name]
+    if len(trips) != 1:
+        failures.append(f"boost at the 1.20 V trip: {len(trips)} trips of the 1.20 V setting printed, not one")
+        return 0.0
+    rail = f"{trips[0]:.4f}"
+    command = ["signoff", "sim", CONFIG, "boost", "--corner", name, "--at", f"temp={temp}", "--at", f"vdd={rail}",
+               "--samples", "0", "-j", "1", "--out", str(folder / "boost_at_trip")]
+    start = time.time()
+    print(f"crossings: {name}: {' '.join(command)}", flush=True)
+    done = subprocess.run(command, capture_output=True, text=True)
+    seconds = time.time() - start
+    summaries = [line for line in (done.stdout + done.stderr).splitlines() if line.startswith(f"boost {name}")]
+    section += [f"Boost with the rail at this crossing's 1.20 V trip, {rail} V ({seconds:.0f} s, signoff sim exit {done.returncode}):", "",
+                f"`{' '.join(command)}`", ""] + [f"- {line}" for line in summaries] + [""]
+    peaks = [PEAKS.search(line) for line in summaries]
+    if len(peaks) != 1 or peaks[0] is None:
+        failures.append(f"boost at {rail} V: no wl_peak_v and boosted_peak_v printed")
+        return seconds
+    wl, boosted = (float(value) for value in peaks[0].groups())
+    for label, value in (("WL peak", wl), ("boosted node peak", boosted)):
+        verdict = "below" if value < BOOST_LIMIT else "NOT below"
+        section.append(f"- {label} at the 1.20 V trip ({rail} V): {value:.4f} V, {verdict} {BOOST_LIMIT} V")
+        if value >= BOOST_LIMIT:
+            failures.append(f"boost at {rail} V: {label} {value:.4f} V, not below {BOOST_LIMIT} V")
+    section.append("")
+    return seconds
 
 
 def main(names):

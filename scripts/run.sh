@@ -15,6 +15,8 @@ echo "run: compiling the sequencer for d_cosim (make rtl)"
 make rtl
 echo "run: drawing the detector core's cells into build/gds (make layout)"
 make layout
+echo "run: drawing the boost stage into build/gds (make layout-wlboost)"
+make layout-wlboost
 
 # Whole circuit through the rail profile
 echo "run: system bench at tt into $out (about 10 minutes on one core)"

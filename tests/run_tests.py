@@ -187,6 +187,74 @@ check("soa_count_garbled_warning_fails", status != 0 and not figures, f"exit {st
 status, figures = soa(None)
 check("soa_count_missing_log_fails", status != 0 and not figures, f"exit {status}")
 
+# SOA peaks of a hand-made stage: an inverter cell whose NMOS drain is kicked
+# to 1.7 V, its PMOS at 1.2 V at most, and an sg13_hv PMOS whose drain sits
+# 1.65 V below its bulk in the stress window; a buffer outside the stage at 3 V
+SOA_PEAKS_CASE = {"run.sp": "soa_peaks_run.sp", "cells.spice": "soa_peaks_cells.spice", "soa_nodes.txt": "soa_peaks_nodes.txt",
+                  "soa_windows.txt": "soa_peaks_windows.txt", "run.log": "soa_run.txt"}
+
+
+def soa_peaks(change=None):
+    with tempfile.TemporaryDirectory() as folder:
+        for name, case in SOA_PEAKS_CASE.items():
+            shutil.copy(CASES / case, Path(folder) / name)
+        if change:
+            change(Path(folder))
+        done = subprocess.run([sys.executable, str(ROOT / "scripts" / "soa_peaks.py"), folder], capture_output=True, text=True)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
+    setters = dict(re.findall(r"^(\w+): (\S+ \S+) ", done.stdout, re.M))
+    return done.returncode, figures, setters, done.stderr.strip()
+
+
+status, figures, setters, _ = soa_peaks()
+peak_figures = {name: value for name, value in figures.items() if not name.startswith("soa_") or name.endswith("_over")}
+check("soa_peaks_known_answer", status == 0 and peak_figures == {
+    "lv_pair_peak_v": "1.7000", "hv_junction_peak_v": "1.2000", "hv_gate_peak_v": "1.2000", "hv_vds_peak_v": "1.2000",
+    "soa_peak_over": "2", "lv_pair_stress_peak_v": "1.3000", "hv_junction_stress_peak_v": "1.6500",
+    "hv_gate_stress_peak_v": "1.3000", "hv_vds_stress_peak_v": "1.6500", "soa_stress_peak_over": "1"}
+      and setters.get("lv_pair_peak") == "xdut.xu1.xn0 Vds" and setters.get("hv_junction_stress_peak") == "xdut.xm1 Vdb"
+      and figures.get("soa_stress_warnings") == "2", str(peak_figures))
+
+
+def rewrite(name, old, new):
+    def change(folder):
+        text = (folder / name).read_text()
+        if old not in text:
+            raise ValueError(f"{old!r} not in {name}")
+        (folder / name).write_text(text.replace(old, new))
+    return change
+
+
+soa_peaks_failing = {
+    "missing_nodes": lambda folder: (folder / "soa_nodes.txt").unlink(),
+    "missing_windows": lambda folder: (folder / "soa_windows.txt").unlink(),
+    "missing_netlist": lambda folder: (folder / "cells.spice").unlink(),
+    "binary_nodes": lambda folder: (folder / "soa_nodes.txt").write_bytes(bytes(range(256))),
+    "garbled_voltage": rewrite("soa_nodes.txt", "1.70000000e+00", "1.7O000000e+00"),
+    "missing_node": rewrite("soa_nodes.txt", "v(xdut.hi)", "v(xdut.lo)"),
+    "window_past_the_end": rewrite("soa_windows.txt", "stress_peak 4", "stress_peak 6"),
+    "rounded_window": rewrite("soa_windows.txt", "stress_peak 4", "stress_peak 4.00000E+00"),
+    "no_stage": rewrite("run.sp", "xdut vdd", "xother vdd"),
+    "missing_log": lambda folder: (folder / "run.log").unlink(),
+}
+for case, change in soa_peaks_failing.items():
+    status, figures, _, error = soa_peaks(change)
+    check(f"soa_peaks_{case}_fails", status != 0 and not any(name.endswith("_v") for name in figures), error.splitlines()[-1:])
+
+# The peaks' limits are the kit's: every VGS_MAX to VSB_MAX of its PSP cards
+sys.path.insert(0, str(ROOT / "scripts"))
+import soa_peaks as soa_peaks_script  # noqa: E402
+
+kit_models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+kit_limits = {}
+for kind in ("lv", "hv"):
+    path = kit_models / f"sg13g2_mos{kind}_parm.lib"
+    text = path.read_text() if path.is_file() else ""
+    kit_limits[kind] = {(pair, float(value)) for pair, value in re.findall(r"\b(V[GDS][SDB])_MAX\s*=\s*(\S+)", text)}
+ours = {kind: {(pair.upper(), limit) for pair, _, _, _, limit in pairs} for kind, pairs in soa_peaks_script.PAIRS.items()}
+check("soa_peaks_limits_from_kit", all(len(kit_limits[kind]) == 6 and kit_limits[kind] == ours[kind] for kind in ours),
+      str(kit_limits))
+
 # Trip mismatch budget: formulas, ordering and the reading of ngspice results
 sys.path.insert(0, str(ROOT / "scripts"))
 import sigma_budget  # noqa: E402

@@ -322,6 +322,19 @@ The trip moves about +7.8 mV per mV of the diode's threshold and −6.5 mV per m
 
 With the fourth attempt's sizing the group is drawn again by the same script: four diode fingers of 7.8/7.38 µm in two halves of two (230.26 µm² of gate) and 24 compare NMOS fingers of 0.49/0.97 µm in four arrays (11.41 µm²), centroids 0.00 µm apart, read from the GDS by `make layout`. The compare is no longer mirrored: its tiers run from the arrays at the bottom, above the degeneration resistor, to the clock logic at the top. The detect string is folded in four rows of odd segment counts (an even total needs an even count of rows), and the tap, longer than a row is tall, is one rppd of two segments, flipped so that its two heads stand level with the string's last head. The core is 153.0 µm × 97.5 µm.
 
+## Boost ratio held under 1.6 V (design review U2)
+
+SAG can stay high at any rail below a corner's own 1.20 V trip, so the boost stage must keep WL and BOOSTED under 1.6 V with the boost firing at the highest such rail. The locked corners' 1.20 V trips now lie at most at 1.2612 V, the crossings' at 1.2789 V (fs, 125 °C); the boost rows run at 1.31 V as well as 1.08 and 1.27 V. With a ratio constant over the rail, the window is 1.204 (WL's mean at least 1.30 V at 1.08 V) to 1.221 (WL's peak under 1.6 V at 1.31 V), 0.0177 wide. On the bench the binding pair is WL's mean at 1.08 V at ss_cold, where the drivers are slowest and cap_cmim is low, against WL's peak at 1.31 V at ff_hot, whose cap_cmim is high; the first pulse, a write, peaks up to 11 mV above the read pulses' level at ss.
+
+1. **Cx re-centred on the schematic.** Cx from 10.9 to 11.6 µm square: the schematic boost bench met both ends with about 3 mV each (wl_high 1.3032 V at ss_cold; WL peak 1.5969 V at 1.31 V). On the drawn stage's extraction the spread widened by about 9 mV: 1.2984 V and 1.6005 V, both missed (failure 70).
+2. **Cb and Cx at 1.5 times the area, re-centred on the extraction.** Cb 9.3 µm square (131 fF), Cx 14.2 × 16.3 µm (350 fF): the devices' and wiring's share of the node, which misses the cap_cmim corner, weighs less, and the binding pair's difference fell from 0.0195 to 0.0140 in ratio. `signoff sim signoff/maytrip.toml boost` on the extraction: wl_high 1.3027 to 1.3157 V at 1.08 V, WL's peak at most 1.5985 V and BOOSTED's 1.5982 V at 1.31 V (ff_hot), 1.549 to 1.550 V at 1.27 V; every row met, with 2.7 mV at the floor and 1.5 mV at the ceiling.
+
+The stage's transistors on the accepted waveform (scripts/soa_peaks.py, a figure of the boost bench) stay within the kit's limits at 1.08 and 1.27 V at every corner. At 1.31 V two or three pairs exceed them by 4 to 17 mV (failure 76), listed in signoff/pending. At 1.32 V, the top of the rail range, WL reaches 1.6084 to 1.6106 V: no constant ratio meets both 1.30 V at 1.08 V and 1.6 V at 1.32 V.
+
+`make crossings` now fires the boost bench once more at each crossing with the rail at that crossing's own 1.20 V trip.
+
+The stage is drawn by layout/wlboost.py (`make layout-wlboost`): one standard-cell row of the kit's cells from the kit's GDS, a channel of Metal3 tracks, and a band of device rings and capacitors above it, placed from a written-out floorplan; the seven sg13_hv PMOS on BOOSTED share an n-well tied by its own N+ ring to BOOSTED, apart from the VDD n-wells, inside a P+ ring; BOOSTED's metal keeps 2 µm from WL_IN, PLATE_N and PLATE wherever they run side by side. It is 75.5 µm × 31.5 µm. signoff/wlboost.toml gives it DRC, LVS (113 devices, the kit's standard cells flattened and compared), extraction, one row on the stage alone and a planted layout fault; signoff/maytrip.toml simulates it from its extraction in the boost, current, system and model rows.
+
 ## Design failures
 
 Each entry gives what failed, its cause and the fix.
@@ -395,6 +408,15 @@ Each entry gives what failed, its cause and the fix.
 66. **The search's long compare PMOS made the flag a strobe late.** With 6 × 0.81/8.47 µm sg13_hv and 6 × 0.63/8.78 µm sg13_lv PMOS, the trip bench's flag step gave flag_errors 2 at every temperature at ss_cold_rhigh (schematic). Cause, from a transient of the flag step at tt: the rail's 60 mV step kicked VCMP by about 15 mV through the PMOS gate capacitance (74 µm² of gate, sources on the rail), as much as the switching point's own move, and VCMP settled through the diode's 1/gm with a time constant of about 35 ns, so the decision 60 ns after the step still went the old way. The static search cannot see this. Fix: both halves at half the search's W and L (a quarter of the gate); no wrong flag at 20 points on the schematic and none at the 30 extracted points and 60 samples.
 67. **Four wider diode fingers moved the trips by −9 to −28 mV.** The search's five 7.8 µm diode fingers cannot make two equal halves; four of 9.75 µm, the same W and L in all, gave a static spread 6 mV wider and trips 9 to 28 mV lower (`trip_sizing_search.py candidate-zero`). Cause: the finger width moves the kit model's threshold; the diode's Vgs at 2 µA, tt, 27 °C is 182.6 mV with 9.75 µm fingers against 187.8 mV with 7.8 µm ones. Fix: four fingers of 7.8 µm, and the string and tap re-centred.
 68. **The 90-segment string would not fold into three rows, and the tap was longer than a row.** The layout script folds the string into rows of odd segment counts, so that each row ends on the side where the next starts; three odd counts cannot sum to 90. The search's 26.71 µm tap then hung past its row into the one below and shorted VDET to VSS in the first drawing. Fix: four rows, and the tap as one rppd of two segments (b = 1), flipped so that both heads stand level with the string's last head; folding the search's tap so changed its static trips by less than 0.1 mV.
+69. **The boost bench's WL mean failed at tt, 1.31 V.** `meas ... avg` over the pulse's last 2 ns found no time point inside them: with the 50 ns step limit a flat pulse was crossed in one step from before 157 ns to 159.9999 ns. Fix: the mean of five `find ... at=` samples 0.5 ns apart, which interpolate; the same run with a 2 ns step limit gave the same 1.59146 V in twice the time.
+70. **Re-centred on the schematic, the boost missed on the extraction.** Cx at 11.6 µm met both ends on the schematic by about 3 mV, but the drawn stage's extraction gave 1.2984 V at 1.08 V (ss_cold) and a 1.6005 V peak at 1.31 V (ff_hot). Cause: the extraction's loads on BOOSTED and the nodes that ride with it in a pulse (WL, PRECHARGE_GATE, DIRECT_GATE), about 24 fF against the schematic's 11 fF estimate, and the junction areas of the drawn devices, which miss the cap_cmim corner and so widen the ratio's corner spread. Fix: Cb and Cx at 1.5 times the area, centred on the extraction (section above).
+71. **LVS refused the schematic's estimated wire loads.** The cparasitic instances XC2 and XC3 (11 fF on BOOSTED, 2 fF on PLATE) are ideal elements that no layout can hold. Fix: removed from the schematic; the stage is simulated from its extraction, as the detector core's cells are.
+72. **The first floorplan of the stage cost 45 to 55 mV of boost.** Cause: the nodes that rise with BOOSTED were wired beside rails. Fix: the drivers' NMOS either side of the BOOSTED n-well and those nodes on the tracks under BOOSTED; then 6 mV at ss_cold against the schematic with its estimated loads.
+73. **The kit's cap_cmim PCell drew TopMetal1 narrower than 1.64 µm** for some sizes (3.1 × 2.2 µm). Fix: TopMetal1 covers the whole MIM; a capacitor under about 2.1 × 1.7 µm is refused with a message.
+74. **Cx at 15.2 µm square put a PULL_DOWN stub 0.21 µm from a VSS stub** (the script's own spacing stop). Cause: the wider band moved the devices' straight stubs over the row's. Fix: Cx drawn 14.2 × 16.3 µm, taller instead of wider, at a like area.
+75. **The stage-alone bench stopped with "timestep too small" at ff, 125 °C** with a 0.1 ns step limit. Fix: 50 ps.
+76. **Transistor pairs over the kit's limits at 1.31 V (open).** On the accepted waveform of the extraction: the drain junction of XM6 at 1.610 to 1.617 V, as DIRECT_GATE rises 15 to 18 mV above BOOSTED at the end of a boosted pulse; that of XM3 at 1.604 to 1.606 V, as DRIVER_GATE falls 9 to 16 mV below VSS there (PULL_DOWN dips by Miller coupling as D2 falls, and WL's fall couples in through XM8's gate); and at ss_cold the kit latch XU8's internal NMOS at Vds 1.613 V, where a BOOST_EN edge kicks its floating nodes outside the rails. Three attempts on XM3's undershoot, on the schematic with a two-pulse copy of the boost bench kept outside the project, at tt, ss_cold and ff_hot, 1.08 and 1.31 V: the PULL_DOWN inverter at twice and four times the drive (−16.4 mV became −15.1 and −13.5 mV at tt, 1.31 V); a cap_cmim of 10 and 20 fF from DRIVER_GATE to VSS (−11.6 and −9.0 mV, but wl_high at ss_cold fell by 1.5 and 5 mV, below 1.30 V with 20 fF); Cb and Cx at 1.5 times the area (no change). None was taken. XM6's and XU8's cases showed only on the extraction at the end and were not tried.
+77. **The SOA peaks' node dump was 166 MB a run** when the deck kept every vector: ngspice saves the PSP models' internal nodes too (1,266 of 1,479 columns). Fix: the deck saves the stage's nodes by name, in both the schematic's and the extraction's spelling, as `scripts/soa_peaks.py --nodes` lists them; ngspice skips names that a run lacks, and the peaks fail on any stage node not written. 7 MB a run.
 
 ## Run time
 
