@@ -191,7 +191,7 @@ VWL = V0 + VDD Cb/(Cb + Cx + Cp + Cw) = 1.21 VDD
 with Cp + Cw, the devices' and the wiring's share,
 under a fifth of the node; V0 is about VDD - 40 mV,
 as the gate drivers draw on BOOSTED} 320 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=C4 model=cap_cmim w=14.2e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=C4 model=cap_cmim w=14.2e-6 l=15.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 450 470 0 0 {name=p102 lab=BOOSTED}
 C {lab_pin.sym} 450 530 0 0 {name=p103 lab=VSS}
 T {Cx 14.2u x 16.3u, 350 fF: ratio 1.21 on the extracted stage,

@@ -144,8 +144,8 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Status
    * - R1
      - ``make devices``; trip rows at the five corners
-     - Device shifts in the design notes; trips 0.994 to 1.179 V (1.10 V setting) and 1.094 to 1.277 V (1.20 V setting) extracted, 1.020 to 1.184 V and 1.113 to 1.280 V schematic
-     - Open after three recorded attempts: 2 and 3 of 15 points outside their windows, listed (design notes, third attempt)
+     - Device shifts in the design notes; trips 1.0495 to 1.1538 V (1.10 V setting) and 1.1425 to 1.2612 V (1.20 V setting) extracted, 1.0482 to 1.1532 V and 1.1430 to 1.2603 V schematic (CI run of d60b97b and single-bench runs of that version)
+     - Met after the fourth attempt (doc/trip-attempts/); after the first three, 2 and 3 of 15 points lay outside their windows
    * - R2, T2
      - Trip, flag and boost rows at the five corners
      - Each extreme corner runs with rppd at both ends; the conventional pairing ran as a crossing (``make crossings``)
@@ -244,7 +244,7 @@ With these, every run that the review named has been made. The runs above were o
 Review of the drawn core, the model and the logic
 -------------------------------------------------
 
-One reviewer read the landed project, ran four short decks and one KLayout read of a clean-clone CI build, and tried the main command on a fresh clone as a new user would; a second reviewer ran static sweeps of the detector for structural routes to the trip window. Six findings held. U1, U3, U5 and U6 were fixed first, and U4 after them, together with the fourth attempt at the trip window, which meets the trip rows; U2 last, with the boost stage drawn, and one part of it (no transistor over the kit's limits at 1.31 V) still open.
+One reviewer read the landed project, ran four short decks and one KLayout read of a clean-clone CI build, and tried the main command on a fresh clone as a new user would; a second reviewer ran static sweeps of the detector for structural routes to the trip window. Six findings held. U1, U3, U5 and U6 were fixed first, and U4 after them, together with the fourth attempt at the trip window, which meets the trip rows; U2 last: the boost stage is drawn and signed off alone, and its 1.31 V rows stay open after three attempts.
 
 .. list-table::
    :header-rows: 1
@@ -263,8 +263,8 @@ One reviewer read the landed project, ran four short decks and one KLayout read 
    * - U2
      - A rail held just below a corner's own 1.20 V trip keeps every pulse boosted: WL 1.6108 V and a kit sg13_lv PMOS in the boost stage at Vds 1.655 V at fs, −40 °C and 1.309 V; WL 1.6048 V at ff, −40 °C and 1.300 V
      - High
-     - Fixed in its rows, with one part open: the stage is drawn (layout/wlboost.py, signoff/wlboost.toml) and simulated from its extraction; Cb and Cx at 1.5 times the area, centred on the extraction, put the ratio between 1.204 and 1.221 at every corner; the boost rows also run at 1.31 V; ``make crossings`` fires the boost at each crossing's own 1.20 V trip; a new figure, scripts/soa_peaks.py, reads every transistor's terminal pairs on the accepted waveform, and its own row boost_soa_peaks stays pending at 1.31 V (design notes, "Boost ratio held under 1.6 V" and failures 69 to 77)
-     - ``signoff sim signoff/maytrip.toml boost`` on the extraction, five corners: WL's peak and BOOSTED's at most 1.5985 and 1.5982 V at 1.31 V, 1.550 V at 1.27 V; wl_high 1.3027 to 1.3157 V at 1.08 V; boost_soa_peaks 0 at 1.08 and 1.27 V, 2 or 3 pairs over by 4 to 17 mV at 1.31 V (pending); ``signoff run signoff/wlboost.toml``: DRC clean, LVS matched (113 devices), the planted fault wlboost_well_margin caught by DRC
+     - Open after three recorded attempts: the stage is drawn (layout/wlboost.py) and signed off alone (signoff/wlboost.toml); the boost rows also run at 1.31 V; ``make crossings`` fires the boost at each crossing's own 1.20 V trip; a new figure, scripts/soa_peaks.py, reads every transistor's terminal pairs on the accepted waveform. Cb and Cx at 1.5 times the area, centred on the extraction, met every boost row at 1.31 V but left a boosted pulse short of the whole-circuit bench's 1.20 floor at ss_cold near 1.00 V; the ratio was raised for that locked row, and the 1.31 V rows stay pending. With the extraction in every row CI ran over its budget, so signoff/maytrip.toml simulates the stage's schematic with its extraction's wire loads (design notes, "Boost ratio held under 1.6 V" and failures 69 to 79)
+     - ``signoff sim signoff/maytrip.toml boost`` on the extraction at the second attempt: WL's peak and BOOSTED's at most 1.5985 and 1.5982 V at 1.31 V, wl_high 1.3027 to 1.3157 V; at this version (schematic with the extraction's loads): 1.6026 to 1.6049 V at 1.31 V, pending, every other boost row met; ``signoff run signoff/wlboost.toml``: DRC clean, LVS matched (113 devices), the planted fault wlboost_well_margin caught by DRC
    * - U3
      - The 'tool:' row on netlist labels was not true: signoff labels a row "schematic" when any cell that its bench simulates has no layout, here the kit's buffers around the benches and the boost stage's schematic
      - Low

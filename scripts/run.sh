@@ -10,7 +10,7 @@ out=build/run/system
 
 # Build what the system bench simulates
 echo "run: netlisting the schematics (make fresh-netlists)"
-make fresh-netlists
+make fresh-netlists wlboost-loaded
 echo "run: compiling the sequencer for d_cosim (make rtl)"
 make rtl
 echo "run: drawing the detector core's cells into build/gds (make layout)"

@@ -7,7 +7,7 @@ start=$(date +%s)
 
 # Build from source
 echo "test: building netlists, sequencer, device tables and the drawn core"
-make fresh-netlists rtl devices layout layout-wlboost layout-rules
+make fresh-netlists wlboost-loaded rtl devices layout layout-wlboost layout-rules
 
 # Project tests and each sign-off configuration, side by side
 # Each writes its own log, printed below in this order; the sign-off of

@@ -6,7 +6,7 @@ Clocked, reference-free supply-region detector with a bootstrapped SRAM wordline
 
 Maytrip watches the core rail (VDD) of an SRAM macro. Once every strobe (10 MHz) it decides whether the rail is below a trip point of 1.10 V or 1.20 V, chosen by RANGE_SEL. After two agreeing "low rail" decisions it raises SAG and boosts the wordline of the SRAM row: each WL_IN pulse then drives WL above the rail through a cap_cmim bootstrap. It stops boosting at the first decision that the rail is back. It has no reference and no trim: the trip comes from an rppd resistor over a diode-connected sg13_lv NMOS, judged by a clocked CMOS inverter whose own switching point rises with the rail faster than the diode node does (the reference-free adaptive voltage detection of the two papers behind the technique).
 
-Blocks: detect stage, range switch, compare inverter with gain stage, strobed latch (the drawn detector core); wordline boost stage (schematic); sequencer in SystemVerilog (rtl/maytrip_seq.sv) with the kit's clock-gate cell.
+Blocks: detect stage, range switch, compare inverter with gain stage, strobed latch (the drawn detector core); wordline boost stage (drawn, layout/wlboost.py); sequencer in SystemVerilog (rtl/maytrip_seq.sv) with the kit's clock-gate cell.
 
 ## Pins
 
@@ -29,10 +29,10 @@ Blocks: detect stage, range switch, compare inverter with gain stage, strobed la
 | Temperature | −40 to 125 °C |
 | STROBE | 100 ns period, 50 % duty |
 | STROBE while WL_IN runs | required: STROBE must run while WL_IN runs. If STROBE stops, SAG holds its last value and the boost keeps following it |
-| Largest rail slew with the boost on | see below; at most 103 mV/µs at the 1.20 V setting and 461 mV/µs at the 1.10 V setting for the drawn core as signed off (estimate) |
+| Largest rail slew with the boost on | see below; at most 165 mV/µs at the 1.20 V setting and 523 mV/µs at the 1.10 V setting for the drawn core and boost stage as signed off (estimate) |
 | Wordline load | the bench's 16 six-transistor cells with 8 fF of wire; a heavier row lowers the boosted level |
 
-**Rail slew with the boost on.** A boost that outlives the sag while the rail recovers takes WL to the boost ratio times the rising rail. The highest ratio measured is 1.2382 (boost bench, wl_peak at VDD 1.27 V, 1.5725 V at the sf process and −40 °C, a crossing outside the locked corners, `make crossings` on this version; 1.5700 V at ss_cold_rlow among them; schematic boost stage), so WL stays below the kit's 1.6 V sg13_lv limit only while VDD is below 1.2922 V during a boosted pulse. The same bound holds the boosted node under its sg13_hv devices' 1.6 V junction limit, since it peaks a few millivolts below WL. From the rail crossing the trip upward to the last boosted pulse there are at most three strobes, 300 ns: the evaluation that sees the rail back ends up to 150 ns after the crossing, SAG falls at the next STROBE rise, and the boost stage takes SAG at the next WL_IN fall. The largest slew is therefore (1.2922 V − highest trip)/300 ns: with the highest extracted 1.20 V trip of the sign-off run (1.2612 V, ss_cold_rlow, 125 °C) that is 31 mV in 300 ns, about 103 mV/µs; at the 1.10 V setting (highest trip 1.1538 V), about 461 mV/µs. These are estimates from bench figures, not a simulation of each slew, and a bound rather than a prediction: the system bench's profile, which ramps the rail by about 25 mV a strobe (250 mV/µs), reached at most WL = 1.567 V (ss_cold_rlow; 1.444 to 1.567 V at the five corners, system.wl_max_v, extracted core, schematic boost stage), because its rail does not reach the bound during a boosted pulse.
+**Rail slew with the boost on.** A boost that outlives the sag while the rail recovers takes WL to the boost ratio times the rising rail. The highest ratio measured at the locked corners is 1.2206 (boost bench, wl_peak at VDD 1.27 V, 1.5502 V at ss_cold_rlow; 1.2202 at 1.31 V, ff_hot_rlow; drawn stage's extraction, `signoff sim signoff/maytrip.toml boost` on commit c0fcd6e), so WL stays below the kit's 1.6 V sg13_lv limit only while VDD is below 1.3108 V during a boosted pulse. The boosted node peaks a fraction of a millivolt to 9 mV below WL. From the rail crossing the trip upward to the last boosted pulse there are at most three strobes, 300 ns: the evaluation that sees the rail back ends up to 150 ns after the crossing, SAG falls at the next STROBE rise, and the boost stage takes SAG at the next WL_IN fall. The largest slew is therefore (1.3108 V − highest trip)/300 ns: with the highest extracted 1.20 V trip of the sign-off run (1.2612 V, ss_cold_rlow, 125 °C) that is 50 mV in 300 ns, about 165 mV/µs; at the 1.10 V setting (highest trip 1.1538 V), about 523 mV/µs. These are estimates from bench figures, not a simulation of each slew, and a bound rather than a prediction. With the rail held just below a corner's own 1.20 V trip, so that every pulse is boosted, WL stays below 1.6 V: the boost rows run at 1.31 V, above every locked corner's trip, and `make crossings` fires the boost at each crossing's own 1.20 V trip.
 
 ## Timing
 
@@ -56,11 +56,12 @@ From `signoff run signoff/maytrip.toml` in the CI run named in the README, at th
 | Trip mismatch sigma, 1.10 V setting | ≤ 12 mV | 4.86 mV | tt, 30 samples | 7.14 mV | extracted | met |
 | Trip mismatch sigma, 1.20 V setting | ≤ 12 mV | 5.11 mV | tt, 30 samples | 6.89 mV | extracted | met |
 | Wrong first latched flags, 30 mV steps | 0 | 0 | all 15 points, both settings | | extracted | met |
-| Boosted WL at VDD 1.08 V, 16-cell row | 1.30 to 1.45 V | 1.3205 V (1.3317 V highest) | ss_cold_rlow and ss_cold_rhigh | 20.5 mV | schematic boost stage | met |
-| WL peak with the boost at 1.27 V | reported; below 1.6 V (own row) | 1.5700 V | ss_cold_rlow | 30.0 mV | schematic boost stage | met |
-| Boosted node peak | < 1.6 V (own row) | 1.5695 V | ff_hot_rlow | 30.5 mV | schematic boost stage | met |
-| p+ forward bias over its well | < 0.3 V (own row) | 0.1399 V | tt, 1.27 V | 160.1 mV | schematic boost stage | met |
-| Partial and stale boosted pulses | 0 (own rows) | 0 | every corner | | schematic boost stage | met |
+| Boosted WL at VDD 1.08 V, 16-cell row | 1.30 to 1.45 V | 1.3027 V (1.3157 V highest) | ss_cold_rlow and ss_cold_rhigh | 2.7 mV | extracted boost stage | met |
+| WL peak with the boost at 1.27 and 1.31 V | reported; below 1.6 V (own row) | 1.5985 V at 1.31 V (1.5502 V at 1.27 V) | ff_hot_rlow | 1.5 mV | extracted boost stage | met |
+| Boosted node peak at 1.08, 1.27 and 1.31 V | < 1.6 V (own row) | 1.5982 V | ff_hot_rlow, 1.31 V | 1.8 mV | extracted boost stage | met |
+| p+ forward bias over its well | < 0.3 V (own row) | 0.0885 V | ff_hot_rlow, 1.31 V | 211.5 mV | extracted boost stage | met |
+| Stage's transistor pairs over the kit's limits, accepted waveform | 0 (own row) | 0 at 1.08 and 1.27 V; 2 to 3 at 1.31 V (by 4 to 17 mV) | every corner | | extracted boost stage | missed at 1.31 V, listed in signoff/pending |
+| Partial and stale boosted pulses | 0 (own rows) | 0 | every corner, 1.08, 1.27 and 1.31 V | | extracted boost stage | met |
 | Analog supply current, 1.20 V, WL_IN idle (locked row, both settings) | ≤ 10 µA | 4.994 µA (1.10 V setting), 6.458 µA (1.20 V setting) | tt | 3.54 µA | extracted core | met |
 | Supply current, 1.20 V, WL_IN pulsing every strobe, BOOST_EN low (own rows) | ≤ 10 µA | 7.211 µA (1.10 V setting), 8.675 µA (1.20 V setting) | tt | 1.33 µA | extracted core | met |
 | Whole circuit, wrong strobes and bits | 0 | 0 | every corner | | extracted core | met |
@@ -77,7 +78,8 @@ signoff's spec table (spec/table.md) and values.csv label a row "schematic" when
 Unsimulated margins and figures outside the locked corners:
 - rppd segment width ±3 %: the trip moves by −4.1 to −17.2 mV (narrower) and +4.7 to +17.3 mV (wider) (`make rppd-width`, schematic netlists, five corners, three temperatures).
 - Skewed process corners and crossings (`make crossings` on commit d60b97b, extracted core, schematic boost stage, 1045 s): the trip misses its window at sf at 125 °C (1.0202 and 1.1203 V), at fs at −40 °C at the 1.10 V setting (1.1731 V; 1.2593 V at the 1.20 V setting) and at fs at 125 °C at the 1.20 V setting (1.2789 V); at ss with rppd wcs at 125 °C, ff at −40 °C, ff at 125 °C and 1.00 V and sf at −40 °C it is inside both windows. The boost, latch and range switch meet their rows at every crossing; the boost's peak at 1.27 V is 1.5725 V at most (sf, −40 °C).
-- With the boost firing at VDD 1.32 V, WL reaches 1.628 to 1.632 V and the boosted node 1.624 to 1.631 V (boost bench, schematic), over the 1.6 V limits: see the rail-slew condition. No linear boost ratio meets both the 1.30 V floor at 1.08 V and 1.6 V at 1.32 V across the corners (design notes, failure 15).
+- With the boost firing at VDD 1.32 V, the top of the rail range, WL reaches 1.6084 to 1.6106 V and the stage's sg13_hv drain junctions 1.622 to 1.629 V (boost bench, extracted stage), over the 1.6 V limits: see the rail-slew condition. No constant boost ratio meets both the 1.30 V floor at 1.08 V and 1.6 V at 1.32 V across the corners (design notes, failure 15); the ratio is centred between 1.30 V at 1.08 V and 1.6 V at 1.31 V instead (design notes, "Boost ratio held under 1.6 V").
+- At VDD 1.31 V two or three transistor pairs of the stage exceed the kit's limits by 4 to 17 mV on the accepted waveform: the drain junctions of XM6 and XM3 at the end of a boosted pulse, and at ss_cold an internal NMOS of the kit latch XU8 (design notes, failure 76; signoff/pending).
 - Noise of the clocked compare: not given. ngspice has no periodic noise analysis, and no .noise estimate has been run.
 
 ## Curves
@@ -90,11 +92,11 @@ Trip mismatch histogram, 30 fixed-seed samples at tt (extracted core, sign-off r
 
 ![Trip histogram](trip_histogram.png)
 
-Boosted wordline against the rail (boost bench, schematic boost stage; `signoff sim signoff/maytrip.toml boost --corner C --samples 0 --at vdd=1.00,1.08,1.16,1.24,1.32` at tt, ss_cold_rlow and ff_hot_rhigh):
+Boosted wordline against the rail (boost bench, drawn stage's extraction, commit c0fcd6e; `signoff sim signoff/maytrip.toml boost --corner C --samples 0 --at vdd=1.00,1.08,1.16,1.24,1.32` at tt, ss_cold_rlow and ff_hot_rhigh):
 
 ![Boosted wordline against the rail](boost_rail.png)
 
-The boosted level (mean of WL over the last 2 ns of a 10 ns pulse) rises from 1.214 to 1.233 V at VDD 1.00 V to 1.619 to 1.627 V at 1.32 V across the three corners, a ratio of 1.214 to 1.233; it crosses 1.6 V near VDD 1.30 V. In the same runs at VDD 1.32 V the boosted node peaked at 1.624 to 1.631 V, over the sg13_hv devices' 1.6 V junction limit, and WL at 1.628 to 1.631 V, the 1.32 V stress listed in signoff/pending.
+The boosted level (mean of WL over the last 2 ns of a 10 ns pulse) rises from 1.198 to 1.218 V at VDD 1.00 V to 1.600 to 1.608 V at 1.32 V across the three corners, a ratio of 1.198 to 1.218; it crosses 1.6 V near VDD 1.315 to 1.32 V. In the same runs at VDD 1.32 V the boosted node peaked at 1.603 to 1.610 V and WL at 1.609 to 1.611 V, the 1.32 V stress listed in signoff/pending.
 
 Supply current against the rail at both settings (current bench, extracted core; `signoff sim signoff/maytrip.toml current --corner tt --samples 0 --at vdd=1.00,1.10,1.20,1.32`, `make datasheet-runs`):
 
@@ -144,7 +146,7 @@ The sequencer is not part of the model: EN, EVAL, RSEL and BOOST_EN come from rt
 
 The model bench's figures in the CI run named in the README (model less transistors; detector cells extracted, boost stage schematic): at the trip rows' 15 points of each setting, −0.86 to +1.70 mV at the 1.10 V setting and −1.54 to +1.20 mV at the 1.20 V setting (rows model_1v10 and model_1v20, at most 10 mV); at 0 and 85 °C, where the fit has no point, −1.28 to +7.07 mV (own row model_heldout, at most 10 mV), the largest at ff_hot_rhigh, 85 °C, 1.20 V setting. One model bench run took 170 to 180 s of CPU a corner there, three decks at a time. The model bench keeps each of its ngspice runs under build/model-cache, keyed by a hash of the deck and of every file that it reads, and reuses a run whose inputs are all equal.
 
-The boost ratio's block bench, benches/model_boost.spice, drives the boost stage (schematic) and the 16-cell row through kit buffers from a 1.08 V rail with a 2 Ω source, gives one boosted 10 ns read pulse, and takes WL's mean over the pulse's last 2 ns, as the boost bench does; it adds 4 to 8 s of CPU to a model bench run. The ratio is 1.2307 at tt, 1.2224 at ss_cold_rlow and ss_cold_rhigh and 1.2330 at ff_hot_rlow and ff_hot_rhigh (model bench in the CI run of `signoff run` named in the README, schematic boost stage), where the boost bench gives 1.3294, 1.3205 and 1.3317 V at VDD 1.08 V, ratios of 1.2309, 1.2227 and 1.2331.
+The boost ratio's block bench, benches/model_boost.spice, drives the boost stage (its extraction) and the 16-cell row through kit buffers from a 1.08 V rail with a 2 Ω source, gives one boosted 10 ns read pulse, and takes WL's mean over the pulse's last 2 ns, as the boost bench does; it adds 4 to 8 s of CPU to a model bench run. The ratio is 1.2153 at tt, 1.2060 at ss_cold_rlow and ss_cold_rhigh and 1.2181 at ff_hot_rlow and ff_hot_rhigh (`make model-package` on commit c0fcd6e, extracted boost stage), where the boost bench gives 1.3126, 1.3027 and 1.3157 V at VDD 1.08 V, ratios of 1.2154, 1.2062 and 1.2182.
 
 `make model-records` writes two records under build/model-records/, each characterised by the model bench's block benches on the extracted detector cells. The rail record (table.md) runs the model over the whole rail at −40, 0, 27, 85 and 125 °C at each corner: 25 of 25 points with one flag change each, model trips at the trip rows' temperatures 1.0255 to 1.1865 V and 1.1185 to 1.2845 V, against that version's extracted trip bench, 1.0245 to 1.1859 V and 1.1180 to 1.2834 V (CI run of 0530c20). The mismatch record (`make model-records MODEL_RECORDS=mismatch`, mismatch.md) characterises each of the 30 mismatch samples at tt and 27 °C with signoff's fixed seeds and solves each sample's trips with the model's search in Icarus: 30 of 30 samples solved, mean 1.1042 V and 1.2055 V, sigma 6.08 mV and 7.76 mV at the 1.10 and 1.20 V settings, against 4.91 mV and 6.38 mV from the transistor mismatch rows of the CI run of 0530c20 (the record reads them from a run's values.csv, `TRANSISTOR_VALUES`). Its samples' boost ratio is 1.2307 with a sigma of 0.0005. Each of a sample's block benches is its own deck and draws its own devices; the offsets are taken against the other decks' lines, so the model's trip is that of the offset run's devices wherever the decks' line slopes agree, and its sigma is that of other draws than the transistor rows'. Both records are from commit 0530c20, before the core was redrawn as one common-centroid group and resized in the fourth attempt at the trip window, and were not rerun on the present core (model, extracted detector cells of that version).
 

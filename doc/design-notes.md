@@ -327,13 +327,16 @@ With the fourth attempt's sizing the group is drawn again by the same script: fo
 SAG can stay high at any rail below a corner's own 1.20 V trip, so the boost stage must keep WL and BOOSTED under 1.6 V with the boost firing at the highest such rail. The locked corners' 1.20 V trips now lie at most at 1.2612 V, the crossings' at 1.2789 V (fs, 125 °C); the boost rows run at 1.31 V as well as 1.08 and 1.27 V. With a ratio constant over the rail, the window is 1.204 (WL's mean at least 1.30 V at 1.08 V) to 1.221 (WL's peak under 1.6 V at 1.31 V), 0.0177 wide. On the bench the binding pair is WL's mean at 1.08 V at ss_cold, where the drivers are slowest and cap_cmim is low, against WL's peak at 1.31 V at ff_hot, whose cap_cmim is high; the first pulse, a write, peaks up to 11 mV above the read pulses' level at ss.
 
 1. **Cx re-centred on the schematic.** Cx from 10.9 to 11.6 µm square: the schematic boost bench met both ends with about 3 mV each (wl_high 1.3032 V at ss_cold; WL peak 1.5969 V at 1.31 V). On the drawn stage's extraction the spread widened by about 9 mV: 1.2984 V and 1.6005 V, both missed (failure 70).
-2. **Cb and Cx at 1.5 times the area, re-centred on the extraction.** Cb 9.3 µm square (131 fF), Cx 14.2 × 16.3 µm (350 fF): the devices' and wiring's share of the node, which misses the cap_cmim corner, weighs less, and the binding pair's difference fell from 0.0195 to 0.0140 in ratio. `signoff sim signoff/maytrip.toml boost` on the extraction: wl_high 1.3027 to 1.3157 V at 1.08 V, WL's peak at most 1.5985 V and BOOSTED's 1.5982 V at 1.31 V (ff_hot), 1.549 to 1.550 V at 1.27 V; every row met, with 2.7 mV at the floor and 1.5 mV at the ceiling.
+2. **Cb and Cx at 1.5 times the area, re-centred on the extraction.** Cb 9.3 µm square (131 fF), Cx 14.2 × 16.3 µm (350 fF): the devices' and wiring's share of the node, which misses the cap_cmim corner, weighs less, and the binding pair's difference fell from 0.0195 to 0.0140 in ratio. `signoff sim signoff/maytrip.toml boost` on the extraction: wl_high 1.3027 to 1.3157 V at 1.08 V, WL's peak at most 1.5985 V and BOOSTED's 1.5982 V at 1.31 V (ff_hot), 1.549 to 1.550 V at 1.27 V; every row met, with 2.7 mV at the floor and 1.5 mV at the ceiling. But the whole-circuit bench, which counts a pulse as boosted only at 1.20 times its rail, found one boosted pulse short at ss_cold_rlow and ss_cold_rhigh (failure 79): at ss the ratio falls with the rail, to 1.1975 at 1.00 V.
+3. **Ratio raised for the whole-circuit bench's floor.** Cx 14.2 × 15.6 µm: the boosted level at ss_cold, 1.00 V, is 1.2008 V on the schematic with the extraction's loads, and the whole-circuit bench finds no wrong pulse at ss_cold; WL's peak at 1.31 V is then 1.6026 to 1.6049 V and BOOSTED's 1.6022 to 1.6031 V at tt and ff_hot, over 1.6 V. The window cannot hold the spread with this stage: the ratio at ss falls by 0.009 from 1.31 to 1.00 V, and the write pulse peaks up to 11 mV above the read pulses at ss. Both 1.31 V rows stay in signoff/pending with the second attempt's figure as the best. The highest 1.20 V trip is 1.2612 V at the locked corners and 1.2789 V at the crossings, where WL stays under 1.6 V up to a rail of 1.306 V.
+
+The rows of signoff/maytrip.toml simulate the stage's schematic with the wire loads of its extraction (`make wlboost-loaded`), not the extraction itself, since with it CI ran over its budget (failure 78); signoff/wlboost.toml signs the drawn stage off alone.
 
 The stage's transistors on the accepted waveform (scripts/soa_peaks.py, a figure of the boost bench) stay within the kit's limits at 1.08 and 1.27 V at every corner. At 1.31 V two or three pairs exceed them by 4 to 17 mV (failure 76), listed in signoff/pending. At 1.32 V, the top of the rail range, WL reaches 1.6084 to 1.6106 V: no constant ratio meets both 1.30 V at 1.08 V and 1.6 V at 1.32 V.
 
 `make crossings` now fires the boost bench once more at each crossing with the rail at that crossing's own 1.20 V trip.
 
-The stage is drawn by layout/wlboost.py (`make layout-wlboost`): one standard-cell row of the kit's cells from the kit's GDS, a channel of Metal3 tracks, and a band of device rings and capacitors above it, placed from a written-out floorplan; the seven sg13_hv PMOS on BOOSTED share an n-well tied by its own N+ ring to BOOSTED, apart from the VDD n-wells, inside a P+ ring; BOOSTED's metal keeps 2 µm from WL_IN, PLATE_N and PLATE wherever they run side by side. It is 75.5 µm × 31.5 µm. signoff/wlboost.toml gives it DRC, LVS (113 devices, the kit's standard cells flattened and compared), extraction, one row on the stage alone and a planted layout fault; signoff/maytrip.toml simulates it from its extraction in the boost, current, system and model rows.
+The stage is drawn by layout/wlboost.py (`make layout-wlboost`): one standard-cell row of the kit's cells from the kit's GDS, a channel of Metal3 tracks, and a band of device rings and capacitors above it, placed from a written-out floorplan; the seven sg13_hv PMOS on BOOSTED share an n-well tied by its own N+ ring to BOOSTED, apart from the VDD n-wells, inside a P+ ring; BOOSTED's metal keeps 2 µm from WL_IN, PLATE_N and PLATE wherever they run side by side. It is 75.5 µm × 31.5 µm. signoff/wlboost.toml gives it DRC, LVS (113 devices, the kit's standard cells flattened and compared), extraction, one row on the stage alone and a planted layout fault; signoff/maytrip.toml gives its extraction's wire loads to the schematic that the boost, current, system and model rows simulate.
 
 ## Design failures
 
@@ -417,6 +420,8 @@ Each entry gives what failed, its cause and the fix.
 75. **The stage-alone bench stopped with "timestep too small" at ff, 125 °C** with a 0.1 ns step limit. Fix: 50 ps.
 76. **Transistor pairs over the kit's limits at 1.31 V (open).** On the accepted waveform of the extraction: the drain junction of XM6 at 1.610 to 1.617 V, as DIRECT_GATE rises 15 to 18 mV above BOOSTED at the end of a boosted pulse; that of XM3 at 1.604 to 1.606 V, as DRIVER_GATE falls 9 to 16 mV below VSS there (PULL_DOWN dips by Miller coupling as D2 falls, and WL's fall couples in through XM8's gate); and at ss_cold the kit latch XU8's internal NMOS at Vds 1.613 V, where a BOOST_EN edge kicks its floating nodes outside the rails. Three attempts on XM3's undershoot, on the schematic with a two-pulse copy of the boost bench kept outside the project, at tt, ss_cold and ff_hot, 1.08 and 1.31 V: the PULL_DOWN inverter at twice and four times the drive (−16.4 mV became −15.1 and −13.5 mV at tt, 1.31 V); a cap_cmim of 10 and 20 fF from DRIVER_GATE to VSS (−11.6 and −9.0 mV, but wl_high at ss_cold fell by 1.5 and 5 mV, below 1.30 V with 20 fF); Cb and Cx at 1.5 times the area (no change). None was taken. XM6's and XU8's cases showed only on the extraction at the end and were not tried.
 77. **The SOA peaks' node dump was 166 MB a run** when the deck kept every vector: ngspice saves the PSP models' internal nodes too (1,266 of 1,479 columns). Fix: the deck saves the stage's nodes by name, in both the schematic's and the extraction's spelling, as `scripts/soa_peaks.py --nodes` lists them; ngspice skips names that a run lacks, and the peaks fail on any stage node not written. 7 MB a run.
+78. **CI over its budget with the boost stage's extraction in every row.** A clean-clone CI run of commit c0fcd6e took 1827 s and 185.5 CPU minutes, against 1800 s and 180. Cause: the whole-circuit bench took about 13 CPU minutes a corner on the extracted stage, against about 10 on its schematic, and started 8 minutes into the spec check, after the trip and boost runs; the boost bench's 15 runs took about 2 CPU minutes each. Fix: signoff/maytrip.toml simulates the stage's schematic with its extraction's wire loads (`make wlboost-loaded`; 5 fF on BOOSTED, fitted so that the boosted level at ss_cold, 1.08 V, lies within 2 mV of the extraction's, 7.4 fF on WL and 6.7 fF on PLATE); the extraction is run outside CI and in signoff/wlboost.toml. Listed in signoff/pending.
+79. **One boosted pulse counted short at ss_cold after the ratio's centring.** The same CI run's whole-circuit bench gave 1 error at ss_cold_rlow and at ss_cold_rhigh. Cause: at ss the ratio falls with the rail, to 1.1975 at 1.00 V, under the bench's 1.20 floor. Fix: Cx 14.2 × 15.6 µm (third attempt above); `signoff sim signoff/maytrip.toml system --corner ss_cold_rlow` on the extraction at Cx 14.2 × 15.85 µm gave 0 errors.
 
 ## Run time
 
