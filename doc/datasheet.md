@@ -6,7 +6,7 @@ Clocked, reference-free supply-region detector with a bootstrapped SRAM wordline
 
 Maytrip watches the core rail (VDD) of an SRAM macro. Once every strobe (10 MHz) it decides whether the rail is below a trip point of 1.10 V or 1.20 V, chosen by RANGE_SEL. After two agreeing "low rail" decisions it raises SAG and boosts the wordline of the SRAM row: each WL_IN pulse then drives WL above the rail through a cap_cmim bootstrap. It stops boosting at the first decision that the rail is back. It has no reference and no trim: the trip comes from an rppd resistor over a diode-connected sg13_lv NMOS, judged by a clocked CMOS inverter whose own switching point rises with the rail faster than the diode node does (the reference-free adaptive voltage detection of the two papers behind the technique).
 
-Blocks: detect stage, range switch, compare inverter with gain stage, strobed latch (the drawn detector core); wordline boost stage (drawn, layout/wlboost.py); sequencer in SystemVerilog (rtl/maytrip_seq.sv) with the kit's clock-gate cell.
+Blocks: detect stage, range switch, compare inverter with gain stage, strobed latch (the drawn detector core); wordline boost stage (drawn, layout/wlboost.py, and signed off alone in signoff/wlboost.toml; the rows below simulate its schematic with its extraction's wire loads); sequencer in SystemVerilog (rtl/maytrip_seq.sv) with the kit's clock-gate cell.
 
 ## Pins
 
@@ -29,10 +29,11 @@ Blocks: detect stage, range switch, compare inverter with gain stage, strobed la
 | Temperature | −40 to 125 °C |
 | STROBE | 100 ns period, 50 % duty |
 | STROBE while WL_IN runs | required: STROBE must run while WL_IN runs. If STROBE stops, SAG holds its last value and the boost keeps following it |
-| Largest rail slew with the boost on | see below; at most 165 mV/µs at the 1.20 V setting and 523 mV/µs at the 1.10 V setting for the drawn core and boost stage as signed off (estimate) |
+| Largest rail slew with the boost on | see below; at most 142 mV/µs at the 1.20 V setting and 500 mV/µs at the 1.10 V setting for the drawn core as signed off (estimate) |
+| Rail with SAG high | at most 1.3038 V: above it a boosted WL can pass 1.6 V (see below) |
 | Wordline load | the bench's 16 six-transistor cells with 8 fF of wire; a heavier row lowers the boosted level |
 
-**Rail slew with the boost on.** A boost that outlives the sag while the rail recovers takes WL to the boost ratio times the rising rail. The highest ratio measured at the locked corners is 1.2206 (boost bench, wl_peak at VDD 1.27 V, 1.5502 V at ss_cold_rlow; 1.2202 at 1.31 V, ff_hot_rlow; drawn stage's extraction, `signoff sim signoff/maytrip.toml boost` on commit c0fcd6e), so WL stays below the kit's 1.6 V sg13_lv limit only while VDD is below 1.3108 V during a boosted pulse. The boosted node peaks a fraction of a millivolt to 9 mV below WL. From the rail crossing the trip upward to the last boosted pulse there are at most three strobes, 300 ns: the evaluation that sees the rail back ends up to 150 ns after the crossing, SAG falls at the next STROBE rise, and the boost stage takes SAG at the next WL_IN fall. The largest slew is therefore (1.3108 V − highest trip)/300 ns: with the highest extracted 1.20 V trip of the sign-off run (1.2612 V, ss_cold_rlow, 125 °C) that is 50 mV in 300 ns, about 165 mV/µs; at the 1.10 V setting (highest trip 1.1538 V), about 523 mV/µs. These are estimates from bench figures, not a simulation of each slew, and a bound rather than a prediction. With the rail held just below a corner's own 1.20 V trip, so that every pulse is boosted, WL stays below 1.6 V: the boost rows run at 1.31 V, above every locked corner's trip, and `make crossings` fires the boost at each crossing's own 1.20 V trip.
+**Rail slew with the boost on.** A boost that outlives the sag while the rail recovers takes WL to the boost ratio times the rising rail. The highest ratio measured at the locked corners is 1.2272 (boost bench, wl_peak at VDD 1.27 V, 1.5586 V at ss_cold_rlow; 1.2251 at 1.31 V; schematic with the extraction's wire loads, CI run named in the README), so WL stays below the kit's 1.6 V sg13_lv limit only while VDD is below 1.3038 V during a boosted pulse; the boosted node peaks a few millivolts below WL. From the rail crossing the trip upward to the last boosted pulse there are at most three strobes, 300 ns: the evaluation that sees the rail back ends up to 150 ns after the crossing, SAG falls at the next STROBE rise, and the boost stage takes SAG at the next WL_IN fall. The largest slew is therefore (1.3038 V − highest trip)/300 ns: with the highest extracted 1.20 V trip of the sign-off run (1.2612 V, ss_cold_rlow, 125 °C) that is 43 mV in 300 ns, about 142 mV/µs; at the 1.10 V setting (highest trip 1.1538 V), about 500 mV/µs. These are estimates from bench figures, not a simulation of each slew, and a bound rather than a prediction. With the rail held just below a corner's own 1.20 V trip, so that every pulse is boosted, WL stays below 1.6 V at every locked corner (trips at most 1.2612 V) and crossing (at most 1.2789 V, fs at 125 °C); the boost is not safe with SAG high and the rail above 1.3038 V, and at 1.31 V WL peaks at 1.6026 to 1.6049 V (signoff/pending).
 
 ## Timing
 
@@ -56,12 +57,12 @@ From `signoff run signoff/maytrip.toml` in the CI run named in the README, at th
 | Trip mismatch sigma, 1.10 V setting | ≤ 12 mV | 4.86 mV | tt, 30 samples | 7.14 mV | extracted | met |
 | Trip mismatch sigma, 1.20 V setting | ≤ 12 mV | 5.11 mV | tt, 30 samples | 6.89 mV | extracted | met |
 | Wrong first latched flags, 30 mV steps | 0 | 0 | all 15 points, both settings | | extracted | met |
-| Boosted WL at VDD 1.08 V, 16-cell row | 1.30 to 1.45 V | 1.3027 V (1.3157 V highest) | ss_cold_rlow and ss_cold_rhigh | 2.7 mV | extracted boost stage | met |
-| WL peak with the boost at 1.27 and 1.31 V | reported; below 1.6 V (own row) | 1.5985 V at 1.31 V (1.5502 V at 1.27 V) | ff_hot_rlow | 1.5 mV | extracted boost stage | met |
-| Boosted node peak at 1.08, 1.27 and 1.31 V | < 1.6 V (own row) | 1.5982 V | ff_hot_rlow, 1.31 V | 1.8 mV | extracted boost stage | met |
-| p+ forward bias over its well | < 0.3 V (own row) | 0.0885 V | ff_hot_rlow, 1.31 V | 211.5 mV | extracted boost stage | met |
-| Stage's transistor pairs over the kit's limits, accepted waveform | 0 (own row) | 0 at 1.08 and 1.27 V; 2 to 3 at 1.31 V (by 4 to 17 mV) | every corner | | extracted boost stage | missed at 1.31 V, listed in signoff/pending |
-| Partial and stale boosted pulses | 0 (own rows) | 0 | every corner, 1.08, 1.27 and 1.31 V | | extracted boost stage | met |
+| Boosted WL at VDD 1.08 V, 16-cell row | 1.30 to 1.45 V | 1.3079 V (1.3193 V highest) | ss_cold_rlow and ss_cold_rhigh | 7.9 mV | boost stage schematic with its extraction's wire loads | met |
+| WL peak with the boost at 1.27 and 1.31 V | reported; below 1.6 V (own row) | 1.6049 V at 1.31 V (1.5586 V at 1.27 V) | ss_cold_rlow | −4.9 mV | as above | missed at 1.31 V, listed in signoff/pending |
+| Boosted node peak at 1.08, 1.27 and 1.31 V | < 1.6 V (own row) | 1.6031 V | ff_hot_rlow, 1.31 V | −3.1 mV | as above | missed at 1.31 V, listed in signoff/pending |
+| p+ forward bias over its well | < 0.3 V (own row) | 0.1419 V | tt, 1.27 V | 158.1 mV | as above | met |
+| Stage's transistor pairs over the kit's limits, accepted waveform | 0 (own row) | 0 at 1.08 and 1.27 V; 4 or 5 at 1.31 V (by 2 to 35 mV) | every corner | | as above | missed at 1.31 V, listed in signoff/pending |
+| Partial and stale boosted pulses | 0 (own rows) | 0 | every corner, 1.08, 1.27 and 1.31 V | | as above | met |
 | Analog supply current, 1.20 V, WL_IN idle (locked row, both settings) | ≤ 10 µA | 4.994 µA (1.10 V setting), 6.458 µA (1.20 V setting) | tt | 3.54 µA | extracted core | met |
 | Supply current, 1.20 V, WL_IN pulsing every strobe, BOOST_EN low (own rows) | ≤ 10 µA | 7.211 µA (1.10 V setting), 8.675 µA (1.20 V setting) | tt | 1.33 µA | extracted core | met |
 | Whole circuit, wrong strobes and bits | 0 | 0 | every corner | | extracted core | met |
@@ -78,8 +79,8 @@ signoff's spec table (spec/table.md) and values.csv label a row "schematic" when
 Unsimulated margins and figures outside the locked corners:
 - rppd segment width ±3 %: the trip moves by −4.1 to −17.2 mV (narrower) and +4.7 to +17.3 mV (wider) (`make rppd-width`, schematic netlists, five corners, three temperatures).
 - Skewed process corners and crossings (`make crossings` on commit d60b97b, extracted core, schematic boost stage, 1045 s): the trip misses its window at sf at 125 °C (1.0202 and 1.1203 V), at fs at −40 °C at the 1.10 V setting (1.1731 V; 1.2593 V at the 1.20 V setting) and at fs at 125 °C at the 1.20 V setting (1.2789 V); at ss with rppd wcs at 125 °C, ff at −40 °C, ff at 125 °C and 1.00 V and sf at −40 °C it is inside both windows. The boost, latch and range switch meet their rows at every crossing; the boost's peak at 1.27 V is 1.5725 V at most (sf, −40 °C).
-- With the boost firing at VDD 1.32 V, the top of the rail range, WL reaches 1.6084 to 1.6106 V and the stage's sg13_hv drain junctions 1.622 to 1.629 V (boost bench, extracted stage), over the 1.6 V limits: see the rail-slew condition. No constant boost ratio meets both the 1.30 V floor at 1.08 V and 1.6 V at 1.32 V across the corners (design notes, failure 15); the ratio is centred between 1.30 V at 1.08 V and 1.6 V at 1.31 V instead (design notes, "Boost ratio held under 1.6 V").
-- At VDD 1.31 V two or three transistor pairs of the stage exceed the kit's limits by 4 to 17 mV on the accepted waveform: the drain junctions of XM6 and XM3 at the end of a boosted pulse, and at ss_cold an internal NMOS of the kit latch XU8 (design notes, failure 76; signoff/pending).
+- With the boost firing at VDD 1.32 V, the top of the rail range, WL reaches 1.6147 to 1.6171 V and the stage's sg13_hv drain junctions 1.641 to 1.647 V (boost bench, schematic with the extraction's wire loads), over the 1.6 V limits: see the rail-slew condition. No constant boost ratio meets both the 1.30 V floor at 1.08 V and 1.6 V at 1.32 V across the corners (design notes, failure 15), nor at 1.31 V with the whole-circuit bench's 1.20 floor at ss near 1.00 V (design notes, "Boost ratio held under 1.6 V").
+- At VDD 1.31 V four or five transistor pairs of the stage exceed the kit's limits on the accepted waveform: the drain junctions of XM2, XM3, XM13 and XM6 at the end of a boosted pulse, and at ss_cold internal devices of the kit latch XU8 (design notes, failure 76; signoff/pending).
 - Noise of the clocked compare: not given. ngspice has no periodic noise analysis, and no .noise estimate has been run.
 
 ## Curves
@@ -92,17 +93,17 @@ Trip mismatch histogram, 30 fixed-seed samples at tt (extracted core, sign-off r
 
 ![Trip histogram](trip_histogram.png)
 
-Boosted wordline against the rail (boost bench, drawn stage's extraction, commit c0fcd6e; `signoff sim signoff/maytrip.toml boost --corner C --samples 0 --at vdd=1.00,1.08,1.16,1.24,1.32` at tt, ss_cold_rlow and ff_hot_rhigh):
+Boosted wordline against the rail (boost bench, drawn stage's extraction at Cx 14.2 × 16.3 µm, the second attempt, commit c0fcd6e, 3 to 4 mV higher at 1.08 V than the present Cx; `signoff sim signoff/maytrip.toml boost --corner C --samples 0 --at vdd=1.00,1.08,1.16,1.24,1.32` at tt, ss_cold_rlow and ff_hot_rhigh):
 
 ![Boosted wordline against the rail](boost_rail.png)
 
 The boosted level (mean of WL over the last 2 ns of a 10 ns pulse) rises from 1.198 to 1.218 V at VDD 1.00 V to 1.600 to 1.608 V at 1.32 V across the three corners, a ratio of 1.198 to 1.218; it crosses 1.6 V near VDD 1.315 to 1.32 V. In the same runs at VDD 1.32 V the boosted node peaked at 1.603 to 1.610 V and WL at 1.609 to 1.611 V, the 1.32 V stress listed in signoff/pending.
 
-Supply current against the rail at both settings (current bench, extracted core; `signoff sim signoff/maytrip.toml current --corner tt --samples 0 --at vdd=1.00,1.10,1.20,1.32`, `make datasheet-runs`):
+Supply current against the rail at both settings (current bench, extracted core and boost stage, commit c0fcd6e; `signoff sim signoff/maytrip.toml current --corner tt --samples 0 --at vdd=1.00,1.10,1.20,1.32`, `make datasheet-runs`):
 
 ![Supply current](supply_current.png)
 
-At the 1.10 V setting the current is 3.60, 4.89, 4.99 and 5.82 µA with WL_IN idle at VDD 1.00, 1.10, 1.20 and 1.32 V, and 5.37, 6.88, 7.21 and 8.31 µA with WL_IN pulsing every strobe and BOOST_EN low; at the 1.20 V setting, 3.55, 4.37, 6.46 and 6.00 µA idle and 5.32, 6.36, 8.67 and 8.49 µA pulsing (`signoff sim signoff/maytrip.toml current --corner tt --samples 0 --at vdd=1.00,1.10,1.20,1.32` on commit d60b97b, the command of `make datasheet-runs` with eight jobs; extracted core). Each setting's current peaks where the rail sits at its own trip, 1.10 or 1.20 V, since the compare inverter's output then rests near mid-rail; the highest is 8.67 µA, at the 1.20 V setting with WL_IN pulsing at VDD 1.20 V.
+At the 1.10 V setting the current is 3.60, 4.89, 4.99 and 5.82 µA with WL_IN idle at VDD 1.00, 1.10, 1.20 and 1.32 V, and 5.90, 7.45, 7.82 and 8.97 µA with WL_IN pulsing every strobe and BOOST_EN low; at the 1.20 V setting, 3.55, 4.37, 6.46 and 6.00 µA idle and 5.84, 6.93, 9.29 and 9.15 µA pulsing (`signoff sim signoff/maytrip.toml current --corner tt --samples 0 --at vdd=1.00,1.10,1.20,1.32` on commit c0fcd6e, the command of `make datasheet-runs` with two jobs, with the detector core and the boost stage both extracted; the boost stage's extraction adds about 0.6 µA to a pulsing row over its schematic with estimated loads, which the CI run's rows simulate: 7.28 and 8.75 µA at VDD 1.20 V). Each setting's current peaks where the rail sits at its own trip, 1.10 or 1.20 V, since the compare inverter's output then rests near mid-rail; the highest is 9.29 µA, at the 1.20 V setting with WL_IN pulsing at VDD 1.20 V.
 
 `make datasheet-plots` draws the four plots with scripts/datasheet_plots.py from those runs (it installs matplotlib in a virtual environment under build/).
 

@@ -441,3 +441,5 @@ The CI run of commit 0530c20, which adds the model records' fixes (design failur
 The CI run of commit edfb0b6, with the core redrawn as one common-centroid group and the model package written from it, took 1318 s and 137.1 CPU minutes: scripts/run.sh 775 s, make test 157 passed, the spec check 1036 s and the planted faults 179 s, the model bench 170 to 180 s of CPU a corner; both configurations ended SIGNOFF OPEN with only listed rows open. On the redrawn core the trip rows gave 1.0245 to 1.1869 V and 1.1180 to 1.2834 V, and the trip sigma 6.44 and 8.07 mV, against 4.91 and 6.38 mV before the redraw (still within 12 mV); the cause of that change was not investigated.
 
 The CI run of commit d60b97b, with the fourth attempt's sizing drawn and the model package written from it, took 1259 s and 127.4 CPU minutes: scripts/run.sh 655 s, make test 157 passed, the spec check 950 s and the planted faults 222 s; both configurations ended SIGNOFF PASS, with signoff/pending holding only figures that no locked row judges and the open review finding U2. Outside CI on that commit, `make crossings` took 1045 s and `make model-package` about 2 minutes with five jobs.
+
+The CI run of commit c0fcd6e, with the boost stage's extraction in every row of signoff/maytrip.toml, took 1827 s and 185.5 CPU minutes, over both limits (failure 78); its whole-circuit bench also counted one boosted pulse short at ss_cold (failure 79). The CI run of commit deb0b07, with the stage's schematic and its extraction's wire loads in those rows, took 1652 s and 176.4 CPU minutes: scripts/run.sh 880 s, make test 169 passed, the spec check 1303 s and the planted faults 238 s; signoff/detector_core.toml and signoff/wlboost.toml ended SIGNOFF PASS and signoff/maytrip.toml SIGNOFF OPEN with only the listed 1.31 V boost rows open. Its 176.4 CPU minutes leave 3.6 against the limit: the boost bench's fifteen runs (three rails) and the whole-circuit bench's six are the largest shares.
