@@ -332,7 +332,7 @@ SAG can stay high at any rail below a corner's own 1.20 V trip, so the boost sta
 
 The rows of signoff/maytrip.toml simulate the stage's schematic with the wire loads of its extraction (`make wlboost-loaded`), not the extraction itself, since with it CI ran over its budget (failure 78); signoff/wlboost.toml signs the drawn stage off alone.
 
-The stage's transistors on the accepted waveform (scripts/soa_peaks.py, a figure of the boost bench) stay within the kit's limits at 1.08 and 1.27 V at every corner. At 1.31 V two or three pairs exceed them by 4 to 17 mV (failure 76), listed in signoff/pending. At 1.32 V, the top of the rail range, WL reaches 1.6084 to 1.6106 V: no constant ratio meets both 1.30 V at 1.08 V and 1.6 V at 1.32 V.
+The stage's transistors on the accepted waveform (scripts/soa_peaks.py, a figure of the boost bench) stay within the kit's limits at 1.08 and 1.27 V at every corner. At 1.31 V two or three pairs exceed them by 4 to 17 mV at the second attempt's sizing on the extraction, and four or five by 2 to 35 mV at the third attempt's on the schematic with the extraction's loads (failure 76), listed in signoff/pending. At 1.32 V, the top of the rail range, WL reaches 1.6084 to 1.6106 V: no constant ratio meets both 1.30 V at 1.08 V and 1.6 V at 1.32 V.
 
 `make crossings` now fires the boost bench once more at each crossing with the rail at that crossing's own 1.20 V trip.
 
