@@ -177,9 +177,11 @@ doc/detector_core.png: $(BUILD)/gds/detector_core.gds layout/detector_core.py
 
 # The boost stage's schematic with estimated wire loads, for the rows of
 # signoff/maytrip.toml: the drawn stage's capacitance-only extraction puts
-# 23 fF of wiring and n-well on BOOSTED, 7.4 fF on WL and 6.7 fF on PLATE
-# (make layout-wlboost, then signoff run signoff/wlboost.toml). The
-# committed netlist holds no such ideal elements, which LVS refuses.
+# 7.4 fF on WL and 6.7 fF on PLATE, taken as they are; of BOOSTED's 23 fF
+# most couples to nets that rise with it in a pulse, so its load to VSS is
+# 5 fF, fitted so that the boosted level at ss_cold, 1.08 V, lies within
+# 2 mV of the extraction's. The committed netlist holds no such ideal
+# elements, which LVS refuses.
 wlboost-loaded: $(BUILD)/sim/wlboost.spice
 
 $(BUILD)/sim/wlboost.spice: cells/wlboost.spice

@@ -676,9 +676,9 @@ def resistor_string(c, devices, x0, y0, folds):
         # a dummy segment at each end of the row
         lo = min(min(e[4].left, e[5].left) for e in row)
         hi = max(max(e[4].right, e[5].right) for e in row)
-        for dx_edge, edge in ((lo - RES_GAP, row[0]), (hi + RES_GAP, row[-1])):
-            start, end = heads_of(dummy, False)
-            dy = min(row[0][4].bottom, row[0][5].bottom) - start.bottom
+        start, end = heads_of(dummy, False)
+        dy = min(row[0][4].bottom, row[0][5].bottom) - start.bottom
+        for dx_edge in (lo - RES_GAP, hi + RES_GAP):
             dx = dx_edge - (end.right if dx_edge < lo else start.left)
             placed.append((dummy, False, dx, dy, moved(start, dx, dy), moved(end, dx, dy),
                            ['VSS', 'VSS']))
