@@ -156,7 +156,7 @@ model-records: layout layout-wlboost
 # The script runs the kit's PCells one at a time, in one process.
 PYTHON_EXE ?= python3
 LAYOUT_CELLS := detect rangesw compare latch
-GDS := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/detector_core.gds
+GDS := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/detector.gds
 
 layout: $(GDS)
 
@@ -172,7 +172,7 @@ layout-rules: $(GDS) $(BUILD)/gds/wlboost.gds
 # Picture of the core for the datasheet
 layout-png: doc/detector_core.png
 
-doc/detector_core.png: $(BUILD)/gds/detector_core.gds layout/detector_core.py
+doc/detector_core.png: $(BUILD)/gds/detector.gds layout/detector_core.py
 	klayout -zz -r layout/detector_core.py -rd gds=$< -rd png=$@
 
 # The boost stage's schematic with estimated wire loads, for the rows of

@@ -2,7 +2,7 @@
 #
 # Draws each leaf cell from the kit's PCells and writes build/gds/CELL.gds,
 # and the core, its cells placed by the floorplan below, as
-# build/gds/detector_core.gds. Device sizes come from the committed netlists
+# build/gds/detector.gds. Device sizes come from the committed netlists
 # cells/CELL.spice; only placement and routing live here.
 #
 #   $PYTHON_EXE layout/detector_core.py [OUT_DIR [NETLIST_DIR]] draw (make layout)
@@ -974,11 +974,11 @@ def core(out, places):
     ly = db.Layout()
     for cell in CELLS:
         ly.read(os.path.join(out, cell + '.gds'))
-    top = ly.create_cell('detector_core')
+    top = ly.create_cell('detector')
     for cell, trans in places:
         # each cell is drawn from its ring's corner at the origin
         top.insert(db.DCellInstArray(ly.cell_by_name(cell), trans))
-    path = os.path.join(out, 'detector_core.gds')
+    path = os.path.join(out, 'detector.gds')
     ly.write(path)
     print('%-8s %6.2f x %6.2f um' % ('core', top.dbbox().width() - 0.2, top.dbbox().height() - 0.2))
 
@@ -988,7 +988,7 @@ def core(out, places):
     ly.read(path)
     found = {}
     groups = {DIODE[0]: ('diode', DIODE[1]), 'compare': ('compare NMOS', MATCHED['compare'])}
-    for inst in ly.cell('detector_core').each_inst():
+    for inst in ly.cell('detector').each_inst():
         if inst.cell.name in groups:
             key, net = groups[inst.cell.name]
             area, point = gate_centroid(ly, inst.cell, net)
