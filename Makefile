@@ -152,7 +152,8 @@ MODEL_RECORDS ?=
 model-records: layout layout-wlboost
 	python3 scripts/model_records.py $(MODEL_RECORDS)
 
-# Draw the detector core's leaf cells from the kit's PCells
+# Draw the detector core: its leaf cells from the kit's PCells, then the
+# core placed, wired and pinned
 # The script runs the kit's PCells one at a time, in one process.
 PYTHON_EXE ?= python3
 LAYOUT_CELLS := detect rangesw compare latch

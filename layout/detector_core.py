@@ -1,17 +1,19 @@
 # Maytrip detector core layout: detect, rangesw, compare and latch
 #
 # Draws each leaf cell from the kit's PCells and writes build/gds/CELL.gds,
-# and the core, its cells placed by the floorplan below, as
-# build/gds/detector.gds. Device sizes come from the committed netlists
-# cells/CELL.spice; only placement and routing live here.
+# and the core, its cells placed by the floorplan below, wired and pinned,
+# as build/gds/detector.gds (top cell detector, as spice/detector.spice
+# names it). Device sizes come from the committed netlists cells/CELL.spice;
+# only placement and routing live here.
 #
 #   $PYTHON_EXE layout/detector_core.py [OUT_DIR [NETLIST_DIR]] draw (make layout)
 #   klayout -zz -r layout/detector_core.py -rd png=FILE -rd gds=DIR
 #                                                              picture (make layout-png)
 #
 # Floorplan, left to right: detect body | diode half A, rangesw above |
-# compare | diode half B, latch above; all stand on the detect
-# bridge, a P+ ring along the bottom that carries VDET on Metal3. The diode
+# compare | diode half B, latch above, mirrored, level with the compare's
+# gain tier; all stand on the detect bridge, a P+ ring along the bottom
+# that carries VDET on Metal3. The diode
 # and the compare NMOS are one common-centroid group: the compare's 24
 # fingers stand in four arrays, one above the other, and the diode's four in
 # two halves of two, either side of them at the height of their centroid,
@@ -26,6 +28,11 @@
 # NMOS row, channel B (drain and source nets), PMOS row in one n-well,
 # channel A (PMOS gate nets) and n-well tie (VDD). Channels hold Metal3
 # tracks; a net in more than one channel is joined by a Metal5 riser.
+#
+# The core's nets leave their cells at the rings (EXITS) and are joined in
+# the top cell (wire): the high-impedance VDET, TAP_HI and VCMP stay left
+# of the compare, VCMP entering it below its gain tier, VOUT runs right from
+# the gain tier to the latch, and EVAL and the pins run above the cells.
 
 import math
 import os
@@ -44,7 +51,8 @@ CELLS = ['detect', 'rangesw', 'compare', 'latch']
 L = {'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0),
      'pSD': (14, 0), 'Via1': (19, 0), 'Metal2': (10, 0), 'Via2': (29, 0),
      'Metal3': (30, 0), 'Via3': (49, 0), 'Metal4': (50, 0), 'Via4': (66, 0),
-     'Metal5': (67, 0), 'NWell': (31, 0), 'Metal3.pin': (30, 2), 'PolyRes': (128, 0)}
+     'Metal5': (67, 0), 'NWell': (31, 0), 'Metal1.pin': (8, 2), 'Metal3.pin': (30, 2),
+     'Metal4.pin': (50, 2), 'Metal5.pin': (67, 2), 'PolyRes': (128, 0)}
 
 PCELL = {'sg13_lv_nmos': 'nmos', 'sg13_lv_pmos': 'pmos',
          'sg13_hv_nmos': 'nmosHV', 'sg13_hv_pmos': 'pmosHV'}
@@ -100,6 +108,8 @@ class Cell:
         self.pcells = {}
         self.sensitive = SENSITIVE.get(name, [])
         self.noisy = NOISY.get(name, [])
+        self.exit_plan = EXITS.get(name, {})
+        self.exits = {}         # net: (x, y, side) where it reaches the ring's outer edge
         self.counts = {}
 
     def box(self, layer, x1, y1, x2, y2):
@@ -264,25 +274,29 @@ class Cell:
                     and any(ch in spans.get(n, {}) for n in self.noisy)]
         for ch in shielded:
             spans.setdefault('VSS', {}).setdefault(ch, [])
-        needed = [n for n in spans if len(spans[n]) > 1 or n in ('VDD', 'VSS')]
+        needed = [n for n in spans if len(spans[n]) > 1 or n in ('VDD', 'VSS')
+                  or self.exit_plan.get(n) == 'up']
         needed.sort(key=lambda n: (n not in self.sensitive, n in self.noisy, n))
         risers = {}
         for net in needed:
             xs = [x for chan in spans[net].values() for x in chan]
             keep_out = []
-            apart = [b for a, b in APART.get(self.name, []) if a == net]
-            apart += [a for a, b in APART.get(self.name, []) if b == net]
+            pairs = [pair + (CLEAR,) * (3 - len(pair)) for pair in APART.get(self.name, [])]
+            apart = [(b, clear) for a, b, clear in pairs if a == net]
+            apart += [(a, clear) for a, b, clear in pairs if b == net]
             if net in self.noisy:
-                apart += self.sensitive
+                apart += [(other, CLEAR) for other in self.sensitive]
             if apart:
                 order = [channels.index(ch) for ch in spans[net]]
+                if self.exit_plan.get(net) == 'up':
+                    order.append(len(channels) - 1)
                 passed = channels[min(order):max(order) + 1]
-                for other in apart:
+                for other, clear in apart:
                     for ch in passed:
                         near = spans.get(other, {}).get(ch, [])
                         near = near + ([risers[other]] if near and other in risers else [])
                         if near:
-                            keep_out.append((min(near) - CLEAR, max(near) + CLEAR))
+                            keep_out.append((min(near) - clear, max(near) + clear))
             best = None
             for i in range(int((max(xs) - min(xs) + 20) / 0.05) + 1):
                 x = round(max(min(xs) - 4, self.x_min) + i * 0.05, 3)
@@ -308,6 +322,11 @@ class Cell:
                 if ch in chans:
                     xs = chans[ch] + ([risers[net]] if net in risers else [])
                     runs.append((min(xs) - 0.15, max(max(xs), min(xs) + 0.45) + 0.15, net))
+            # a track that leaves the cell keeps its track clear out to that side
+            real = {net: (left, right) for left, right, net in runs}
+            runs = [(-1e3 if self.exit_plan.get(net) == (ch, 'left') else left,
+                     1e3 if self.exit_plan.get(net) == (ch, 'right') else right, net)
+                    for left, right, net in runs]
             used = []           # per track: occupied (left, right)
             tracks[ch] = {}
 
@@ -332,13 +351,13 @@ class Cell:
                     if guard:
                         used[k - 1].append((left - 1, right + 1))
                         used[k + 1].append((left - 1, right + 1))
-                    tracks[ch][net] = (k, left, right)
+                    tracks[ch][net] = (k,) + real[net]
             if ch in shielded:
                 quiet = [r for r in runs if r[2] not in self.noisy and r[2] != 'VSS']
                 pack(quiet, 0)
                 k = max([k + 1 for k, _, _ in tracks[ch].values()] + [0])
-                left = min(r[0] for r in runs)
-                right = max(r[1] for r in runs)
+                left = min(r[0] for r in real.values())
+                right = max(r[1] for r in real.values())
                 while len(used) <= k + 1:
                     used.append([])
                 used[k].append((left, right))
@@ -362,6 +381,7 @@ class Cell:
         risers, plan = self.plan(base)
         y = {ch: {net: base[ch] + k * PITCH for net, (k, _, _) in plan[ch].items()}
              for ch in plan}
+        self.tracks, self.track_y, self.risers = plan, y, risers
         for ch, net, x, ty, layer in self.terms:
             self.stub(layer, x, ty, y[ch][net])
             self.via(2 if layer == 'Metal2' else 3, x, y[ch][net])
@@ -397,6 +417,25 @@ class Cell:
             li = self.ly.layer(*L['Metal3.pin'])
             self.cell.shapes(li).insert(db.DText(port, db.DTrans(x, ty)))
         return risers
+
+    def draw_exits(self):
+        """Each port that the core wires leaves the cell at the ring's outer
+        edge: a riser goes on up on Metal5, a track goes on along its channel
+        on Metal3."""
+        left, _, right, top = self.ring
+        for net, how in self.exit_plan.items():
+            if how == 'up':
+                x = self.risers[net]
+                low = min(ys[net] for ys in self.track_y.values() if net in ys)
+                self.box('Metal5', x - WIRE / 2, low, x + WIRE / 2, top)
+                self.exits[net] = (x, top, how)
+                continue
+            ch, side = how
+            _, start, end = self.tracks[ch][net]
+            ty = self.track_y[ch][net]
+            edge = right if side == 'right' else left
+            self.box('Metal3', min(start, edge), ty - WIRE / 2, max(end, edge), ty + WIRE / 2)
+            self.exits[net] = (edge, ty, side)
 
     def stack_down(self, x, y):
         """Metal5 down to Metal1 at one point."""
@@ -458,10 +497,23 @@ SENSITIVE = {'detect': ['VDET', 'TAP_HI'], 'rangesw': ['VCMP'],
 # VSS track parts their tracks from the sensitive ones in a shared channel.
 NOISY = {'compare': ['EVAL', 'DLY1', 'DLY2', 'DLY3', 'DLY4', 'NOR', 'EQ', 'EQ_B']}
 
-# Pairs of nets whose risers keep CLEAR of each other's wiring: CMP's riser
-# beside VOUT adds to the gain stage's Miller capacitance, and beside the
-# equaliser's gates it takes their edges.
-APART = {'compare': [('CMP', 'VOUT'), ('CMP', 'EQ'), ('CMP', 'EQ_B')]}
+# Pairs of nets whose risers keep CLEAR, or the distance given, of each
+# other's wiring: CMP's riser beside VOUT adds to the gain stage's Miller
+# capacitance, and beside the equaliser's gates it takes their edges; FLAG's
+# riser, which leaves the latch beside VOUT's, put 1.1 fF from the latch's
+# output on its input 0.5 um from it, and 0.10 fF 3 um from it.
+APART = {'compare': [('CMP', 'VOUT'), ('CMP', 'EQ'), ('CMP', 'EQ_B')],
+         'latch': [('VOUT', 'FLAG', 3.0)]}
+
+# Ports that the core wires, and how each leaves its cell: 'up', its riser
+# on to the ring's top edge, or (channel, side), its track on to that side.
+# The compare's VCMP leaves its arrays' last PMOS gate channel towards the
+# range switch, below the gain and clock tiers, and its VOUT the gain tier's
+# channel towards the latch; VSS is each cell's ring.
+EXITS = {'detect': {'VDD': 'up', 'EN': 'up', 'VDET': ('C0', 'right'), 'TAP_HI': ('C0', 'right')},
+         'rangesw': {'VDD': 'up', 'RSEL': 'up', 'VDET': 'up', 'TAP_HI': 'up', 'VCMP': 'up'},
+         'compare': {'VDD': 'up', 'EVAL': 'up', 'VCMP': ('A3', 'left'), 'VOUT': ('B4', 'right')},
+         'latch': {'VDD': 'up', 'EVAL': 'up', 'FLAG': 'up', 'VOUT': 'up'}}
 
 # Nets whose tracks are packed first in a channel (by its letter), in order,
 # nearest the NMOS row: the compare arrays' CMP drain stubs stay short (about
@@ -506,7 +558,11 @@ STRING_FOLDS = {'detect': 4, 'compare': 1}
 BRIDGE = 2.6            # bridge ring below y 0: bottom bar, VDET track, top bar
 BRIDGE_Y = -1.3         # the bridge's VDET track
 ARM_GAP = 1.0           # a diode half's ring to the body's, and to the compare's at least
-CELL_GAP = 1.0          # rangesw and latch above the diode halves
+CELL_GAP = 1.0          # rangesw and latch above the diode halves, at least
+VOUT_DROP = 1.5         # the latch's top below the compare's VOUT track
+TOP_GAP = 1.0           # between the cells and the bus, and the wires above it
+BUS = 1.0               # VDD bus width
+STRAP = 2.0             # VSS strap width
 
 
 def size(dev):
@@ -837,6 +893,7 @@ def build(ly, cell, folder, counts=None, drop=None):
     c.ptap_ring(*c.ring)
     for bar in bars:
         c.ptap_bar(x0 - 0.3, bar, ring_right - RING, bar + RING)
+    c.draw_exits()
     return c, counts
 
 
@@ -892,7 +949,7 @@ def draw(cell, folder, drop=None, extra=None):
         if other.cell_index() != c.cell.cell_index():
             ly.delete_cell(other.cell_index())
     box = c.cell.dbbox()        # the ring's implant lies 0.1 beyond it
-    return ly, (box.left + 0.1, box.bottom + 0.1, box.right - 0.1, box.top - 0.1)
+    return ly, (box.left + 0.1, box.bottom + 0.1, box.right - 0.1, box.top - 0.1), c.exits
 
 
 def gate_centroid(ly, cell, net):
@@ -933,8 +990,9 @@ def floorplan(out, folder):
     """Draw the four cells, write each, and place them as the floorplan at
     the top of this file says."""
     drawn, rings = {}, {}
+    exits = {}
     for cell in ('rangesw', 'compare', 'latch'):
-        drawn[cell], rings[cell] = draw(cell, folder)
+        drawn[cell], rings[cell], exits[cell] = draw(cell, folder)
     # the compare stands on the bridge, its NMOS arrays at the bottom
     _, middle = gate_centroid(drawn['compare'], drawn['compare'].cell('compare'),
                               MATCHED['compare'])
@@ -955,32 +1013,41 @@ def floorplan(out, folder):
         for x in (c.drop_x, drop_a, drop_b):
             c.via(2, x, BRIDGE_Y)
         where['a'], where['b'] = ring_a, ring_b
-    drawn['detect'], rings['detect'] = draw('detect', folder, (DIODE[1], BRIDGE_Y), halves)
+    drawn['detect'], rings['detect'], exits['detect'] = draw('detect', folder, (DIODE[1], BRIDGE_Y),
+                                                             halves)
     for cell in CELLS:
         drawn[cell].write(os.path.join(out, cell + '.gds'))
         print('%-8s %6.2f x %6.2f um' % (cell, rings[cell][2] - rings[cell][0],
                                           rings[cell][3] - rings[cell][1]))
+    # rangesw above diode half A; the latch above half B, mirrored so that
+    # its VOUT riser faces the compare, its top VOUT_DROP below the compare's
+    # VOUT track
     a, b = where['a'], where['b']
-    core(out, [('detect', db.DTrans(0, 0)),
-               ('compare', db.DTrans(grid(where['compare']), 0)),
-               ('rangesw', db.DTrans(grid((a[0] + a[2] - rings['rangesw'][2]) / 2),
-                                     a[3] + CELL_GAP)),
-               ('latch', db.DTrans(b[0], b[3] + CELL_GAP))])
+    vout_y = exits['compare']['VOUT'][1]
+    latch_y = grid(max(b[3] + CELL_GAP, vout_y - VOUT_DROP - rings['latch'][3]))
+    places = {'detect': db.DTrans(0, 0),
+              'compare': db.DTrans(grid(where['compare']), 0),
+              'rangesw': db.DTrans(grid((a[0] + a[2] - rings['rangesw'][2]) / 2), a[3] + CELL_GAP),
+              'latch': db.DTrans(db.DTrans.M90, b[0] + rings['latch'][2], latch_y)}
+    core(out, places, exits, rings, where)
 
 
-def core(out, places):
-    """The four cells placed; the core's nets join at their ports. Prints
-    the centroids read back from the written GDS."""
+def core(out, places, exits, rings, where):
+    """The four cells placed and wired, with the core's pins; prints the
+    centroids read back from the written GDS."""
     ly = db.Layout()
+    ly.technology_name = 'sg13g2'
     for cell in CELLS:
         ly.read(os.path.join(out, cell + '.gds'))
-    top = ly.create_cell('detector')
-    for cell, trans in places:
+    top = Cell(ly, 'detector')
+    for cell, trans in places.items():
         # each cell is drawn from its ring's corner at the origin
-        top.insert(db.DCellInstArray(ly.cell_by_name(cell), trans))
+        top.cell.insert(db.DCellInstArray(ly.cell_by_name(cell), trans))
+    wire(top, places, exits, rings, where)
     path = os.path.join(out, 'detector.gds')
     ly.write(path)
-    print('%-8s %6.2f x %6.2f um' % ('core', top.dbbox().width() - 0.2, top.dbbox().height() - 0.2))
+    box = top.cell.dbbox()
+    print('%-8s %6.2f x %6.2f um' % ('core', box.width() - 0.2, box.height() - 0.2))
 
     # the gate areas of the diode's and the compare NMOS's fingers in the
     # core's top cell, through their placements
@@ -997,6 +1064,92 @@ def core(out, places):
                   % (key, area, found[key].x, found[key].y))
     print('diode to compare NMOS centroid distance: %.2f um'
           % found['diode'].distance(found['compare NMOS']))
+
+
+def wire(c, places, exits, rings, where):
+    """The core's nets between its cells, and its pins, in the top cell c.
+
+    Every port leaves its cell at the ring (EXITS). VDET and TAP_HI run on
+    Metal3 from the detect body's right side to the range switch's risers,
+    VCMP on Metal3 from the range switch to the compare's left side below
+    its gain tier, and VOUT from the compare's right side to the latch: all
+    on the left or below the clock nets, which leave their cells upwards.
+    Above the cells run the VDD bus and EVAL on Metal4, with the other
+    pins on Metal5. VSS is the cells' rings, joined by Metal1 straps."""
+    def exit_point(cell, net, inward=0.0):
+        x, y, side = exits[cell][net]
+        x += {'left': inward, 'right': -inward}.get(side, 0.0)
+        y -= inward if side == 'up' else 0.0
+        return places[cell] * db.DPoint(x, y)
+
+    def ring(cell):
+        return places[cell] * db.DBox(*rings[cell])
+
+    def up(cell, net, y):
+        # a riser's exit on up to y on Metal5
+        p = exit_point(cell, net, 0.3)
+        c.box('Metal5', p.x - WIRE / 2, p.y, p.x + WIRE / 2, y + 0.15)
+        return p.x
+
+    def across(cell, net, x):
+        # a track's exit on along its channel to x on Metal3
+        p = exit_point(cell, net, 0.3)
+        c.box('Metal3', min(p.x, x - 0.15), p.y - WIRE / 2, max(p.x, x + 0.15), p.y + WIRE / 2)
+        return p.y
+
+    def junction(x, y):
+        # Metal3 to Metal5
+        c.via(3, x, y)
+        c.via(4, x, y)
+        c.box('Metal4', x - WIRE / 2, y - 0.375, x + WIRE / 2, y + 0.375)
+
+    def pin(layer, net, x1, y1, x2, y2):
+        c.box(layer + '.pin', x1, y1, x2, y2)
+        li = c.ly.layer(*L[layer + '.pin'])
+        c.cell.shapes(li).insert(db.DText(net, db.DTrans(grid((x1 + x2) / 2), grid((y1 + y2) / 2))))
+
+    # sensitive nets: each track exit meets its partner's riser
+    for net in ('VDET', 'TAP_HI'):
+        x = exit_point('rangesw', net).x
+        y = across('detect', net, x)
+        up('rangesw', net, y)
+        junction(x, y)
+    x = exit_point('rangesw', 'VCMP').x
+    y = across('compare', 'VCMP', x)
+    up('rangesw', 'VCMP', y)
+    junction(x, y)
+    x = exit_point('latch', 'VOUT').x
+    y = across('compare', 'VOUT', x)
+    up('latch', 'VOUT', y)
+    junction(x, y)
+
+    # above the cells: the VDD bus, EVAL and the pins
+    cells_top = max(ring(cell).top for cell in CELLS)
+    y_vdd = grid(cells_top + TOP_GAP + BUS / 2)
+    y_eval = grid(y_vdd + BUS / 2 + TOP_GAP)
+    y_pin = grid(y_eval + TOP_GAP)
+    xs = [up(cell, 'VDD', y_vdd) for cell in CELLS]
+    for x in xs:
+        c.via(4, x, y_vdd)
+    c.box('Metal4', min(xs) - 0.5, y_vdd - BUS / 2, max(xs) + 0.5, y_vdd + BUS / 2)
+    pin('Metal4', 'VDD', min(xs) - 0.5, y_vdd - BUS / 2, min(xs) + 1.5, y_vdd + BUS / 2)
+    xs = [up(cell, 'EVAL', y_eval) for cell in ('compare', 'latch')]
+    for x in xs:
+        c.via(4, x, y_eval)
+    c.box('Metal4', min(xs) - 0.15, y_eval - WIRE / 2, max(xs) + 0.15, y_eval + WIRE / 2)
+    pin('Metal4', 'EVAL', min(xs) + 0.5, y_eval - WIRE / 2, min(xs) + 1.5, y_eval + WIRE / 2)
+    for cell, net in (('detect', 'EN'), ('rangesw', 'RSEL'), ('latch', 'FLAG')):
+        x = up(cell, net, y_pin)
+        pin('Metal5', net, x - WIRE / 2, y_pin - 0.85, x + WIRE / 2, y_pin + 0.15)
+
+    # VSS: the compare's ring on the bridge, the range switch's and the
+    # latch's down to the diode halves' rings
+    r = ring('compare')
+    c.box('Metal1', r.left + 1.0, -RING, r.right - 1.0, RING)
+    for cell, half in (('rangesw', where['a']), ('latch', where['b'])):
+        r = ring(cell)
+        c.box('Metal1', r.left + 1.0, half[3] - RING, r.left + 1.0 + STRAP, r.bottom + RING)
+    pin('Metal1', 'VSS', 1.0, -BRIDGE, 11.0, -BRIDGE + RING)
 
 
 def picture(gds, png):

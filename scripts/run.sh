@@ -13,7 +13,7 @@ echo "run: netlisting the schematics (make fresh-netlists)"
 make fresh-netlists wlboost-loaded
 echo "run: compiling the sequencer for d_cosim (make rtl)"
 make rtl
-echo "run: drawing the detector core's cells into build/gds (make layout)"
+echo "run: drawing the detector core into build/gds (make layout)"
 make layout
 echo "run: drawing the boost stage into build/gds (make layout-wlboost)"
 make layout-wlboost
