@@ -11,25 +11,23 @@ xen en en_source vdd 0 sg13g2_buf_1
 xrsel rsel rsel_source vdd 0 sg13g2_buf_1
 xeval eval eval_source vdd 0 sg13g2_buf_2
 
-* Detect stage and range switch, loaded by the compare stage
-xdetect vdd 0 en vdet tap_hi detect
-xrange vdd 0 rsel vdet tap_hi vcmp rangesw
-xcompare vdd 0 eval vcmp vout compare
+* Detector core, FLAG into the sequencer's input buffer
+xdut vdd 0 en eval rsel flag detector
+xload flag_seen flag vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vdet) v(tap_hi) v(vcmp)
+save v(vdd) v(xdut.vdet) v(xdut.tap_hi) v(xdut.vcmp)
 
 * Sweep the rail at each setting
-* The range reaches well below and above the trips, since the offset runs
-* move the detect stage's own rail by about four times the distance between
-* their held rail and the trip.
+* The range reaches well beyond every corner's trips, so that a trip
+* outside its window still has its lines fitted about it.
 dc vrail 0.70 1.55 2m
-wrdata detect_1v10.txt v(vdet) v(tap_hi) v(vcmp)
+wrdata detect_1v10.txt v(xdut.vdet) v(xdut.tap_hi) v(xdut.vcmp)
 destroy all
 alter vrs dc = 1.4
 dc vrail 0.70 1.55 2m
-wrdata detect_1v20.txt v(vdet) v(tap_hi) v(vcmp)
+wrdata detect_1v20.txt v(xdut.vdet) v(xdut.tap_hi) v(xdut.vcmp)
 .endc

@@ -46,11 +46,11 @@ def figure_in(log, name):
     return number(found[-1], f"{name} in {path}")
 
 
-DRAWN = ("detect", "rangesw", "compare", "latch")
+DRAWN = ("detector",)
 
 
 def extracted(run):
-    """Stop unless a run simulated the drawn cells' extraction."""
+    """Stop unless a run simulated the drawn core's extraction."""
     cells = pathlib.Path(run) / "cells.spice"
     if not cells.is_file():
         fail(f"missing {cells}")

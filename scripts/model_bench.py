@@ -21,6 +21,11 @@ FLAG_STEP_MARK = "* Step the rail 30 mV each way"
 SIMULATION_LIMIT_S = 900
 SETTINGS = (("1v10", 0), ("1v20", 1))
 
+# The detector core as the benches instantiate it, and as the compare and
+# offset runs take it, its compare input brought out to drive it
+CORE = "detector"
+PROBED = "detector_vcmp"
+
 # The fit's temperatures are the trip rows' own; the model is also judged
 # at two temperatures that the fit does not use
 FIT_TEMPERATURES = (-40, 27, 125)
@@ -74,18 +79,60 @@ def corner_header(folder, temperature):
     return path
 
 
-def deck_head(title, body, header):
-    """Title and includes: the corner's header and cells, the kit's cells, then the body"""
+def deck_head(title, header, *includes):
+    """Title and includes: the corner's header and cells, the kit's cells, then any others"""
     return [f"* {title}",
             f".include {header}",
             f".include {environment('SIGNOFF_NETLIST')}",
-            f".include {STDCELL}",
-            f".include {ROOT / body}"]
+            f".include {STDCELL}"] + [f".include {path}" for path in includes]
 
 
-def wrapper(title, body, header, params=()):
+def core_subcircuit():
+    """Ports and body of the detector core's subcircuit in the corner's netlist, continuation lines joined"""
+    path = Path(environment("SIGNOFF_NETLIST"))
+    lines = re.sub(r"\n\+\s*", " ", path.read_text(errors="replace")).splitlines()
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", CORE]]
+    if len(starts) != 1:
+        raise BenchError(f"{path}: {len(starts)} subcircuits {CORE}, expected 1")
+    ends = [index for index in range(starts[0] + 1, len(lines)) if lines[index].lower().startswith(".ends")]
+    if not ends:
+        raise BenchError(f"{path}: subcircuit {CORE} has no .ends")
+    return lines[starts[0]].split()[2:], lines[starts[0] + 1:ends[0]]
+
+
+def probed_core(folder):
+    """The core's subcircuit once more, as PROBED, with its compare input VCMP as a last port"""
+    ports, body = core_subcircuit()
+    nets = {word.lower() for line in body if line.strip() and not line.startswith("*")
+            for word in line.split()[1:] if "=" not in word}
+    if "vcmp" not in nets or "vcmp" in (port.lower() for port in ports):
+        raise BenchError(f"the netlist's {CORE} has no inner net VCMP to bring out")
+    path = folder / f"{PROBED}.spice"
+    path.write_text("\n".join([f"* {CORE} with VCMP brought out, from {environment('SIGNOFF_NETLIST')}",
+                               f".subckt {PROBED} {' '.join(ports)} VCMP"] + body + [f".ends {PROBED}", ""]))
+    return path
+
+
+def core_probes(text):
+    """A bench's probes of nets inside the core's cells, v(xdut.CELL.NET), as the netlist names them: through
+    the instance where the core holds it, flattened to xdut.CELL_NET in an extraction"""
+    instances = {line.split()[0].lower() for line in core_subcircuit()[1] if line[:1] in "xX"}
+
+    def named(match):
+        instance, net = match.group(1), match.group(2)
+        return match.group(0) if instance.lower() in instances else f"xdut.{instance}_{net}"
+    return re.sub(r"\bxdut\.(\w+)\.(\w+)", named, text)
+
+
+def wrapper(title, bench, header, params=(), includes=()):
     """A deck around one of the model benches, on the corner's cells"""
-    lines = deck_head(title, body, header)
+    lines = deck_head(title, header, *includes)
+    for line in core_probes((ROOT / bench).read_text()).splitlines()[1:]:
+        words = line.split()
+        if words[:1] == [".include"] and len(words) == 2 and not Path(words[1]).is_absolute():
+            line = f".include {(ROOT / bench).parent / words[1]}"
+        lines.append(line)
+    # the last value of a parameter holds, so the bench's own come first
     lines += [f".param {name}={value}" for name, value in params]
     return "\n".join(lines + [".end", ""])
 
@@ -205,7 +252,7 @@ def trip_search_deck(range_sel, header):
     text = TRIP_DECK.read_text()
     if FLAG_STEP_MARK not in text or ".control" not in text:
         raise BenchError(f"{TRIP_DECK}: its search section is not where the bench expects it")
-    search = text[:text.index(FLAG_STEP_MARK)]
+    search = core_probes(text[:text.index(FLAG_STEP_MARK)])
     lines = []
     for line in search.splitlines()[1:]:
         if line.startswith((".lib", ".include")):
@@ -213,7 +260,7 @@ def trip_search_deck(range_sel, header):
         if line.startswith(".param range_sel="):
             line = f".param range_sel={range_sel}"
         lines.append(line)
-    head = deck_head("Maytrip transistor trip search for the model bench", "spice/detector.spice", header)
+    head = deck_head("Maytrip transistor trip search for the model bench", header)
     tail = ['echo "search_trip $trip"', 'echo "search_static $static"', 'echo "search_probes $probes"',
             ".endc", ".end", ""]
     return "\n".join(head + lines + tail)
@@ -285,16 +332,19 @@ def characterise_temperature(folder, temperature, clocked):
     folder.mkdir(exist_ok=True)
     spice_init(folder)
     header = corner_header(folder, temperature)
+    probed = probed_core(folder)
     ngspice(folder, "detect", wrapper("Maytrip model, detect stage", "benches/model_detect.spice", header))
-    ngspice(folder, "compare", wrapper("Maytrip model, compare stage", "benches/model_compare.spice", header))
+    ngspice(folder, "compare", wrapper("Maytrip model, compare stage", "benches/model_compare.spice", header,
+                                       includes=[probed]))
     if not clocked:
         return
     estimates = model_params.static_estimates(folder)
     for setting, range_sel in SETTINGS:
-        held, center = estimates[setting]
-        params = [("range_sel", range_sel), ("rail", f"{held:.6f}"), ("source_center", f"{center:.6f}")]
+        held, switch = estimates[setting]
+        params = [("range_sel", range_sel), ("rail", f"{held:.6f}"), ("switch_point", f"{switch:.6f}")]
         text = ngspice(folder, f"offset_{setting}_run",
-                       wrapper("Maytrip model, clocked offset", "benches/model_offset.spice", header, params))
+                       wrapper("Maytrip model, clocked offset", "benches/model_offset.spice", header, params,
+                               [probed]))
         probes = [line for line in text.splitlines() if line.startswith("probe ")]
         (folder / f"offset_{setting}.log").write_text(f"held {held:.6f}\n" + "\n".join(probes) + "\n")
 

@@ -139,7 +139,7 @@ def static_trip(detect, switching):
 
 
 def read_offset(folder, setting):
-    """Held rail, detect rail bracket and probes of the clocked run"""
+    """Held rail and probes of the clocked run: static compare input, FLAG, VOUT at the decision and equalised"""
     path = Path(folder) / f"offset_{setting}.log"
     if not path.is_file():
         raise CharacterisationError(f"{path}: missing")
@@ -160,28 +160,27 @@ def read_offset(folder, setting):
     return held, probes
 
 
-def offsets(detect, switching, held, probes):
-    """Dynamic and latch offsets at the compare input, V"""
+def offsets(switching, held, probes):
+    """Dynamic and latch offsets at the compare input, V, from probes placed by their static compare input"""
     probes = sorted(probes)
     clear = [probe[0] for probe in probes if probe[1] == 0]
     sagged = [probe[0] for probe in probes if probe[1] == 1]
     if not clear or not sagged:
         raise CharacterisationError("the clocked run found no FLAG change in its bracket")
     if max(clear) > min(sagged):
-        raise CharacterisationError("FLAG is not monotonic in the detect rail")
-    flag_rail = (max(clear) + min(sagged)) / 2
+        raise CharacterisationError("FLAG is not monotonic in the compare input")
     switch = interpolate(switching["rail"], switching["switch"], held)
-    total = interpolate(detect["rail"], detect["vcmp"], flag_rail) - switch
+    total = (max(clear) + min(sagged)) / 2 - switch
 
     # Compare alone: VOUT at the EVAL fall meets its equalised level
     # The two probes nearest to that level span or extend to it.
     ranked = sorted(probes, key=lambda probe: abs(probe[2] - probe[3]))
-    (rail_a, _, out_a, eq_a), (rail_b, _, out_b, eq_b) = ranked[0], ranked[1]
-    if (out_a - eq_a) == (out_b - eq_b):
+    (input_a, _, out_a, eq_a), (input_b, _, out_b, eq_b) = ranked[0], ranked[1]
+    if (out_a - eq_a) == (out_b - eq_b) or input_a == input_b:
         raise CharacterisationError("the clocked run's VOUT does not move with the input")
-    compare_rail = rail_a + (rail_b - rail_a) * (eq_a - out_a) / ((out_b - eq_b) - (out_a - eq_a))
-    compare_rail = min(max(compare_rail, detect["rail"][0]), detect["rail"][-1])
-    dynamic = interpolate(detect["rail"], detect["vcmp"], compare_rail) - switch
+    compare_input = input_a + (input_b - input_a) * (eq_a - out_a) / ((out_b - eq_b) - (out_a - eq_a))
+    compare_input = min(max(compare_input, probes[0][0]), probes[-1][0])
+    dynamic = compare_input - switch
     return dynamic, total - dynamic
 
 
@@ -294,16 +293,10 @@ def read_boost(folder):
 
 
 def static_estimates(folder):
-    """Held rail of each setting's offset run and the detect rail that meets the switching point there"""
+    """Held rail of each setting's offset run and the compare's switching point there"""
     switching = read_switching(folder)
-    estimates = {}
-    for setting in SETTINGS:
-        detect = read_detect(folder, setting)
-        held = HELD_RAIL[setting]
-        switch = interpolate(switching["rail"], switching["switch"], held)
-        center = interpolate(detect["vcmp"], detect["rail"], switch)
-        estimates[setting] = (held, center)
-    return estimates
+    return {setting: (HELD_RAIL[setting], interpolate(switching["rail"], switching["switch"], HELD_RAIL[setting]))
+            for setting in SETTINGS}
 
 
 def clocked_offsets(folder):
@@ -312,7 +305,7 @@ def clocked_offsets(folder):
     result = {}
     for setting in SETTINGS:
         held, probes = read_offset(folder, setting)
-        result[setting] = offsets(read_detect(folder, setting), switching, held, probes) + (held,)
+        result[setting] = offsets(switching, held, probes) + (held,)
     return result
 
 
@@ -461,8 +454,8 @@ def main():
     arguments = parser.parse_args()
     try:
         if arguments.static:
-            for setting, (held, center) in static_estimates(arguments.static).items():
-                print(f"static {setting} {held:.6f} {center:.6f}")
+            for setting, (held, switch) in static_estimates(arguments.static).items():
+                print(f"static {setting} {held:.6f} {switch:.6f}")
             return 0
         if not (arguments.corner and arguments.output):
             parser.error("--corner and --output are needed")

@@ -612,6 +612,57 @@ with tempfile.TemporaryDirectory() as folder:
     check("model_bench_cache_reruns_on_change", changed[3] == 0 and not changed[2] and changed[0] != first[0]
           and "0.5" in changed[1], changed[1].strip().splitlines()[-1] if changed[1].strip() else "no output")
 
+# The model bench's view of the core: a probe of a cell's inner net goes
+# through the instance in a schematic and is flattened in an extraction, and
+# VCMP is brought out as a last port; a core without VCMP, or none at all,
+# fails
+CORE_FLAT = """* detector, extracted by Magic
+.subckt detector VDD VSS EN EVAL RSEL FLAG
+X0 xcompare_cmp vcmp xcompare_nsrc VSS sg13_lv_nmos w=0.49u l=0.97u
+X1 vout xcompare_cmp VDD VDD sg13_lv_pmos w=0.15u
++ l=4u
+.ends
+"""
+CORE_SCHEMATIC = """.subckt detector VDD VSS EN EVAL RSEL FLAG
+xdetect VDD VSS EN VDET TAP_HI detect
+xrange VDD VSS RSEL VDET TAP_HI VCMP rangesw
+xcompare VDD VSS EVAL VCMP VOUT compare
+xlatch VDD VSS EVAL VOUT FLAG latch
+.ends detector
+"""
+
+
+def core_view(netlist):
+    """model_bench's probes and VCMP port on a netlist; (exit code, output)"""
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "cells.spice"
+        if netlist is not None:
+            path.write_text(netlist)
+        code = ("import sys, pathlib; sys.path.insert(0, 'scripts'); import model_bench as m; "
+                "print('probes', m.core_probes('save v(xdut.vout) v(xdut.xcompare.cmp) v(vcmp)')); "
+                "print(m.probed_core(pathlib.Path(sys.argv[1])).read_text())")
+        done = subprocess.run([sys.executable, "-c", code, folder], cwd=ROOT, capture_output=True, text=True,
+                              env=dict(os.environ, SIGNOFF_NETLIST=str(path)))
+    return done.returncode, done.stdout + done.stderr
+
+
+code, output = core_view(CORE_FLAT)
+check("model_bench_core_view_extracted", code == 0
+      and "probes save v(xdut.vout) v(xdut.xcompare_cmp) v(vcmp)" in output
+      and ".subckt detector_vcmp VDD VSS EN EVAL RSEL FLAG VCMP" in output
+      and "X1 vout xcompare_cmp VDD VDD sg13_lv_pmos w=0.15u l=4u" in output, output.strip())
+code, output = core_view(CORE_SCHEMATIC)
+check("model_bench_core_view_schematic", code == 0
+      and "probes save v(xdut.vout) v(xdut.xcompare.cmp) v(vcmp)" in output
+      and ".subckt detector_vcmp VDD VSS EN EVAL RSEL FLAG VCMP" in output
+      and "xcompare VDD VSS EVAL VCMP VOUT compare" in output, output.strip())
+code, output = core_view(CORE_FLAT.replace("vcmp", "vin"))
+check("model_bench_core_without_vcmp_fails", code != 0 and "no inner net VCMP" in output, output.strip()[-200:])
+code, output = core_view(CORE_FLAT + CORE_SCHEMATIC)
+check("model_bench_two_cores_fail", code != 0 and "2 subcircuits detector" in output, output.strip()[-200:])
+code, output = core_view(None)
+check("model_bench_missing_netlist_fails", code != 0 and "probes save" not in output, output.strip()[-200:])
+
 # Static sizing search: the deck writer refuses a device under the kit's
 # minimum (the models would simulate it without a warning), and the drawn
 # sizing's static trip at tt, 27 C, 1.10 V setting agrees with

@@ -70,11 +70,6 @@ def trip(setting, temperature, latch=LATCH):
                   - DYNAMIC - latch, 0.9, 1.4)
 
 
-def detect_rail(setting, level, temperature):
-    """Detect rail at which the compare input reaches a level"""
-    return bisect(lambda rail: compare_input(setting, rail, temperature) - level, 0.6, 1.7)
-
-
 def measured_slope_factor(factor):
     """The slope factor that the generator reads from the 27 C sweep of a diode with this one
 
@@ -117,17 +112,17 @@ def write_temperature(folder, temperature, latch):
             rows.append(f" {vin:.9e} {rail:.6e} {vin:.9e} {0.4 + 50 * (vin - switch):.9e} {0.4:.9e}")
     (folder / "compare.txt").write_text("\n".join(rows) + "\n")
 
-    # Clocked probes at the held rail about the detect rails of the known offsets
+    # Clocked probes at the held rail about the compare inputs of the known offsets
     for setting in TAP:
         held = HELD[setting]
         switch = switching_point(held, temperature)
-        flag_rail = detect_rail(setting, switch + DYNAMIC + latch, temperature)
-        compare_rail = detect_rail(setting, switch + DYNAMIC, temperature)
+        flag_input = switch + DYNAMIC + latch
+        compare = switch + DYNAMIC
         lines = [f"held {held:.9f}"]
-        for index, rail in enumerate([flag_rail - 0.04, flag_rail + 0.04, flag_rail - 0.0003, flag_rail + 0.0003,
-                                      flag_rail - 0.01, flag_rail + 0.002, compare_rail]):
-            sagged = int(rail > flag_rail)
-            lines.append(f"probe {index} {rail:.9f} {sagged} {0.39 + 4.6 * (rail - compare_rail):.9f} 0.39")
+        for index, level in enumerate([flag_input - 0.004, flag_input + 0.004, flag_input - 0.00003,
+                                       flag_input + 0.00003, flag_input - 0.001, flag_input + 0.0002, compare]):
+            sagged = int(level > flag_input)
+            lines.append(f"probe {index} {level:.9f} {sagged} {0.39 + 46 * (level - compare):.9f} 0.39")
         (folder / f"offset_{setting}.log").write_text("\n".join(lines) + "\n")
 
 
