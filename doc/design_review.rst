@@ -144,7 +144,7 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Status
    * - R1
      - ``make devices``; trip rows at the five corners
-     - Device shifts in the design notes; trips 1.0495 to 1.1538 V (1.10 V setting) and 1.1425 to 1.2612 V (1.20 V setting) extracted, 1.0482 to 1.1532 V and 1.1430 to 1.2603 V schematic (CI run of d60b97b and single-bench runs of that version)
+     - Device shifts in the design notes; trips 1.0495 to 1.1547 V (1.10 V setting) and 1.1425 to 1.2623 V (1.20 V setting) on the whole core's extraction (CI run of a47daad), 1.0482 to 1.1532 V and 1.1430 to 1.2603 V schematic (single-bench runs)
      - Met after the fourth attempt (doc/trip-attempts/); after the first three, 2 and 3 of 15 points lay outside their windows
    * - R2, T2
      - Trip, flag and boost rows at the five corners
@@ -156,8 +156,8 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Recorded as unsimulated margin
    * - R4
      - ``trip.dyn_offset_mv`` at every corner
-     - −0.5 to −3.5 mV on the schematic, with the compare pair biased between decisions; −0.5 to −29.5 mV extracted, largest at ss and 125 °C, from clock lines coupling into VOUT, CMP and PMID (design notes, third attempt)
-     - Met on the schematic; open on the drawn core, listed
+     - −0.5 to +1.5 mV on the schematic and −0.5 to +2.5 mV on the whole core's extraction at the 30 trip points (CI run of a47daad); earlier −0.5 to −29.5 mV extracted, from clock lines coupling into VOUT, CMP and PMID (design notes, third attempt)
+     - Met
    * - R5, S2
      - ``boost.well_fwd_v`` (own row ``boost_well_forward``)
      - 0.244 to 0.261 V against 0.3 V
@@ -168,8 +168,8 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Peak met; stress at 1.32 V and over the profile open, listed
    * - R7, S3
      - System bench (rows ``function_tt`` and ``function``); sequencer bench and reset test
-     - system.errors = 0 at the five corners (extracted core); range_errors = 0; the sequencer bench is not built yet
-     - Met in the system bench; bench not built yet
+     - system.errors = 0 at the five corners (extracted core, CI run of a47daad); range_errors = 0; sequencer bench and reset test 0 failures (``make seqbench``)
+     - Met
    * - R8, S1
      - ``boost.partial_pulses`` and ``boost.stale_pulses`` (own rows)
      - 0 at the five corners
@@ -184,11 +184,15 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - CI within its 30-minute aim; the extracted search within its 20 s budget since failure 61
    * - T1
      - ``trip_sigma_1v10`` and ``trip_sigma_1v20``; ``make sigma-budget``
-     - 5.49 and 6.93 mV over 30 samples extracted (5.98 and 7.75 mV schematic; static budget 5.8 and 7.5 mV)
+     - 3.51 and 3.53 mV over 30 samples on the whole core's extraction (CI run of a47daad); 4.89 and 5.25 mV schematic
      - Met
    * - T4
      - ``current.idd_avg_ua`` (locked row) and the own rows idd_idle_1v10, idd_pulsing_1v10, idd_idle_1v20 and idd_pulsing_1v20
      - 5.15 µA with WL_IN idle and 7.28 µA with WL_IN pulsing every strobe, tt, extracted core, at the 1.10 V setting alone; since U6 (below), 5.240 and 6.610 µA idle and 7.458 and 8.828 µA pulsing at the 1.10 and 1.20 V settings (CI run of 0530c20)
+     - Met
+   * - Core wiring
+     - signoff/detector_core.toml, the whole core against spice/detector.spice; every row on its extraction
+     - The unwired core failed LVS; the wired core has 0 DRC errors and an LVS match (CI run of a47daad)
      - Met
    * - Boost junction
      - ``boost.boosted_peak_v`` and ``boost.soa_warnings``

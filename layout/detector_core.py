@@ -11,9 +11,9 @@
 #                                                              picture (make layout-png)
 #
 # Floorplan, left to right: detect body | diode half A, rangesw above |
-# compare | diode half B, latch above, mirrored, level with the compare's
-# gain tier; all stand on the detect bridge, a P+ ring along the bottom
-# that carries VDET on Metal3. The diode
+# compare | diode half B, latch above, mirrored, its top just below the
+# compare's VOUT track; all stand on the detect bridge, a P+ ring along the
+# bottom that carries VDET on Metal3. The diode
 # and the compare NMOS are one common-centroid group: the compare's 24
 # fingers stand in four arrays, one above the other, and the diode's four in
 # two halves of two, either side of them at the height of their centroid,

@@ -30,16 +30,16 @@ package maytrip_detector_params;
   // Detect node intercept, V
   function automatic real detect_intercept(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.541516760e-01, -7.552311477e-04, -5.562706180e-07)
-                       : temperature_term(temp, 1.506850514e-01, -7.668930716e-04, -5.735612226e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.873592822e-01, -7.437484847e-04, -5.596009495e-07)
-                                 : temperature_term(temp, 1.834302270e-01, -7.592429030e-04, -5.602153167e-07);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.790931911e-01, -7.823104405e-04, -6.147494867e-07)
-                                  : temperature_term(temp, 1.756609706e-01, -7.957482379e-04, -6.189137095e-07);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.308311933e-01, -7.235982240e-04, -4.479759377e-07)
-                                : temperature_term(temp, 1.273308720e-01, -7.357308770e-04, -4.478626069e-07);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.220471499e-01, -7.603475565e-04, -4.656831096e-07)
-                                 : temperature_term(temp, 1.189639047e-01, -7.709237289e-04, -4.728866867e-07);
+      TT: return range_select ? temperature_term(temp, 1.541516763e-01, -7.552310720e-04, -5.562695531e-07)
+                       : temperature_term(temp, 1.506850458e-01, -7.671328453e-04, -5.614856088e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.873592862e-01, -7.437484698e-04, -5.596016165e-07)
+                                 : temperature_term(temp, 1.835142121e-01, -7.594994914e-04, -5.663420064e-07);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.790931912e-01, -7.829131380e-04, -6.085985208e-07)
+                                  : temperature_term(temp, 1.756609707e-01, -7.957481852e-04, -6.189129515e-07);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.308311937e-01, -7.235981421e-04, -4.479752496e-07)
+                                : temperature_term(temp, 1.273308740e-01, -7.351400747e-04, -4.538892156e-07);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.220471510e-01, -7.603473731e-04, -4.656805960e-07)
+                                 : temperature_term(temp, 1.189639079e-01, -7.709235131e-04, -4.728841831e-07);
       default: return 0.0;
     endcase
   endfunction
@@ -47,16 +47,16 @@ package maytrip_detector_params;
   // Detect node slope against VDD
   function automatic real detect_slope(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 4.418075817e-02, 1.127525658e-04, 2.743271298e-08)
-                       : temperature_term(temp, 4.717762424e-02, 1.230108788e-04, 4.492265980e-08);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 4.541586366e-02, 1.125761907e-04, 4.119156622e-08)
-                                 : temperature_term(temp, 4.869380879e-02, 1.253790955e-04, 4.238716806e-08);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 4.497094678e-02, 1.211935476e-04, 6.920094743e-08)
-                                  : temperature_term(temp, 4.797652749e-02, 1.337781477e-04, 7.889745463e-08);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 4.347957309e-02, 1.044366217e-04, -2.082206246e-08)
-                                : temperature_term(temp, 4.645248754e-02, 1.142759476e-04, -2.280936141e-08);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 4.350937607e-02, 1.123966674e-04, -1.259896709e-08)
-                                 : temperature_term(temp, 4.629539244e-02, 1.222785704e-04, -4.845551120e-09);
+      TT: return range_select ? temperature_term(temp, 4.418075800e-02, 1.127525245e-04, 2.743213209e-08)
+                       : temperature_term(temp, 4.717762938e-02, 1.232178298e-04, 3.401090574e-08);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 4.541586043e-02, 1.125761780e-04, 4.119209444e-08)
+                                 : temperature_term(temp, 4.862091219e-02, 1.256008204e-04, 4.771499701e-08);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 4.497094671e-02, 1.216982767e-04, 6.405008743e-08)
+                                  : temperature_term(temp, 4.797652741e-02, 1.337781133e-04, 7.889695821e-08);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 4.347957290e-02, 1.044365736e-04, -2.082236539e-08)
+                                : temperature_term(temp, 4.645248584e-02, 1.137504032e-04, -1.744784945e-08);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 4.350937549e-02, 1.123965658e-04, -1.260035530e-08)
+                                 : temperature_term(temp, 4.629538972e-02, 1.222784385e-04, -4.846914144e-09);
       default: return 0.0;
     endcase
   endfunction
@@ -64,13 +64,13 @@ package maytrip_detector_params;
   // Tap fraction of VDD above the detect node at the compare input
   function automatic real tap_fraction(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.903763054e-02, -1.964142400e-07, 2.388449276e-10)
+      TT: return range_select ? temperature_term(temp, 1.903763051e-02, -1.964143946e-07, 2.388499123e-10)
                        : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.904279005e-02, -2.356619359e-07, 2.277574429e-10)
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.904279005e-02, -2.356611915e-07, 2.277529859e-10)
                                  : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.901785933e-02, -2.078753980e-07, 2.177851347e-10)
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.901785933e-02, -2.088716892e-07, 2.279478558e-10)
                                   : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.906504894e-02, -1.674141759e-07, 3.103011151e-10)
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.906504891e-02, -1.674143054e-07, 3.103056763e-10)
                                 : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
       FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.903767884e-02, -1.400718006e-07, 2.950250486e-10)
                                  : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
@@ -81,16 +81,16 @@ package maytrip_detector_params;
   // Switching point intercept, V
   function automatic real switch_intercept(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, -8.124253687e-02, -4.930853159e-04, -5.116438790e-07)
-                       : temperature_term(temp, -8.010420385e-02, -4.437113897e-04, -7.833278465e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, -3.829036557e-02, -4.493127782e-04, -8.612486461e-07)
-                                 : temperature_term(temp, -4.413220684e-02, -3.096434309e-04, -1.654337244e-06);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -5.608640175e-02, -4.049008339e-04, -8.271270208e-07)
-                                  : temperature_term(temp, -6.424908399e-02, -2.432780261e-04, -1.724580610e-06);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, -1.089771021e-01, -5.237682711e-04, -5.011768704e-07)
-                                : temperature_term(temp, -1.039027906e-01, -5.176705565e-04, -4.232020850e-07);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -1.218900431e-01, -4.712021866e-04, -6.129129666e-07)
-                                 : temperature_term(temp, -1.171746679e-01, -4.774076916e-04, -4.936256316e-07);
+      TT: return range_select ? temperature_term(temp, -8.125148360e-02, -4.937350344e-04, -5.027202631e-07)
+                       : temperature_term(temp, -8.005389404e-02, -4.435232290e-04, -7.892621218e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, -3.824783215e-02, -4.495219120e-04, -8.618425071e-07)
+                                 : temperature_term(temp, -4.408712450e-02, -3.084987853e-04, -1.670151152e-06);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -5.606750363e-02, -4.047985954e-04, -8.309206864e-07)
+                                  : temperature_term(temp, -6.424127449e-02, -2.436049087e-04, -1.723468986e-06);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, -1.089639555e-01, -5.242839977e-04, -5.008061477e-07)
+                                : temperature_term(temp, -1.039089241e-01, -5.174388775e-04, -4.254758663e-07);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -1.218373977e-01, -4.710865527e-04, -6.305776837e-07)
+                                 : temperature_term(temp, -1.171646192e-01, -4.775566412e-04, -4.968010190e-07);
       default: return 0.0;
     endcase
   endfunction
@@ -98,16 +98,16 @@ package maytrip_detector_params;
   // Switching point slope against VDD
   function automatic real switch_slope(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 2.556401700e-01, -9.761098131e-05, 1.434966764e-07)
-                       : temperature_term(temp, 2.546807446e-01, -1.405490232e-04, 3.784110840e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 2.416736747e-01, -1.380887862e-04, 3.925114336e-07)
-                                 : temperature_term(temp, 2.465751638e-01, -2.548278922e-04, 1.057473359e-06);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 2.590373371e-01, -1.545921957e-04, 3.855242035e-07)
-                                  : temperature_term(temp, 2.662410773e-01, -2.936955763e-04, 1.146544159e-06);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 2.551608909e-01, -8.700504989e-05, 1.297283696e-07)
-                                : temperature_term(temp, 2.508713102e-01, -9.126147031e-05, 6.385480426e-08);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 2.719185872e-01, -1.080835708e-04, 2.519857842e-07)
-                                 : temperature_term(temp, 2.676494524e-01, -1.035760535e-04, 1.495489767e-07);
+      TT: return range_select ? temperature_term(temp, 2.556480639e-01, -9.706314237e-05, 1.360882380e-07)
+                       : temperature_term(temp, 2.546365450e-01, -1.407181462e-04, 3.837216166e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 2.416398668e-01, -1.379204348e-04, 3.929674428e-07)
+                                 : temperature_term(temp, 2.465359362e-01, -2.558183510e-04, 1.071160925e-06);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 2.590216582e-01, -1.546830821e-04, 3.887919044e-07)
+                                  : temperature_term(temp, 2.662341760e-01, -2.934015568e-04, 1.145675856e-06);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 2.551513976e-01, -8.657534198e-05, 1.291186946e-07)
+                                : temperature_term(temp, 2.508769623e-01, -9.146488955e-05, 6.585776271e-08);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 2.718730003e-01, -1.081780869e-04, 2.674134202e-07)
+                                 : temperature_term(temp, 2.676410731e-01, -1.034311100e-04, 1.524061014e-07);
       default: return 0.0;
     endcase
   endfunction
@@ -115,16 +115,16 @@ package maytrip_detector_params;
   // Dynamic offset at the compare input, V, measured nearest 27 C and held over temperature
   function automatic real dynamic_offset(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 3.180422570e-05, 0.000000000e+00, 0.000000000e+00)
-                       : temperature_term(temp, 8.571528323e-05, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.542636036e-04, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, 1.408611401e-04, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.655744550e-04, 0.000000000e+00, 0.000000000e+00)
-                                  : temperature_term(temp, 1.105369208e-04, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 6.268797767e-05, 0.000000000e+00, 0.000000000e+00)
-                                : temperature_term(temp, 5.235969736e-05, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.281204237e-04, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, 7.142476040e-05, 0.000000000e+00, 0.000000000e+00);
+      TT: return range_select ? temperature_term(temp, -3.151860802e-07, 0.000000000e+00, 0.000000000e+00)
+                       : temperature_term(temp, 7.627189878e-07, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, -4.285856345e-07, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, 1.711393198e-07, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 4.624066540e-07, 0.000000000e+00, 0.000000000e+00)
+                                  : temperature_term(temp, -4.203386972e-07, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, -4.401760928e-08, 0.000000000e+00, 0.000000000e+00)
+                                : temperature_term(temp, 6.837905399e-05, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 4.560189986e-07, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, 1.244887857e-06, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
   endfunction
@@ -132,16 +132,16 @@ package maytrip_detector_params;
   // Latch offset at the compare input, V, measured nearest 27 C and held over temperature
   function automatic real latch_offset(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, -9.077565704e-05, 0.000000000e+00, 0.000000000e+00)
-                       : temperature_term(temp, -7.049311801e-05, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, -4.386069322e-04, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, -3.838571311e-04, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -4.522688927e-04, 0.000000000e+00, 0.000000000e+00)
-                                  : temperature_term(temp, -3.653452812e-04, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, -2.240675319e-06, 0.000000000e+00, 0.000000000e+00)
-                                : temperature_term(temp, -1.017422309e-04, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -4.102789700e-05, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, -1.088069922e-04, 0.000000000e+00, 0.000000000e+00);
+      TT: return range_select ? temperature_term(temp, -1.915000000e-04, 0.000000000e+00, 0.000000000e+00)
+                       : temperature_term(temp, -1.640000000e-04, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, -3.490000000e-04, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, -4.440000000e-04, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -4.420000000e-04, 0.000000000e+00, 0.000000000e+00)
+                                  : temperature_term(temp, -3.770000000e-04, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, -6.500000000e-05, 0.000000000e+00, 0.000000000e+00)
+                                : temperature_term(temp, -1.125819239e-05, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -5.800000000e-05, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, -1.375000000e-04, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
   endfunction
@@ -149,11 +149,11 @@ package maytrip_detector_params;
   // Weak-inversion slope factor of the detect diode, from its sweep nearest 27 C
   function automatic real diode_slope_factor(input int corner);
     case (corner)
-      TT: return 1.739150;
-      SS_COLD_RLOW: return 1.801706;
-      SS_COLD_RHIGH: return 1.698967;
-      FF_HOT_RLOW: return 1.788886;
-      FF_HOT_RHIGH: return 1.682209;
+      TT: return 1.739139;
+      SS_COLD_RLOW: return 1.801707;
+      SS_COLD_RHIGH: return 1.698956;
+      FF_HOT_RLOW: return 1.788881;
+      FF_HOT_RHIGH: return 1.682198;
       default: return 0.0;
     endcase
   endfunction
@@ -161,11 +161,11 @@ package maytrip_detector_params;
   // Wordline boost, WL over VDD on a boosted pulse, 16-cell row, at the corner's temperature
   function automatic real boost_ratio(input int corner);
     case (corner)
-      TT: return 1.215252778;  // 1.3125 V at VDD 1.080 V
-      SS_COLD_RLOW: return 1.206007407;  // 1.3025 V at VDD 1.080 V
-      SS_COLD_RHIGH: return 1.206007407;  // 1.3025 V at VDD 1.080 V
-      FF_HOT_RLOW: return 1.218120774;  // 1.3156 V at VDD 1.080 V
-      FF_HOT_RHIGH: return 1.218120774;  // 1.3156 V at VDD 1.080 V
+      TT: return 1.219157407;  // 1.3167 V at VDD 1.080 V
+      SS_COLD_RLOW: return 1.210743519;  // 1.3076 V at VDD 1.080 V
+      SS_COLD_RHIGH: return 1.210743519;  // 1.3076 V at VDD 1.080 V
+      FF_HOT_RLOW: return 1.221350410;  // 1.3191 V at VDD 1.080 V
+      FF_HOT_RHIGH: return 1.221350410;  // 1.3191 V at VDD 1.080 V
       default: return 0.0;
     endcase
   endfunction

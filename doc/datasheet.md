@@ -29,11 +29,11 @@ Blocks: detect stage, range switch, compare inverter with gain stage, strobed la
 | Temperature | −40 to 125 °C |
 | STROBE | 100 ns period, 50 % duty |
 | STROBE while WL_IN runs | required: STROBE must run while WL_IN runs. If STROBE stops, SAG holds its last value and the boost keeps following it |
-| Largest rail slew with the boost on | see below; at most 142 mV/µs at the 1.20 V setting and 500 mV/µs at the 1.10 V setting for the drawn core as signed off (estimate) |
+| Largest rail slew with the boost on | see below; at most 138 mV/µs at the 1.20 V setting and 500 mV/µs at the 1.10 V setting for the drawn core as signed off (estimate) |
 | Rail with SAG high | at most 1.3038 V: above it a boosted WL can pass 1.6 V (see below) |
 | Wordline load | the bench's 16 six-transistor cells with 8 fF of wire; a heavier row lowers the boosted level |
 
-**Rail slew with the boost on.** A boost that outlives the sag while the rail recovers takes WL to the boost ratio times the rising rail. The highest ratio measured at the locked corners is 1.2272 (boost bench, wl_peak at VDD 1.27 V, 1.5586 V at ss_cold_rlow; 1.2251 at 1.31 V; schematic with the extraction's wire loads, CI run named in the README), so WL stays below the kit's 1.6 V sg13_lv limit only while VDD is below 1.3038 V during a boosted pulse; the boosted node peaks a few millivolts below WL. From the rail crossing the trip upward to the last boosted pulse there are at most three strobes, 300 ns: the evaluation that sees the rail back ends up to 150 ns after the crossing, SAG falls at the next STROBE rise, and the boost stage takes SAG at the next WL_IN fall. The largest slew is therefore (1.3038 V − highest trip)/300 ns: with the highest extracted 1.20 V trip of the sign-off run (1.2612 V, ss_cold_rlow, 125 °C) that is 43 mV in 300 ns, about 142 mV/µs; at the 1.10 V setting (highest trip 1.1538 V), about 500 mV/µs. These are estimates from bench figures, not a simulation of each slew, and a bound rather than a prediction. With the rail held just below a corner's own 1.20 V trip, so that every pulse is boosted, WL stays below 1.6 V at every locked corner (trips at most 1.2612 V) and crossing (at most 1.2789 V, fs at 125 °C); the boost is not safe with SAG high and the rail above 1.3038 V, and at 1.31 V WL peaks at 1.6026 to 1.6049 V (signoff/pending).
+**Rail slew with the boost on.** A boost that outlives the sag while the rail recovers takes WL to the boost ratio times the rising rail. The highest ratio measured at the locked corners is 1.2272 (boost bench, wl_peak at VDD 1.27 V, 1.5586 V at ss_cold_rlow; 1.2251 at 1.31 V; schematic with the extraction's wire loads, CI run named in the README), so WL stays below the kit's 1.6 V sg13_lv limit only while VDD is below 1.3038 V during a boosted pulse; the boosted node peaks a few millivolts below WL. From the rail crossing the trip upward to the last boosted pulse there are at most three strobes, 300 ns: the evaluation that sees the rail back ends up to 150 ns after the crossing, SAG falls at the next STROBE rise, and the boost stage takes SAG at the next WL_IN fall. The largest slew is therefore (1.3038 V − highest trip)/300 ns: with the highest extracted 1.20 V trip of the sign-off run (1.2623 V, ss_cold_rlow, 125 °C) that is 41.5 mV in 300 ns, about 138 mV/µs; at the 1.10 V setting (highest trip 1.1547 V), about 500 mV/µs. These are estimates from bench figures, not a simulation of each slew, and a bound rather than a prediction. With the rail held just below a corner's own 1.20 V trip, so that every pulse is boosted, WL stays below 1.6 V at every locked corner (trips at most 1.2623 V) and crossing (at most 1.2789 V, fs at 125 °C); the boost is not safe with SAG high and the rail above 1.3038 V, and at 1.31 V WL peaks at 1.6026 to 1.6049 V (signoff/pending).
 
 ## Timing
 
@@ -47,15 +47,15 @@ RST_N is synchronised by two flops: after RST_N rises, reset ends at the second 
 
 ## Results
 
-From `signoff run signoff/maytrip.toml` in the CI run named in the README, at the five locked corners (tt; ss at 1.00 V and −40 °C and ff at 1.32 V and 125 °C, each with rppd at both ends), the trip and flag rows each at −40, 27 and 125 °C. "Extracted" means the drawn detector core's capacitance-only extraction, with the boost stage from its schematic; "schematic" means the schematic netlists. Margins are to the nearer limit; a negative margin is a miss.
+From `signoff run signoff/maytrip.toml` in the CI run named in the README, at the five locked corners (tt; ss at 1.00 V and −40 °C and ff at 1.32 V and 125 °C, each with rppd at both ends), the trip and flag rows each at −40, 27 and 125 °C. "Extracted" means the capacitance-only extraction of the whole drawn detector core, the wiring between its cells included, with the boost stage from its schematic; "schematic" means the schematic netlists. Margins are to the nearer limit; a negative margin is a miss.
 
 | Figure | Limit | Worst | Where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Trip, 1.10 V setting | 1.03 to 1.17 V | 1.0495 V and 1.1538 V | ff_hot_rhigh 125 °C; ss_cold_rlow −40 °C | 16.2 mV | extracted | met |
-| Trip, 1.20 V setting | 1.13 to 1.27 V | 1.1425 V and 1.2612 V | ff_hot_rhigh 125 °C; ss_cold_rlow 125 °C | 8.8 mV | extracted | met |
-| Trip within ±40 mV of nominal (stretch) | 1.06 to 1.14 V, 1.16 to 1.24 V | as above | | −21.2 mV | extracted | missed at 6 and 7 of 15 points |
-| Trip mismatch sigma, 1.10 V setting | ≤ 12 mV | 4.86 mV | tt, 30 samples | 7.14 mV | extracted | met |
-| Trip mismatch sigma, 1.20 V setting | ≤ 12 mV | 5.11 mV | tt, 30 samples | 6.89 mV | extracted | met |
+| Trip, 1.10 V setting | 1.03 to 1.17 V | 1.0495 V and 1.1547 V | ff_hot_rhigh 125 °C; ss_cold_rlow −40 °C | 15.3 mV | extracted | met |
+| Trip, 1.20 V setting | 1.13 to 1.27 V | 1.1425 V and 1.2623 V | ff_hot_rhigh 125 °C; ss_cold_rlow 125 °C | 7.7 mV | extracted | met |
+| Trip within ±40 mV of nominal (stretch) | 1.06 to 1.14 V, 1.16 to 1.24 V | as above | | −22.3 mV | extracted | missed at 6 and 7 of 15 points |
+| Trip mismatch sigma, 1.10 V setting | ≤ 12 mV | 3.51 mV | tt, 30 samples | 8.49 mV | extracted | met |
+| Trip mismatch sigma, 1.20 V setting | ≤ 12 mV | 3.53 mV | tt, 30 samples | 8.47 mV | extracted | met |
 | Wrong first latched flags, 30 mV steps | 0 | 0 | all 15 points, both settings | | extracted | met |
 | Boosted WL at VDD 1.08 V, 16-cell row | 1.30 to 1.45 V | 1.3079 V (1.3193 V highest) | ss_cold_rlow and ss_cold_rhigh | 7.9 mV | boost stage schematic with its extraction's wire loads | met |
 | WL peak with the boost at 1.27 and 1.31 V | reported; below 1.6 V (own row) | 1.6049 V at 1.31 V (1.5586 V at 1.27 V) | ss_cold_rlow | −4.9 mV | as above | missed at 1.31 V, listed in signoff/pending |
@@ -63,18 +63,18 @@ From `signoff run signoff/maytrip.toml` in the CI run named in the README, at th
 | p+ forward bias over its well | < 0.3 V (own row) | 0.1419 V | tt, 1.27 V | 158.1 mV | as above | met |
 | Stage's transistor pairs over the kit's limits, accepted waveform | 0 (own row) | 0 at 1.08 and 1.27 V; 4 or 5 at 1.31 V (by 2 to 35 mV) | every corner | | as above | missed at 1.31 V, listed in signoff/pending |
 | Partial and stale boosted pulses | 0 (own rows) | 0 | every corner, 1.08, 1.27 and 1.31 V | | as above | met |
-| Analog supply current, 1.20 V, WL_IN idle (locked row, both settings) | ≤ 10 µA | 4.994 µA (1.10 V setting), 6.458 µA (1.20 V setting) | tt | 3.54 µA | extracted core | met |
-| Supply current, 1.20 V, WL_IN pulsing every strobe, BOOST_EN low (own rows) | ≤ 10 µA | 7.211 µA (1.10 V setting), 8.675 µA (1.20 V setting) | tt | 1.33 µA | extracted core | met |
+| Analog supply current, 1.20 V, WL_IN idle (locked row, both settings) | ≤ 10 µA | 5.050 µA (1.10 V setting), 6.450 µA (1.20 V setting) | tt | 3.55 µA | extracted core | met |
+| Supply current, 1.20 V, WL_IN pulsing every strobe, BOOST_EN low (own rows) | ≤ 10 µA | 7.338 µA (1.10 V setting), 8.739 µA (1.20 V setting) | tt | 1.26 µA | extracted core | met |
 | Whole circuit, wrong strobes and bits | 0 | 0 | every corner | | extracted core | met |
-| Model trip against transistors, −40, 27 and 125 °C | ≤ 10 mV | −1.50 mV | tt, 125 °C, 1.20 V setting | 8.50 mV | model and extracted | met |
-| Model trip against transistors at 0 and 85 °C (own row) | ≤ 10 mV | +3.49 mV | ff_hot_rhigh | 6.51 mV | model and extracted | met |
+| Model trip against transistors, −40, 27 and 125 °C | ≤ 10 mV | +1.08 mV | ss_cold_rlow, 27 °C, 1.10 V setting | 8.92 mV | model and extracted | met |
+| Model trip against transistors at 0 and 85 °C (own row) | ≤ 10 mV | +3.49 mV | ff_hot_rhigh, 85 °C, 1.10 V setting | 6.51 mV | model and extracted | met |
 | Sequencer bench and reset test | 0 failures | 0 | Icarus, around the tt model | | RTL and model | met |
 | Sequencer setup and hold slack, 5 % derate | ≥ 0 ns | 1.529 ns setup, 0.119 ns hold | slow (setup), fast (hold) | 1.529 ns, 0.119 ns | routed and extracted sequencer | met |
 | Sequencer routing violations | 0 | 0 | | | routed sequencer | met |
 
-The worst of the four supply currents is 8.675 µA, at the 1.20 V setting with WL_IN pulsing every strobe (VDD 1.20 V, tt, extracted core, current bench of the CI run named in the README); the setting's compare output rests near mid-rail there, since the rail sits at that setting's trip.
+The worst of the four supply currents is 8.739 µA, at the 1.20 V setting with WL_IN pulsing every strobe (VDD 1.20 V, tt, extracted core, current bench of the CI run named in the README); the setting's compare output rests near mid-rail there, since the rail sits at that setting's trip.
 
-signoff's spec table (spec/table.md) and values.csv label a row "schematic" when any cell that its bench simulates has no layout; that is the tool's definition, and its spec check prints a note naming those cells. The detector core's four cells are simulated from their extraction in every row, so the label comes from the other cells: the kit's sg13g2_buf_1 and sg13g2_buf_2 that drive EN, RSEL and EVAL and load FLAG in the trip, flag and mismatch rows; the boost stage (wlboost) with the kit's sg13g2_buf_1, sg13g2_dlygate4sd3_1 and sg13g2_or2_1 around it in the boost rows; the boost stage with sg13g2_buf_1 and sg13g2_buf_2 in the current rows; the boost stage with sg13g2_inv_1, sg13g2_buf_1, sg13g2_buf_2 and sg13g2_buf_4 in the system rows; and the boost stage, a cell of the model bench, in the model rows. The sequencer's rows read "configured", since their benches simulate no netlist. Each run's cells.spice names the netlist of every cell. The plot script checks, for every run that it reads, that detect, rangesw, compare and latch were their extractions.
+signoff's spec table (spec/table.md) and values.csv label a row "schematic" when any cell that its bench simulates has no layout; that is the tool's definition, and its spec check prints a note naming those cells. The detector core is simulated from its whole extraction in every row, so the label comes from the other cells: the kit's sg13g2_buf_1 and sg13g2_buf_2 that drive EN, RSEL and EVAL and load FLAG in the trip, flag and mismatch rows; the boost stage (wlboost) with the kit's sg13g2_buf_1, sg13g2_dlygate4sd3_1 and sg13g2_or2_1 around it in the boost rows; the boost stage with sg13g2_buf_1 and sg13g2_buf_2 in the current rows; the boost stage with sg13g2_inv_1, sg13g2_buf_1, sg13g2_buf_2 and sg13g2_buf_4 in the system rows; and the boost stage, a cell of the model bench, in the model rows. The sequencer's rows read "configured", since their benches simulate no netlist. Each run's cells.spice names the netlist of every cell. The plot script checks, for every run that it reads, that the detector core was its extraction.
 
 Unsimulated margins and figures outside the locked corners:
 - rppd segment width ±3 %: the trip moves by −4.1 to −17.2 mV (narrower) and +4.7 to +17.3 mV (wider) (`make rppd-width`, schematic netlists, five corners, three temperatures).
@@ -99,13 +99,13 @@ Boosted wordline against the rail (boost bench, drawn stage's extraction at Cx 1
 
 The boosted level (mean of WL over the last 2 ns of a 10 ns pulse) rises from 1.198 to 1.218 V at VDD 1.00 V to 1.600 to 1.608 V at 1.32 V across the three corners, a ratio of 1.198 to 1.218; it crosses 1.6 V near VDD 1.315 to 1.32 V. In the same runs at VDD 1.32 V the boosted node peaked at 1.603 to 1.610 V and WL at 1.609 to 1.611 V, the 1.32 V stress listed in signoff/pending.
 
-Supply current against the rail at both settings (current bench, extracted core and boost stage, commit c0fcd6e; `signoff sim signoff/maytrip.toml current --corner tt --samples 0 --at vdd=1.00,1.10,1.20,1.32`, `make datasheet-runs`):
+Supply current against the rail at both settings (current bench, extracted core, boost stage's schematic with its extraction's wire loads, commit a47daad; `signoff sim signoff/maytrip.toml current --corner tt --samples 0 --at vdd=1.00,1.10,1.20,1.32`, the current command of `make datasheet-runs` with four jobs):
 
 ![Supply current](supply_current.png)
 
-At the 1.10 V setting the current is 3.60, 4.89, 4.99 and 5.82 µA with WL_IN idle at VDD 1.00, 1.10, 1.20 and 1.32 V, and 5.90, 7.45, 7.82 and 8.97 µA with WL_IN pulsing every strobe and BOOST_EN low; at the 1.20 V setting, 3.55, 4.37, 6.46 and 6.00 µA idle and 5.84, 6.93, 9.29 and 9.15 µA pulsing (`signoff sim signoff/maytrip.toml current --corner tt --samples 0 --at vdd=1.00,1.10,1.20,1.32` on commit c0fcd6e, the command of `make datasheet-runs` with two jobs, with the detector core and the boost stage both extracted; the boost stage's extraction adds about 0.6 µA to a pulsing row over its schematic with estimated loads, which the CI run's rows simulate: 7.28 and 8.75 µA at VDD 1.20 V). Each setting's current peaks where the rail sits at its own trip, 1.10 or 1.20 V, since the compare inverter's output then rests near mid-rail; the highest is 9.29 µA, at the 1.20 V setting with WL_IN pulsing at VDD 1.20 V.
+At the 1.10 V setting the current is 3.65, 4.93, 5.05 and 5.86 µA with WL_IN idle at VDD 1.00, 1.10, 1.20 and 1.32 V, and 5.48, 6.99, 7.34 and 8.43 µA with WL_IN pulsing every strobe and BOOST_EN low; at the 1.20 V setting, 3.59, 4.43, 6.45 and 6.06 µA idle and 5.41, 6.49, 8.74 and 8.63 µA pulsing. Near a setting's own trip the compare inverter's output rests near mid-rail, which raises the current; the highest of the four points is 8.74 µA, at the 1.20 V setting with WL_IN pulsing at VDD 1.20 V.
 
-`make datasheet-plots` draws the four plots with scripts/datasheet_plots.py from those runs (it installs matplotlib in a virtual environment under build/).
+`make datasheet-plots` draws the four plots with scripts/datasheet_plots.py from those runs (it installs matplotlib in a virtual environment under build/); the trip, mismatch and current plots above were drawn by its functions from the runs named, and the boost plot from the runs of commit c0fcd6e.
 
 ## Model
 
@@ -118,7 +118,7 @@ The real-number SystemVerilog model of the detector and the boost stage is for t
 | maytrip_detector.sv | `maytrip_detector #(CORNER) (input real vdd, temp, input logic en, eval, rsel, output logic flag)` |
 | maytrip_wlboost.sv | `maytrip_wlboost #(CORNER) (input real vdd, input logic wl_in, boost_en, output real wl)` |
 
-The detect node and the compare inverter's switching point are lines in VDD, fitted per setting within 30 mV of its trip at −40, 27 and 125 °C, with each coefficient quadratic in the die temperature about 27 °C. The diode's node adds its weak-inversion drain term, −n·UT·ln(1 − exp(−Vdet/UT)), which bends it by up to about 3 mV at the fast corners and 125 °C; n is the diode's slope factor from its own 27 °C sweep. The compare input is VCMP = Vdet + k(VDD − Vdet) with the tap fraction k, and FLAG latches high at EVAL's fall when VCMP lies above the switching point plus the dynamic and latch offsets. The offsets come from clocked runs at 27 °C with the compare's rail held at the setting's nominal trip (1.10 or 1.20 V) and the detect stage's own rail moved, not from the rail where the trip rows judge; the model holds them over temperature. The wordline model gives WL = ratio·VDD on a boosted pulse, VDD on a plain one and 0 between pulses, with BOOST_EN passed while WL_IN is low and held through a pulse; the ratio stands for the architecture's (2Cb + Cp)/(Cb + Cp + Cw), measured at the corner's own temperature, with no temperature term.
+The detect node and the compare inverter's switching point are lines in VDD, fitted per setting within 30 mV of its trip at −40, 27 and 125 °C, with each coefficient quadratic in the die temperature about 27 °C. The diode's node adds its weak-inversion drain term, −n·UT·ln(1 − exp(−Vdet/UT)), which bends it by up to about 3 mV at the fast corners and 125 °C; n is the diode's slope factor from its own 27 °C sweep. The compare input is VCMP = Vdet + k(VDD − Vdet) with the tap fraction k, and FLAG latches high at EVAL's fall when VCMP lies above the switching point plus the dynamic and latch offsets. The offsets come from clocked runs of the whole core at 27 °C with its rail held at the setting's nominal trip (1.10 or 1.20 V) and VCMP moved off its own level by a small current through 100 kΩ, not from the rail where the trip rows judge; the model holds them over temperature. The wordline model gives WL = ratio·VDD on a boosted pulse, VDD on a plain one and 0 between pulses, with BOOST_EN passed while WL_IN is low and held through a pulse; the ratio stands for the architecture's (2Cb + Cp)/(Cb + Cp + Cw), measured at the corner's own temperature, with no temperature term.
 
 ### Using the model
 
@@ -143,13 +143,13 @@ iverilog -g2012 model/maytrip_detector_params.sv model/maytrip_detector_equation
   model/maytrip_detector.sv model/maytrip_wlboost.sv your_bench.sv ...
 ```
 
-The sequencer is not part of the model: EN, EVAL, RSEL and BOOST_EN come from rtl/maytrip_seq.sv, as in benches/seq_bench.sv. `maytrip_detector_equations::solved_trip(CORNER, rsel, temp)` gives the model's trip without a simulation. `make model-package` runs the model bench at the five corners side by side, three decks each (2 minutes 18 s on this version, with one corner's runs already in build/model-cache), and writes the package anew.
+The sequencer is not part of the model: EN, EVAL, RSEL and BOOST_EN come from rtl/maytrip_seq.sv, as in benches/seq_bench.sv. `maytrip_detector_equations::solved_trip(CORNER, rsel, temp)` gives the model's trip without a simulation. `make model-package` runs the model bench at the five corners side by side, three decks each (2 minutes 27 s and 16.2 CPU minutes on this version), and writes the package anew.
 
-The model bench's figures in the CI run named in the README (model less transistors; detector cells extracted, boost stage schematic): at the trip rows' 15 points of each setting, −0.86 to +1.70 mV at the 1.10 V setting and −1.54 to +1.20 mV at the 1.20 V setting (rows model_1v10 and model_1v20, at most 10 mV); at 0 and 85 °C, where the fit has no point, −1.28 to +7.07 mV (own row model_heldout, at most 10 mV), the largest at ff_hot_rhigh, 85 °C, 1.20 V setting. One model bench run took 170 to 180 s of CPU a corner there, three decks at a time. The model bench keeps each of its ngspice runs under build/model-cache, keyed by a hash of the deck and of every file that it reads, and reuses a run whose inputs are all equal.
+The model bench's figures in the CI run named in the README (model less transistors; the whole detector core extracted, boost stage schematic with its extraction's wire loads): at the trip rows' 15 points of each setting, −0.95 to +1.08 mV at the 1.10 V setting and −0.80 to +0.70 mV at the 1.20 V setting (rows model_1v10 and model_1v20, at most 10 mV); at 0 and 85 °C, where the fit has no point, −1.21 to +3.49 mV (own row model_heldout, at most 10 mV), the largest at ff_hot_rhigh, 85 °C, 1.10 V setting. One model bench run took 150 to 198 s of CPU a corner there, three decks at a time. The model bench keeps each of its ngspice runs under build/model-cache, keyed by a hash of the deck and of every file that it reads, and reuses a run whose inputs are all equal. Its block benches instantiate the whole core, as the trip bench does. The compare's switching point is swept with EN low and VCMP driven through one rppd segment, and the offset runs move VCMP by a current, so both take the core's own netlist with VCMP brought out as a port (the subcircuit detector_vcmp, which the bench writes from the corner's netlist).
 
-The boost ratio's block bench, benches/model_boost.spice, drives the boost stage (its extraction) and the 16-cell row through kit buffers from a 1.08 V rail with a 2 Ω source, gives one boosted 10 ns read pulse, and takes WL's mean over the pulse's last 2 ns, as the boost bench does; it adds 4 to 8 s of CPU to a model bench run. The ratio is 1.2153 at tt, 1.2060 at ss_cold_rlow and ss_cold_rhigh and 1.2181 at ff_hot_rlow and ff_hot_rhigh (`make model-package` on commit c0fcd6e, extracted boost stage), where the boost bench gives 1.3126, 1.3027 and 1.3157 V at VDD 1.08 V, ratios of 1.2154, 1.2062 and 1.2182.
+The boost ratio's block bench, benches/model_boost.spice, drives the boost stage (its schematic with its extraction's wire loads, as the rows simulate it) and the 16-cell row through kit buffers from a 1.08 V rail with a 2 Ω source, gives one boosted 10 ns read pulse, and takes WL's mean over the pulse's last 2 ns, as the boost bench does; it adds 4 to 8 s of CPU to a model bench run. The ratio is 1.2192 at tt, 1.2107 at ss_cold_rlow and ss_cold_rhigh and 1.2214 at ff_hot_rlow and ff_hot_rhigh (`make model-package` on this version), where the boost bench of the CI run gives 1.3169, 1.3079 and 1.3193 V at VDD 1.08 V, ratios of 1.2193, 1.2110 and 1.2215.
 
-`make model-records` writes two records under build/model-records/, each characterised by the model bench's block benches on the extracted detector cells. The rail record (table.md) runs the model over the whole rail at −40, 0, 27, 85 and 125 °C at each corner: 25 of 25 points with one flag change each, model trips at the trip rows' temperatures 1.0255 to 1.1865 V and 1.1185 to 1.2845 V, against that version's extracted trip bench, 1.0245 to 1.1859 V and 1.1180 to 1.2834 V (CI run of 0530c20). The mismatch record (`make model-records MODEL_RECORDS=mismatch`, mismatch.md) characterises each of the 30 mismatch samples at tt and 27 °C with signoff's fixed seeds and solves each sample's trips with the model's search in Icarus: 30 of 30 samples solved, mean 1.1042 V and 1.2055 V, sigma 6.08 mV and 7.76 mV at the 1.10 and 1.20 V settings, against 4.91 mV and 6.38 mV from the transistor mismatch rows of the CI run of 0530c20 (the record reads them from a run's values.csv, `TRANSISTOR_VALUES`). Its samples' boost ratio is 1.2307 with a sigma of 0.0005. Each of a sample's block benches is its own deck and draws its own devices; the offsets are taken against the other decks' lines, so the model's trip is that of the offset run's devices wherever the decks' line slopes agree, and its sigma is that of other draws than the transistor rows'. Both records are from commit 0530c20, before the core was redrawn as one common-centroid group and resized in the fourth attempt at the trip window, and were not rerun on the present core (model, extracted detector cells of that version).
+`make model-records` writes two records under build/model-records/, each characterised by the model bench's block benches. The rail record (table.md) runs the model over the whole rail at −40, 0, 27, 85 and 125 °C at each corner: 25 of 25 points with one flag change each, model trips at the trip rows' temperatures 1.0255 to 1.1865 V and 1.1185 to 1.2845 V, against that version's extracted trip bench, 1.0245 to 1.1859 V and 1.1180 to 1.2834 V (CI run of 0530c20). The mismatch record (`make model-records MODEL_RECORDS=mismatch`, mismatch.md) characterises each of the 30 mismatch samples at tt and 27 °C with signoff's fixed seeds and solves each sample's trips with the model's search in Icarus: 30 of 30 samples solved, mean 1.1042 V and 1.2055 V, sigma 6.08 mV and 7.76 mV at the 1.10 and 1.20 V settings, against 4.91 mV and 6.38 mV from the transistor mismatch rows of the CI run of 0530c20 (the record reads them from a run's values.csv, `TRANSISTOR_VALUES`). Its samples' boost ratio is 1.2307 with a sigma of 0.0005. Each of a sample's block benches is its own deck and draws its own devices; the offsets are taken against the other decks' lines, so the model's trip is that of the offset run's devices wherever the decks' line slopes agree, and its sigma is that of other draws than the transistor rows'. Both records are from commit 0530c20, before the core was redrawn as one common-centroid group and resized in the fourth attempt at the trip window, and were not rerun on the present core (model, extracted detector cells of that version).
 
 ## Open items
 

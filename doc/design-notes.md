@@ -310,7 +310,7 @@ The flow's own last report, with both corners in one session and its own extract
 
 ## Model over corners and temperature
 
-The real-number model carries every locked corner and takes the die temperature as an input. The model bench (scripts/model_bench.py) runs the detect, compare and offset block benches at −40, 27 and 125 °C, the trip rows' temperatures, by rewriting the corner header's `.temp` line into a header of its own. At each temperature the detect node and the switching point are fitted as lines within 30 mV of that temperature's trip, and scripts/model_params.py then passes a quadratic in (T − 27 °C) through the three values of each coefficient. The offset runs hold the compare's rail at the setting's nominal trip (1.10 or 1.20 V), a level fixed for every corner, and move the detect stage's own rail to find the flag's change, so the offsets are not measured at the rail that the model rows judge. They run at 27 °C alone, and the model holds their values over temperature: the dynamic and latch offsets together are 0.07 to 0.14 mV at the compare input at every corner and temperature (first runs of this bench, which measured them at all three), worth at most 0.6 mV of trip between temperatures.
+The real-number model carries every locked corner and takes the die temperature as an input. The model bench (scripts/model_bench.py) runs the detect, compare and offset block benches at −40, 27 and 125 °C, the trip rows' temperatures, by rewriting the corner header's `.temp` line into a header of its own. At each temperature the detect node and the switching point are fitted as lines within 30 mV of that temperature's trip, and scripts/model_params.py then passes a quadratic in (T − 27 °C) through the three values of each coefficient. The offset runs hold the rail at the setting's nominal trip (1.10 or 1.20 V), a level fixed for every corner, and move VCMP off its own level by a small current through 100 kΩ to find the flag's change, so the offsets are not measured at the rail that the model rows judge; the current moves VCMP by about a tenth of its source's change and leaves the detect node's own impedance in place for the compare's kickback. Every block bench instantiates the whole core (failure 81). They run at 27 °C alone, and the model holds their values over temperature: the dynamic and latch offsets together are 0.07 to 0.14 mV at the compare input at every corner and temperature (first runs of this bench, which measured them at all three), worth at most 0.6 mV of trip between temperatures.
 
 The bench then compares the model's Icarus search with benches/trip.spice's own search on the same cells at −40, 27 and 125 °C (rows model_1v10 and model_1v20) and at 0 and 85 °C, where the fit has no point (own row model_heldout). `make model-package` runs it at the five corners and writes the committed package.
 
@@ -320,11 +320,19 @@ A first fit with plain quadratics put the held-out trip 12.5 to 16.1 mV high at 
 
 The trip moves about +7.8 mV per mV of the diode's threshold and −6.5 mV per mV of the compare NMOS's, so any gradient between their sites goes straight into it, and the kit's mismatch model has no gradient term that the sigma rows could show. The first drawn core put the two arrays' centroids about 57 µm apart (design review, "Review of the drawn core, the model and the logic", U4). layout/detector_core.py now draws one written-out floorplan, with the search over cell forms removed: the compare cell is mirrored so that its four 6-finger NMOS arrays sit at its bottom; the detect cell draws its four diode fingers as two halves of two fingers, each between two dummies in one diffusion, on either side of the compare cell at the height of the compare fingers' centroid, with each half's VDET brought down to a Metal3 bridge along the core's bottom that joins the string's VDET track. Read back from the drawn GDS by `make layout`, the diode's gate area (98.79 µm²) and the compare NMOS's (33.50 µm²) have their centroids at the same point, (80.750, 21.235) µm, 0.00 µm apart. The compare's two PMOS arrays gained a dummy finger at each end. The core grew from 79.9 µm × 88.6 µm to 122.9 µm × 82.8 µm. On the redrawn core, `signoff sim signoff/maytrip.toml trip --samples 0` (extracted) lies within −1.48 to +1.71 mV of the schematic's trip at all 30 points, with dynamic offsets of −1.5 to +1.5 mV and no wrong flag; the couplings of the extraction shift stay removed (EQ to VOUT 0.007 fF, CMP to VOUT 0.36 fF in the tt extraction). Wiring load rose on PMID (7.3 to 14.2 fF, the sg13_hv dummies' gates and stubs), VCMP (41.5 to 47.8 fF) and VDET (19.3 to 31.5 fF, the bridge).
 
-With the fourth attempt's sizing the group is drawn again by the same script: four diode fingers of 7.8/7.38 µm in two halves of two (230.26 µm² of gate) and 24 compare NMOS fingers of 0.49/0.97 µm in four arrays (11.41 µm²), centroids 0.00 µm apart, read from the GDS by `make layout`. The compare is no longer mirrored: its tiers run from the arrays at the bottom, above the degeneration resistor, to the clock logic at the top. The detect string is folded in four rows of odd segment counts (an even total needs an even count of rows), and the tap, longer than a row is tall, is one rppd of two segments, flipped so that its two heads stand level with the string's last head. The core is 153.0 µm × 97.5 µm.
+With the fourth attempt's sizing the group is drawn again by the same script: four diode fingers of 7.8/7.38 µm in two halves of two (230.26 µm² of gate) and 24 compare NMOS fingers of 0.49/0.97 µm in four arrays (11.41 µm²), centroids 0.00 µm apart, read from the GDS by `make layout`. The compare is no longer mirrored: its tiers run from the arrays at the bottom, above the degeneration resistor, to the clock logic at the top. The detect string is folded in four rows of odd segment counts (an even total needs an even count of rows), and the tap, longer than a row is tall, is one rppd of two segments, flipped so that its two heads stand level with the string's last head. The cells were placed 1 µm apart in a core of 153.0 µm × 97.5 µm, with no wiring between them (failure 80).
+
+## Core wiring
+
+The core's top cell, detector, wires its four cells and carries the six pins of spice/detector.spice, and signoff/detector_core.toml compares it with that netlist and extracts it whole. Each port that the core joins leaves its cell at the ring: a riser on up on Metal5, or a track on along its channel on Metal3, which the channel's packing then keeps clear to that side (EXITS in layout/detector_core.py). The top cell joins the exits: VDET and TAP_HI on Metal3 from the detect body's channel to the range switch's risers, VCMP from the range switch into the compare's last PMOS gate channel below the gain tier, and VOUT from the gain tier's channel to the latch, which stands mirrored above diode half B with its top 1.5 µm below that track, so that VOUT's riser faces the compare and no clock riser lies between them. EVAL runs on Metal4 above the cells from the compare's clock tier to the latch, beside the VDD bus, and EN, RSEL and FLAG leave at the top edge on Metal5; VSS is the cells' rings, joined to the bridge and the diode halves' rings by Metal1 straps. The core is 153.0 µm × 101.6 µm.
+
+Read from the whole core's extraction at tt (`signoff extract signoff/maytrip.toml detector`), no capacitance joins VCMP, VDET or TAP_HI to EVAL or to any clock net of the compare or latch. The inter-cell wiring adds 38 fF to the core's 518 fF of wiring within the cells: VOUT carries 5.7 fF against 2.8 fF in the two cells alone, TAP_HI 13.0 against 3.0 fF, VDET 62.3 against 52.2 fF and VCMP 38.8 against 36.8 fF. VOUT's track crosses the compare's CMP riser on its way out of the gain tier, so CMP to VOUT rose from 0.35 to 0.50 fF, and FLAG's riser, 3 µm from VOUT's, gives them 0.10 fF (failure 82).
+
+In the CI run of a47daad the trip rows on the whole core's extraction give 1.0495 to 1.1547 V and 1.1425 to 1.2623 V, within −0.69 to +2.87 mV of the schematic's trip at the 30 points (the four cells joined by ideal wires gave −0.60 to +2.00 mV), with dynamic offsets of −0.5 to +2.5 mV and no wrong flag. The four points more than 2 mV above the schematic lie at ss_cold, the largest at ss_cold_rhigh, 125 °C, 1.20 V setting; a copy of that run's extracted netlist without VOUT's capacitors trips 1 mV lower there, and one without any capacitor 2 mV lower (1.1559 V, against the schematic's 1.1550 V). The architecture's extraction budget of 2 mV is exceeded there, and this stays listed in signoff/pending. The trip sigma over the 30 mismatch samples fell from 4.86 and 5.11 mV to 3.51 and 3.53 mV. The flat extraction numbers its devices in another order, so each seed draws the devices differently: 100 samples of the static trip at tt (`signoff sim signoff/detector_core.toml core_static --samples 100`) give a sigma of 4.11 mV on the whole core and 4.59 mV on the four cells joined by ideal wires, a difference within the spread of such an estimate.
 
 ## Boost ratio held under 1.6 V (design review U2)
 
-SAG can stay high at any rail below a corner's own 1.20 V trip, so the boost stage must keep WL and BOOSTED under 1.6 V with the boost firing at the highest such rail. The locked corners' 1.20 V trips now lie at most at 1.2612 V, the crossings' at 1.2789 V (fs, 125 °C); the boost rows run at 1.31 V as well as 1.08 and 1.27 V. With a ratio constant over the rail, the window is 1.204 (WL's mean at least 1.30 V at 1.08 V) to 1.221 (WL's peak under 1.6 V at 1.31 V), 0.0177 wide. On the bench the binding pair is WL's mean at 1.08 V at ss_cold, where the drivers are slowest and cap_cmim is low, against WL's peak at 1.31 V at ff_hot, whose cap_cmim is high; the first pulse, a write, peaks up to 11 mV above the read pulses' level at ss.
+SAG can stay high at any rail below a corner's own 1.20 V trip, so the boost stage must keep WL and BOOSTED under 1.6 V with the boost firing at the highest such rail. The locked corners' 1.20 V trips now lie at most at 1.2623 V (CI run of a47daad), the crossings' at 1.2789 V (fs, 125 °C); the boost rows run at 1.31 V as well as 1.08 and 1.27 V. With a ratio constant over the rail, the window is 1.204 (WL's mean at least 1.30 V at 1.08 V) to 1.221 (WL's peak under 1.6 V at 1.31 V), 0.0177 wide. On the bench the binding pair is WL's mean at 1.08 V at ss_cold, where the drivers are slowest and cap_cmim is low, against WL's peak at 1.31 V at ff_hot, whose cap_cmim is high; the first pulse, a write, peaks up to 11 mV above the read pulses' level at ss.
 
 1. **Cx re-centred on the schematic.** Cx from 10.9 to 11.6 µm square: the schematic boost bench met both ends with about 3 mV each (wl_high 1.3032 V at ss_cold; WL peak 1.5969 V at 1.31 V). On the drawn stage's extraction the spread widened by about 9 mV: 1.2984 V and 1.6005 V, both missed (failure 70).
 2. **Cb and Cx at 1.5 times the area, re-centred on the extraction.** Cb 9.3 µm square (131 fF), Cx 14.2 × 16.3 µm (350 fF): the devices' and wiring's share of the node, which misses the cap_cmim corner, weighs less, and the binding pair's difference fell from 0.0195 to 0.0140 in ratio. `signoff sim signoff/maytrip.toml boost` on the extraction: wl_high 1.3027 to 1.3157 V at 1.08 V, WL's peak at most 1.5985 V and BOOSTED's 1.5982 V at 1.31 V (ff_hot), 1.549 to 1.550 V at 1.27 V; every row met, with 2.7 mV at the floor and 1.5 mV at the ceiling. But the whole-circuit bench, which counts a pulse as boosted only at 1.20 times its rail, found one boosted pulse short at ss_cold_rlow and ss_cold_rhigh (failure 79): at ss the ratio falls with the rail, to 1.1975 at 1.00 V.
@@ -422,6 +430,9 @@ Each entry gives what failed, its cause and the fix.
 77. **The SOA peaks' node dump was 166 MB a run** when the deck kept every vector: ngspice saves the PSP models' internal nodes too (1,266 of 1,479 columns). Fix: the deck saves the stage's nodes by name, in both the schematic's and the extraction's spelling, as `scripts/soa_peaks.py --nodes` lists them; ngspice skips names that a run lacks, and the peaks fail on any stage node not written. 7 MB a run.
 78. **CI over its budget with the boost stage's extraction in every row.** A clean-clone CI run of commit c0fcd6e took 1827 s and 185.5 CPU minutes, against 1800 s and 180. Cause: the whole-circuit bench took about 13 CPU minutes a corner on the extracted stage, against about 10 on its schematic, and started 8 minutes into the spec check, after the trip and boost runs; the boost bench's 15 runs took about 2 CPU minutes each. Fix: signoff/maytrip.toml simulates the stage's schematic with its extraction's wire loads (`make wlboost-loaded`; 5 fF on BOOSTED, fitted so that the boosted level at ss_cold, 1.08 V, lies within 2 mV of the extraction's, 7.4 fF on WL and 6.7 fF on PLATE); the extraction is run outside CI and in signoff/wlboost.toml. Listed in signoff/pending.
 79. **One boosted pulse counted short at ss_cold after the ratio's centring.** The same CI run's whole-circuit bench gave 1 error at ss_cold_rlow and at ss_cold_rhigh. Cause: at ss the ratio falls with the rail, to 1.1975 at 1.00 V, under the bench's 1.20 floor. Fix: Cx 14.2 × 15.6 µm (third attempt above); `signoff sim signoff/maytrip.toml system --corner ss_cold_rlow` on the extraction at Cx 14.2 × 15.85 µm gave 0 errors.
+80. **The drawn core's cells were placed but not wired.** The core's top cell held detect, compare, rangesw and latch 1 µm apart with no wire between them and no pin, so a die made from it would hold no working detector. Cause: signoff/detector_core.toml listed the leaf cells alone, and every row of signoff/maytrip.toml joined their extractions with the ideal wires of spice/detector.spice, so nothing compared the core with its netlist. Fix: the core itself is a drawn cell of signoff/detector_core.toml, spice/detector.spice against build/gds/detector.gds (whose top cell was named detector_core and is now detector); on the unwired core its LVS and extraction failed ("the port VDD has no label on a drawn shape of the top cell"). The core was then wired and pinned (section "Core wiring"), with DRC clean and LVS matched, and every row simulates its extraction. A copy with VOUT's junction to the latch left out failed LVS (two unmatched nets), so the check reads the wiring and not only the labels.
+81. **The model's block benches needed the leaf cells apart.** The detect, compare and offset benches instantiated detect, rangesw, compare and latch separately, the offset runs with the detect stage on a rail of its own; the whole core's extraction is one netlist on one VDD. Fix: the benches instantiate the core; the compare bench holds EN low and drives VCMP through one rppd segment, and the offset runs move VCMP by a current through 100 kΩ from the held rail's operating point, each through the core's netlist with VCMP brought out as a port (detector_vcmp, written by scripts/model_bench.py, with tests); the generator places each probe by its static VCMP. The first run put the runs' own parameters ahead of the inlined bench, whose own `.param` lines then held, so both offset runs ran at the 1.10 V setting and the generator stopped with "2 points are too few for a line"; the runs' parameters now follow the bench. The planted fault range_tap_swap, a slip of the core's netlist alone before, no longer passes LVS that way, and is drawn in the core's wiring as well; the model then takes the 1.10 V setting's input as the detect node itself and misses by 72.9 to 118.5 mV (planted-fault run of the CI run of a47daad). The layout fault tap_bridge_open now fails the LVS of detect and of the core.
+82. **FLAG's riser beside VOUT's put 1.1 fF on the latch's input.** The latch had no FLAG riser before; the one that takes FLAG to the core's pin first stood 0.5 µm from VOUT's, and at 1.5 µm still gave 0.29 fF, against 0.012 fF in the unwired latch. Fix: FLAG's riser keeps 3 µm from VOUT's wiring, and also clear of it where it leaves the latch upwards (0.10 fF); the latch grew 0.3 µm in width.
 
 ## Run time
 
@@ -443,3 +454,5 @@ The CI run of commit edfb0b6, with the core redrawn as one common-centroid group
 The CI run of commit d60b97b, with the fourth attempt's sizing drawn and the model package written from it, took 1259 s and 127.4 CPU minutes: scripts/run.sh 655 s, make test 157 passed, the spec check 950 s and the planted faults 222 s; both configurations ended SIGNOFF PASS, with signoff/pending holding only figures that no locked row judges and the open review finding U2. Outside CI on that commit, `make crossings` took 1045 s and `make model-package` about 2 minutes with five jobs.
 
 The CI run of commit c0fcd6e, with the boost stage's extraction in every row of signoff/maytrip.toml, took 1827 s and 185.5 CPU minutes, over both limits (failure 78); its whole-circuit bench also counted one boosted pulse short at ss_cold (failure 79). The CI run of commit deb0b07, with the stage's schematic and its extraction's wire loads in those rows, took 1652 s and 176.4 CPU minutes: scripts/run.sh 880 s, make test 169 passed, the spec check 1303 s and the planted faults 238 s; signoff/detector_core.toml and signoff/wlboost.toml ended SIGNOFF PASS and signoff/maytrip.toml SIGNOFF OPEN with only the listed 1.31 V boost rows open. Its 176.4 CPU minutes leave 3.6 against the limit: the boost bench's fifteen runs (three rails) and the whole-circuit bench's six are the largest shares.
+
+The CI run of commit a47daad, with the core wired and every row on its whole extraction, took 1430 s and 149.2 CPU minutes: scripts/run.sh 799 s, make test 174 passed, the spec check 1053 s and the planted faults 273 s, the model bench 150 to 198 s of CPU a corner; signoff/detector_core.toml and signoff/wlboost.toml ended SIGNOFF PASS and signoff/maytrip.toml SIGNOFF OPEN with only the listed 1.31 V boost rows open. The CPU time fell from the 176.4 minutes of the CI run of deb0b07; the cause was not looked for. Outside CI on that commit, `make model-package` took 2 minutes 27 s and 16.2 CPU minutes with five jobs.
