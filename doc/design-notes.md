@@ -326,7 +326,7 @@ With the fourth attempt's sizing the group is drawn again by the same script: fo
 
 The core's top cell, detector, wires its four cells and carries the six pins of spice/detector.spice, and signoff/detector_core.toml compares it with that netlist and extracts it whole. Each port that the core joins leaves its cell at the ring: a riser on up on Metal5, or a track on along its channel on Metal3, which the channel's packing then keeps clear to that side (EXITS in layout/detector_core.py). The top cell joins the exits: VDET and TAP_HI on Metal3 from the detect body's channel to the range switch's risers, VCMP from the range switch into the compare's last PMOS gate channel below the gain tier, and VOUT from the gain tier's channel to the latch, which stands mirrored above diode half B with its top 1.5 µm below that track, so that VOUT's riser faces the compare and no clock riser lies between them. EVAL runs on Metal4 above the cells from the compare's clock tier to the latch, beside the VDD bus, and EN, RSEL and FLAG leave at the top edge on Metal5; VSS is the cells' rings, joined to the bridge and the diode halves' rings by Metal1 straps. The core is 153.0 µm × 101.6 µm.
 
-Read from the whole core's extraction at tt (`signoff extract signoff/maytrip.toml detector`), no capacitance joins VCMP, VDET or TAP_HI to EVAL or to any clock net of the compare or latch. The inter-cell wiring adds 38 fF to the core's 518 fF of wiring within the cells: VOUT carries 5.7 fF against 2.8 fF in the two cells alone, TAP_HI 13.0 against 3.0 fF, VDET 62.3 against 52.2 fF and VCMP 38.8 against 36.8 fF. VOUT's track crosses the compare's CMP riser on its way out of the gain tier, so CMP to VOUT rose from 0.35 to 0.50 fF, and FLAG's riser, 3 µm from VOUT's, gives them 0.10 fF (failure 82).
+Read from the whole core's extraction (`signoff extract signoff/maytrip.toml detector`), no capacitance joins VCMP, VDET or TAP_HI to EVAL or to any clock net of the compare or latch. The inter-cell wiring adds 38 fF to the core's 518 fF of wiring within the cells: VOUT carries 5.7 fF against 2.8 fF in the two cells alone, TAP_HI 13.0 against 3.0 fF, VDET 62.3 against 52.2 fF and VCMP 38.8 against 36.8 fF. VOUT's track crosses the compare's CMP riser on its way out of the gain tier, so CMP to VOUT rose from 0.35 to 0.50 fF, and FLAG's riser, 3 µm from VOUT's, gives them 0.10 fF (failure 82).
 
 In the CI run of a47daad the trip rows on the whole core's extraction give 1.0495 to 1.1547 V and 1.1425 to 1.2623 V, within −0.69 to +2.87 mV of the schematic's trip at the 30 points (the four cells joined by ideal wires gave −0.60 to +2.00 mV), with dynamic offsets of −0.5 to +2.5 mV and no wrong flag. The four points more than 2 mV above the schematic lie at ss_cold, the largest at ss_cold_rhigh, 125 °C, 1.20 V setting; a copy of that run's extracted netlist without VOUT's capacitors trips 1 mV lower there, and one without any capacitor 2 mV lower (1.1559 V, against the schematic's 1.1550 V). The architecture's extraction budget of 2 mV is exceeded there, and this stays listed in signoff/pending. The trip sigma over the 30 mismatch samples fell from 4.86 and 5.11 mV to 3.51 and 3.53 mV. The flat extraction numbers its devices in another order, so each seed draws the devices differently: 100 samples of the static trip at tt (`signoff sim signoff/detector_core.toml core_static --samples 100`) give a sigma of 4.11 mV on the whole core and 4.59 mV on the four cells joined by ideal wires, a difference within the spread of such an estimate.
 
