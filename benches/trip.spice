@@ -19,9 +19,11 @@
 
 * Rail with its step source and local decoupling
 * The step source sits in series, so one deck serves the held probes
-* (step = 0) and the flag steps (a 10 ns edge down, then back up).
+* (step = 0) and the flag steps: a 10 ns edge down, then back up, and
+* then a 1 ns edge down and back up that ends 2 ns before an EVAL rise.
 vrail rail_source 0 dc {rail}
-vstep rail_step rail_source pwl(0 0 230n 0 240n {-step} 430n {-step} 440n 0)
+vstep rail_step rail_source pwl(0 0 230n 0 240n {-step} 430n {-step} 440n 0
++ 547n 0 548n {-step} 647n {-step} 648n 0)
 rrail rail_step vdd 2
 xdecap vdd 0 cparasitic C=1p
 
@@ -145,21 +147,30 @@ let trip = ($low + $high) / 2
 set trip = "$&trip"
 
 * Step the rail 30 mV each way about the trip
-* The step ends 10 ns before the EVAL rise at 250 ns. FLAG must be low
-* after two evaluations at the start, high after the EVAL fall at 300 ns, and
-* low again after the one at 500 ns; each wrong latched flag counts.
+* The first two steps have 10 ns edges that end 10 ns before the EVAL rises
+* at 250 and 450 ns; the last two have 1 ns edges that end 2 ns before the
+* EVAL rises at 550 and 650 ns, where the rail's edge still kicks VCMP
+* through the compare PMOS gates. FLAG must be low after two evaluations at
+* the start, and after each step the evaluation that starts next must latch
+* the new side: high after the EVAL falls at 300 and 600 ns, low after those
+* at 500 and 700 ns. Each wrong latched flag counts.
 let start = $trip + 0.030
 set start = "$&start"
 alterparam rail = $start
 alterparam step = 0.060
 reset
-tran 0.5n 520n 0 0.2n
+tran 0.5n 720n 0 0.2n
 meas tran flag_before find v(flag) at=212n
 meas tran flag_down find v(flag) at=312n
 meas tran flag_up find v(flag) at=512n
+meas tran flag_fast_down find v(flag) at=612n
+meas tran flag_fast_up find v(flag) at=712n
 meas tran rail_down find v(vdd) at=312n
 meas tran rail_up find v(vdd) at=512n
+meas tran rail_fast_down find v(vdd) at=612n
+meas tran rail_fast_up find v(vdd) at=712n
 let flag_errors = (flag_before gt $start / 2) + (flag_down lt rail_down / 2) + (flag_up gt rail_up / 2)
+let flag_errors = flag_errors + (flag_fast_down lt rail_fast_down / 2) + (flag_fast_up gt rail_fast_up / 2)
 
 * Report the figures
 let dyn_offset = ($trip - $static) * 1000
