@@ -18,12 +18,18 @@ C {lab_pin.sym} 640 0 0 0 {name=l19 lab=VCMP}
 C {lab_pin.sym} 680 30 0 1 {name=l20 lab=CMP}
 C {lab_pin.sym} 680 0 0 1 {name=l21 lab=VDD}
 T {Compare PMOS, six matched fingers (10 um2): thick oxide, its threshold drift sets r and the temperature balance; half the search's W and L, since its gate charge kicked VCMP at a rail step and the flag came a strobe late} 690 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -160 0 0 {name=M25[5:0] l=4.39u w=0.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -160 0 0 {name=M25[2:0] l=2.19u w=0.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -190 0 1 {name=l100 lab=VDD}
 C {lab_pin.sym} 640 -160 0 0 {name=l101 lab=VCMP}
 C {lab_pin.sym} 680 -130 0 1 {name=l102 lab=PMID}
 C {lab_pin.sym} 680 -160 0 1 {name=l103 lab=VDD}
-T {Compare PMOS, thin-oxide half in series, six fingers (8 um2): its ss shift and small drift trim the trip's corner and temperature balance; scaled with the hv half} 690 -120 0 0 0.15 0.15 {}
+T {Compare PMOS, thin-oxide half in series, three fingers (2.1 um2): its ss shift and small drift trim the trip's corner and temperature balance; the same W/L as six fingers of twice the length, since at 15 fF/um2 its gate coupled VCMP and PMID to the rail and a 1 ns rail edge was latched a strobe late} 690 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -160 0 0 {name=M26 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 -190 0 1 {name=l110 lab=VDD}
+C {lab_pin.sym} 860 -160 0 0 {name=l111 lab=CMP}
+C {lab_pin.sym} 900 -130 0 1 {name=l112 lab=VDD}
+C {lab_pin.sym} 900 -160 0 1 {name=l113 lab=VDD}
+T {CMP held to the rail: an inverted PMOS, about 120 fF from CMP to VDD, so that the equalised CMP moves with the gain inverter's threshold at a rail step; with CMP held to VSS alone a 1 ns rail edge just before EVAL rose was latched a strobe late} 910 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M5[23:0] l=0.97u w=0.49u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l22 lab=CMP}
 C {lab_pin.sym} 860 0 0 0 {name=l23 lab=VCMP}

@@ -30,16 +30,16 @@ package maytrip_detector_params;
   // Detect node intercept, V
   function automatic real detect_intercept(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.541516763e-01, -7.552310720e-04, -5.562695531e-07)
-                       : temperature_term(temp, 1.506850458e-01, -7.671328453e-04, -5.614856088e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.873592862e-01, -7.437484698e-04, -5.596016165e-07)
-                                 : temperature_term(temp, 1.835142121e-01, -7.594994914e-04, -5.663420064e-07);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.790931912e-01, -7.829131380e-04, -6.085985208e-07)
-                                  : temperature_term(temp, 1.756609707e-01, -7.957481852e-04, -6.189129515e-07);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.308311937e-01, -7.235981421e-04, -4.479752496e-07)
-                                : temperature_term(temp, 1.273308740e-01, -7.351400747e-04, -4.538892156e-07);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.220471510e-01, -7.603473731e-04, -4.656805960e-07)
-                                 : temperature_term(temp, 1.189639079e-01, -7.709235131e-04, -4.728841831e-07);
+      TT: return range_select ? temperature_term(temp, 1.541606002e-01, -7.551541154e-04, -5.560586963e-07)
+                       : temperature_term(temp, 1.506120532e-01, -7.672138164e-04, -5.611769513e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.872858404e-01, -7.440827426e-04, -5.478575490e-07)
+                                 : temperature_term(temp, 1.834328630e-01, -7.596249581e-04, -5.661793861e-07);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.791745419e-01, -7.821415251e-04, -6.148087684e-07)
+                                  : temperature_term(temp, 1.755781752e-01, -7.958950516e-04, -6.187706006e-07);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.308533856e-01, -7.233584613e-04, -4.470222578e-07)
+                                : temperature_term(temp, 1.273492935e-01, -7.355394452e-04, -4.471207912e-07);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.220680532e-01, -7.601419524e-04, -4.649556863e-07)
+                                 : temperature_term(temp, 1.190598088e-01, -7.705978907e-04, -4.723238137e-07);
       default: return 0.0;
     endcase
   endfunction
@@ -47,16 +47,16 @@ package maytrip_detector_params;
   // Detect node slope against VDD
   function automatic real detect_slope(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 4.418075800e-02, 1.127525245e-04, 2.743213209e-08)
-                       : temperature_term(temp, 4.717762938e-02, 1.232178298e-04, 3.401090574e-08);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 4.541586043e-02, 1.125761780e-04, 4.119209444e-08)
-                                 : temperature_term(temp, 4.862091219e-02, 1.256008204e-04, 4.771499701e-08);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 4.497094671e-02, 1.216982767e-04, 6.405008743e-08)
-                                  : temperature_term(temp, 4.797652741e-02, 1.337781133e-04, 7.889695821e-08);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 4.347957290e-02, 1.044365736e-04, -2.082236539e-08)
-                                : temperature_term(temp, 4.645248584e-02, 1.137504032e-04, -1.744784945e-08);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 4.350937549e-02, 1.123965658e-04, -1.260035530e-08)
-                                 : temperature_term(temp, 4.629538972e-02, 1.222784385e-04, -4.846914144e-09);
+      TT: return range_select ? temperature_term(temp, 4.417058087e-02, 1.126617439e-04, 2.715551063e-08)
+                       : temperature_term(temp, 4.724081242e-02, 1.232748640e-04, 3.369091765e-08);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 4.547380484e-02, 1.128357168e-04, 3.175086928e-08)
+                                 : temperature_term(temp, 4.869073213e-02, 1.257062850e-04, 4.757873411e-08);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 4.490142494e-02, 1.210311891e-04, 6.913533932e-08)
+                                  : temperature_term(temp, 4.805095804e-02, 1.339299203e-04, 7.886009868e-08);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 4.345448793e-02, 1.041681716e-04, -2.185038234e-08)
+                                : temperature_term(temp, 4.642997512e-02, 1.140406674e-04, -2.369507045e-08);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 4.348410244e-02, 1.121429592e-04, -1.348631653e-08)
+                                 : temperature_term(temp, 4.619915782e-02, 1.218922338e-04, -5.633762632e-09);
       default: return 0.0;
     endcase
   endfunction
@@ -64,15 +64,15 @@ package maytrip_detector_params;
   // Tap fraction of VDD above the detect node at the compare input
   function automatic real tap_fraction(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.903763051e-02, -1.964143946e-07, 2.388499123e-10)
+      TT: return range_select ? temperature_term(temp, 1.903597284e-02, -2.062923223e-07, 2.205905480e-10)
                        : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.904279005e-02, -2.356611915e-07, 2.277529859e-10)
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.904211338e-02, -2.393329962e-07, 2.392369920e-10)
                                  : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.901785933e-02, -2.088716892e-07, 2.279478558e-10)
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.901739463e-02, -2.105167972e-07, 2.145705990e-10)
                                   : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.906504891e-02, -1.674143054e-07, 3.103056763e-10)
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.906092341e-02, -2.003726449e-07, 2.259242610e-10)
                                 : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.903767884e-02, -1.400718006e-07, 2.950250486e-10)
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.903355002e-02, -1.700352149e-07, 2.322152134e-10)
                                  : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
@@ -81,16 +81,16 @@ package maytrip_detector_params;
   // Switching point intercept, V
   function automatic real switch_intercept(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, -8.125148360e-02, -4.937350344e-04, -5.027202631e-07)
-                       : temperature_term(temp, -8.005389404e-02, -4.435232290e-04, -7.892621218e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, -3.824783215e-02, -4.495219120e-04, -8.618425071e-07)
-                                 : temperature_term(temp, -4.408712450e-02, -3.084987853e-04, -1.670151152e-06);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -5.606750363e-02, -4.047985954e-04, -8.309206864e-07)
-                                  : temperature_term(temp, -6.424127449e-02, -2.436049087e-04, -1.723468986e-06);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, -1.089639555e-01, -5.242839977e-04, -5.008061477e-07)
-                                : temperature_term(temp, -1.039089241e-01, -5.174388775e-04, -4.254758663e-07);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -1.218373977e-01, -4.710865527e-04, -6.305776837e-07)
-                                 : temperature_term(temp, -1.171646192e-01, -4.775566412e-04, -4.968010190e-07);
+      TT: return range_select ? temperature_term(temp, -8.110984297e-02, -4.957912658e-04, -4.996931521e-07)
+                       : temperature_term(temp, -7.992868625e-02, -4.450775308e-04, -7.892762613e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, -3.805175468e-02, -4.509528274e-04, -8.621034057e-07)
+                                 : temperature_term(temp, -4.392828734e-02, -3.100148615e-04, -1.668785589e-06);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -5.588259004e-02, -4.064181495e-04, -8.301097167e-07)
+                                  : temperature_term(temp, -6.407167533e-02, -2.445977860e-04, -1.730075347e-06);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, -1.089994776e-01, -5.267645326e-04, -4.958811717e-07)
+                                : temperature_term(temp, -1.039235796e-01, -5.195301563e-04, -4.210004204e-07);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -1.218537653e-01, -4.733878377e-04, -6.249336251e-07)
+                                 : temperature_term(temp, -1.171574484e-01, -4.831336880e-04, -5.467277103e-07);
       default: return 0.0;
     endcase
   endfunction
@@ -98,16 +98,16 @@ package maytrip_detector_params;
   // Switching point slope against VDD
   function automatic real switch_slope(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 2.556480639e-01, -9.706314237e-05, 1.360882380e-07)
-                       : temperature_term(temp, 2.546365450e-01, -1.407181462e-04, 3.837216166e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 2.416398668e-01, -1.379204348e-04, 3.929674428e-07)
-                                 : temperature_term(temp, 2.465359362e-01, -2.558183510e-04, 1.071160925e-06);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 2.590216582e-01, -1.546830821e-04, 3.887919044e-07)
-                                  : temperature_term(temp, 2.662341760e-01, -2.934015568e-04, 1.145675856e-06);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 2.551513976e-01, -8.657534198e-05, 1.291186946e-07)
-                                : temperature_term(temp, 2.508769623e-01, -9.146488955e-05, 6.585776271e-08);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 2.718730003e-01, -1.081780869e-04, 2.674134202e-07)
-                                 : temperature_term(temp, 2.676410731e-01, -1.034311100e-04, 1.524061014e-07);
+      TT: return range_select ? temperature_term(temp, 2.554664299e-01, -9.518806361e-05, 1.357829616e-07)
+                       : temperature_term(temp, 2.544691253e-01, -1.392787718e-04, 3.860650768e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 2.414196426e-01, -1.367982464e-04, 3.951190982e-07)
+                                 : temperature_term(temp, 2.463467836e-01, -2.546173321e-04, 1.071893258e-06);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 2.588080460e-01, -1.534156366e-04, 3.901690977e-07)
+                                  : temperature_term(temp, 2.660332771e-01, -2.926741975e-04, 1.153647092e-06);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 2.551545680e-01, -8.391196227e-05, 1.271887139e-07)
+                                : temperature_term(temp, 2.508624119e-01, -8.912817259e-05, 6.437964408e-08);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 2.718581521e-01, -1.056302377e-04, 2.650824745e-07)
+                                 : temperature_term(temp, 2.676048542e-01, -9.774979765e-05, 2.028964150e-07);
       default: return 0.0;
     endcase
   endfunction
@@ -115,16 +115,16 @@ package maytrip_detector_params;
   // Dynamic offset at the compare input, V, measured nearest 27 C and held over temperature
   function automatic real dynamic_offset(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, -3.151860802e-07, 0.000000000e+00, 0.000000000e+00)
-                       : temperature_term(temp, 7.627189878e-07, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, -4.285856345e-07, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, 1.711393198e-07, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 4.624066540e-07, 0.000000000e+00, 0.000000000e+00)
-                                  : temperature_term(temp, -4.203386972e-07, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, -4.401760928e-08, 0.000000000e+00, 0.000000000e+00)
-                                : temperature_term(temp, 6.837905399e-05, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 4.560189986e-07, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, 1.244887857e-06, 0.000000000e+00, 0.000000000e+00);
+      TT: return range_select ? temperature_term(temp, -1.453493431e-05, 0.000000000e+00, 0.000000000e+00)
+                       : temperature_term(temp, 1.715949064e-04, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 4.754819327e-08, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, 1.019000546e-06, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -2.576066405e-08, 0.000000000e+00, 0.000000000e+00)
+                                  : temperature_term(temp, 2.070289548e-04, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 6.441990285e-05, 0.000000000e+00, 0.000000000e+00)
+                                : temperature_term(temp, 7.688722248e-05, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 5.936536428e-05, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, -6.429589921e-05, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
   endfunction
@@ -132,16 +132,16 @@ package maytrip_detector_params;
   // Latch offset at the compare input, V, measured nearest 27 C and held over temperature
   function automatic real latch_offset(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, -1.915000000e-04, 0.000000000e+00, 0.000000000e+00)
-                       : temperature_term(temp, -1.640000000e-04, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, -3.490000000e-04, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, -4.440000000e-04, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -4.420000000e-04, 0.000000000e+00, 0.000000000e+00)
-                                  : temperature_term(temp, -3.770000000e-04, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, -6.500000000e-05, 0.000000000e+00, 0.000000000e+00)
-                                : temperature_term(temp, -1.125819239e-05, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -5.800000000e-05, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, -1.375000000e-04, 0.000000000e+00, 0.000000000e+00);
+      TT: return range_select ? temperature_term(temp, -4.947080928e-05, 0.000000000e+00, 0.000000000e+00)
+                       : temperature_term(temp, -6.859906696e-06, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, -6.950000000e-05, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, -6.350000000e-05, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -6.955000000e-04, 0.000000000e+00, 0.000000000e+00)
+                                  : temperature_term(temp, -4.494073377e-05, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.231372549e-06, 0.000000000e+00, 0.000000000e+00)
+                                : temperature_term(temp, -1.921634161e-05, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -9.464949753e-07, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, -3.470506961e-04, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
   endfunction
@@ -149,11 +149,11 @@ package maytrip_detector_params;
   // Weak-inversion slope factor of the detect diode, from its sweep nearest 27 C
   function automatic real diode_slope_factor(input int corner);
     case (corner)
-      TT: return 1.739139;
-      SS_COLD_RLOW: return 1.801707;
-      SS_COLD_RHIGH: return 1.698956;
-      FF_HOT_RLOW: return 1.788881;
-      FF_HOT_RHIGH: return 1.682198;
+      TT: return 1.739298;
+      SS_COLD_RLOW: return 1.802136;
+      SS_COLD_RHIGH: return 1.699272;
+      FF_HOT_RLOW: return 1.788193;
+      FF_HOT_RHIGH: return 1.681525;
       default: return 0.0;
     endcase
   endfunction
