@@ -47,8 +47,8 @@ destroy all
 * Bisect the injection at which the second latched FLAG turns high, the
 * trip search's decision
 * The injection moves VCMP by about a tenth of its change, so the 80 mV
-* bracket spans about 7 mV at VCMP, some fifteen times the largest clocked
-* offset of these runs at the five corners (0.44 mV), and seven probes take
+* bracket spans about 7 mV at VCMP, some ten times the largest clocked
+* offset of these runs at the five corners (0.70 mV), and seven probes take
 * it to 0.6 mV of injection, about 0.06 mV at VCMP. Where all seven agree, the
 * flag's change lies outside the bracket, as in a mismatch sample, whose
 * decks each draw their own devices; the bracket then moves by its width

@@ -144,7 +144,7 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Status
    * - R1
      - ``make devices``; trip rows at the five corners
-     - Device shifts in the design notes; trips 1.0495 to 1.1547 V (1.10 V setting) and 1.1425 to 1.2623 V (1.20 V setting) on the whole core's extraction (CI run of a47daad), 1.0482 to 1.1532 V and 1.1430 to 1.2603 V schematic (single-bench runs)
+     - Device shifts in the design notes; trips 1.0503 to 1.1560 V (1.10 V setting) and 1.1412 to 1.2627 V (1.20 V setting) on the whole core's extraction (CI run of 0b58c49), 1.0480 to 1.1534 V and 1.1424 to 1.2617 V schematic (single-bench runs)
      - Met after the fourth attempt (doc/trip-attempts/); after the first three, 2 and 3 of 15 points lay outside their windows
    * - R2, T2
      - Trip, flag and boost rows at the five corners
@@ -156,7 +156,7 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Recorded as unsimulated margin
    * - R4
      - ``trip.dyn_offset_mv`` at every corner
-     - −0.5 to +1.5 mV on the schematic and −0.5 to +2.5 mV on the whole core's extraction at the 30 trip points (CI run of a47daad); earlier −0.5 to −29.5 mV extracted, from clock lines coupling into VOUT, CMP and PMID (design notes, third attempt)
+     - −0.5 to +2.5 mV on the schematic and −1.5 to +4.5 mV on the whole core's extraction at the 30 trip points (CI run of 0b58c49); earlier −0.5 to −29.5 mV extracted, from clock lines coupling into VOUT, CMP and PMID (design notes, third attempt)
      - Met
    * - R5, S2
      - ``boost.well_fwd_v`` (own row ``boost_well_forward``)
@@ -168,7 +168,7 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Peak met; stress at 1.32 V and over the profile open, listed
    * - R7, S3
      - System bench (rows ``function_tt`` and ``function``); sequencer bench and reset test
-     - system.errors = 0 at the five corners (extracted core, CI run of a47daad); range_errors = 0; sequencer bench and reset test 0 failures (``make seqbench``)
+     - system.errors = 0 at the five corners (extracted core, CI run of 0b58c49); range_errors = 0; sequencer bench and reset test 0 failures (``make seqbench``)
      - Met
    * - R8, S1
      - ``boost.partial_pulses`` and ``boost.stale_pulses`` (own rows)
@@ -184,7 +184,7 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - CI within its 30-minute aim; the extracted search within its 20 s budget since failure 61
    * - T1
      - ``trip_sigma_1v10`` and ``trip_sigma_1v20``; ``make sigma-budget``
-     - 3.51 and 3.53 mV over 30 samples on the whole core's extraction (CI run of a47daad); 4.89 and 5.25 mV schematic
+     - 5.38 and 5.42 mV over 30 samples on the whole core's extraction (CI run of 0b58c49); 5.18 and 5.68 mV schematic
      - Met
    * - T4
      - ``current.idd_avg_ua`` (locked row) and the own rows idd_idle_1v10, idd_pulsing_1v10, idd_idle_1v20 and idd_pulsing_1v20
@@ -192,8 +192,12 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Met
    * - Core wiring
      - signoff/detector_core.toml, the whole core against spice/detector.spice; every row on its extraction
-     - The unwired core failed LVS; the wired core has 0 DRC errors and an LVS match (CI run of a47daad)
+     - The unwired core failed LVS; the wired core has 0 DRC errors and an LVS match (CI run of 0b58c49)
      - Met
+   * - Rail step
+     - ``trip.flag_errors``, 1 ns edges ending 2 ns before EVAL rises
+     - Latched late at 24 of 30 points; none with CMP held to VDD (CI run of 0b58c49)
+     - Met; steps from 1.32 or 1.00 V open, listed
    * - Boost junction
      - ``boost.boosted_peak_v`` and ``boost.soa_warnings``
      - With WL brought to VDD before the plate rises, the boosted node peaks at 1.585 V at most (own row boosted_node_junction_limit); at 1.27 V the SOA check still flags the driver-gate inverter's PMOS (up to 1.698 V)

@@ -330,9 +330,39 @@ Read from the whole core's extraction (`signoff extract signoff/maytrip.toml det
 
 In the CI run of a47daad the trip rows on the whole core's extraction give 1.0495 to 1.1547 V and 1.1425 to 1.2623 V, within −0.69 to +2.87 mV of the schematic's trip at the 30 points (the four cells joined by ideal wires gave −0.60 to +2.00 mV), with dynamic offsets of −0.5 to +2.5 mV and no wrong flag. The four points more than 2 mV above the schematic lie at ss_cold, the largest at ss_cold_rhigh, 125 °C, 1.20 V setting; a copy of that run's extracted netlist without VOUT's capacitors trips 1 mV lower there, and one without any capacitor 2 mV lower (1.1559 V, against the schematic's 1.1550 V). The architecture's extraction budget of 2 mV is exceeded there, and this stays listed in signoff/pending. The trip sigma over the 30 mismatch samples fell from 4.86 and 5.11 mV to 3.51 and 3.53 mV. The flat extraction numbers its devices in another order, so each seed draws the devices differently: 100 samples of the static trip at tt (`signoff sim signoff/detector_core.toml core_static --samples 100`) give a sigma of 4.11 mV on the whole core and 4.59 mV on the four cells joined by ideal wires, a difference within the spread of such an estimate.
 
+## Rail step just before an evaluation
+
+The flag row steps the rail 30 mV past the trip, and a sag can come at any phase of the strobe, so the evaluation that starts right after a fast edge must already decide on the new rail. A step with a 1 ns edge that ended 2 ns before EVAL rose was latched one strobe late at 24 of the 30 trip points (the trip bench's fast steps on the extracted core of commit d799342, design failure 83). Transients of that case at tt, 1.10 V setting, step down from 1.1431 to 1.0831 V, showed three states still left from the rail before the step when EVAL rose:
+
+| Node | Before the step | When EVAL rose | With the rail held at 1.0831 V |
+|---|---|---|---|
+| CMP, equalised | 0.4313 V | 0.4225 V | 0.3767 V |
+| PMID | 1.1205 V | 1.0813 V | 1.0659 V |
+| VCMP | 0.2046 V | 0.1973 V | 0.2017 V |
+
+While EVAL is low, CMP sits at the gain inverter's threshold plus the compare pair's current into the equaliser, and both move with the rail by about 0.9 times its step. Of CMP's 45 fF only 2.2 fF of wiring went to VDD, 16.5 fF is its wiring over the substrate and most of the rest its devices, so the edge moved it by 13 mV of the 55 mV. Once released, CMP integrates the compare pair's current with a time constant of 155 ns (3.4 MΩ, read from its AC impedance with EVAL high), and the 50 ns evaluation did not undo a start 46 mV off. PMID, held by the thin-oxide PMOS half's channel charge to VCMP, stood 30 mV above its settled level at the edge's end. VCMP was pulled 12 mV down through the compare PMOS gates (the thin-oxide half's 8.4 µm² at 15.4 fF/µm², about 130 fF, against the thick-oxide half's 48 fF) and recovered through the detect node's 20 kΩ and 1.07 pF. The two last states each made the PMOS stronger and pushed CMP further the old way.
+
+Trials on copies of the extracted netlist, run outside the project with the bench's steps and also with 1 ns edges ending 0.5 and 0 ns before EVAL's rise, a 0.2 ns edge ending 0.1 ns before it, and 3 and 10 ns edges ending 2 ns before it:
+
+| Trial | Points | Result |
+|---|---|---|
+| 2 pF from VCMP to VSS, or 2 or 5 pF on each of VDET and TAP_HI | 30 | wrong flags left at 3 to 17 points in each fast case |
+| 1 pF from PMID to VDD, with 2 pF on VCMP | 6 (a) | wrong flags left at ss_cold_rlow |
+| both compare PMOS halves at half the fingers and half the length | 30 | trips 11 mV lower, wider spread, wrong flags left at ss_cold |
+| the thin-oxide half alone at half the fingers and half the length | 30 | trips within 1 mV, wrong flags left at ss_cold |
+| the same with a gain inverter of 1 µm | 6 (b) | trips up to 4 mV higher, wrong flags left at ss_cold_rhigh |
+| the same with CMP's and VOUT's wiring capacitance to the substrate moved to VDD | 6 (b) | no wrong flag in any ±30 mV case |
+| the same with an 82 fF capacitor from CMP to VDD added | 6 (b) | no wrong flag in any ±30 mV case |
+
+The six points (a) are tt at 27 °C at both settings, ss_cold_rlow at −40 °C and ff_hot_rhigh at 125 °C at the 1.10 V setting, and ss_cold_rhigh and ff_hot_rlow at 125 °C at the 1.20 V setting; the six points (b) are ss_cold_rhigh at −40 and 125 °C, ss_cold_rlow at −40 °C and tt at 27 °C at the 1.10 V setting, and ss_cold_rhigh and ss_cold_rlow at 125 °C at the 1.20 V setting. Adding capacitance from CMP to VDD works only when it outweighs what holds CMP to VSS: 50 fF added, or CMP's wiring capacitance halved, still left wrong flags. The compare now has the thin-oxide half as three fingers of 0.32/2.19 µm (the same W/L as six fingers of 0.32/4.39 µm, a quarter of the gate) and M26, a 2/4 µm sg13_lv PMOS with its gate on CMP and its source, drain and well on VDD, inverted at CMP's level and about 120 fF; 5.2 µm² of it still failed at ss_cold_rhigh, 125 °C. The core is 151.84 µm × 101.93 µm.
+
+On the extracted core of commit 0b58c49, `signoff sim signoff/maytrip.toml trip --samples 0` gives no wrong flag at the 30 points, with trips of 1.0503 to 1.1560 V and 1.1412 to 1.2627 V and dynamic offsets of −1.5 to +4.5 mV, against −0.5 to +2.5 mV before; CMP now integrates more slowly. The 60 mismatch samples at tt give no wrong flag and a trip sigma of 5.38 and 5.42 mV, against 3.51 and 3.53 mV, because the thin-oxide half's threshold spread doubled. The schematic gives no wrong flag and trips of 1.0480 to 1.1534 V and 1.1424 to 1.2617 V. The trials' extra cases (the 0.5 and 0 ns ends, the 0.2 ns edge and the 3 and 10 ns edges) give no wrong flag at the 30 points either.
+
+A step from far outside the trip is still latched one strobe late. From 1.32 V down to 30 mV below the trip, or from 1.00 V up to 30 mV above it, each with a 1 ns edge ending 2 ns before EVAL rises, the first flag is wrong at 30 and 23 of the 30 points (the same copies outside the project). The equalised CMP then starts some 100 mV off, far more than 50 ns of integration covers, and every trial above failed there too. A compare whose decision forgets its equalised state within the evaluation would be needed, and none was tried. This stays listed in signoff/pending.
+
 ## Boost ratio held under 1.6 V (design review U2)
 
-SAG can stay high at any rail below a corner's own 1.20 V trip, so the boost stage must keep WL and BOOSTED under 1.6 V with the boost firing at the highest such rail. The locked corners' 1.20 V trips now lie at most at 1.2623 V (CI run of a47daad), the crossings' at 1.2789 V (fs, 125 °C); the boost rows run at 1.31 V as well as 1.08 and 1.27 V. With a ratio constant over the rail, the window is 1.204 (WL's mean at least 1.30 V at 1.08 V) to 1.221 (WL's peak under 1.6 V at 1.31 V), 0.0177 wide. On the bench the binding pair is WL's mean at 1.08 V at ss_cold, where the drivers are slowest and cap_cmim is low, against WL's peak at 1.31 V at ff_hot, whose cap_cmim is high; the first pulse, a write, peaks up to 11 mV above the read pulses' level at ss.
+SAG can stay high at any rail below a corner's own 1.20 V trip, so the boost stage must keep WL and BOOSTED under 1.6 V with the boost firing at the highest such rail. The locked corners' 1.20 V trips now lie at most at 1.2627 V (CI run of 0b58c49), the crossings' at 1.2789 V (fs, 125 °C); the boost rows run at 1.31 V as well as 1.08 and 1.27 V. With a ratio constant over the rail, the window is 1.204 (WL's mean at least 1.30 V at 1.08 V) to 1.221 (WL's peak under 1.6 V at 1.31 V), 0.0177 wide. On the bench the binding pair is WL's mean at 1.08 V at ss_cold, where the drivers are slowest and cap_cmim is low, against WL's peak at 1.31 V at ff_hot, whose cap_cmim is high; the first pulse, a write, peaks up to 11 mV above the read pulses' level at ss.
 
 1. **Cx re-centred on the schematic.** Cx from 10.9 to 11.6 µm square: the schematic boost bench met both ends with about 3 mV each (wl_high 1.3032 V at ss_cold; WL peak 1.5969 V at 1.31 V). On the drawn stage's extraction the spread widened by about 9 mV: 1.2984 V and 1.6005 V, both missed (failure 70).
 2. **Cb and Cx at 1.5 times the area, re-centred on the extraction.** Cb 9.3 µm square (131 fF), Cx 14.2 × 16.3 µm (350 fF): the devices' and wiring's share of the node, which misses the cap_cmim corner, weighs less, and the binding pair's difference fell from 0.0195 to 0.0140 in ratio. `signoff sim signoff/maytrip.toml boost` on the extraction: wl_high 1.3027 to 1.3157 V at 1.08 V, WL's peak at most 1.5985 V and BOOSTED's 1.5982 V at 1.31 V (ff_hot), 1.549 to 1.550 V at 1.27 V; every row met, with 2.7 mV at the floor and 1.5 mV at the ceiling. But the whole-circuit bench, which counts a pulse as boosted only at 1.20 times its rail, found one boosted pulse short at ss_cold_rlow and ss_cold_rhigh (failure 79): at ss the ratio falls with the rail, to 1.1975 at 1.00 V.
@@ -434,6 +464,8 @@ Each entry gives what failed, its cause and the fix.
 81. **The model's block benches needed the leaf cells apart.** The detect, compare and offset benches instantiated detect, rangesw, compare and latch separately, the offset runs with the detect stage on a rail of its own; the whole core's extraction is one netlist on one VDD. Fix: the benches instantiate the core; the compare bench holds EN low and drives VCMP through one rppd segment, and the offset runs move VCMP by a current through 100 kΩ from the held rail's operating point, each through the core's netlist with VCMP brought out as a port (detector_vcmp, written by scripts/model_bench.py, with tests); the generator places each probe by its static VCMP. The first run put the runs' own parameters ahead of the inlined bench, whose own `.param` lines then held, so both offset runs ran at the 1.10 V setting and the generator stopped with "2 points are too few for a line"; the runs' parameters now follow the bench. The planted fault range_tap_swap, a slip of the core's netlist alone before, no longer passes LVS that way, and is drawn in the core's wiring as well; the model then takes the 1.10 V setting's input as the detect node itself and misses by 72.9 to 118.5 mV (planted-fault run of the CI run of a47daad). The layout fault tap_bridge_open now fails the LVS of detect and of the core.
 82. **FLAG's riser beside VOUT's put 1.1 fF on the latch's input.** The latch had no FLAG riser before; the one that takes FLAG to the core's pin first stood 0.5 µm from VOUT's, and at 1.5 µm still gave 0.29 fF, against 0.012 fF in the unwired latch. Fix: FLAG's riser keeps 3 µm from VOUT's wiring, and also clear of it where it leaves the latch upwards (0.10 fF); the latch grew 0.3 µm in width.
 
+83. **A 30 mV rail step with a 1 ns edge just before EVAL rose was latched one strobe late.** The trip bench stepped the rail with 10 ns edges ending 10 ns before an EVAL rise, and passed. With 1 ns edges ending 2 ns before it (added to the bench) the first flag was wrong at 24 of the 30 points. Cause: the equalised CMP, held to VSS, kept the old rail's level, and PMID and VCMP were still kicked, so the evaluation started 46 mV off (tt). Fix: the thin-oxide compare PMOS at a quarter of its gate and an inverted PMOS from CMP to VDD (section "Rail step just before an evaluation"). Steps from 1.32 or 1.00 V are still latched late.
+
 ## Run time
 
 The CI run of this version (`bash .ci/run` in a fresh clone with an empty HOME and a copy of the shared folder beside it, 8 cores) took 1132 s, 19 minutes, within the 30-minute aim; its make test step ran 102 tests, all passed. The first cut's run took 2511 s. The system bench no longer sets the time: one run takes 8.6 to 13 CPU minutes a corner (design failure 23), and the five run side by side. signoff/maytrip.toml's spec check took 971 s of the run, with the trip rows on the extracted core. One extracted trip search at the ss_cold_rhigh process and 125 °C takes 47 s of CPU with 11 probes, because the extracted dynamic offset moves the static bracket twice, against 22.4 s for the schematic search at the same point and the 20 s budget (layout section). The outside-CI targets took 1728 s (`make crossings`), 1226 s (`make rppd-width`) and about 10 minutes (`make sigma-budget`).
@@ -456,3 +488,5 @@ The CI run of commit d60b97b, with the fourth attempt's sizing drawn and the mod
 The CI run of commit c0fcd6e, with the boost stage's extraction in every row of signoff/maytrip.toml, took 1827 s and 185.5 CPU minutes, over both limits (failure 78); its whole-circuit bench also counted one boosted pulse short at ss_cold (failure 79). The CI run of commit deb0b07, with the stage's schematic and its extraction's wire loads in those rows, took 1652 s and 176.4 CPU minutes: scripts/run.sh 880 s, make test 169 passed, the spec check 1303 s and the planted faults 238 s; signoff/detector_core.toml and signoff/wlboost.toml ended SIGNOFF PASS and signoff/maytrip.toml SIGNOFF OPEN with only the listed 1.31 V boost rows open. Its 176.4 CPU minutes leave 3.6 against the limit: the boost bench's fifteen runs (three rails) and the whole-circuit bench's six are the largest shares.
 
 The CI run of commit a47daad, with the core wired and every row on its whole extraction, took 1430 s and 149.2 CPU minutes: scripts/run.sh 799 s, make test 174 passed, the spec check 1053 s and the planted faults 273 s, the model bench 150 to 198 s of CPU a corner; signoff/detector_core.toml and signoff/wlboost.toml ended SIGNOFF PASS and signoff/maytrip.toml SIGNOFF OPEN with only the listed 1.31 V boost rows open. The CPU time fell from the 176.4 minutes of the CI run of deb0b07; the cause was not looked for. Outside CI on that commit, `make model-package` took 2 minutes 27 s and 16.2 CPU minutes with five jobs.
+
+The CI run of commit 0b58c49, with CMP held to the rail and the trip bench's fast steps, took 1802 s and 158.9 CPU minutes while other simulations of this project (a whole-circuit run, schematic benches and a current sweep, up to six jobs) shared the machine: scripts/run.sh 1117 s, make test 174 passed, the spec check 1416 s and the planted faults 283 s, the model bench 183 to 228 s of CPU a corner; signoff/detector_core.toml and signoff/wlboost.toml ended SIGNOFF PASS and signoff/maytrip.toml SIGNOFF OPEN with only the listed 1.31 V boost rows open. The trip bench's 30 points took 8.9 CPU minutes in a run of their own (`signoff sim signoff/maytrip.toml trip --samples 0 -j 7`), against 8.2 minutes on commit d799342, whose bench already had the fast steps.
