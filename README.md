@@ -98,7 +98,7 @@ bash scripts/run.sh     # the whole circuit through its rail profile at the typi
 bash scripts/test.sh    # builds everything, runs the project's tests and signs off
 ```
 
-`scripts/run.sh` netlists the schematics, compiles the sequencer for ngspice's d_cosim under Icarus, draws the detector core and the boost stage (`make layout`, `make layout-wlboost`), writes the boost stage's netlist with its extraction's wire loads (`make wlboost-loaded`), and runs benches/system.spice at tt into build/run/system, about 10 minutes on one core. It prints a line before each step, then the trips it measured, the boost decisions it judged and the bits it read back, and it fails if a row is missed or no figure came out. A wordline pulse counts as boosted when WL reaches 1.20 × VDD, the ratio that the 1.30 V floor at 1.08 V asks for. `scripts/test.sh` is the test command: it builds the netlists, the sequencer, the device tables and the drawn core with its rule check, then runs `make test` (the project's own tests) and `signoff run` on every configuration in signoff/ side by side, each into its own log under build/test-logs that it prints when all are done. The configurations are signoff/maytrip.toml (kind models, every locked row), signoff/detector_core.toml (kind analog, DRC, LVS and extraction of the drawn core and of each of its cells, with one row on the core alone) and signoff/wlboost.toml (kind analog, the same for the drawn boost stage, with one row on the stage alone). CI (`bash .ci/run`) runs both commands at once, scripts/run.sh in a fresh clone of the checkout and scripts/test.sh in the checkout itself, prints run.sh's log, and ends with its wall time and its CPU minutes against 30 minutes on 8 cores and 180 CPU minutes. The CI run of commit 0b58c49 took 1802 s and 158.9 CPU minutes, with other simulations of this project sharing the machine, so 2 s over the 1800 s aim and within 180 CPU minutes: scripts/run.sh 1117 s beside the rest (exit 0, system.errors 0), make test 174 passed, signoff/maytrip.toml's spec check 1416 s and its four planted faults 283 s; signoff/detector_core.toml and signoff/wlboost.toml end SIGNOFF PASS and signoff/maytrip.toml SIGNOFF OPEN, with the boost stage's three 1.31 V rows open and listed in signoff/pending, which CI prints.
+`scripts/run.sh` netlists the schematics, compiles the sequencer for ngspice's d_cosim under Icarus, draws the detector core and the boost stage (`make layout`, `make layout-wlboost`), writes the boost stage's netlist with its extraction's wire loads (`make wlboost-loaded`), and runs benches/system.spice at tt into build/run/system, about 10 minutes on one core. It prints a line before each step, then the trips it measured, the boost decisions it judged and the bits it read back, and it fails if a row is missed or no figure came out. A wordline pulse counts as boosted when WL reaches 1.20 × VDD, the ratio that the 1.30 V floor at 1.08 V asks for. `scripts/test.sh` is the test command: it builds the netlists, the sequencer, the device tables and the drawn core with its rule check, then runs `make test` (the project's own tests) and `signoff run` on every configuration in signoff/ side by side, each into its own log under build/test-logs that it prints when all are done. The configurations are signoff/maytrip.toml (kind models, every locked row), signoff/detector_core.toml (kind analog, DRC, LVS and extraction of the drawn core and of each of its cells, with one row on the core alone) and signoff/wlboost.toml (kind analog, the same for the drawn boost stage, with one row on the stage alone). CI (`bash .ci/run`) runs both commands at once, scripts/run.sh in a fresh clone of the checkout and scripts/test.sh in the checkout itself, prints run.sh's log, and ends with its wall time and its CPU minutes against 30 minutes on 8 cores and 180 CPU minutes. The CI run of commit dedeaaa, which carries 0b58c49's circuits and benches with the documents that name its figures, took 1413 s and 151.8 CPU minutes, within 1800 s and 180 CPU minutes: scripts/run.sh 755 s beside the rest (exit 0, system.errors 0), make test 174 passed, signoff/maytrip.toml's spec check 1067 s and its four planted faults 253 s; signoff/detector_core.toml and signoff/wlboost.toml end SIGNOFF PASS and signoff/maytrip.toml SIGNOFF OPEN, with the boost stage's three 1.31 V rows open and listed in signoff/pending, which CI prints, and every row of its values.csv with the same count of values, lowest and highest as in the CI run of 0b58c49. That run took 1802 s and 158.9 CPU minutes with other simulations of this project sharing the machine.
 
 `signoff` is a tool that this project needs: it judges the built circuit against the specification's locked rows at every corner. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 

@@ -489,4 +489,4 @@ The CI run of commit c0fcd6e, with the boost stage's extraction in every row of 
 
 The CI run of commit a47daad, with the core wired and every row on its whole extraction, took 1430 s and 149.2 CPU minutes: scripts/run.sh 799 s, make test 174 passed, the spec check 1053 s and the planted faults 273 s, the model bench 150 to 198 s of CPU a corner; signoff/detector_core.toml and signoff/wlboost.toml ended SIGNOFF PASS and signoff/maytrip.toml SIGNOFF OPEN with only the listed 1.31 V boost rows open. The CPU time fell from the 176.4 minutes of the CI run of deb0b07; the cause was not looked for. Outside CI on that commit, `make model-package` took 2 minutes 27 s and 16.2 CPU minutes with five jobs.
 
-The CI run of commit 0b58c49, with CMP held to the rail and the trip bench's fast steps, took 1802 s and 158.9 CPU minutes while other simulations of this project (a whole-circuit run, schematic benches and a current sweep, up to six jobs) shared the machine: scripts/run.sh 1117 s, make test 174 passed, the spec check 1416 s and the planted faults 283 s, the model bench 183 to 228 s of CPU a corner; signoff/detector_core.toml and signoff/wlboost.toml ended SIGNOFF PASS and signoff/maytrip.toml SIGNOFF OPEN with only the listed 1.31 V boost rows open. The trip bench's 30 points took 8.9 CPU minutes in a run of their own (`signoff sim signoff/maytrip.toml trip --samples 0 -j 7`), against 8.2 minutes on commit d799342, whose bench already had the fast steps.
+The CI run of commit 0b58c49, with CMP held to the rail and the trip bench's fast steps, took 1802 s and 158.9 CPU minutes while other simulations of this project (a whole-circuit run, schematic benches and a current sweep, up to six jobs) shared the machine: scripts/run.sh 1117 s, make test 174 passed, the spec check 1416 s and the planted faults 283 s, the model bench 183 to 228 s of CPU a corner; signoff/detector_core.toml and signoff/wlboost.toml ended SIGNOFF PASS and signoff/maytrip.toml SIGNOFF OPEN with only the listed 1.31 V boost rows open. The trip bench's 30 points took 8.9 CPU minutes in a run of their own (`signoff sim signoff/maytrip.toml trip --samples 0 -j 7`), against 8.2 minutes on commit d799342, whose bench already had the fast steps. The CI run of commit dedeaaa, the same circuits and benches with the documents, took 1413 s and 151.8 CPU minutes with the machine to itself: scripts/run.sh 755 s, make test 174 passed, the spec check 1067 s and the planted faults 253 s, and every row of its values.csv with the same count of values, lowest and highest as in 0b58c49's run.
