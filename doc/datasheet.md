@@ -32,8 +32,9 @@ Blocks: detect stage, range switch, compare inverter with gain stage, strobed la
 | Largest rail slew with the boost on | see below; at most 137 mV/µs at the 1.20 V setting and 490 mV/µs at the 1.10 V setting for the drawn core as signed off (estimate) |
 | Rail with SAG high | at most 1.3038 V: above it a boosted WL can pass 1.6 V (see below) |
 | Wordline load | the bench's 16 six-transistor cells with 8 fF of wire; a heavier row lowers the boosted level |
+| WL_IN pulse | 10 ns or longer: the boosted level is met on the boost bench's 10 ns pulses, and a shorter pulse can end before the boost completes and is then boosted only partly |
 
-**Rail slew with the boost on.** A boost that outlives the sag while the rail recovers takes WL to the boost ratio times the rising rail. The highest ratio measured at the locked corners is 1.2272 (boost bench, wl_peak at VDD 1.27 V, 1.5586 V at ss_cold_rlow; 1.2251 at 1.31 V; schematic with the extraction's wire loads, CI run named in the README), so WL stays below the kit's 1.6 V sg13_lv limit only while VDD is below 1.3038 V during a boosted pulse; the boosted node peaks a few millivolts below WL. From the rail crossing the trip upward to the last boosted pulse there are at most three strobes, 300 ns: the evaluation that sees the rail back ends up to 150 ns after the crossing, SAG falls at the next STROBE rise, and the boost stage takes SAG at the next WL_IN fall. The largest slew is therefore (1.3038 V − highest trip)/300 ns: with the highest extracted 1.20 V trip of the sign-off run (1.2627 V, ss_cold_rlow, 125 °C) that is 41.1 mV in 300 ns, about 137 mV/µs; at the 1.10 V setting (highest trip 1.1560 V), about 490 mV/µs. These are estimates from bench figures, not a simulation of each slew, and a bound rather than a prediction. With the rail held just below a corner's own 1.20 V trip, so that every pulse is boosted, WL stays below 1.6 V at every locked corner (trips at most 1.2627 V) and crossing (at most 1.2789 V, fs at 125 °C); the boost is not safe with SAG high and the rail above 1.3038 V, and at 1.31 V WL peaks at 1.6026 to 1.6049 V (signoff/pending).
+**Rail slew with the boost on.** A boost that outlives the sag while the rail recovers takes WL to the boost ratio times the rising rail. The highest ratio measured at the locked corners is 1.2272 (boost bench, wl_peak at VDD 1.27 V, 1.5586 V at ss_cold_rlow; 1.2251 at 1.31 V; schematic with the extraction's wire loads, CI run named in the README), so WL stays below the kit's 1.6 V sg13_lv limit only while VDD is below 1.3038 V during a boosted pulse; the boosted node peaks a few millivolts below WL. From the rail crossing the trip upward to the last boosted pulse there are at most three strobes, 300 ns: the evaluation that sees the rail back ends up to 150 ns after the crossing, SAG falls at the next STROBE rise, and the boost stage takes SAG at the next WL_IN fall. The largest slew is therefore (1.3038 V − highest trip)/300 ns: with the highest extracted 1.20 V trip of the sign-off run (1.2627 V, ss_cold_rlow, 125 °C) that is 41.1 mV in 300 ns, about 137 mV/µs; at the 1.10 V setting (highest trip 1.1560 V), about 490 mV/µs. These are estimates from bench figures, not a simulation of each slew, and a bound rather than a prediction. With the rail held just below a corner's own 1.20 V trip, so that every pulse is boosted, WL stays below 1.6 V at every locked corner (trips at most 1.2627 V) and crossing (at most 1.2789 V, fs at 125 °C with typical passives); the boost is not safe with SAG high and the rail above 1.3038 V, and at 1.31 V WL peaks at 1.6026 to 1.6049 V (signoff/pending).
 
 ## Timing
 
@@ -43,7 +44,7 @@ Blocks: detect stage, range switch, compare inverter with gain stage, strobed la
 | 0 to 50 ns | compare and gain inverters decide |
 | 50 ns, STROBE falls | EVAL falls, the latch fires; FLAG settles within 10 ns and holds |
 
-RST_N is synchronised by two flops: after RST_N rises, reset ends at the second STROBE rise, EN rises at the next one, and the first evaluation follows one strobe later. EVAL comes from the kit's clock-gate cell, which has no reset: if STROBE is high at power-up, EVAL is undefined until STROBE first falls, and that evaluation's flag is discarded. Samples taken before the first evaluation has ended, and the sample at a range change, are discarded. SAG rises after two consecutive valid high samples (at most three strobes after the rail falls through the trip) and falls at the first valid low sample (at most two strobes after it recovers). A range change keeps SAG. A change of SAG takes effect at the next wordline pulse, never inside one.
+RST_N is synchronised by two flops: after RST_N rises, reset ends at the second STROBE rise, EN rises at the next one, and the first evaluation follows one strobe later. The first evaluation after EN rises can read a sagged rail as clear while the detect node settles, so after a reset SAG can rise one strobe later. EVAL comes from the kit's clock-gate cell, which has no reset: if STROBE is high at power-up, EVAL is undefined until STROBE first falls, and that evaluation's flag is discarded. Samples taken before the first evaluation has ended, and the sample at a range change, are discarded. After a range change, the first counted sample comes from an evaluation during which RSEL switched and can still read the old range, so SAG can rise or fall one strobe later. SAG rises after two consecutive valid high samples (at most three strobes after the rail falls through the trip) and falls at the first valid low sample (at most two strobes after it recovers). A range change keeps SAG. A change of SAG takes effect at the next wordline pulse, never inside one.
 
 The evaluation that starts at a STROBE rise decides on the rail as it is then. A step of the rail to 30 mV past the trip is latched at the end of that evaluation even when its edge ends at the rise (edges of 0.2 to 10 ns were run, extracted core, design notes, "Rail step just before an evaluation"). A step from as far as 1.32 V down, or 1.00 V up, to 30 mV past the trip can be latched one strobe later (signoff/pending).
 
@@ -74,13 +75,13 @@ From `signoff run signoff/maytrip.toml` in the CI run named in the README, at th
 | Sequencer setup and hold slack, 5 % derate | ≥ 0 ns | 1.529 ns setup, 0.119 ns hold | slow (setup), fast (hold) | 1.529 ns, 0.119 ns | routed and extracted sequencer | met |
 | Sequencer routing violations | 0 | 0 | | | routed sequencer | met |
 
-The worst of the four supply currents is 8.909 µA, at the 1.20 V setting with WL_IN pulsing every strobe (VDD 1.20 V, tt, extracted core, current bench of the CI run named in the README); the setting's compare output rests near mid-rail there, since the rail sits at that setting's trip.
+The worst of the four supply currents is 8.909 µA, at the 1.20 V setting with WL_IN pulsing every strobe (VDD 1.20 V, tt, extracted core, current bench of the CI run named in the README); the setting's compare output rests near mid-rail there, since the rail lies a few millivolts below that setting's trip (Curves).
 
 signoff's spec table (spec/table.md) and values.csv label a row "schematic" when any cell that its bench simulates has no layout; that is the tool's definition, and its spec check prints a note naming those cells. The detector core is simulated from its whole extraction in every row, so the label comes from the other cells: the kit's sg13g2_buf_1 and sg13g2_buf_2 that drive EN, RSEL and EVAL and load FLAG in the trip, flag and mismatch rows; the boost stage (wlboost) with the kit's sg13g2_buf_1, sg13g2_dlygate4sd3_1 and sg13g2_or2_1 around it in the boost rows; the boost stage with sg13g2_buf_1 and sg13g2_buf_2 in the current rows; the boost stage with sg13g2_inv_1, sg13g2_buf_1, sg13g2_buf_2 and sg13g2_buf_4 in the system rows; and the boost stage, a cell of the model bench, in the model rows. The sequencer's rows read "configured", since their benches simulate no netlist. Each run's cells.spice names the netlist of every cell. The plot script checks, for every run that it reads, that the detector core was its extraction.
 
 Unsimulated margins and figures outside the locked corners:
 - rppd segment width ±3 %: the trip moves by −4.1 to −17.2 mV (narrower) and +4.7 to +17.3 mV (wider) (`make rppd-width`, schematic netlists, five corners, three temperatures).
-- Skewed process corners and crossings (`make crossings` on commit d60b97b, extracted core, schematic boost stage, 1045 s): the trip misses its window at sf at 125 °C (1.0202 and 1.1203 V), at fs at −40 °C at the 1.10 V setting (1.1731 V; 1.2593 V at the 1.20 V setting) and at fs at 125 °C at the 1.20 V setting (1.2789 V); at ss with rppd wcs at 125 °C, ff at −40 °C, ff at 125 °C and 1.00 V and sf at −40 °C it is inside both windows. The boost, latch and range switch meet their rows at every crossing; the boost's peak at 1.27 V is 1.5725 V at most (sf, −40 °C).
+- Skewed process corners and crossings (`make crossings` on commit d60b97b, extracted core, schematic boost stage, 1045 s; sf and fs with typical rppd and cap_cmim): the trip misses its window at sf at 125 °C (1.0202 and 1.1203 V), at fs at −40 °C at the 1.10 V setting (1.1731 V; 1.2593 V at the 1.20 V setting) and at fs at 125 °C at the 1.20 V setting (1.2789 V); at ss with rppd wcs at 125 °C, ff at −40 °C, ff at 125 °C and 1.00 V and sf at −40 °C it is inside both windows. The boost, latch and range switch meet their rows at every crossing; the boost's peak at 1.27 V is 1.5725 V at most (sf, −40 °C).
 - With the boost firing at VDD 1.32 V, the top of the rail range, WL reaches 1.6147 to 1.6171 V and the stage's sg13_hv drain junctions 1.641 to 1.647 V (boost bench, schematic with the extraction's wire loads), over the 1.6 V limits: see the rail-slew condition. No constant boost ratio meets both the 1.30 V floor at 1.08 V and 1.6 V at 1.32 V across the corners (design notes, failure 15), nor at 1.31 V with the whole-circuit bench's 1.20 floor at ss near 1.00 V (design notes, "Boost ratio held under 1.6 V").
 - At VDD 1.31 V four or five transistor pairs of the stage exceed the kit's limits on the accepted waveform: the drain junctions of XM2, XM3, XM13 and XM6 at the end of a boosted pulse, and at ss_cold internal devices of the kit latch XU8 (design notes, failure 76; signoff/pending).
 - Noise of the clocked compare: not given. ngspice has no periodic noise analysis, and no .noise estimate has been run.
@@ -105,7 +106,7 @@ Supply current against the rail at both settings (current bench, extracted core,
 
 ![Supply current](supply_current.png)
 
-At the 1.10 V setting the current is 3.79, 5.31, 5.20 and 6.06 µA with WL_IN idle at VDD 1.00, 1.10, 1.20 and 1.32 V, and 5.61, 7.37, 7.49 and 8.63 µA with WL_IN pulsing every strobe and BOOST_EN low; at the 1.20 V setting, 3.72, 4.60, 6.62 and 6.25 µA idle and 5.55, 6.66, 8.91 and 8.81 µA pulsing. Near a setting's own trip the compare inverter's output rests near mid-rail, which raises the current; the highest of the four points is 8.91 µA, at the 1.20 V setting with WL_IN pulsing at VDD 1.20 V.
+At the 1.10 V setting the current is 3.79, 5.31, 5.20 and 6.06 µA with WL_IN idle at VDD 1.00, 1.10, 1.20 and 1.32 V, and 5.61, 7.37, 7.49 and 8.63 µA with WL_IN pulsing every strobe and BOOST_EN low; at the 1.20 V setting, 3.72, 4.60, 6.62 and 6.25 µA idle and 5.55, 6.66, 8.91 and 8.81 µA pulsing. Near a setting's own trip the compare inverter's output rests near mid-rail, which raises the current. The highest of the four points is 8.91 µA, at the 1.20 V setting with WL_IN pulsing at VDD 1.20 V. The 1.20 V setting's own trip lies a few millivolts above 1.20 V, and there the extracted current with WL_IN pulsing exceeds 10 µA: 10.39 µA at VDD 1.2063 V with the boost stage's extraction, and 9.85 µA there with its schematic and wire loads, as the current rows run it (the current bench at tt on commit c13dbbc: at 1.2000 to 1.2067 V through a copy of signoff/maytrip.toml that takes the boost stage's layout, outside CI, and at 1.2000 to 1.2200 V as configured).
 
 `make datasheet-plots` draws the four plots with scripts/datasheet_plots.py from those runs (it installs matplotlib in a virtual environment under build/); the trip, mismatch and current plots above were drawn by its functions from the runs named, and the boost plot from the runs of commit c0fcd6e.
 
@@ -155,4 +156,4 @@ The boost ratio's block bench, benches/model_boost.spice, drives the boost stage
 
 ## Open items
 
-The trip windows are met at every locked corner since the fourth attempt (doc/trip-attempts/); the skewed crossings sf at 125 °C and fs at −40 and 125 °C still miss them (above). The boost stage is not yet safe with a rail held just below a corner's own 1.20 V trip (design review U2). Every open item is listed in signoff/pending, which CI prints.
+The trip windows are met at every locked corner since the fourth attempt (doc/trip-attempts/); the skewed crossings sf at 125 °C and fs at −40 and 125 °C, with typical passives, still miss them (above). The boost stage is not yet safe with a rail held just below a corner's own 1.20 V trip (design review U2). Every open item is listed in signoff/pending, which CI prints.

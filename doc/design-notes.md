@@ -362,7 +362,7 @@ A step from far outside the trip is still latched one strobe late. From 1.32 V d
 
 ## Boost ratio held under 1.6 V (design review U2)
 
-SAG can stay high at any rail below a corner's own 1.20 V trip, so the boost stage must keep WL and BOOSTED under 1.6 V with the boost firing at the highest such rail. The locked corners' 1.20 V trips now lie at most at 1.2627 V (CI run of 0b58c49), the crossings' at 1.2789 V (fs, 125 °C); the boost rows run at 1.31 V as well as 1.08 and 1.27 V. With a ratio constant over the rail, the window is 1.204 (WL's mean at least 1.30 V at 1.08 V) to 1.221 (WL's peak under 1.6 V at 1.31 V), 0.0177 wide. On the bench the binding pair is WL's mean at 1.08 V at ss_cold, where the drivers are slowest and cap_cmim is low, against WL's peak at 1.31 V at ff_hot, whose cap_cmim is high; the first pulse, a write, peaks up to 11 mV above the read pulses' level at ss.
+SAG can stay high at any rail below a corner's own 1.20 V trip, so the boost stage must keep WL and BOOSTED under 1.6 V with the boost firing at the highest such rail. The locked corners' 1.20 V trips now lie at most at 1.2627 V (CI run of 0b58c49), the crossings' at 1.2789 V (fs, 125 °C, typical passives); the boost rows run at 1.31 V as well as 1.08 and 1.27 V. With a ratio constant over the rail, the window is 1.204 (WL's mean at least 1.30 V at 1.08 V) to 1.221 (WL's peak under 1.6 V at 1.31 V), 0.0177 wide. On the bench the binding pair is WL's mean at 1.08 V at ss_cold, where the drivers are slowest and cap_cmim is low, against WL's peak at 1.31 V at ff_hot, whose cap_cmim is high; the first pulse, a write, peaks up to 11 mV above the read pulses' level at ss.
 
 1. **Cx re-centred on the schematic.** Cx from 10.9 to 11.6 µm square: the schematic boost bench met both ends with about 3 mV each (wl_high 1.3032 V at ss_cold; WL peak 1.5969 V at 1.31 V). On the drawn stage's extraction the spread widened by about 9 mV: 1.2984 V and 1.6005 V, both missed (failure 70).
 2. **Cb and Cx at 1.5 times the area, re-centred on the extraction.** Cb 9.3 µm square (131 fF), Cx 14.2 × 16.3 µm (350 fF): the devices' and wiring's share of the node, which misses the cap_cmim corner, weighs less, and the binding pair's difference fell from 0.0195 to 0.0140 in ratio. `signoff sim signoff/maytrip.toml boost` on the extraction: wl_high 1.3027 to 1.3157 V at 1.08 V, WL's peak at most 1.5985 V and BOOSTED's 1.5982 V at 1.31 V (ff_hot), 1.549 to 1.550 V at 1.27 V; every row met, with 2.7 mV at the floor and 1.5 mV at the ceiling. But the whole-circuit bench, which counts a pulse as boosted only at 1.20 times its rail, found one boosted pulse short at ss_cold_rlow and ss_cold_rhigh (failure 79): at ss the ratio falls with the rail, to 1.1975 at 1.00 V.
