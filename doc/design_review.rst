@@ -160,12 +160,12 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Met
    * - R5, S2
      - ``boost.well_fwd_v`` (own row ``boost_well_forward``)
-     - 0.244 to 0.261 V against 0.3 V
+     - 0.134 to 0.142 V against 0.3 V (CI run of 00a1b53)
      - Met
    * - R6, T3
      - ``boost.wl_peak_v`` (own row ``wl_peak_gate_limit``), ``boost.wl_stress_v``, ``system.wl_max_v``
-     - 1.578 to 1.589 V at 1.27 V against 1.6 V; 1.640 to 1.650 V with the boost firing at 1.32 V; highest WL over the system profile 1.489 to 1.610 V
-     - Peak met; stress at 1.32 V and over the profile open, listed
+     - 1.5537 to 1.5586 V at 1.27 V and 1.6026 to 1.6049 V at 1.31 V against 1.6 V; 1.6147 to 1.6171 V with the boost firing at 1.32 V; highest WL over the system profile 1.430 to 1.554 V (CI run of 00a1b53)
+     - Peak met at 1.27 V; 1.31 V and the stress at 1.32 V open, listed
    * - R7, S3
      - System bench (rows ``function_tt`` and ``function``); sequencer bench and reset test
      - system.errors = 0 at the five corners (extracted core, CI run of 0b58c49); range_errors = 0; sequencer bench and reset test 0 failures (``make seqbench``)
@@ -180,7 +180,7 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Met
    * - R10
      - CI log time; one extracted trip search timed at ss, 125 °C
-     - Whole CI 1132 s on 8 cores; one extracted search 47 s of CPU with 11 probes at ss, 125 °C (26.5 s with 5 probes on an earlier layout). Since the three-probe search that decides on the second evaluation (design notes, failures 60 and 61): whole CI 1415 s and 148.9 CPU minutes (caea1e6), 1262 s and 134.3 CPU minutes (0530c20); one extracted run at ss_cold_rhigh and 125 °C, search and flag steps together, 16.9 s of CPU (two runs 33.7 s, ``signoff sim signoff/maytrip.toml trip --corner ss_cold_rhigh --at temp=125``, with other runs sharing the machine)
+     - Whole CI 1132 s on 8 cores; one extracted search 47 s of CPU with 11 probes at ss, 125 °C (26.5 s with 5 probes on an earlier layout). Since the three-probe search that decides on the second evaluation (design notes, failures 60 and 61): whole CI 1415 s and 148.9 CPU minutes (caea1e6), 1262 s and 134.3 CPU minutes (0530c20), 1423 s and 154.9 CPU minutes with the trip bench's fast steps (00a1b53); one extracted run at ss_cold_rhigh and 125 °C, search and flag steps together, 16.9 s of CPU (two runs 33.7 s, ``signoff sim signoff/maytrip.toml trip --corner ss_cold_rhigh --at temp=125``, with other runs sharing the machine)
      - CI within its 30-minute aim; the extracted search within its 20 s budget since failure 61
    * - T1
      - ``trip_sigma_1v10`` and ``trip_sigma_1v20``; ``make sigma-budget``
@@ -188,7 +188,7 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Met
    * - T4
      - ``current.idd_avg_ua`` (locked row) and the own rows idd_idle_1v10, idd_pulsing_1v10, idd_idle_1v20 and idd_pulsing_1v20
-     - 5.15 µA with WL_IN idle and 7.28 µA with WL_IN pulsing every strobe, tt, extracted core, at the 1.10 V setting alone; since U6 (below), 5.240 and 6.610 µA idle and 7.458 and 8.828 µA pulsing at the 1.10 and 1.20 V settings (CI run of 0530c20)
+     - 5.15 µA with WL_IN idle and 7.28 µA with WL_IN pulsing every strobe, tt, extracted core, at the 1.10 V setting alone; since U6 (below), 5.200 and 6.620 µA idle and 7.489 and 8.909 µA pulsing at the 1.10 and 1.20 V settings (CI run of 00a1b53)
      - Met
    * - Core wiring
      - signoff/detector_core.toml, the whole core against spice/detector.spice; every row on its extraction
@@ -200,8 +200,8 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Met; steps from 1.32 or 1.00 V open, listed
    * - Boost junction
      - ``boost.boosted_peak_v`` and ``boost.soa_warnings``
-     - With WL brought to VDD before the plate rises, the boosted node peaks at 1.585 V at most (own row boosted_node_junction_limit); at 1.27 V the SOA check still flags the driver-gate inverter's PMOS (up to 1.698 V)
-     - Node met; the driver-gate undershoot open, listed
+     - The boosted node peaks at 1.5543 V at 1.27 V and 1.6031 V at 1.31 V (own row boosted_node_junction_limit); on the accepted waveform no transistor pair of the stage is over the kit's limits at 1.08 and 1.27 V, and 4 or 5 are at 1.31 V (own row boost_soa_peaks; CI run of 00a1b53)
+     - Met at 1.08 and 1.27 V; 1.31 V open, listed
 
 Review of the architecture changes
 ----------------------------------
