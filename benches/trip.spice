@@ -19,11 +19,19 @@
 
 * Rail with its step source and local decoupling
 * The step source sits in series, so one deck serves the held probes
-* (step = 0) and the flag steps: a 10 ns edge down, then back up, and
-* then a 1 ns edge down and back up that ends 2 ns before an EVAL rise.
+* (all offsets 0) and the flag steps. Those start at 1.32 V, the top of the
+* rail range, and step down with a 10 ns edge; then come the 30 mV steps
+* about the trip, 10 ns and 1 ns edges each way; then steps from 1.00 V up
+* and from 1.32 V down, each from a rail held through one evaluation. Every
+* 10 ns edge ends 10 ns and every 1 ns edge 2 ns before an EVAL rise.
+.param top=0
+.param bottom=0
 vrail rail_source 0 dc {rail}
-vstep rail_step rail_source pwl(0 0 230n 0 240n {-step} 430n {-step} 440n 0
-+ 547n 0 548n {-step} 647n {-step} 648n 0)
+vstep rail_step rail_source pwl(0 {top} 230n {top} 240n {-step} 430n {-step} 440n 0
++ 547n 0 548n {-step} 647n {-step} 648n 0 830n 0 840n {-step}
++ 915n {-step} 925n {bottom} 1030n {bottom} 1040n 0
++ 1115n 0 1125n {top} 1247n {top} 1248n {-step}
++ 1315n {-step} 1325n {bottom} 1447n {bottom} 1448n 0)
 rrail rail_step vdd 2
 xdecap vdd 0 cparasitic C=1p
 
@@ -147,31 +155,32 @@ end
 let trip = ($low + $high) / 2
 set trip = "$&trip"
 
-* Step the rail 30 mV each way about the trip
-* The first two steps have 10 ns edges that end 10 ns before the EVAL rises
-* at 250 and 450 ns; the last two have 1 ns edges that end 2 ns before the
-* EVAL rises at 550 and 650 ns, where the rail's edge still kicks VCMP
-* through the compare PMOS gates. FLAG must be low after two evaluations at
-* the start, and after each step the evaluation that starts next must latch
-* the new side: high after the EVAL falls at 300 and 600 ns, low after those
-* at 500 and 700 ns. Each wrong latched flag counts.
+* Step the rail past the trip
+* The evaluation that starts after each step must latch the new side:
+* FLAG high after the EVAL falls at 300, 600, 900 and 1300 ns, low after
+* those at 500, 700, 1100 and 1500 ns, and low at the 1.32 V start. The
+* 1 ns edges still kick VCMP through the compare PMOS gates when EVAL
+* rises. Each wrong latched flag counts.
 let start = $trip + 0.030
 set start = "$&start"
+let level = 1.32 - $start
+set level = "$&level"
+alterparam top = $level
+let level = 1.00 - $start
+set level = "$&level"
+alterparam bottom = $level
 alterparam rail = $start
 alterparam step = 0.060
 reset
-tran 0.5n 720n 0 0.2n
-meas tran flag_before find v(flag) at=212n
-meas tran flag_down find v(flag) at=312n
-meas tran flag_up find v(flag) at=512n
-meas tran flag_fast_down find v(flag) at=612n
-meas tran flag_fast_up find v(flag) at=712n
-meas tran rail_down find v(vdd) at=312n
-meas tran rail_up find v(vdd) at=512n
-meas tran rail_fast_down find v(vdd) at=612n
-meas tran rail_fast_up find v(vdd) at=712n
-let flag_errors = (flag_before gt $start / 2) + (flag_down lt rail_down / 2) + (flag_up gt rail_up / 2)
-let flag_errors = flag_errors + (flag_fast_down lt rail_fast_down / 2) + (flag_fast_up gt rail_fast_up / 2)
+tran 0.5n 1520n 0 0.2n
+let flag_errors = 0
+foreach read 212e-9 312e-9 512e-9 612e-9 712e-9 912e-9 1112e-9 1312e-9 1512e-9
+  meas tran flag_read find v(flag) at=$read
+  meas tran rail_read find v(vdd) at=$read
+  let sagged = flag_read gt rail_read / 2
+  let expected = ($read eq 312e-9) + ($read eq 612e-9) + ($read eq 912e-9) + ($read eq 1312e-9)
+  let flag_errors = flag_errors + (sagged ne expected)
+end
 
 * Report the figures
 let dyn_offset = ($trip - $static) * 1000
