@@ -48,6 +48,12 @@ xrsel rsel rsel_source vdd 0 sg13g2_buf_1
 xdut vdd 0 en eval rsel flag detector
 xload flag_seen flag vdd 0 sg13g2_buf_1
 
+* Start each run with FLAG low
+* Without a hint the operating point can leave the latch at its balance
+* point; its resolution a few ns into one mismatch sample's probe stopped
+* the run with "timestep too small".
+.nodeset v(flag)=0
+
 .control
 set num_threads=1
 save v(vdd) v(flag) v(xdut.vout) v(xdut.xcompare.cmp)
@@ -101,6 +107,11 @@ while $searching > 0
   alterparam rail = $target
   reset
   tran 0.5n 220n 0 0.2n
+  let reached = time[length(time) - 1]
+  if reached < 212e-9
+    echo "trip search failed: a probe's transient stopped at $&reached s"
+    quit 1
+  end
   meas tran probe_flag find v(flag) at=212n
   meas tran probe_rail find v(vdd) at=212n
   let sagged = probe_flag gt probe_rail / 2
@@ -173,6 +184,11 @@ alterparam rail = $start
 alterparam step = 0.060
 reset
 tran 0.5n 1520n 0 0.2n
+let reached = time[length(time) - 1]
+if reached < 1512e-9
+  echo "flag steps failed: the transient stopped at $&reached s"
+  quit 1
+end
 let flag_errors = 0
 foreach read 212e-9 312e-9 512e-9 612e-9 712e-9 912e-9 1112e-9 1312e-9 1512e-9
   meas tran flag_read find v(flag) at=$read

@@ -40,13 +40,13 @@ C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=RS w=1e-6 l=6.88e-6 model=rppd body=VSS 
 C {lab_pin.sym} 1100 -30 0 1 {name=l26 lab=NSRC}
 C {lab_pin.sym} 1100 30 0 1 {name=l27 lab=VSS}
 T {Source degeneration, 17 segments of 6.88 um, about 30 kOhm: the compare's switching point then rises with the rail about twice as fast against VCMP (S 0.20 and 0.19 against 0.13 and 0.10), which shrinks every term of the trip spread} 1130 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=M7 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=M7 l=4u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} -20 160 0 0 {name=l31 lab=CMP}
 C {lab_pin.sym} 20 190 0 1 {name=l32 lab=VOUT}
 C {lab_pin.sym} 20 160 0 1 {name=l33 lab=VDD}
-T {Gain inverter: long, so its self-biased current while equalised stays near 0.3 uA} 30 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 160 0 0 {name=M8 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Gain inverter: long for gain, and four times the narrowest width, so that while equalised it holds CMP near its threshold against the compare pair's current and settles to a new rail within EVAL's low half; at 0.15 um a step from 1.32 V down to the trip was latched a strobe late} 30 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 160 0 0 {name=M8 l=4u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 130 0 1 {name=l34 lab=VOUT}
 C {lab_pin.sym} 200 160 0 0 {name=l35 lab=CMP}
 C {lab_pin.sym} 240 190 0 1 {name=l36 lab=VSS}

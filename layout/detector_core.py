@@ -65,6 +65,7 @@ RISER_PITCH = 0.5       # Metal5 riser to riser: 0.2 x 0.75 Metal4 pads 0.3 apar
 GAP = 0.6               # active to active in a row
 GAP_HV = 1.3            # beside a thick-oxide device: its 0.62 oxide ring and 0.68 more
 GATE_CONT = 0.45        # gate contact centre beyond the active edge, clear of S/D Metal1
+GATE_FAR = 1.2          # the same for a gate marked '|', off the S/D stubs of a narrow device
 RING = 0.6              # substrate ring and well tie width
 CONT = 0.16
 CONT_SPACE = 0.2
@@ -234,7 +235,9 @@ class Cell:
             for gate, (left, right) in zip(gate_nets, gates):
                 gx = grid(ox + (left + right) / 2)
                 far = y_edge + height if pmos else y_edge - height
-                gy = far + (GATE_CONT if pmos else -GATE_CONT)
+                reach = GATE_FAR if gate[0] == '|' else GATE_CONT
+                gate = gate.lstrip('|')
+                gy = far + (reach if pmos else -reach)
                 self.gate_contact(gx, (right - left) / 2, far, gy)
                 self.via(1, gx, gy)
                 self.terms.append(('%s%d' % ('A' if pmos else 'C', tier), gate, gx, gy, 'Metal2'))
@@ -499,10 +502,12 @@ NOISY = {'compare': ['EVAL', 'DLY1', 'DLY2', 'DLY3', 'DLY4', 'NOR', 'EQ', 'EQ_B'
 
 # Pairs of nets whose risers keep CLEAR, or the distance given, of each
 # other's wiring: CMP's riser beside VOUT adds to the gain stage's Miller
-# capacitance, and beside the equaliser's gates it takes their edges; FLAG's
+# capacitance, and beside the equaliser's gates it takes their edges (EQ's
+# riser 1.35 um from CMP's put 0.45 fF on CMP, which kicked it 3 mV as the
+# equaliser let go and moved the extracted trip up to 8.5 mV); FLAG's
 # riser, which leaves the latch beside VOUT's, put 1.1 fF from the latch's
 # output on its input 0.5 um from it, and 0.10 fF 3 um from it.
-APART = {'compare': [('CMP', 'VOUT'), ('CMP', 'EQ'), ('CMP', 'EQ_B')],
+APART = {'compare': [('CMP', 'VOUT'), ('CMP', 'EQ', 4.5), ('CMP', 'EQ_B')],
          'latch': [('VOUT', 'FLAG', 3.0)]}
 
 # Ports that the core wires, and how each leaves its cell: 'up', its riser
@@ -527,15 +532,18 @@ FIRST = {'compare': {'B': ['VOUT', 'CMP']}}
 # '^' joins the last column of the device before to its own first column on
 # Metal1 (one stub for both, away from the other net's column), '{' moves
 # the stub of its first column JOG to the left, off the device's other
-# column, '+N' leaves N um before the next device. Devices that touch a
+# column, '|' puts its gate contacts GATE_FAR from the active, '+N' leaves
+# N um before the next device. Devices that touch a
 # high-impedance net stand at the end of their row. The compare pair's
 # arrays fill the bottom tiers, where no clock net goes, with the source
 # degeneration resistor below them, so NSRC's tracks share channel C0 with
 # VCMP alone (beside the clock tier, DLY1 and EQ put 0.4 and 0.15 fF on
 # NSRC and moved the extracted trip by up to +6.7 mV); the gain inverter and
 # the equaliser stand above the arrays alone, so VOUT stays in one short
-# channel and only EQ and EQ_B cross the substrate bar; the clock logic has
-# the top tier to itself.
+# channel and only EQ and EQ_B cross the substrate bar; the equaliser's NMOS
+# stands right of the gain NMOS, near EQ's riser, so that EQ's track in the
+# gate channel does not run beside CMP's; the clock logic has the top tier
+# to itself.
 PLAN = {
     'detect': [('M1 M3', 'M2')],
     'rangesw': [('MP1 MP2 MP3', 'MN1 MN2 MN3')],
@@ -544,7 +552,7 @@ PLAN = {
         ('', '*'),
         ('=M25 +1 M26', '*'),
         ('=M4', '*'),
-        ('+4.5 {M10 ^~M7', '+4.5 {~M9 ^~M8'),
+        ('+4.5 {M10 ^~M7', '+4.5 M8 ^|M9'),
         ('M23 M20 M19 M17 M15 M13 M11', 'M24 M22 M21 M18 M16 M14 M12')],
     'latch': [('MP12 MP2 MP3 MP4 MP5 MP6 MP7 MP8 MP9 MP10 MP11 MP1',
                'MN12 MN2 MN3 MN5 MN4 MN7 MN6 MN8 MN10 MN9 MN11 MN1')]}
@@ -607,7 +615,7 @@ def planned_rows(cell, devices):
             return array_item(chunks.pop(0))
         if name.startswith('+'):
             return ('space', {'w': float(name[1:])}, [], [])
-        marks = name[:len(name) - len(name.lstrip('={^~'))]
+        marks = name[:len(name) - len(name.lstrip('={^~|'))]
         name = name[len(marks):]
         devs = [d for n, d in devices.items() if re.sub(r'\[\d+\]$', '', n) == name]
         if not devs:
@@ -616,6 +624,8 @@ def planned_rows(cell, devices):
         model, params, columns, gates = array_item(devs, '=' in marks)
         if '~' in marks:
             columns, gates = columns[::-1], gates[::-1]
+        if '|' in marks:
+            gates = ['|' + g for g in gates]
         for mark in '^{':
             if mark in marks:
                 columns = [mark + columns[0]] + columns[1:]

@@ -30,16 +30,16 @@ package maytrip_detector_params;
   // Detect node intercept, V
   function automatic real detect_intercept(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.541606002e-01, -7.551541154e-04, -5.560586963e-07)
-                       : temperature_term(temp, 1.506120532e-01, -7.672138164e-04, -5.611769513e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.872858404e-01, -7.440827426e-04, -5.478575490e-07)
-                                 : temperature_term(temp, 1.834328630e-01, -7.596249581e-04, -5.661793861e-07);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.791745419e-01, -7.821415251e-04, -6.148087684e-07)
-                                  : temperature_term(temp, 1.755781752e-01, -7.958950516e-04, -6.187706006e-07);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.308533856e-01, -7.233584613e-04, -4.470222578e-07)
-                                : temperature_term(temp, 1.273492935e-01, -7.355394452e-04, -4.471207912e-07);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.220680532e-01, -7.601419524e-04, -4.649556863e-07)
-                                 : temperature_term(temp, 1.190598088e-01, -7.705978907e-04, -4.723238137e-07);
+      TT: return range_select ? temperature_term(temp, 1.543080121e-01, -7.543383888e-04, -5.623529981e-07)
+                       : temperature_term(temp, 1.506925159e-01, -7.660775390e-04, -5.621421014e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.872090581e-01, -7.442182716e-04, -5.477967063e-07)
+                                 : temperature_term(temp, 1.834328425e-01, -7.588272764e-04, -5.542697563e-07);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.790179494e-01, -7.824327314e-04, -6.146020077e-07)
+                                  : temperature_term(temp, 1.756636485e-01, -7.953149685e-04, -6.126946770e-07);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.309232425e-01, -7.229121986e-04, -4.422619510e-07)
+                                : temperature_term(temp, 1.274252651e-01, -7.344568590e-04, -4.478872437e-07);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.222123300e-01, -7.589572377e-04, -4.654951360e-07)
+                                 : temperature_term(temp, 1.191377124e-01, -7.694617748e-04, -4.727205650e-07);
       default: return 0.0;
     endcase
   endfunction
@@ -47,16 +47,16 @@ package maytrip_detector_params;
   // Detect node slope against VDD
   function automatic real detect_slope(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 4.417058087e-02, 1.126617439e-04, 2.715551063e-08)
-                       : temperature_term(temp, 4.724081242e-02, 1.232748640e-04, 3.369091765e-08);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 4.547380484e-02, 1.128357168e-04, 3.175086928e-08)
-                                 : temperature_term(temp, 4.869073213e-02, 1.257062850e-04, 4.757873411e-08);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 4.490142494e-02, 1.210311891e-04, 6.913533932e-08)
-                                  : temperature_term(temp, 4.805095804e-02, 1.339299203e-04, 7.886009868e-08);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 4.345448793e-02, 1.041681716e-04, -2.185038234e-08)
-                                : temperature_term(temp, 4.642997512e-02, 1.140406674e-04, -2.369507045e-08);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 4.348410244e-02, 1.121429592e-04, -1.348631653e-08)
-                                 : temperature_term(temp, 4.619915782e-02, 1.218922338e-04, -5.633762632e-09);
+      TT: return range_select ? temperature_term(temp, 4.404824866e-02, 1.119834143e-04, 3.230953512e-08)
+                       : temperature_term(temp, 4.716844974e-02, 1.222393603e-04, 3.435570229e-08);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 4.553541923e-02, 1.129352308e-04, 3.168225880e-08)
+                                 : temperature_term(temp, 4.869074531e-02, 1.250067523e-04, 3.713555042e-08);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 4.503355960e-02, 1.212996798e-04, 6.912849416e-08)
+                                  : temperature_term(temp, 4.797326491e-02, 1.333617996e-04, 7.299461944e-08);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 4.339760349e-02, 1.038233271e-04, -2.561480535e-08)
+                                : temperature_term(temp, 4.636286598e-02, 1.130910862e-04, -2.291779420e-08);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 4.335876559e-02, 1.111085288e-04, -1.306439780e-08)
+                                 : temperature_term(temp, 4.612635921e-02, 1.208190055e-04, -5.435554319e-09);
       default: return 0.0;
     endcase
   endfunction
@@ -64,15 +64,15 @@ package maytrip_detector_params;
   // Tap fraction of VDD above the detect node at the compare input
   function automatic real tap_fraction(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 1.903597284e-02, -2.062923223e-07, 2.205905480e-10)
+      TT: return range_select ? temperature_term(temp, 1.903616010e-02, -2.054685959e-07, 2.118143734e-10)
                        : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.904211338e-02, -2.393329962e-07, 2.392369920e-10)
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.904199673e-02, -2.392892645e-07, 2.396644386e-10)
                                  : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.901739463e-02, -2.105167972e-07, 2.145705990e-10)
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.901716231e-02, -2.106378673e-07, 2.151198266e-10)
                                   : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.906092341e-02, -2.003726449e-07, 2.259242610e-10)
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.906100488e-02, -2.000046931e-07, 2.311694113e-10)
                                 : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.903355002e-02, -1.700352149e-07, 2.322152134e-10)
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 1.903371750e-02, -1.688307020e-07, 2.305362459e-10)
                                  : temperature_term(temp, 0.000000000e+00, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
@@ -81,16 +81,16 @@ package maytrip_detector_params;
   // Switching point intercept, V
   function automatic real switch_intercept(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, -8.110984297e-02, -4.957912658e-04, -4.996931521e-07)
-                       : temperature_term(temp, -7.992868625e-02, -4.450775308e-04, -7.892762613e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, -3.805175468e-02, -4.509528274e-04, -8.621034057e-07)
-                                 : temperature_term(temp, -4.392828734e-02, -3.100148615e-04, -1.668785589e-06);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -5.588259004e-02, -4.064181495e-04, -8.301097167e-07)
-                                  : temperature_term(temp, -6.407167533e-02, -2.445977860e-04, -1.730075347e-06);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, -1.089994776e-01, -5.267645326e-04, -4.958811717e-07)
-                                : temperature_term(temp, -1.039235796e-01, -5.195301563e-04, -4.210004204e-07);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -1.218537653e-01, -4.733878377e-04, -6.249336251e-07)
-                                 : temperature_term(temp, -1.171574484e-01, -4.831336880e-04, -5.467277103e-07);
+      TT: return range_select ? temperature_term(temp, -8.178965899e-02, -4.972989509e-04, -5.161908975e-07)
+                       : temperature_term(temp, -8.061132989e-02, -4.464637655e-04, -8.006098626e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, -3.853625419e-02, -4.512916292e-04, -8.723004410e-07)
+                                 : temperature_term(temp, -4.438939126e-02, -3.097774436e-04, -1.685317128e-06);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -5.631729142e-02, -4.062227276e-04, -8.472164359e-07)
+                                  : temperature_term(temp, -6.455254713e-02, -2.442783018e-04, -1.741095733e-06);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, -1.098375282e-01, -5.115966813e-04, -6.886347388e-07)
+                                : temperature_term(temp, -1.047165104e-01, -5.222328048e-04, -4.291624814e-07);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -1.243581391e-01, -4.836920306e-04, -3.759932572e-07)
+                                 : temperature_term(temp, -1.187354927e-01, -4.892816625e-04, -4.319955574e-07);
       default: return 0.0;
     endcase
   endfunction
@@ -98,16 +98,16 @@ package maytrip_detector_params;
   // Switching point slope against VDD
   function automatic real switch_slope(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, 2.554664299e-01, -9.518806361e-05, 1.357829616e-07)
-                       : temperature_term(temp, 2.544691253e-01, -1.392787718e-04, 3.860650768e-07);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 2.414196426e-01, -1.367982464e-04, 3.951190982e-07)
-                                 : temperature_term(temp, 2.463467836e-01, -2.546173321e-04, 1.071893258e-06);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 2.588080460e-01, -1.534156366e-04, 3.901690977e-07)
-                                  : temperature_term(temp, 2.660332771e-01, -2.926741975e-04, 1.153647092e-06);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 2.551545680e-01, -8.391196227e-05, 1.271887139e-07)
-                                : temperature_term(temp, 2.508624119e-01, -8.912817259e-05, 6.437964408e-08);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 2.718581521e-01, -1.056302377e-04, 2.650824745e-07)
-                                 : temperature_term(temp, 2.676048542e-01, -9.774979765e-05, 2.028964150e-07);
+      TT: return range_select ? temperature_term(temp, 2.559459577e-01, -9.668517718e-05, 1.436610450e-07)
+                       : temperature_term(temp, 2.549507596e-01, -1.408900046e-04, 3.895903437e-07);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 2.419012467e-01, -1.384396736e-04, 3.967273136e-07)
+                                 : temperature_term(temp, 2.468098542e-01, -2.567257676e-04, 1.078597559e-06);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 2.592473086e-01, -1.554685055e-04, 3.975113234e-07)
+                                  : temperature_term(temp, 2.665133895e-01, -2.948306206e-04, 1.155437989e-06);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, 2.556062220e-01, -9.982513137e-05, 2.822382380e-07)
+                                : temperature_term(temp, 2.512761222e-01, -9.024660093e-05, 6.662358807e-08);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 2.737654734e-01, -1.000936412e-04, 4.364908351e-08)
+                                 : temperature_term(temp, 2.687586962e-01, -9.558427465e-05, 9.009435040e-08);
       default: return 0.0;
     endcase
   endfunction
@@ -115,16 +115,16 @@ package maytrip_detector_params;
   // Dynamic offset at the compare input, V, measured nearest 27 C and held over temperature
   function automatic real dynamic_offset(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, -1.453493431e-05, 0.000000000e+00, 0.000000000e+00)
-                       : temperature_term(temp, 1.715949064e-04, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, 4.754819327e-08, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, 1.019000546e-06, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -2.576066405e-08, 0.000000000e+00, 0.000000000e+00)
-                                  : temperature_term(temp, 2.070289548e-04, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 6.441990285e-05, 0.000000000e+00, 0.000000000e+00)
-                                : temperature_term(temp, 7.688722248e-05, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, 5.936536428e-05, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, -6.429589921e-05, 0.000000000e+00, 0.000000000e+00);
+      TT: return range_select ? temperature_term(temp, -7.690790655e-05, 0.000000000e+00, 0.000000000e+00)
+                       : temperature_term(temp, 5.145713952e-07, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.928658356e-04, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, -5.864389569e-06, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.790480322e-04, 0.000000000e+00, 0.000000000e+00)
+                                  : temperature_term(temp, -7.104324856e-06, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, -1.116797904e-04, 0.000000000e+00, 0.000000000e+00)
+                                : temperature_term(temp, 7.153396691e-05, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -1.265650019e-04, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, -8.391403066e-05, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
   endfunction
@@ -132,16 +132,16 @@ package maytrip_detector_params;
   // Latch offset at the compare input, V, measured nearest 27 C and held over temperature
   function automatic real latch_offset(input int corner, input logic range_select, input real temp);
     case (corner)
-      TT: return range_select ? temperature_term(temp, -4.947080928e-05, 0.000000000e+00, 0.000000000e+00)
-                       : temperature_term(temp, -6.859906696e-06, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RLOW: return range_select ? temperature_term(temp, -6.950000000e-05, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, -6.350000000e-05, 0.000000000e+00, 0.000000000e+00);
-      SS_COLD_RHIGH: return range_select ? temperature_term(temp, -6.955000000e-04, 0.000000000e+00, 0.000000000e+00)
-                                  : temperature_term(temp, -4.494073377e-05, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RLOW: return range_select ? temperature_term(temp, 1.231372549e-06, 0.000000000e+00, 0.000000000e+00)
-                                : temperature_term(temp, -1.921634161e-05, 0.000000000e+00, 0.000000000e+00);
-      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -9.464949753e-07, 0.000000000e+00, 0.000000000e+00)
-                                 : temperature_term(temp, -3.470506961e-04, 0.000000000e+00, 0.000000000e+00);
+      TT: return range_select ? temperature_term(temp, -3.712354629e-04, 0.000000000e+00, 0.000000000e+00)
+                       : temperature_term(temp, 5.450000000e-05, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RLOW: return range_select ? temperature_term(temp, 1.795128303e-05, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, -3.107670365e-04, 0.000000000e+00, 0.000000000e+00);
+      SS_COLD_RHIGH: return range_select ? temperature_term(temp, 1.122013791e-05, 0.000000000e+00, 0.000000000e+00)
+                                  : temperature_term(temp, -2.615753700e-04, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RLOW: return range_select ? temperature_term(temp, -8.511993719e-05, 0.000000000e+00, 0.000000000e+00)
+                                : temperature_term(temp, -1.451918929e-05, 0.000000000e+00, 0.000000000e+00);
+      FF_HOT_RHIGH: return range_select ? temperature_term(temp, -2.806050195e-04, 0.000000000e+00, 0.000000000e+00)
+                                 : temperature_term(temp, -2.371566854e-04, 0.000000000e+00, 0.000000000e+00);
       default: return 0.0;
     endcase
   endfunction
@@ -149,11 +149,11 @@ package maytrip_detector_params;
   // Weak-inversion slope factor of the detect diode, from its sweep nearest 27 C
   function automatic real diode_slope_factor(input int corner);
     case (corner)
-      TT: return 1.739298;
-      SS_COLD_RLOW: return 1.802136;
-      SS_COLD_RHIGH: return 1.699272;
-      FF_HOT_RLOW: return 1.788193;
-      FF_HOT_RHIGH: return 1.681525;
+      TT: return 1.740586;
+      SS_COLD_RLOW: return 1.804305;
+      SS_COLD_RHIGH: return 1.698871;
+      FF_HOT_RLOW: return 1.788336;
+      FF_HOT_RHIGH: return 1.681520;
       default: return 0.0;
     endcase
   endfunction

@@ -17,7 +17,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TRIP_DECK = ROOT / "benches/trip.spice"
-FLAG_STEP_MARK = "* Step the rail 30 mV each way"
+FLAG_STEP_MARK = "* Step the rail past the trip"
 SIMULATION_LIMIT_S = 900
 SETTINGS = (("1v10", 0), ("1v20", 1))
 
