@@ -48,7 +48,7 @@ destroy all
 * trip search's decision
 * The injection moves VCMP by about a tenth of its change, so the 80 mV
 * bracket spans about 7 mV at VCMP, some ten times the largest clocked
-* offset of these runs at the five corners (0.70 mV), and seven probes take
+* offset of these runs at the five corners (0.45 mV), and seven probes take
 * it to 0.6 mV of injection, about 0.06 mV at VCMP. Where all seven agree, the
 * flag's change lies outside the bracket, as in a mismatch sample, whose
 * decks each draw their own devices; the bracket then moves by its width

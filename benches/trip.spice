@@ -75,12 +75,12 @@ destroy all
 * third instead gave the same trips at the 30 trip points and the 60
 * mismatch samples (design notes, failure 61). Three probes take the 8 mV
 * bracket about the static trip to 1 mV, since the clocked trip lies within
-* 4 mV of it at most points (dynamic offsets of -1.5 to +4.5 mV on the
-* extracted core, -0.5 to +2.5 mV on the schematic). Where all three agree,
+* 4 mV of it at most points (dynamic offsets of -2.5 to +4.5 mV on the
+* extracted core, +0.5 to +2.5 mV on the schematic). Where all three agree,
 * one probe at the bracket's end tells whether the trip lies outside it, and
 * the bracket then moves by its width, so a large dynamic offset still prints
-* its real figure. The search
-* stops with an error after 30 probes or outside 0.90 to 1.45 V.
+* its real figure. The search stops with an error after 30 probes, outside
+* 0.90 to 1.45 V, or when a probe's transient stops short.
 set probes = 0
 set bisections = 0
 set sagged_count = 0

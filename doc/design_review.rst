@@ -144,7 +144,7 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Status
    * - R1
      - ``make devices``; trip rows at the five corners
-     - Device shifts in the design notes; trips 1.0503 to 1.1560 V (1.10 V setting) and 1.1412 to 1.2627 V (1.20 V setting) on the whole core's extraction (CI run of 0b58c49), 1.0480 to 1.1534 V and 1.1424 to 1.2617 V schematic (single-bench runs)
+     - Device shifts in the design notes; trips 1.0561 to 1.1521 V (1.10 V setting) and 1.1470 to 1.2659 V (1.20 V setting) on the whole core's extraction, 1.0546 to 1.1519 V and 1.1482 to 1.2629 V schematic (single-bench runs on 65d955d)
      - Met after the fourth attempt (doc/trip-attempts/); after the first three, 2 and 3 of 15 points lay outside their windows
    * - R2, T2
      - Trip, flag and boost rows at the five corners
@@ -156,7 +156,7 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Recorded as unsimulated margin
    * - R4
      - ``trip.dyn_offset_mv`` at every corner
-     - −0.5 to +2.5 mV on the schematic and −1.5 to +4.5 mV on the whole core's extraction at the 30 trip points (CI run of 0b58c49); earlier −0.5 to −29.5 mV extracted, from clock lines coupling into VOUT, CMP and PMID (design notes, third attempt)
+     - +0.5 to +2.5 mV on the schematic and −2.5 to +4.5 mV on the whole core's extraction at the 30 trip points (single-bench runs on 65d955d); earlier −0.5 to −29.5 mV extracted, from clock lines coupling into VOUT, CMP and PMID (design notes, third attempt)
      - Met
    * - R5, S2
      - ``boost.well_fwd_v`` (own row ``boost_well_forward``)
@@ -164,11 +164,11 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - Met
    * - R6, T3
      - ``boost.wl_peak_v`` (own row ``wl_peak_gate_limit``), ``boost.wl_stress_v``, ``system.wl_max_v``
-     - 1.5537 to 1.5586 V at 1.27 V and 1.6026 to 1.6049 V at 1.31 V against 1.6 V; 1.6147 to 1.6171 V with the boost firing at 1.32 V; highest WL over the system profile 1.430 to 1.554 V (CI run of 00a1b53)
+     - 1.5537 to 1.5586 V at 1.27 V and 1.6026 to 1.6049 V at 1.31 V against 1.6 V; 1.6147 to 1.6171 V with the boost firing at 1.32 V; highest WL over the system profile 1.430 to 1.550 V (system bench on 65d955d; the boost figures from the CI run of 00a1b53)
      - Peak met at 1.27 V; 1.31 V and the stress at 1.32 V open, listed
    * - R7, S3
      - System bench (rows ``function_tt`` and ``function``); sequencer bench and reset test
-     - system.errors = 0 at the five corners (extracted core, CI run of 0b58c49); range_errors = 0; sequencer bench and reset test 0 failures (``make seqbench``)
+     - system.errors = 0 at the five corners (extracted core, system bench on 65d955d); range_errors = 0; sequencer bench and reset test 0 failures (``make seqbench``)
      - Met
    * - R8, S1
      - ``boost.partial_pulses`` and ``boost.stale_pulses`` (own rows)
@@ -184,20 +184,20 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - CI within its 30-minute aim; the extracted search within its 20 s budget since failure 61
    * - T1
      - ``trip_sigma_1v10`` and ``trip_sigma_1v20``; ``make sigma-budget``
-     - 5.38 and 5.42 mV over 30 samples on the whole core's extraction (CI run of 0b58c49); 5.18 and 5.68 mV schematic
+     - 4.45 and 5.21 mV over 30 samples on the whole core's extraction (single-bench run on 65d955d); 5.07 and 5.51 mV schematic
      - Met
    * - T4
      - ``current.idd_avg_ua`` (locked row) and the own rows idd_idle_1v10, idd_pulsing_1v10, idd_idle_1v20 and idd_pulsing_1v20
-     - 5.15 µA with WL_IN idle and 7.28 µA with WL_IN pulsing every strobe, tt, extracted core, at the 1.10 V setting alone; since U6 (below), 5.200 and 6.620 µA idle and 7.489 and 8.909 µA pulsing at the 1.10 and 1.20 V settings (CI run of 00a1b53)
+     - 5.15 µA with WL_IN idle and 7.28 µA with WL_IN pulsing every strobe, tt, extracted core, at the 1.10 V setting alone; since U6 (below), 5.761 and 7.322 µA idle and 8.049 and 9.611 µA pulsing at the 1.10 and 1.20 V settings (current bench on 65d955d, with the gain inverter four times as wide)
      - Met
    * - Core wiring
      - signoff/detector_core.toml, the whole core against spice/detector.spice; every row on its extraction
-     - The unwired core failed LVS; the wired core has 0 DRC errors and an LVS match (CI run of 0b58c49)
+     - The unwired core failed LVS; the wired core has 0 DRC errors and an LVS match (``signoff run signoff/detector_core.toml --only drc,lvs`` on 65d955d)
      - Met
    * - Rail step
-     - ``trip.flag_errors``, 1 ns edges ending 2 ns before EVAL rises
-     - Latched late at 24 of 30 points; none with CMP held to VDD (CI run of 0b58c49)
-     - Met; steps from 1.32 or 1.00 V open, listed
+     - ``trip.flag_errors``: steps to 30 mV past the trip from 30 mV beyond it, 1.32 V and 1.00 V
+     - Steps from 1.32 and 1.00 V late at 30 of 30 points; none with the gain inverter four times as wide (extracted)
+     - Met
    * - Boost junction
      - ``boost.boosted_peak_v`` and ``boost.soa_warnings``
      - The boosted node peaks at 1.5543 V at 1.27 V and 1.6031 V at 1.31 V (own row boosted_node_junction_limit); on the accepted waveform no transistor pair of the stage is over the kit's limits at 1.08 and 1.27 V, and 4 or 5 are at 1.31 V (own row boost_soa_peaks; CI run of 00a1b53)

@@ -502,9 +502,9 @@ NOISY = {'compare': ['EVAL', 'DLY1', 'DLY2', 'DLY3', 'DLY4', 'NOR', 'EQ', 'EQ_B'
 
 # Pairs of nets whose risers keep CLEAR, or the distance given, of each
 # other's wiring: CMP's riser beside VOUT adds to the gain stage's Miller
-# capacitance, and beside the equaliser's gates it takes their edges (EQ's
-# riser 1.35 um from CMP's put 0.45 fF on CMP, which kicked it 3 mV as the
-# equaliser let go and moved the extracted trip up to 8.5 mV); FLAG's
+# capacitance, and beside the equaliser's gates it takes their edges (with
+# EQ's riser 1.35 um from CMP's, EQ put 0.45 fF on CMP, which kicked it 3 mV
+# as the equaliser let go and moved the extracted trip up to 8.5 mV); FLAG's
 # riser, which leaves the latch beside VOUT's, put 1.1 fF from the latch's
 # output on its input 0.5 um from it, and 0.10 fF 3 um from it.
 APART = {'compare': [('CMP', 'VOUT'), ('CMP', 'EQ', 4.5), ('CMP', 'EQ_B')],
@@ -533,8 +533,8 @@ FIRST = {'compare': {'B': ['VOUT', 'CMP']}}
 # Metal1 (one stub for both, away from the other net's column), '{' moves
 # the stub of its first column JOG to the left, off the device's other
 # column, '|' puts its gate contacts GATE_FAR from the active, '+N' leaves
-# N um before the next device. Devices that touch a
-# high-impedance net stand at the end of their row. The compare pair's
+# N um before the next device. Devices that touch a high-impedance net
+# stand at the end of their row. The compare pair's
 # arrays fill the bottom tiers, where no clock net goes, with the source
 # degeneration resistor below them, so NSRC's tracks share channel C0 with
 # VCMP alone (beside the clock tier, DLY1 and EQ put 0.4 and 0.15 fF on

@@ -358,11 +358,31 @@ The six points (a) are tt at 27 °C at both settings, ss_cold_rlow at −40 °C 
 
 On the extracted core of commit 0b58c49, `signoff sim signoff/maytrip.toml trip --samples 0` gives no wrong flag at the 30 points, with trips of 1.0503 to 1.1560 V and 1.1412 to 1.2627 V and dynamic offsets of −1.5 to +4.5 mV, against −0.5 to +2.5 mV before; CMP now integrates more slowly. The 60 mismatch samples at tt give no wrong flag and a trip sigma of 5.38 and 5.42 mV, against 3.51 and 3.53 mV, because the thin-oxide half's threshold spread doubled. The schematic gives no wrong flag and trips of 1.0480 to 1.1534 V and 1.1424 to 1.2617 V. The trials' extra cases (the 0.5 and 0 ns ends, the 0.2 ns edge and the 3 and 10 ns edges) give no wrong flag at the 30 points either.
 
-A step from far outside the trip is still latched one strobe late. From 1.32 V down to 30 mV below the trip, or from 1.00 V up to 30 mV above it, each with a 1 ns edge ending 2 ns before EVAL rises, the first flag is wrong at 30 and 23 of the 30 points (the same copies outside the project). The equalised CMP then starts some 100 mV off, far more than 50 ns of integration covers, and every trial above failed there too. A compare whose decision forgets its equalised state within the evaluation would be needed, and none was tried. This stays listed in signoff/pending.
+### Steps from the ends of the rail range
+
+The flag row fixes where a step ends, 30 mV past the trip, and not where it starts, so the rail can come from anywhere in 1.00 to 1.32 V. The trip bench therefore also steps from 1.32 V down and from 1.00 V up, each with a 10 ns edge ending 10 ns and a 1 ns edge ending 2 ns before an EVAL rise; its flag run starts at 1.32 V, and the other start levels are held through one evaluation. On the compare above these steps gave 2 to 4 wrong flags at every one of the 30 points (`signoff sim signoff/maytrip.toml trip --samples 0`, extracted core, commit b591749; design failure 84).
+
+While EVAL is low the equaliser joins CMP and VOUT, so the gain inverter acts as a diode load, and CMP settles at its threshold plus the compare pair's current over the diode's conductance. Far from the trip that current is large, and the 0.15/4 µm gain inverter was weak. At tt, 1.10 V setting, the equalised CMP stood at 0.629 V with the rail at 1.32 V and at 0.293 V with it at 1.00 V, so it moved by 1.05 times the rail's change, where M26 couples only 0.73 of a fast step into CMP. After a step from 1.32 V down to 30 mV below the trip, CMP still stood at 0.461 V when EVAL rose 10 ns after the edge, against 0.389 V settled, and the evaluation's small current did not undo that start.
+
+The gain inverter is now 0.6/4 µm, four times the width at the same length, so that its threshold and the static trip stay where they were. The equalised CMP then moves by 0.54 times the rail's change (0.347 V at 1.00 V, 0.521 V at 1.32 V), less than M26's share of a fast step, and it settles within EVAL's low half: 10 ns after the same 10 ns edge it stood at 0.390 V, against 0.394 V settled. These levels and the trials below come from copies of the extracted netlist of commit 6c605a3 with the devices replaced, run outside the project with the bench's eight steps, either inside the trip bench's own search (at 3 or 4 points) or 30 mV about the static trip (at 30). The same static-trip harness also ran on the extracted core of commit 65d955d at eight points (tt at 27 °C, both settings; ss_cold_rhigh at −40 and 125 °C and ff_hot_rhigh at 125 °C, 1.10 V setting; ss_cold_rlow at −40 and 125 °C and ff_hot_rlow at −40 °C, 1.20 V setting), with steps from 1.32 V and from 1.00 V after a hold of about two strobes, on 1 ns edges ending 0.5, 2, 10, 25 and 45 ns before EVAL's rise, 10 ns edges ending 10 and 40 ns before it and a 50 ns edge ending 10 ns before it: no wrong flag in any of the 16 cases at any of the points.
+
+| Trial | Points | Result |
+|---|---|---|
+| gain inverter 0.15/1 µm | 30, then drawn | no wrong flag; drawn and extracted, trips up to 1.2728 V, over 1.27 V, and dynamic offsets of +1.5 to +10.5 mV; the shorter length moves its threshold and the static trip up by 2 to 4 mV |
+| 0.15/2 and 0.3/4 µm | 3 | wrong flags left at tt and at ss_cold_rlow, 125 °C, 1.20 V setting |
+| 0.45/4 µm | 4 | a wrong flag left at ss_cold_rlow, 125 °C, 1.20 V setting |
+| 0.6/4 µm | 4, then drawn | no wrong flag; drawn and extracted, trips up to 1.2699 V and dynamic offsets up to +8.5 mV |
+| 0.6/4 µm, EQ_B's rise slowed by a 0.15 µm PMOS of 2, 4 or 8 µm | 4 | dynamic offsets larger, up to +14.5 mV |
+| 0.6/4 µm without M26 | 4 | wrong flags at three points |
+| 0.6/4 µm with EQ's extracted capacitance to CMP and VOUT removed | 4 | no wrong flag; dynamic offsets −4.5 to +2.5 mV |
+
+A stronger diode load keeps less of the compare's current in the equalised CMP, so the evaluation starts nearer the gain inverter's threshold and a kick at the equaliser's release counts for more. EQ's riser ran 1.35 µm beside CMP's for 8.8 µm, and with EQ's track in the gain inverter's gate channel it put 0.45 fF on CMP; as EQ fell, CMP dropped 3.4 mV (ss_cold_rlow, 125 °C, 1.20 V setting, rail at the static trip) and the decision went to "sag". The layout now keeps EQ's riser 4.5 µm from CMP's wiring, stands the equaliser's NMOS right of the gain NMOS beside that riser, and puts its gate contact 1.2 µm from the active: EQ to CMP is 0.15 fF in the compare cell's extraction (Magic on the cell alone, outside the project), while CMP to VOUT rose from 0.73 to 1.09 fF. The core is 151.84 µm × 102.08 µm.
+
+On the extracted core of commit 65d955d, `signoff sim signoff/maytrip.toml trip --samples 0` gives no wrong flag at the 30 points with all eight steps, trips of 1.0561 to 1.1521 V and 1.1470 to 1.2659 V (4.1 mV from the 1.27 V edge at ss_cold_rlow, 125 °C) and dynamic offsets of −2.5 to +4.5 mV. The 60 mismatch samples at tt give no wrong flag and a trip sigma of 4.45 and 5.21 mV. The schematic gives no wrong flag, trips of 1.0546 to 1.1519 V and 1.1482 to 1.2629 V and dynamic offsets of +0.5 to +2.5 mV, so the extracted trip lies −2.60 to +3.00 mV from it. The supply current rises by 0.56 to 0.70 µA, since the wider gain inverter conducts more while it is equalised and, near the 1.20 V setting's trip, while it evaluates: the current bench gives 5.76 and 7.32 µA with WL_IN idle and 8.05 and 9.61 µA with it pulsing, at the 1.10 and 1.20 V settings (VDD 1.20 V, tt, extracted core, `signoff sim signoff/maytrip.toml current --corner tt` on 65d955d), 0.39 µA under the 10 µA limit at the 1.20 V setting.
 
 ## Boost ratio held under 1.6 V (design review U2)
 
-SAG can stay high at any rail below a corner's own 1.20 V trip, so the boost stage must keep WL and BOOSTED under 1.6 V with the boost firing at the highest such rail. The locked corners' 1.20 V trips now lie at most at 1.2627 V (CI run of 0b58c49), the crossings' at 1.2789 V (fs, 125 °C, typical passives); the boost rows run at 1.31 V as well as 1.08 and 1.27 V. With a ratio constant over the rail, the window is 1.204 (WL's mean at least 1.30 V at 1.08 V) to 1.221 (WL's peak under 1.6 V at 1.31 V), 0.0177 wide. On the bench the binding pair is WL's mean at 1.08 V at ss_cold, where the drivers are slowest and cap_cmim is low, against WL's peak at 1.31 V at ff_hot, whose cap_cmim is high; the first pulse, a write, peaks up to 11 mV above the read pulses' level at ss.
+SAG can stay high at any rail below a corner's own 1.20 V trip, so the boost stage must keep WL and BOOSTED under 1.6 V with the boost firing at the highest such rail. The locked corners' 1.20 V trips now lie at most at 1.2659 V (trip bench on the extracted core of 65d955d), the crossings' at 1.2789 V (fs, 125 °C, typical passives); the boost rows run at 1.31 V as well as 1.08 and 1.27 V. With a ratio constant over the rail, the window is 1.204 (WL's mean at least 1.30 V at 1.08 V) to 1.221 (WL's peak under 1.6 V at 1.31 V), 0.0177 wide. On the bench the binding pair is WL's mean at 1.08 V at ss_cold, where the drivers are slowest and cap_cmim is low, against WL's peak at 1.31 V at ff_hot, whose cap_cmim is high; the first pulse, a write, peaks up to 11 mV above the read pulses' level at ss.
 
 1. **Cx re-centred on the schematic.** Cx from 10.9 to 11.6 µm square: the schematic boost bench met both ends with about 3 mV each (wl_high 1.3032 V at ss_cold; WL peak 1.5969 V at 1.31 V). On the drawn stage's extraction the spread widened by about 9 mV: 1.2984 V and 1.6005 V, both missed (failure 70).
 2. **Cb and Cx at 1.5 times the area, re-centred on the extraction.** Cb 9.3 µm square (131 fF), Cx 14.2 × 16.3 µm (350 fF): the devices' and wiring's share of the node, which misses the cap_cmim corner, weighs less, and the binding pair's difference fell from 0.0195 to 0.0140 in ratio. `signoff sim signoff/maytrip.toml boost` on the extraction: wl_high 1.3027 to 1.3157 V at 1.08 V, WL's peak at most 1.5985 V and BOOSTED's 1.5982 V at 1.31 V (ff_hot), 1.549 to 1.550 V at 1.27 V; every row met, with 2.7 mV at the floor and 1.5 mV at the ceiling. But the whole-circuit bench, which counts a pulse as boosted only at 1.20 times its rail, found one boosted pulse short at ss_cold_rlow and ss_cold_rhigh (failure 79): at ss the ratio falls with the rail, to 1.1975 at 1.00 V.
@@ -464,7 +484,9 @@ Each entry gives what failed, its cause and the fix.
 81. **The model's block benches needed the leaf cells apart.** The detect, compare and offset benches instantiated detect, rangesw, compare and latch separately, the offset runs with the detect stage on a rail of its own; the whole core's extraction is one netlist on one VDD. Fix: the benches instantiate the core; the compare bench holds EN low and drives VCMP through one rppd segment, and the offset runs move VCMP by a current through 100 kΩ from the held rail's operating point, each through the core's netlist with VCMP brought out as a port (detector_vcmp, written by scripts/model_bench.py, with tests); the generator places each probe by its static VCMP. The first run put the runs' own parameters ahead of the inlined bench, whose own `.param` lines then held, so both offset runs ran at the 1.10 V setting and the generator stopped with "2 points are too few for a line"; the runs' parameters now follow the bench. The planted fault range_tap_swap, a slip of the core's netlist alone before, no longer passes LVS that way, and is drawn in the core's wiring as well; the model then takes the 1.10 V setting's input as the detect node itself and misses by 72.9 to 118.5 mV (planted-fault run of the CI run of a47daad). The layout fault tap_bridge_open now fails the LVS of detect and of the core.
 82. **FLAG's riser beside VOUT's put 1.1 fF on the latch's input.** The latch had no FLAG riser before; the one that takes FLAG to the core's pin first stood 0.5 µm from VOUT's, and at 1.5 µm still gave 0.29 fF, against 0.012 fF in the unwired latch. Fix: FLAG's riser keeps 3 µm from VOUT's wiring, and also clear of it where it leaves the latch upwards (0.10 fF); the latch grew 0.3 µm in width.
 
-83. **A 30 mV rail step with a 1 ns edge just before EVAL rose was latched one strobe late.** The trip bench stepped the rail with 10 ns edges ending 10 ns before an EVAL rise, and passed. With 1 ns edges ending 2 ns before it (added to the bench) the first flag was wrong at 24 of the 30 points. Cause: the equalised CMP, held to VSS, kept the old rail's level, and PMID and VCMP were still kicked, so the evaluation started 46 mV off (tt). Fix: the thin-oxide compare PMOS at a quarter of its gate and an inverted PMOS from CMP to VDD (section "Rail step just before an evaluation"). Steps from 1.32 or 1.00 V are still latched late.
+83. **A 30 mV rail step with a 1 ns edge just before EVAL rose was latched one strobe late.** The trip bench stepped the rail with 10 ns edges ending 10 ns before an EVAL rise, and passed. With 1 ns edges ending 2 ns before it (added to the bench) the first flag was wrong at 24 of the 30 points. Cause: the equalised CMP, held to VSS, kept the old rail's level, and PMID and VCMP were still kicked, so the evaluation started 46 mV off (tt). Fix: the thin-oxide compare PMOS at a quarter of its gate and an inverted PMOS from CMP to VDD (section "Rail step just before an evaluation"). Steps from 1.32 or 1.00 V were still latched late (failure 84).
+
+84. **A step from 1.32 V down, or from 1.00 V up, to 30 mV past the trip was latched one strobe late.** The trip bench stepped the rail only between 30 mV above and 30 mV below the trip. With steps from the ends of the rail range added, the first flag was wrong 2 to 4 times at each of the 30 points. Cause: the weak gain inverter, as the equaliser's diode load, let the compare pair's current hold the equalised CMP far from its threshold at the old rail, and it did not settle within EVAL's low half. Fix: the gain inverter four times as wide, and EQ's riser and track moved away from CMP, whose kick at the equaliser's release had grown to 8.5 mV of dynamic offset (section "Steps from the ends of the rail range").
 
 ## Run time
 
@@ -490,3 +512,5 @@ The CI run of commit c0fcd6e, with the boost stage's extraction in every row of 
 The CI run of commit a47daad, with the core wired and every row on its whole extraction, took 1430 s and 149.2 CPU minutes: scripts/run.sh 799 s, make test 174 passed, the spec check 1053 s and the planted faults 273 s, the model bench 150 to 198 s of CPU a corner; signoff/detector_core.toml and signoff/wlboost.toml ended SIGNOFF PASS and signoff/maytrip.toml SIGNOFF OPEN with only the listed 1.31 V boost rows open. The CPU time fell from the 176.4 minutes of the CI run of deb0b07; the cause was not looked for. Outside CI on that commit, `make model-package` took 2 minutes 27 s and 16.2 CPU minutes with five jobs.
 
 The CI run of commit 0b58c49, with CMP held to the rail and the trip bench's fast steps, took 1802 s and 158.9 CPU minutes while other simulations of this project (a whole-circuit run, schematic benches and a current sweep, up to six jobs) shared the machine: scripts/run.sh 1117 s, make test 174 passed, the spec check 1416 s and the planted faults 283 s, the model bench 183 to 228 s of CPU a corner; signoff/detector_core.toml and signoff/wlboost.toml ended SIGNOFF PASS and signoff/maytrip.toml SIGNOFF OPEN with only the listed 1.31 V boost rows open. The trip bench's 30 points took 8.9 CPU minutes in a run of their own (`signoff sim signoff/maytrip.toml trip --samples 0 -j 7`), against 8.2 minutes on commit d799342, whose bench already had the fast steps. The CI run of commit dedeaaa, the same circuits and benches with the documents, took 1413 s and 151.8 CPU minutes with the machine to itself: scripts/run.sh 755 s, make test 174 passed, the spec check 1067 s and the planted faults 253 s, and every row of its values.csv with the same count of values, lowest and highest as in 0b58c49's run.
+
+The trip bench's steps from 1.32 and 1.00 V lengthen its flag run from 720 to 1520 ns: the 30 extracted points took 53.7 s of CPU a point on commit b591749 (`signoff sim signoff/maytrip.toml trip --samples 0 -j 8`), against 38 s a point at tt on 6c605a3, about 24 CPU minutes more over CI's 30 points and 60 mismatch samples.
