@@ -195,8 +195,8 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
      - The unwired core failed LVS; the wired core has 0 DRC errors and an LVS match (``signoff run signoff/detector_core.toml --only drc,lvs`` on 65d955d)
      - Met
    * - Rail step
-     - ``trip.flag_errors``: steps to 30 mV past the trip from 30 mV beyond it, 1.32 V and 1.00 V
-     - Steps from 1.32 and 1.00 V late at 30 of 30 points; none with the gain inverter four times as wide (extracted)
+     - ``trip.flag_errors``: steps to 30 mV past the trip from 1.32 V, 1.00 V and 30 mV beyond
+     - From 1.32 and 1.00 V late at all 30 points; none with a four times wider gain inverter (extracted)
      - Met
    * - Boost junction
      - ``boost.boosted_peak_v`` and ``boost.soa_warnings``
