@@ -171,7 +171,10 @@ set trip = "$&trip"
 * FLAG high after the EVAL falls at 300, 600, 900 and 1300 ns, low after
 * those at 500, 700, 1100 and 1500 ns, and low at the 1.32 V start. The
 * 1 ns edges still kick VCMP through the compare PMOS gates when EVAL
-* rises. Each wrong latched flag counts.
+* rises. Each wrong latched flag counts. The time step may reach 0.5 ns
+* here, where the probes hold 0.2 ns: every edge is a breakpoint, and at
+* tt the whole run took 35 s of CPU against 52 s with 0.2 ns, with the
+* same trip and flags.
 let start = $trip + 0.030
 set start = "$&start"
 let level = 1.32 - $start
@@ -183,7 +186,7 @@ alterparam bottom = $level
 alterparam rail = $start
 alterparam step = 0.060
 reset
-tran 0.5n 1520n 0 0.2n
+tran 0.5n 1520n 0 0.5n
 let reached = time[length(time) - 1]
 if reached < 1512e-9
   echo "flag steps failed: the transient stopped at $&reached s"

@@ -181,7 +181,7 @@ Each finding, the run that shows it and that run's figure now. ``signoff sim`` r
    * - R10
      - CI log time; one extracted trip search timed at ss, 125 °C
      - Whole CI 1132 s on 8 cores; one extracted search 47 s of CPU with 11 probes at ss, 125 °C (26.5 s with 5 probes on an earlier layout). Since the three-probe search that decides on the second evaluation (design notes, failures 60 and 61): whole CI 1415 s and 148.9 CPU minutes (caea1e6), 1262 s and 134.3 CPU minutes (0530c20), 1423 s and 154.9 CPU minutes with the trip bench's fast steps (00a1b53); one extracted run at ss_cold_rhigh and 125 °C, search and flag steps together, 16.9 s of CPU (two runs 33.7 s, ``signoff sim signoff/maytrip.toml trip --corner ss_cold_rhigh --at temp=125``, with other runs sharing the machine)
-     - CI within its 30-minute aim; the extracted search within its 20 s budget since failure 61
+     - CI within its 30-minute aim on the machine of those runs; on one about twice as slow the CI run of d430593 took 2689 s and 296.5 CPU minutes, over both limits (design notes, run time); the extracted search within its 20 s budget since failure 61
    * - T1
      - ``trip_sigma_1v10`` and ``trip_sigma_1v20``; ``make sigma-budget``
      - 4.45 and 5.21 mV over 30 samples on the whole core's extraction (single-bench run on 65d955d); 5.07 and 5.51 mV schematic

@@ -98,7 +98,7 @@ bash scripts/run.sh     # the whole circuit through its rail profile at the typi
 bash scripts/test.sh    # builds everything, runs the project's tests and signs off
 ```
 
-`scripts/run.sh` netlists the schematics, compiles the sequencer for ngspice's d_cosim under Icarus, draws the detector core and the boost stage (`make layout`, `make layout-wlboost`), writes the boost stage's netlist with its extraction's wire loads (`make wlboost-loaded`), and runs benches/system.spice at tt into build/run/system, about 10 minutes on one core. It prints a line before each step, then the trips it measured, the boost decisions it judged and the bits it read back, and it fails if a row is missed or no figure came out. A wordline pulse counts as boosted when WL reaches 1.20 × VDD, the ratio that the 1.30 V floor at 1.08 V asks for. `scripts/test.sh` is the test command: it builds the netlists, the sequencer, the device tables and the drawn core with its rule check, then runs `make test` (the project's own tests) and `signoff run` on every configuration in signoff/ side by side, each into its own log under build/test-logs that it prints when all are done. The configurations are signoff/maytrip.toml (kind models, every locked row), signoff/detector_core.toml (kind analog, DRC, LVS and extraction of the drawn core and of each of its cells, with one row on the core alone) and signoff/wlboost.toml (kind analog, the same for the drawn boost stage, with one row on the stage alone). CI (`bash .ci/run`) runs both commands at once, scripts/run.sh in a fresh clone of the checkout and scripts/test.sh in the checkout itself, prints run.sh's log, and ends with its wall time and its CPU minutes against 30 minutes on 8 cores and 180 CPU minutes. The CI run of commit dedeaaa, which carries 0b58c49's circuits and benches with the documents that name its figures, took 1413 s and 151.8 CPU minutes, within 1800 s and 180 CPU minutes: scripts/run.sh 755 s beside the rest (exit 0, system.errors 0), make test 174 passed, signoff/maytrip.toml's spec check 1067 s and its four planted faults 253 s; signoff/detector_core.toml and signoff/wlboost.toml end SIGNOFF PASS and signoff/maytrip.toml SIGNOFF OPEN, with the boost stage's three 1.31 V rows open and listed in signoff/pending, which CI prints, and every row of its values.csv with the same count of values, lowest and highest as in the CI run of 0b58c49. That run took 1802 s and 158.9 CPU minutes with other simulations of this project sharing the machine. Since then the trip bench steps the rail from the ends of the rail range as well: one extracted trip run takes about 54 s of CPU against about 38 s before (`signoff sim signoff/maytrip.toml trip` on commits b591749 and 6c605a3), about 24 CPU minutes more over CI's 90 trip runs.
+`scripts/run.sh` netlists the schematics, compiles the sequencer for ngspice's d_cosim under Icarus, draws the detector core and the boost stage (`make layout`, `make layout-wlboost`), writes the boost stage's netlist with its extraction's wire loads (`make wlboost-loaded`), and runs benches/system.spice at tt into build/run/system, about 10 minutes on one core. It prints a line before each step, then the trips it measured, the boost decisions it judged and the bits it read back, and it fails if a row is missed or no figure came out. A wordline pulse counts as boosted when WL reaches 1.20 × VDD, the ratio that the 1.30 V floor at 1.08 V asks for. `scripts/test.sh` is the test command: it builds the netlists, the sequencer, the device tables and the drawn core with its rule check, then runs `make test` (the project's own tests) and `signoff run` on every configuration in signoff/ side by side, each into its own log under build/test-logs that it prints when all are done. The configurations are signoff/maytrip.toml (kind models, every locked row), signoff/detector_core.toml (kind analog, DRC, LVS and extraction of the drawn core and of each of its cells, with one row on the core alone) and signoff/wlboost.toml (kind analog, the same for the drawn boost stage, with one row on the stage alone). CI (`bash .ci/run`) runs both commands at once, scripts/run.sh in a fresh clone of the checkout and scripts/test.sh in the checkout itself, prints run.sh's log, and ends with its wall time and its CPU minutes against 30 minutes on 8 cores and 180 CPU minutes. The CI run of commit dedeaaa, which carries 0b58c49's circuits and benches with the documents that name its figures, took 1413 s and 151.8 CPU minutes, within 1800 s and 180 CPU minutes: scripts/run.sh 755 s beside the rest (exit 0, system.errors 0), make test 174 passed, signoff/maytrip.toml's spec check 1067 s and its four planted faults 253 s; signoff/detector_core.toml and signoff/wlboost.toml end SIGNOFF PASS and signoff/maytrip.toml SIGNOFF OPEN, with the boost stage's three 1.31 V rows open and listed in signoff/pending, which CI prints, and every row of its values.csv with the same count of values, lowest and highest as in the CI run of 0b58c49. That run took 1802 s and 158.9 CPU minutes with other simulations of this project sharing the machine. The CI run of commit d430593, with the trip bench's steps from the ends of the rail range, took 2689 s and 296.5 CPU minutes on a slower machine, over both limits (make test 174 passed; detector_core and wlboost SIGNOFF PASS; maytrip SIGNOFF OPEN with the three listed 1.31 V rows; 4 of 4 faults caught). On that machine 6c605a3's trip bench takes 34 s of CPU a run at tt, against 16.9 s recorded for one run at ss_cold_rhigh, 125 °C on the machine of the runs above, and the whole-circuit bench at tt took the same CPU time for 6c605a3 and this version. The flag run of that version held the time step to 0.2 ns and took 55 s a run; it now may take 0.5 ns steps and takes 35 s, with the same trips and flags at the 30 points and 60 samples.
 
 `signoff` is a tool that this project needs: it judges the built circuit against the specification's locked rows at every corner. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 

@@ -513,4 +513,4 @@ The CI run of commit a47daad, with the core wired and every row on its whole ext
 
 The CI run of commit 0b58c49, with CMP held to the rail and the trip bench's fast steps, took 1802 s and 158.9 CPU minutes while other simulations of this project (a whole-circuit run, schematic benches and a current sweep, up to six jobs) shared the machine: scripts/run.sh 1117 s, make test 174 passed, the spec check 1416 s and the planted faults 283 s, the model bench 183 to 228 s of CPU a corner; signoff/detector_core.toml and signoff/wlboost.toml ended SIGNOFF PASS and signoff/maytrip.toml SIGNOFF OPEN with only the listed 1.31 V boost rows open. The trip bench's 30 points took 8.9 CPU minutes in a run of their own (`signoff sim signoff/maytrip.toml trip --samples 0 -j 7`), against 8.2 minutes on commit d799342, whose bench already had the fast steps. The CI run of commit dedeaaa, the same circuits and benches with the documents, took 1413 s and 151.8 CPU minutes with the machine to itself: scripts/run.sh 755 s, make test 174 passed, the spec check 1067 s and the planted faults 253 s, and every row of its values.csv with the same count of values, lowest and highest as in 0b58c49's run.
 
-The trip bench's steps from 1.32 and 1.00 V lengthen its flag run from 720 to 1520 ns: the 30 extracted points took 53.7 s of CPU a point on commit b591749 (`signoff sim signoff/maytrip.toml trip --samples 0 -j 8`), against 38 s a point at tt on 6c605a3, about 24 CPU minutes more over CI's 30 points and 60 mismatch samples.
+The trip bench's steps from 1.32 and 1.00 V lengthen its flag run from 720 to 1520 ns. With the time step held to 0.2 ns, as in the probes, a run took 55 s of CPU at tt against 34 s for 6c605a3's bench on the same machine, and the CI run of commit d430593 took 2689 s and 296.5 CPU minutes, over both limits, on a machine about twice as slow as that of the runs above (6c605a3's trip bench 34 s a run at tt there, against 16.9 s recorded for one run at ss_cold_rhigh, 125 °C; the whole-circuit bench at tt took the same CPU time for 6c605a3 and d430593). Every edge of the flag run is a breakpoint, so its time step may now reach 0.5 ns: a run takes 35 s at tt, and the 30 points and 60 mismatch samples give the same trips and no wrong flag, while the compare of 6c605a3 still gives 2 to 4 wrong flags at tt.
